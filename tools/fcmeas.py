@@ -1,0 +1,151 @@
+"""Waveform measurements shared by the frond-clock benches."""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# NGSPICE RUNS
+
+def run_ngspice(deck, folder, name, minutes=30):
+    """Run one batch deck in folder and return its log; any simulator error raises."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    log_path = os.path.join(folder, name + ".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
+                                text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as exc:
+        raise MeasureError(f"{name}: ngspice ran past {minutes} min") from exc
+    log = result.stdout + result.stderr
+    with open(log_path, "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+    for line in log.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal" in low or "timestep too small" in low \
+                or "simulation(s) aborted" in low or "could not find" in low:
+            raise MeasureError(f"{name}: {line.strip()}")
+    return log
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file (x y pairs per vector) into {name: array}, with 'time' first."""
+    if not os.path.exists(path):
+        raise MeasureError(f"missing waveform file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise MeasureError(f"garbled waveform file {path}: {exc}") from exc
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
+        raise MeasureError(f"{path}: expected {2 * len(columns)} columns, found {data.shape[1]}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite sample")
+    out = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        out[name] = data[:, 2 * index + 1]
+    if np.any(np.diff(out["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return out
+
+
+def read_figures(log, names):
+    """Pick 'name = value' lines of a log; a missing or failed one raises."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", line)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"figures not in log: {', '.join(missing)}")
+    return found
+
+
+# EDGES AND FREQUENCY
+
+def crossings(time, value, level, edge="rise"):
+    """Linearly interpolated times where value crosses level, rising or falling."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("crossings: time and value must be equal arrays of two or more")
+    if edge == "rise":
+        hits = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    elif edge == "fall":
+        hits = np.nonzero((value[:-1] >= 0) & (value[1:] < 0))[0]
+    else:
+        raise MeasureError(f"crossings: edge must be rise or fall, not {edge}")
+    t0, t1 = time[hits], time[hits + 1]
+    v0, v1 = value[hits], value[hits + 1]
+    return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+
+
+def frequency(edges):
+    """Mean frequency from a run of same-sense edge times (first to last)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError(f"frequency: {edges.size} edges are too few")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def phase_errors(ref_edges, fb_edges):
+    """Ref minus fb edge time for each ref edge, paired with the nearest fb edge.
+
+    Positive means the feedback edge is early."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("phase_errors: no edges")
+    index = np.searchsorted(fb_edges, ref_edges)
+    index = np.clip(index, 1, fb_edges.size - 1) if fb_edges.size > 1 else np.zeros_like(index)
+    before = fb_edges[index - 1] if fb_edges.size > 1 else fb_edges[index]
+    after = fb_edges[index]
+    nearest = np.where(np.abs(ref_edges - before) < np.abs(ref_edges - after), before, after)
+    return ref_edges - nearest
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("worst: no finite values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+# CHARGE AND POWER
+
+def zero_crossing(x, y):
+    """x where y, sampled at rising x, first changes sign (linear between samples)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size != y.size or x.size < 2 or np.any(np.diff(x) <= 0):
+        raise MeasureError("zero_crossing: need two or more samples at rising x")
+    exact = np.nonzero(y == 0)[0]
+    if exact.size:
+        return float(x[exact[0]])
+    change = np.nonzero(np.sign(y[:-1]) != np.sign(y[1:]))[0]
+    if change.size == 0:
+        raise MeasureError("zero_crossing: y keeps one sign over the span")
+    k = change[0]
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))
+
+
+def average(time, value, start, stop):
+    """Time average of a sampled value over [start, stop], trapezoidal."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"average: window {start}-{stop} outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))
