@@ -30,6 +30,5 @@ xcomp vdd vss cal_en vhold latch cmp ib_cmp fc_cal_comp
 
 * WIRE LOADS
 cw_fb fb vss 25f
-cw_vctrl vctrl vss 20f
 cw_div4 div4 vss 5f
 .ends fc_pll

@@ -154,3 +154,54 @@ def test_read_figures_picks_named_values():
 def test_read_figures_missing_value_fails():
     with pytest.raises(fcmeas.MeasureError):
         fcmeas.read_figures("spe_ps = failed\n", ["spe_ps"])
+
+
+# DUTY, EDGES AND PHASORS
+
+def square(period, high, count, step=1e-12, edge=20e-12):
+    time = np.arange(0.0, period * count, step)
+    phase = np.mod(time, period)
+    value = np.clip(np.minimum(phase / edge, (high - phase) / edge + 0.5), 0.0, 1.0)
+    return time, value
+
+
+def test_duty_of_a_30_percent_pulse():
+    time, value = square(8e-9, 2.4e-9, 6)
+    rise = fcmeas.crossings(time, value, 0.5, "rise")
+    fall = fcmeas.crossings(time, value, 0.5, "fall")
+    assert fcmeas.duty_cycle(rise, fall) == pytest.approx(0.30, abs=0.005)
+    assert fcmeas.duty_cycle(fall, rise) == pytest.approx(0.70, abs=0.005)
+
+
+def test_duty_with_a_missing_fall_fails():
+    with pytest.raises(fcmeas.MeasureError):
+        fcmeas.duty_cycle([0.0, 1e-9, 2e-9], [0.5e-9])
+
+
+def test_rise_and_fall_times_of_a_ramp():
+    time = np.arange(0.0, 3e-9, 1e-12)
+    value = np.interp(time, [0, 1e-9, 1.1e-9, 2e-9, 2.4e-9, 3e-9], [0, 0, 1, 1, 0, 0])
+    rise = fcmeas.transition_times(time, value, 0.1, 0.9, "rise")
+    fall = fcmeas.transition_times(time, value, 0.1, 0.9, "fall")
+    assert rise == pytest.approx([80e-12], abs=1e-13)
+    assert fall == pytest.approx([320e-12], abs=1e-13)
+
+
+def test_transition_without_an_edge_fails():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(fcmeas.MeasureError):
+        fcmeas.transition_times(time, np.zeros_like(time), 0.1, 0.9)
+
+
+def test_phasor_gives_amplitude_and_phase():
+    time = np.arange(0.0, 5e-9, 0.5e-12)
+    value = 0.9 + 0.4 * np.sin(2 * np.pi * 4e9 * time)
+    assert fcmeas.phasor(time, value, 4e9, 1e-9, 4e-9) == pytest.approx(-0.4j, abs=1e-4)
+    current = 2e-3 * np.cos(2 * np.pi * 4e9 * time)
+    assert fcmeas.phasor(time, current, 4e9, 1e-9, 4e-9) == pytest.approx(2e-3, abs=1e-6)
+
+
+def test_phasor_of_part_of_a_cycle_fails():
+    time = np.arange(0.0, 5e-9, 1e-12)
+    with pytest.raises(fcmeas.MeasureError):
+        fcmeas.phasor(time, np.sin(2 * np.pi * 4e9 * time), 4e9, 1e-9, 1.1e-9)

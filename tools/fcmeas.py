@@ -149,3 +149,50 @@ def average(time, value, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     samples = np.interp(grid, time, value)
     return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+# DUTY, EDGES AND PHASORS
+
+def duty_cycle(rise_edges, fall_edges):
+    """Mean high time over mean period, from each rising edge to the next falling one."""
+    rise = np.asarray(rise_edges, dtype=float)
+    fall = np.asarray(fall_edges, dtype=float)
+    if rise.size < 2 or fall.size < 1:
+        raise MeasureError("duty_cycle: need two rising edges and a falling one")
+    highs = []
+    for start, stop in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > start) & (fall < stop)]
+        if inside.size != 1:
+            raise MeasureError(f"duty_cycle: {inside.size} falling edges in one period")
+        highs.append(inside[0] - start)
+    return float(np.mean(highs) / np.mean(np.diff(rise)))
+
+
+def transition_times(time, value, low, high, edge="rise"):
+    """Low-to-high (or high-to-low) crossing intervals of every full edge, in seconds."""
+    first = crossings(time, value, low if edge == "rise" else high, edge)
+    second = crossings(time, value, high if edge == "rise" else low, edge)
+    if first.size == 0 or second.size == 0:
+        raise MeasureError("transition_times: no complete edge")
+    times = []
+    for start in first:
+        after = second[second >= start]
+        if after.size:
+            times.append(after[0] - start)
+    if not times:
+        raise MeasureError("transition_times: no complete edge")
+    return np.asarray(times)
+
+
+def phasor(time, value, freq, start, stop):
+    """Complex amplitude of value at freq over [start, stop], which should hold whole cycles."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if freq <= 0 or not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"phasor: window {start}-{stop} or frequency {freq} unusable")
+    cycles = (stop - start) * freq
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        raise MeasureError(f"phasor: window holds {cycles:.4f} cycles, not a whole number")
+    grid = np.linspace(start, stop, int(round(cycles)) * 64, endpoint=False)
+    samples = np.interp(grid, time, value)
+    return complex(2.0 * np.mean(samples * np.exp(-2j * np.pi * freq * grid)))

@@ -1,0 +1,53 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. The runs are the block benches and scratch
+decks at the corner named.
+
+## Dividers
+
+- The first CML stage, with its clock pair DC-coupled to the tank's 0.9 V common mode, left its
+  tail node at 0.05-0.1 V, so the tail carried 0.28 of 0.45 mA. The clock pair is now AC-coupled
+  through MIM capacitors and biased from ib.
+- The second stage never divided with 3 um track and latch pairs. Its gm·R was about 1.2, the
+  stage did not self-oscillate and the symmetric state was stable. The pairs are now 5 um.
+- At the fast-and-hot crossing (ff, 110 °C, 1.71 V) one stage never started with 1.1 kOhm loads,
+  because the symmetric state stayed stable there. The loads are now 1.5 kOhm, for gm·R above 3.
+- An initial condition on a stage output upset the coupling capacitors' bias, whose time
+  constant was 8 ns with 60 kOhm. The bias resistors are now 20 kOhm and no initial condition is
+  needed.
+
+## Oscillator
+
+- The PDK's varactor (cap_var_lvt) stopped ngspice at band 8, tt, with a cosh argument out of
+  range and then a time step too small, and its loss was high. The varactor is now an
+  inversion-mode PMOS with source, drain and well on vctrl.
+- A start with uic left the bank's bias nodes at 0 V for about 7 ns, so band 0 read lower than
+  band 8, and an initial condition on the tank drove it to -1.6 and 2.9 V. The bench now starts
+  from the operating point with a 100 ps, 1 mA current kick.
+- At ss the tail sat in triode (tail node 76 mV, swing 0.36 V on band 15). The pairs were widened
+  to 48 and 150 um and the tail to 480/0.35, which leaves the tail node near 0.27 V at ss.
+- Biasing the off bank nodes from the inverted band bit would have put about 2.4 V across the off
+  switch's gate oxide. Those nodes now rest at the tank's common mode through 41 kOhm, with
+  pull-downs.
+- The first sizing missed reach_low at ff (3.917 GHz). The fixed capacitance and the bank were
+  retuned for 3.67-4.36 GHz at tt.
+- The output buffer's duty was 44.7 % at ss. Cross-coupled keepers mended it but drew 1.05 mA in
+  power-down, so they have their own header and footer, gated alike in both chains.
+- At ff the BSIM4 parameter check failed (negative u0) on an nfet of w 6 with nf 2 and l 0.15.
+  The device is now one finger.
+- The frequency creeps up about 5 MHz in the first 8 ns after start, so the bench counts from
+  8 ns and compares the two halves of its window.
+
+## Bias
+
+- The first start-up circuit sensed nb with a weak inverter and stuck at about 1.4 uA at ss and
+  -40 °C. It was replaced by a copy of the core current that gates a PMOS kick.
+
+## Charge pump
+
+- The first pump missed the static phase error row at tt (spe_ps -41 ps) and put 12 fC a cycle
+  of charge error into vctrl. Near the crossing of each complementary gate pair both steering
+  switches are briefly off, and the charge of the heavy source nodes (L 2 um devices) is then
+  paid back from vctrl, with the dump buffer's offset adding to it. Drivers that made before
+  they broke reached -24 ps but needed 47-120 ps of skew inside a pair and distorted the pulses,
+  so they were not kept.
