@@ -89,3 +89,49 @@ entry says so and the part stands in ``signoff/pending``.
      - erodes margin
      - Pump charge error under 3 fC a cycle, design target -55 dBc.
      - Bench pfdcp prints the charge error. Row ref_spur waits for the model and the drawn pump.
+
+Second reading
+--------------
+
+A second reading of the plan, again by reading alone, found three more cases. Each was run on
+the blocks as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-13
+     - With τ 10 % long the circuit's vp decays to 0.232·vdd, above the 0.2·vdd threshold, while
+       the plan's model formula V_A(1 - e^(-T/2τ)) gives 0.768·V_A, below its 0.8·V_A threshold.
+       With no convention for cmp or the code's direction, the logic and the bench can each pass
+       with opposite polarities and the SAR runs to an end code on the chip.
+     - blocks trim
+     - cmp is high when vhold exceeds 0.2·vdd, which means τ is long. A higher code gives a larger
+       resistance. The SAR sets the bit under test and keeps it when cmp is low. The model must
+       take vp as V_A·e^(-T/2τ).
+     - Bench taucal runs the SAR by that rule on the transistors, and fails on an end code.
+       The model and the logic are not built yet.
+   * - DR-14
+     - Once charge falls the replica's R pulls vp to vss within a few ns, so a sample taken a
+       logic cycle after charge falls reads about 2 % of vp, and 0.3 ns of skew between the two
+       edges costs about 4 % of τ.
+     - misses a row
+     - The replica's charge switch opens only after a delayed copy of charge has fallen, so the
+       sampler always opens first, whatever the skew between the two register outputs.
+     - Bench taucal drives sample 0.3 ns late and 0.3 ns early against charge, prints the worse
+       τ and the hold-off between the sampler and the charge switch opening (row cal_holdoff).
+   * - DR-15
+     - A band chosen at one temperature must hold lock from -40 to 110 °C. The second reading
+       estimated 0.15 V of vctrl drift. The oscillator as built drifts about -0.4 MHz/°C, which
+       needs about 0.43 V of vctrl at tt and 0.57 V at ff, more than the pump's matched window
+       leaves after the band search.
+     - loses lock
+     - Open. A band step while locked, driven by a window monitor on vctrl, or a wider matched
+       window. Either changes the architecture and needs its own review.
+     - Bench vco prints the vctrl drift in the chosen band (row vco_temp_drift), listed in
+       signoff/pending while it misses.

@@ -1,0 +1,69 @@
+.subckt fc_vco vdd vss tankp tankn vctrl band3 band2 band1 band0 ib_vco
+
+* CROSS-COUPLED PAIRS
+xmn_p tankp tankn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22 ; low Vgs, keeps the tail out of triode at ss
+xmn_n tankn tankp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xmp_p tankp tankn vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3 ; sets the tank common mode near 1.05 V
+xmp_n tankn tankp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+
+* TAIL MIRROR
+xmb ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 0.2 V overdrive at 100 uA
+xmt tail ib_vco vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.35 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.4 ; 30 x 100 uA
+
+* VARACTORS
+* Inversion-mode PMOS with source, drain and well on vtune. We use a PMOS here instead of
+* sky130_fd_pr__cap_var_lvt, whose model stops ngspice (log of cosh out of range) in this tank.
+xvar_p vtune tankp vtune vtune sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 ; sets the band overlap over 0.5-1.25 V
+xvar_n vtune tankn vtune vtune sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
+
+* CONTROL ISOLATION
+* The varactors pump a 2f current into their common node. This RC keeps it off vctrl, so the
+* filter's C2 no longer carries an 8 GHz ripple. Its pole (about 250 MHz) sits far above the loop.
+xrtune vctrl vtune vss sky130_fd_pr__res_high_po w=2.85 l=1 ; about 260 Ohm
+xctune vtune vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2.0 pF, holds vtune ripple near the old vctrl ripple
+
+* FIXED CAPACITANCE
+xcfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 ; centres band 7.5 on 4.0 GHz
+
+* BAND BANK
+* Each bank node rests at the tank common mode through its resistor while the bit is low, so the
+* off switch sees no more than the tank swing across its oxide. A high bit pulls both nodes to vss.
+xcap3_p tankp bank3_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=8 mult=8 ; 8 units of 49 fF
+xcap3_n tankn bank3_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=8 mult=8
+xsw3 bank3_p band3 bank3_n vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2 ; Q above 30 at 4 GHz
+xpd3_p bank3_p band3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xpd3_n bank3_n band3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xrb3_p bank3_p tankp vss sky130_fd_pr__res_high_po w=0.35 l=40 ; 41 kOhm, 25 uA when on
+xrb3_n bank3_n tankn vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+xcap2_p tankp bank2_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=4 mult=4
+xcap2_n tankn bank2_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=4 mult=4
+xsw2 bank2_p band2 bank2_n vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xpd2_p bank2_p band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xpd2_n bank2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xrb2_p bank2_p tankp vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrb2_n bank2_n tankn vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+xcap1_p tankp bank1_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=2 mult=2
+xcap1_n tankn bank1_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=2 mult=2
+xsw1 bank1_p band1 bank1_n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xpd1_p bank1_p band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xpd1_n bank1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrb1_p bank1_p tankp vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrb1_n bank1_n tankn vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+xcap0_p tankp bank0_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcap0_n tankn bank0_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xsw0 bank0_p band0 bank0_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xpd0_p bank0_p band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd0_n bank0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb0_p bank0_p tankp vss sky130_fd_pr__res_high_po w=0.35 l=40
+xrb0_n bank0_n tankn vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+* WIRE LOADS
+cw_tankp tankp vss 20f
+cw_tankn tankn vss 20f
+cw_tail tail vss 10f
+cw_vctrl vctrl vss 20f ; wire to the filter
+cw_vtune vtune vss 30f ; varactor well
+.ends fc_vco

@@ -38,10 +38,34 @@ decks at the corner named.
 - The frequency creeps up about 5 MHz in the first 8 ns after start, so the bench counts from
   8 ns and compares the two halves of its window.
 
+- The first closed loop at tt showed about 40 mV peak to peak on vctrl at 8 GHz. The varactors
+  coupled the tank's common-mode ripple at twice the oscillator frequency onto vctrl, where only
+  C2 filtered it. The varactors' control node is now fed through 257 Ohm with 2 pF to vss (a pole
+  near 270 MHz at tt), which cuts the ripple on vctrl by 28 dB.
+- The temperature sweep of the band picked at ss found no start at ss, 1.71 V and -40 °C. The
+  tail node sat at 9 mV and the core drew 0.34 mA, because the two thresholds and the tail left no
+  headroom there. At ff and 110 °C the swing grew to 3.3 V peak to peak on 1.7 times the bias
+  current, which swept the varactor over its whole range, so the band picked at -40 °C could not
+  reach 4.0 GHz.
+
 ## Bias
 
 - The first start-up circuit sensed nb with a weak inverter and stuck at about 1.4 uA at ss and
   -40 °C. It was replaced by a copy of the core current that gates a PMOS kick.
+
+## Filter and calibrator
+
+- With 24 um bypass switches the six closed switches came to 1.9 % of R at tt and 2.25 % at ss,
+  over the 2 % allowed, and the MSB step was 0.8 LSB too large. The switches are now 60 um.
+- The first threshold ladder (5 x 6.7 kOhm with an 8 um enable switch) drew 53 uA and dropped
+  22 mV across the switch, which set the threshold 1.2 % low. 19.7 kOhm units and a 16 um switch
+  brought it to 0.359 V.
+- Without a bypass of R and with a 40 uA buffer, the clamp left vctrl 120 mV from vmid 1 us after
+  it turned on at ss, because Cz settles only through R·Cz and the tail was in triode. The clamp
+  now also shorts R, and the buffer has three times the tail current and a wider pair.
+- A replica sized to Cz/8 on vp, as first planned, trimmed the filter 14.1 % long at tt. The hold
+  capacitor and the strays on vp take a share of the charge step as well as adding to the time
+  constant. The replica's MIM is now 2.88 pF, with about 3.4 pF in all on vp.
 
 ## Charge pump
 

@@ -1,0 +1,74 @@
+# frond-clock design notes
+
+frond-clock multiplies a 125 MHz reference by 32 to give the 4.0 GHz sampling clock of a data
+converter. It is a type-II charge-pump loop with an LC oscillator on SKY130, at 1.8 V ±5 % and
+-40 to 110 °C. The loop filter's resistor is trimmed at start-up by a time-domain RC
+calibrator, and the same code sets the pump current, so that Icp·R and with it the bandwidth
+stay fixed against process. These notes give the design as built. Where a block bench moved a
+number away from the first plan, the number here is the built one and the reason is given.
+
+## Frequency plan and conventions
+
+- Reference and PFD 125 MHz, N = 32 = 2 · 2 · 8, logic clock ref/2.
+- Calibration period T = 16 reference cycles = 128 ns. The replica charges for 64 ns.
+- The oscillator's frequency rises with vctrl. A higher band code adds bank capacitance and
+  lowers the frequency.
+- The pump sources current into vctrl while up is asserted, so a late feedback edge raises
+  the frequency.
+- A higher trim code gives a larger resistance in every copy of the trimmed string.
+- cmp is high when vhold exceeds 0.2·vdd, which means that τ is too long. The SAR sets the bit
+  under test, runs one period and keeps the bit when cmp is low.
+- Phase error is the reference edge time less the feedback edge time, both at the PFD's pins.
+
+## Loop values
+
+| quantity | first plan | as built (tt) | reason |
+|---|---|---|---|
+| Kvco at lock | 110 MHz/V | 153 MHz/V (125 at ss, 160 at ff) | an inversion-mode PMOS varactor sized for 2.5 band steps over 0.5-1.25 V, measured by bench vco |
+| Icp | 300 uA | ICP_BUILT | Icp·R lowered from 3.9 V to 2.9 V to hold the bandwidth at the measured Kvco |
+| R after trim | 13.0 kOhm | 8.8 kOhm + code · 150 Ohm, code 27 at tt | bench taucal |
+| Cz, C2 | 24.5 pF, 1.63 pF | the same | |
+| replica capacitance | Cz/8 = 3.06 pF on vp | 2.88 pF MIM, about 3.4 pF on vp with the 0.4 pF hold capacitor and strays | strays to vss take a share of the charge step as well as adding to the time constant, so a node total of Cz/8 trims the filter 14 % long |
+
+The filter zero sits at 500 kHz and its pole near 8 MHz. Icp comes from a fraction of vdd
+forced across a copy of the trimmed string under the same code, so Icp·R is a fixed fraction
+of vdd after trim.
+
+## Blocks
+
+| block | file | ports |
+|---|---|---|
+| bias | fc_bias | vdd vss pd code5..code0 ib_vco ib_div1 ib_div2 ib_c2c ib_buf ib_cmp ib_cp |
+| PFD | fc_pfd | vdd vss en ref fb up upb dn dnb |
+| charge pump | fc_cp | vdd vss up upb dn dnb vctrl ib_cp |
+| trimmed string | fc_rtrim | vdd top bot vss code5..code0 |
+| loop filter | fc_lpf | vdd vss vctrl code5..code0 clamp vmid |
+| oscillator | fc_vco | vdd vss tankp tankn vctrl band3..band0 ib_vco |
+| coil | fc_coil | tankp tankn ct |
+| divide-by-2 (twice) | fc_cml_div2 | vdd vss ckp ckn qp qn ib |
+| CML to CMOS | fc_cml2cmos | vdd vss inp inn out ib |
+| divide-by-8 | fc_tspc_div8 | vdd vss ck rst fb tap250 |
+| output buffer | fc_outbuf | vdd vss tankp tankn pd outp outn ib |
+| replica | fc_cal_replica | vdd vss code5..code0 charge discharge vp |
+| sampler | fc_cal_sampler | vdd vss vp sample vhold |
+| comparator | fc_cal_comp | vdd vss en vhold latch cmp ib |
+
+fc_rtrim has a vdd port that the first plan did not list, because each bypass switch is driven
+by the complement of its code bit from an inverter inside the cell. It is instantiated inside
+fc_lpf, fc_cal_replica and fc_bias. The coil's substrate branches return to its centre tap,
+which is a virtual ground for the differential mode, since the coil cell has no ground port.
+
+Both CML dividers use one cell at about 0.85 mA each, in place of 1.2 and 0.6 mA. The total is
+the same and one cell serves both. The first stage is AC-coupled to the tank through MIM
+capacitors, because the tank's 0.9 V common mode starved the tail when DC-coupled.
+
+The replica's charge switch opens only after a delayed copy of charge has fallen (about 2 ns
+at tt). The sampler therefore always opens first, even when the logic drops charge and sample
+on one clock edge with skew.
+
+## Open points
+
+- The oscillator drifts about -0.4 MHz/°C in a band. Holding lock from -40 to 110 °C in one
+  band needs about 0.43 V of vctrl at tt and 0.57 V at ff, more than the pump's matched window
+  leaves after the band search. A band step while locked, from a window monitor on vctrl, is
+  the proposed fix and is not built.
