@@ -21,6 +21,7 @@ SETTLE = 8e-9
 STOP = 12e-9
 AMPLITUDE_DRIFT = 0.02        # largest change of the tank swing over the counted cycles
 FREQUENCY_DRIFT = 0.5e6       # Hz, largest change between the two halves of the count
+MIN_SWING = 0.2               # V, differential swing below which the tank counts as stopped
 JOBS = 4
 
 TEMP_ENDS = (-40.0, 110.0)
@@ -31,6 +32,10 @@ DRIFT_SETTLE = 18e-9
 DRIFT_STOP = 24e-9
 VCTRL_TOLERANCE = 5e-3        # V, largest secant step left at a result
 LOCK_STEPS = 8
+
+
+class NoStart(fcmeas.MeasureError):
+    pass
 
 
 def deck(corner, band, vctrl, name, temp, stop):
@@ -106,17 +111,19 @@ def measure(corner, band, vctrl, temp=None):
     edges = fcmeas.crossings(time_axis, tank, 0.0, "rise")
     edges = edges[edges >= settle]
     if edges.size < 10:
-        raise fcmeas.MeasureError(f"{name}: {edges.size} tank cycles after {settle:g} s, no oscillation")
+        raise NoStart(f"{name}: {edges.size} tank cycles after {settle:g} s, no oscillation")
 
     # Settled amplitude
     swings = []
     for start, stop in zip(edges[:-1], edges[1:]):
         cycle = tank[(time_axis >= start) & (time_axis < stop)]
         swings.append(cycle.max() - cycle.min())
+    if swings[-1] < MIN_SWING:
+        raise NoStart(f"{name}: tank swing {swings[-1]:.3f} V, the oscillator does not start")
     drift = abs(swings[-1] - swings[0]) / swings[-1]
     if drift > AMPLITUDE_DRIFT and swings[-1] < swings[0]:
-        raise fcmeas.MeasureError(f"{name}: tank swing decays from {swings[0]:.3f} to "
-                                  f"{swings[-1]:.3f} V, the oscillator does not start")
+        raise NoStart(f"{name}: tank swing decays from {swings[0]:.3f} to "
+                      f"{swings[-1]:.3f} V, the oscillator does not start")
     if drift > AMPLITUDE_DRIFT:
         raise fcmeas.MeasureError(f"{name}: tank swing still moving by {drift:.1%} after {settle:g} s")
 
@@ -207,20 +214,30 @@ def temperature_drift(corner, table, pool):
     vmid = corner.vdd / 2
     temps = sorted({corner.temp, *TEMP_ENDS})
 
-    # All chains start at vmid, so the three searches run side by side.
+    # All chains start at vmid, so the three searches run side by side. A temperature end
+    # where the tank does not start gives None, which leaves its figures out.
     def chain(temp):
-        freq = f_mid if temp == corner.temp else measure(corner, band, vmid, temp)[0]
-        return hold_vctrl(corner, table, band, temp, (vmid, freq))
+        if temp == corner.temp:
+            return hold_vctrl(corner, table, band, temp, (vmid, f_mid))
+        try:
+            freq = measure(corner, band, vmid, temp)[0]
+            return hold_vctrl(corner, table, band, temp, (vmid, freq))
+        except NoStart as exc:
+            print(f"vco bench: {exc}", file=sys.stderr)
+            return None
 
     results = dict(zip(temps, pool.map(chain, temps)))
     with open(os.path.join(corner.folder, "vco_drift.csv"), "w") as handle:
         handle.write("temp_c,vctrl_v,freq_hz\n")
         for temp in temps:
-            for vctrl, freq in results[temp][2]:
+            for vctrl, freq in (results[temp] or (None, None, []))[2]:
                 handle.write(f"{temp:g},{vctrl:.5f},{freq:.6e}\n")
-    first = {temp: results[temp][2][0][1] for temp in temps}
-    tempco = (first[TEMP_ENDS[1]] - first[TEMP_ENDS[0]]) / (TEMP_ENDS[1] - TEMP_ENDS[0])
-    return band, {temp: results[temp][:2] for temp in temps}, tempco
+    holds = {temp: results[temp][:2] if results[temp] else None for temp in temps}
+    tempco = None
+    if all(results[temp] for temp in TEMP_ENDS):
+        first = {temp: results[temp][2][0][1] for temp in TEMP_ENDS}
+        tempco = (first[TEMP_ENDS[1]] - first[TEMP_ENDS[0]]) / (TEMP_ENDS[1] - TEMP_ENDS[0])
+    return band, holds, tempco
 
 
 def plot(table, corner, path):
@@ -262,8 +279,6 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(len(TEMP_ENDS) + 1) as pool:
         drift_band, holds, tempco = temperature_drift(corner, table, pool)
     lock, cold, hot = holds[corner.temp], holds[TEMP_ENDS[0]], holds[TEMP_ENDS[1]]
-    drift = max(abs(cold[0] - lock[0]), abs(hot[0] - lock[0]))
-    in_reach = all(hold[1] for hold in holds.values())
 
     plot(table, corner, os.path.join(corner.folder, "vco_tuning.png"))
     with open(os.path.join(corner.folder, "vco_table.csv"), "w") as handle:
@@ -282,11 +297,21 @@ def main():
     print(f"drift_mhz_max = {max(abs(result[3]) for result in results.values()) / 1e6:.2f}")
     print(f"drift_band = {drift_band}")
     print(f"lock_vctrl_v = {lock[0]:.4f}")
-    print(f"vctrl_cold_v = {cold[0]:.4f}")
-    print(f"vctrl_hot_v = {hot[0]:.4f}")
-    print(f"drift_vctrl_v = {drift:.4f}")
-    print(f"drift_in_reach = {int(in_reach)}")
-    print(f"tempco_mhz_per_c = {tempco / 1e6:.3f}")
+    print(f"start_cold = {int(cold is not None)}")
+    print(f"start_hot = {int(hot is not None)}")
+
+    # Figures that need a temperature end where the tank did not start are left out, so
+    # their rows fail as missing.
+    if cold is not None:
+        print(f"vctrl_cold_v = {cold[0]:.4f}")
+    if hot is not None:
+        print(f"vctrl_hot_v = {hot[0]:.4f}")
+    if cold is not None and hot is not None:
+        drift = max(abs(cold[0] - lock[0]), abs(hot[0] - lock[0]))
+        in_reach = all(hold[1] for hold in holds.values())
+        print(f"drift_vctrl_v = {drift:.4f}")
+        print(f"drift_in_reach = {int(in_reach)}")
+        print(f"tempco_mhz_per_c = {tempco / 1e6:.3f}")
     print(f"wall_s = {time.time() - started:.0f}")
 
 

@@ -1,20 +1,30 @@
 .subckt fc_vco vdd vss tankp tankn vctrl band3 band2 band1 band0 ib_vco
 
 * CROSS-COUPLED PAIRS
-xmn_p tankp tankn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22 ; low Vgs, keeps the tail out of triode at ss
-xmn_n tankn tankp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
-xmp_p tankp tankn vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3 ; sets the tank common mode near 1.05 V
-xmp_n tankn tankp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+* The PMOS gates are coupled from the opposite tank node through MIM capacitors and biased from
+* pdio, so the pair needs no DC stack of two thresholds. At ss, 1.71 V and -40 C the NMOS and
+* PMOS thresholds alone take the whole supply, and a DC-coupled stack does not start there.
+xmn_p tankp tankn vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 ; Vgs sets the tank common mode near 0.92 V
+xmn_n tankn tankp vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xmp_p tankp gp_p vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3 ; L 0.15 for the lowest threshold
+xmp_n tankn gp_n vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.3
+xcc_p tankn gp_p sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; 0.24 pF, about half the tank swing on the gate
+xcc_n tankp gp_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xrg_p gp_p pdio vss sky130_fd_pr__res_high_po w=1 l=4 ; about 1.5 kOhm, gate bias settles in 1 ns
+xrg_n gp_n pdio vss sky130_fd_pr__res_high_po w=1 l=4
 
-* TAIL MIRROR
+* PAIR BIAS
+* The swing is held by the supply rails rather than by a tail, so the frequency does not follow
+* the bias current, which fc_bias gives 1.75x larger at 110 C than at -40 C.
 xmb ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; 0.2 V overdrive at 100 uA
-xmt tail ib_vco vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.35 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.4 ; 30 x 100 uA
+xmd pdio ib_vco vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 200 uA
+xmpd pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.18 as=4.35 pd=15.58 ps=31.16 ; 1:10 of each pair device, 2 mA each at rest
 
 * VARACTORS
 * Inversion-mode PMOS with source, drain and well on vtune. We use a PMOS here instead of
 * sky130_fd_pr__cap_var_lvt, whose model stops ngspice (log of cosh out of range) in this tank.
-xvar_p vtune tankp vtune vtune sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 ; sets the band overlap over 0.5-1.25 V
-xvar_n vtune tankn vtune vtune sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
+xvar_p vtune tankp vtune vtune sky130_fd_pr__pfet_01v8 w=85 l=0.5 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22 ; sets the band overlap over 0.5-1.25 V
+xvar_n vtune tankn vtune vtune sky130_fd_pr__pfet_01v8 w=85 l=0.5 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22
 
 * CONTROL ISOLATION
 * The varactors pump a 2f current into their common node. This RC keeps it off vctrl, so the
@@ -23,7 +33,7 @@ xrtune vctrl vtune vss sky130_fd_pr__res_high_po w=2.85 l=1 ; about 260 Ohm
 xctune vtune vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2.0 pF, holds vtune ripple near the old vctrl ripple
 
 * FIXED CAPACITANCE
-xcfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 ; centres band 7.5 on 4.0 GHz
+xcfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.95 l=16.95 ; centres band 7.5 on 4.0 GHz
 
 * BAND BANK
 * Each bank node rests at the tank common mode through its resistor while the bit is low, so the
@@ -63,7 +73,6 @@ xrb0_n bank0_n tankn vss sky130_fd_pr__res_high_po w=0.35 l=40
 * WIRE LOADS
 cw_tankp tankp vss 20f
 cw_tankn tankn vss 20f
-cw_tail tail vss 10f
 cw_vctrl vctrl vss 20f ; wire to the filter
 cw_vtune vtune vss 30f ; varactor well
 .ends fc_vco

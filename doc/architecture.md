@@ -24,8 +24,8 @@ number away from the first plan, the number here is the built one and the reason
 
 | quantity | first plan | as built (tt) | reason |
 |---|---|---|---|
-| Kvco at lock | 110 MHz/V | 153 MHz/V (125 at ss, 160 at ff) | an inversion-mode PMOS varactor sized for 2.5 band steps over 0.5-1.25 V, measured by bench vco |
-| Icp | 300 uA | ICP_BUILT | Icp·R lowered from 3.9 V to 2.9 V to hold the bandwidth at the measured Kvco |
+| Kvco at lock | 110 MHz/V | 129 MHz/V (106 at ss, 146 at ff) | inversion-mode PMOS varactors sized for the band overlap at ss, measured by bench vco |
+| Icp | 300 uA | about 260 uA (9 x ib_cp) | Icp·R is 3.5 V in place of 3.9 V, which centres the bandwidth on 2 MHz over the measured Kvco at the three corners |
 | R after trim | 13.0 kOhm | 8.8 kOhm + code · 150 Ohm, code 27 at tt | bench taucal |
 | Cz, C2 | 24.5 pF, 1.63 pF | the same | |
 | replica capacitance | Cz/8 = 3.06 pF on vp | 2.88 pF MIM, about 3.4 pF on vp with the 0.4 pF hold capacitor and strays | strays to vss take a share of the charge step as well as adding to the time constant, so a node total of Cz/8 trims the filter 14 % long |
@@ -58,6 +58,17 @@ by the complement of its code bit from an inverter inside the cell. It is instan
 fc_lpf, fc_cal_replica and fc_bias. The coil's substrate branches return to its centre tap,
 which is a virtual ground for the differential mode, since the coil cell has no ground port.
 
+The oscillator has no tail. The NMOS pair's sources are at vss and the PMOS pair's at vdd, and
+the PMOS gates are AC-coupled from the opposite tank node through MIM capacitors and biased from a
+diode carrying twice ib_vco. A tail current source left no headroom at ss, 1.71 V and -40 °C,
+where the two gate-source voltages alone come to about 1.9 V, and the oscillator did not start.
+Without the tail the swing is bounded by the rails, so the frequency no longer follows the bias
+current, which fc_bias lets rise 1.75 times from -40 to 110 °C at ff. The band's temperature
+coefficient is 0.05-0.12 MHz/°C. The price is power, 8.8 mW at tt in place of 5.4 mW.
+
+The varactors' control node is fed from vctrl through 257 Ohm with 2 pF to vss, a pole near
+270 MHz. This keeps the tank's ripple at twice the oscillator frequency off vctrl.
+
 Both CML dividers use one cell at about 0.85 mA each, in place of 1.2 and 0.6 mA. The total is
 the same and one cell serves both. The first stage is AC-coupled to the tank through MIM
 capacitors, because the tank's 0.9 V common mode starved the tail when DC-coupled.
@@ -66,9 +77,13 @@ The replica's charge switch opens only after a delayed copy of charge has fallen
 at tt). The sampler therefore always opens first, even when the logic drops charge and sample
 on one clock edge with skew.
 
+The pump runs 18 half-units of source and sink against a diode of 2 (Icp = 9 x ib_cp) with
+L 1.5 um source devices, half-size dummy switches against gate kick, and a replica switch that
+sets the source mirror's drain voltage. Up and down match within 4 % over 0.30-1.39 V at tt.
+
 ## Open points
 
-- The oscillator drifts about -0.4 MHz/°C in a band. Holding lock from -40 to 110 °C in one
-  band needs about 0.43 V of vctrl at tt and 0.57 V at ff, more than the pump's matched window
-  leaves after the band search. A band step while locked, from a window monitor on vctrl, is
-  the proposed fix and is not built.
+- The PFD's complementary outputs are skewed 12-14 ps, against 5 ps planned. Aligning them at
+  mid-supply raised the pump's charge error, because the steering pairs respond to the start of
+  each edge.
+- The tail-less oscillator draws 8.8 mW at tt against the 5.4 mW planned for it.

@@ -43,10 +43,19 @@ decks at the corner named.
   C2 filtered it. The varactors' control node is now fed through 257 Ohm with 2 pF to vss (a pole
   near 270 MHz at tt), which cuts the ripple on vctrl by 28 dB.
 - The temperature sweep of the band picked at ss found no start at ss, 1.71 V and -40 °C. The
-  tail node sat at 9 mV and the core drew 0.34 mA, because the two thresholds and the tail left no
-  headroom there. At ff and 110 °C the swing grew to 3.3 V peak to peak on 1.7 times the bias
-  current, which swept the varactor over its whole range, so the band picked at -40 °C could not
-  reach 4.0 GHz.
+  PMOS source-gate voltage is about 1.1 V there and the NMOS gate-source voltage about 0.8 V, so
+  the tail node sat at 9 mV and the core drew 0.34 mA. The tail was removed and the PMOS gates are
+  AC-coupled from the tank and biased from a diode.
+- At ff and 110 °C the tail-set swing grew to 3.3 V peak to peak on 1.75 times the bias current,
+  and the band picked at -40 °C could not reach 4.0 GHz, because the swing turns into frequency
+  above about 2 V peak to peak. With the swing bounded by the rails the band's temperature
+  coefficient is now 0.05-0.12 MHz/°C.
+- A PMOS tail on top with the NMOS pair at vss set the tank's common mode at 0.65 V, which put
+  the varactor into inversion so that the frequency fell with vctrl above 0.9 V. A resistor
+  under the NMOS sources let the common mode rise with current, and ff at 110 °C lost 124 MHz. A
+  peak-detector amplitude loop had too little gain near the rails. None of these was kept.
+- The tail-less core first missed the band overlap at ss (29.4 %), because Kvco fell to
+  94 MHz/V there. The varactors were widened to 85 um and the fixed capacitor cut, for 43 % at ss.
 
 ## Bias
 
@@ -75,3 +84,16 @@ decks at the corner named.
   paid back from vctrl, with the dump buffer's offset adding to it. Drivers that made before
   they broke reached -24 ps but needed 47-120 ps of skew inside a pair and distorted the pulses,
   so they were not kept.
+- The W 10 / L 0.15 steering switches act as source followers, so their source nodes follow
+  the gate waveforms. With upb rising about 30 ps before up fell, the pump delivered about 7 fC a
+  cycle of net charge. The complements are now made with matched timing, upb from an inverter on
+  the inner node.
+- A latch on the PFD outputs that was stronger than the drivers gave 130 ps edges. The latch now
+  sits on the inner nodes. An inner latch fed through a transmission gate drove back into the
+  flip-flop and stopped it, so it is driven by an inverter.
+- Gate kick of the steering switches added about 2 fC a cycle on vctrl. Half-size dummies on the
+  complementary gates cancel it, which brought the charge error to 2.9 fC at tt.
+- With L 2 um source devices the static phase error reached -16.5 ps at ss and 1.25 V, from lost
+  headroom. L 1.5 um brought it to -12.8 ps.
+- Gate delays alone spread the PFD's reset pulse 1.88:1 from ss to ff, against 1.67:1 allowed by
+  150-250 ps. An RC stage with a 1.9 kOhm poly resistor in the reset path brought it to 150-247 ps.
