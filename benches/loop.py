@@ -12,15 +12,17 @@ import fcmeas  # noqa: E402
 
 TOP = "ip/fc_pll.spice"
 TMAX = 5e-12
-WARM_UP = 30e-9
+WARM_UP = 100e-9
 CYCLES = 40
 INITIAL_ERROR = 50e-12
-SETTLE = 12e-9
-SPAN = 48e-9
+SETTLE = 100e-9
+SPAN = 40e-9
+BAND_SETTLE = 12e-9
 BAND_SPAN = 4e-9
 LOCK_TOLERANCE_HZ = 0.1e6
 KVCO_GUESS = 110e6
 LAST_CYCLES = 5
+VMID_SHARE = 0.43
 
 
 def bring_up_options():
@@ -36,7 +38,8 @@ def bring_up_options():
     return options
 
 
-def pll_deck(corner, title, band, code, vctrl, stop, ref_first=None, pfd_on=None, save=None):
+def pll_deck(corner, title, band, code, vctrl, stop, ref_first=None, pfd_on=None, save=None,
+             clamp=False):
     vdd = corner.vdd
     half = 0.5 / fcbench.REF_HZ
     if ref_first is None:
@@ -64,7 +67,7 @@ rref_src ref_src ref 100
 {pfd_en}
 rpfd_en_src pfd_en_src pfd_en 1k
 {fcbench.level("pd", False, vdd)}
-{fcbench.level("clamp", False, vdd)}
+{fcbench.level("clamp", clamp, vdd)}
 {fcbench.level("div_rst", False, vdd)}
 {fcbench.levels("band", band, 4, vdd)}
 {fcbench.levels("code", code, 6, vdd)}
@@ -112,7 +115,11 @@ def tank_frequency(waves, start):
 
 
 def lock_voltage(corner, band, code, v_start):
-    """Secant search on the preset control voltage until the tank runs at 4.0 GHz."""
+    """Secant search on the preset control voltage until the tank runs at 4.0 GHz.
+
+    The oscillator's start pulls charge through the varactors and lifts vctrl by tens of mV,
+    which C2 hands to Cz through R over about 20 ns. The frequency is therefore read only after
+    SETTLE, and the closed loop starts at the same point, so that both see the settled state."""
     points = []
     vctrl = v_start
     for step in range(6):
@@ -137,15 +144,21 @@ def lock_voltage(corner, band, code, v_start):
 
 
 def vco_band(corner, code):
-    """Binary search over the band bits at mid control voltage, then the nearer neighbour."""
-    vmid = corner.vdd / 2
+    """Binary search over the band bits with vctrl clamped to vmid, then the nearer neighbour.
+
+    Returns the band and vmid as the clamp held it."""
     measured = {}
+    held = []
 
     def freq(band):
         if band not in measured:
-            waves = run_pll(corner, f"band{band}", band, code, vmid, SETTLE + BAND_SPAN)
-            measured[band] = tank_frequency(waves, SETTLE)
-            print(f"# band {band}: {measured[band] / 1e9:.4f} GHz", file=sys.stderr)
+            waves = run_pll(corner, f"band{band}", band, code, VMID_SHARE * corner.vdd,
+                            BAND_SETTLE + BAND_SPAN, clamp=True)
+            measured[band] = tank_frequency(waves, BAND_SETTLE)
+            held.append(fcmeas.average(waves["time"], waves["vctrl"], BAND_SETTLE,
+                                       BAND_SETTLE + BAND_SPAN))
+            print(f"# band {band}: {measured[band] / 1e9:.4f} GHz at vctrl {held[-1]:.4f} V",
+                  file=sys.stderr)
         return measured[band]
 
     band = 0
@@ -157,10 +170,10 @@ def vco_band(corner, code):
     elif freq(band) < fcbench.F_TARGET and band > 0:
         neighbour = band - 1
     else:
-        return band
+        neighbour = band
     if abs(freq(neighbour) - fcbench.F_TARGET) < abs(freq(band) - fcbench.F_TARGET):
         band = neighbour
-    return band
+    return band, float(np.mean(held))
 
 
 def main():
@@ -173,8 +186,11 @@ def main():
     else:
         import taucal
         code = taucal.sar_code(corner)
-    band = options.band if options.band is not None else vco_band(corner, code)
-    vlock, flock, open_waves = lock_voltage(corner, band, code, corner.vdd / 2)
+    if options.band is not None:
+        band, vmid = options.band, VMID_SHARE * corner.vdd
+    else:
+        band, vmid = vco_band(corner, code)
+    vlock, flock, open_waves = lock_voltage(corner, band, code, vmid)
     if options.offset_ps is not None:
         offset = options.offset_ps * 1e-12
     else:
@@ -208,6 +224,7 @@ def main():
                np.column_stack((ref_edges, errors)), header="ref_edge_s error_s")
     print(f"code = {code}")
     print(f"band = {band}")
+    print(f"vmid_v = {vmid:.4f}")
     print(f"vlock_v = {vlock:.4f}")
     print(f"static_offset_ps = {offset * 1e12:.2f}")
     print(f"initial_err_ps = {errors[0] * 1e12:.2f}")

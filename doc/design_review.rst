@@ -127,11 +127,52 @@ the blocks as built.
        τ and the hold-off between the sampler and the charge switch opening (row cal_holdoff).
    * - DR-15
      - A band chosen at one temperature must hold lock from -40 to 110 °C. The second reading
-       estimated 0.15 V of vctrl drift. The oscillator as built drifts about -0.4 MHz/°C, which
-       needs about 0.43 V of vctrl at tt and 0.57 V at ff, more than the pump's matched window
-       leaves after the band search.
+       estimated 0.15 V of vctrl drift. The first oscillator drifted about -0.4 MHz/°C, which
+       needed 0.43 V of vctrl at tt and 0.57 V at ff, more than the pump's matched window leaves
+       after the band search.
      - loses lock
-     - Open. A band step while locked, driven by a window monitor on vctrl, or a wider matched
-       window. Either changes the architecture and needs its own review.
-     - Bench vco prints the vctrl drift in the chosen band (row vco_temp_drift), listed in
-       signoff/pending while it misses.
+     - The oscillator lost its tail, so its swing is bounded by the rails and no longer follows
+       the bias current. The band drifts 0.05-0.12 MHz/°C. A band step while locked was not
+       needed.
+     - Bench vco holds the band picked at the corner over -40 and 110 °C at the corner's process
+       and supply (rows vco_start_cold, vco_start_hot, vco_drift_cold, vco_drift_hot).
+
+Review of the revised plan
+--------------------------
+
+The plan as built (doc/architecture.md, with the tail-less oscillator, the lower Icp·R, the
+replica capacitor and the varactor isolation) was read against the specification by one reader
+with no part in it, by hand calculation and small python3 loop models. Three faults were
+reported. One held and two rested on a topology that the notes did not then describe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-16
+     - The varactor isolation RC (257 Ohm, 2 pF) and the varactors sit in parallel with C2 at
+       loop frequencies. The loop's shunt capacitance grows from 1.63 to about 4 pF, the third
+       pole falls from 8 to 4 MHz and the margin from 59 to 44-47 degrees at the three corners.
+     - misses a row
+     - fc_lpf keeps 0.45 pF and the oscillator's control input 0.7 pF with the varactors, so
+       the shunt capacitance is 1.63 pF again (an AC run of each at tt reads 0.50 and 1.13 pF).
+     - Bench loop; rows phase_margin and bandwidth wait for the model.
+   * - DR-17
+     - The trimmed string was taken to sit at vctrl in the filter and between vp and vdd in the
+       replica, where its NMOS bypass switches stop conducting.
+     - none
+     - No change. The string sits at the ground end in both (vctrl-Cz-R-vss and
+       vdd-C-vp-R-vss), as the notes now state.
+     - Bench taucal, met at tt, ss and ff and over 20 mismatch samples.
+   * - DR-18
+     - A replica charged from 0 V through R reaches 0.8·vdd on target, so against a 0.2·vdd
+       threshold cmp is always high and the SAR ends at code 0.
+     - none
+     - No change. vp is the node between C and R and decays from V_A, so it reads
+       V_A·e^(-T/2τ), which is 0.2·V_A on target.
+     - Bench taucal, which fails on an end code.

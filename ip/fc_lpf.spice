@@ -7,16 +7,18 @@ xcz1 vctrl nz sky130_fd_pr__cap_mim_m3_1 w=55.19 l=55.19
 xcz2 vctrl nz sky130_fd_pr__cap_mim_m3_1 w=55.19 l=55.19
 xcz3 vctrl nz sky130_fd_pr__cap_mim_m3_1 w=55.19 l=55.19
 xr vdd nz vss vss code5 code4 code3 code2 code1 code0 fc_rtrim
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=28.4 l=28.4 ; 1.63 pF
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 ; 0.45 pF, the oscillator's control input adds 1.2 pF
 
 * CLAMP CONTROL
 xpcb clampb clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xncb clampb clamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * MIDPOINT LADDER
+* vmid sits at 0.43 vdd, the middle of the oscillator's band in frequency, because the
+* tuning curve flattens above about 1 V. A band picked there locks on the steep part.
 xpld ltop clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 22 uA ladder
-xrl0 ltop vref vss sky130_fd_pr__res_high_po w=1 l=120
-xrl1 vref vss vss sky130_fd_pr__res_high_po w=1 l=120
+xrl0 ltop vref vss sky130_fd_pr__res_high_po w=1 l=138
+xrl1 vref vss vss sky130_fd_pr__res_high_po w=1 l=104
 
 * BUFFER BIAS
 xpbs bbias clampb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

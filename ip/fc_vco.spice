@@ -27,10 +27,11 @@ xvar_p vtune tankp vtune vtune sky130_fd_pr__pfet_01v8 w=85 l=0.5 nf=17 ad=13.05
 xvar_n vtune tankn vtune vtune sky130_fd_pr__pfet_01v8 w=85 l=0.5 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22
 
 * CONTROL ISOLATION
-* The varactors pump a 2f current into their common node. This RC keeps it off vctrl, so the
-* filter's C2 no longer carries an 8 GHz ripple. Its pole (about 250 MHz) sits far above the loop.
-xrtune vctrl vtune vss sky130_fd_pr__res_high_po w=2.85 l=1 ; about 260 Ohm
-xctune vtune vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2.0 pF, holds vtune ripple near the old vctrl ripple
+* The varactors pump a 2f current into their common node. This RC keeps it off vctrl, with its
+* pole near 300 MHz, far above the loop. At loop frequencies ctune and the varactors sit in
+* parallel with the filter's C2, so fc_lpf carries only the rest of the 1.63 pF.
+xrtune vctrl vtune vss sky130_fd_pr__res_high_po w=2.85 l=2.36 ; about 450 Ohm
+xctune vtune vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6 ; 0.7 pF
 
 * FIXED CAPACITANCE
 xcfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.95 l=16.95 ; centres band 7.5 on 4.0 GHz

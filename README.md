@@ -24,6 +24,22 @@ pi model outside the drawn block, since the PDK has no inductor model.
 
 RESULTS_TABLE
 
+Each figure is simulated on the schematics (transistors, with junction areas and estimated wire
+loads). Nothing is drawn yet, and the model, the logic and the jitter budget are not built, so
+their rows stand in `signoff/pending` with their reasons.
+
+The closed-loop run (bench loop) measures its own trim code with the calibrator's SAR, searches
+the band with vctrl clamped to vmid, finds the lock voltage to 0.1 MHz in open-loop runs of the
+whole PLL, and measures the static offset of the PFD and pump at that voltage. It then presets
+Cz to the lock voltage and places the first reference edge 50 ps after the predicted feedback
+edge, and runs 40 reference cycles of the whole transistor PLL. lock_err_ps is the largest
+phase error over the last five cycles, less the static offset.
+
+![lock transient at tt](doc/img/lock_transient.png)
+![tuning curves at tt](doc/img/vco_tuning.png)
+
+The two plots are made by `make plots` (tools/plot_lock.py and bench vco) from the tt runs.
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the design machines and in CI.
@@ -31,6 +47,12 @@ The project needs the `signoff` command, which is installed on the design machin
 with the fixed-seed mismatch runs, and holds each figure to the limits in
 `signoff/frond_clock.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, with its reason.
+
+## Documents
+
+- doc/architecture.md: the design as built, its loop values and the reasons they moved.
+- doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
+- doc/design_failures.md: each design failure met so far, with its cause and fix.
 
 ## Running
 

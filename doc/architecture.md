@@ -30,9 +30,29 @@ number away from the first plan, the number here is the built one and the reason
 | Cz, C2 | 24.5 pF, 1.63 pF | the same | |
 | replica capacitance | Cz/8 = 3.06 pF on vp | 2.88 pF MIM, about 3.4 pF on vp with the 0.4 pF hold capacitor and strays | strays to vss take a share of the charge step as well as adding to the time constant, so a node total of Cz/8 trims the filter 14 % long |
 
-The filter zero sits at 500 kHz and its pole near 8 MHz. Icp comes from a fraction of vdd
-forced across a copy of the trimmed string under the same code, so Icp·R is a fixed fraction
-of vdd after trim.
+The filter is vctrl-Cz-R-vss in parallel with the shunt capacitance on vctrl. R, the trimmed
+string, sits at the ground end, so its DC level is 0 V and its bypass switches have full gate
+drive at every vctrl. The shunt capacitance of 1.63 pF is split between fc_lpf (0.45 pF MIM and
+the string's strays, about 0.5 pF) and the oscillator's control input (its 0.7 pF isolation
+capacitor and the varactors, about 1.13 pF), because the two are in parallel at loop
+frequencies. The filter zero sits at 500 kHz and its pole near 8 MHz.
+
+Icp comes from a fraction of vdd forced across a copy of the trimmed string under the same
+code, so Icp·R is a fixed fraction of vdd after trim.
+
+The clamp holds vctrl at vmid = 0.43·vdd during the band search. The tuning curve is steep
+below about 1 V and flattens above it, so vmid sits in the middle of a band in frequency rather
+than at vdd/2, and the band picked there locks on the steep part.
+
+## Calibrator
+
+The replica is vdd-switch-C-vp-R-vss, with R a copy of the trimmed string at the ground end.
+After discharge empties both plates, the charge switch ties C's top plate to vdd. vp jumps to
+nearly vdd and decays through R, so at the end of the 64 ns charge it holds vp = V_A·e^(-T/2τ),
+and the voltage across C is V_A(1 - e^(-T/2τ)). On target vp equals 0.2·V_A, which is the
+comparator's threshold from a ladder on the same vdd. A long τ leaves vp above the threshold
+(cmp high, the SAR clears the bit), a short τ below it. The string's switched segments sit at
+the vss end and carry at most a fraction of vp.
 
 ## Blocks
 
@@ -66,8 +86,8 @@ Without the tail the swing is bounded by the rails, so the frequency no longer f
 current, which fc_bias lets rise 1.75 times from -40 to 110 °C at ff. The band's temperature
 coefficient is 0.05-0.12 MHz/°C. The price is power, 8.8 mW at tt in place of 5.4 mW.
 
-The varactors' control node is fed from vctrl through 257 Ohm with 2 pF to vss, a pole near
-270 MHz. This keeps the tank's ripple at twice the oscillator frequency off vctrl.
+The varactors' control node is fed from vctrl through 450 Ohm with 0.7 pF to vss, a pole near
+300 MHz. This keeps most of the tank's ripple at twice the oscillator frequency off vctrl.
 
 Both CML dividers use one cell at about 0.85 mA each, in place of 1.2 and 0.6 mA. The total is
 the same and one cell serves both. The first stage is AC-coupled to the tank through MIM
@@ -87,3 +107,26 @@ sets the source mirror's drain voltage. Up and down match within 4 % over 0.30-1
   mid-supply raised the pump's charge error, because the steering pairs respond to the start of
   each edge.
 - The tail-less oscillator draws 8.8 mW at tt against the 5.4 mW planned for it.
+
+## Loop bring-up
+
+The loop was first closed on ideal blocks (benches/behavioural), with the plan's values, and
+then on transistor PFD, pump, filter and bias around an ideal oscillator and divider, before
+every block was swapped for transistors. Each step ran benches/loop.py at tt from a 50 ps start
+with a preset band and code.
+
+| step | largest error, last 5 of 40 cycles |
+|---|---|
+| ideal blocks (fc_pll_behavioural.spice) | 7.6 ps |
+| transistor PFD, pump, filter, bias (fc_pll_stage2.spice) | 3.4 ps |
+| every block on transistors, first cut | 18.5 ps from a -38 ps offset |
+
+## References
+
+- Kwang Lee, "Integrated Filter Circuits Design for Mobile Communications" (title translated
+  from Korean), Journal of the Korean Institute of Communications and Information Sciences,
+  2013, section II.2: the time-domain RC tuning principle behind the calibrator.
+- Chan-Young Jeong and Changsik Yoo, "A 2-6 GHz Wide-band CMOS Frequency Synthesizer With Single
+  LC-tank VCO" (title translated from Korean), Journal of the Institute of Electronics Engineers
+  of Korea (SD), 2009, section III.1: the switched-capacitor LC oscillator and its gain across
+  bands.

@@ -97,3 +97,18 @@ decks at the corner named.
   headroom. L 1.5 um brought it to -12.8 ps.
 - Gate delays alone spread the PFD's reset pulse 1.88:1 from ss to ff, against 1.67:1 allowed by
   150-250 ps. An RC stage with a 1.9 kOhm poly resistor in the reset path brought it to 150-247 ps.
+
+## Closed loop
+
+- The first whole transistor loop at tt settled toward the first pump's -38 ps static offset
+  from a 50 ps start, an effective step of 88 ps, and ended at 18.5 ps from that offset. The
+  pump's second pass brought the offset within 10 ps.
+- With the band searched at vctrl = vdd/2 the loop at tt picked band 8 and locked at 1.227 V,
+  where the tuning curve has flattened to about 30 MHz/V. The loop was too slow to settle in 40
+  cycles (26.7 ps). vmid is now 0.43·vdd, the middle of a band in frequency, and the bench
+  searches with the real clamp holding vctrl. Band 7 then locks at 0.73 V.
+- At ff the loop undershot to -31 ps and ended at 26.5 ps. The oscillator's start pulls charge
+  through the varactors and lifts vctrl by about 35 mV, which C2 hands to Cz through R over about
+  20 ns. The open-loop runs read their frequency during that transient, so the preset was about
+  2.5 MHz from the settled lock point and the loop had to move Cz. The open-loop runs now read
+  from 100 ns, and the closed loop starts after the same 100 ns.
