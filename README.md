@@ -22,7 +22,29 @@ pi model outside the drawn block, since the PDK has no inductor model.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/frond_clock.toml` (the CI run of this
+version), each from the bench named, on the schematics. Mismatch rows give the range over 20
+fixed-seed samples at tt.
+
+| row | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| lowest frequency reached | at most 3.90 GHz | 3.674 | 3.490 | 3.878 | vco |
+| highest frequency reached | at least 4.10 GHz | 4.365 | 4.173 | 4.568 | vco |
+| band overlap | at least 30 % of a step | 85.2 | 42.7 | 110.8 | vco |
+| Kvco, mid band (MHz/V) | | 125.8 | 104.8 | 140.2 | vco |
+| vctrl holding 4.0 GHz at -40 / 110 °C (V) | 0.5-1.25 | 0.798 / 0.678 | 0.893 / 0.768 | 0.909 / 0.829 | vco |
+| filter τ after trim | ±8 % | -1.08 | -0.70 | +0.45 | taucal |
+| filter τ after trim, mismatch | ±8 % | -1.15 to +1.72 | | | taucal |
+| sampler ahead of charge switch | at least 0.5 ns | 2.08 | 2.77 | 1.53 | taucal |
+| static phase error before trim | ±30 ps | -9.1 | -14.5 | -5.8 | pfdcp |
+| static phase error, mismatch | ±30 ps | -16.3 to +12.8 | | | pfdcp |
+| pump charge error a cycle (fC) | | 2.46 | 2.56 | 3.66 | pfdcp |
+| divide ratio | 32 ±0.01 % | 32.00003 | 31.99993 | 32.00001 | div |
+| vctrl against vmid, clamp on (mV) | at most 10 | 0.0002 | 0.0004 | 0.0001 | clamp |
+| phase error, last 5 of 40 cycles | at most 20 ps | 1.92 | 4.72 | 9.73 | loop |
+| power | at most 35 mW (tt) | 18.1 | 15.9 | 20.7 | loop |
+| bandwidth, phase margin, lock time, spur, jitter, model agreement | | pending | | | model, budget |
+
 
 Each figure is simulated on the schematics (transistors, with junction areas and estimated wire
 loads). Nothing is drawn yet, and the model, the logic and the jitter budget are not built, so
@@ -62,6 +84,11 @@ On a fresh machine of this kind, from the project's root:
 bash .ci/run          # installs what the project uses, then runs make check
 make check            # the test command: measurement tests, then signoff run
 ```
+
+The whole of `.ci/run` took 65 minutes on this 8-core machine (64 min 38 s, 286 CPU-minutes),
+with other simulations sharing the machine for most of it, against an aim of 30 minutes. The
+longest path is bench loop at each corner (about 35 minutes), of which the 420 ns closed-loop run
+and the open-loop runs of the whole PLL take most.
 
 | target | what it runs |
 |---|---|
