@@ -1,0 +1,85 @@
+// Reference watchdog on the feedback clock, released by the logic clock once the reference is back.
+module fc_ref_watchdog #(
+  parameter int MISS_LIMIT     = 2,   // fb cycles without a reference edge
+  parameter int RELEASE_CYCLES = 16   // logic cycles of returned reference
+) (
+  input  logic fb,
+  input  logic clk,
+  input  logic rst_n,            // logic-domain reset, synchronised
+  input  logic async_rst_n,
+  input  logic ref_toggle,       // toggles on every reference rising edge
+  input  logic div_rst,          // divider held, fb stopped
+  output logic holdover,         // fb domain
+  output logic holdover_seen     // logic domain
+);
+
+  logic       fb_rst_n;
+  logic       watch_rst_n;
+  logic       ref_fall;
+  logic       ref_now;
+  logic       ref_edge;
+  logic [1:0] misses;
+  logic [1:0] primed;            // two real samples taken since the watch was cleared
+  logic       release_fb;
+  logic       release_request;
+  logic [4:0] release_timer;
+
+  // FB DOMAIN
+  fc_sync2 u_fb_reset (.clk(fb), .rst_n(async_rst_n), .d(1'b1), .q(fb_rst_n));
+  fc_sync2 u_release  (.clk(fb), .rst_n(fb_rst_n), .d(release_request), .q(release_fb));
+
+  // The watch is cleared while the divider is held, because the first fb edges after its
+  // release would compare against a sample taken before it stopped.
+  assign watch_rst_n = fb_rst_n & ~div_rst;
+
+  // In lock fb rises within tens of picoseconds of the reference, so the reference toggle is
+  // sampled on the falling edge of fb and has the following half cycle to resolve.
+  always_ff @(negedge fb or negedge watch_rst_n) begin
+    if (!watch_rst_n)
+      ref_fall <= 1'b0;
+    else
+      ref_fall <= ref_toggle;
+  end
+
+  assign ref_edge = ref_fall ^ ref_now;
+
+  always_ff @(posedge fb or negedge watch_rst_n) begin
+    if (!watch_rst_n) begin
+      ref_now  <= 1'b0;
+      primed   <= '0;
+      misses   <= '0;
+      holdover <= 1'b0;
+    end else begin
+      ref_now  <= ref_fall;
+      primed   <= {primed[0], 1'b1};
+
+      if (ref_edge || !primed[1])
+        misses <= '0;
+      else if (misses != 2'(MISS_LIMIT))
+        misses <= misses + 1'b1;
+
+      if (primed[1] && !ref_edge && misses == 2'(MISS_LIMIT - 1))
+        holdover <= 1'b1;
+      else if (release_fb && ref_edge)
+        holdover <= 1'b0;
+    end
+  end
+
+  // LOGIC DOMAIN
+  fc_sync2 u_seen (.clk(clk), .rst_n(rst_n), .d(holdover), .q(holdover_seen));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      release_timer   <= '0;
+      release_request <= 1'b0;
+    end else if (!holdover_seen) begin
+      release_timer   <= '0;
+      release_request <= 1'b0;
+    end else if (release_timer != 5'(RELEASE_CYCLES)) begin
+      release_timer <= release_timer + 1'b1;
+    end else begin
+      release_request <= 1'b1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,124 @@
+import glob
+import json
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+RTL = os.path.join(ROOT, "rtl")
+
+PORTS = {
+    "ref_clk": ("input", 1), "fb": ("input", 1), "tap250": ("input", 1), "rst_n": ("input", 1),
+    "spi_csb": ("input", 1), "spi_sclk": ("input", 1), "spi_mosi": ("input", 1),
+    "spi_miso": ("output", 1), "band": ("output", 4), "code": ("output", 6),
+    "clamp": ("output", 1), "pfd_en": ("output", 1), "div_rst": ("output", 1),
+    "cal_en": ("output", 1), "charge": ("output", 1), "discharge": ("output", 1),
+    "sample": ("output", 1), "latch": ("output", 1), "cmp": ("input", 1), "pd": ("output", 1),
+    "lock": ("output", 1), "lol": ("output", 1), "ref_lost": ("output", 1),
+}
+
+LATCH_CELL = re.compile(r"^\$(dlatch|adlatch|dlatchsr|sr|_DLATCH|_DLATCHSR|_SR)")
+
+ALWAYS_LATCH = """module held (input logic enable, input logic d, output logic q);
+  always_latch if (enable) q <= d;
+endmodule
+"""
+
+INCOMPLETE_COMB = """module held (input logic enable, input logic d, output logic q);
+  always_comb if (enable) q = d;
+endmodule
+"""
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed")
+    return path
+
+
+def sources():
+    files = sorted(glob.glob(os.path.join(RTL, "*.sv")))
+    if not files:
+        pytest.fail("no SystemVerilog files under rtl/")
+    return files
+
+
+def synthesise(files, top, folder):
+    """Run Yosys through read_slang and return its exit code, its log and the netlist or None."""
+    netlist = os.path.join(folder, f"{top}.json")
+    # read_slang lowers an incomplete always_comb to a logic loop rather than a latch, so
+    # check -assert runs before synthesis breaks the loop.
+    script = (f"read_slang {' '.join(files)}; hierarchy -top {top}; proc; check -assert; "
+              f"synth -top {top}; check -assert; write_json {netlist}")
+    run = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True,
+                         timeout=300)
+    log = run.stdout + run.stderr
+    if run.returncode != 0 or not os.path.exists(netlist):
+        return run.returncode, log, None
+    with open(netlist) as handle:
+        return run.returncode, log, json.load(handle)["modules"][top]
+
+
+def latch_cells(module):
+    return sorted(cell["type"] for cell in module["cells"].values() if LATCH_CELL.match(cell["type"]))
+
+
+@pytest.fixture(scope="module")
+def fc_ctrl(tmp_path_factory):
+    code, log, module = synthesise(sources(), "fc_ctrl", str(tmp_path_factory.mktemp("yosys")))
+    assert code == 0 and module is not None, log[-3000:]
+    return module
+
+
+# SYNTHESIS
+
+def test_yosys_synthesises_fc_ctrl_without_latch(fc_ctrl):
+    assert latch_cells(fc_ctrl) == []
+
+
+def test_synthesis_keeps_the_registers(fc_ctrl):
+    flops = [cell for cell in fc_ctrl["cells"].values() if cell["type"].startswith("$_DFF")]
+    assert len(flops) >= 200
+
+
+def test_fc_ctrl_ports_match_the_contract(fc_ctrl):
+    ports = {name: (port["direction"], len(port["bits"])) for name, port in fc_ctrl["ports"].items()}
+    assert ports == PORTS
+
+
+def test_latch_check_finds_an_always_latch(tmp_path):
+    source = tmp_path / "held.sv"
+    source.write_text(ALWAYS_LATCH)
+    code, log, module = synthesise([str(source)], "held", str(tmp_path))
+    assert code == 0 and module is not None, log
+    assert latch_cells(module) == ["$_DLATCH_P_"]
+
+
+def test_check_rejects_an_incomplete_always_comb(tmp_path):
+    source = tmp_path / "held.sv"
+    source.write_text(INCOMPLETE_COMB)
+    code, log, module = synthesise([str(source)], "held", str(tmp_path))
+    assert code != 0 and module is None
+    assert "logic loop" in log
+
+
+# SOURCES AND SIMULATION
+
+def test_one_module_a_file():
+    for path in sources():
+        text = re.sub(r"//[^\n]*", "", open(path).read())
+        modules = re.findall(r"^\s*module\s+(\w+)", text, re.MULTILINE)
+        assert modules == [os.path.basename(path)[:-3]], path
+
+
+def test_icarus_compiles_the_rtl(tmp_path):
+    run = subprocess.run([tool("iverilog"), "-g2012", "-Wall", "-s", "fc_ctrl",
+                          "-o", str(tmp_path / "fc_ctrl.vvp")] + sources(),
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "error" not in (run.stdout + run.stderr).lower()
+    assert (tmp_path / "fc_ctrl.vvp").exists()
