@@ -7,7 +7,7 @@ xcz1 vctrl nz sky130_fd_pr__cap_mim_m3_1 w=55.19 l=55.19
 xcz2 vctrl nz sky130_fd_pr__cap_mim_m3_1 w=55.19 l=55.19
 xcz3 vctrl nz sky130_fd_pr__cap_mim_m3_1 w=55.19 l=55.19
 xr vdd nz vss vss code5 code4 code3 code2 code1 code0 fc_rtrim
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9 ; 0.45 pF, the oscillator's control input adds about 1.1 pF
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3 ; 0.42 pF, the oscillator's control input adds about 1.2 pF
 
 * CLAMP CONTROL
 xpcb clampb clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

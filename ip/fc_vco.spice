@@ -21,10 +21,14 @@ xmd pdio ib_vco vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.35 nf=8 ad=4.64 as=5.8 
 xmpd pdio pdio vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.18 as=4.35 pd=15.58 ps=31.16 ; 1:10 of each pair device, 2 mA each at rest
 
 * VARACTORS
-* Inversion-mode PMOS with source, drain and well on vtune. We use a PMOS here instead of
-* sky130_fd_pr__cap_var_lvt, whose model stops ngspice (log of cosh out of range) in this tank.
-xvar_p vtune tankp vtune vtune sky130_fd_pr__pfet_01v8 w=85 l=0.5 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22 ; sets the band overlap over 0.5-1.25 V
-xvar_n vtune tankn vtune vtune sky130_fd_pr__pfet_01v8 w=85 l=0.5 nf=17 ad=13.05 as=13.05 pd=95.22 ps=95.22
+* PMOS with the gate on the tank, the n-well on vtune, and source and drain at vss. The
+* diffusions never rise above the gate, so the channel cannot invert and the capacitance falls
+* steadily from accumulation into depletion as vtune rises. With the diffusions on vtune as well,
+* the channel inverted above about 1 V and the tuning curve turned over inside the pump's window.
+* We use a PMOS here instead of sky130_fd_pr__cap_var_lvt, whose model stops ngspice (log of
+* cosh out of range) in this tank.
+xvar_p vss tankp vss vtune sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=10.44 as=11.75 pd=76.64 ps=86.22 ; Kvco about 140 MHz/V at vmid, 2 MHz loop bandwidth at every corner
+xvar_n vss tankn vss vtune sky130_fd_pr__pfet_01v8 w=72 l=0.5 nf=16 ad=10.44 as=11.75 pd=76.64 ps=86.22
 
 * CONTROL ISOLATION
 * The varactors pump a 2f current into their common node. This RC keeps it off vctrl, with its
@@ -34,7 +38,7 @@ xrtune vctrl vtune vss sky130_fd_pr__res_high_po w=2.85 l=2.36 ; about 450 Ohm
 xctune vtune vss sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6 ; 0.7 pF
 
 * FIXED CAPACITANCE
-xcfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=16.95 l=16.95 ; centres band 7.5 on 4.0 GHz
+xcfix tankp tankn sky130_fd_pr__cap_mim_m3_1 w=17.50 l=17.50 ; equal reach margin, 4.1 GHz at ss and 3.9 GHz at ff
 
 * BAND BANK
 * Each bank node rests at the tank common mode through its resistor while the bit is low, so the
