@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import concurrent.futures
+import os
 import sys
 
 import numpy as np
@@ -6,6 +8,7 @@ import numpy as np
 sys.path.insert(0, "tools")
 import fcbench  # noqa: E402
 import fcmeas  # noqa: E402
+import pfdcp  # noqa: E402
 
 RESET_CODE = 0b100000
 REF_PERIOD = 1 / 125e6
@@ -14,7 +17,14 @@ EDGE = 40e-12
 SOURCE_OHMS = 150
 STOP = 1.2e-6
 SETTLE = 100e-9
-TMAX = 20e-12
+TMAX = 100e-12                   # only the PFD inputs switch while it is held in reset
+
+# REFERENCE LOST
+LOCK_VCTRL = 0.875
+LOCK_CYCLES = 4                  # aligned edge pairs ahead of the drop
+HOLD = 1e-6
+DROP = 1e-9 + (LOCK_CYCLES - 0.25) * REF_PERIOD    # before the first missing ref edge
+DROOP_TMAX = 100e-12
 
 
 def clock(name, period, vdd):
@@ -42,6 +52,9 @@ xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
 xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 
+* OSCILLATOR CONTROL INPUT
+{pfdcp.oscillator_input(vdd)}
+
 * TOP-LEVEL WIRE LOADS
 cw_vctrl vctrl 0 20f
 cw_fb fb 0 25f
@@ -60,19 +73,101 @@ wrdata clamp.txt v(vctrl) v(vmid) v(up) v(dn)
 """
 
 
-def main():
-    corner = fcbench.Corner()
+def stopping_clock(name, cycles, vdd):
+    points = ["0 0"]
+    for cycle in range(cycles):
+        rise = 1e-9 + cycle * REF_PERIOD
+        fall = rise + REF_PERIOD / 2
+        points.append(f"{rise:.6e} 0 {rise + EDGE:.6e} {vdd} {fall:.6e} {vdd} {fall + EDGE:.6e} 0")
+    return (f"v{name}_src {name}_src 0 pwl({' '.join(points)})\n"
+            f"r{name}_src {name}_src {name} {SOURCE_OHMS}")
+
+
+def droop_deck(corner):
+    # The reference stops after its last edge and the PFD is then held in reset, as in holdover.
+    # fb keeps running because the oscillator does.
+    vdd = corner.vdd
+    stop = DROP + HOLD + 2e-9
+    return f"""vctrl droop with the pfd held in reset near lock, corner {corner.name}
+{corner.includes()}
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+{fcbench.level("pd", False, vdd)}
+{fcbench.levels("code", RESET_CODE, 6, vdd)}
+{fcbench.level("clamp", False, vdd)}
+ven_src en_src 0 pwl(0 {vdd} {DROP:.6e} {vdd} {DROP + EDGE:.6e} 0)
+ren_src en_src en {SOURCE_OHMS}
+
+* BLOCKS
+xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
++ ib_cmp ib_cp fc_bias
+xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
+xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
+xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
+
+* OSCILLATOR CONTROL INPUT
+{pfdcp.oscillator_input(vdd)}
+
+* TOP-LEVEL WIRE LOADS
+cw_vctrl vctrl 0 20f
+cw_fb fb 0 25f
+
+* CLOCKS
+{stopping_clock("ref", LOCK_CYCLES, vdd)}
+{clock("fb", REF_PERIOD, vdd)}
+
+.ic v(vctrl)={LOCK_VCTRL}
+.options method=trap
+.control
+set num_threads=1
+tran {DROOP_TMAX:g} {stop:.6e} 0 {DROOP_TMAX:g}
+wrdata droop.txt v(vctrl) v(en)
+.endc
+.end
+"""
+
+
+def clamp_error(corner):
     fcmeas.run_ngspice(clamp_deck(corner), corner.folder, "clamp")
-    wave = fcmeas.read_wrdata(f"{corner.folder}/clamp.txt", ["vctrl", "vmid", "up", "dn"])
+    wave = fcmeas.read_wrdata(os.path.join(corner.folder, "clamp.txt"), ["vctrl", "vmid", "up", "dn"])
     keep = wave["time"] >= SETTLE
     if np.count_nonzero(keep) < 100:
         raise fcmeas.MeasureError("clamp: too few samples after the settling time")
     error = wave["vctrl"][keep] - wave["vmid"][keep]
-    pulses = max(wave["up"].max(), wave["dn"].max())
+    return np.max(np.abs(error)), np.mean(wave["vmid"][keep]), max(wave["up"].max(), wave["dn"].max())
 
-    print(f"clamp_err_mv = {np.max(np.abs(error)) * 1e3:.5f}")
-    print(f"vmid_v = {np.mean(wave['vmid'][keep]):.4f}")
+
+def droop(wave, vdd, hold=HOLD):
+    """Change of vctrl over hold from the fall of en."""
+    falls = fcmeas.crossings(wave["time"], wave["en"], vdd / 2, "fall")
+    if falls.size != 1:
+        raise fcmeas.MeasureError(f"droop: en falls {falls.size} times, not once")
+    start = falls[0]
+    if start + hold > wave["time"][-1]:
+        raise fcmeas.MeasureError("droop: the run ends before the hold does")
+    return float(np.interp(start + hold, wave["time"], wave["vctrl"])
+                 - np.interp(start, wave["time"], wave["vctrl"]))
+
+
+def vctrl_droop(corner):
+    fcmeas.run_ngspice(droop_deck(corner), corner.folder, "droop")
+    wave = fcmeas.read_wrdata(os.path.join(corner.folder, "droop.txt"), ["vctrl", "en"])
+    return droop(wave, corner.vdd)
+
+
+def main():
+    corner = fcbench.Corner()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        clamped = pool.submit(clamp_error, corner)
+        held = pool.submit(vctrl_droop, corner)
+        error, vmid, pulses = clamped.result()
+        change = held.result()
+
+    print(f"clamp_err_mv = {error * 1e3:.5f}")
+    print(f"vmid_v = {vmid:.4f}")
     print(f"pfd_out_max_v = {pulses:.4f}")
+    print(f"droop_mv = {change * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -7,20 +7,41 @@ import numpy as np
 sys.path.insert(0, "tools")
 import fcbench  # noqa: E402
 import fcmeas  # noqa: E402
+import pump  # noqa: E402
 
 RESET_CODE = 0b100000
-VCTRL_POINTS = (0.5, 0.6875, 0.875, 1.0625, 1.25)
+# The lock window reaches about 0.39 V at ss when a part sits half a step and a count below
+# its band and then heats up, so the lowest point lies under the pump's 0.5 V.
+VCTRL_POINTS = (0.4, 0.6375, 0.875, 1.0625, 1.25)
 MID_VCTRL = 0.875
-OFFSETS_PS = (-60.0, 0.0, 60.0)             # ref minus fb
+OFFSET_SPAN_PS = 60.0                        # ref minus fb, second point beside 0
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
 EDGE = 40e-12
 SOURCE_OHMS = 150
-TMAX = 5e-12
+
+# TIME STEP
+# The tight truncation and relative tolerances let the step grow to 50 ps between edges while
+# the net charge stays within about 0.05 fC of a run at a 2 ps step. The default tolerances
+# need a 5 ps step and still err by 0.2 fC.
+TMAX = 50e-12
+TMAX_WAVEFORM = 5e-12
+SPICE_OPTIONS = "method=trap trtol=1 reltol=1e-4"
+
 COUNT_START = 6e-9                           # mid-cycle, after the first edge pair settles
 COUNT_CYCLES = 2
 MATCH_LIMIT_PCT = 4.0
-SWEEP_STEP = 0.0125
+SWEEP_LOW = 0.3
+SWEEP_HIGH = 1.45
+
+
+def oscillator_input(vdd):
+    # The oscillator is instanced for its control input alone. Its tank nodes are tied together
+    # through small resistors, so the pair sits at its own common mode and cannot oscillate.
+    return f"""{fcbench.levels("band", 0, 4, vdd)}
+xvco vdd 0 tankp tankn vctrl {fcbench.bus_nodes("band", 4)} ib_vco fc_vco
+rtie_p tankp tank_cm 10
+rtie_n tankn tank_cm 10"""
 
 
 def bias_and_filter(corner, code=RESET_CODE):
@@ -36,6 +57,9 @@ vsense vcp vctrl 0
 xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 {fcbench.level("clamp", False, corner.vdd)}
 
+* OSCILLATOR CONTROL INPUT
+{oscillator_input(corner.vdd)}
+
 * TOP-LEVEL WIRE LOADS
 cw_vctrl vctrl 0 20f
 cw_fb fb 0 25f"""
@@ -47,7 +71,7 @@ def clock(name, delay, vdd):
             f"r{name}_src {name}_src {name} {SOURCE_OHMS}")
 
 
-def charge_deck(corner, vctrl, offset_ps, waveform=None, code=RESET_CODE):
+def charge_deck(corner, vctrl, offset_ps, waveform=None, code=RESET_CODE, tmax=TMAX):
     stop = COUNT_START + COUNT_CYCLES * PERIOD + 1e-9
     save = ""
     if waveform:
@@ -63,45 +87,12 @@ def charge_deck(corner, vctrl, offset_ps, waveform=None, code=RESET_CODE):
 {fcbench.level("en", True, corner.vdd)}
 
 .ic v(vctrl)={vctrl}
-.options method=trap
+.options {SPICE_OPTIONS}
 .control
 set num_threads=1
-tran {TMAX:g} {stop:.6e} 0 {TMAX:g}
+tran {tmax:g} {stop:.6e} 0 {tmax:g}
 meas tran qnet integ i(vsense) from={COUNT_START:.6e} to={COUNT_START + COUNT_CYCLES * PERIOD:.6e}
 {save}
-.endc
-.end
-"""
-
-
-def current_deck(corner):
-    # Static levels on the switch inputs, vctrl swept by a source: up alone, then down alone.
-    vdd = corner.vdd
-    points = np.arange(0.3, 1.45 + SWEEP_STEP / 2, SWEEP_STEP)
-    return f"""pump currents against vctrl, corner {corner.name}
-{corner.includes()}
-
-{bias_and_filter(corner).replace("vsense vcp vctrl 0", "vsense vcp vforce 0")
-                         .replace("en ref fb up upb dn dnb fc_pfd", "en ref fb pfd_up pfd_upb pfd_dn pfd_dnb fc_pfd")}
-vforce vforce 0 {MID_VCTRL}
-vup up 0 {vdd}
-vupb upb 0 0
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-vref ref 0 0
-vfb fb 0 0
-ven en 0 0
-
-.control
-set num_threads=1
-dc vforce {points[0]:.4f} {points[-1]:.4f} {SWEEP_STEP}
-wrdata icp_up.txt i(vsense)
-alter vup 0
-alter vupb {vdd}
-alter vdn {vdd}
-alter vdnb 0
-dc vforce {points[0]:.4f} {points[-1]:.4f} {SWEEP_STEP}
-wrdata icp_dn.txt i(vsense)
 .endc
 .end
 """
@@ -113,20 +104,28 @@ def net_charge(corner, vctrl, offset_ps, code=RESET_CODE):
     return fcmeas.read_figures(log, ["qnet"])["qnet"] / COUNT_CYCLES
 
 
-def lock_offset(corner, vctrl, pool, code=RESET_CODE):
-    charges = list(pool.map(lambda offset: net_charge(corner, vctrl, offset, code), OFFSETS_PS))
-    return fcmeas.zero_crossing(OFFSETS_PS, charges)
+def lock_offset(corner, vctrl, pool=None, code=RESET_CODE):
+    # Net charge bends where up and down swap as the longer pulse, near zero offset, and is
+    # straight on either side. The run at zero picks the side, so the two runs are sequential
+    # and a caller's pool spreads vctrl points instead.
+    centre = net_charge(corner, vctrl, 0.0, code)
+    if centre == 0:
+        return 0.0
+    side = OFFSET_SPAN_PS if centre > 0 else -OFFSET_SPAN_PS
+    beside = net_charge(corner, vctrl, side, code)
+    points = sorted([(0.0, centre), (side, beside)])
+    return fcmeas.zero_crossing([point[0] for point in points], [point[1] for point in points])
 
 
 def static_offset(corner, code, vctrl):
     """Reference minus feedback offset of zero net pump charge, in seconds, at one vctrl."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        return lock_offset(corner, vctrl, pool, code) * 1e-12
+    return lock_offset(corner, vctrl, code=code) * 1e-12
 
 
 def charge_error(corner, offset_ps):
     path = f"{corner.folder}/qerr.txt"
-    fcmeas.run_ngspice(charge_deck(corner, MID_VCTRL, offset_ps, waveform=path), corner.folder, "qerr")
+    deck = charge_deck(corner, MID_VCTRL, offset_ps, waveform=path, tmax=TMAX_WAVEFORM)
+    fcmeas.run_ngspice(deck, corner.folder, "qerr")
     wave = fcmeas.read_wrdata(path, ["i"])
     worst_span = 0.0
     for cycle in range(COUNT_CYCLES):
@@ -141,11 +140,13 @@ def charge_error(corner, offset_ps):
 
 
 def pump_currents(corner):
-    fcmeas.run_ngspice(current_deck(corner), corner.folder, "currents")
-    up = fcmeas.read_wrdata(f"{corner.folder}/icp_up.txt", ["i"])
-    down = fcmeas.read_wrdata(f"{corner.folder}/icp_dn.txt", ["i"])
+    # The pump bench's deck, swept wider to find the matched window.
+    deck = pump.deck(corner, pump.support_includes(corner.netlist), SWEEP_LOW, SWEEP_HIGH)
+    fcmeas.run_ngspice(deck, corner.folder, "currents")
+    up = fcmeas.read_wrdata(f"{corner.folder}/pump_up.txt", ["i"])
+    down = fcmeas.read_wrdata(f"{corner.folder}/pump_dn.txt", ["i"])
     vctrl = up["time"]
-    if not np.allclose(vctrl, down["time"]):
+    if vctrl.size != down["time"].size or not np.allclose(vctrl, down["time"]):
         raise fcmeas.MeasureError("currents: sweeps differ")
     i_up = up["i"]
     i_down = -down["i"]
@@ -171,19 +172,22 @@ def matched_window(vctrl, mismatch):
 
 def main():
     corner = fcbench.Corner()
-    vctrl, i_up, i_down, mismatch = pump_currents(corner)
-    at = lambda value, data: float(np.interp(value, vctrl, data))
-    window_low, window_high = matched_window(vctrl, mismatch)
-
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        offsets = [lock_offset(corner, point, pool) for point in VCTRL_POINTS]
-    mid_offset = offsets[VCTRL_POINTS.index(MID_VCTRL)]
-    qerr = charge_error(corner, mid_offset)
-
+        offsets = list(pool.map(lambda point: lock_offset(corner, point), VCTRL_POINTS))
     for point, offset in zip(VCTRL_POINTS, offsets):
         label = f"{point:g}".replace(".", "p")
         print(f"spe_{label}v_ps = {offset:.3f}")
     print(f"spe_ps = {fcmeas.worst(offsets):.3f}")
+
+    # Mismatch samples are judged on spe_ps alone.
+    if corner.seed:
+        return
+
+    vctrl, i_up, i_down, mismatch = pump_currents(corner)
+    at = lambda value, data: float(np.interp(value, vctrl, data))
+    window_low, window_high = matched_window(vctrl, mismatch)
+    qerr = charge_error(corner, offsets[VCTRL_POINTS.index(MID_VCTRL)])
+
     print(f"icp_up_ua = {at(MID_VCTRL, i_up) * 1e6:.2f}")
     print(f"icp_dn_ua = {at(MID_VCTRL, i_down) * 1e6:.2f}")
     ends = [at(VCTRL_POINTS[0], mismatch), at(VCTRL_POINTS[-1], mismatch)]
