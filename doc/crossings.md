@@ -29,8 +29,8 @@ on the schematics, without mismatch.
   filter with a 0.42 pF C2.
 - Bench div ran its three simulations two at a time instead of three, which changes only its
   run time.
-- Bench vco has not been run at the crossings, because the oscillator was still being
-  redesigned when these runs were made.
+- Bench vco ran once at each crossing after the other benches, on the same oscillator and
+  filter (one `signoff sim crossings/frond_clock_crossings.toml vco` a crossing).
 
 ## Rows
 
@@ -43,7 +43,7 @@ on the schematics, without mismatch.
 | cal_holdoff (ns) | at least 0.5 | 2.69 | 2.13 | 2.38 | 1.84 |
 | pump_match (%) | ±4 | -3.74 | -3.82 | -2.93 | -2.82 |
 
-Every row is met at every crossing. Three of them are close to their limit:
+Every block row in the table above is met at every crossing. Three of them are close to their limit:
 
 - The static phase error at slow_cold is -27.1 ps at vctrl 1.25 V, against -7.7 ps at
   1.0625 V, so it rises steeply at the top of the window. The pump match is at its worst at the
@@ -53,6 +53,37 @@ Every row is met at every crossing. Three of them are close to their limit:
   (ff), so each of these crossings takes about 0.8 % more of the 4 % allowed.
 - The trim codes reach 8 (ff_passives_high) and 57 (ss_passives_low) of 0 to 63, which leaves
   6 to 8 codes of trim range at the crossings.
+
+## Oscillator
+
+| row | limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| vco_reach_low (GHz) | at most 3.90 | 3.444 | 3.870 | 3.840 | 3.464 |
+| vco_reach_high (GHz) | at least 4.10 | 4.141 | 4.580 | 4.527 | 4.170 |
+| vco_band_overlap (%) | at least 30 | 116.7 | 152.8 | 171.7 | 94.3 |
+| vco_start_cold, vco_start_hot | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| vco_drift_cold (V) | 0.5 to 1.25 | 0.629 | 0.806 | 0.762 | 0.811 |
+| vco_drift_hot (V) | 0.5 to 1.25 | **0.498** | 0.726 | 0.682 | 0.646 |
+| vco_steep_margin (MHz) | at least 0 | 6.5 | 18.1 | 32.8 | 18.2 |
+
+| figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| vmid_v | 0.725 | 0.726 | 0.762 | 0.766 |
+| kvco_mhz_v at vmid (min, max over the lock window) | 152.4 (125.5, 153.1) | 151.4 (122.4, 155.7) | 148.1 (139.1, 148.3) | 139.8 (119.6, 140.8) |
+| swing_min_v (tank, differential peak to peak) | 2.62 | 2.78 | 3.05 | 2.90 |
+| power_mw | 7.07 | 9.91 | 9.16 | 8.86 |
+| CPU time (s) | 477 | 366 | 424 | 449 |
+
+One row misses at a crossing. At slow_cold the band picked at -40 °C needs 0.498 V to hold
+4.0 GHz once heated to 110 °C, 2 mV under the pump's 0.5 V window. The band was picked with the
+clamp's vmid at 0.725 V, and the tuning moves 0.13 V over the 150 °C. The pump still matches
+within 4 % down to 0.30 V at this crossing (pfdcp.match_window_low_v), so the loop holds lock
+there, but the row is missed and stands in signoff/pending.
+
+The tank swing at fast_hot_low is 2.78 V differential, well above the 0.8 V at which bench div
+drives the divider at that crossing, so the divider's lost sensitivity below 0.6 V does not
+reach the loop. The divider is still listed until bench div drives it with the oscillator's own
+swing.
 
 ## Other figures
 
