@@ -30,7 +30,7 @@ module fc_ctrl (
   localparam logic [5:0] RESET_CODE = 6'd32;
 
   logic                 clk;              // ref_clk / 2
-  logic                 ref_toggle;
+  logic [1:0]           ref_gray;
   logic                 logic_rst_n;
   logic [GRAY_BITS-1:0] gray_rise;
   logic [GRAY_BITS-1:0] gray_fall;
@@ -83,12 +83,13 @@ module fc_ctrl (
       clk <= ~clk;
   end
 
-  // A second toggle keeps the logic clock net off the watchdog's data pin.
+  // A two-bit Gray count of reference edges for the watchdog, kept off the logic clock net. A
+  // single toggle reads as no edge when a slow fb cycle holds two reference edges.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n)
-      ref_toggle <= 1'b0;
+      ref_gray <= 2'b00;
     else
-      ref_toggle <= ~ref_toggle;
+      ref_gray <= {ref_gray[0], ~ref_gray[1]};
   end
 
   fc_sync2 u_reset (.clk(clk), .rst_n(rst_n), .d(1'b1), .q(logic_rst_n));
@@ -222,7 +223,7 @@ module fc_ctrl (
     .clk(clk),
     .rst_n(logic_rst_n),
     .async_rst_n(rst_n),
-    .ref_toggle(ref_toggle),
+    .ref_gray(ref_gray),
     .div_rst(div_rst),
     .holdover(holdover),
     .holdover_seen(holdover_seen));

@@ -7,7 +7,7 @@ module fc_ref_watchdog #(
   input  logic clk,
   input  logic rst_n,            // logic-domain reset, synchronised
   input  logic async_rst_n,
-  input  logic ref_toggle,       // toggles on every reference rising edge
+  input  logic [1:0] ref_gray,   // Gray count of reference rising edges
   input  logic div_rst,          // divider held, fb stopped
   output logic holdover,         // fb domain
   output logic holdover_seen     // logic domain
@@ -15,8 +15,8 @@ module fc_ref_watchdog #(
 
   logic       fb_rst_n;
   logic       watch_rst_n;
-  logic       ref_fall;
-  logic       ref_now;
+  logic [1:0] ref_fall;
+  logic [1:0] ref_now;
   logic       ref_edge;
   logic [1:0] misses;
   logic [1:0] primed;            // two real samples taken since the watch was cleared
@@ -32,20 +32,21 @@ module fc_ref_watchdog #(
   // release would compare against a sample taken before it stopped.
   assign watch_rst_n = fb_rst_n & ~div_rst;
 
-  // In lock fb rises within tens of picoseconds of the reference, so the reference toggle is
-  // sampled on the falling edge of fb and has the following half cycle to resolve.
+  // In lock fb rises within tens of picoseconds of the reference, so the reference count is
+  // sampled on the falling edge of fb and has the following half cycle to resolve. One bit
+  // changes an edge, so a sample in the aperture reads the old or the new count.
   always_ff @(negedge fb or negedge watch_rst_n) begin
     if (!watch_rst_n)
-      ref_fall <= 1'b0;
+      ref_fall <= 2'b00;
     else
-      ref_fall <= ref_toggle;
+      ref_fall <= ref_gray;
   end
 
-  assign ref_edge = ref_fall ^ ref_now;
+  assign ref_edge = ref_fall != ref_now;
 
   always_ff @(posedge fb or negedge watch_rst_n) begin
     if (!watch_rst_n) begin
-      ref_now  <= 1'b0;
+      ref_now  <= 2'b00;
       primed   <= '0;
       misses   <= '0;
       holdover <= 1'b0;
