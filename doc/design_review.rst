@@ -20,22 +20,24 @@ entry says so and the part stands in ``signoff/pending``.
        of margin, and a 40-cycle run ends near 40 ps.
      - blocks lock
      - Icp 300 uA, Kvco 110 MHz/V, R 13.0 kOhm, Cz 24.5 pF, C2 1.63 pF.
-     - Bench loop at tt (row lock_transistors_typical). Rows bandwidth and phase_margin wait for
-       the model.
+     - Bench loop at tt (row lock_transistors_typical). Bench model at tt, ss and ff (rows
+       bandwidth and phase_margin, worst over the lock window).
    * - DR-2
      - During a band count the pump pushes about Icp/2 into the clamp's vmid ladder and moves
        vctrl by 0.45 V, so bands near the target are misjudged.
      - blocks lock
      - The PFD is held in reset while clamp is high, and vmid is buffered.
      - Bench clamp: clamp high, pfd_en low, PFD fed 125 and 126 MHz, vctrl held to vmid
-       (row clamp_hold). The logic bench check of pfd_en waits for the logic.
+       (row clamp_hold). Bench logic checks in every case that pfd_en is never high while
+       clamp is high.
    * - DR-3
      - At ss a one-sided binary search stops a step and a count from the target and needs vctrl
        below the pump's window.
      - blocks lock
      - Count from an aligned divider start, nearest-band check on both edges of tap250, bands
        span at least 2.5 steps.
-     - Not built yet: model cold-start cases and a logic case at the band boundary.
+     - Bench logic cases band_boundary and cold_tt_minus20 to cold_tt_plus20. Bench model's
+       lock_us takes the worst of three cold starts with the target half a step either side.
    * - DR-4
      - The varactor swing shrinks from 1.69 to 1.24 steps at ss, leaving 24 % overlap.
      - misses a row
@@ -46,19 +48,21 @@ entry says so and the part stands in ``signoff/pending``.
        slips a cycle every few microseconds.
      - unsafe state
      - Running sum of count errors over back-to-back windows, lol at plus or minus 2.
-     - Not built yet: logic bench cases.
+     - Bench logic cases railed (25 and 4 MHz off each way) and band_off.
    * - DR-6
      - The reference stops in lock, the logic clock stops with lock still high and the SPI is
        unreachable.
      - unsafe state
      - fb-clocked watchdog, SPI shift register on sclk.
-     - Not built yet: logic bench case.
+     - Bench logic case ref_stop, including a read answered over sclk with the reference
+       stopped.
    * - DR-7
      - An SPI read at 10 MHz through 62.5 MHz sampling returns a shifted bit in about a third of
        the phases.
      - unsafe state
      - Shift register on sclk, MISO launched on the falling edge, request and acknowledge.
-     - Not built yet: logic bench case and flow slack.
+     - Bench logic case spi_phase (16 phases, miso held 10 ns around each rising sclk edge).
+       The flow's slack is not built yet.
    * - DR-8
      - Bypass switches at vctrl in the filter and at 1.0-1.7 V in the replica differ in
        resistance, so the filter lands near +10 % after trim.
@@ -77,18 +81,19 @@ entry says so and the part stands in ``signoff/pending``.
      - misses a row
      - 50 ps start, lock voltage and states from an open-loop run at the same step, first reference
        edge placed from the predicted feedback edge.
-     - Bench loop (rows lock_transistors_typical, lock_transistors); model_agreement waits for the
-       model.
+     - Bench loop (rows lock_transistors_typical, lock_transistors, model_agreement).
    * - DR-11
      - Short pump source devices at ss move up against down by 12-23 % over vctrl, 29-58 ps.
      - misses a row
      - Source devices of L 1 um or more, up and down within 4 % over the window.
-     - Bench pfdcp over five vctrl points (rows static_phase_error and its mismatch row).
+     - Bench pfdcp over five vctrl points from 0.4 to 1.25 V (rows static_phase_error and its
+       mismatch row).
    * - DR-12
      - With Icp tripled the pump's disturbance charge grows on the same C2.
      - erodes margin
      - Pump charge error under 3 fC a cycle, design target -55 dBc.
-     - Bench pfdcp prints the charge error. Row ref_spur waits for the model and the drawn pump.
+     - Bench pfdcp prints the charge error. Bench model prints spur_dbc from the schematic
+       pump. Row ref_spur waits for the drawn pump.
 
 Second reading
 --------------
@@ -115,7 +120,7 @@ the blocks as built.
        resistance. The SAR sets the bit under test and keeps it when cmp is low. The model must
        take vp as V_A·e^(-T/2τ).
      - Bench taucal runs the SAR by that rule on the transistors, and fails on an end code.
-       The model and the logic are not built yet.
+       Bench logic checks every SAR decision against cmp, and fault_logic reverses it.
    * - DR-14
      - Once charge falls the replica's R pulls vp to vss within a few ns, so a sample taken a
        logic cycle after charge falls reads about 2 % of vp, and 0.3 ns of skew between the two
@@ -176,3 +181,149 @@ reported. One held and two rested on a topology that the notes did not then desc
      - No change. vp is the node between C and R and decays from V_A, so it reads
        V_A·e^(-T/2τ), which is 0.2·V_A on target.
      - Bench taucal, which fails on an end code.
+
+Review of the first loop as built
+---------------------------------
+
+One reader with the specification, the plan, these notes and the netlists worked by hand
+calculation on the committed bench results. Nothing was simulated in that reading. Five faults
+and two further findings were reported, and all were taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-19
+     - Above about 0.9 V each band flattens to 35-70 MHz/V. At ss a band has only about 20 MHz
+       of steep tuning above vmid, so a part whose target sits half a step and a count above
+       its band locks near 1.1 V at about 35 MHz/V. The crossover falls by half or more, and
+       cooling by 150 °C after calibration rails vctrl.
+     - blocks lock over temperature, misses bandwidth and phase margin
+     - The varactors' source and drain move from vtune to vss, so the channel never inverts
+       and Kvco stays within 102-160 MHz/V over every lock window. Kvco·Icp·R now spreads 1.05:1
+       over the corners. The varactor is 72 um, the fixed capacitor 17.5 um, and fc_lpf's C2
+       0.42 pF for the larger control input.
+     - Bench vco at tt, ss and ff (row vco_steep_margin: 26.4, 4.2 and 22.0 MHz), from nine
+       vctrl points a band over 0.3-1.25 V with the band picked at the clamp's vmid. Rows
+       bandwidth and phase_margin in bench model hold the worst over the lock window.
+   * - DR-20
+     - The model started at the transistors' lock voltage turns any error of its tuning table
+       there into a frequency step. 1 MHz opens a 14.5 ps gap at tt, 29 % of the 50 ps step.
+     - misses model agreement
+     - The model starts at its own equilibrium with the same 50 ps error and filter charge. The
+       table's offset and slope at the lock point come from the open-loop transistor runs.
+     - Bench loop (row model_agreement at tt, ss and ff).
+   * - DR-21
+     - With the reference gone dn stays set, and vctrl falls to the pump's floor in about 5 ns,
+       long before a 16-cycle watchdog. The lock detector's running sum never returns within
+       ±1 afterwards.
+     - unsafe state
+     - An fb-domain watchdog holds the PFD in reset after two fb cycles without a reference
+       edge, raises ref_lost and lol, and releases after the logic has counted the reference
+       again. The running sum is cleared when lol rises or the loop is enabled.
+     - Bench logic case ref_stop: within three fb cycles pfd_en is low, ref_lost and lol are
+       high and lock is low, vctrl holds within 2 mV, pfd_en returns only after the reference
+       is counted again, and lock returns. Bench clamp's second run holds the transistor PFD in
+       reset near lock for 1 us (droop_mv +1.47, +1.63, +0.32 mV at tt, ss, ff).
+   * - DR-22
+     - In lock fb and ref rise within tens of ps, so a watchdog or counter that samples one on
+       the other's rising edge sits in the aperture, and a binary count read mid-increment
+       jumps the running sum by up to 128.
+     - unsafe state
+     - A two-bit Gray count of reference edges is sampled on fb's falling edge. Counts cross
+       from tap250 in Gray code, and a window's count is the difference of two snapshots.
+     - Bench logic case fb_align at 0, +30 and -30 ps with 10 ps of edge jitter: no lol, lock
+       holds, COUNT reads 511 to 513. The zero-delay simulation cannot show metastability, so
+       the Gray crossing rests on the design itself.
+   * - DR-23
+     - The replica was trimmed with the hold capacitor on vp through the whole charge. Raising
+       sample only in the last logic cycle trims 3.8 % long, and a discharge on or before the
+       latch edge drains vhold.
+     - erodes margin, a wrong bit
+     - sample is high from before discharge falls until charge falls, latch rises one logic
+       cycle later and discharge no earlier than the cycle after latch
+       (benches/cal_edges.csv).
+     - Bench taucal: seven back-to-back periods built from benches/cal_edges.csv in one
+       transient, cmp read and the code changed on the cycle-2 edge, sample 0.3 ns late and
+       early (tau_err_pct -1.08, -0.70, +0.45 % at tt, ss, ff). Bench logic checks the RTL's
+       edges against the same file cycle by cycle in every cold start.
+   * - load
+     - Benches pfdcp and clamp loaded the pump with fc_lpf alone, without the oscillator's
+       control input (about 1.1 pF behind 450 Ω) that sits on vctrl in the loop.
+     - a bench short of its load
+     - Both benches carry an fc_vco instance on vctrl, its tank held at its own common
+       mode so that it cannot oscillate.
+     - Benches pfdcp and clamp at tt, ss and ff (rows static_phase_error and clamp_hold).
+   * - cost
+     - CI took 65 minutes and 286 CPU-minutes on 8 cores, which a 2-core machine could not
+       finish within CI's 120 minutes.
+     - CI cannot land
+     - pfdcp takes two charge runs a point at a 50 ps step and prints only spe_ps in a
+       mismatch sample, taucal runs seven periods in one transient, vco steps vctrl in one run a
+       band, and bench loop takes its preset from the model with at most two open-loop runs.
+     - The clean-clone CI run recorded in the README (CPU-minutes and wall time).
+
+Review of the oscillator change and the logic
+---------------------------------------------
+
+The accumulation-mode varactor changed the architecture, so the design as built was read again
+by one reader with no part in it, with the specification, the plan and a summary of the
+changes and their bench figures. The reader worked by hand calculation and small python3 loop
+models, and simulated the pump's DC currents at ss at both temperature ends, the clamp's
+start-up at ss and 1.71 V at both ends, and band 8 of the oscillator at ss without its loads.
+Four faults were reported. One was mended and three are open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-24
+     - At ss, -40 °C and 1.71 V the clamp buffer's tail sits at 25 mV and slews at about
+       10 uA. From a discharged Cz, vctrl is 0.25 V when the first search window opens and
+       0.64 V when it closes, against vmid 0.724 V. Band 8 then reads about 42 MHz low, and the
+       search can end one band from the nearest, leaving the lock point near 0.30 V after heating.
+     - erodes margin
+     - Open. A longer wait before the first count (128 logic cycles) or more headroom in the
+       buffer's tail. Listed as clamp_slew_slow_cold.
+     - The slow_cold crossing of bench clamp does not start from a discharged Cz yet.
+   * - DR-25
+     - The lock window runs under the pump's stated 0.5-1.25 V window at every corner (low edge
+       0.39 V at ss, 0.42 V at tt, 0.46 V at ff). The pump matched within 2.5 % at 0.40 V, ss,
+       110 °C, but nothing tested it there.
+     - erodes margin
+     - Bench pfdcp's lowest point moves from 0.5 to 0.4 V. The pump matches within 4 % from
+       0.30-0.36 V up at every corner and crossing (pfdcp.match_window_low_v).
+     - Bench pfdcp (rows static_phase_error and its mismatch row, 11.9 ps at 0.4 V, ss).
+   * - DR-26
+     - The divider runs free after the last search window, so the PFD is enabled at a random fb
+       phase. When fb trails by 2 ns or more the first closed window is 2-4 counts off, and lol
+       rises about 1 us after release and stays up until lock (11 of 15 starts in an event
+       model). The phase is within 20 ps 1.5 us after release.
+     - none
+     - Open. A div_rst pulse at loop enable released on a reference edge, or lol armed only
+       after the first lock. Listed as lol_at_acquisition.
+     - Bench logic's cold starts do not yet assert that lol stays low before the first lock.
+   * - DR-27
+     - Every register sits on the logic clock, which stops with the reference. A write during a
+       reference loss is carried out late, later frames are dropped, and a read returns the last
+       word read, which may still show lock.
+     - none
+     - Open. The lock and ref_lost pins stay correct, because they are gated in the fb domain,
+       and rst_n still forces pd. Listed as spi_during_reference_loss.
+     - Bench logic case ref_stop covers a read issued before the loss.
+
+The same reading found that the bandwidth spans 1.60-2.39 MHz at ss over the lock window
+(computed from the plan's loop values with the measured Kvco window), that the Gray counters
+and the running sum stay within ±1 in lock, that the SAR's edges match benches/cal_edges.csv,
+and that no false holdover can occur while fb is above about 83 MHz.
+

@@ -57,6 +57,18 @@ decks at the corner named.
 - The tail-less core first missed the band overlap at ss (29.4 %), because Kvco fell to
   94 MHz/V there. The varactors were widened to 85 um and the fixed capacitor cut, for 43 % at ss.
 
+- The varactors' source and drain sat on vtune with the n-well, so the channel inverted once
+  vtune rose above about 1 V and every band flattened and turned over above 0.9-1.25 V
+  (35-70 MHz/V, then negative). A part whose target sat above its band locked on the flat top
+  with half the crossover (DR-19). Source and drain now sit at vss, so the varactor moves only
+  between accumulation and depletion and Kvco stays within 102-160 MHz/V over every lock window.
+  Of the widths tried (85, 64 and 72 um) 64 um left ss -2 MHz short of the steep window, and
+  72 um with a 17.5 um fixed capacitor was kept.
+- With 2 ns of settling a step, the stepped tuning run at ss still read the frequency moving by
+  0.6 MHz, because the isolation RC with the varactor junctions is about 1 ns. Each step now
+  settles 3 ns. The 2 ns count holds 7-9 edges in the lowest bands, so the bench takes 6 edges as
+  its least.
+
 ## Bias
 
 - The first start-up circuit sensed nb with a weak inverter and stuck at about 1.4 uA at ss and
@@ -112,3 +124,43 @@ decks at the corner named.
   20 ns. The open-loop runs read their frequency during that transient, so the preset was about
   2.5 MHz from the settled lock point and the loop had to move Cz. The open-loop runs now read
   from 100 ns, and the closed loop starts after the same 100 ns.
+
+## Benches
+
+- Bench taucal's hold-off window (3 ns either side) missed the replica's charge switch opening
+  at ss, 3.2 ns after charge falls. The window is now 3 ns before and 8 ns after.
+- The `stop when time` conditions of taucal's back-to-back run stayed active in the following
+  .ac, and every point failed with "time: no such node". They are cleared with `delete all`.
+- Sampling pfdcp's net charge at ±30 ps across its bend at zero offset erred by 2 ps. A run at
+  0 ps now picks the side of the second point.
+- A 20 ps step at default tolerances moved pfdcp's net charge by 0.8 fC (1.8 ps). A 50 ps
+  step with trtol=1 and reltol=1e-4 stays within 0.05 fC of a 2 ps reference.
+- The pump current sweep took 100-200 s at ff with the PFD, the filter and unloaded bias
+  outputs in the deck. A deck of the pump and its bias alone gives the same currents in 8 s.
+
+## Logic and model
+
+- Every analog-facing output first came from a pair of non-blocking assignments (a default,
+  then an override), which gave zero-width pulses that the model's edge-sensitive code saw.
+  Each such output is now a single flop assigned once an edge.
+- On a restart from the closed loop, clamp rose on the same edge on which pfd_en fell, and a
+  check at the clamp edge saw both high. clamp now rises one cycle later.
+- The watchdog first compared two registered samples and raised holdover three fb cycles after
+  the first missing reference edge. It now compares the falling-edge sample with the one before.
+- Stale fb samples taken before div_rst stopped the divider could raise a false holdover once
+  fb restarted. The watch is cleared while div_rst is high and waits for two real samples.
+- With the tt table moved up by 10 MHz the band search repeated forever. The watchdog sampled a
+  single reference toggle on fb's falling edge. After an aligned divider start those edges sit on
+  the reference edges, and a slow fb cycle that holds two reference edges reads as no edge, so
+  two misses restarted the sequence every time. The watchdog now samples a two-bit Gray count of
+  reference edges, which an fb cycle holding two edges still changes.
+- In Icarus an asynchronous reset acts only on an edge. A bench that held rst_n low (or csb high)
+  from time 0 left the flops unknown, so the benches drive both from unknown a picosecond in.
+- The SPI master first sampled miso on the rising sclk edge itself, and zero-delay simulation
+  then passed a miso launched on the rising edge. It samples 10 ns before the edge and checks
+  10 ns after.
+- A 25 MHz rail is 3.2 counts a window, so a per-window lol check also catches it. A 4 MHz
+  slip (half a count a window) was added to the railed case, and a per-window detector fails it.
+- The model took 37 s for a 20 us cold start with 20 ps sub-steps when lock sat on a table point.
+  Cutting the phase path exactly at the table points brought it to 3 s.
+
