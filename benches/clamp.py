@@ -26,6 +26,14 @@ HOLD = 1e-6
 DROP = 1e-9 + (LOCK_CYCLES - 0.25) * REF_PERIOD    # before the first missing ref edge
 DROOP_TMAX = 100e-12
 
+# CLAMP FROM A DISCHARGED FILTER
+# The first band count runs from the end of the logic's wait (128 logic cycles) and one settle
+# (16 reference cycles) for 128 reference cycles, all timed from the clamp closing at power-up.
+FIRST_COUNT = (128 * 2 + 16) * REF_PERIOD
+COUNT_SPAN = 128 * REF_PERIOD
+START_STOP = FIRST_COUNT + COUNT_SPAN + 50e-9
+START_TMAX = 500e-12
+
 
 def clock(name, period, vdd):
     return (f"v{name}_src {name}_src 0 PULSE(0 {vdd} 1e-9 {EDGE:g} {EDGE:g} "
@@ -128,6 +136,58 @@ wrdata droop.txt v(vctrl) v(en)
 """
 
 
+def start_deck(corner):
+    # Power-up: Cz and vctrl empty, the clamp closed and the bias starting at once.
+    vdd = corner.vdd
+    return f"""clamp slew from a discharged filter, corner {corner.name}
+{corner.includes()}
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+{fcbench.level("pd", False, vdd)}
+{fcbench.levels("code", RESET_CODE, 6, vdd)}
+{fcbench.level("clamp", True, vdd)}
+{fcbench.level("en", False, vdd)}
+{fcbench.level("ref", False, vdd)}
+{fcbench.level("fb", False, vdd)}
+
+* BLOCKS
+xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
++ ib_cmp ib_cp fc_bias
+xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
+xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
+xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
+
+* OSCILLATOR CONTROL INPUT
+{pfdcp.oscillator_input(vdd)}
+
+* TOP-LEVEL WIRE LOADS
+cw_vctrl vctrl 0 20f
+cw_fb fb 0 25f
+
+.ic v(vctrl)=0
+.options method=trap
+.control
+set num_threads=1
+tran {START_TMAX:g} {START_STOP:.6e} 0 {START_TMAX:g}
+wrdata start.txt v(vctrl) v(xlpf.vref)
+.endc
+.end
+"""
+
+
+def first_count_offset(wave, start=FIRST_COUNT, span=COUNT_SPAN):
+    """Mean of vctrl less the ladder's vmid over the first band count."""
+    return (fcmeas.average(wave["time"], wave["vctrl"], start, start + span)
+            - fcmeas.average(wave["time"], wave["vref"], start, start + span))
+
+
+def clamp_start(corner):
+    fcmeas.run_ngspice(start_deck(corner), corner.folder, "start")
+    wave = fcmeas.read_wrdata(os.path.join(corner.folder, "start.txt"), ["vctrl", "vref"])
+    return first_count_offset(wave)
+
+
 def clamp_error(corner):
     fcmeas.run_ngspice(clamp_deck(corner), corner.folder, "clamp")
     wave = fcmeas.read_wrdata(os.path.join(corner.folder, "clamp.txt"), ["vctrl", "vmid", "up", "dn"])
@@ -161,13 +221,16 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         clamped = pool.submit(clamp_error, corner)
         held = pool.submit(vctrl_droop, corner)
+        started = pool.submit(clamp_start, corner)
         error, vmid, pulses = clamped.result()
         change = held.result()
+        first = started.result()
 
     print(f"clamp_err_mv = {error * 1e3:.5f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"pfd_out_max_v = {pulses:.4f}")
     print(f"droop_mv = {change * 1e3:.4f}")
+    print(f"first_count_mv = {first * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -276,7 +276,7 @@ by one reader with no part in it, with the specification, the plan and a summary
 changes and their bench figures. The reader worked by hand calculation and small python3 loop
 models, and simulated the pump's DC currents at ss at both temperature ends, the clamp's
 start-up at ss and 1.71 V at both ends, and band 8 of the oscillator at ss without its loads.
-Four faults were reported. One was mended and three are open in ``signoff/pending``.
+Four faults were reported. Two were mended and two are open in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -293,9 +293,10 @@ Four faults were reported. One was mended and three are open in ``signoff/pendin
        0.64 V when it closes, against vmid 0.724 V. Band 8 then reads about 42 MHz low, and the
        search can end one band from the nearest, leaving the lock point near 0.30 V after heating.
      - erodes margin
-     - Open. A longer wait before the first count (128 logic cycles) or more headroom in the
-       buffer's tail. Listed as clamp_slew_slow_cold.
-     - The slow_cold crossing of bench clamp does not start from a discharged Cz yet.
+     - The logic waits 128 logic cycles (2 us) before the first count in place of 32, which
+       moves the loop's release by 1.5 us. The buffer's tail is unchanged.
+     - Bench clamp's third run from a discharged filter (row clamp_first_count, the mean of
+       vctrl less vmid over the first count within ±20 mV): -9.8 mV at the slow_cold crossing.
    * - DR-25
      - The lock window runs under the pump's stated 0.5-1.25 V window at every corner (low edge
        0.39 V at ss, 0.42 V at tt, 0.46 V at ff). The pump matched within 2.5 % at 0.40 V, ss,

@@ -1,6 +1,6 @@
 // Start-up sequencer from oscillator start through band search and tau trim to the closed loop.
 module fc_sequencer #(
-  parameter int WAIT_CYCLES    = 32,   // 0.5 us for bias and oscillator start
+  parameter int WAIT_CYCLES    = 128,  // 2 us, the clamp's slew from a discharged Cz at ss and -40 C
   parameter int RELEASE_CYCLES = 2     // clamp off ahead of pfd_en
 ) (
   input  logic       clk,
@@ -38,7 +38,7 @@ module fc_sequencer #(
 
   seq_state_t current;
   seq_state_t current_next;
-  logic [5:0] timer;
+  logic [7:0] timer;
   logic       start_both;
 
   assign state          = current;
@@ -46,7 +46,7 @@ module fc_sequencer #(
   assign loop_enable    = current == SEQ_CLOSED;
   assign count_enable   = current == SEQ_SEARCH || current == SEQ_CHECK || current == SEQ_CLOSED;
   assign done           = current == SEQ_CLOSED || current == SEQ_HOLD;
-  assign start_both     = current == SEQ_WAIT && timer == 6'(WAIT_CYCLES - 1);
+  assign start_both     = current == SEQ_WAIT && timer == 8'(WAIT_CYCLES - 1);
 
   // NEXT STATE
   always_comb begin
@@ -78,7 +78,7 @@ module fc_sequencer #(
           current_next = SEQ_RELEASE;
 
       SEQ_RELEASE:
-        if (timer == 6'(RELEASE_CYCLES - 1))
+        if (timer == 8'(RELEASE_CYCLES - 1))
           current_next = SEQ_CLOSED;
 
       SEQ_CLOSED:
