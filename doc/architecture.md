@@ -24,25 +24,29 @@ number away from the first plan, the number here is the built one and the reason
 
 | quantity | first plan | as built (tt) | reason |
 |---|---|---|---|
-| Kvco at lock | 110 MHz/V | 129 MHz/V (106 at ss, 146 at ff) | inversion-mode PMOS varactors sized for the band overlap at ss, measured by bench vco |
-| Icp | 300 uA | about 260 uA (9 x ib_cp) | Icp·R is 3.5 V in place of 3.9 V, which centres the bandwidth on 2 MHz over the measured Kvco at the three corners |
+| Kvco at vmid | 110 MHz/V | 143 MHz/V (152 at ss, 130 at ff), 133-147 over the lock window at tt | accumulation-mode PMOS varactors, measured by bench vco |
+| Icp | 300 uA | 252 uA (9 x ib_cp) | Icp·R is 3.4 V in place of 3.9 V, which puts the crossover at vmid at 2.20-2.25 MHz at all three corners |
 | R after trim | 13.0 kOhm | 8.8 kOhm + code · 150 Ohm, code 27 at tt | bench taucal |
-| Cz, C2 | 24.5 pF, 1.63 pF | the same | |
+| Cz, C2 | 24.5 pF, 1.63 pF | the same, C2 split 0.42 pF in fc_lpf and 1.21 pF at the oscillator's input | |
 | replica capacitance | Cz/8 = 3.06 pF on vp | 2.88 pF MIM, about 3.4 pF on vp with the 0.4 pF hold capacitor and strays | strays to vss take a share of the charge step as well as adding to the time constant, so a node total of Cz/8 trims the filter 14 % long |
 
 The filter is vctrl-Cz-R-vss in parallel with the shunt capacitance on vctrl. R, the trimmed
 string, sits at the ground end, so its DC level is 0 V and its bypass switches have full gate
-drive at every vctrl. The shunt capacitance of 1.63 pF is split between fc_lpf (0.45 pF MIM and
-the string's strays, about 0.5 pF) and the oscillator's control input (its 0.7 pF isolation
-capacitor and the varactors, about 1.13 pF), because the two are in parallel at loop
-frequencies. The filter zero sits at 500 kHz and its pole near 8 MHz.
+drive at every vctrl. The shunt capacitance of 1.63 pF is split between fc_lpf (a 0.42 pF MIM
+and the string's strays) and the oscillator's control input (its 0.7 pF isolation capacitor and
+the varactors' well, 1.21 pF measured as the charge drawn by a 50 mV step at tt), because the
+two are in parallel at loop frequencies. The filter zero sits at 500 kHz and its pole near 8 MHz.
 
 Icp comes from a fraction of vdd forced across a copy of the trimmed string under the same
 code, so Icp·R is a fixed fraction of vdd after trim.
 
-The clamp holds vctrl at vmid = 0.43·vdd during the band search. The tuning curve is steep
-below about 1 V and flattens above it, so vmid sits in the middle of a band in frequency rather
-than at vdd/2, and the band picked there locks on the steep part.
+The clamp holds vctrl at vmid = 0.43·vdd during the band search, and bench vco picks its band
+at that vmid as fc_lpf's buffer holds it. The lock window is the band's frequency at vmid plus or
+minus half a step and a count (7.8 MHz), plus the drift from -40 to 110 °C after calibration.
+Over that window Kvco stays within 133-147 MHz/V at tt, 102-160 at ss and 123-133 at ff, so
+bandwidth and margin hold wherever a part's target falls in its band (bench vco,
+steep_margin_mhz). The window's low edge reaches about 0.39 V at ss, so bench pfdcp takes its
+lowest point at 0.4 V.
 
 ## Calibrator
 
@@ -53,6 +57,20 @@ and the voltage across C is V_A(1 - e^(-T/2τ)). On target vp equals 0.2·V_A, w
 comparator's threshold from a ladder on the same vdd. A long τ leaves vp above the threshold
 (cmp high, the SAR clears the bit), a short τ below it. The string's switched segments sit at
 the vss end and carry at most a fraction of vp.
+
+One SAR trial takes a period T of 8 logic cycles (128 ns). The edges are fixed in
+benches/cal_edges.csv, which bench taucal drives and bench logic checks against the RTL.
+
+| signal | high from cycle | to cycle |
+|---|---|---|
+| charge | 4 | 8 |
+| sample | 2 | 8 |
+| latch | 1 | 2 |
+| discharge | 2 | 3 |
+
+Cycle 0 starts on the edge on which charge and sample fall. The hold capacitor is therefore on
+vp from before discharge falls until charge falls, as it was when the replica was sized. The
+SAR reads cmp and changes the code on the cycle-2 edge, while discharge is high (DR-23).
 
 ## Blocks
 
@@ -84,7 +102,17 @@ diode carrying twice ib_vco. A tail current source left no headroom at ss, 1.71 
 where the two gate-source voltages alone come to about 1.9 V, and the oscillator did not start.
 Without the tail the swing is bounded by the rails, so the frequency no longer follows the bias
 current, which fc_bias lets rise 1.75 times from -40 to 110 °C at ff. The band's temperature
-coefficient is 0.05-0.12 MHz/°C. The price is power, 8.8 mW at tt in place of 5.4 mW.
+coefficient is 0.10-0.14 MHz/°C. The price is power, 8.8 mW at tt in place of 5.4 mW.
+
+The varactors are PMOS devices (72 um, L 0.5 um) with the gate on the tank, the n-well on vtune
+and source and drain at vss. With source and drain on vtune, as first built, the channel
+inverted once vtune rose above about 1 V, and every band flattened and then turned over. With
+source and drain at vss the channel cannot invert, so the capacitance falls steadily from
+accumulation into depletion and the curve is nearly linear from 0.3 to 1.25 V. We chose this
+over varactor units AC-coupled to the tank with staggered biases, because each coupled gate
+node needs a bias resistor of 20 kOhm or more to keep the tank's Q, which puts a 5-12 ns pole on
+every vctrl step. The curve also follows the tank's own common mode, so Kvco at vmid spreads only
+130-152 MHz/V over the corners and Kvco·Icp·R spreads 1.05:1, against 1.5:1 before.
 
 The varactors' control node is fed from vctrl through 450 Ohm with 0.7 pF to vss, a pole near
 300 MHz. This keeps most of the tank's ripple at twice the oscillator frequency off vctrl.
@@ -101,12 +129,139 @@ The pump runs 18 half-units of source and sink against a diode of 2 (Icp = 9 x i
 L 1.5 um source devices, half-size dummy switches against gate kick, and a replica switch that
 sets the source mirror's drain voltage. Up and down match within 4 % over 0.30-1.39 V at tt.
 
+## Logic
+
+The control logic (rtl/, SystemVerilog, one module a file) runs on ref/2 (62.5 MHz), made by one
+flop in fc_ctrl. The tap250 domain holds only two free-running 10-bit Gray counters, one on
+each edge. fb clocks the reference watchdog on both edges and sclk the SPI shift register. Every
+crossing is a two-flop synchroniser, or a frame held steady by a request and acknowledge.
+
+| port | dir | meaning |
+|---|---|---|
+| ref_clk, fb, tap250 | in | reference; divider outputs (`ref` is a SystemVerilog keyword) |
+| rst_n | in | asynchronous reset, active low |
+| spi_csb, spi_sclk, spi_mosi, spi_miso | in, out | SPI mode 0, MISO launched on the falling edge |
+| band[3:0], code[5:0] | out | oscillator bank; trim code to filter, replica and pump reference |
+| clamp, pfd_en, div_rst | out | filter clamp; PFD enable; TSPC divider reset |
+| cal_en, charge, discharge, sample, latch | out | calibrator, by benches/cal_edges.csv |
+| cmp | in | comparator, high when τ is long |
+| pd, lock, lol, ref_lost | out | power-down of the analog blocks; status |
+
+| state | clamp | pfd_en | div_rst | what happens |
+|---|---|---|---|---|
+| OFF | 1 | 0 | 1 | reset or CTRL.pd, pd high |
+| WAIT | 1 | 0 | 1 | 128 logic cycles (2 us) for bias, oscillator and the clamp's slew |
+| SEARCH | 1 | 0 | pulses | four binary steps of 150 reference cycles, SAR alongside |
+| CHECK | 1 | 0 | pulses | the final band and its neighbour across the target, the nearer kept |
+| CAL | 1 | 0 | 0 | SAR still running (band forced, or the search finished first) |
+| RELEASE | 0 | 0 | 0 | 2 cycles, clamp off before pfd_en |
+| CLOSED | 0 | 1 | 0 | lock detect running |
+| HOLD | 0 | 0 | 0 | reference lost in CLOSED, back to CLOSED after release |
+
+Each search step settles 16 reference cycles, resets the divider for an aligned start and
+counts tap250 on both edges over 128 reference cycles (512 at 4.0 GHz, 7.8 MHz a count). The
+bit under test is kept while the count is above target. A count is the difference of two Gray
+snapshots, so a snapshot taken on a tap250 edge reads one low at most, and the running sum over
+back-to-back windows telescopes to within ±1 in lock. Lock is declared after four windows with
+the sum within ±1, and lol rises when it reaches ±2. The sum is cleared when lol rises and when
+the loop is enabled. The SAR tries one bit a period of 8 logic cycles and keeps it when cmp is
+low. A search ending on band 0 or 15 with its count on the wrong side sets band_fail, and a SAR
+ending at code 0 or 63 sets cal_fail. Both are sticky and the loop still closes.
+
+The watchdog samples a two-bit Gray count of reference edges on fb's falling edge. Two fb
+cycles with no change hold the PFD in reset, raise ref_lost and lol and drop lock, gated in the
+fb domain because the logic clock has stopped. Holdover is released 16 logic cycles after the
+reference returns, through a handshake into the fb domain. The watch is cleared while div_rst
+is high. A reference lost before the loop closes restarts the sequence from WAIT.
+
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0 | CTRL | rw | [0] cal_skip, [1] band_force, [2] code_force, [3] restart (reads 0), [4] pd | 0 |
+| 1 | BAND_SET | rw | [3:0] band used with band_force | 8 |
+| 2 | CODE_SET | rw | [5:0] code used with code_force | 32 |
+| 3 | STATUS | r | [0] lock, [1] lol, [2] ref_lost, [3] cal_fail, [4] band_fail, [5] done, [10:8] state | |
+| 4 | BAND | r | [3:0] band in use | |
+| 5 | CODE | r | [5:0] code in use | |
+| 6 | COUNT | r | [10:0] last window count | |
+
+A frame is 16 bits, MSB first: bit 15 set for a read, bits 14-11 the address, bits 10-0 the
+data. A read returns {address, 0, data} in the next frame, so the host must leave csb high for
+more than 64 ns between frames. The SAR runs only when cal_skip and code_force are both clear,
+and band_force skips the search and the check. A restart, or pd cleared, starts again from WAIT
+and clears the sticky bits. The registers sit on the logic clock, so while the reference is
+lost a write is carried out only when it returns, and a read returns the last word read (DR-27).
+
+Yosys (read_slang) synthesises fc_ctrl to about 1,290 generic cells and 313 flops with no
+latch (tests/test_rtl.py).
+
+## Real-number model
+
+The model (model/fc_pll_model.sv) is event-driven SystemVerilog on reals. It has no time step:
+between events the filter and the oscillator phase are solved exactly.
+
+- PFD and pump: a tri-state PFD resets t_reset after the later edge and is held in reset while
+  pfd_en is low. The pump sources icp_up while up alone is on, sinks icp_dn while dn alone is
+  on, and gives their difference while both are on. The pump's own zero sits at
+  t_reset·(up − dn)/min(up, dn). The rest of the measured static offset delays one PFD input,
+  so the loop settles with ref − fb = static_offset at the pins.
+- Filter: the charge on Cz and C2 grows at the pump current, and vctrl − vcz settles to
+  Icp·R·Cz/(Cz + C2) with τ = R·Cz·C2/(Cz + C2). The clamp ties vctrl and vcz to vmid. vctrl is
+  limited to the rails at each event.
+- Oscillator: the band's tuning table is interpolated linearly and held flat beyond its ends,
+  plus freq_shift. Because vctrl has at most one extremum between events, the phase is
+  integrated in closed form, cut where the path crosses a table point.
+- Dividers: tap250 toggles every n_div/4 oscillator cycles and fb every n_div/2. Both are held
+  low while div_rst is high, and the count restarts on release.
+- Calibrator: vp = v_a·e^(−t/τ(code)) from the rise of charge, held by the sampler when sample
+  falls. On latch, cmp = vhold > 0.2·v_a + cmp_offset. cal_en low clears cmp.
+
+| top | run | plusargs |
+|---|---|---|
+| fc_step_top | model alone, preset band and code, phase step | +model_params +phase_log +band +code +ref_first (s) +cycles |
+| fc_model_top | fc_ctrl closed around the model from reset, STATUS read over the SPI at the end | +model_params +phase_log +rst_release (s, default 100 ns) +stop_us |
+
+A parameter file holds one key a line, the number of values and the values, with # starting a
+comment. tools/fcmodel.py writes and reads these files and runs both tops. With the design
+values (Icp 260 uA, R 13.4 kOhm, Cz 24.5 pF, C2 1.63 pF, 129 MHz/V), a 50 ps step agrees with an
+independent RK4 solution to 0.001 ps. A 20 us cold start takes about 3 s of CPU.
+
+## Logic bench
+
+Bench logic (tb/fc_logic_tb.sv, run by benches/logic.py) closes fc_ctrl around the model in
+Icarus. Each case is one run that ends in one PASS or MISS line, and the runner prints failures,
+cases, reset_unknown and one case_NAME figure a case (1 when it passed).
+
+| case | set-up | checks |
+|---|---|---|
+| cold_tt, cold_ss, cold_ff | fitted parameters of the corner (tests/cases) | lock within 15 us of rst_n release, the band nearest the target at vmid, the SAR's code, STATUS, the calibrator's edges cycle by cycle against benches/cal_edges.csv, every SAR decision against cmp |
+| cold_tt_minus20 to cold_tt_plus20 | tt table moved -20, -10, +10, +20 MHz | as cold_tt |
+| band_boundary | target midway between two bands | as cold_tt, either band accepted |
+| cal_stuck_high, cal_stuck_low | cmp held high or low | code 0 or 63, cal_fail set, lock within 30 us |
+| band_low_end, band_high_end | target 40 MHz beyond band 0 or 15 | end band kept, band_fail set, loop closed |
+| ref_stop | reference stopped in lock, then restarted | within three fb cycles pfd_en low, ref_lost and lol high, lock low; vctrl within 2 mV; pfd_en back no sooner than four reference cycles after the restart; lock back |
+| reset_mid_search | rst_n pulsed 2.5 us into the search | reset values, then a full cold start |
+| forced | band and code forced over SPI, calibration skipped | forced values on the outputs and in the registers, cal_en never high, lock |
+| spi_phase | 16 frame start phases 1 ns apart at 10 MHz | BAND_SET and CODE_SET written and read back |
+| railed | bench divider 25 and 4 MHz off each way | lol within 3 or 8 windows, lock low after |
+| band_off | band one step off, 25 MHz from the target | lol rises, lock not held |
+| fb_align | fb at 0, +30 and -30 ps with ±10 ps of seeded jitter | lock held, no lol, COUNT 511 to 513 |
+
+Every case also checks that pfd_en is never high while clamp is high, and that miso holds 10 ns
+either side of each rising sclk edge. The reset test (tb/fc_reset_tb.sv) drives fb, tap250, cmp
+and the SPI pins from a fixed-seed $random, holds rst_n low for four logic cycles and counts the
+output bits (23) that are X or Z at the end of reset or in the 64 logic cycles after it. A
+zero-delay simulation resolves a sampling race by event order, so fb_align cannot show
+metastability, and the Gray crossings rest on the design itself.
+
 ## Open points
 
 - The PFD's complementary outputs are skewed 12-14 ps, against 5 ps planned. Aligning them at
   mid-supply raised the pump's charge error, because the steering pairs respond to the start of
   each edge.
 - The tail-less oscillator draws 8.8 mW at tt against the 5.4 mW planned for it.
+- lol can rise during acquisition, because the PFD is enabled at a free-running divider phase
+  and the first closed windows can be 2-4 counts off (DR-26). It clears at lock.
+- The registers stop with the reference (DR-27). The lock and ref_lost pins stay correct.
 
 ## Loop bring-up
 
