@@ -1,9 +1,13 @@
 CONFIG := signoff/frond_clock.toml
+CP_CONFIG := signoff/frond_clock_cp.toml
+CROSSINGS := crossings/frond_clock_crossings.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
+SIM := build/signoff/frond_clock.sim
 
-.PHONY: check test signoff loop corners tau-cal vco pfdcp div plots budget layout datasheet
+.PHONY: check test signoff loop corners tau-cal vco pfdcp div clamp model logic pump crossings \
+	model-params plots budget layout datasheet
 
 check: test signoff
 
@@ -13,6 +17,7 @@ test:
 signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# ONE BENCH AT ONE CORNER
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
 
@@ -22,16 +27,31 @@ corners:
 tau-cal:
 	signoff sim $(CONFIG) taucal --corner $(CORNER) --samples 0
 
-vco pfdcp div:
+vco pfdcp div clamp model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
-SIM := build/signoff/frond_clock.sim
+logic:
+	signoff sim $(CONFIG) logic
+
+pump:
+	signoff sim $(CP_CONFIG) pump --corner $(CORNER) --samples 0
+
+# OUTSIDE CI
+crossings:
+	signoff run $(CROSSINGS)
+
+model-params:
+	for corner in tt ss ff; do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 || exit 1; \
+		cp $(SIM).model/spec/model/$$corner/model_params.txt tests/cases/model_params_$$corner.txt || exit 1; \
+	done
 
 plots:
 	signoff sim $(CONFIG) vco --corner tt --samples 0
 	cp $(SIM).vco/spec/vco/tt/vco_tuning.png doc/img/vco_tuning.png
 	signoff sim $(CONFIG) loop --corner tt --samples 0
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/tt doc/img/lock_transient.png
+	$(PYTHON) tools/plot_lock.py --model $(SIM).loop/spec/loop/tt doc/img/model_vs_transistors.png
 
 budget layout datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2

@@ -7,9 +7,12 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import fcloop  # noqa: E402
+import clamp  # noqa: E402
 import fcmeas  # noqa: E402
-import loop  # noqa: E402
 import pfdcp  # noqa: E402
+import pll  # noqa: E402
+import pump  # noqa: E402
 import taucal  # noqa: E402
 import vco  # noqa: E402
 
@@ -26,7 +29,7 @@ def tuning_table(step, span):
 
 
 def test_overlap_of_bands_twice_a_step_wide():
-    shares, steps = vco.overlaps(tuning_table(45e6, 90e6))
+    shares, steps = vco.overlaps(tuning_table(45e6, 90e6), 0.875)
     assert np.allclose(shares, 100.0)
     assert np.allclose(steps, 45e6)
 
@@ -38,10 +41,10 @@ def narrowed(table, band, span):
 
 
 def test_overlap_finds_the_narrow_band_at_either_end():
-    shares, _ = vco.overlaps(narrowed(tuning_table(45e6, 90e6), 3, 60e6))
+    shares, _ = vco.overlaps(narrowed(tuning_table(45e6, 90e6), 3, 60e6), 0.875)
     assert min(shares) == pytest.approx(100 * 30 / 45)
     assert shares[2] == pytest.approx(shares[3])
-    shares, _ = vco.overlaps(narrowed(tuning_table(45e6, 90e6), 12, 40e6))
+    shares, _ = vco.overlaps(narrowed(tuning_table(45e6, 90e6), 12, 40e6), 0.875)
     assert min(shares) == pytest.approx(100 * 20 / 45)
     assert np.argmin(shares) in (11, 12)
 
@@ -49,7 +52,148 @@ def test_overlap_finds_the_narrow_band_at_either_end():
 def test_bands_in_the_wrong_order_fail():
     table = tuning_table(-45e6, 90e6)
     with pytest.raises(fcmeas.MeasureError):
-        vco.overlaps(table)
+        vco.overlaps(table, 0.875)
+
+
+# STAIRCASE
+
+def test_staircase_counts_after_each_step_settles():
+    windows = vco.staircase_windows(3)
+    assert windows[0] == pytest.approx((0.0, vco.SETTLE, vco.SETTLE + vco.STEP_COUNT))
+    for previous, (start, count_from, count_to) in zip(windows, windows[1:]):
+        assert start == pytest.approx(previous[2])
+        assert count_from - start == pytest.approx(vco.STEP_SETTLE)
+        assert count_to - count_from == pytest.approx(vco.STEP_COUNT)
+
+
+def stepped_tank(first_hz, second_hz, step_at):
+    time = np.arange(0.0, 20e-9, 1e-12)
+    phase = np.where(time < step_at, 2 * np.pi * first_hz * time,
+                     2 * np.pi * (first_hz * step_at + second_hz * (time - step_at)))
+    return {"time": time, "tankp": 0.9 + 0.7 * np.sin(phase), "tankn": 0.9 - 0.7 * np.sin(phase),
+            "core": np.full(time.size, 5e-3)}
+
+
+def test_settled_tone_reads_the_level_it_counts():
+    wave = stepped_tank(3.95e9, 4.05e9, 10e-9)
+    assert vco.settled_tone(wave, 4e-9, 9e-9, 1.8, "first")[0] == pytest.approx(3.95e9, rel=1e-5)
+    assert vco.settled_tone(wave, 12e-9, 17e-9, 1.8, "second")[0] == pytest.approx(4.05e9, rel=1e-5)
+
+
+def test_settled_tone_across_a_step_fails():
+    wave = stepped_tank(3.95e9, 4.05e9, 10e-9)
+    with pytest.raises(fcmeas.MeasureError):
+        vco.settled_tone(wave, 8e-9, 12e-9, 1.8, "straddle")
+
+
+# STEEP MARGIN
+
+ICP = 250e-6
+R_LOOP = 14e3
+
+
+def kvco_for(bandwidth):
+    low, high = 1e6, 1e9
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        found = fcloop.crossover(ICP, R_LOOP, vco.CZ, vco.C2, middle, 32, vco.PFD_DELAY)[0]
+        low, high = (middle, high) if found < bandwidth else (low, middle)
+    return np.sqrt(low * high)
+
+
+def sloped_curve(kvco_mid, fall, vmid=0.8, f_mid=4.0e9):
+    """Kvco(v) = kvco_mid - fall (v - vmid), sampled at the bench's points."""
+    return {v: f_mid + kvco_mid * (v - vmid) - 0.5 * fall * (v - vmid) ** 2
+            for v in vco.VCTRL_POINTS}
+
+
+def expected_span(kvco_mid, fall, kvco_end, vmid=0.8):
+    end = vmid + (kvco_mid - kvco_end) / fall
+    return abs(kvco_mid * (end - vmid) - 0.5 * fall * (end - vmid) ** 2)
+
+
+def test_steep_spans_end_where_the_bandwidth_leaves_its_row():
+    # Kvco falls with vctrl, so the bandwidth reaches 2.6 MHz below vmid and 1.4 MHz above.
+    kvco_mid, fall = 125e6, 150e6
+    below, above = vco.steep_spans(sloped_curve(kvco_mid, fall), 0.8, ICP, R_LOOP)
+    assert below == pytest.approx(expected_span(kvco_mid, fall, kvco_for(2.6e6)), abs=0.5e6)
+    assert above == pytest.approx(expected_span(kvco_mid, fall, kvco_for(1.4e6)), abs=0.5e6)
+
+
+def test_steep_spans_follow_a_rising_slope_to_the_other_side():
+    kvco_mid, fall = 125e6, -150e6
+    below, above = vco.steep_spans(sloped_curve(kvco_mid, fall), 0.8, ICP, R_LOOP)
+    assert below == pytest.approx(expected_span(kvco_mid, fall, kvco_for(1.4e6)), abs=0.5e6)
+    assert above == pytest.approx(expected_span(kvco_mid, fall, kvco_for(2.6e6)), abs=0.5e6)
+
+
+def test_steep_margin_takes_off_step_count_and_drift_on_each_side():
+    curve = sloped_curve(125e6, 150e6)
+    below, above = vco.steep_spans(curve, 0.8, ICP, R_LOOP)
+    margins = vco.steep_margin(curve, 0.8, ICP, R_LOOP, (40e6, 50e6), (3e6, 5e6))
+    assert margins[0] == pytest.approx(below - 20e6 - vco.COUNT_HZ - 3e6)
+    assert margins[1] == pytest.approx(above - 25e6 - vco.COUNT_HZ - 5e6)
+
+
+def test_twice_the_kvco_leaves_no_steep_span():
+    curve = sloped_curve(250e6, 300e6)
+    assert vco.steep_spans(curve, 0.8, ICP, R_LOOP) == (0.0, 0.0)
+    margins = vco.steep_margin(curve, 0.8, ICP, R_LOOP, (40e6, 40e6), (0.0, 0.0))
+    assert margins == pytest.approx((-20e6 - vco.COUNT_HZ, -20e6 - vco.COUNT_HZ))
+
+
+def test_a_flat_curve_runs_to_the_last_point():
+    curve = sloped_curve(125e6, 0.0)
+    below, above = vco.steep_spans(curve, 0.8, ICP, R_LOOP)
+    assert below == pytest.approx(125e6 * (0.8 - min(vco.VCTRL_POINTS)))
+    assert above == pytest.approx(125e6 * (max(vco.VCTRL_POINTS) - 0.8))
+
+
+def test_steep_margin_with_missing_points_fails():
+    curve = sloped_curve(125e6, 150e6)
+    with pytest.raises(fcmeas.MeasureError):
+        vco.steep_spans({v: curve[v] for v in (0.4, 0.875)}, 0.6, ICP, R_LOOP)
+    curve[1.0] = float("nan")
+    with pytest.raises(fcmeas.MeasureError):
+        vco.steep_spans(curve, 0.8, ICP, R_LOOP)
+    with pytest.raises(fcmeas.MeasureError):
+        vco.steep_spans(sloped_curve(125e6, 150e6), 1.5, ICP, R_LOOP)
+
+
+def test_drifts_follow_the_temperature_end_that_moves_each_way():
+    assert vco.follow_drifts(4.0e9, [3.99e9, 4.012e9]) == pytest.approx((12e6, 10e6))
+    assert vco.follow_drifts(4.0e9, [4.012e9, 3.99e9]) == pytest.approx((12e6, 10e6))
+    assert vco.follow_drifts(4.0e9, [4.0e9, 4.003e9]) == pytest.approx((3e6, 0.0))
+
+
+def banded_table(steep_falls, step=40e6, vmid=0.8):
+    """16 bands a step apart, band 7 at 4.01 GHz and band 8 at 3.97 GHz at vmid."""
+    table = {}
+    for band in vco.BANDS:
+        fall = steep_falls.get(band, 0.0)
+        table[band] = sloped_curve(125e6, fall, vmid, 4.01e9 - (band - 7) * step)
+    return table
+
+
+def test_band_margins_pick_the_worst_band_in_either_order():
+    ends = {7: {25.0: 4.0e9, -40.0: 3.995e9, 110.0: 4.006e9},
+            8: {25.0: 4.0e9, -40.0: 3.995e9, 110.0: 4.006e9}}
+    assert vco.steep_bands(banded_table({}), 0.8) == [7, 8]
+    for worse, better in ((7, 8), (8, 7)):
+        table = banded_table({worse: 300e6, better: 100e6})
+        margins, kvco = vco.band_margins(table, 0.8, ICP, R_LOOP, ends, 25.0)
+        assert min(margins[worse]) < min(margins[better])
+        assert margins[worse][0] == pytest.approx(
+            expected_span(125e6, 300e6, kvco_for(2.6e6)) - 20e6 - vco.COUNT_HZ - 6e6, abs=0.5e6)
+        assert margins[worse][1] == pytest.approx(
+            expected_span(125e6, 300e6, kvco_for(1.4e6)) - 20e6 - vco.COUNT_HZ - 5e6, abs=0.5e6)
+        assert min(kvco) < 125e6 < max(kvco)
+
+
+def test_bands_rising_with_the_code_fail_the_steps():
+    table = banded_table({}, step=-40e6)
+    with pytest.raises(fcmeas.MeasureError):
+        vco.neighbour_steps(table, 7, 0.8)
 
 
 # PUMP MATCH WINDOW
@@ -69,30 +213,27 @@ def test_match_window_needs_a_match_at_mid_vctrl():
 
 # SAR REPLAY
 
-def sar_log(decisions, vdd=1.8, claimed=None):
+def sar_log(decisions, vdd=1.8, claimed=None, late_read=0.0):
     lines = []
-    for order in (1, 2):
-        code = 0
-        for index, cmp_high in enumerate(decisions):
-            trial = code + (32 >> index)
-            level = vdd if cmp_high else 0.0
-            lines.append(f"step order={order} trial={trial} cmp={level} vhold=0.3 vth=0.36 "
-                         f"sample_open=1e-7 charge_open=1.02e-7")
-            if not cmp_high:
-                code = trial
-        lines.append(f"sar order={order} code={claimed if claimed is not None else code}")
+    code = 0
+    for index, cmp_high in enumerate(decisions):
+        trial = code + (32 >> index)
+        level = vdd if cmp_high else 0.0
+        time = taucal.decide_times()[index] + (late_read if index == 2 else 0.0)
+        lines.append(f"step period={index + 1} time={time:.6e} trial={trial} cmp={level}")
+        if not cmp_high:
+            code = trial
+    lines.append(f"sar code={claimed if claimed is not None else code}")
     return "\n".join(lines)
 
 
 def test_sar_keeps_a_bit_when_cmp_is_low():
-    codes = taucal.check_sar(sar_log([True, False, False, True, True, False]), 1.8)
-    assert codes[1][0] == 16 + 8 + 1
-    assert codes[1][1] == pytest.approx(2e-9)
+    assert taucal.check_sar(sar_log([True, False, False, True, True, False]), 1.8) == 16 + 8 + 1
 
 
 def test_sar_clears_every_bit_when_cmp_stays_high():
-    codes = taucal.check_sar(sar_log([True] * 6), 1.8)
-    assert codes[1][0] == 0 and codes[2][0] == 0
+    assert taucal.check_sar(sar_log([True] * 6), 1.8) == 0
+    assert taucal.check_sar(sar_log([False] * 6), 1.8) == 63
 
 
 def test_sar_disagreeing_with_its_decisions_fails():
@@ -112,17 +253,307 @@ def test_sar_with_no_logic_level_fails():
         taucal.check_sar(log, 1.8)
 
 
-# TANK FREQUENCY
+def test_sar_read_off_its_edge_fails():
+    with pytest.raises(fcmeas.MeasureError):
+        taucal.check_sar(sar_log([False] * 6, late_read=16e-9), 1.8)
+
+
+def test_sar_read_against_the_waveform():
+    decisions = [True, False, False, True, True, False]
+    reads = [1.8 if high else 0.0 for high in decisions]
+    assert taucal.check_sar(sar_log(decisions), 1.8, reads) == 25
+    reads[3] = 0.0
+    with pytest.raises(fcmeas.MeasureError):
+        taucal.check_sar(sar_log(decisions), 1.8, reads)
+
+
+# CALIBRATION EDGES
+
+def test_schedule_from_the_contract_file():
+    schedule = taucal.read_schedule(os.path.join(ROOT, "benches", "cal_edges.csv"))
+    assert schedule == {"charge": (4, 8), "sample": (2, 8), "latch": (1, 2), "discharge": (2, 3)}
+
+
+@pytest.mark.parametrize("text", [
+    "signal,rise,fall\ncharge,4,8\nsample,2,8\nlatch,1,2\n",
+    "signal,rise,fall\ncharge,8,4\nsample,2,8\nlatch,1,2\ndischarge,2,3\n",
+    "signal,rise,fall\ncharge,4,9\nsample,2,8\nlatch,1,2\ndischarge,2,3\n",
+    "signal,rise,fall\ncharge,four,8\nsample,2,8\nlatch,1,2\ndischarge,2,3\n",
+    "signal,rise,fall\ncharge,4,8\ncharge,4,8\nsample,2,8\nlatch,1,2\ndischarge,2,3\n",
+    "name,start,stop\ncharge,4,8\nsample,2,8\nlatch,1,2\ndischarge,2,3\n",
+    "",
+])
+def test_garbled_schedule_fails(tmp_path, text):
+    path = tmp_path / "edges.csv"
+    path.write_text(text)
+    with pytest.raises(fcmeas.MeasureError):
+        taucal.read_schedule(str(path))
+
+
+def test_missing_schedule_fails(tmp_path):
+    with pytest.raises(fcmeas.MeasureError):
+        taucal.read_schedule(str(tmp_path / "none.csv"))
+
+
+def test_edges_of_back_to_back_periods():
+    edges = taucal.edge_times(4, 8, 2, 1e-6)
+    assert [time for time, _ in edges] == pytest.approx([64e-9, 128e-9, 192e-9, 256e-9])
+    assert [rising for _, rising in edges] == [True, False, True, False]
+    late = taucal.edge_times(2, 8, 2, 1e-6, shift=0.3e-9)
+    assert late[1][0] == pytest.approx(128.3e-9)
+    assert len(taucal.edge_times(4, 8, 2, 200e-9)) == 3
+
+
+def test_decisions_fall_on_cycle_two():
+    times = taucal.decide_times()
+    assert len(times) == taucal.BITS
+    assert times[0] == pytest.approx(160e-9)
+    assert np.diff(times) == pytest.approx(np.full(taucal.BITS - 1, 128e-9))
+    assert taucal.STOP > times[-1]
+
+
+def gate_waves(sample_lead, vdd=1.8, step=10e-12):
+    """sg falls and chgb rises once a period, chgb sample_lead after sg."""
+    time = np.arange(0.0, 7 * taucal.PERIOD, step)
+    sg = np.full(time.size, vdd)
+    chgb = np.full(time.size, vdd)
+    for period in range(1, 7):
+        edge = period * taucal.PERIOD
+        sg[(time > edge - 0.2e-9) & (time < edge + 20e-9)] = 0.0
+        chgb[(time > edge - 64e-9) & (time < edge - 0.2e-9 + sample_lead)] = 0.0
+    return {"time": time, "sg": sg, "chgb": chgb}
+
+
+def test_holdoff_of_the_charge_switch_after_the_sampler():
+    assert taucal.holdoffs(gate_waves(2e-9), 1.8) == pytest.approx([2e-9] * 6, abs=20e-12)
+    assert taucal.holdoffs(gate_waves(-0.5e-9), 1.8) == pytest.approx([-0.5e-9] * 6, abs=20e-12)
+
+
+def test_holdoff_with_a_missing_edge_fails():
+    waves = gate_waves(2e-9)
+    waves["sg"][:] = 1.8
+    with pytest.raises(fcmeas.MeasureError):
+        taucal.holdoffs(waves, 1.8)
+
+
+# PUMP MATCH
+
+def test_pump_match_is_the_worst_signed_point():
+    vctrl = np.arange(0.3, 1.45, 0.0125)
+    up = np.full(vctrl.size, 260e-6)
+    down = -np.full(vctrl.size, 260e-6)
+    down[vctrl > 1.26] = -300e-6              # outside the range, never judged
+    down[np.isclose(vctrl, 0.875)] = -262e-6
+    down[np.isclose(vctrl, 1.25)] = -266e-6
+    down[np.isclose(vctrl, 0.5)] = -257e-6
+    result = pump.figures(vctrl, up, down)
+    assert result["match_pct"] == pytest.approx(100 * (260 - 266) / 263)
+    assert result["icp_up_ua"] == pytest.approx(260)
+    assert result["icp_dn_ua"] == pytest.approx(262)
+    swapped = pump.figures(vctrl, -down, -up)
+    assert swapped["match_pct"] == pytest.approx(100 * (266 - 260) / 263)
+    assert swapped["icp_up_ua"] == pytest.approx(262)
+    down[np.isclose(vctrl, 0.5)] = -240e-6
+    assert pump.figures(vctrl, up, down)["match_pct"] == pytest.approx(100 * (260 - 240) / 250)
+
+
+def test_pump_with_a_current_of_the_wrong_sign_fails():
+    vctrl = np.arange(0.5, 1.26, 0.0125)
+    with pytest.raises(fcmeas.MeasureError):
+        pump.figures(vctrl, np.full(vctrl.size, 260e-6), np.full(vctrl.size, 250e-6))
+
+
+def test_pump_sweep_short_of_the_range_fails():
+    vctrl = np.arange(0.5, 1.1, 0.0125)
+    with pytest.raises(fcmeas.MeasureError):
+        pump.figures(vctrl, np.full(vctrl.size, 260e-6), -np.full(vctrl.size, 250e-6))
+
+
+def test_pump_includes_only_the_cells_the_netlist_lacks(tmp_path):
+    (tmp_path / "ip").mkdir()
+    for cell in ("fc_bias", "fc_rtrim"):
+        (tmp_path / "ip" / f"{cell}.spice").write_text(f".subckt {cell} a b\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt fc_cp vdd vss\n.ends\n")
+    lines = pump.support_includes(str(netlist), str(tmp_path)).splitlines()
+    assert [line.rsplit("/", 1)[1] for line in lines] == ["fc_rtrim.spice", "fc_bias.spice"]
+    netlist.write_text(".SUBCKT fc_bias a b\n.ends\n.subckt fc_rtrim a b\n.ends\n")
+    assert pump.support_includes(str(netlist), str(tmp_path)) == ""
+
+
+def test_pump_without_the_bias_file_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt fc_cp vdd vss\n.ends\n")
+    with pytest.raises(fcmeas.MeasureError):
+        pump.support_includes(str(netlist), str(tmp_path))
+
+
+# STATIC PHASE OFFSET
+
+def kinked_charge(zero_ps, left=0.41e-15, right=0.51e-15):
+    """Net charge against offset, falling with two slopes that meet at zero offset."""
+    at_zero = left * zero_ps if zero_ps < 0 else right * zero_ps
+
+    def charge(corner, vctrl, offset_ps, code=pfdcp.RESET_CODE):
+        slope = left if offset_ps < 0 else right
+        return at_zero - slope * offset_ps
+    return charge
+
+
+@pytest.mark.parametrize("zero_ps", [-7.0, -0.4, 12.5, 55.0])
+def test_lock_offset_on_the_side_of_the_zero(monkeypatch, zero_ps):
+    monkeypatch.setattr(pfdcp, "net_charge", kinked_charge(zero_ps))
+    assert pfdcp.lock_offset(None, 0.875) == pytest.approx(zero_ps, abs=1e-9)
+
+
+def test_lock_offset_beyond_the_span_fails(monkeypatch):
+    monkeypatch.setattr(pfdcp, "net_charge", kinked_charge(75.0))
+    with pytest.raises(fcmeas.MeasureError):
+        pfdcp.lock_offset(None, 0.875)
+
+
+# DROOP
+
+def droop_wave(drop, slope, stop=1.2e-6, vdd=1.8):
+    time = np.arange(0.0, stop, 1e-9)
+    en = np.where(time < drop, vdd, 0.0)
+    vctrl = 0.875 + slope * np.clip(time - drop, 0.0, None)
+    return {"time": time, "en": en, "vctrl": vctrl}
+
+
+def test_droop_over_the_hold_from_the_fall_of_en():
+    assert clamp.droop(droop_wave(31e-9, -2e3), 1.8) == pytest.approx(-2e-3, rel=1e-3)
+    assert clamp.droop(droop_wave(31e-9, 5e2), 1.8) == pytest.approx(0.5e-3, rel=1e-3)
+
+
+def test_droop_needs_one_fall_and_the_whole_hold():
+    wave = droop_wave(31e-9, -2e3)
+    wave["en"][:] = 1.8
+    with pytest.raises(fcmeas.MeasureError):
+        clamp.droop(wave, 1.8)
+    with pytest.raises(fcmeas.MeasureError):
+        clamp.droop(droop_wave(31e-9, -2e3, stop=0.9e-6), 1.8)
+
+
+# LOOP AND MODEL BENCHES
 
 def test_tank_frequency_from_the_differential_swing():
     time = np.arange(0.0, 20e-9, 1e-12)
     phase = 2 * np.pi * 4.01e9 * time
     waves = {"time": time, "tankp": 0.9 + 0.7 * np.sin(phase), "tankn": 0.9 - 0.7 * np.sin(phase)}
-    assert loop.tank_frequency(waves, 5e-9) == pytest.approx(4.01e9, rel=1e-6)
+    assert pll.tank_frequency(waves, 5e-9) == pytest.approx(4.01e9, rel=1e-6)
 
 
 def test_tank_frequency_of_a_dead_tank_fails():
     time = np.arange(0.0, 20e-9, 1e-12)
     waves = {"time": time, "tankp": np.full(time.size, 0.9), "tankn": np.full(time.size, 0.9)}
     with pytest.raises(fcmeas.MeasureError):
-        loop.tank_frequency(waves, 5e-9)
+        pll.tank_frequency(waves, 5e-9)
+
+
+def test_feedback_edge_moves_earlier_when_the_lock_voltage_runs_faster():
+    runs = [{"vctrl": 0.75, "freq": 3.9985e9, "fb": 48e-9},
+            {"vctrl": 0.76, "freq": 4.0000e9, "fb": 47.99e-9}]
+    # 2 mV above the second run at 150 MHz/V is 0.3 MHz fast, 75 ppm of 48 ns
+    assert pll.predicted_fb(runs, 0.762, 150e6) == pytest.approx(47.99e-9 * (1 - 0.3e6 / 4e9))
+    assert pll.predicted_fb(runs, 0.758, 150e6) > 47.99e-9
+
+
+def test_echoed_rows_and_a_missing_value():
+    log = "string code=0 r=8853.6\nnoise\nstring code=1 r=8992.0\n"
+    assert pll.echoed(log, "string", ["code", "r"]) == [{"code": 0, "r": 8853.6},
+                                                         {"code": 1, "r": 8992.0}]
+    with pytest.raises(fcmeas.MeasureError):
+        pll.echoed(log + "string code=2 r=\n", "string", ["code", "r"])
+    with pytest.raises(fcmeas.MeasureError):
+        pll.echoed(log, "replica", ["code"])
+
+
+def write_waves(path, time, columns):
+    data = []
+    for column in columns:
+        data += [time, column]
+    np.savetxt(path, np.column_stack(data))
+
+
+def comparator_run(path, trip, vdd=1.8, invert=False):
+    """Latch every 8 ns from 4 ns; cmp follows vhold against the trip at each latch edge."""
+    time = np.arange(0.0, 4e-9 + 31 * 8e-9, 10e-12)
+    vhold = 0.2 * vdd - 0.015 + 0.030 * time / time[-1]
+    phase = (time - 4e-9) % 8e-9
+    latch = np.where((time >= 4e-9) & (phase < 3e-9), vdd, 0.0)
+    last = np.floor((time - 4e-9) / 8e-9) * 8e-9 + 4e-9
+    decided = np.interp(last, time, vhold) > trip
+    cmp = np.where((time >= 4e-9 + 0.3e-9) & (decided != invert), vdd, 0.0)
+    write_waves(path, time, [vhold, latch, cmp])
+
+
+def test_comparator_offset_from_a_ramp(tmp_path):
+    path = tmp_path / "comparator.txt"
+    comparator_run(path, 0.36 + 0.004)
+    assert pll.read_comparator(str(path), 1.8) == pytest.approx(0.004, abs=0.6e-3)
+    comparator_run(path, 0.36 - 0.004)
+    assert pll.read_comparator(str(path), 1.8) == pytest.approx(-0.004, abs=0.6e-3)
+
+
+def test_comparator_with_its_output_inverted_or_missing_fails(tmp_path):
+    path = tmp_path / "comparator.txt"
+    comparator_run(path, 0.362, invert=True)
+    with pytest.raises(fcmeas.MeasureError):
+        pll.read_comparator(str(path), 1.8)
+    with pytest.raises(fcmeas.MeasureError):
+        pll.read_comparator(str(tmp_path / "none.txt"), 1.8)
+
+
+def spur_run(path, up_width, dn_width, amplitude, vdd=1.8):
+    time = np.arange(0.0, 2e-9 + 14 * 8e-9, 5e-12)
+    phase = (time - 2e-9) % 8e-9
+    started = time >= 2e-9
+    up = np.where(started & (phase < up_width), vdd, 0.0)
+    dn = np.where(started & (phase < dn_width), vdd, 0.0)
+    vtune = 0.75 + 1e4 * time + amplitude * np.cos(2 * np.pi * 125e6 * time)
+    write_waves(path, time, [vtune, up, dn])
+
+
+def test_spur_run_gives_the_tone_and_the_mean_reset_width(tmp_path):
+    path = tmp_path / "spur.txt"
+    spur_run(path, 200e-12, 180e-12, 50e-6)
+    amplitude, width = pll.read_spur(str(path), 1.8)
+    assert amplitude == pytest.approx(50e-6, rel=0.02)
+    assert width == pytest.approx(190e-12, abs=5e-12)
+    spur_run(path, 400e-12, 400e-12, 100e-6)
+    amplitude, width = pll.read_spur(str(path), 1.8)
+    assert amplitude == pytest.approx(100e-6, rel=0.02)
+    assert width == pytest.approx(400e-12, abs=5e-12)
+
+
+def test_spur_run_without_dn_pulses_fails(tmp_path):
+    path = tmp_path / "spur.txt"
+    spur_run(path, 200e-12, 0.0, 50e-6)
+    with pytest.raises(fcmeas.MeasureError):
+        pll.read_spur(str(path), 1.8)
+
+
+# CLAMP FROM A DISCHARGED FILTER
+
+def ramp(rate, vmid=0.72, stop=3.3e-6):
+    time = np.linspace(0.0, stop, 6601)
+    return {"time": time, "vctrl": np.minimum(rate * time, vmid), "vref": np.full_like(time, vmid)}
+
+
+def test_first_count_offset_of_a_known_ramp():
+    # 0.72 V at 0.3 V/us reaches vmid at 2.4 us: over 2.0-3.0 us the mean shortfall is
+    # 0.3 V/us x 0.4 us / 2 x 0.4 / 1.0 = 24 mV
+    assert clamp.first_count_offset(ramp(0.3e6), 2.0e-6, 1.0e-6) == pytest.approx(-0.024, abs=1e-4)
+    assert clamp.first_count_offset(ramp(1e6), 2.0e-6, 1.0e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_first_count_offset_keeps_its_sign():
+    wave = ramp(1e6)
+    wave["vctrl"] = wave["vctrl"] + 0.01
+    assert clamp.first_count_offset(wave, 2.0e-6, 1.0e-6) == pytest.approx(0.01, abs=1e-6)
+
+
+def test_first_count_outside_the_run_fails():
+    with pytest.raises(fcmeas.MeasureError):
+        clamp.first_count_offset(ramp(1e6), 3.0e-6, 1.0e-6)

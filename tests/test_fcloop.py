@@ -2,6 +2,7 @@ import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
@@ -44,3 +45,228 @@ def test_margin_of_the_zero_and_pole_alone():
 def test_missing_or_garbled_values_fail(bad):
     with pytest.raises(fcmeas.MeasureError):
         fcloop.crossover(**dict(PLAN, kvco=bad))
+
+
+# TUNING TABLE
+
+VCTRL = np.array([0.4, 0.5, 0.625, 0.75, 0.875, 1.0, 1.125, 1.25, 1.4])
+
+
+def test_lock_point_of_a_straight_curve():
+    freq = 3.9e9 + 100e6 * VCTRL
+    assert fcloop.lock_point(VCTRL, freq, 4.0e9) == pytest.approx(1.0)
+    assert fcloop.lock_point(VCTRL, freq, 3.95e9) == pytest.approx(0.5)
+
+
+def test_lock_point_ignores_a_curve_turning_over_at_the_top():
+    freq = 3.9e9 + 100e6 * VCTRL
+    freq[-1] = freq[-2] - 5e6
+    assert fcloop.lock_point(VCTRL, freq, 4.01e9) == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("target", [3.0e9, 5.0e9])
+def test_lock_point_outside_the_curve_fails(target):
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.lock_point(VCTRL, 3.9e9 + 100e6 * VCTRL, target)
+
+
+def test_lock_point_of_a_falling_curve_fails():
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.lock_point(VCTRL, 4.1e9 - 100e6 * VCTRL, 4.0e9)
+
+
+def test_slope_of_a_parabola():
+    freq = 3.8e9 + 300e6 * VCTRL - 100e6 * VCTRL ** 2
+    assert fcloop.slope_at(VCTRL, freq, 0.8) == pytest.approx(300e6 - 200e6 * 0.8, rel=1e-6)
+    assert fcloop.slope_at(VCTRL, freq, 1.3) == pytest.approx(300e6 - 200e6 * 1.3, rel=1e-6)
+
+
+def bank(fixed=1.0e-12, unit=0.04e-12, varactor=0.2e-12, inductance=1.5e-9):
+    """Frequency of an LC tank with a binary bank and a varactor linear in vctrl."""
+    def freq(band, vctrl):
+        capacitance = fixed + unit * band + varactor * (1.5 - np.asarray(vctrl))
+        return 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+    return freq
+
+
+def test_band_table_of_an_additive_bank_is_exact():
+    freq = bank()
+    weights_at = (0.75, 0.875)
+    stepped = {band: freq(band, VCTRL) for band in (0, 15)}
+    weights = {band: freq(band, weights_at) for band in (0, 1, 2, 4, 8, 15)}
+    table, closure = fcloop.band_table(stepped, weights)
+    assert closure == pytest.approx(0.0, abs=1e-9)
+    for band in (3, 7, 8, 12):
+        assert np.allclose(table[band], freq(band, VCTRL), rtol=1e-12)
+
+
+def test_band_table_closure_shows_a_missing_bit():
+    freq = bank()
+    weights = {band: freq(band, (0.8,)) for band in (0, 1, 2, 4, 8)}
+    weights[15] = freq(15 + 8, (0.8,))
+    _, closure = fcloop.band_table({0: freq(0, VCTRL), 15: freq(15, VCTRL)}, weights)
+    assert closure == pytest.approx(-100 * 8 / 23, rel=1e-6)
+
+
+def test_band_table_without_a_bit_or_with_a_bit_raising_frequency_fails():
+    freq = bank()
+    stepped = {0: freq(0, VCTRL), 15: freq(15, VCTRL)}
+    weights = {band: freq(band, (0.8,)) for band in (0, 1, 2, 8, 15)}
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.band_table(stepped, weights)
+    weights[4] = freq(0, (0.8,)) * 1.01
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.band_table(stepped, weights)
+
+
+# LOCK WINDOW AND WORST FIGURES
+
+def test_lock_window_is_half_a_step_and_a_count_widened_by_drift():
+    low, high = fcloop.lock_window(4.0e9, 40e6, 7.8e6, [])
+    assert (low, high) == pytest.approx((-27.8e6, 27.8e6))
+    # a band running 9 MHz fast when hot locks 9 MHz lower on its curve, and 8 MHz slow when cold
+    low, high = fcloop.lock_window(4.0e9, 40e6, 7.8e6, [-8e6, 9e6])
+    assert (low, high) == pytest.approx((-36.8e6, 35.8e6))
+    assert fcloop.lock_window(4.0e9, 40e6, 7.8e6, [9e6, -8e6]) == pytest.approx((low, high))
+
+
+def test_lock_window_with_a_bad_step_fails():
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.lock_window(4.0e9, 0.0, 7.8e6, [])
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.lock_window(4.0e9, 40e6, 7.8e6, [float("nan")])
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.5e6, 2.55e6], 2.55e6),      # 0.05 MHz under the top limit
+    ([1.42e6, 2.55e6], 1.42e6),     # 0.02 MHz over the bottom limit
+    ([1.0e6, 2.5e6], 1.0e6),        # outside the bottom limit
+    ([2.0e6, 2.9e6], 2.9e6),        # outside the top limit
+])
+def test_nearest_limit_in_both_orders(values, expected):
+    assert fcloop.nearest_limit(values, 1.4e6, 2.6e6) == expected
+    assert fcloop.nearest_limit(values[::-1], 1.4e6, 2.6e6) == expected
+
+
+def test_nearest_limit_of_nothing_fails():
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.nearest_limit([], 1.4e6, 2.6e6)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.nearest_limit([2e6, float("nan")], 1.4e6, 2.6e6)
+
+
+# FILTER, REPLICA AND COMPARATOR FITS
+
+FILTER_FREQS = np.logspace(np.log10(2e4), np.log10(5e6), 12)
+
+
+def filter_admittance(r, cz, c2, freq=FILTER_FREQS):
+    omega = 2 * np.pi * freq
+    return 1j * omega * c2 + 1 / (r + 1 / (1j * omega * cz))
+
+
+def test_filter_fit_returns_r_cz_and_c2():
+    fitted = fcloop.fit_filter(FILTER_FREQS, filter_admittance(13e3, 24.5e-12, 1.63e-12))
+    assert fitted == pytest.approx((13e3, 24.5e-12, 1.63e-12), rel=1e-6)
+    fitted = fcloop.fit_filter(FILTER_FREQS, filter_admittance(26e3, 24.5e-12, 3.26e-12))
+    assert fitted == pytest.approx((26e3, 24.5e-12, 3.26e-12), rel=1e-6)
+
+
+def test_filter_fit_of_a_bare_capacitor_or_garbage_fails():
+    omega = 2 * np.pi * FILTER_FREQS
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.fit_filter(FILTER_FREQS, -1j * omega * 1e-12)
+    bad = filter_admittance(13e3, 24.5e-12, 1.63e-12)
+    bad[3] = np.nan
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.fit_filter(FILTER_FREQS, bad)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.fit_filter(FILTER_FREQS[:2], bad[:2])
+
+
+R_TABLE = 8.8e3 + 150.0 * np.arange(64)
+
+
+def test_replica_fit_recovers_the_time_constant():
+    charge, share, capacitance = 64e-9, 0.85, 3.06e-12
+    held = [share * 1.8 * math.exp(-charge / (capacitance * R_TABLE[code])) for code in (16, 40)]
+    taus, fitted_share, fitted_c = fcloop.fit_replica((16, 40), held, R_TABLE, 1.8, charge)
+    assert (fitted_share, fitted_c) == pytest.approx((share, capacitance), rel=1e-9)
+    for code in (0, 27, 63):
+        expected = share * 1.8 * math.exp(-charge / (capacitance * R_TABLE[code]))
+        assert 1.8 * math.exp(-charge / taus[code]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_replica_fit_with_swapped_or_impossible_voltages_fails():
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.fit_replica((16, 40), [0.45, 0.25], R_TABLE, 1.8, 64e-9)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.fit_replica((16, 40), [0.25, 1.9], R_TABLE, 1.8, 64e-9)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.fit_replica((16,), [0.25], R_TABLE, 1.8, 64e-9)
+
+
+def test_sar_keeps_the_longest_code_under_the_threshold():
+    # tau rises 0.5 ns a code from 30 ns; 0.36 V is reached at tau = 64 ns / ln 5 = 39.77 ns
+    taus = 30e-9 + 0.5e-9 * np.arange(64)
+    assert fcloop.sar_code(taus, 1.8, 1.8, 0.0, 64e-9) == 19
+    # a comparator that trips 10 mV late lets tau run to 40.46 ns, 10 mV early to 39.08 ns
+    assert fcloop.sar_code(taus, 1.8, 1.8, 0.010, 64e-9) == 20
+    assert fcloop.sar_code(taus, 1.8, 1.8, -0.010, 64e-9) == 18
+
+
+def test_sar_with_a_short_table_fails():
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.sar_code(np.full(32, 40e-9), 1.8, 1.8, 0.0, 64e-9)
+
+
+def test_comparator_trip_between_the_last_low_and_first_high():
+    ramp = 0.35 + 0.001 * np.arange(20)
+    assert fcloop.comparator_trip(ramp, ramp > 0.3615) == pytest.approx(0.3615)
+
+
+def test_comparator_that_never_trips_or_chatters_fails():
+    ramp = 0.35 + 0.001 * np.arange(20)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.comparator_trip(ramp, np.zeros(20, dtype=bool))
+    chatter = ramp > 0.3615
+    chatter[15] = False
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.comparator_trip(ramp, chatter)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.comparator_trip(ramp[::-1], ramp[::-1] > 0.3615)
+
+
+# SPUR AND AGREEMENT
+
+def test_spur_of_a_known_ripple():
+    # 1 mV at 125 MHz on 100 MHz/V: beta = 0.8 mrad, sidebands at beta/2
+    assert fcloop.spur_dbc(100e6, 1e-3, 125e6) == pytest.approx(20 * math.log10(4e-4))
+    assert fcloop.spur_dbc(100e6, 2e-3, 125e6) - fcloop.spur_dbc(100e6, 1e-3, 125e6) \
+        == pytest.approx(20 * math.log10(2))
+
+
+def test_spur_with_no_ripple_fails():
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.spur_dbc(100e6, 0.0, 125e6)
+
+
+def test_ripple_of_a_tone_on_a_drift():
+    time = np.arange(0.0, 96e-9, 2e-12)
+    value = 0.8 + 2e5 * time + 1e-3 * np.sin(2 * np.pi * 125e6 * time + 0.3) \
+        + 5e-3 * np.sin(2 * np.pi * 250e6 * time)
+    assert fcloop.ripple(time, value, 125e6, 16e-9, 80e-9) == pytest.approx(1e-3, rel=0.02)
+
+
+def test_agreement_is_the_largest_gap_over_the_first_error():
+    transistors = np.array([50.0, 30.0, 10.0, 0.0]) * 1e-12
+    model = np.array([50.0, 34.0, 8.0, -1.0]) * 1e-12
+    assert fcloop.agreement(model, transistors) == pytest.approx(8.0)
+    assert fcloop.agreement(transistors, model) == pytest.approx(8.0)
+
+
+def test_agreement_of_unequal_runs_or_no_step_fails():
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.agreement(np.zeros(3), np.zeros(4))
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.agreement(np.zeros(3), np.zeros(3))

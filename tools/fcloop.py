@@ -1,6 +1,8 @@
-"""Linear loop figures of the frond-clock charge-pump PLL."""
+"""Linear loop figures and model fits of the frond-clock charge-pump PLL."""
 
 import math
+
+import numpy as np
 
 import fcmeas
 
@@ -43,3 +45,226 @@ def phase_margin(freq, r, cz, c2, delay=0.0):
     omega = 2 * math.pi * freq
     cseries = cz * c2 / (cz + c2)
     return math.degrees(math.atan(omega * r * cz) - math.atan(omega * r * cseries) - omega * delay)
+
+
+# TUNING TABLE
+
+def _curve(vctrl, freq):
+    vctrl = np.asarray(vctrl, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != freq.shape or vctrl.size < 3:
+        raise fcmeas.MeasureError("tuning curve: need three or more points of vctrl and frequency")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(freq))):
+        raise fcmeas.MeasureError("tuning curve: non-finite point")
+    if np.any(np.diff(vctrl) <= 0):
+        raise fcmeas.MeasureError("tuning curve: vctrl points must ascend")
+    return vctrl, freq
+
+
+def lock_point(vctrl, freq, target):
+    """vctrl at which the piecewise-linear curve reaches target, as the model reads its table.
+
+    Only the rising part from the lowest point counts, since the curve may turn over at the top."""
+    vctrl, freq = _curve(vctrl, freq)
+    falling = np.nonzero(np.diff(freq) <= 0)[0]
+    if falling.size:
+        if falling[0] == 0:
+            raise fcmeas.MeasureError("tuning curve: frequency does not rise with vctrl")
+        vctrl, freq = vctrl[:falling[0] + 1], freq[:falling[0] + 1]
+    if not freq[0] <= target <= freq[-1]:
+        raise fcmeas.MeasureError(f"tuning curve: {target / 1e9:.4f} GHz is outside "
+                                  f"{freq[0] / 1e9:.4f}-{freq[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, freq, vctrl))
+
+
+def slope_at(vctrl, freq, point):
+    """Gain df/dvctrl (Hz/V) at point, from a parabola through the three nearest table points."""
+    vctrl, freq = _curve(vctrl, freq)
+    if not vctrl[0] <= point <= vctrl[-1]:
+        raise fcmeas.MeasureError(f"tuning curve: {point:.3f} V is outside the table")
+    nearest = np.sort(np.argsort(np.abs(vctrl - point))[:3])
+    fit = np.polyfit(vctrl[nearest], freq[nearest], 2)
+    return float(np.polyval(np.polyder(fit), point))
+
+
+def band_table(stepped, weights, bands=16):
+    """Every band's curve from the lowest and highest band stepped over vctrl and each one-bit
+    band at a few shared points.
+
+    stepped maps bands 0 and 15 to their frequencies at the table's vctrl points; weights maps
+    bands 0, 1, 2, 4, 8 and 15 to their frequencies at the shared points. A band's 1/f^2 is
+    placed between the stepped bands in proportion to its bank capacitance, the sum of its
+    bits' shares of 1/f^2. Also returns how far the bits' shares fall short of band 15's own
+    (closure, percent), which is zero for a bank whose bits add."""
+    low, high = 0, bands - 1
+    bits = [1 << bit for bit in range(int(math.log2(bands)))]
+    missing = [band for band in (low, high) if band not in stepped]
+    missing += [band for band in [low, high] + bits if band not in weights]
+    if missing:
+        raise fcmeas.MeasureError(f"band table: no curve or weight for bands {sorted(set(missing))}")
+    inverse = {band: 1.0 / np.asarray(weights[band], dtype=float) ** 2 for band in weights}
+    if len({value.shape for value in inverse.values()}) != 1:
+        raise fcmeas.MeasureError("band table: weights must hold the same points for every band")
+    shares = {bit: float(np.mean(inverse[bit] - inverse[low])) for bit in bits}
+    if any(not (share > 0) for share in shares.values()):
+        raise fcmeas.MeasureError("band table: a bank bit does not lower the frequency")
+    total = sum(shares.values())
+    closure = 100 * (total / float(np.mean(inverse[high] - inverse[low])) - 1)
+    first = 1.0 / np.asarray(stepped[low], dtype=float) ** 2
+    last = 1.0 / np.asarray(stepped[high], dtype=float) ** 2
+    if first.ndim != 1 or first.shape != last.shape or not np.all(np.isfinite(first + last)):
+        raise fcmeas.MeasureError("band table: stepped bands must hold the same finite points")
+    table = []
+    for band in range(bands):
+        share = sum(shares[bit] for bit in bits if band & bit) / total
+        table.append(1.0 / np.sqrt(first + share * (last - first)))
+    return np.asarray(table), closure
+
+
+def lock_window(f_mid, step, count, drifts):
+    """Lowest and highest frequency offset from the band's vmid frequency at which the loop
+    may lock: half a step and a count either side, widened by the band's drift (Hz) at the
+    temperature ends, since a band that runs fast must lock lower on its curve."""
+    for name, value in (("f_mid", f_mid), ("step", step), ("count", count)):
+        if not (math.isfinite(value) and value > 0):
+            raise fcmeas.MeasureError(f"lock window: {name} = {value!r} is no positive number")
+    if not all(math.isfinite(drift) for drift in drifts):
+        raise fcmeas.MeasureError("lock window: a drift is not finite")
+    reach = step / 2 + count
+    return -reach - max([0.0, *drifts]), reach - min([0.0, *drifts])
+
+
+def nearest_limit(values, low, high):
+    """The value closest to either limit, with the distance counted outward from inside."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise fcmeas.MeasureError("nearest_limit: no finite values")
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+# PUMP, FILTER AND CALIBRATOR FITS
+
+def fit_filter(freq, admittance):
+    """R, Cz and C2 of C2 in parallel with R in series with Cz, from the admittance at several
+    frequencies.
+
+    Y (R + 1/(j w Cz)) = k + j w C2 R with k = 1 + C2/Cz, which is linear in R/k, 1/(k Cz)
+    and C2 R/k."""
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if freq.size < 3 or freq.shape != admittance.shape or not np.all(np.isfinite(admittance)) \
+            or np.any(freq <= 0):
+        raise fcmeas.MeasureError("fit_filter: need three or more finite admittance points")
+    omega = 2 * np.pi * freq
+    columns = np.column_stack((admittance, admittance / (1j * omega), -1j * omega))
+    rows = np.vstack((columns.real, columns.imag))
+    rhs = np.concatenate((np.ones_like(omega), np.zeros_like(omega)))
+    scale = np.abs(rows).max(axis=0)
+    solution, *_ = np.linalg.lstsq(rows / scale, rhs, rcond=None)
+    r_share, inverse_share, c2_r_share = solution / scale
+    if not (r_share > 0 and inverse_share > 0 and c2_r_share > 0):
+        raise fcmeas.MeasureError("fit_filter: the admittance is no R-Cz branch with a shunt C2")
+    c2 = c2_r_share / r_share
+    share = 1 / (1 - c2 * inverse_share)
+    if not share >= 1:
+        raise fcmeas.MeasureError("fit_filter: C2 exceeds Cz")
+    return float(r_share * share), float(1 / (inverse_share * share)), float(c2)
+
+
+def fit_replica(codes, vhold, r_table, vdd, charge_time):
+    """tau(code) of the replica from its held voltage at two codes.
+
+    The held voltage is k vdd exp(-T / (C R)), where k is the share of the charge step that
+    reaches vp; the fit gives k and C, and tau is the time constant that a full vdd step would
+    need to end at the same voltage."""
+    r_table = np.asarray(r_table, dtype=float)
+    if len(codes) != 2 or len(vhold) != 2 or codes[0] == codes[1]:
+        raise fcmeas.MeasureError("fit_replica: need the held voltage at two codes")
+    if not all(0 < value < vdd for value in vhold):
+        raise fcmeas.MeasureError(f"fit_replica: held voltages {vhold} are outside 0 to vdd")
+    x = [1.0 / r_table[code] for code in codes]
+    y = [math.log(value / vdd) for value in vhold]
+    slope = (y[1] - y[0]) / (x[1] - x[0])
+    log_share = y[0] - slope * x[0]
+    if slope >= 0:
+        raise fcmeas.MeasureError("fit_replica: the held voltage does not rise with R")
+    capacitance = -charge_time / slope
+    exponent = charge_time / (capacitance * r_table) - log_share
+    if np.any(exponent <= 0):
+        raise fcmeas.MeasureError("fit_replica: the fitted step exceeds vdd")
+    return charge_time / exponent, math.exp(log_share), capacitance
+
+
+def sar_code(tau_table, vdd, v_a, cmp_offset, charge_time, bits=6):
+    """Code that the SAR settles on with the model's replica: a bit is kept when cmp is low,
+    that is when vp = v_a exp(-T/tau) stays under 0.2 vdd plus the offset."""
+    tau_table = np.asarray(tau_table, dtype=float)
+    if tau_table.size != 1 << bits or np.any(tau_table <= 0):
+        raise fcmeas.MeasureError("sar_code: tau table must hold one positive value a code")
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        held = v_a * math.exp(-charge_time / tau_table[trial])
+        if not held > 0.2 * vdd + cmp_offset:
+            code = trial
+    return code
+
+
+def comparator_trip(vhold, decisions):
+    """Input at which a comparator fed a rising ramp first decides high and stays high:
+    the midpoint between the last low and the first high decision."""
+    vhold = np.asarray(vhold, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if vhold.size < 2 or vhold.shape != decisions.shape or np.any(np.diff(vhold) <= 0):
+        raise fcmeas.MeasureError("comparator_trip: need a rising ramp with a decision a step")
+    high = np.nonzero(decisions)[0]
+    if high.size == 0 or high[0] == 0:
+        raise fcmeas.MeasureError("comparator_trip: the ramp does not cross the threshold")
+    if not np.all(decisions[high[0]:]):
+        raise fcmeas.MeasureError("comparator_trip: decisions go low again above the trip")
+    return float(0.5 * (vhold[high[0] - 1] + vhold[high[0]]))
+
+
+# REFERENCE SPUR AND AGREEMENT
+
+def spur_dbc(kvco, amplitude, fref):
+    """Reference sideband of narrow-band FM: Kvco |V| / (2 fref), in dBc."""
+    if not (kvco > 0 and amplitude > 0 and fref > 0):
+        raise fcmeas.MeasureError("spur_dbc: Kvco, ripple and fref must be positive")
+    return 20 * math.log10(kvco * amplitude / (2 * fref))
+
+
+def ripple(time, value, freq, start, stop, harmonics=8):
+    """Amplitude at freq over whole cycles of [start, stop]. Offset, straight-line drift and
+    the first harmonics are fitted together, so that neither the drift nor the harmonics of a
+    spiky ripple leak into the fundamental."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    cycles = (stop - start) * freq
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        raise fcmeas.MeasureError(f"ripple: window holds {cycles:.4f} cycles, not a whole number")
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 4 * harmonics + 4 or not np.all(np.isfinite(value[keep])):
+        raise fcmeas.MeasureError("ripple: too few finite samples in the window")
+
+    # uniform grid, since the simulator's steps crowd around the pump's pulses
+    grid = np.linspace(start, stop, int(round(cycles)) * 256, endpoint=False)
+    samples = np.interp(grid, time, value)
+    local = grid - start
+    columns = [np.ones_like(local), local / (stop - start)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * order * freq * local), np.sin(2 * np.pi * order * freq * local)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return float(math.hypot(solution[2], solution[3]))
+
+
+def agreement(model, transistors):
+    """Largest model-to-transistor gap over the run, as a percentage of the first error."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.size == 0 or model.shape != transistors.shape \
+            or not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise fcmeas.MeasureError("agreement: the two responses must be equal finite runs")
+    if transistors[0] == 0:
+        raise fcmeas.MeasureError("agreement: the transistor run starts with no error")
+    return float(100 * np.max(np.abs(model - transistors)) / abs(transistors[0]))

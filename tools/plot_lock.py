@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient of one loop run: phase error per reference cycle and the control voltage."""
+"""Plots of one loop run: the lock transient, or the model against the transistors."""
 
 import argparse
 import os
@@ -15,17 +15,22 @@ sys.path.insert(0, os.path.dirname(__file__))
 import fcmeas  # noqa: E402
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("run", help="the loop bench's run folder")
-    parser.add_argument("output")
-    options = parser.parse_args()
-
-    table = os.path.join(options.run, "phase_error.txt")
+def phase_table(run):
+    table = os.path.join(run, "phase_error.txt")
     if not os.path.exists(table):
         raise fcmeas.MeasureError(f"missing {table}")
-    edges, errors = np.loadtxt(table, ndmin=2).T
-    waves = fcmeas.read_wrdata(os.path.join(options.run, "closed", "waves.txt"),
+    try:
+        data = np.loadtxt(table, ndmin=2)
+    except ValueError as exc:
+        raise fcmeas.MeasureError(f"garbled {table}: {exc}") from exc
+    if data.shape[1] != 3 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise fcmeas.MeasureError(f"{table}: expected rows of edge, transistor and model error")
+    return data.T
+
+
+def lock_transient(run, output):
+    edges, errors, _ = phase_table(run)
+    waves = fcmeas.read_wrdata(os.path.join(run, "closed", "waves.txt"),
                                ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd"])
     keep = waves["time"] >= edges[0] - 2e-9
 
@@ -39,7 +44,36 @@ def main():
     bottom.set_xlabel("time from the first reference edge (ns)")
     bottom.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(options.output, dpi=90)
+    figure.savefig(output, dpi=90)
+
+
+def model_against_transistors(run, output):
+    edges, errors, model = phase_table(run)
+    cycles = np.arange(edges.size)
+
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    axes.plot(cycles, errors * 1e12, "o-", markersize=3, label="transistors")
+    axes.plot(cycles, model * 1e12, "s--", markersize=3, label="model")
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("reference cycle")
+    axes.set_ylabel("phase error (ps)")
+    axes.legend()
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--model", action="store_true",
+                        help="the model's phase error beside the transistors'")
+    parser.add_argument("run", help="the loop bench's run folder")
+    parser.add_argument("output")
+    options = parser.parse_args()
+    if options.model:
+        model_against_transistors(options.run, options.output)
+    else:
+        lock_transient(options.run, options.output)
 
 
 if __name__ == "__main__":

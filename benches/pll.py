@@ -1,0 +1,893 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, "tools")
+sys.path.insert(0, "benches")
+import fcbench  # noqa: E402
+import fcloop  # noqa: E402
+import fcmeas  # noqa: E402
+import fcmodel  # noqa: E402
+import div  # noqa: E402
+import pfdcp  # noqa: E402
+import taucal  # noqa: E402
+import vco  # noqa: E402
+
+JOBS = 2
+BANDS = 16
+CODES = 64
+VMID_SHARE = 0.43
+DELAY = 0.5 / fcbench.REF_HZ               # PFD sampling delay in the loop gain
+COUNT_HZ = fcbench.REF_HZ / 16             # one count of the band search's fine count
+TEMP_ENDS = (-40.0, 110.0)
+
+# TUNING TABLE
+TABLE_VCTRL = (0.4, 0.5, 0.625, 0.75, 0.875, 1.0, 1.125, 1.25, 1.4)
+WEIGHT_VCTRL = (0.75, 0.875)
+STEPPED_BANDS = (0, 15)
+BIT_BANDS = (1, 2, 4, 8)
+
+# BLOCK DECKS
+TEST_VOLTS = 0.05                          # across the trimmed string
+FILTER_FREQS = (2e4, 5e6, 4)               # start, stop, points a decade
+REPLICA_CODES = (16, 40)
+RAMP_SPAN = 0.015                          # V either side of 0.2 vdd
+RAMP_PERIODS = 30
+LATCH_PERIOD = 6e-9
+LATCH_WIDTH = 3e-9
+LATCH_FIRST = 4e-9
+PUMP_SWEEP = (0.3, 1.45, 0.0125)           # V, first, last and step
+REF_PERIOD = 1 / fcbench.REF_HZ
+CLOCK_EDGE = 40e-12
+CLOCK_OHMS = 150
+SPUR_FIRST = 2e-9
+SPUR_CYCLES = 14
+SPUR_SKIP = 6                              # cycles before the ripple is read
+RESET_CYCLES = 4                           # a short run for the reset width alone
+SPUR_TMAX = 5e-12
+
+# WHOLE PLL
+TOP = "ip/fc_pll.spice"
+TMAX = 5e-12
+WARM_UP = 48e-9
+SPAN = 16e-9
+CYCLES = 40
+LAST_CYCLES = 5
+INITIAL_ERROR = 50e-12
+SECOND_RUN_HZ = 3e6                        # first-run error above which a second run sets the slope
+MODEL_REF_FIRST = 20e-9
+
+# COLD START
+COLD_STOP_US = 20.0
+RST_RELEASE = 100e-9
+LOCK_ERROR = 20e-12
+
+
+# DECK PIECES
+
+def bias(corner, code, loads):
+    vdd = corner.vdd
+    lines = [fcbench.level("pd", False, vdd), fcbench.levels("code", code, 6, vdd),
+             f"xbias vdd 0 pd {fcbench.bus_nodes('code', 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf",
+             "+ ib_cmp ib_cp fc_bias"]
+    for name in loads:
+        lines.append(f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
+                     f"ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    return "\n".join(lines)
+
+
+def code_alters(code, vdd):
+    return "\n".join(f"alter vcode{bit}_src dc = {vdd if (code >> bit) & 1 else 0.0}"
+                     for bit in reversed(range(6)))
+
+
+def echoed(log, tag, keys):
+    """Rows of 'tag key=value ...' lines; a missing key or value raises."""
+    rows = []
+    for line in log.splitlines():
+        if not line.startswith(tag + " "):
+            continue
+        row = {}
+        for key in keys:
+            match = re.search(rf"\b{key}=\s*([-+0-9.eE]+)", line)
+            if not match:
+                raise fcmeas.MeasureError(f"no {key} in '{line.strip()}'")
+            row[key] = float(match.group(1))
+        rows.append(row)
+    if not rows:
+        raise fcmeas.MeasureError(f"no '{tag}' lines in the log")
+    return rows
+
+
+# TRIMMED STRING
+
+def string_deck(corner):
+    vdd = corner.vdd
+    weights = "\n".join(
+        f"  alter vcode{bit}_src dc = (floor(code/{2 ** bit}) - 2*floor(code/{2 ** (bit + 1)}))*{vdd}"
+        for bit in reversed(range(6)))
+    return f"""trimmed string resistance at every code, corner {corner.name}
+{corner.includes()}
+
+vdd vdd 0 {vdd}
+{fcbench.levels("code", 0, 6, vdd)}
+vtop top 0 {TEST_VOLTS}
+xr vdd top 0 0 {fcbench.bus_nodes("code", 6)} fc_rtrim
+
+.control
+set num_threads=1
+let code = 0
+while code lt {CODES}
+{weights}
+  op
+  let r = {TEST_VOLTS}/(-i(vtop))
+  echo "string code=$&code r=$&r"
+  let code = code + 1
+end
+.endc
+.end
+"""
+
+
+def string_table(corner):
+    log = fcmeas.run_ngspice(string_deck(corner), corner.folder, "string", minutes=5)
+    rows = echoed(log, "string", ["code", "r"])
+    table = np.array([row["r"] for row in rows])
+    if [int(row["code"]) for row in rows] != list(range(CODES)):
+        raise fcmeas.MeasureError("string: codes missing from the log")
+    if np.any(table <= 0) or np.any(np.diff(table) <= 0):
+        raise fcmeas.MeasureError("string: resistance does not rise with the code")
+    return table
+
+
+# FILTER, SHUNT CAPACITANCE AND CLAMP
+
+def filter_deck(corner, code):
+    vdd = corner.vdd
+    start, stop, points = FILTER_FREQS
+    return f"""filter admittance with the oscillator's control input, clamp level, corner {corner.name}
+{corner.includes()}
+
+vdd vdd 0 {vdd}
+{bias(corner, code, ["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp"])}
+
+* PFD HELD IN RESET, PUMP AND FILTER
+{fcbench.level("en", False, vdd)}
+{fcbench.level("ref", False, vdd)}
+{fcbench.level("fb", False, vdd)}
+{fcbench.level("clamp", True, vdd)}
+xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
+xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
+xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
+
+* OSCILLATOR
+{fcbench.levels("band", 8, 4, vdd)}
+xvco vdd 0 tankp tankn vctrl {fcbench.bus_nodes("band", 4)} ib_vco fc_vco
+xcoil tankp tankn coil_ct fc_coil
+
+* DRIVE
+* Open while the clamp sets the operating point, then it holds vctrl for the admittance.
+vdrive drive 0 dc {VMID_SHARE * vdd:.4f} ac 1
+rdrive drive vctrl 1e12
+
+.control
+set num_threads=1
+op
+let held = v(vctrl)
+let tank_cm = 0.5*(v(tankp) + v(tankn))
+echo "clamp vmid=$&held tank_cm=$&tank_cm"
+alter vclamp_src dc = 0
+alter rdrive = 1e-3
+alter vdrive dc = $&held
+ac dec {points} {start:g} {stop:g}
+let y = -i(vdrive)/v(vctrl)
+let y_re = real(y)
+let y_im = imag(y)
+wrdata filter_ac.txt y_re y_im
+.endc
+.end
+"""
+
+
+def filter_parts(corner, code):
+    log = fcmeas.run_ngspice(filter_deck(corner, code), corner.folder, "filter", minutes=5)
+    clamp = echoed(log, "clamp", ["vmid", "tank_cm"])[-1]
+    data = fcmeas.read_wrdata(os.path.join(corner.folder, "filter_ac.txt"), ["re", "im"])
+    resistance, cz, c2 = fcloop.fit_filter(data["time"], data["re"] + 1j * data["im"])
+    return {"vmid": clamp["vmid"], "tank_cm": clamp["tank_cm"], "r_ac": resistance,
+            "cz": cz, "c2": c2}
+
+
+# REPLICA AND COMPARATOR
+
+def replica_timing():
+    """Charge time, sources of one calibration period and the next latch edge, from the RTL's
+    schedule."""
+    schedule = taucal.read_schedule()
+    read = taucal.PERIOD + schedule["latch"][0] * taucal.LOGIC_CYCLE
+    stop = read + 1e-9
+    charge_time = (schedule["charge"][1] - schedule["charge"][0]) * taucal.LOGIC_CYCLE
+    return schedule, charge_time, read, stop
+
+
+def replica_deck(corner, codes):
+    vdd = corner.vdd
+    schedule, _, read, stop = replica_timing()
+    sources = []
+    for name in ("charge", "sample", "discharge"):
+        shift = taucal.SKEW if name == "sample" else 0.0
+        edges = taucal.edge_times(*schedule[name], 2, stop, shift)
+        sources.append(f"v{name}_src {name}_src 0 {taucal.pwl(edges, vdd)}")
+        sources.append(f"r{name}_src {name}_src {name} {taucal.SOURCE_OHMS}")
+    runs = "\n".join(f"""{code_alters(code, vdd)}
+tran {taucal.STEP:.3e} {stop:.5e}
+meas tran held find v(vhold) at={read:.5e}
+echo "replica code={code} vhold=$&held\"""" for code in codes)
+    return f"""replica voltage held at two codes, corner {corner.name}
+{corner.includes()}
+
+vdd vdd 0 {vdd}
+{bias(corner, codes[0], ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cp"])}
+
+* REGISTER OUTPUTS
+{chr(10).join(sources)}
+{fcbench.level("en", True, vdd, taucal.SOURCE_OHMS)}
+{fcbench.level("latch", False, vdd, taucal.SOURCE_OHMS)}
+
+* CALIBRATOR
+xreplica vdd 0 {fcbench.bus_nodes("code", 6)} charge discharge vp fc_cal_replica
+xsampler vdd 0 vp sample vhold fc_cal_sampler
+xcomp vdd 0 en vhold latch cmp ib_cmp fc_cal_comp
+cload_cmp cmp 0 5f
+
+.options method=trap
+.control
+set num_threads=1
+{runs}
+.endc
+.end
+"""
+
+
+def replica_taus(corner, r_table):
+    log = fcmeas.run_ngspice(replica_deck(corner, REPLICA_CODES), corner.folder, "replica",
+                             minutes=5)
+    rows = {int(row["code"]): row["vhold"] for row in echoed(log, "replica", ["code", "vhold"])}
+    if sorted(rows) != sorted(REPLICA_CODES):
+        raise fcmeas.MeasureError("replica: a code is missing from the log")
+    held = [rows[code] for code in REPLICA_CODES]
+    taus, _, _ = fcloop.fit_replica(REPLICA_CODES, held, r_table, corner.vdd, replica_timing()[1])
+    return taus, held
+
+
+def comparator_deck(corner):
+    vdd = corner.vdd
+    start = LATCH_FIRST - 1e-9
+    stop = LATCH_FIRST + RAMP_PERIODS * LATCH_PERIOD
+    low, high = 0.2 * vdd - RAMP_SPAN, 0.2 * vdd + RAMP_SPAN
+    edge = 40e-12
+    return f"""comparator trip on a slow ramp, corner {corner.name}
+{corner.includes()}
+
+vdd vdd 0 {vdd}
+{bias(corner, 32, ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cp"])}
+
+* RAMP THROUGH THE SAMPLER
+vvp_src vp_src 0 pwl(0 {low:.5f} {start:.4e} {low:.5f} {stop:.4e} {high:.5f})
+rvp_src vp_src vp {taucal.SOURCE_OHMS}
+{fcbench.level("sample", True, vdd, taucal.SOURCE_OHMS)}
+{fcbench.level("en", True, vdd, taucal.SOURCE_OHMS)}
+vlatch_src latch_src 0 pulse(0 {vdd} {LATCH_FIRST:.4e} {edge:g} {edge:g} {LATCH_WIDTH:.4e}
++ {LATCH_PERIOD:.4e})
+rlatch_src latch_src latch {taucal.SOURCE_OHMS}
+xsampler vdd 0 vp sample vhold fc_cal_sampler
+xcomp vdd 0 en vhold latch cmp ib_cmp fc_cal_comp
+
+* LOGIC INPUT ON CMP
+xcmp_p cmp_in cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcmp_n cmp_in cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.options method=trap
+.control
+set num_threads=1
+tran 20p {stop + LATCH_PERIOD:.4e} 0 20p
+wrdata comparator.txt v(vhold) v(latch) v(cmp)
+.endc
+.end
+"""
+
+
+def comparator_offset(corner):
+    fcmeas.run_ngspice(comparator_deck(corner), corner.folder, "comparator", minutes=5)
+    return read_comparator(os.path.join(corner.folder, "comparator.txt"), corner.vdd)
+
+
+def read_comparator(path, vdd):
+    """Trip point less 0.2 vdd, with vhold taken at each latch edge and cmp just before the
+    next one."""
+    wave = fcmeas.read_wrdata(path, ["vhold", "latch", "cmp"])
+    latches = fcmeas.crossings(wave["time"], wave["latch"], vdd / 2, "rise")
+    if latches.size < RAMP_PERIODS:
+        raise fcmeas.MeasureError(f"comparator: {latches.size} latch edges, {RAMP_PERIODS} expected")
+    vhold = np.interp(latches[:-1], wave["time"], wave["vhold"])
+    read = np.interp(latches[1:] - 0.5e-9, wave["time"], wave["cmp"])
+    if np.any((read > 0.2 * vdd) & (read < 0.8 * vdd)):
+        raise fcmeas.MeasureError("comparator: cmp is no logic level before a latch edge")
+    return fcloop.comparator_trip(vhold, read > vdd / 2) - 0.2 * vdd
+
+
+# PUMP
+
+def pump_deck(corner, code):
+    vdd = corner.vdd
+    first, last, step = PUMP_SWEEP
+    return f"""pump currents against vctrl at code {code}, corner {corner.name}
+{corner.includes()}
+
+vdd vdd 0 {vdd}
+{bias(corner, code, ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp"])}
+
+* PUMP ON A FORCED VCTRL
+* Static levels on the switch inputs: up alone, then down alone.
+xpfd vdd 0 en ref fb pfd_up pfd_upb pfd_dn pfd_dnb fc_pfd
+xcp vdd 0 up upb dn dnb vcp ib_cp fc_cp
+vsense vcp vctrl 0
+xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
+{fcbench.level("clamp", False, vdd)}
+vforce vctrl 0 {first}
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vref ref 0 0
+vfb fb 0 0
+ven en 0 0
+
+.control
+set num_threads=1
+dc vforce {first} {last} {step}
+wrdata icp_up.txt i(vsense)
+alter vup 0
+alter vupb {vdd}
+alter vdn {vdd}
+alter vdnb 0
+dc vforce {first} {last} {step}
+wrdata icp_dn.txt i(vsense)
+.endc
+.end
+"""
+
+
+def pump_currents(corner, code):
+    fcmeas.run_ngspice(pump_deck(corner, code), corner.folder, "pump", minutes=5)
+    up = fcmeas.read_wrdata(os.path.join(corner.folder, "icp_up.txt"), ["i"])
+    down = fcmeas.read_wrdata(os.path.join(corner.folder, "icp_dn.txt"), ["i"])
+    if not np.allclose(up["time"], down["time"]):
+        raise fcmeas.MeasureError("pump: the two sweeps differ")
+    source, sink = up["i"], -down["i"]
+    if np.any(source <= 0) or np.any(sink <= 0):
+        raise fcmeas.MeasureError("pump: a current has the wrong sign")
+    return up["time"], source, sink
+
+
+# RIPPLE ON THE OSCILLATOR'S CONTROL NODE
+
+def clock(name, delay, vdd):
+    return (f"v{name}_src {name}_src 0 pulse(0 {vdd} {delay:.6e} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+            f"{REF_PERIOD / 2 - CLOCK_EDGE:.6e} {REF_PERIOD:.6e})\n"
+            f"r{name}_src {name}_src {name} {CLOCK_OHMS}")
+
+
+def spur_deck(corner, code, vlock, offset, cycles=SPUR_CYCLES):
+    vdd = corner.vdd
+    stop = SPUR_FIRST + cycles * REF_PERIOD
+    return f"""pump ripple on the oscillator's varactor node at {vlock:.4f} V, corner {corner.name}
+{corner.includes()}
+
+{pfdcp.bias_and_filter(corner, code)}
+{fcbench.level("en", True, vdd)}
+
+* CLOCKS AT THE LOCK OFFSET
+{clock("ref", SPUR_FIRST, vdd)}
+{clock("fb", SPUR_FIRST - offset, vdd)}
+
+.ic v(vctrl)={vlock:.5f} v(xvco.vtune)={vlock:.5f} v(xlpf.nz)=0
+.options method=trap
+.control
+set num_threads=1
+tran {SPUR_TMAX:g} {stop:.6e} 0 {SPUR_TMAX:g}
+wrdata spur.txt v(xvco.vtune) v(up) v(dn)
+.endc
+.end
+"""
+
+
+def ripple_and_reset(corner, code, vlock, offset):
+    fcmeas.run_ngspice(spur_deck(corner, code, vlock, offset), corner.folder, "spur", minutes=10)
+    return read_spur(os.path.join(corner.folder, "spur.txt"), corner.vdd)
+
+
+def reset_width(corner, code, vlock, offset):
+    deck = spur_deck(corner, code, vlock, offset, RESET_CYCLES).replace("wrdata spur.txt",
+                                                                        "wrdata reset.txt")
+    fcmeas.run_ngspice(deck, corner.folder, "reset", minutes=10)
+    wave = fcmeas.read_wrdata(os.path.join(corner.folder, "reset.txt"), ["vtune", "up", "dn"])
+    return pulse_width(wave, corner.vdd, SPUR_FIRST + REF_PERIOD / 2, RESET_CYCLES - 2)
+
+
+def pulse_width(wave, vdd, start, count):
+    """Mean width of up and dn over count cycles from start."""
+    keep = wave["time"] >= start
+    widths = []
+    for name in ("up", "dn"):
+        rise = fcmeas.crossings(wave["time"][keep], wave[name][keep], vdd / 2, "rise")
+        fall = fcmeas.crossings(wave["time"][keep], wave[name][keep], vdd / 2, "fall")
+        if rise.size:
+            fall = fall[fall > rise[0]]
+        pulses = min(rise.size, fall.size)
+        if pulses < count:
+            raise fcmeas.MeasureError(f"{pulses} {name} pulses, the PFD does not fire each cycle")
+        widths.append(float(np.mean(fall[:pulses] - rise[:pulses])))
+    return 0.5 * sum(widths)
+
+
+def read_spur(path, vdd):
+    """Amplitude of the reference tone on vtune, and the mean width of up and dn, once the
+    run has settled."""
+    wave = fcmeas.read_wrdata(path, ["vtune", "up", "dn"])
+    start = SPUR_FIRST + SPUR_SKIP * REF_PERIOD - REF_PERIOD / 2
+    stop = start + (SPUR_CYCLES - SPUR_SKIP) * REF_PERIOD
+    amplitude = fcloop.ripple(wave["time"], wave["vtune"], fcbench.REF_HZ, start, stop)
+    return amplitude, pulse_width(wave, vdd, start, SPUR_CYCLES - SPUR_SKIP - 1)
+
+
+# TUNING TABLE
+
+def curve_list(curve, points):
+    missing = [point for point in points if point not in curve]
+    if missing:
+        raise fcmeas.MeasureError(f"tuning table: no frequency at {missing} V")
+    return [curve[point] for point in points]
+
+
+def tuning_table(corner):
+    stepped = vco.tuning_table(corner, STEPPED_BANDS, TABLE_VCTRL, JOBS)
+    bits = vco.tuning_table(corner, BIT_BANDS, WEIGHT_VCTRL, JOBS)
+    curves = {band: curve_list(stepped[band], TABLE_VCTRL) for band in STEPPED_BANDS}
+    weights = {band: curve_list(stepped[band], WEIGHT_VCTRL) for band in STEPPED_BANDS}
+    weights.update({band: curve_list(bits[band], WEIGHT_VCTRL) for band in BIT_BANDS})
+    return fcloop.band_table(curves, weights, BANDS)
+
+
+# MEASUREMENTS AND FIT
+
+class Blocks:
+    """Block measurements at one corner and the model parameters fitted from them."""
+
+    def __init__(self, corner):
+        self.corner = corner
+
+    def measure(self, transistor_code=False):
+        corner = self.corner
+        self.freq, self.closure = tuning_table(corner)
+
+        with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+            string = pool.submit(string_table, corner)
+            filter_part = pool.submit(filter_parts, corner, 32)
+            comparator = pool.submit(comparator_offset, corner)
+            ratio = pool.submit(divide_ratio, corner)
+            sar = pool.submit(taucal.sar_code, corner) if transistor_code else None
+            self.r_table = string.result()
+            replica = pool.submit(replica_taus, corner, self.r_table)
+            self.filter = filter_part.result()
+            self.cmp_offset = comparator.result()
+            self.n_div = ratio.result()
+            self.tau_table, _ = replica.result()
+            self.sar_code = sar.result() if sar else None
+
+        charge_time = replica_timing()[1]
+        self.predicted_code = fcloop.sar_code(self.tau_table, corner.vdd, corner.vdd,
+                                              self.cmp_offset, charge_time)
+        self.code = self.sar_code if transistor_code else self.predicted_code
+        self.pump_vctrl, self.pump_up, self.pump_dn = pump_currents(corner, self.code)
+
+    def pick_band(self):
+        """Band nearest the target at vmid, as the model's search reads its table."""
+        vmid = self.filter["vmid"]
+        at_vmid = [float(np.interp(vmid, TABLE_VCTRL, self.freq[band])) for band in range(BANDS)]
+        return int(np.argmin(np.abs(np.array(at_vmid) - fcbench.F_TARGET)))
+
+    def band_at_vmid(self, band):
+        return float(np.interp(self.filter["vmid"], TABLE_VCTRL, self.freq[band]))
+
+    def step(self, band):
+        """Mean frequency step to the neighbouring bands at vmid."""
+        steps = [abs(self.band_at_vmid(band) - self.band_at_vmid(other))
+                 for other in (band - 1, band + 1) if 0 <= other < BANDS]
+        return float(np.mean(steps))
+
+    def icp(self, vctrl):
+        if not self.pump_vctrl[0] <= vctrl <= self.pump_vctrl[-1]:
+            raise fcmeas.MeasureError(f"pump: {vctrl:.3f} V is outside the swept range")
+        return 0.5 * float(np.interp(vctrl, self.pump_vctrl, self.pump_up)
+                           + np.interp(vctrl, self.pump_vctrl, self.pump_dn))
+
+    def params(self, static_offset, t_reset):
+        corner = self.corner
+        keep = np.linspace(0, self.pump_vctrl.size - 1, 24).round().astype(int)
+        return {
+            "vdd": corner.vdd,
+            "fref": fcbench.REF_HZ,
+            "n_div": self.n_div,
+            "icp_vctrl": self.pump_vctrl[keep],
+            "icp_up_table": self.pump_up[keep],
+            "icp_dn_table": self.pump_dn[keep],
+            "t_reset": t_reset,
+            "static_offset": static_offset,
+            "r_table": self.r_table,
+            "cz": self.filter["cz"],
+            "c2": self.filter["c2"],
+            "vmid": self.filter["vmid"],
+            "vco_vctrl": list(TABLE_VCTRL),
+            "vco_freq": [list(row) for row in self.freq],
+            "tau_table": self.tau_table,
+            "v_a": corner.vdd,
+            "cmp_offset": self.cmp_offset,
+        }
+
+    def print_blocks(self):
+        print(f"vmid_v = {self.filter['vmid']:.4f}")
+        print(f"cz_pf = {self.filter['cz'] * 1e12:.3f}")
+        print(f"c2_pf = {self.filter['c2'] * 1e12:.3f}")
+        print(f"r_ac_kohm = {self.filter['r_ac'] / 1e3:.3f}")
+        print(f"r_code32_kohm = {self.r_table[32] / 1e3:.3f}")
+        print(f"cmp_offset_mv = {self.cmp_offset * 1e3:.2f}")
+        print(f"n_div = {self.n_div:.5f}")
+        print(f"bank_closure_pct = {self.closure:.2f}")
+        print(f"code_predicted = {self.predicted_code}")
+
+
+def divide_ratio(corner):
+    data = os.path.join(corner.folder, "divider.txt")
+    fcmeas.run_ngspice(div.chain_deck(corner, fcbench.F_TARGET, data), corner.folder, "divider",
+                       minutes=10)
+    return div.measure_chain(corner, fcbench.F_TARGET, data)["ratio"]
+
+
+# LOOP FIGURES
+
+def window_figures(blocks, band, code, drifts, scale=1.0, points=21):
+    """Bandwidth and margin over the lock window of the picked band."""
+    f_mid = blocks.band_at_vmid(band)
+    low, high = fcloop.lock_window(f_mid, blocks.step(band), COUNT_HZ, drifts)
+    curve = blocks.freq[band]
+    bandwidths, margins, lock_points = [], [], []
+    for offset in np.linspace(low, high, points):
+        vctrl = fcloop.lock_point(TABLE_VCTRL, curve, f_mid + offset)
+        kvco = fcloop.slope_at(TABLE_VCTRL, curve, vctrl)
+        bandwidth, margin = fcloop.crossover(blocks.icp(vctrl) * scale, float(blocks.r_table[code]),
+                                             blocks.filter["cz"], blocks.filter["c2"], kvco,
+                                             blocks.n_div, DELAY)
+        bandwidths.append(bandwidth)
+        margins.append(margin)
+        lock_points.append(vctrl)
+    return bandwidths, margins, (min(lock_points), max(lock_points))
+
+
+def drift_at_ends(corner, band, vmid):
+    """Frequency change of the band at vmid from the corner's temperature to each end."""
+    temps = sorted({corner.temp, *TEMP_ENDS})
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        runs = dict(zip(temps, pool.map(lambda temp: vco.measure(corner, band, vmid, temp)[0],
+                                        temps)))
+    return [runs[temp] - runs[corner.temp] for temp in TEMP_ENDS]
+
+
+def cold_start_cases(blocks, params, band_fit, folder):
+    """Lock time of the fitted table and of the target half a step either side of the band."""
+    f_mid = blocks.band_at_vmid(band_fit)
+    step = blocks.step(band_fit)
+    shifts = {"fit": 0.0,
+              "above": fcbench.F_TARGET - step / 2 - f_mid,
+              "below": fcbench.F_TARGET + step / 2 - f_mid}
+    results = {}
+    for name, shift in shifts.items():
+        case = dict(params, freq_shift=shift)
+        result = fcmodel.run_cold_start(case, os.path.join(folder, f"cold_{name}"), COLD_STOP_US,
+                                        RST_RELEASE)
+        for flag in ("cal_fail", "band_fail"):
+            if result[flag]:
+                raise fcmeas.MeasureError(f"cold start {name}: {flag} is set")
+        result["lock_s"] = fcmodel.lock_time(result["log"], RST_RELEASE, LOCK_ERROR)
+        results[name] = result
+    return results
+
+
+# WHOLE PLL ON TRANSISTORS
+
+def pll_deck(corner, title, band, code, vctrl, stop, ref_first=None, pfd_on=None):
+    vdd = corner.vdd
+    half = 0.5 / fcbench.REF_HZ
+    if ref_first is None:
+        ref = "vref_src ref_src 0 0"
+    else:
+        ref = (f"vref_src ref_src 0 pulse(0 {vdd} {ref_first - 25e-12:.6e} 50p 50p "
+               f"{half - 50e-12:.6e} {2 * half:.6e})")
+    if pfd_on is None:
+        pfd_en = "vpfd_en_src pfd_en_src 0 0"
+    else:
+        pfd_en = f"vpfd_en_src pfd_en_src 0 pwl(0 0 {pfd_on:.6e} 0 {pfd_on + 100e-12:.6e} {vdd})"
+    ports = ("vdd 0 ref pd clamp pfd_en div_rst " + fcbench.bus_nodes("band", 4) + " "
+             + fcbench.bus_nodes("code", 6)
+             + " cal_en charge discharge sample latch cmp outp outn fb tap250")
+    return f"""{title}
+{corner.includes(TOP)}
+
+vdd vdd 0 {vdd}
+
+* REFERENCE AND CONTROLS
+{ref}
+rref_src ref_src ref 100
+{pfd_en}
+rpfd_en_src pfd_en_src pfd_en 1k
+{fcbench.level("pd", False, vdd)}
+{fcbench.level("clamp", False, vdd)}
+{fcbench.level("div_rst", False, vdd)}
+{fcbench.levels("band", band, 4, vdd)}
+{fcbench.levels("code", code, 6, vdd)}
+{fcbench.level("cal_en", False, vdd)}
+{fcbench.level("charge", False, vdd)}
+{fcbench.level("discharge", True, vdd)}
+{fcbench.level("sample", False, vdd)}
+{fcbench.level("latch", False, vdd)}
+
+xpll {ports} fc_pll
+
+* LOADS
+cload_p outp 0 20f
+cload_n outn 0 20f
+cload_fb fb 0 5f
+cload_tap tap250 0 5f
+cload_cmp cmp 0 5f
+
+.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.tankp)={vdd / 2 + 0.2:.4f} v(xpll.tankn)={vdd / 2 - 0.2:.4f}
+.options method=trap
+.control
+set num_threads=1
+tran {TMAX:g} {stop:.6e} 0 {TMAX:g}
+wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd)
+.endc
+.end
+"""
+
+
+WAVES = ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd"]
+
+
+def run_pll(corner, name, band, code, vctrl, stop, **kwargs):
+    folder = os.path.join(corner.folder, name)
+    deck = pll_deck(corner, f"frond-clock {name}, corner {corner.name}", band, code, vctrl, stop,
+                    **kwargs)
+    fcmeas.run_ngspice(deck, folder, name, minutes=30)
+    return fcmeas.read_wrdata(os.path.join(folder, "waves.txt"), WAVES)
+
+
+def tank_frequency(waves, start):
+    keep = waves["time"] >= start
+    diff = waves["tankp"][keep] - waves["tankn"][keep]
+    return fcmeas.frequency(fcmeas.crossings(waves["time"][keep], diff, 0.0, "rise"))
+
+
+def open_loop(corner, band, code, vctrl, name):
+    waves = run_pll(corner, name, band, code, vctrl, WARM_UP + SPAN)
+    freq = tank_frequency(waves, WARM_UP)
+    fb = fcmeas.crossings(waves["time"], waves["fb"], corner.vdd / 2, "rise")
+    fb = fb[fb > WARM_UP]
+    if fb.size == 0:
+        raise fcmeas.MeasureError(f"{name}: no feedback edge after the warm-up")
+    print(f"# {name}: vctrl {vctrl:.5f} V, {freq / 1e9:.6f} GHz", file=sys.stderr)
+    return {"vctrl": vctrl, "freq": freq, "fb": fb[0]}
+
+
+def lock_voltage(corner, blocks, band, code):
+    """The table's lock voltage, corrected by one or two open-loop runs; also the slope there."""
+    curve = blocks.freq[band]
+    target = fcbench.F_TARGET
+    first = open_loop(corner, band, code, fcloop.lock_point(TABLE_VCTRL, curve, target), "open0")
+    runs = [first]
+    slope = fcloop.slope_at(TABLE_VCTRL, curve, first["vctrl"])
+    vlock = first["vctrl"] - (first["freq"] - target) / slope
+    if abs(first["freq"] - target) > SECOND_RUN_HZ:
+        second = open_loop(corner, band, code, vlock, "open1")
+        runs.append(second)
+        slope = (second["freq"] - first["freq"]) / (second["vctrl"] - first["vctrl"])
+        if slope <= 0:
+            raise fcmeas.MeasureError("open loop: frequency does not rise with vctrl")
+        vlock = second["vctrl"] - (second["freq"] - target) / slope
+    if not 0.2 < vlock < corner.vdd - 0.2:
+        raise fcmeas.MeasureError(f"lock voltage {vlock:.3f} V is outside the control range")
+    return vlock, slope, runs
+
+
+def predicted_fb(runs, vlock, slope):
+    """First feedback edge after the warm-up at vlock, from the nearest open-loop run.
+
+    Each edge comes later in proportion to the time elapsed when the oscillator runs slower."""
+    nearest = min(runs, key=lambda run: abs(run["vctrl"] - vlock))
+    shift = slope * (vlock - nearest["vctrl"])
+    return nearest["fb"] * (1 - shift / fcbench.F_TARGET)
+
+
+def model_step(blocks, params, band, code, vlock, slope, first_error, folder):
+    """The model alone from its own equilibrium, with the band's curve moved to pass through
+    the transistors' lock point at their slope."""
+    curve = np.array(blocks.freq[band], dtype=float)
+    vctrl = np.array(TABLE_VCTRL)
+    segment = min(np.searchsorted(vctrl, vlock, side="right") - 1, vctrl.size - 2)
+    own_slope = (curve[segment + 1] - curve[segment]) / (vctrl[segment + 1] - vctrl[segment])
+    at_lock = float(np.interp(vlock, vctrl, curve))
+    curve = curve + (fcbench.F_TARGET - at_lock) + (slope - own_slope) * (vctrl - vlock)
+    table = [list(row) for row in blocks.freq]
+    table[band] = list(curve)
+    equilibrium = fcloop.lock_point(TABLE_VCTRL, curve, fcbench.F_TARGET)
+    step = dict(params, vco_freq=table, start_vctrl=equilibrium, start_vcz=equilibrium,
+                start_first_fb=MODEL_REF_FIRST - first_error)
+    log = fcmodel.run_step(step, folder, band, code, MODEL_REF_FIRST, CYCLES)
+    return log[:CYCLES, 1], equilibrium
+
+
+# BENCHES
+
+def comment(corner, bench):
+    return (f"generated by benches/pll.py {bench}, signoff sim signoff/frond_clock.toml {bench} "
+            f"--corner {corner.name}")
+
+
+def fitted_model(corner, blocks, band_guess, spur=True):
+    """Static offset and pump pulses at the guessed band's lock point, then the parameters.
+    Without the spur, a short run gives the reset width alone."""
+    vlock = fcloop.lock_point(TABLE_VCTRL, blocks.freq[band_guess], fcbench.F_TARGET)
+    offset = pfdcp.static_offset(corner, blocks.code, vlock)
+    if spur:
+        amplitude, t_reset = ripple_and_reset(corner, blocks.code, vlock, offset)
+    else:
+        amplitude, t_reset = None, reset_width(corner, blocks.code, vlock, offset)
+    return blocks.params(offset, t_reset), offset, amplitude, t_reset
+
+
+def model_bench(corner, bench="model"):
+    blocks = Blocks(corner)
+    blocks.measure()
+    band_guess = blocks.pick_band()
+    params, offset, amplitude, t_reset = fitted_model(corner, blocks, band_guess)
+    fcmodel.write_params(params, os.path.join(corner.folder, "model_params.txt"),
+                         comment(corner, bench))
+
+    # COLD START
+    cases = cold_start_cases(blocks, params, band_guess, corner.folder)
+    band, code = cases["fit"]["band"], cases["fit"]["code"]
+    vlock = fcloop.lock_point(TABLE_VCTRL, blocks.freq[band], fcbench.F_TARGET)
+    kvco = fcloop.slope_at(TABLE_VCTRL, blocks.freq[band], vlock)
+    if band != band_guess:
+        print(f"# model picked band {band}, not {band_guess}; spur rerun there", file=sys.stderr)
+        spur_offset = pfdcp.static_offset(corner, blocks.code, vlock)
+        amplitude, _ = ripple_and_reset(corner, blocks.code, vlock, spur_offset)
+
+    # LOOP GAIN OVER THE LOCK WINDOW
+    # The pump was measured at the code predicted from the replica; Icp R is held by the
+    # trim, so another code scales the current by the resistance ratio.
+    drifts = drift_at_ends(corner, band, blocks.filter["vmid"])
+    scale = blocks.r_table[blocks.code] / blocks.r_table[code]
+    bandwidths, margins, span = window_figures(blocks, band, code, drifts, scale)
+
+    blocks.print_blocks()
+    print(f"band = {band}")
+    print(f"code = {code}")
+    print(f"vlock_v = {vlock:.4f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
+    print(f"icp_ua = {blocks.icp(vlock) * scale * 1e6:.2f}")
+    print(f"r_kohm = {blocks.r_table[code] / 1e3:.3f}")
+    print(f"static_offset_ps = {offset * 1e12:.2f}")
+    print(f"t_reset_ps = {t_reset * 1e12:.1f}")
+    print(f"drift_cold_mhz = {drifts[0] / 1e6:.2f}")
+    print(f"drift_hot_mhz = {drifts[1] / 1e6:.2f}")
+    print(f"window_low_v = {span[0]:.4f}")
+    print(f"window_high_v = {span[1]:.4f}")
+    print(f"bw_min_mhz = {min(bandwidths) / 1e6:.3f}")
+    print(f"bw_max_mhz = {max(bandwidths) / 1e6:.3f}")
+    print(f"bw_mhz = {fcloop.nearest_limit(bandwidths, 1.4e6, 2.6e6) / 1e6:.3f}")
+    print(f"pm_deg = {min(margins):.2f}")
+    for name, case in cases.items():
+        print(f"lock_{name}_us = {case['lock_s'] * 1e6:.3f}")
+    print(f"lock_us = {max(case['lock_s'] for case in cases.values()) * 1e6:.3f}")
+    print(f"spur_dbc = {fcloop.spur_dbc(kvco, amplitude, fcbench.REF_HZ):.2f}")
+
+
+def loop_bench(corner):
+    blocks = Blocks(corner)
+    blocks.measure(transistor_code=True)
+    code = blocks.code
+    band_guess = blocks.pick_band()
+    params, offset, _, _ = fitted_model(corner, blocks, band_guess, spur=False)
+    fcmodel.write_params(params, os.path.join(corner.folder, "model_params.txt"),
+                         comment(corner, "loop"))
+    fit = fcmodel.run_cold_start(params, os.path.join(corner.folder, "cold_fit"), COLD_STOP_US,
+                                 RST_RELEASE)
+    band = fit["band"]
+
+    # LOCK POINT
+    # The static offset stays the one measured at the table's lock point, a few mV away,
+    # unless the model picked another band.
+    vlock, slope, runs = lock_voltage(corner, blocks, band, code)
+    if band != band_guess:
+        offset = pfdcp.static_offset(corner, code, vlock)
+    ref_first = predicted_fb(runs, vlock, slope) + INITIAL_ERROR
+    stop = ref_first + (CYCLES + 0.5) / fcbench.REF_HZ
+
+    # CLOSED LOOP
+    waves = run_pll(corner, "closed", band, code, vlock, stop, ref_first=ref_first,
+                    pfd_on=ref_first - 2e-9)
+    half = corner.vdd / 2
+    ref_edges = fcmeas.crossings(waves["time"], waves["ref"], half, "rise")
+    fb_edges = fcmeas.crossings(waves["time"], waves["fb"], half, "rise")
+    ref_edges = ref_edges[ref_edges > ref_first - 1e-9]
+    if ref_edges.size < CYCLES:
+        raise fcmeas.MeasureError(f"{ref_edges.size} reference edges, {CYCLES} expected")
+    ref_edges = ref_edges[:CYCLES]
+    errors = fcmeas.phase_errors(ref_edges, fb_edges)
+    lock_err = fcmeas.worst(errors[-LAST_CYCLES:] - offset)
+    power = -fcmeas.average(waves["time"], waves["ivdd"], ref_edges[0], ref_edges[-1]) * corner.vdd
+
+    # MODEL FROM THE SAME START
+    model_errors, equilibrium = model_step(blocks, params, band, code, vlock, slope, errors[0],
+                                           os.path.join(corner.folder, "step"))
+    agree = fcloop.agreement(model_errors, errors)
+
+    np.savetxt(os.path.join(corner.folder, "phase_error.txt"),
+               np.column_stack((ref_edges, errors, model_errors)),
+               header="ref_edge_s transistor_error_s model_error_s")
+    blocks.print_blocks()
+    print(f"code = {code}")
+    print(f"code_model = {fit['code']}")
+    print(f"band = {band}")
+    print(f"vlock_v = {vlock:.4f}")
+    print(f"vlock_table_v = {runs[0]['vctrl']:.4f}")
+    print(f"open_runs = {len(runs)}")
+    print(f"kvco_open_mhz_v = {slope / 1e6:.1f}")
+    print(f"static_offset_ps = {offset * 1e12:.2f}")
+    print(f"initial_err_ps = {errors[0] * 1e12:.2f}")
+    print(f"lock_err_ps = {abs(lock_err) * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"agree_pct = {agree:.2f}")
+
+
+def table_check(corner):
+    """The cheap table against every band stepped, once, outside CI."""
+    cheap, closure = tuning_table(corner)
+    full = vco.tuning_table(corner, range(BANDS), TABLE_VCTRL, JOBS)
+    worst = max(abs(cheap[band][index] - full[band][point])
+                for band in range(BANDS) for index, point in enumerate(TABLE_VCTRL))
+    print(f"bank_closure_pct = {closure:.2f}")
+    print(f"table_error_mhz = {worst / 1e6:.3f}")
+    print(f"table_error_counts = {worst / COUNT_HZ:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["model", "loop", "table-check"])
+    bench = parser.parse_args().bench
+    corner = fcbench.Corner()
+    {"model": model_bench, "loop": loop_bench, "table-check": table_check}[bench](corner)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except fcmeas.MeasureError as exc:
+        print(f"pll: {exc}", file=sys.stderr)
+        sys.exit(1)
