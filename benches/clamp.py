@@ -41,6 +41,22 @@ def clock(name, period, vdd):
             f"r{name}_src {name}_src {name} {SOURCE_OHMS}")
 
 
+def blocks(vdd):
+    return f"""* BLOCKS
+xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
++ ib_cmp ib_cp fc_bias
+xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
+xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
+xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
+
+* OSCILLATOR CONTROL INPUT
+{pfdcp.oscillator_input(vdd)}
+
+* TOP-LEVEL WIRE LOADS
+cw_vctrl vctrl 0 20f
+cw_fb fb 0 25f"""
+
+
 def clamp_deck(corner):
     vdd = corner.vdd
     return f"""filter clamp with the pfd held in reset, corner {corner.name}
@@ -53,19 +69,7 @@ vdd vdd 0 {vdd}
 {fcbench.level("clamp", True, vdd)}
 {fcbench.level("en", False, vdd)}
 
-* BLOCKS
-xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
-+ ib_cmp ib_cp fc_bias
-xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
-xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
-xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
-
-* OSCILLATOR CONTROL INPUT
-{pfdcp.oscillator_input(vdd)}
-
-* TOP-LEVEL WIRE LOADS
-cw_vctrl vctrl 0 20f
-cw_fb fb 0 25f
+{blocks(vdd)}
 
 * CLOCKS
 {clock("ref", REF_PERIOD, vdd)}
@@ -107,19 +111,7 @@ vdd vdd 0 {vdd}
 ven_src en_src 0 pwl(0 {vdd} {DROP:.6e} {vdd} {DROP + EDGE:.6e} 0)
 ren_src en_src en {SOURCE_OHMS}
 
-* BLOCKS
-xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
-+ ib_cmp ib_cp fc_bias
-xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
-xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
-xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
-
-* OSCILLATOR CONTROL INPUT
-{pfdcp.oscillator_input(vdd)}
-
-* TOP-LEVEL WIRE LOADS
-cw_vctrl vctrl 0 20f
-cw_fb fb 0 25f
+{blocks(vdd)}
 
 * CLOCKS
 {stopping_clock("ref", LOCK_CYCLES, vdd)}
@@ -151,19 +143,7 @@ vdd vdd 0 {vdd}
 {fcbench.level("ref", False, vdd)}
 {fcbench.level("fb", False, vdd)}
 
-* BLOCKS
-xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
-+ ib_cmp ib_cp fc_bias
-xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
-xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
-xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
-
-* OSCILLATOR CONTROL INPUT
-{pfdcp.oscillator_input(vdd)}
-
-* TOP-LEVEL WIRE LOADS
-cw_vctrl vctrl 0 20f
-cw_fb fb 0 25f
+{blocks(vdd)}
 
 .ic v(vctrl)=0
 .options method=trap
