@@ -253,6 +253,38 @@ output bits (23) that are X or Z at the end of reset or in the 64 logic cycles a
 zero-delay simulation resolves a sampling race by event order, so fb_align cannot show
 metastability, and the Gray crossings rest on the design itself.
 
+## Model and loop benches
+
+One script (benches/pll.py) serves bench model and bench loop. Both measure the blocks at their
+corner, each with its own small deck, and fit the model's parameters from them.
+
+- Pump: up and down currents over vctrl, the PFD's reset time and the static offset at the lock
+  window, from the transistor PFD and pump.
+- Filter: R and Cz at the trim code and the whole shunt capacitance on vctrl (the oscillator's
+  input included), fitted to the admittance seen at vctrl. The fitted R agrees with the
+  string's DC value within 0.1 %.
+- Oscillator: bands 0 and 15 at nine vctrl points (0.4-1.4 V) and bands 1, 2, 4 and 8 at
+  0.75 and 0.875 V. The other bands follow from each bank bit's frequency step. Against all 16
+  bands measured in full at tt the scheme errs by 1.05 MHz at most, 0.13 of a count
+  (the script's table-check mode, run once outside CI with the signoff variables of a tt model
+  run, 353 CPU-seconds).
+- Calibrator: the replica's τ per code from vp's decay at two codes, and the comparator's trip
+  point from a ramp of vhold with latch pulses.
+- Drift: the picked band at vmid at -40 and 110 °C, in short oscillator runs.
+
+Bench model then runs three cold starts around the RTL (the fitted table, and the target half a
+step above and below the picked band) and prints the worst lock time. Bandwidth and margin are
+read with the local Kvco over the lock window and the worst is printed. The spur comes from a
+transistor run of PFD, pump, filter and the oscillator's input at the lock offset, as the
+125 MHz part of vtune with the measured Kvco, and uses the schematic pump until it is drawn.
+
+Bench loop takes the trim code from the calibrator's SAR on transistors and the band from the
+model's cold start. It corrects the table's lock voltage with one open-loop run of the whole
+PLL (a second run only if the first misses by more than 3 MHz), then runs 40 reference cycles of
+the transistor loop from a 50 ps error and the model from its own equilibrium with the same
+error. The open-loop run warms up for 48 ns. With 32 ns the oscillator was still drifting and
+the agreement at tt fell from 2.5 % to 13.7 %.
+
 ## Open points
 
 - The PFD's complementary outputs are skewed 12-14 ps, against 5 ps planned. Aligning them at
@@ -267,8 +299,9 @@ metastability, and the Gray crossings rest on the design itself.
 
 The loop was first closed on ideal blocks (benches/behavioural), with the plan's values, and
 then on transistor PFD, pump, filter and bias around an ideal oscillator and divider, before
-every block was swapped for transistors. Each step ran benches/loop.py at tt from a 50 ps start
-with a preset band and code.
+every block was swapped for transistors. Each step ran the first loop's bench script at tt from
+a 50 ps start with a preset band and code. Its options for a stand-in top level are gone with it,
+since benches/pll.py took its place.
 
 | step | largest error, last 5 of 40 cycles |
 |---|---|
