@@ -333,20 +333,15 @@ vdd vdd 0 {vdd}
 {bias(corner, code, ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp"])}
 
 * PUMP ON A FORCED VCTRL
-* Static levels on the switch inputs: up alone, then down alone.
-xpfd vdd 0 en ref fb pfd_up pfd_upb pfd_dn pfd_dnb fc_pfd
+* Static levels on the switch inputs: up alone, then down alone. The forced vctrl makes the
+* PFD and the filter irrelevant, and leaving them out cuts the sweep's time several fold.
 xcp vdd 0 up upb dn dnb vcp ib_cp fc_cp
 vsense vcp vctrl 0
-xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
-{fcbench.level("clamp", False, vdd)}
 vforce vctrl 0 {first}
 vup up 0 {vdd}
 vupb upb 0 0
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-vref ref 0 0
-vfb fb 0 0
-ven en 0 0
 
 .control
 set num_threads=1
