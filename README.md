@@ -18,63 +18,80 @@ so bandwidth, phase margin and reference spur stop following process.
 
 Every block is a hand-written SPICE subcircuit on the PDK's nfet_01v8, pfet_01v8, res_high_po
 and cap_mim_m3_1, one file each under `ip/`. `ip/fc_pll.spice` is the top level. The coil is a
-pi model outside the drawn block, since the PDK has no inductor model.
+pi model outside the drawn block, since the PDK has no inductor model. The control logic (start-up
+sequence, band search, τ SAR, lock detection, reference watchdog and SPI registers) is
+synthesisable SystemVerilog under `rtl/`. A real-number SystemVerilog model of the analog part
+(`model/`) is fitted at each corner from block simulations and closed around the real logic in
+Icarus for bandwidth, phase margin and lock from cold.
 
 ## Results
 
-The figures below come from one `signoff run signoff/frond_clock.toml` (the CI run of this
-version), each from the bench named, on the schematics. Mismatch rows give the range over 20
-fixed-seed samples at tt.
+Every figure below comes from one clean-clone run of `.ci/run` on this version (`signoff run` on
+each configuration under `signoff/`), from the bench named. The source is the transistor
+schematic (with junction areas and estimated wire loads) or the model fitted from it. Nothing is
+drawn yet. Mismatch rows give the range over 20 fixed-seed samples at tt.
 
-| row | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| lowest frequency reached | at most 3.90 GHz | 3.674 | 3.490 | 3.878 | vco |
-| highest frequency reached | at least 4.10 GHz | 4.365 | 4.173 | 4.568 | vco |
-| band overlap | at least 30 % of a step | 85.2 | 42.7 | 110.8 | vco |
-| Kvco, mid band (MHz/V) | | 125.8 | 104.8 | 140.2 | vco |
-| vctrl holding 4.0 GHz at -40 / 110 °C (V) | 0.5-1.25 | 0.798 / 0.678 | 0.893 / 0.768 | 0.909 / 0.829 | vco |
-| filter τ after trim | ±8 % | -1.08 | -0.70 | +0.45 | taucal |
-| filter τ after trim, mismatch | ±8 % | -1.15 to +1.72 | | | taucal |
-| sampler ahead of charge switch | at least 0.5 ns | 2.08 | 2.77 | 1.53 | taucal |
-| static phase error before trim | ±30 ps | -9.1 | -14.5 | -5.8 | pfdcp |
-| static phase error, mismatch | ±30 ps | -16.3 to +12.8 | | | pfdcp |
-| pump charge error a cycle (fC) | | 2.46 | 2.56 | 3.66 | pfdcp |
-| divide ratio | 32 ±0.01 % | 32.00003 | 31.99993 | 32.00001 | div |
-| vctrl against vmid, clamp on (mV) | at most 10 | 0.0002 | 0.0004 | 0.0001 | clamp |
-| phase error, last 5 of 40 cycles | at most 20 ps | 1.92 | 4.72 | 9.73 | loop |
-| power | at most 35 mW (tt) | 18.1 | 15.9 | 20.7 | loop |
-| bandwidth, phase margin, lock time, spur, jitter, model agreement | | pending | | | model, budget |
+| row | limit | tt | ss | ff | bench | source |
+|---|---|---|---|---|---|---|
+| lowest frequency reached (GHz) | at most 3.90 | 3.645 | 3.458 | 3.851 | vco | schematic |
+| highest frequency reached (GHz) | at least 4.10 | 4.342 | 4.152 | 4.544 | vco | schematic |
+| band overlap (% of a step) | at least 30 | 128.5 | 96.8 | 149.4 | vco | schematic |
+| Kvco at vmid, over the lock window (MHz/V) | | 143 (133-147) | 152 (102-160) | 130 (123-133) | vco | schematic |
+| steep margin (MHz) | at least 0 | 26.4 | 4.2 | 22.0 | vco | schematic |
+| vctrl holding 4.0 GHz at -40 / 110 °C (V) | 0.5-1.25 | 0.829 / 0.697 | 0.946 / 0.806 | 0.926 / 0.811 | vco | schematic |
+| filter τ after trim (%) | ±8 | -1.08 | -0.70 | +0.45 | taucal | schematic |
+| filter τ after trim, mismatch (%) | ±8 | -1.15 to +1.72 | | | taucal | schematic |
+| sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.78 | 1.53 | taucal | schematic |
+| static phase error before trim (ps) | ±30 | -8.4 | -13.8 | -5.5 | pfdcp | schematic |
+| static phase error, mismatch (ps) | ±30 | -15.5 to +16.7 | | | pfdcp | schematic |
+| pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump | schematic (row open until drawn) |
+| pump charge error a cycle (fC) | | 2.60 | 2.53 | 3.41 | pfdcp | schematic |
+| divide ratio | 32 ±0.01 % | 32.00003 | 31.99993 | 32.00001 | div | schematic |
+| vctrl against vmid, clamp on (mV) | at most 10 | 0.0002 | 0.0005 | 0.0001 | clamp | schematic |
+| vctrl less vmid over the first band count (mV) | ±20 | -2.4 | -1.7 | -2.9 | clamp | schematic |
+| vctrl droop, 1 µs with the PFD held (mV) | | +1.47 | +1.63 | +0.32 | clamp | schematic |
+| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.25 (2.10-2.25) | 1.60 (1.60-2.31) | 2.19 (2.07-2.19) | model | model |
+| phase margin (°) | at least 55 | 57.6 | 58.2 | 57.1 | model | model |
+| lock from cold, to 20 ps (µs) | at most 15 | 11.48 | 11.52 | 10.86 | model | model and RTL |
+| reference spur (dBc) | at most -40 | -96.7 | -93.0 | -100.5 | model | schematic pump (row open until drawn) |
+| phase error, last 5 of 40 cycles (ps) | at most 20 | 8.24 | 1.89 | 14.77 | loop | schematic |
+| model against transistors (% of the step) | at most 20 | 2.46 | 17.95 | 9.73 | loop | model and schematic |
+| power (mW) | at most 35 (tt) | 17.97 | 15.73 | 20.67 | loop | schematic |
+| logic bench failures, cases | 0, at least 6 | 0 of 19 | | | logic | RTL and model |
+| outputs unknown after reset | 0 | 0 | | | logic | RTL |
+| random jitter, flow slack and routing | | not built | | | budget, flow | |
 
-
-Each figure is simulated on the schematics (transistors, with junction areas and estimated wire
-loads). Nothing is drawn yet, and the model, the logic and the jitter budget are not built, so
-their rows stand in `signoff/pending` with their reasons.
-
-The closed-loop run (bench loop) measures its own trim code with the calibrator's SAR, searches
-the band with vctrl clamped to vmid, finds the lock voltage to 0.1 MHz in open-loop runs of the
-whole PLL, and measures the static offset of the PFD and pump at that voltage. It then presets
-Cz to the lock voltage and places the first reference edge 50 ps after the predicted feedback
-edge, and runs 40 reference cycles of the whole transistor PLL. lock_err_ps is the largest
-phase error over the last five cycles, less the static offset.
+The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.767 V at
+tt, band 2, code 7 and 0.805 V at ss, and band 11, code 58 and 0.644 V at ff. The four
+crossings of process against temperature, supply and passives are recorded in
+`doc/crossings.md` (runs outside CI, one miss there: vco_drift_hot at 0.498 V at slow_cold).
 
 ![lock transient at tt](doc/img/lock_transient.png)
+![model against transistors at tt](doc/img/model_vs_transistors.png)
 ![tuning curves at tt](doc/img/vco_tuning.png)
 
-The two plots are made by `make plots` (tools/plot_lock.py and bench vco) from the tt runs.
+The three plots come from the tt runs of benches loop and vco in the same CI run, and `make
+plots` makes them again.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the design machines and in CI.
 `signoff run signoff/frond_clock.toml` runs every bench at the typical, slow and fast corners,
-with the fixed-seed mismatch runs, and holds each figure to the limits in
-`signoff/frond_clock.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`, with its reason.
+with the fixed-seed mismatch runs and the planted faults, and holds each figure to the limits in
+`signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the charge
+pump alone, which is to be drawn. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in `signoff/pending`, with its reason. The CI run
+above ended SIGNOFF OPEN on both configurations: the jitter budget and the logic's flow are not
+built, and the pump is not drawn.
 
 ## Documents
 
-- doc/architecture.md: the design as built, its loop values and the reasons they moved.
-- doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
+- doc/architecture.md: the design as built, its loop values, the logic and its registers, the
+  model and the benches.
+- doc/design_review.rst: the faults found in the plan and in the design as built, their fixes
+  and the runs that cover them.
 - doc/design_failures.md: each design failure met so far, with its cause and fix.
+- doc/crossings.md: the block benches at the crossings of the corners.
 
 ## Running
 
@@ -82,19 +99,24 @@ On a fresh machine of this kind, from the project's root:
 
 ```
 bash .ci/run          # installs what the project uses, then runs make check
-make check            # the test command: measurement tests, then signoff run
+make check            # the test command: pytest, then signoff run on each configuration
 ```
 
-The whole of `.ci/run` took 65 minutes on this 8-core machine (64 min 38 s, 286 CPU-minutes),
-with other simulations sharing the machine for most of it, against an aim of 30 minutes. The
-longest path is bench loop at each corner (about 35 minutes), of which the 420 ns closed-loop run
-and the open-loop runs of the whole PLL take most.
+The whole of `.ci/run` took 35 min 41 s on this 8-core machine, with 185 CPU-minutes of user
+and system time (182.7 and 2.4), on a clean clone, so a 2-core machine needs at least 93 minutes
+for it. Bench loop costs about 15 CPU-minutes a corner, most of it the 40-cycle closed run, and
+a mismatch sample of pfdcp or taucal about 60 or 48 CPU-seconds (each measured alone).
 
 | target | what it runs |
 |---|---|
-| `make check` | pytest on the measurement code, then `signoff run` on every configuration |
-| `make loop CORNER=tt` | the closed loop on transistors at one corner |
+| `make check` | pytest on the measurement code, the RTL and the model, then `signoff run` on every configuration |
+| `make loop CORNER=tt` | the closed loop on transistors at one corner, and the model from the same start |
 | `make corners` | the closed loop at tt, ss and ff |
 | `make tau-cal CORNER=tt` | the calibrator's SAR on transistors, then the filter's R·Cz |
-| `make vco`, `make pfdcp`, `make div` | one block bench at CORNER |
+| `make model CORNER=tt` | block measurements, the fitted model, bandwidth, margin, lock from cold and spur |
+| `make logic` | the self-checking logic bench and the reset test |
+| `make vco`, `pfdcp`, `div`, `clamp`, `pump` | one block bench at CORNER |
+| `make crossings` | the block benches at the four crossings (outside CI) |
+| `make model-params` | the fitted parameter files under tests/cases, which bench logic reads |
 | `make plots` | the PNGs under doc/img from the tt runs |
+| `make budget`, `layout`, `datasheet` | not built yet (signoff/pending) |
