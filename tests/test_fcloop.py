@@ -33,7 +33,7 @@ def test_crossover_follows_the_gain_and_the_delay_costs_phase():
 
 
 def test_margin_of_the_zero_and_pole_alone():
-    # zero at 1/(2 pi R Cz), pole at 1/(2 pi R Cs); at their geometric mean the lead is largest
+    # zero at 1/(2 pi R Cz), pole at 1/(2 pi R Cs); at their geometric mean the phase lead is largest
     r, cz, c2 = 10e3, 20e-12, 20e-12
     zero = 1 / (2 * math.pi * r * cz)
     pole = 1 / (2 * math.pi * r * cz * c2 / (cz + c2))
