@@ -39,6 +39,7 @@ on the schematics, without mismatch.
 | divide_ratio | 31.997 to 32.003 | 32.00009 | 32.00002 | 31.99999 | 32.00008 |
 | static_phase_error (ps) | ±30 | -27.11 | -15.17 | -9.39 | -9.04 |
 | clamp_hold (mV) | at most 10 | 0.0002 | 0.0004 | 0.0003 | 0.0002 |
+| clamp_first_count (mV) | ±20 | -9.82 | not run | not run | not run |
 | tau_trim (%) | ±8 | +0.88 | +0.87 | +0.88 | -1.26 |
 | cal_holdoff (ns) | at least 0.5 | 2.69 | 2.13 | 2.38 | 1.84 |
 | pump_match (%) | ±4 | -3.74 | -3.82 | -2.93 | -2.82 |
@@ -120,3 +121,8 @@ CPU time (user and system) of each run, in seconds.
 | clamp | 95 | 99 | 87 | 103 |
 | taucal | 66 | 55 | 56 | 59 |
 | pump | 17 | 10 | 20 | 25 |
+
+Row clamp_first_count came with the longer wait before the first band count (DR-24), after the
+runs above. It was run at slow_cold alone, the case it was made for, with bench clamp's third
+run (one `signoff sim crossings/frond_clock_crossings.toml clamp --corner slow_cold`).
+
