@@ -273,7 +273,8 @@ corner, each with its own small deck, and fit the model's parameters from them.
 - Drift: the picked band at vmid at -40 and 110 °C, in short oscillator runs.
 
 Bench model then runs three cold starts around the RTL (the fitted table, and the target half a
-step above and below the picked band) and prints the worst lock time. Bandwidth and margin are
+step above and below the picked band) and prints the worst lock time. The phase error is
+judged as it stands, with the static offset left in, which is the stricter reading. Bandwidth and margin are
 read with the local Kvco over the lock window and the worst is printed. The spur comes from a
 transistor run of PFD, pump, filter and the oscillator's input at the lock offset, as the
 125 MHz part of vtune with the measured Kvco, and uses the schematic pump until it is drawn.
