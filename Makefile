@@ -4,6 +4,7 @@ CROSSINGS := crossings/frond_clock_crossings.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIM := build/signoff/frond_clock.sim
 
 .PHONY: check test signoff loop corners tau-cal vco pfdcp div clamp model logic pump crossings \
@@ -14,7 +15,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ONE BENCH AT ONE CORNER
@@ -52,7 +53,16 @@ plots:
 	signoff sim $(CONFIG) loop --corner tt --samples 0
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/tt doc/img/lock_transient.png
 	$(PYTHON) tools/plot_lock.py --model $(SIM).loop/spec/loop/tt doc/img/model_vs_transistors.png
+	$(MAKE) layout
+	cp build/layout/fc_cp.png doc/img/fc_cp_layout.png
 
-budget layout datasheet:
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/fc_cp.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/fc_cp.tcl </dev/null
+	test -s build/layout/fc_cp.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/fc_cp.gds build/layout/fc_cp.png
+
+budget datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1

@@ -7,6 +7,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import fcbench  # noqa: E402
 import fcloop  # noqa: E402
 import clamp  # noqa: E402
 import fcmeas  # noqa: E402
@@ -557,3 +558,35 @@ def test_first_count_offset_keeps_its_sign():
 def test_first_count_outside_the_run_fails():
     with pytest.raises(fcmeas.MeasureError):
         clamp.first_count_offset(ramp(1e6), 3.0e-6, 1.0e-6)
+
+
+# NETLIST IN EACH LOG
+
+NETLIST = """* fc_cp
+.subckt fc_cp vdd vss up
+X0 a up vss vss sky130_fd_pr__nfet_01v8 w=3 l=2
++ ad=0.87 as=0.87
+X1 a up vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.5
+C0 a vss 12.5f
+C1 up vss 0.5p
+.ends
+.subckt fc_vco vdd vss tank
+xl tank vdd fc_coil
+cw_tank tank vss 20f
+.ends fc_vco
+"""
+
+
+def test_summary_tells_extracted_from_schematic():
+    lines = fcbench.netlist_summary(NETLIST)
+    assert lines[0] == ("netlist fc_cp: extracted layout, 2 devices, 2 extracted capacitors "
+                        "(512.5 fF), 0 estimated wire loads")
+    assert lines[1] == ("netlist fc_vco: schematic, 1 devices, 0 extracted capacitors "
+                        "(0.0 fF), 1 estimated wire loads")
+
+
+@pytest.mark.parametrize("text", [NETLIST.replace("12.5f", "twelve"),
+                                  NETLIST.replace(".ends fc_vco\n", "")])
+def test_summary_of_a_garbled_netlist_fails(text):
+    with pytest.raises(fcmeas.MeasureError):
+        fcbench.netlist_summary(text)

@@ -109,6 +109,13 @@ decks at the corner named.
   headroom. L 1.5 um brought it to -12.8 ps.
 - Gate delays alone spread the PFD's reset pulse 1.88:1 from ss to ff, against 1.67:1 allowed by
   150-250 ps. An RC stage with a 1.9 kOhm poly resistor in the reset path brought it to 150-247 ps.
+- The first drawing of fc_cp failed Magic's latch-up rules LU.2 and LU.3 (39 markers). The
+  middle of the mirror rows and of the switch rows lay more than 15 um from a tap contact. An
+  n-tap and a p-tap bar now cross each ring between the mirror channel and the switch gate
+  channel, and the top channel sits 0.6 um from the ring.
+- With every mirror unit drawn the same way round, sp ran 0.3 um beside vdd strips and carried
+  80.8 fF, 48 fF of it to vdd. The units now alternate, so a drain strip faces a drain of its own
+  net, and like units are paired. sp fell to 63.8 fF.
 
 ## Closed loop
 
