@@ -86,14 +86,15 @@ entry says so and the part stands in ``signoff/pending``.
      - Short pump source devices at ss move up against down by 12-23 % over vctrl, 29-58 ps.
      - misses a row
      - Source devices of L 1 um or more, up and down within 4 % over the window.
-     - Bench pfdcp over five vctrl points from 0.4 to 1.25 V (rows static_phase_error and its
-       mismatch row).
+     - Bench pfdcp over five vctrl points from 0.4 to 1.25 V, on the extracted pump (rows
+       static_phase_error and its mismatch row).
    * - DR-12
      - With Icp tripled the pump's disturbance charge grows on the same C2.
      - erodes margin
      - Pump charge error under 3 fC a cycle, design target -55 dBc.
-     - Bench pfdcp prints the charge error. Bench model prints spur_dbc from the schematic
-       pump. Row ref_spur waits for the drawn pump.
+     - Bench pfdcp prints the charge error. Bench model's row ref_spur is taken on the
+       extracted pump. The extraction's charge error misses the 3 fC target at tt and ff and is
+       listed as pump_charge_error.
 
 Second reading
 --------------

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 900
+WIDTH = 640
 
 
 def main(argv):

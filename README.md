@@ -24,6 +24,13 @@ synthesisable SystemVerilog under `rtl/`. A real-number SystemVerilog model of t
 (`model/`) is fitted at each corner from block simulations and closed around the real logic in
 Icarus for bandwidth, phase margin and lock from cold.
 
+The charge pump, which sets the reference spur, is the one drawn block. `layout/fc_cp.tcl`
+places the PDK's devices with Magic's own generators and draws its wiring by coordinates. The
+cell is 74.3 x 102.0 µm (7580 µm², from signoff's lvs check), and every bench that holds the
+pump simulates its capacitance-only extraction.
+
+![charge pump layout](doc/img/fc_cp_layout.png)
+
 ## Results
 
 Every figure below comes from one clean-clone run of `.ci/run` on this version (`signoff run` on
@@ -78,8 +85,9 @@ plots` makes them again.
 The project needs the `signoff` command, which is installed on the design machines and in CI.
 `signoff run signoff/frond_clock.toml` runs every bench at the typical, slow and fast corners,
 with the fixed-seed mismatch runs and the planted faults, and holds each figure to the limits in
-`signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the charge
-pump alone, which is to be drawn. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+`signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
+charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`, with its reason. The CI run
 above ended SIGNOFF OPEN on both configurations: the jitter budget and the logic's flow are not
 built, and the pump is not drawn.
@@ -95,7 +103,9 @@ built, and the pump is not drawn.
 
 ## Running
 
-On a fresh machine of this kind, from the project's root:
+Besides `signoff`, the project uses ngspice, Icarus Verilog, Yosys, Magic, netgen and KLayout
+with its Python module, all on PATH on the design machines. On a fresh machine of this kind,
+from the project's root:
 
 ```
 bash .ci/run          # installs what the project uses, then runs make check
@@ -118,5 +128,6 @@ a mismatch sample of pfdcp or taucal about 60 or 48 CPU-seconds (each measured a
 | `make vco`, `pfdcp`, `div`, `clamp`, `pump` | one block bench at CORNER |
 | `make crossings` | the block benches at the four crossings (outside CI) |
 | `make model-params` | the fitted parameter files under tests/cases, which bench logic reads |
-| `make plots` | the PNGs under doc/img from the tt runs |
-| `make budget`, `layout`, `datasheet` | not built yet (signoff/pending) |
+| `make plots` | the PNGs under doc/img from the tt runs and the layout |
+| `make layout` | draws the charge pump into build/layout/fc_cp.gds and renders its picture |
+| `make budget`, `datasheet` | not built yet (signoff/pending) |

@@ -129,6 +129,48 @@ The pump runs 18 half-units of source and sink against a diode of 2 (Icp = 9 x i
 L 1.5 um source devices, half-size dummy switches against gate kick, and a replica switch that
 sets the source mirror's drain voltage. Up and down match within 4 % over 0.30-1.39 V at tt.
 
+## Charge pump layout
+
+fc_cp is the one drawn block. layout/fc_cp.tcl places the PDK's devices with Magic's own
+generators and draws every wire, ring and label by coordinates, and `make layout` writes
+build/layout/fc_cp.gds and its picture. The cell is 74.3 x 102.0 um (7580 um2). Every bench that
+holds the pump simulates its capacitance-only extraction, and each bench log names the netlist
+of every block it simulated (a line `netlist fc_cp: extracted layout, ...`).
+
+- PMOS sits on top in one n-well with an n+ ring and a tap bar to vdd, and NMOS below in a p+
+  ring with a tap bar to vss, so only vss taps the substrate.
+- Each mirror is two rows of single units whose gate contacts face one shared strap. The lower
+  row is the mirror image of the upper, so the source, diode and tail units share one centroid.
+  Each row ends in a dummy on either side. The units alternate in orientation so that a drain
+  strip faces a drain of its own net.
+- The steering pairs sit on the vertical axis with their half-size dummies outside them, vctrl
+  on the left and dump on the right. The replica switch sits under the PMOS diode units, and the
+  dump buffer's pairs beside the dump node.
+- sp and sn run on 2.4 um metal3 columns. The bias MIM capacitors sit on the left, each beside
+  the mirror whose gate it holds.
+
+| net | sp | sn | vctrl | dump | pdio | ib_cp | all |
+|---|---|---|---|---|---|---|---|
+| extracted wiring (fF) | 63.8 | 40.8 | 23.0 | 34.3 | 125.9 | 80.9 | 684.4 |
+
+The wiring figures are the sums of Magic's capacitors on each net in the extraction that
+signoff writes (`signoff extract`). Junctions stay in the device models.
+
+![charge pump layout](img/fc_cp_layout.png)
+
+The extraction holds capacitance only, so the DC currents and pump_match are those of the
+schematic to the printed digit. The transient figures move with the wiring on the source nodes.
+Each time a steering pair changes over, the pair borrows charge from vctrl to swing sp or sn,
+and the extraction adds 64 fF to sp and 41 fF to sn. The charge error a cycle therefore doubles
+at tt and ff and the spur rises by 4 to 6 dB. sp gains more than sn, because the PMOS drain
+strips are 10 um long beside their gates and the wiring inside the n-well couples to vdd, so
+the up pulses lose more charge than the down pulses and the static phase error moves by 2.6 ps
+at tt and 7.1 ps at ff. Every row still holds with margin.
+
+| figure | schematic tt / ss / ff | extracted tt / ss / ff | run |
+|---|---|---|---|
+SCHEMATIC_TABLE
+
 ## Logic
 
 The control logic (rtl/, SystemVerilog, one module a file) runs on ref/2 (62.5 MHz), made by one
@@ -277,7 +319,7 @@ step above and below the picked band) and prints the worst lock time. The phase 
 judged as it stands, with the static offset left in, which is the stricter reading. Bandwidth and margin are
 read with the local Kvco over the lock window and the worst is printed. The spur comes from a
 transistor run of PFD, pump, filter and the oscillator's input at the lock offset, as the
-125 MHz part of vtune with the measured Kvco, and uses the schematic pump until it is drawn.
+125 MHz part of vtune with the measured Kvco, on the extracted pump.
 
 Bench loop takes the trim code from the calibrator's SAR on transistors and the band from the
 model's cold start. It corrects the table's lock voltage with one open-loop run of the whole
