@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 SIM := build/signoff/frond_clock.sim
 
 .PHONY: check test signoff loop corners tau-cal vco pfdcp div clamp model logic pump crossings \
@@ -15,8 +16,11 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Concurrent simulations share memory bandwidth, and eight at once cost about a third more CPU
+# time each than one alone, so a sign-off run keeps at most four going and each bench runs one
+# simulation at a time.
 signoff: layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do FC_BENCH_JOBS=1 signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # ONE BENCH AT ONE CORNER
 loop:

@@ -198,7 +198,7 @@ def vctrl_droop(corner):
 
 def main():
     corner = fcbench.Corner()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
         clamped = pool.submit(clamp_error, corner)
         held = pool.submit(vctrl_droop, corner)
         started = pool.submit(clamp_start, corner)

@@ -199,7 +199,7 @@ def main():
     jobs = [(chain_deck(corner, freq, data), f"chain_{freq / 1e9:g}")
             for freq, data in chain_data.items()]
     jobs.append((sweep_deck(corner, sweep_data), "sweep"))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(3)) as pool:
         runs = [pool.submit(fcmeas.run_ngspice, deck, folder, name, 10) for deck, name in jobs]
         for run in runs:
             run.result()

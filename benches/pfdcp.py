@@ -29,7 +29,10 @@ TMAX_WAVEFORM = 5e-12
 SPICE_OPTIONS = "method=trap trtol=1 reltol=1e-4"
 
 COUNT_START = 6e-9                           # mid-cycle, after the first edge pair settles
-COUNT_CYCLES = 2
+# Once settled, one cycle's net charge is within 0.005 fC of the next, so the offset search
+# counts one cycle and the charge error waveform two.
+OFFSET_CYCLES = 1
+ERROR_CYCLES = 2
 MATCH_LIMIT_PCT = 4.0
 SWEEP_LOW = 0.3
 SWEEP_HIGH = 1.45
@@ -71,8 +74,9 @@ def clock(name, delay, vdd):
             f"r{name}_src {name}_src {name} {SOURCE_OHMS}")
 
 
-def charge_deck(corner, vctrl, offset_ps, waveform=None, code=RESET_CODE, tmax=TMAX):
-    stop = COUNT_START + COUNT_CYCLES * PERIOD + 1e-9
+def charge_deck(corner, vctrl, offset_ps, waveform=None, code=RESET_CODE, tmax=TMAX,
+                cycles=OFFSET_CYCLES):
+    stop = COUNT_START + cycles * PERIOD + 1e-9
     save = ""
     if waveform:
         save = f"wrdata {waveform} i(vsense)"
@@ -91,7 +95,7 @@ def charge_deck(corner, vctrl, offset_ps, waveform=None, code=RESET_CODE, tmax=T
 .control
 set num_threads=1
 tran {tmax:g} {stop:.6e} 0 {tmax:g}
-meas tran qnet integ i(vsense) from={COUNT_START:.6e} to={COUNT_START + COUNT_CYCLES * PERIOD:.6e}
+meas tran qnet integ i(vsense) from={COUNT_START:.6e} to={COUNT_START + cycles * PERIOD:.6e}
 {save}
 .endc
 .end
@@ -101,7 +105,7 @@ meas tran qnet integ i(vsense) from={COUNT_START:.6e} to={COUNT_START + COUNT_CY
 def net_charge(corner, vctrl, offset_ps, code=RESET_CODE):
     name = f"q_c{code}_{vctrl:g}_{offset_ps:+g}".replace(".", "p")
     log = fcmeas.run_ngspice(charge_deck(corner, vctrl, offset_ps, code=code), corner.folder, name)
-    return fcmeas.read_figures(log, ["qnet"])["qnet"] / COUNT_CYCLES
+    return fcmeas.read_figures(log, ["qnet"])["qnet"] / OFFSET_CYCLES
 
 
 def lock_offset(corner, vctrl, pool=None, code=RESET_CODE):
@@ -124,11 +128,12 @@ def static_offset(corner, code, vctrl):
 
 def charge_error(corner, offset_ps):
     path = f"{corner.folder}/qerr.txt"
-    deck = charge_deck(corner, MID_VCTRL, offset_ps, waveform=path, tmax=TMAX_WAVEFORM)
+    deck = charge_deck(corner, MID_VCTRL, offset_ps, waveform=path, tmax=TMAX_WAVEFORM,
+                      cycles=ERROR_CYCLES)
     fcmeas.run_ngspice(deck, corner.folder, "qerr")
     wave = fcmeas.read_wrdata(path, ["i"])
     worst_span = 0.0
-    for cycle in range(COUNT_CYCLES):
+    for cycle in range(ERROR_CYCLES):
         start = COUNT_START + cycle * PERIOD
         keep = (wave["time"] >= start) & (wave["time"] <= start + PERIOD)
         time, current = wave["time"][keep], wave["i"][keep]
@@ -172,7 +177,7 @@ def matched_window(vctrl, mismatch):
 
 def main():
     corner = fcbench.Corner()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
         offsets = list(pool.map(lambda point: lock_offset(corner, point), VCTRL_POINTS))
     for point, offset in zip(VCTRL_POINTS, offsets):
         label = f"{point:g}".replace(".", "p")

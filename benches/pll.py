@@ -18,7 +18,7 @@ import pfdcp  # noqa: E402
 import taucal  # noqa: E402
 import vco  # noqa: E402
 
-JOBS = 2
+JOBS = fcbench.jobs(2)
 BANDS = 16
 CODES = 64
 VMID_SHARE = 0.43
@@ -49,7 +49,10 @@ SPUR_FIRST = 2e-9
 SPUR_CYCLES = 14
 SPUR_SKIP = 6                              # cycles before the ripple is read
 RESET_CYCLES = 4                           # a short run for the reset width alone
-SPUR_TMAX = 5e-12
+# The oscillator is in these decks for its control input alone, so the step follows the PFD's
+# edges under tight tolerances. The 125 MHz ripple agrees within 1 % with a 5 ps step run.
+SPUR_TMAX = 50e-12
+SPUR_OPTIONS = "method=trap trtol=1 reltol=1e-4"
 
 # WHOLE PLL
 TOP = "ip/fc_pll.spice"
@@ -392,7 +395,7 @@ def spur_deck(corner, code, vlock, offset, cycles=SPUR_CYCLES):
 {clock("fb", SPUR_FIRST - offset, vdd)}
 
 .ic v(vctrl)={vlock:.5f} v(xvco.vtune)={vlock:.5f} v(xlpf.nz)=0
-.options method=trap
+.options {SPUR_OPTIONS}
 .control
 set num_threads=1
 tran {SPUR_TMAX:g} {stop:.6e} 0 {SPUR_TMAX:g}

@@ -285,7 +285,7 @@ def sar_code(corner):
 def main():
     corner = fcbench.Corner()
     runs = ((SKEW, "late", ["code", str(RESET_CODE)]), (-SKEW, "early", ["code"]))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
         results = list(pool.map(
             lambda run: run_sar(corner, os.path.join(corner.folder, run[1]), run[0], run[2]), runs))
     (code_late, holdoff_late, taus_late), (code_early, holdoff_early, taus_early) = results

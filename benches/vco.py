@@ -23,7 +23,7 @@ AMPLITUDE_DRIFT = 0.02        # largest change of the tank swing over the counte
 FREQUENCY_DRIFT = 0.5e6       # Hz, largest change between the two halves of the count
 MIN_SWING = 0.2               # V, differential swing below which the tank counts as stopped
 MIN_EDGES = 6
-JOBS = 3
+JOBS = fcbench.jobs(3)
 
 # STAIRCASE
 STEP_SETTLE = 3e-9

@@ -590,3 +590,19 @@ def test_summary_tells_extracted_from_schematic():
 def test_summary_of_a_garbled_netlist_fails(text):
     with pytest.raises(fcmeas.MeasureError):
         fcbench.netlist_summary(text)
+
+
+# SIMULATIONS AT ONCE
+
+def test_jobs_follow_the_environment(monkeypatch):
+    monkeypatch.delenv("FC_BENCH_JOBS", raising=False)
+    assert fcbench.jobs(3) == 3
+    monkeypatch.setenv("FC_BENCH_JOBS", "1")
+    assert fcbench.jobs(3) == 1
+
+
+@pytest.mark.parametrize("text", ["0", "two", "-1"])
+def test_jobs_from_a_garbled_environment_fail(monkeypatch, text):
+    monkeypatch.setenv("FC_BENCH_JOBS", text)
+    with pytest.raises(fcmeas.MeasureError):
+        fcbench.jobs(2)

@@ -38,6 +38,17 @@ class Corner:
         return "\n".join(lines)
 
 
+def jobs(default):
+    """Simulations a bench runs at once; FC_BENCH_JOBS overrides the bench's own choice, so a
+    sign-off run that already fills every core can run each bench one simulation at a time."""
+    text = os.environ.get("FC_BENCH_JOBS", "")
+    if not text:
+        return default
+    if not text.isdigit() or int(text) < 1:
+        raise fcmeas.MeasureError(f"FC_BENCH_JOBS must be a whole number of 1 or more, not {text!r}")
+    return int(text)
+
+
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
