@@ -33,10 +33,12 @@ pump simulates its capacitance-only extraction.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on this version (`signoff run` on
-each configuration under `signoff/`), from the bench named. The source is the transistor
-schematic (with junction areas and estimated wire loads) or the model fitted from it. Nothing is
-drawn yet. Mismatch rows give the range over 20 fixed-seed samples at tt.
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on each
+configuration under `signoff/`), from the bench named. The source is the transistor schematic
+(with junction areas and estimated wire loads), the model fitted from it, or the charge pump's
+extracted layout. A source marked "pump extracted" is a bench that holds the pump, which then
+simulates its extraction while every other block stays a schematic. Mismatch rows give the
+range over 20 fixed-seed samples at tt.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -44,41 +46,44 @@ drawn yet. Mismatch rows give the range over 20 fixed-seed samples at tt.
 | highest frequency reached (GHz) | at least 4.10 | 4.342 | 4.152 | 4.544 | vco | schematic |
 | band overlap (% of a step) | at least 30 | 128.5 | 96.8 | 149.4 | vco | schematic |
 | Kvco at vmid, over the lock window (MHz/V) | | 143 (133-147) | 152 (102-160) | 130 (123-133) | vco | schematic |
-| steep margin (MHz) | at least 0 | 26.4 | 4.2 | 22.0 | vco | schematic |
+| steep margin (MHz) | at least 0 | 26.4 | 4.2 | 22.0 | vco | schematic, pump extracted |
 | vctrl holding 4.0 GHz at -40 / 110 °C (V) | 0.5-1.25 | 0.829 / 0.697 | 0.946 / 0.806 | 0.926 / 0.811 | vco | schematic |
 | filter τ after trim (%) | ±8 | -1.08 | -0.70 | +0.45 | taucal | schematic |
 | filter τ after trim, mismatch (%) | ±8 | -1.15 to +1.72 | | | taucal | schematic |
 | sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.78 | 1.53 | taucal | schematic |
-| static phase error before trim (ps) | ±30 | -8.4 | -13.8 | -5.5 | pfdcp | schematic |
-| static phase error, mismatch (ps) | ±30 | -15.5 to +16.7 | | | pfdcp | schematic |
-| pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump | schematic (row open until drawn) |
-| pump charge error a cycle (fC) | | 2.60 | 2.53 | 3.41 | pfdcp | schematic |
+| static phase error before trim (ps) | ±30 | -11.00 | -12.99 | -12.64 | pfdcp | schematic, pump extracted |
+| static phase error, mismatch (ps) | ±30 | -19.96 to +12.85 | | | pfdcp | schematic, pump extracted |
+| pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump | extracted layout |
+| pump charge error a cycle (fC) | | 5.24 | 3.58 | 6.30 | pfdcp | schematic, pump extracted |
 | divide ratio | 32 ±0.01 % | 32.00003 | 31.99993 | 32.00001 | div | schematic |
-| vctrl against vmid, clamp on (mV) | at most 10 | 0.0002 | 0.0005 | 0.0001 | clamp | schematic |
-| vctrl less vmid over the first band count (mV) | ±20 | -2.4 | -1.7 | -2.9 | clamp | schematic |
-| vctrl droop, 1 µs with the PFD held (mV) | | +1.47 | +1.63 | +0.32 | clamp | schematic |
-| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.25 (2.10-2.25) | 1.60 (1.60-2.31) | 2.19 (2.07-2.19) | model | model |
-| phase margin (°) | at least 55 | 57.6 | 58.2 | 57.1 | model | model |
-| lock from cold, to 20 ps (µs) | at most 15 | 11.48 | 11.52 | 10.86 | model | model and RTL |
-| reference spur (dBc) | at most -40 | -96.7 | -93.0 | -100.5 | model | schematic pump (row open until drawn) |
-| phase error, last 5 of 40 cycles (ps) | at most 20 | 8.24 | 1.89 | 14.77 | loop | schematic |
-| model against transistors (% of the step) | at most 20 | 2.46 | 17.95 | 9.73 | loop | model and schematic |
-| power (mW) | at most 35 (tt) | 17.97 | 15.73 | 20.67 | loop | schematic |
+| vctrl against vmid, clamp on (mV) | at most 10 | 0.0002 | 0.0005 | 0.0002 | clamp | schematic, pump extracted |
+| vctrl less vmid over the first band count (mV) | ±20 | -2.4 | -1.7 | -2.9 | clamp | schematic, pump extracted |
+| vctrl droop, 1 µs with the PFD held (mV) | | +3.36 | +3.59 | +3.92 | clamp | schematic, pump extracted |
+| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.24 (2.10-2.24) | 1.60 (1.60-2.30) | 2.19 (2.06-2.19) | model | model, pump extracted |
+| phase margin (°) | at least 55 | 57.4 | 58.0 | 56.9 | model | model, pump extracted |
+| lock from cold, to 20 ps (µs) | at most 15 | 10.56 | 10.99 | 10.78 | model | model and RTL, pump extracted |
+| reference spur (dBc) | at most -40 | -91.2 | -91.3 | -94.3 | model | schematic, pump extracted |
+| phase error, last 5 of 40 cycles (ps) | at most 20 | 7.56 | 0.85 | 16.84 | loop | schematic, pump extracted |
+| model against transistors (% of the step) | at most 20 | 4.58 | 19.63 | 15.42 | loop | model and schematic, pump extracted |
+| power (mW) | at most 35 (tt) | 17.99 | 15.75 | 20.70 | loop | schematic, pump extracted |
 | logic bench failures, cases | 0, at least 6 | 0 of 19 | | | logic | RTL and model |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
+| drawn pump: DRC, LVS, area | clean, match | clean (KLayout and Magic), 26 devices and 8 ports match, 7580 µm² | | | signoff drc, lvs | extracted layout |
 | random jitter, flow slack and routing | | not built | | | budget, flow | |
 
-The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.767 V at
+The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.766 V at
 tt, band 2, code 7 and 0.805 V at ss, and band 11, code 58 and 0.644 V at ff. The four
 crossings of process against temperature, supply and passives are recorded in
-`doc/crossings.md` (runs outside CI, one miss there: vco_drift_hot at 0.498 V at slow_cold).
+`doc/crossings.md` (runs outside CI, on the schematic pump, one miss there: vco_drift_hot at
+0.498 V at slow_cold).
 
 ![lock transient at tt](doc/img/lock_transient.png)
 ![model against transistors at tt](doc/img/model_vs_transistors.png)
 ![tuning curves at tt](doc/img/vco_tuning.png)
 
-The three plots come from the tt runs of benches loop and vco in the same CI run, and `make
-plots` makes them again.
+The three plots come from the tt runs of benches loop and vco in the clean-clone CI run below,
+drawn by the same steps as `make plots`, which makes them again together with the layout
+picture above.
 
 ## Sign-off
 
@@ -87,10 +92,11 @@ The project needs the `signoff` command, which is installed on the design machin
 with the fixed-seed mismatch runs and the planted faults, and holds each figure to the limits in
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
-line of SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in `signoff/pending`, with its reason. The CI run
-above ended SIGNOFF OPEN on both configurations: the jitter budget and the logic's flow are not
-built, and the pump is not drawn.
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
+in `signoff/pending`, with its reason. The CI run above ended SIGNOFF PASS on
+`signoff/frond_clock_cp.toml` (DRC, LVS, extraction, pump_match at tt, ss and ff, and the
+planted layout fault caught) and SIGNOFF OPEN on `signoff/frond_clock.toml`, where the jitter
+budget and the logic's flow are not built yet.
 
 ## Documents
 
@@ -112,10 +118,17 @@ bash .ci/run          # installs what the project uses, then runs make check
 make check            # the test command: pytest, then signoff run on each configuration
 ```
 
-The whole of `.ci/run` took 35 min 41 s on this 8-core machine, with 185 CPU-minutes of user
-and system time (182.7 and 2.4), on a clean clone, so a 2-core machine needs at least 93 minutes
-for it. Bench loop costs about 15 CPU-minutes a corner, most of it the 40-cycle closed run, and
-a mismatch sample of pfdcp or taucal about 60 or 48 CPU-seconds (each measured alone).
+The whole of `.ci/run` took 49 min 55 s on this 8-core machine, with 166 CPU-minutes of user
+and system time (163.7 and 2.6), on a clean clone, so a 2-core machine needs at least 83 minutes
+for it. `make signoff` keeps at most four simulations going (`signoff run -j 4`, and
+FC_BENCH_JOBS=1 so that each bench runs one simulation at a time), because eight ngspice runs at
+once took about a third more CPU time each than one alone on this machine. A first clean-clone
+run of the same benches with eight at once and each bench's own pools of two or three took 254
+CPU-minutes in 48 min 28 s. Bench loop took 18.5 CPU-minutes at tt in a `signoff sim` run,
+most of it the 40-cycle closed run (12.0 minutes with the extracted pump against 9.6 with the
+schematic one, two decks run side by side). Bench pfdcp took 1.9 and taucal 1.3 CPU-minutes at
+tt in `signoff sim` runs beside other benches, and a mismatch sample costs a little less than
+its bench at tt.
 
 | target | what it runs |
 |---|---|

@@ -160,16 +160,32 @@ signoff writes (`signoff extract`). Junctions stay in the device models.
 
 The extraction holds capacitance only, so the DC currents and pump_match are those of the
 schematic to the printed digit. The transient figures move with the wiring on the source nodes.
-Each time a steering pair changes over, the pair borrows charge from vctrl to swing sp or sn,
-and the extraction adds 64 fF to sp and 41 fF to sn. The charge error a cycle therefore doubles
-at tt and ff and the spur rises by 4 to 6 dB. sp gains more than sn, because the PMOS drain
-strips are 10 um long beside their gates and the wiring inside the n-well couples to vdd, so
-the up pulses lose more charge than the down pulses and the static phase error moves by 2.6 ps
-at tt and 7.1 ps at ff. Every row still holds with margin.
+Each time a steering pair changes over, it borrows charge from vctrl to swing sp or sn, and the
+extraction adds 64 fF to sp and 41 fF to sn. The charge error a cycle therefore doubles at tt
+and ff, and the 125 MHz ripple grows by a factor of 1.9 at tt (the spur by 5.5 dB). sp gains
+more than sn, because the PMOS drain strips are 10 um long beside their gates and the wiring
+inside the n-well couples to vdd. The up pulses therefore lose more charge than the down
+pulses, and the static phase error moves by -2.6 ps at tt and -7.2 ps at ff, and by up to
+-4.5 ps in the mismatch samples. Every row still holds.
 
-| figure | schematic tt / ss / ff | extracted tt / ss / ff | run |
+| figure | schematic tt / ss / ff | extracted tt / ss / ff | bench |
 |---|---|---|---|
-SCHEMATIC_TABLE
+| pump_match (%) | -2.74 / -2.90 / -2.96 | -2.74 / -2.90 / -2.96 | pump |
+| static_phase_error (ps) | -8.43 / -13.80 / -5.47 | -11.00 / -12.99 / -12.64 | pfdcp |
+| static_phase_error_mismatch, 20 samples at tt (ps) | -15.50 to +16.66 | -19.96 to +12.85 | pfdcp |
+| ref_spur and ref_spur_stretch (dBc) | -96.68 / -92.98 / -100.47 | -91.21 / -91.30 / -94.34 | model |
+| charge error a cycle (fC) | 2.60 / 2.53 / 3.41 | 5.24 / 3.58 / 6.30 | pfdcp |
+| model_agreement (%) | 2.46 / 17.95 / 9.73 | 4.58 / 19.63 / 15.42 | loop |
+| lock_transistors (ps) | 8.24 / 1.89 / 14.77 | 7.56 / 0.85 / 16.84 | loop |
+
+The schematic figures come from the clean-clone CI run of the version before the pump was
+drawn, and the extracted ones from the clean-clone CI run recorded in the README. Between the
+two runs the spur run also moved from a 5 ps step to a 50 ps step under tight tolerances, which
+on its own moved the tt spur by 0.2 dB. At ss the charge error grows by 41 % and the static
+phase error barely moves. No run has yet separated the causes there, and the slower edges at ss
+are the likely one. The agreement of model and transistors worsens at ss and ff. The model
+carries the pump's offset and currents but not its charge error a cycle, which the extraction
+doubled, and that is the likely cause.
 
 ## Logic
 
@@ -337,6 +353,11 @@ the agreement at tt fell from 2.5 % to 13.7 %.
 - lol can rise during acquisition, because the PFD is enabled at a free-running divider phase
   and the first closed windows can be 2-4 counts off (DR-26). It clears at lock.
 - The registers stop with the reference (DR-27). The lock and ref_lost pins stay correct.
+- The extracted pump puts 5.2 fC a cycle of charge error into vctrl at tt and 6.3 fC at ff,
+  against the 3 fC planned (DR-12). The spur it sets stays near -91 dBc.
+- Bench clamp's droop over 1 us with the PFD held grew from +1.5 to +3.4 mV at tt with the
+  extracted pump. The run starts from a few cycles near lock, so the figure holds the settling
+  of those cycles' charge as well as leakage, and no run has yet separated the two.
 
 ## Loop bring-up
 
