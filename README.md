@@ -120,7 +120,8 @@ make check            # the test command: pytest, then signoff run on each confi
 
 The whole of `.ci/run` took 49 min 55 s on this 8-core machine, with 166 CPU-minutes of user
 and system time (163.7 and 2.6), on a clean clone, so a 2-core machine needs at least 83 minutes
-for it. `make signoff` keeps at most four simulations going (`signoff run -j 4`, and
+for it. A second clean-clone run, on the commit that added these results, gave every figure
+again to the printed digit in 53 min 28 s with 177 CPU-minutes (174.0 and 2.6). `make signoff` keeps at most four simulations going (`signoff run -j 4`, and
 FC_BENCH_JOBS=1 so that each bench runs one simulation at a time), because eight ngspice runs at
 once took about a third more CPU time each than one alone on this machine. A first clean-clone
 run of the same benches with eight at once and each bench's own pools of two or three took 254
