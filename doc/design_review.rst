@@ -277,7 +277,8 @@ by one reader with no part in it, with the specification, the plan and a summary
 changes and their bench figures. The reader worked by hand calculation and small python3 loop
 models, and simulated the pump's DC currents at ss at both temperature ends, the clamp's
 start-up at ss and 1.71 V at both ends, and band 8 of the oscillator at ss without its loads.
-Four faults were reported. Two were mended and two are open in ``signoff/pending``.
+Four faults were reported. Three were mended, DR-26 later than the other two, and DR-27 stands as
+an operating condition in the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -312,16 +313,22 @@ Four faults were reported. Two were mended and two are open in ``signoff/pending
        rises about 1 us after release and stays up until lock (11 of 15 starts in an event
        model). The phase is within 20 ps 1.5 us after release.
      - none
-     - Open. A div_rst pulse at loop enable released on a reference edge, or lol armed only
-       after the first lock. Listed as lol_at_acquisition.
-     - Bench logic's cold starts do not yet assert that lol stays low before the first lock.
+     - lol is armed by the first lock, or after eight windows with the loop closed and no lock,
+       so the running sum cannot raise it while the phase pulls in (rtl/fc_lock_detect.sv,
+       ARM_WINDOWS).
+     - Bench logic watches lol from release or restart to the first lock in the cold starts,
+       cal_stuck, ref_stop, reset_mid_search, forced, railed and fb_align. On the unrepaired
+       detector 10 of 19 cases missed, with lol 1.07 µs after the loop closed. railed and
+       ref_stop show lol after a held lock, and band_off shows lol 11.9 µs after its restart with
+       no lock. tests/test_rtl.py drives the detector alone.
    * - DR-27
      - Every register sits on the logic clock, which stops with the reference. A write during a
        reference loss is carried out late, later frames are dropped, and a read returns the last
        word read, which may still show lock.
      - none
-     - Open. The lock and ref_lost pins stay correct, because they are gated in the fb domain,
-       and rst_n still forces pd. Listed as spi_during_reference_loss.
+     - None in the logic. The lock, lol and ref_lost pins stay correct, because they are gated in
+       the fb domain, and rst_n still forces pd. The datasheet states that the registers need
+       the reference.
      - Bench logic case ref_stop covers a read issued before the loss.
 
 The same reading found that the bandwidth spans 1.60-2.39 MHz at ss over the lock window

@@ -2,7 +2,8 @@
 module fc_lock_detect #(
   parameter logic [10:0] TARGET       = 11'd512,
   parameter int          LOCK_WINDOWS = 4,
-  parameter int          LOL_LIMIT    = 2
+  parameter int          LOL_LIMIT    = 2,
+  parameter int          ARM_WINDOWS  = 8    // windows after the loop closes, at most 16
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -23,6 +24,9 @@ module fc_lock_detect #(
   logic               outside;
   logic               counting;      // a window ends with the loop enabled
   logic               declare;
+  logic               armed;         // lock was declared, or ARM_WINDOWS passed without it
+  logic [3:0]         acquiring;     // windows counted before arming
+  logic               lost;
 
   // Back-to-back windows make the sum telescope to the last snapshot less the first, so a
   // snapshot that reads one count short in lock never moves it past one.
@@ -32,6 +36,7 @@ module fc_lock_detect #(
 
   assign counting = enable && !window_start && window_done;
   assign declare  = counting && !outside && steady == 3'(LOCK_WINDOWS - 1);
+  assign lost     = counting && outside && armed;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -56,13 +61,33 @@ module fc_lock_detect #(
     end
   end
 
+  // ARMING
+  // The PFD is enabled at whatever phase the free-running divider has, and the first windows
+  // after the loop closes can be several counts off while the phase pulls in (DR-26). The sum
+  // therefore raises lol only once lock has been declared. Normal starts lock 4-6 windows after
+  // the loop closes, and a loop still unlocked after ARM_WINDOWS windows is armed as well, so
+  // that a failed acquisition is still flagged.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      armed     <= 1'b0;
+      acquiring <= '0;
+    end else if (clear) begin
+      armed     <= 1'b0;
+      acquiring <= '0;
+    end else if (declare || (counting && acquiring == 4'(ARM_WINDOWS - 1))) begin
+      armed     <= 1'b1;
+    end else if (counting && !armed) begin
+      acquiring <= acquiring + 1'b1;
+    end
+  end
+
   // lol stays up until lock is declared again or the sequence restarts.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       lol <= 1'b0;
     else if (clear)
       lol <= 1'b0;
-    else if (holdover || (counting && outside))
+    else if (holdover || lost)
       lol <= 1'b1;
     else if (declare)
       lol <= 1'b0;

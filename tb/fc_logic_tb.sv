@@ -367,6 +367,44 @@ module fc_logic_tb;
       when = $realtime;
   endtask
 
+  // LOL BEFORE THE FIRST LOCK (DR-26)
+  // Watched on every change from a release or restart until lock is first declared.
+  reg  acquiring = 1'b0;
+  real acquire_from = -1.0;
+  real loop_closed_at = -1.0;
+  real lol_rose_at = -1.0;
+
+  always @(lol or lock or pfd_en)
+    if (acquiring) begin
+      if (pfd_en === 1'b1 && loop_closed_at < 0.0)
+        loop_closed_at = $realtime;
+      if (lock === 1'b1)
+        acquiring = 1'b0;
+      else if (lol !== 1'b0 && lol_rose_at < 0.0)
+        lol_rose_at = $realtime;
+    end
+
+  task automatic watch_acquisition;
+    acquire_from = $realtime;
+    loop_closed_at = -1.0;
+    lol_rose_at = lol !== 1'b0 ? $realtime : -1.0;
+    acquiring = 1'b1;
+  endtask
+
+  task automatic check_acquisition(input string phase, input real locked_at);
+    string when;
+    acquiring = 1'b0;
+    if (loop_closed_at >= 0.0 && locked_at >= 0.0)
+      $display("  %s: loop closed %0.3f us after the start, lock %0.3f us after that", phase,
+               (loop_closed_at - acquire_from) / 1000.0, (locked_at - loop_closed_at) / 1000.0);
+    if (lol_rose_at < 0.0)
+      return;
+    when = "before the loop closed";
+    if (loop_closed_at >= 0.0 && lol_rose_at >= loop_closed_at)
+      when = $sformatf("%0.3f us after the loop closed", (lol_rose_at - loop_closed_at) / 1000.0);
+    miss($sformatf("%s: lol rose before the first lock, %s", phase, when));
+  endtask
+
   // Lock must hold from now until the end of the given span, and lol stay low.
   task automatic hold_lock(input real span, input string phase);
     real stop_time;
@@ -415,7 +453,9 @@ module fc_logic_tb;
     real release_time, locked_at, limit;
     release_time = $realtime;
     limit = cal_fail ? STUCK_LOCK_LIMIT : LOCK_LIMIT;
+    watch_acquisition;
     wait_lock(release_time + limit, locked_at);
+    check_acquisition(phase, locked_at);
     if (locked_at < 0.0) begin
       miss($sformatf("%s: no lock within %0.1f us of rst_n release (band %0d, code %0d)", phase,
                      limit / 1000.0, band, code));
@@ -573,6 +613,7 @@ module fc_logic_tb;
     spi.write_register(ADDR_CTRL, (1 << CTRL_CAL_SKIP) | (1 << CTRL_BAND_FORCE) |
                        (1 << CTRL_CODE_FORCE) | (1 << CTRL_RESTART), reply);
     restart_time = $realtime;
+    watch_acquisition;
     #(500.0);
     forced_from = $realtime;
     if (band !== expect_band[3:0] || code !== forced_code[5:0])
@@ -581,6 +622,7 @@ module fc_logic_tb;
     if (cal_en !== 1'b0)
       miss("cal_en high after a restart with calibration skipped");
     wait_lock(restart_time + LOCK_LIMIT, locked_at);
+    check_acquisition("forced", locked_at);
     if (locked_at < 0.0) begin
       miss("no lock within 15 us of the forced restart");
       return;
@@ -682,13 +724,18 @@ module fc_logic_tb;
   endtask
 
   task automatic case_railed;
+    real locked_at;
     use_bench_divider = 1'b1;
     cmp_mode = CMP_THRESHOLD;
     fork
       divider.start(reference.first_rise, reference.period);
       release_reset;
     join
-    relock("from reset");
+    watch_acquisition;
+    wait_lock($realtime + LOCK_LIMIT, locked_at);
+    check_acquisition("from reset", locked_at);
+    if (locked_at < 0.0)
+      miss("no lock at 4.0 GHz from reset");
     rail(25.0e6, 3, "25 MHz fast");
     relock("after 25 MHz fast");
     rail(-25.0e6, 3, "25 MHz slow");
@@ -757,7 +804,9 @@ module fc_logic_tb;
       divider.start(reference.first_rise, reference.period);
       release_reset;
     join
+    watch_acquisition;
     wait_lock($realtime + LOCK_LIMIT, locked_at);
+    check_acquisition("fb aligned", locked_at);
     if (locked_at < 0.0) begin
       miss("no lock with fb on the reference's edges");
       return;

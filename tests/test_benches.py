@@ -574,22 +574,61 @@ C1 up vss 0.5p
 xl tank vdd fc_coil
 cw_tank tank vss 20f
 .ends fc_vco
+.subckt fc_coil tank vdd
+l1 tank mid 0.75n
+cox mid vdd 30f
+.ends fc_coil
 """
 
+SCHEMATICS = {
+    "fc_cp": """.subckt fc_cp vdd vss up
+x1 a up vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1.5 ; the pull-up
+x0 a up vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87
+.ends
+""",
+    "fc_vco": """* oscillator
+.subckt fc_vco vdd vss tank
+xl tank vdd fc_coil
+cw_tank tank vss 20f ; tank wiring
+.ends fc_vco
+""",
+    "fc_coil": """.subckt fc_coil tank vdd
+l1 tank mid 0.75n
+cox mid vdd 30f
+.ends fc_coil
+""",
+}
 
-def test_summary_tells_extracted_from_schematic():
-    lines = fcbench.netlist_summary(NETLIST)
-    assert lines[0] == ("netlist fc_cp: extracted layout, 2 devices, 2 extracted capacitors "
+
+@pytest.fixture
+def schematics(tmp_path):
+    for name, text in SCHEMATICS.items():
+        (tmp_path / f"{name}.spice").write_text(text)
+    return str(tmp_path)
+
+
+def test_summary_tells_extracted_from_schematic(schematics):
+    lines = fcbench.netlist_summary(NETLIST, schematics)
+    assert lines[0] == ("netlist fc_cp: extracted layout, 2 devices, 2 other capacitors "
                         "(512.5 fF), 0 estimated wire loads")
-    assert lines[1] == ("netlist fc_vco: schematic, 1 devices, 0 extracted capacitors "
+    assert lines[1] == ("netlist fc_vco: schematic, 1 devices, 0 other capacitors "
                         "(0.0 fF), 1 estimated wire loads")
+    assert lines[2] == ("netlist fc_coil: schematic, 0 devices, 1 other capacitors "
+                        "(30.0 fF), 0 estimated wire loads")
+
+
+def test_summary_of_a_changed_schematic_without_capacitors_fails(schematics, tmp_path):
+    (tmp_path / "fc_vco.spice").write_text(SCHEMATICS["fc_vco"].replace("20f", "25f"))
+    with pytest.raises(fcmeas.MeasureError, match="fc_vco"):
+        fcbench.netlist_summary(NETLIST, schematics)
 
 
 @pytest.mark.parametrize("text", [NETLIST.replace("12.5f", "twelve"),
-                                  NETLIST.replace(".ends fc_vco\n", "")])
-def test_summary_of_a_garbled_netlist_fails(text):
+                                  NETLIST.replace(".ends fc_coil\n", ""),
+                                  NETLIST.replace("fc_vco", "fc_nothing")])
+def test_summary_of_a_garbled_netlist_fails(text, schematics):
     with pytest.raises(fcmeas.MeasureError):
-        fcbench.netlist_summary(text)
+        fcbench.netlist_summary(text, schematics)
 
 
 # SIMULATIONS AT ONCE

@@ -122,3 +122,92 @@ def test_icarus_compiles_the_rtl(tmp_path):
     assert run.returncode == 0, run.stdout + run.stderr
     assert "error" not in (run.stdout + run.stderr).lower()
     assert (tmp_path / "fc_ctrl.vvp").exists()
+
+
+# LOCK DETECTOR
+
+LOCK_DETECT_TB = """`timescale 1ns/1ps
+module lock_detect_tb;
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic clear = 1'b0;
+  logic enable = 1'b0;
+  logic holdover = 1'b0;
+  logic window_done = 1'b0;
+  logic [10:0] count = '0;
+  logic window_start, lock, lol;
+
+  fc_lock_detect dut (.clk(clk), .rst_n(rst_n), .clear(clear), .enable(enable),
+                      .holdover(holdover), .window_done(window_done), .count(count),
+                      .window_start(window_start), .lock(lock), .lol(lol));
+
+  always #8 clk = ~clk;
+
+  task automatic window(input int value);
+    repeat (4) @(posedge clk);
+    count <= 11'(value);
+    window_done <= 1'b1;
+    @(posedge clk);
+    window_done <= 1'b0;
+    @(negedge clk);
+    $display("WINDOW %0d %b %b", value, lock, lol);
+  endtask
+
+  task automatic restart;
+    clear <= 1'b1;
+    enable <= 1'b0;
+    repeat (2) @(posedge clk);
+    clear <= 1'b0;
+    enable <= 1'b1;
+    @(negedge clk);
+    $display("CLEAR 0 %b %b", lock, lol);
+  endtask
+
+  initial begin
+    #20 rst_n = 1'b1;
+    @(posedge clk);
+    enable <= 1'b1;
+STEPS
+    $finish;
+  end
+endmodule
+"""
+
+
+def lock_detect(tmp_path, steps):
+    """(count, lock, lol) after each window, or after a restart with count 0."""
+    body = "\n".join("    restart;" if step == "restart" else f"    window({step});"
+                     for step in steps)
+    bench = tmp_path / "lock_detect_tb.sv"
+    bench.write_text(LOCK_DETECT_TB.replace("STEPS", body))
+    program = str(tmp_path / "lock_detect.vvp")
+    build = subprocess.run([tool("iverilog"), "-g2012", "-s", "lock_detect_tb", "-o", program,
+                            str(bench), os.path.join(RTL, "fc_lock_detect.sv")],
+                           capture_output=True, text=True, timeout=60)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run([tool("vvp"), "-n", program], capture_output=True, text=True, timeout=60)
+    rows = [line.split()[1:] for line in run.stdout.splitlines()
+            if line.startswith(("WINDOW ", "CLEAR "))]
+    assert run.returncode == 0 and len(rows) == len(steps), run.stdout + run.stderr
+    return [(int(count), int(lock), int(lol)) for count, lock, lol in rows]
+
+
+def test_lol_stays_low_while_the_first_lock_is_acquired(tmp_path):
+    steps = [515, 509, 516, 512, 512, 512, 512]
+    rows = lock_detect(tmp_path, steps)
+    assert [lock for _, lock, _ in rows] == [0, 0, 0, 0, 0, 0, 1]
+    assert [lol for _, _, lol in rows] == [0] * 7
+
+
+def test_lol_rises_when_a_held_lock_is_lost_either_way(tmp_path):
+    steps = [512] * 4 + [513, 513] + [512] * 4 + [510]
+    rows = lock_detect(tmp_path, steps)
+    assert [(lock, lol) for _, lock, lol in rows] == \
+        [(0, 0)] * 3 + [(1, 0), (1, 0), (0, 1)] + [(0, 1)] * 3 + [(1, 0), (0, 1)]
+
+
+def test_lol_arms_after_eight_windows_without_lock_until_a_restart(tmp_path):
+    steps = [516] * 10 + ["restart", 516, 508]
+    rows = lock_detect(tmp_path, steps)
+    assert [lol for _, _, lol in rows] == [0] * 8 + [1, 1] + [0, 0, 0]
+    assert all(lock == 0 for _, lock, _ in rows)

@@ -49,6 +49,8 @@ def jobs(default):
     return int(text)
 
 
+SCHEMATICS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "ip")
+
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
@@ -59,36 +61,58 @@ def capacitance(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def netlist_summary(text):
-    """One line a subcircuit: its devices, and its capacitors split into estimated wire loads
-    (cw_*) and extracted parasitics (any other C element)."""
-    lines = []
-    cell = None
+def element_lines(text):
+    """Element lines of each subcircuit, continuations joined, comments dropped, in a set order."""
+    joined = []
     for raw in text.splitlines():
-        words = raw.split()
-        if not words or words[0].startswith("*"):
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
             continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            cell = {"name": words[1], "devices": 0, "estimated": 0, "extracted": 0, "farads": 0.0}
-        elif keyword == ".ends":
-            if cell is None:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    cells, name, body = {}, None, []
+    for line in joined:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            name, body = words[1], []
+        elif words[0] == ".ends":
+            if name is None:
                 raise fcmeas.MeasureError("netlist: .ends without .subckt")
-            source = "extracted layout" if cell["extracted"] else "schematic"
-            lines.append(f"netlist {cell['name']}: {source}, {cell['devices']} devices, "
-                         f"{cell['extracted']} extracted capacitors "
-                         f"({cell['farads'] * 1e15:.1f} fF), {cell['estimated']} estimated wire loads")
-            cell = None
-        elif cell is not None and keyword[0] in "xm":
-            cell["devices"] += 1
-        elif cell is not None and keyword[0] == "c":
-            if keyword.startswith("cw_"):
-                cell["estimated"] += 1
-            else:
-                cell["extracted"] += 1
-                cell["farads"] += capacitance(words[3])
-    if cell is not None:
-        raise fcmeas.MeasureError(f"netlist: {cell['name']} has no .ends")
+            cells[name] = sorted(" ".join(element) for element in body)
+            name = None
+        elif name is not None:
+            body.append(words)
+    if name is not None:
+        raise fcmeas.MeasureError(f"netlist: {name} has no .ends")
+    return cells
+
+
+def netlist_summary(text, schematics=SCHEMATICS):
+    """One line a subcircuit: whether it is the schematic under ip/ or an extraction, its
+    devices, and its capacitors split into estimated wire loads (cw_*) and the rest."""
+    simulated = element_lines(text)
+    lines = []
+    for name, body in simulated.items():
+        devices = sum(1 for line in body if line[0] in "xm")
+        estimated = [line for line in body if line.startswith("cw_")]
+        others = [line for line in body if line[0] == "c" and not line.startswith("cw_")]
+        farads = sum(capacitance(line.split()[3]) for line in others)
+        path = os.path.join(schematics, f"{name}.spice")
+        if not os.path.exists(path):
+            raise fcmeas.MeasureError(f"netlist: {name} has no schematic {path}")
+        with open(path) as handle:
+            drawn = element_lines(handle.read()).get(name)
+        if drawn == body:
+            source = "schematic"
+        elif others:
+            source = "extracted layout"
+        else:
+            raise fcmeas.MeasureError(f"netlist: {name} differs from {path} and holds no "
+                                      "extracted capacitor")
+        lines.append(f"netlist {name}: {source}, {devices} devices, {len(others)} other "
+                     f"capacitors ({farads * 1e15:.1f} fF), {len(estimated)} estimated wire loads")
     return lines
 
 

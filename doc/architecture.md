@@ -221,7 +221,9 @@ counts tap250 on both edges over 128 reference cycles (512 at 4.0 GHz, 7.8 MHz a
 bit under test is kept while the count is above target. A count is the difference of two Gray
 snapshots, so a snapshot taken on a tap250 edge reads one low at most, and the running sum over
 back-to-back windows telescopes to within ±1 in lock. Lock is declared after four windows with
-the sum within ±1, and lol rises when it reaches ±2. The sum is cleared when lol rises and when
+the sum within ±1. Once lock has been declared, lol rises when the sum reaches ±2, and a loop
+that has run eight windows after closing without lock is armed as well (DR-26). The sum is
+cleared when lol rises and when
 the loop is enabled. The SAR tries one bit a period of 8 logic cycles and keeps it when cmp is
 low. A search ending on band 0 or 15 with its count on the wrong side sets band_fail, and a SAR
 ending at code 0 or 63 sets cal_fail. Both are sticky and the loop still closes.
@@ -249,7 +251,7 @@ and band_force skips the search and the check. A restart, or pd cleared, starts 
 and clears the sticky bits. The registers sit on the logic clock, so while the reference is
 lost a write is carried out only when it returns, and a read returns the last word read (DR-27).
 
-Yosys (read_slang) synthesises fc_ctrl to about 1,290 generic cells and 313 flops with no
+Yosys (read_slang) synthesises fc_ctrl to about 1,330 generic cells and 324 flops with no
 latch (tests/test_rtl.py).
 
 ## Real-number model
@@ -291,7 +293,7 @@ cases, reset_unknown and one case_NAME figure a case (1 when it passed).
 
 | case | set-up | checks |
 |---|---|---|
-| cold_tt, cold_ss, cold_ff | fitted parameters of the corner (tests/cases) | lock within 15 us of rst_n release, the band nearest the target at vmid, the SAR's code, STATUS, the calibrator's edges cycle by cycle against benches/cal_edges.csv, every SAR decision against cmp |
+| cold_tt, cold_ss, cold_ff | fitted parameters of the corner (tests/cases) | lock within 15 us of rst_n release, the band nearest the target at vmid, the SAR's code, STATUS, the calibrator's edges cycle by cycle against benches/cal_edges.csv, every SAR decision against cmp, lol low from release to the first lock |
 | cold_tt_minus20 to cold_tt_plus20 | tt table moved -20, -10, +10, +20 MHz | as cold_tt |
 | band_boundary | target midway between two bands | as cold_tt, either band accepted |
 | cal_stuck_high, cal_stuck_low | cmp held high or low | code 0 or 63, cal_fail set, lock within 30 us |
@@ -301,7 +303,7 @@ cases, reset_unknown and one case_NAME figure a case (1 when it passed).
 | forced | band and code forced over SPI, calibration skipped | forced values on the outputs and in the registers, cal_en never high, lock |
 | spi_phase | 16 frame start phases 1 ns apart at 10 MHz | BAND_SET and CODE_SET written and read back |
 | railed | bench divider 25 and 4 MHz off each way | lol within 3 or 8 windows, lock low after |
-| band_off | band one step off, 25 MHz from the target | lol rises, lock not held |
+| band_off | band one step off, 25 MHz from the target | lol rises (armed eight windows after the loop closes), lock not held |
 | fb_align | fb at 0, +30 and -30 ps with ±10 ps of seeded jitter | lock held, no lol, COUNT 511 to 513 |
 
 Every case also checks that pfd_en is never high while clamp is high, and that miso holds 10 ns
@@ -350,9 +352,17 @@ the agreement at tt fell from 2.5 % to 13.7 %.
   mid-supply raised the pump's charge error, because the steering pairs respond to the start of
   each edge.
 - The tail-less oscillator draws 8.8 mW at tt against the 5.4 mW planned for it.
-- lol can rise during acquisition, because the PFD is enabled at a free-running divider phase
-  and the first closed windows can be 2-4 counts off (DR-26). It clears at lock.
-- The registers stop with the reference (DR-27). The lock and ref_lost pins stay correct.
+- The registers stop with the reference (DR-27). The lock, lol and ref_lost pins stay correct,
+  and the datasheet states that SPI access needs the reference.
+- Model against transistors agrees within 19.63 % at ss, against the 20 % row (4.58 % at tt and
+  15.42 % at ff, bench loop on the extracted pump, 17.95 % at ss on the schematic pump). The
+  transistors start about 20 % slower than the model at ss and the cause is not found. The model
+  carries the pump's offset and currents but not its charge error a cycle, which the extraction
+  doubled.
+- The trim has little range left at the slow and fast corners. The SAR ends at code 6 or 7 at ss
+  and 58 at ff of 0-63, and code 63 at ff is only about 4 % of R above the trimmed point. The
+  mismatch rows run at tt only, so no run has shown whether a mismatch sample at ss or ff rails
+  the SAR.
 - The extracted pump puts 5.2 fC a cycle of charge error into vctrl at tt and 6.3 fC at ff,
   against the 3 fC planned (DR-12). The spur it sets stays near -91 dBc.
 - Bench clamp's droop over 1 us with the PFD held grew from +1.5 to +3.4 mV at tt with the

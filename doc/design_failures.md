@@ -171,3 +171,7 @@ decks at the corner named.
 - The model took 37 s for a 20 us cold start with 20 ps sub-steps when lock sat on a table point.
   Cutting the phase path exactly at the table points brought it to 3 s.
 
+- Once the logic bench watched lol from release, it rose 1.07 us after the loop closed in 10 of
+  19 cases and stayed up until lock. The running sum raised lol from the first closed window,
+  while the phase was still pulling in from the divider's free-running phase (DR-26). lol is now
+  armed at the first lock, or after eight windows with the loop closed and no lock.

@@ -1,0 +1,181 @@
+# frond-clock datasheet
+
+frond-clock is a 4.0 GHz integer-N charge-pump PLL with an LC oscillator on SKY130, made as the
+sampling clock of a high-speed data converter. A 125 MHz reference and a fixed divide ratio of
+32 give 4.0 GHz. At start-up the control logic picks one of 16 oscillator bands by counting,
+and a time-domain RC calibrator trims the loop filter's resistor against the reference. The
+same trim code sets the pump current, so bandwidth and phase margin hold over process. The IP
+has two parts: the analog top level fc_pll (transistor schematics on the PDK, with the charge
+pump drawn) and the control logic fc_ctrl (synthesisable SystemVerilog), which runs on the
+reference.
+
+```
+ ref 125 MHz ──► PFD ──up/dn──► CP ──► LPF (R trimmed) ──vctrl──► VCO ══► outbuf ══► outp, outn 4.0 GHz
+                  ▲ en                                              ▲  ║ band[3:0]
+                  │ fb 125 MHz                                      │  ▼
+             TSPC ÷8 ◄── CML→CMOS ◄── CML ÷2 ◄── CML ÷2 ◄══════════╝
+                                    1 GHz       2 GHz
+ code[5:0] ──► LPF, replica, pump reference
+ comparator ◄── sampler ◄── replica C·R ◄── ref/16 charge window
+```
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply (vdd) | 1.8 V ±5 % |
+| temperature | -40 to 110 °C |
+| reference (ref) | 125 MHz, CMOS levels |
+| output (outp, outn) | 4.0 GHz, complementary CMOS |
+| divide ratio | 32, fixed |
+| logic clock | ref/2 (62.5 MHz), made inside fc_ctrl |
+
+The sign-off runs hold every row at the corners below. Mismatch rows run fixed-seed samples at
+the typical corner.
+
+{{corners}}
+
+## Performance
+
+Each configuration's table gives every row of its sign-off run, in the run's order, with the
+status word for word as the run printed it. A corner column holds the figure that the run
+recorded at that corner, and a mismatch row gives the range over its samples and the sample
+with the worst figure. Figures are printed as the run wrote them and are never recomputed.
+
+The source column says where a figure comes from:
+
+- model: the real-number model, fitted at the corner from block simulations on transistors.
+- schematic: the transistor schematics with junction areas and estimated wire loads.
+- schematic, pump extracted: a bench that holds the charge pump, which simulates its
+  capacitance-only extraction while every other block stays a schematic.
+- extracted layout: the drawn charge pump's extraction alone.
+- RTL simulation (Icarus), routed netlist (OpenROAD) and estimate from device noise for the
+  logic, its flow and the random-jitter budget.
+
+{{performance}}
+
+## Pins
+
+The analog top level is the subcircuit fc_pll in ip/fc_pll.spice.
+
+{{check ports fc_pll ip/fc_pll.spice}}
+| pin | direction | meaning |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V supply and ground |
+| `ref` | in | 125 MHz reference, also the logic's ref_clk |
+| `outp`, `outn` | out | 4.0 GHz complementary output |
+| `pd` | in | power-down of the bias and output buffer, high = down |
+| `band[3:0]` | in | oscillator bank code, a higher code adds capacitance and lowers the frequency |
+| `code[5:0]` | in | trim code to the filter resistor, the replica and the pump reference, a higher code gives more resistance |
+| `clamp` | in | holds vctrl at vmid (0.43·vdd) |
+| `pfd_en` | in | PFD enable, low holds the PFD in reset |
+| `div_rst` | in | holds the divide-by-8 in reset for an aligned count start |
+| `cal_en`, `charge`, `discharge`, `sample`, `latch` | in | calibrator controls |
+| `cmp` | out | calibrator comparator, high when the replica's τ is long |
+| `fb` | out | 125 MHz divider output |
+| `tap250` | out | 250 MHz divider tap (oscillator/16) |
+
+The control logic is the module fc_ctrl in rtl/fc_ctrl.sv. Its pins of the same name as
+fc_pll's connect to them, and ref_clk connects to ref.
+
+{{check ports fc_ctrl rtl/fc_ctrl.sv}}
+| pin | direction | meaning |
+|---|---|---|
+| `ref_clk` | in | 125 MHz reference |
+| `fb` | in | 125 MHz divider output, clocks the reference watchdog |
+| `tap250` | in | 250 MHz divider tap, counted on both edges |
+| `rst_n` | in | asynchronous reset, active low |
+| `spi_csb`, `spi_sclk`, `spi_mosi` | in | SPI, mode 0 |
+| `spi_miso` | out | SPI data out, launched on the falling edge of spi_sclk |
+| `band[3:0]` | out | oscillator bank code |
+| `code[5:0]` | out | trim code |
+| `clamp`, `pfd_en`, `div_rst` | out | filter clamp, PFD enable and divider reset |
+| `cal_en`, `charge`, `discharge`, `sample`, `latch` | out | calibrator controls, one trial every 128 ns |
+| `cmp` | in | calibrator comparator |
+| `pd` | out | power-down, high during reset and while CTRL.pd is set |
+| `lock` | out | loop locked |
+| `lol` | out | loss of lock |
+| `ref_lost` | out | reference missing, the PFD is held in reset |
+
+## Registers
+
+The registers are reached over SPI in mode 0 with 16-bit frames, MSB first, while spi_csb is
+low. Bit 15 is set for a read, bits 14-11 hold the address and bits 10-0 the write data. A read
+returns {address, 0, data} in the next frame, so spi_csb must stay high for more than 64 ns
+between frames. An address above 6 returns data 0.
+
+{{check registers rtl/fc_spi_regs.sv}}
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0 | CTRL | rw | [0] cal_skip, [1] band_force, [2] code_force, [3] restart (reads 0), [4] pd | 0 |
+| 1 | BAND_SET | rw | [3:0] band used while band_force is set | 8 |
+| 2 | CODE_SET | rw | [5:0] code used while code_force is set | 32 |
+| 3 | STATUS | r | [0] lock, [1] lol, [2] ref_lost, [3] cal_fail, [4] band_fail, [5] done, [10:8] sequencer state | |
+| 4 | BAND | r | [3:0] band in use | |
+| 5 | CODE | r | [5:0] code in use | |
+| 6 | COUNT | r | [10:0] last frequency count (512 at 4.0 GHz) | |
+
+cal_fail and band_fail are sticky and clear on a restart or a reset. STATUS[0] and STATUS[1]
+are the lock detector's own flags, while the lock and lol pins also follow ref_lost.
+
+| state | value | clamp | pfd_en |
+|---|---|---|---|
+| OFF | 0 | 1 | 0 |
+| WAIT | 1 | 1 | 0 |
+| SEARCH | 2 | 1 | 0 |
+| CHECK | 3 | 1 | 0 |
+| CAL | 4 | 1 | 0 |
+| RELEASE | 5 | 0 | 0 |
+| CLOSED | 6 | 0 | 1 |
+| HOLD | 7 | 0 | 0 |
+
+## Start-up sequence
+
+1. Reset. While rst_n is low, pd is high, the clamp holds vctrl at vmid, the PFD is held in
+   reset and the divider is held. Once rst_n is released, pd falls and the logic waits 128
+   logic cycles (2 µs) for the bias, the oscillator and the clamp to settle.
+2. Band search. Four binary steps pick the band. Each step settles for 16 reference cycles,
+   releases the divider and counts tap250 on both edges over 128 reference cycles (512 counts
+   at 4.0 GHz, 7.8 MHz a count), and keeps its bit while the count is above the target. A check
+   then compares the final band with its neighbour across the target and keeps the nearer. A
+   search that ends on band 0 or 15 on the wrong side of the target sets band_fail.
+3. τ trim. The SAR starts with the search and tries one bit of the code every 128 ns, keeping
+   it when cmp is low. A code of 0 or 63 at the end sets cal_fail. Either failure still lets the
+   loop close.
+4. Loop release. Once the search and the SAR are both done, the clamp opens, and two logic cycles later
+   pfd_en rises.
+5. Lock. The frequency count runs on in back-to-back windows of 128 reference cycles. lock rises
+   after four windows whose running sum stays within ±1, and lol rises when the sum reaches ±2.
+
+band_force skips the search, and cal_skip or code_force skips the SAR. A restart, or clearing
+CTRL.pd, starts the sequence again from the wait. A reference lost before the loop closes also
+restarts it once the reference returns. A reference lost while the loop is closed holds the PFD
+in reset and raises ref_lost and lol, and the loop closes again 16 logic cycles after the
+reference returns.
+
+## Limitations
+
+The registers are clocked by the reference. With the reference lost only the lock, lol and
+ref_lost pins stay valid, an SPI write waits until the reference returns, and a read returns
+the last word read.
+
+The sign-off runs list these items as open, each with its reason (signoff/pending):
+
+{{pending}}
+
+## Plots
+
+{{plots}}
+
+## Tools
+
+The figures above come from these tools, all on PATH on the design machines:
+
+- signoff, which runs every bench at the corners and holds the figures to the limits
+- ngspice, for every transistor simulation and the block runs that fit the model
+- Icarus Verilog (`iverilog -g2012`), for the logic bench and the model
+- Yosys with read_slang, for the logic's synthesis check
+- Magic, for the charge pump's layout, its DRC and its extraction
+- Netgen, for LVS
+- KLayout with its Python module, for DRC and the layout picture
+- the stock OpenROAD flow, for the logic's place and route
