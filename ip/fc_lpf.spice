@@ -14,11 +14,16 @@ xpcb clampb clamp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xncb clampb clamp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * MIDPOINT LADDER
-* vmid sits at 0.43 vdd, the middle of the oscillator's band in frequency, because the
-* tuning curve flattens above about 1 V. A band picked there locks on the steep part.
-xpld ltop clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 22 uA ladder
-xrl0 ltop vref vss sky130_fd_pr__res_high_po w=1 l=138
-xrl1 vref vss vss sky130_fd_pr__res_high_po w=1 l=104
+* vmid sits near 0.43 vdd at 25 C, the middle of the oscillator's band in frequency, because
+* the tuning curve flattens above about 1 V. A band picked there locks on the steep part.
+* The tank runs 0.10-0.14 MHz/C faster as it heats, so the lock voltage of a band picked at
+* -40 C falls by about 0.13 V at 110 C. A diode in weak inversion at the foot of the ladder
+* lifts vmid by about 0.1 V from 110 C to -40 C, so a band picked cold is picked higher on its
+* curve.
+xpld ltop clampb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 21 uA ladder
+xrl0 ltop vref vss sky130_fd_pr__res_high_po w=1 l=146
+xrl1 vref ldio vss sky130_fd_pr__res_high_po w=1 l=33
+xnld ldio ldio vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 ; weak inversion, about -0.8 mV/C
 
 * BUFFER BIAS
 xpbs bbias clampb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

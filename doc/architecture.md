@@ -40,13 +40,19 @@ two are in parallel at loop frequencies. The filter zero sits at 500 kHz and its
 Icp comes from a fraction of vdd forced across a copy of the trimmed string under the same
 code, so Icp·R is a fixed fraction of vdd after trim.
 
-The clamp holds vctrl at vmid = 0.43·vdd during the band search, and bench vco picks its band
+The clamp holds vctrl at vmid during the band search, and bench vco picks its band
 at that vmid as fc_lpf's buffer holds it. The lock window is the band's frequency at vmid plus or
 minus half a step and a count (7.8 MHz), plus the drift from -40 to 110 °C after calibration.
 Over that window Kvco stays within 133-147 MHz/V at tt, 102-160 at ss and 123-133 at ff, so
 bandwidth and margin hold wherever a part's target falls in its band (bench vco,
 steep_margin_mhz). The window's low edge reaches about 0.39 V at ss, so bench pfdcp takes its
 lowest point at 0.4 V.
+
+vmid is about 0.43·vdd at 25 °C (0.781 V at tt) and rises about 0.1 V from 110 to -40 °C (0.716 to
+0.813 V at ss and 1.71 V), because a weak-inversion NMOS diode sits at the foot of its ladder. The
+tank runs 0.10-0.14 MHz/°C faster as it heats, so a band picked cold loses about 0.13 V of lock
+voltage once heated. With a flat vmid the slow_cold crossing picked band 1, which needed 0.498 V
+at 110 °C. The rising vmid picks band 2 there, which holds 4.0 GHz at 0.807 V when heated.
 
 ## Calibrator
 

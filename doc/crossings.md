@@ -75,16 +75,42 @@ Every block row in the table above is met at every crossing. Three of them are c
 | power_mw | 7.07 | 9.91 | 9.16 | 8.86 |
 | CPU time (s) | 477 | 366 | 424 | 449 |
 
-One row misses at a crossing. At slow_cold the band picked at -40 °C needs 0.498 V to hold
-4.0 GHz once heated to 110 °C, 2 mV under the pump's 0.5 V window. The band was picked with the
-clamp's vmid at 0.725 V, and the tuning moves 0.13 V over the 150 °C. The pump still matches
-within 4 % down to 0.30 V at this crossing (pfdcp.match_window_low_v), so the loop holds lock
-there, but the row is missed and stands in signoff/pending.
+At first one row missed at a crossing. At slow_cold the band picked at -40 °C needed 0.498 V to
+hold 4.0 GHz once heated to 110 °C, 2 mV under the pump's 0.5 V window, because vmid was flat
+over temperature while the tank runs about 0.14 MHz/°C faster as it heats. fc_lpf's vmid ladder
+now has a weak-inversion NMOS diode at its foot, so vmid rises about 0.1 V from 110 to -40 °C
+and slow_cold picks band 2 in place of band 1. One `signoff sim` of bench vco at slow_cold and
+at tt, ss and ff of the specification, and of bench clamp at slow_cold and tt, on the new
+ladder gave:
 
-The tank swing at fast_hot_low is 2.78 V differential, well above the 0.8 V at which bench div
-drives the divider at that crossing, so the divider's lost sensitivity below 0.6 V does not
-reach the loop. The divider is still listed until bench div drives it with the oscillator's own
-swing.
+| run | vmid (V) | drift_cold (V) | drift_hot (V) | steep margin (MHz) | reach low / high (GHz) | overlap (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| crossing slow_cold | 0.8129 (was 0.7249) | 0.9492 | 0.8065 (was 0.4977) | 19.77 (was 6.5) | 3.4444 / 4.1412 | 115.8 | 405 |
+| tt | 0.7811 | 0.8289 | 0.6966 | 24.61 | 3.6445 / 4.3419 | 128.3 | 416 |
+| ss | 0.7154 | 0.9451 | 0.8058 | 5.93 | 3.458 / 4.1523 | 96.8 | 436 |
+| ff | 0.835 | 0.9257 | 0.8092 | 26.06 | 3.8511 / 4.5439 | 149.0 | 465 |
+
+clamp_first_count at slow_cold moved from -9.82 to -5.09 mV, and bench clamp at tt gave
+clamp_hold 0.00024 mV and first_count -2.79 mV. The other three crossings and benches pfdcp,
+taucal, div and pump at the crossings were not run again on the new ladder. The tables above
+this section keep the flat ladder's figures.
+
+## Divider driven by the oscillator
+
+Bench div drives the divider from a source and finds that the second CML stage miscounts below
+0.6 V of peak differential input at fast_hot_low. Bench chain (benches/chain.py, in the crossing
+configuration only) drives the whole chain from the oscillator itself: fc_vco with its coil,
+bias and output buffer in the band nearest 4.0 GHz at vmid, into both CML stages, the CML to CMOS
+converter and the TSPC divider, and counts tank cycles in each of 22 fb cycles after the reset.
+
+| crossing | band, vctrl | tank (GHz) | ratio | tank cycles a fb cycle | tank swing (V p-p diff.) | first stage gates (V p-p) | second stage input (V p-p) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot_low | 12, 0.7257 V | 4.0006 | 31.99997 | 32 every cycle | 2.931 | 2.616 | 1.466 | 158 |
+| slow_cold | 1, 0.7249 V | 4.0146 | 31.99999 | 32 every cycle | 3.105 | 2.896 | 0.917 | 156 |
+
+The tank gives 2.93 V peak to peak differential (1.47 V peak) at fast_hot_low, against the 0.6 V
+peak drive at which bench div's second stage miscounts, and the chain counts 32 in every cycle.
+Both runs used the flat vmid ladder.
 
 ## Other figures
 
@@ -103,8 +129,8 @@ swing.
 The divider's sensitivity collapses at fast_hot_low. It divides at the bench's 0.8 V tank
 swing (so divide_ratio holds), but at 0.6 V the first stage still halves the clock while the
 second stage runs at 3.0 and 2.4 times its expected output frequency (3.6 and 4.4 GHz input).
-At the other crossings it divides down to 150-300 mV. The oscillator's tank swing at
-fast_hot_low must be checked against this before the crossing is closed.
+At the other crossings it divides down to 150-300 mV. Driven by the oscillator itself at
+fast_hot_low, the chain counts right (bench chain, above).
 
 The droop figure is the change of vctrl over the 1 µs after pfd_en falls with the loop near
 lock. Most of it is the last reference cycle's ripple on C2 settling into Cz within about

@@ -67,7 +67,7 @@ The analog top level is the subcircuit fc_pll in ip/fc_pll.spice.
 | `pd` | in | power-down of the bias and output buffer, high = down |
 | `band[3:0]` | in | oscillator bank code, a higher code adds capacitance and lowers the frequency |
 | `code[5:0]` | in | trim code to the filter resistor, the replica and the pump reference, a higher code gives more resistance |
-| `clamp` | in | holds vctrl at vmid (0.43·vdd) |
+| `clamp` | in | holds vctrl at vmid (about 0.43·vdd at 25 °C, higher when cold) |
 | `pfd_en` | in | PFD enable, low holds the PFD in reset |
 | `div_rst` | in | holds the divide-by-8 in reset for an aligned count start |
 | `cal_en`, `charge`, `discharge`, `sample`, `latch` | in | calibrator controls |

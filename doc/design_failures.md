@@ -68,6 +68,11 @@ decks at the corner named.
   0.6 MHz, because the isolation RC with the varactor junctions is about 1 ns. Each step now
   settles 3 ns. The 2 ns count holds 7-9 edges in the lowest bands, so the bench takes 6 edges as
   its least.
+- vco_drift_hot at the slow_cold crossing was 0.498 V, because vmid was flat over temperature
+  while the tank runs about 0.14 MHz/°C faster as it heats, so the band picked cold sat too low
+  on its curve once heated. A weak-inversion diode at the foot of the vmid ladder lifts vmid by
+  about 0.1 V at -40 °C, and slow_cold now picks band 2 and holds 4.0 GHz at 0.807 V at 110 °C.
+  A triode NMOS in the ladder's lower leg or a PMOS in its upper leg moved vmid the wrong way.
 
 ## Bias
 
@@ -144,6 +149,11 @@ decks at the corner named.
   step with trtol=1 and reltol=1e-4 stays within 0.05 fC of a 2 ps reference.
 - The pump current sweep took 100-200 s at ff with the PFD, the filter and unloaded bias
   outputs in the deck. A deck of the pump and its bias alone gives the same currents in 8 s.
+
+- Bench chain first counted 33 tank cycles in the first fb period after div_rst was released.
+  That period runs about 9 ps long while the TSPC's dynamic nodes leave reset, and a tank edge
+  fell inside it. The count now starts at the second fb edge and places each fb edge between
+  tank edges by interpolation.
 
 ## Logic and model
 
