@@ -62,7 +62,7 @@ entry says so and the part stands in ``signoff/pending``.
      - unsafe state
      - Shift register on sclk, MISO launched on the falling edge, request and acknowledge.
      - Bench logic case spi_phase (16 phases, miso held 10 ns around each rising sclk edge).
-       The flow's slack is not built yet.
+       Bench flow times the sclk domain on the routed block at the slow and fast corners.
    * - DR-8
      - Bypass switches at vctrl in the filter and at 1.0-1.7 V in the replica differ in
        resistance, so the filter lands near +10 % after trim.

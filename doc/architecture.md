@@ -260,6 +260,39 @@ lost a write is carried out only when it returns, and a read returns the last wo
 Yosys (read_slang) synthesises fc_ctrl to about 1,330 generic cells and 324 flops with no
 latch (tests/test_rtl.py).
 
+## Logic implementation
+
+Bench flow takes fc_ctrl through the stock OpenROAD flow on sky130hd (flow/config.mk,
+flow/fc_ctrl.sdc) and then times the routed block one corner at a time, with that corner's
+Liberty file alone, the flow's extracted parasitics, the SDC and a 5 % derate (0.95 early,
+1.05 late). The flow repairs at both corners at once with a hold margin of 0.1 ns. The kit has
+no standard-cell view at 1.71 V or 110 °C, so the slow corner is ss at 1.60 V and 100 °C, the
+nearest hot view, and the fast corner ff at 1.95 V and -40 °C. The flow's `make lvs` fails as
+installed and is left out.
+
+| clock | period | source |
+|---|---|---|
+| ref_clk | 8 ns | reference pin |
+| logic_clk | 16 ns | generated, ref_clk/2 on the divider flop's output |
+| fb | 8 ns | divider output |
+| tap250 | 4 ns, both edges | divider tap |
+| spi_sclk | 100 ns | host |
+
+Only ref_clk and logic_clk share a timebase. The other four groups are asynchronous, and every
+crossing between them goes through a Gray count into two-flop synchronisers (tap250 and the
+reference watchdog), two-flop synchronisers (holdover) or request and acknowledge (SPI). STA
+leaves the skew between Gray bits unbounded under the groups, so it was read from the routed
+block at the slow corner: 0.12 ns at the synchroniser inputs against the 4 ns tap250 period.
+rst_n carries the only false path, since only u_reset needs a timed release. Port delays count
+from the mean clock arrival at the registers: cmp and the analog controls get 8 ns against
+logic_clk, pfd_en and the status pins also 4 ns against fb, and the SPI pins 20 ns against sclk
+(csb and mosi on the falling edge, miso on the rising one). The SDC is read again after the
+clock tree is built, before timing repair.
+
+The routed block has 1,665 cells (319 flops) in a die about 201 µm square at 47 % utilisation.
+The results are in the README. The flow costs about 5 CPU-minutes on one thread, with one pin
+access point a pin and the detailed router reusing the global router's access.
+
 ## Real-number model
 
 The model (model/fc_pll_model.sv) is event-driven SystemVerilog on reals. It has no time step:

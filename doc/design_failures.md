@@ -185,3 +185,12 @@ decks at the corner named.
   19 cases and stayed up until lock. The running sum raised lol from the first closed window,
   while the phase was still pulling in from the divider's free-running phase (DR-26). lol is now
   armed at the first lock, or after eight windows with the loop closed and no lock.
+
+## Logic flow
+
+- With the platform's adder map, Yosys built the tap250 counters' increments from ripple chains
+  of half adders, and the slow corner missed setup by 13 ps at 250 MHz under the derate. ABC
+  now maps the adders (ADDER_MAP_FILE empty), which leaves 0.31 ns.
+- The first full flow took 13.5 CPU-minutes, about 6 of them in two pin-access passes. Pin
+  access now uses one access point a pin and the detailed router reuses the global router's
+  (-no_pin_access). The flow costs 4.4-5.1 CPU-minutes with the same routing passes.
