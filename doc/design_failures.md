@@ -180,11 +180,14 @@ decks at the corner named.
   slip (half a count a window) was added to the railed case, and a per-window detector fails it.
 - The model took 37 s for a 20 us cold start with 20 ps sub-steps when lock sat on a table point.
   Cutting the phase path exactly at the table points brought it to 3 s.
-
 - Once the logic bench watched lol from release, it rose 1.07 us after the loop closed in 10 of
   19 cases and stayed up until lock. The running sum raised lol from the first closed window,
   while the phase was still pulling in from the divider's free-running phase (DR-26). lol is now
   armed at the first lock, or after eight windows with the loop closed and no lock.
+- Between two losses the running sum restarted, and a loop slipping by 1-3 MHz passed the
+  four-window qualification again, so lock was high most of the time (48 of 64 windows at
+  1 MHz). The railed case tried only 4 and 25 MHz. After lol from a held lock, lock now returns
+  only after 32 clean windows, and railed adds ±1 and ±2 MHz slips (DR-28).
 
 ## Logic flow
 
@@ -194,3 +197,26 @@ decks at the corner named.
 - The first full flow took 13.5 CPU-minutes, about 6 of them in two pin-access passes. Pin
   access now uses one access point a pin and the detailed router reuses the global router's
   (-no_pin_access). The flow costs 4.4-5.1 CPU-minutes with the same routing passes.
+
+## Random-jitter estimate
+
+- One kicked oscillator read by a crossing fit gave ISFs 73 % apart between the two kick signs,
+  because start-up drift (21 fs a cycle at 5 ns) and the bias network's 1-2 ns tail went into
+  every step. An unkicked copy in the same transient is now the phase reference.
+- Kicks spaced 5 + 7/24 cycles fell in pairs once the period was 0.1 % off nominal, leaving
+  60° gaps in the ISF. They are now 2 + 3/10 cycles apart, in two blocks of ten.
+- Holding only the AC-coupled oscillator nodes in .noise pushed their coupling current through
+  the gate resistors into pdio at DC, and the bias path read 6.3 dB low. Every inner node is now
+  held at its cycle value.
+- The kit's nfet_01v8 gives NaN thermal noise when fully on at ff and -40 °C, which voided the
+  .noise totals. Generators are read one by one, and a NaN outside the bank and bias switches
+  stops the run.
+- Under the simulator's HSPICE mode every point of a DC sweep needed gmin stepping, so the
+  stage decks took 30-60 s each. They ramp the input in a slow transient, with gear
+  integration because trap rang on the floating TSPC nodes. The pump table of benches model and
+  loop was changed to a ramp for the same reason (46 s to about 5 s at tt).
+- The stage decks behind the CML dividers and the TSPC stages ran free with their clock held,
+  on the masters' outputs and on leakage. Each deck now holds the masters' outputs and the
+  TSPC stages' first nodes.
+- The first PFD edge pair gave stage jitter up to twice the later ones, because the precharged
+  nodes start at vdd. The second pair is read.
