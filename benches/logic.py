@@ -37,11 +37,11 @@ CASES = (
     ("band_boundary", "tt", 40),
     ("band_low_end", "tt", 40),
     ("band_high_end", "tt", 40),
-    ("ref_stop", "tt", 60),
+    ("ref_stop", "tt", 80),
     ("reset_mid_search", "tt", 40),
     ("forced", "tt", 40),
     ("spi_phase", "tt", 150),
-    ("railed", "tt", 120),
+    ("railed", "tt", 600),
     ("band_off", "tt", 40),
     ("fb_align", "tt", 80),
 )

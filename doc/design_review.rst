@@ -336,3 +336,70 @@ The same reading found that the bandwidth spans 1.60-2.39 MHz at ss over the loc
 and the running sum stay within ±1 in lock, that the SAR's edges match benches/cal_edges.csv,
 and that no false holdover can occur while fb is above about 83 MHz.
 
+
+Review of the cold-rising vmid and the lock detector's arming
+--------------------------------------------------------------
+
+The vmid ladder's temperature slope and the arming of lol (DR-26) changed the design, so both
+were read again by one reader with no part in them, with the specification, the design notes
+and the crossings. The reader ran DC operating points of fc_lpf at 31 points of process,
+supply, temperature and passives and 20 mismatch samples, benches clamp, model and loop at ff
+and clamp at fast_hot_low on the new ladder, the lock detector alone in Icarus, and small
+python3 models of the lock window. Four faults were reported. One was mended and three are
+stated in the notes or the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-28
+     - A loop held a few MHz off showed lock most of the time. After lol the sum restarted and
+       four clean windows declared lock again, which cleared lol. With the detector alone, lock
+       was high for 48 of 64 windows at 1 MHz, 33 at 2 MHz and 17 at 3 MHz. The fault predates
+       DR-26.
+     - unsafe state
+     - Once lol has risen from a held lock, lock returns only after 32 windows within ±1
+       (RELOCK_WINDOWS), which catches slips of 0.5 MHz and more. The first lock after a
+       restart keeps its four windows.
+     - Bench logic case railed runs ±1 and ±2 MHz slips from a held lock, where lol must rise
+       and then stay high with lock low for 40 or 24 windows, and ref_stop needs 32 windows
+       before lock returns. On the unrepaired detector railed had 8 misses and ref_stop one.
+       tests/test_rtl.py drives the detector alone through a 1 MHz slip each way. Slips under
+       about 0.5 MHz can still show lock between losses.
+   * - DR-29
+     - At ff, -40 °C the higher vmid (0.835 V) makes the model's search pick band 12 in place of
+       11, so the lock point moves from 0.644 to 0.92 V, and the parameter files of the logic
+       bench still held the flat ladder's vmid.
+     - none
+     - Parameter files refitted (tests/cases/model_params_*.txt). Every row holds at ff on the
+       new band: lock error 14.81 ps, agreement 9.94 %, margin 57.3°, spur -86.5 dBc.
+     - Benches model and loop at ff.
+   * - DR-30
+     - The trim holds over temperature only as well as the resistor tracks. At ss process the
+       SAR finds code 12 at -40 °C and 6 at 110 °C, so a part trimmed cold and then heated reads
+       about +8.4 % against the ±8 % of row tau_trim, which bench taucal reads at one
+       temperature.
+     - erodes margin
+     - None in the circuit. Bandwidth does not move, because the pump current follows the
+       trimmed string, and the margin falls by about 0.7°. The datasheet states that the trim
+       is made at start-up and again by a restart.
+     - Bench taucal's codes at the ss corner and the slow_cold crossing (doc/crossings.md).
+   * - DR-31
+     - The notes still gave the flat ladder's Kvco window (133-147, 102-160, 123-133 MHz/V) and
+       its 0.39 V low window edge at ss.
+     - none
+     - Figures updated from bench vco on the new ladder (128-144, 105-160, 125-133 MHz/V; low
+       edge 0.48 V at ss and 0.42 V at ff_passives_high).
+     - Bench vco.
+
+The same reading found vmid rising 0.093-0.097 V from 110 to -40 °C at every corner, between
+0.70 V (fast_hot_low) and 0.84 V over the corners and crossings, with supply sensitivity halved
+to 0.22 V/V and mismatch of ±1.3 mV from the ladder and diode. The clamp buffer keeps at least
+226 mV on its input pair at the highest vmid, the first count stays within -5.1 mV at every
+corner and crossing run, no band picked hot leaves 1.25 V when cooled, and no case rails the SAR
+at a specification corner.

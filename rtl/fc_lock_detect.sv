@@ -1,9 +1,10 @@
 // Lock and loss-of-lock detection on the running sum of window count errors.
 module fc_lock_detect #(
-  parameter logic [10:0] TARGET       = 11'd512,
-  parameter int          LOCK_WINDOWS = 4,
-  parameter int          LOL_LIMIT    = 2,
-  parameter int          ARM_WINDOWS  = 8    // windows after the loop closes, at most 16
+  parameter logic [10:0] TARGET         = 11'd512,
+  parameter int          LOCK_WINDOWS   = 4,
+  parameter int          RELOCK_WINDOWS = 32,   // once lol has risen, at most 63
+  parameter int          LOL_LIMIT      = 2,
+  parameter int          ARM_WINDOWS    = 8     // windows after the loop closes, at most 16
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -20,7 +21,9 @@ module fc_lock_detect #(
   logic               enable_q;
   logic signed [12:0] sum;
   logic signed [12:0] sum_next;
-  logic [2:0]         steady;        // windows in a row within the limit
+  logic [5:0]         steady;        // windows in a row within the limit
+  logic [5:0]         needed;        // steady windows that declare lock
+  logic               held;          // lock declared since the sequence restart
   logic               outside;
   logic               counting;      // a window ends with the loop enabled
   logic               declare;
@@ -34,8 +37,13 @@ module fc_lock_detect #(
   assign outside      = sum_next >= $signed(13'(LOL_LIMIT)) || sum_next <= -$signed(13'(LOL_LIMIT));
   assign window_start = enable & ~enable_q;
 
+  // A loop slipping by a few MHz moves the sum by under two counts in four windows, so it
+  // could pass the short qualification between two losses. Once lol has risen, lock returns
+  // only after RELOCK_WINDOWS within the limit, which catches slips down to about 0.5 MHz.
+  // The first lock of a sequence keeps the short qualification.
+  assign needed   = held && lol ? 6'(RELOCK_WINDOWS - 1) : 6'(LOCK_WINDOWS - 1);
   assign counting = enable && !window_start && window_done;
-  assign declare  = counting && !outside && steady == 3'(LOCK_WINDOWS - 1);
+  assign declare  = counting && !outside && steady == needed;
   assign lost     = counting && outside && armed;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -53,7 +61,7 @@ module fc_lock_detect #(
         lock   <= 1'b0;
       end else if (counting) begin
         sum <= sum_next;
-        if (steady != 3'(LOCK_WINDOWS))
+        if (steady != 6'(RELOCK_WINDOWS))
           steady <= steady + 1'b1;
         if (declare)
           lock <= 1'b1;
@@ -79,6 +87,16 @@ module fc_lock_detect #(
     end else if (counting && !armed) begin
       acquiring <= acquiring + 1'b1;
     end
+  end
+
+  // LOL
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      held <= 1'b0;
+    else if (clear)
+      held <= 1'b0;
+    else if (declare)
+      held <= 1'b1;
   end
 
   // lol stays up until lock is declared again or the sequence restarts.

@@ -8,6 +8,8 @@ module fc_logic_tb;
   localparam real WINDOW = 1024.0;         // ns, 128 reference cycles
   localparam real RESET_RELEASE = 100.0;
   localparam real LOCK_LIMIT = 15000.0;    // ns from rst_n release
+  localparam integer RELOCK_WINDOWS = 32;  // clean windows that declare lock once lol has risen
+  localparam real RELOCK_LIMIT = 40960.0;  // ns, 40 windows
   localparam real STUCK_LOCK_LIMIT = 30000.0;  // ns, the end code leaves the filter off its trim
   localparam real EPSILON = 0.001;         // ns, to read a level just after or before an edge
   localparam integer MAX_EDGES = 2048;
@@ -561,11 +563,15 @@ module fc_logic_tb;
                      enabled_at - first_edge));
     else
       $display("  pfd_en returned %0.1f ns after the reference", enabled_at - first_edge);
-    wait_lock(first_edge + LOCK_LIMIT, relocked_at);
+    wait_lock(first_edge + RELOCK_LIMIT, relocked_at);
     if (relocked_at < 0.0)
-      miss("lock did not return within 15 us of the reference's restart");
+      miss("lock did not return within 40 windows of the reference's restart");
     else
       $display("  lock returned %0.3f us after the restart", (relocked_at - first_edge) / 1000.0);
+    if (relocked_at >= 0.0 && enabled_at >= 0.0
+        && relocked_at < enabled_at + RELOCK_WINDOWS * WINDOW)
+      miss($sformatf("lock returned %0.3f us after pfd_en, before %0d clean windows",
+                     (relocked_at - enabled_at) / 1000.0, RELOCK_WINDOWS));
   endtask
 
   // rst_n pulsed during the band search.
@@ -718,9 +724,47 @@ module fc_logic_tb;
 
   task automatic relock(input string phase);
     real locked_at;
-    wait_lock($realtime + LOCK_LIMIT, locked_at);
+    wait_lock($realtime + RELOCK_LIMIT, locked_at);
     if (locked_at < 0.0)
       miss($sformatf("no lock at 4.0 GHz %s", phase));
+  endtask
+
+  // Oscillator slipping under a count a window from a held lock: lol must rise, then stay
+  // high with lock low for the given windows that the slip lasts. A held sum may sit at one
+  // count on the far side, so lol is given three counts of slip and two windows.
+  task automatic slip(input real offset_hz, input integer windows, input string phase);
+    real changed_at, lol_at, lock_seen, lol_fell, detect;
+    hold_lock(4 * WINDOW, {"before the ", phase, " slip"});
+    detect = (3.0 * 7.8125e6 / (offset_hz < 0.0 ? -offset_hz : offset_hz) + 2.0) * WINDOW;
+    changed_at = $realtime;
+    divider.vco_hz = 4.0e9 + offset_hz;
+    while (lol !== 1'b1 && $realtime < changed_at + detect)
+      #(T_LOGIC);
+    if (lol !== 1'b1) begin
+      miss($sformatf("%s slip: lol still low %0.3f us after the oscillator moved", phase,
+                     detect / 1000.0));
+      divider.vco_hz = 4.0e9;
+      return;
+    end
+    lol_at = $realtime;
+    lock_seen = -1.0;
+    lol_fell = -1.0;
+    while ($realtime < lol_at + windows * WINDOW) begin
+      if (lock !== 1'b0 && lock_seen < 0.0)
+        lock_seen = $realtime;
+      if (lol !== 1'b1 && lol_fell < 0.0)
+        lol_fell = $realtime;
+      #(T_LOGIC);
+    end
+    $display("  %s slip: lol %0.3f us after the oscillator moved", phase,
+             (lol_at - changed_at) / 1000.0);
+    if (lock_seen >= 0.0)
+      miss($sformatf("%s slip: lock high %0.3f us after lol rose", phase,
+                     (lock_seen - lol_at) / 1000.0));
+    if (lol_fell >= 0.0)
+      miss($sformatf("%s slip: lol low %0.3f us after it rose", phase,
+                     (lol_fell - lol_at) / 1000.0));
+    divider.vco_hz = 4.0e9;
   endtask
 
   task automatic case_railed;
@@ -745,6 +789,18 @@ module fc_logic_tb;
     rail(4.0e6, 8, "4 MHz fast");
     relock("after 4 MHz fast");
     rail(-4.0e6, 8, "4 MHz slow");
+
+    // A slip that moves the sum by a count in 4 to 8 windows must not pass a short
+    // qualification between two losses.
+    relock("after 4 MHz slow");
+    slip(1.0e6, 40, "1 MHz fast");
+    relock("after the 1 MHz fast slip");
+    slip(-1.0e6, 40, "1 MHz slow");
+    relock("after the 1 MHz slow slip");
+    slip(2.0e6, 24, "2 MHz fast");
+    relock("after the 2 MHz fast slip");
+    slip(-2.0e6, 24, "2 MHz slow");
+    relock("after the 2 MHz slow slip");
   endtask
 
   // Band forced one step off, where the model's table cannot reach the target (DR-5).

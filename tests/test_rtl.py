@@ -199,11 +199,61 @@ def test_lol_stays_low_while_the_first_lock_is_acquired(tmp_path):
     assert [lol for _, _, lol in rows] == [0] * 7
 
 
+def slip_counts(offset_hz, windows, phase=0.5, locked=8):
+    """Window counts of an oscillator held in lock, then running offset_hz off."""
+    counts, position = [], phase
+    for window in range(locked + windows):
+        step = 512.0 * (1.0 + (offset_hz / 4.0e9 if window >= locked else 0.0))
+        counts.append(int(position + step) - int(position))
+        position += step
+    return counts
+
+
+def test_slip_counts_gain_one_count_every_eight_windows_a_megahertz():
+    counts = slip_counts(1.0e6, 64)
+    assert counts[:8] == [512] * 8
+    assert sum(counts[8:]) - 512 * 64 in (8, 9)
+    assert set(counts[8:]) == {512, 513}
+    assert sum(slip_counts(-1.0e6, 64)[8:]) - 512 * 64 in (-8, -9)
+
+
 def test_lol_rises_when_a_held_lock_is_lost_either_way(tmp_path):
-    steps = [512] * 4 + [513, 513] + [512] * 4 + [510]
+    steps = [512] * 4 + [513, 513] + [512] * 32 + [510]
     rows = lock_detect(tmp_path, steps)
     assert [(lock, lol) for _, lock, lol in rows] == \
-        [(0, 0)] * 3 + [(1, 0), (1, 0), (0, 1)] + [(0, 1)] * 3 + [(1, 0), (0, 1)]
+        [(0, 0)] * 3 + [(1, 0), (1, 0), (0, 1)] + [(0, 1)] * 31 + [(1, 0), (0, 1)]
+
+
+@pytest.mark.parametrize("offset_hz", [1.0e6, -1.0e6])
+def test_lock_stays_low_while_a_held_lock_slips_a_megahertz(tmp_path, offset_hz):
+    steps = slip_counts(offset_hz, 64)
+    rows = lock_detect(tmp_path, steps)
+    lol = [lol for _, _, lol in rows]
+    assert [lock for _, lock, _ in rows[:8]] == [0, 0, 0, 1, 1, 1, 1, 1]
+    first = lol.index(1)
+    assert 8 <= first < 8 + 16
+    assert rows[first:] == [(count, 0, 1) for count in steps[first:]]
+
+
+def test_a_bad_window_restarts_the_long_qualification(tmp_path):
+    steps = [512] * 4 + [510] + [512] * 20 + [514] + [512] * 32
+    rows = lock_detect(tmp_path, steps)
+    assert [(lock, lol) for _, lock, lol in rows] == \
+        [(0, 0)] * 3 + [(1, 0)] + [(0, 1)] * 53 + [(1, 0)]
+
+
+def test_first_lock_after_a_restart_takes_four_windows(tmp_path):
+    steps = [512] * 4 + [514] + [512] * 4 + ["restart"] + [512] * 4
+    rows = lock_detect(tmp_path, steps)
+    assert [(lock, lol) for _, lock, lol in rows] == \
+        [(0, 0)] * 3 + [(1, 0), (0, 1)] + [(0, 1)] * 4 + [(0, 0)] * 4 + [(1, 0)]
+
+
+def test_first_lock_after_an_armed_lol_takes_four_windows(tmp_path):
+    steps = [516] * 9 + [512] * 4
+    rows = lock_detect(tmp_path, steps)
+    assert [(lock, lol) for _, lock, lol in rows] == \
+        [(0, 0)] * 8 + [(0, 1)] * 4 + [(1, 0)]
 
 
 def test_lol_arms_after_eight_windows_without_lock_until_a_restart(tmp_path):

@@ -145,7 +145,9 @@ are the lock detector's own flags, while the lock and lol pins also follow ref_l
 4. Loop release. Once the search and the SAR are both done, the clamp opens, and two logic cycles later
    pfd_en rises.
 5. Lock. The frequency count runs on in back-to-back windows of 128 reference cycles. lock rises
-   after four windows whose running sum stays within ±1, and lol rises when the sum reaches ±2.
+   after four windows whose running sum stays within ±1, or after 32 once lol has risen since the
+   last restart. Once lock has been held, lol rises when the sum reaches ±2, and it also rises
+   when a loop has not locked eight windows after it closed.
 
 band_force skips the search, and cal_skip or code_force skips the SAR. A restart, or clearing
 CTRL.pd, starts the sequence again from the wait. A reference lost before the loop closes also
@@ -158,6 +160,12 @@ reference returns.
 The registers are clocked by the reference. With the reference lost only the lock, lol and
 ref_lost pins stay valid, an SPI write waits until the reference returns, and a read returns
 the last word read.
+
+The filter's time constant is trimmed at start-up, at the temperature of the moment. A part at
+ss process trimmed at -40 °C and then heated to 110 °C reads about 8 % long, worked from the
+codes that bench taucal finds at the two temperatures (12 and 6). Bandwidth does not move,
+because the pump current follows the trimmed resistor, and the phase margin falls by under 1°.
+A restart trims it again.
 
 The sign-off runs list these items as open, each with its reason (signoff/pending):
 
