@@ -42,6 +42,7 @@ LATCH_PERIOD = 6e-9
 LATCH_WIDTH = 3e-9
 LATCH_FIRST = 4e-9
 PUMP_SWEEP = (0.3, 1.45, 0.0125)           # V, first, last and step
+PUMP_RAMP = (1e-6, 20e-6)                  # s, hold at the first point, ramp to the last
 REF_PERIOD = 1 / fcbench.REF_HZ
 CLOCK_EDGE = 40e-12
 CLOCK_OHMS = 150
@@ -328,7 +329,9 @@ def read_comparator(path, vdd):
 
 def pump_deck(corner, code):
     vdd = corner.vdd
-    first, last, step = PUMP_SWEEP
+    first, last, _ = PUMP_SWEEP
+    hold, ramp = PUMP_RAMP
+    stop = hold + ramp
     return f"""pump currents against vctrl at code {code}, corner {corner.name}
 {corner.includes()}
 
@@ -337,10 +340,12 @@ vdd vdd 0 {vdd}
 
 * PUMP ON A FORCED VCTRL
 * Static levels on the switch inputs: up alone, then down alone. The forced vctrl makes the
-* PFD and the filter irrelevant, and leaving them out cuts the sweep's time several fold.
+* PFD and the filter irrelevant, and leaving them out cuts the run's time several fold.
+* vctrl ramps slowly in place of a DC sweep, which needs gmin stepping at every point in the
+* simulator's HSPICE mode and took ten times as long. The ramp's C dV/dt is under 0.05 %.
 xcp vdd 0 up upb dn dnb vcp ib_cp fc_cp
 vsense vcp vctrl 0
-vforce vctrl 0 {first}
+vforce vctrl 0 pwl(0 {first} {hold:.3e} {first} {stop:.3e} {last})
 vup up 0 {vdd}
 vupb upb 0 0
 vdn dn 0 0
@@ -348,29 +353,40 @@ vdnb dnb 0 {vdd}
 
 .control
 set num_threads=1
-dc vforce {first} {last} {step}
-wrdata icp_up.txt i(vsense)
+tran 20n {stop:.3e} 0 20n
+wrdata icp_up.txt v(vctrl) i(vsense)
 alter vup 0
 alter vupb {vdd}
 alter vdn {vdd}
 alter vdnb 0
-dc vforce {first} {last} {step}
-wrdata icp_dn.txt i(vsense)
+tran 20n {stop:.3e} 0 20n
+wrdata icp_dn.txt v(vctrl) i(vsense)
 .endc
 .end
 """
 
 
+def ramp_currents(path, grid):
+    """Pump current on the sweep's grid, read from the settled part of one ramp."""
+    wave = fcmeas.read_wrdata(path, ["v", "i"])
+    rising = wave["time"] >= PUMP_RAMP[0]
+    vctrl, current = wave["v"][rising], wave["i"][rising]
+    if vctrl.size < 2 * grid.size or np.any(np.diff(vctrl) < 0):
+        raise fcmeas.MeasureError(f"pump: {path} holds no rising ramp")
+    if vctrl[0] > grid[0] + 1e-6 or vctrl[-1] < grid[-1] - 1e-6:
+        raise fcmeas.MeasureError(f"pump: the ramp misses {grid[0]:g}-{grid[-1]:g} V")
+    return np.interp(grid, vctrl, current)
+
+
 def pump_currents(corner, code):
     fcmeas.run_ngspice(pump_deck(corner, code), corner.folder, "pump", minutes=5)
-    up = fcmeas.read_wrdata(os.path.join(corner.folder, "icp_up.txt"), ["i"])
-    down = fcmeas.read_wrdata(os.path.join(corner.folder, "icp_dn.txt"), ["i"])
-    if not np.allclose(up["time"], down["time"]):
-        raise fcmeas.MeasureError("pump: the two sweeps differ")
-    source, sink = up["i"], -down["i"]
+    first, last, step = PUMP_SWEEP
+    grid = np.linspace(first, last, int(round((last - first) / step)) + 1)
+    source = ramp_currents(os.path.join(corner.folder, "icp_up.txt"), grid)
+    sink = -ramp_currents(os.path.join(corner.folder, "icp_dn.txt"), grid)
     if np.any(source <= 0) or np.any(sink <= 0):
         raise fcmeas.MeasureError("pump: a current has the wrong sign")
-    return up["time"], source, sink
+    return grid, source, sink
 
 
 # RIPPLE ON THE OSCILLATOR'S CONTROL NODE

@@ -645,3 +645,32 @@ def test_jobs_from_a_garbled_environment_fail(monkeypatch, text):
     monkeypatch.setenv("FC_BENCH_JOBS", text)
     with pytest.raises(fcmeas.MeasureError):
         fcbench.jobs(2)
+
+
+# PUMP CURRENTS FROM A RAMP
+
+def write_ramp(path, times, vctrl, current):
+    np.savetxt(path, np.column_stack((times, vctrl, times, current)))
+
+
+def test_ramp_currents_land_on_the_sweep_grid(tmp_path):
+    times = np.linspace(0, 21e-6, 2101)
+    vctrl = np.interp(times, [0, 1e-6, 21e-6], [0.3, 0.3, 1.45])
+    current = 250e-6 + 10e-6 * (vctrl - 0.3)
+    write_ramp(tmp_path / "up.txt", times, vctrl, current)
+    grid = np.linspace(0.3, 1.45, 93)
+    read = pll.ramp_currents(str(tmp_path / "up.txt"), grid)
+    assert read == pytest.approx(250e-6 + 10e-6 * (grid - 0.3), rel=1e-9)
+    assert read[-1] > read[0]
+
+
+@pytest.mark.parametrize("stop", [1.2, None])
+def test_a_short_or_falling_ramp_fails(tmp_path, stop):
+    times = np.linspace(0, 21e-6, 2101)
+    if stop is None:
+        vctrl = np.interp(times, [0, 1e-6, 21e-6], [1.45, 1.45, 0.3])
+    else:
+        vctrl = np.interp(times, [0, 1e-6, 21e-6], [0.3, 0.3, stop])
+    write_ramp(tmp_path / "up.txt", times, vctrl, np.full(times.size, 250e-6))
+    with pytest.raises(fcmeas.MeasureError):
+        pll.ramp_currents(str(tmp_path / "up.txt"), np.linspace(0.3, 1.45, 93))
