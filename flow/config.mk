@@ -35,6 +35,7 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # Pin access took most of the routing time with three access points a pin. One is enough at
 # this density, and the detailed router reuses the global router's, so it runs once.
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route.tcl
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/detail_route.tcl
 export DETAILED_ROUTE_ARGS = -or_seed $(OR_SEED) -no_pin_access -verbose 1
 
 # REPORTS

@@ -197,6 +197,9 @@ decks at the corner named.
 - The first full flow took 13.5 CPU-minutes, about 6 of them in two pin-access passes. Pin
   access now uses one access point a pin and the detailed router reuses the global router's
   (-no_pin_access). The flow costs 4.4-5.1 CPU-minutes with the same routing passes.
+- Once antenna repair after detailed routing added a diode, the second detailed route failed
+  (DRT-0218, the diode's pin had no access point), because the router reuses the global
+  router's pin access. The repair now runs pin access again whenever it inserts a diode.
 
 ## Random-jitter estimate
 
