@@ -24,7 +24,7 @@ number away from the first plan, the number here is the built one and the reason
 
 | quantity | first plan | as built (tt) | reason |
 |---|---|---|---|
-| Kvco at vmid | 110 MHz/V | 143 MHz/V (152 at ss, 130 at ff), 133-147 over the lock window at tt | accumulation-mode PMOS varactors, measured by bench vco |
+| Kvco at vmid | 110 MHz/V | 143 MHz/V (152 at ss, 130 at ff), 128-144 over the lock window at tt | accumulation-mode PMOS varactors, measured by bench vco |
 | Icp | 300 uA | 252 uA (9 x ib_cp) | Icp·R is 3.4 V in place of 3.9 V, which puts the crossover at vmid at 2.20-2.25 MHz at all three corners |
 | R after trim | 13.0 kOhm | 8.8 kOhm + code · 150 Ohm, code 27 at tt | bench taucal |
 | Cz, C2 | 24.5 pF, 1.63 pF | the same, C2 split 0.42 pF in fc_lpf and 1.21 pF at the oscillator's input | |
@@ -43,9 +43,10 @@ code, so Icp·R is a fixed fraction of vdd after trim.
 The clamp holds vctrl at vmid during the band search, and bench vco picks its band
 at that vmid as fc_lpf's buffer holds it. The lock window is the band's frequency at vmid plus or
 minus half a step and a count (7.8 MHz), plus the drift from -40 to 110 °C after calibration.
-Over that window Kvco stays within 133-147 MHz/V at tt, 102-160 at ss and 123-133 at ff, so
+Over that window Kvco stays within 128-144 MHz/V at tt, 105-160 at ss and 125-133 at ff, so
 bandwidth and margin hold wherever a part's target falls in its band (bench vco,
-steep_margin_mhz). The window's low edge reaches about 0.39 V at ss, so bench pfdcp takes its
+steep_margin_mhz). The window's low edge reaches about 0.48 V at ss and 0.42 V at the ff_passives_high crossing
+(0.39 V at ss before vmid rose when cold), so bench pfdcp takes its
 lowest point at 0.4 V.
 
 vmid is about 0.43·vdd at 25 °C (0.781 V at tt) and rises about 0.1 V from 110 to -40 °C (0.716 to
@@ -228,7 +229,9 @@ bit under test is kept while the count is above target. A count is the differenc
 snapshots, so a snapshot taken on a tap250 edge reads one low at most, and the running sum over
 back-to-back windows telescopes to within ±1 in lock. Lock is declared after four windows with
 the sum within ±1. Once lock has been declared, lol rises when the sum reaches ±2, and a loop
-that has run eight windows after closing without lock is armed as well (DR-26). The sum is
+that has run eight windows after closing without lock is armed as well (DR-26). After lol has
+risen from a held lock, by the sum or by holdover, lock returns only after 32 windows within ±1,
+so a loop slipping by 0.5 MHz or more never shows lock between two losses (DR-28). The sum is
 cleared when lol rises and when
 the loop is enabled. The SAR tries one bit a period of 8 logic cycles and keeps it when cmp is
 low. A search ending on band 0 or 15 with its count on the wrong side sets band_fail, and a SAR
@@ -337,11 +340,11 @@ cases, reset_unknown and one case_NAME figure a case (1 when it passed).
 | band_boundary | target midway between two bands | as cold_tt, either band accepted |
 | cal_stuck_high, cal_stuck_low | cmp held high or low | code 0 or 63, cal_fail set, lock within 30 us |
 | band_low_end, band_high_end | target 40 MHz beyond band 0 or 15 | end band kept, band_fail set, loop closed |
-| ref_stop | reference stopped in lock, then restarted | within three fb cycles pfd_en low, ref_lost and lol high, lock low; vctrl within 2 mV; pfd_en back no sooner than four reference cycles after the restart; lock back |
+| ref_stop | reference stopped in lock, then restarted | within three fb cycles pfd_en low, ref_lost and lol high, lock low; vctrl within 2 mV; pfd_en back no sooner than four reference cycles after the restart; lock back no sooner than 32 windows after pfd_en, within 40 windows of the restart |
 | reset_mid_search | rst_n pulsed 2.5 us into the search | reset values, then a full cold start |
 | forced | band and code forced over SPI, calibration skipped | forced values on the outputs and in the registers, cal_en never high, lock |
 | spi_phase | 16 frame start phases 1 ns apart at 10 MHz | BAND_SET and CODE_SET written and read back |
-| railed | bench divider 25 and 4 MHz off each way | lol within 3 or 8 windows, lock low after |
+| railed | bench divider 25 and 4 MHz off each way, then 1 and 2 MHz slips each way from a held lock | lol within 3 or 8 windows and lock low after; in a slip lol rises and stays high with lock low for 40 (1 MHz) or 24 (2 MHz) windows; lock back within 40 windows |
 | band_off | band one step off, 25 MHz from the target | lol rises (armed eight windows after the loop closes), lock not held |
 | fb_align | fb at 0, +30 and -30 ps with ±10 ps of seeded jitter | lock held, no lol, COUNT 511 to 513 |
 
@@ -384,6 +387,79 @@ PLL (a second run only if the first misses by more than 3 MHz), then runs 40 ref
 the transistor loop from a 50 ps error and the model from its own equilibrium with the same
 error. The open-loop run warms up for 48 ns. With 32 ns the oscillator was still drifting and
 the agreement at tt fell from 2.5 % to 13.7 %.
+
+## Random-jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random
+jitter is an estimate from simulated sensitivities and device noise, never from a noiseless
+run. Bench budget (benches/budget.py, with the shaping and integration in tools/fcbudget.py)
+finds the loop at its corner from its own block runs, takes every source as single-sideband
+phase noise L(f), shapes it by the closed loop and integrates S_phi = 2L from 10 kHz to 40 MHz.
+The jitter is the root of that integral over 2π·4.0 GHz.
+
+The loop is the fitted model's at the corner, from the cheapest runs that set it:
+
+- the trim code that bench model predicts from the replica's τ and the comparator's trip,
+- vmid, Cz and C2 from the filter's admittance, and R from the trimmed string at that code,
+- the band the sequencer's search keeps at vmid (four binary steps, then the final band against
+  its neighbour across the target), from oscillator runs with their loads,
+- the lock voltage and the local Kvco from a three-point staircase of that band,
+- Icp as the mean of up and down at the lock voltage, and the PFD's reset time from two edges
+  in phase,
+- N = 32 and the half-period sampling delay, in the open-loop gain of tools/fcloop.
+
+| source | noise | into the loop | shaping |
+|---|---|---|---|
+| oscillator | benches/vconoise.py: ISF from charge kicks, .noise at the cycle's bias points | free-running phase | abs(1 − H)² |
+| pump | .noise of the output current at the lock voltage with both switches on | folded by the switching window, input-referred by 2π/Icp | abs(N·H)² |
+| filter resistor | 4kTR at the code and the corner's temperature | in series with R | Cz/(Cz + C2), the filter's pole, Kvco/f, 1/(1 + G) |
+| PFD, dividers | .noise of each stage held at its switching point | edge-time noise over the slope, sampled once a reference period | abs(N·H)² |
+
+The pump's switches let its noise into vctrl for t_reset of every reference period. The
+window's harmonics fold the noise from around every multiple of 125 MHz, each weighted by
+(d·sinc(k·d))², so white noise passes with the duty d and flicker with d².
+
+Each timing path is cut into its stages: three from ref to upb, the up switch's gate, four from
+fb to dn, and fourteen from the tank to fb (both CML dividers, the CML-to-CMOS stage, the three
+TSPC stages and the fb buffer). A transient of the path gives each stage's switching instant,
+its slope and the other inputs of its drivers at that instant. The stage's own deck holds those
+inputs, ramps one input slowly until the output sits at mid-swing, and runs .noise there. The
+output noise over the slope is the edge's timing noise. Read once a reference period, the noise
+from above 62.5 MHz folds into the band as white noise and the noise below it, flicker included,
+passes as it is.
+
+The oscillator's noise comes from benches/vconoise.py. One transient holds two copies of the
+oscillator with bench vco's loads, and 20 kicks of 25 fC (1.5 % of q_max, ten of each sign,
+36° apart over the cycle) go into one of them. The other, unkicked, is the phase reference, so
+start-up drift and the bias network's slow tail stay out of each kick's step. The steps give
+the ISF (Γrms 0.36 at every corner, close to the 0.354 of an ideal sinusoid with half of a
+single-ended kick in common mode). .noise at 12 bias points of the cycle, with the tank and every
+inner node held at their cycle values, gives each device's noise current into the tank, which
+is weighed by the ISF (Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
+Oscillators"). The bias chain's slow noise moves the frequency through the pull of the bias
+current on it (pushing, -0.16 to -0.28 MHz/uA), which a frozen bias point does not show, so
+it is taken through a pushing run in place of the ISF. The coil's own noise through the ISF
+matches Leeson's formula for a tank whose only loss is the coil within 5 %.
+
+The bias chain sets the oscillator's noise (95-99 % of it at 1 MHz), well above the
+cross-coupled pair (-123 dBc/Hz at 1 MHz at tt). A low-pass on the pair's gate bias would cut
+it, if the budget ever tightens.
+
+The results are in the README, from the clean-clone CI run.
+
+What the estimate leaves out or overstates:
+
+- A stage held at its switching point shows its whole small-signal gain, so its noise, and its
+  flicker most of all, is larger than during a real edge. The PFD's and the dividers' shares
+  are therefore upper bounds.
+- Supply, substrate and reference noise, the output buffer and the bias's noise into the PFD
+  and the dividers are not counted. The bias's noise into the pump and into the oscillator is.
+- The divider is driven by a 0.8 V sine, the low end of the tank's swing, and not by the
+  oscillator itself.
+- The pump's window is taken as rectangular, t_reset wide.
+- The varactors' pull by the noise of their own control node (rtune, about -131 dBc/Hz at
+  1 MHz) and the nfet_01v8 generators that the kit gives NaN thermal noise when fully on at ff
+  and -40 °C (bank pull-downs and bias switches, under 1e-5 of the total at tt) are left out.
 
 ## Open points
 
