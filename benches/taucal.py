@@ -304,11 +304,10 @@ def main():
     print(f"tau_err_untrimmed_pct = {untrimmed:.3f}")
     print(f"holdoff_ns = {holdoff * 1e9:.3f}")
 
-    # A code at either end means the trim ran out of range.
+    # A code at either end means the trim ran out of range. Row cal_range judges it, so that
+    # the filter's time constant at that code is still printed and judged as well.
     railed = [code for code in (code_late, code_early) if code in (0, 2 ** BITS - 1)]
-    if railed:
-        print(f"taucal: SAR ended at code {railed[0]}, the trim is out of range", file=sys.stderr)
-        return 1
+    print(f"railed = {1 if railed else 0}")
     if holdoff <= 0:
         print("taucal: the charge switch opened before the sampler", file=sys.stderr)
         return 1
