@@ -42,14 +42,16 @@ range over 20 fixed-seed samples at tt.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lowest frequency reached (GHz) | at most 3.90 | 3.645 | 3.458 | 3.851 | vco | schematic |
-| highest frequency reached (GHz) | at least 4.10 | 4.342 | 4.152 | 4.544 | vco | schematic |
-| band overlap (% of a step) | at least 30 | 128.5 | 96.8 | 149.4 | vco | schematic |
-| Kvco at vmid, over the lock window (MHz/V) | | 143 (133-147) | 152 (102-160) | 130 (123-133) | vco | schematic |
-| steep margin (MHz) | at least 0 | 26.4 | 4.2 | 22.0 | vco | schematic, pump extracted |
-| vctrl holding 4.0 GHz at -40 / 110 °C (V) | 0.5-1.25 | 0.829 / 0.697 | 0.946 / 0.806 | 0.926 / 0.811 | vco | schematic |
+| lowest frequency reached (GHz) | at most 3.90 | 3.645 | 3.458 | 3.851 | vco | schematic, pump extracted |
+| highest frequency reached (GHz) | at least 4.10 | 4.342 | 4.152 | 4.544 | vco | schematic, pump extracted |
+| band overlap (% of a step) | at least 30 | 128.3 | 96.8 | 149.0 | vco | schematic, pump extracted |
+| Kvco at vmid, over the lock window (MHz/V) | | 143 (129-144) | 152 (105-160) | 130 (125-133) | vco | schematic, pump extracted |
+| vmid (V) | | 0.781 | 0.715 | 0.835 | vco | schematic, pump extracted |
+| steep margin (MHz) | at least 0 | 24.6 | 5.9 | 26.1 | vco | schematic, pump extracted |
+| vctrl holding 4.0 GHz at -40 / 110 °C (V) | 0.5-1.25 | 0.829 / 0.697 | 0.945 / 0.806 | 0.926 / 0.809 | vco | schematic, pump extracted |
 | filter τ after trim (%) | ±8 | -1.08 | -0.70 | +0.45 | taucal | schematic |
 | filter τ after trim, mismatch (%) | ±8 | -1.15 to +1.72 | | | taucal | schematic |
+| trim inside its range (railed runs) | 0 | 0 | 0 | 0 | taucal | schematic |
 | sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.78 | 1.53 | taucal | schematic |
 | static phase error before trim (ps) | ±30 | -11.00 | -12.99 | -12.64 | pfdcp | schematic, pump extracted |
 | static phase error, mismatch (ps) | ±30 | -19.96 to +12.85 | | | pfdcp | schematic, pump extracted |
@@ -57,32 +59,39 @@ range over 20 fixed-seed samples at tt.
 | pump charge error a cycle (fC) | | 5.24 | 3.58 | 6.30 | pfdcp | schematic, pump extracted |
 | divide ratio | 32 ±0.01 % | 32.00003 | 31.99993 | 32.00001 | div | schematic |
 | vctrl against vmid, clamp on (mV) | at most 10 | 0.0002 | 0.0005 | 0.0002 | clamp | schematic, pump extracted |
-| vctrl less vmid over the first band count (mV) | ±20 | -2.4 | -1.7 | -2.9 | clamp | schematic, pump extracted |
+| vctrl less vmid over the first band count (mV) | ±20 | -2.8 | -1.5 | -3.6 | clamp | schematic, pump extracted |
 | vctrl droop, 1 µs with the PFD held (mV) | | +3.36 | +3.59 | +3.92 | clamp | schematic, pump extracted |
-| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.24 (2.10-2.24) | 1.60 (1.60-2.30) | 2.19 (2.06-2.19) | model | model, pump extracted |
-| phase margin (°) | at least 55 | 57.4 | 58.0 | 56.9 | model | model, pump extracted |
-| lock from cold, to 20 ps (µs) | at most 15 | 10.56 | 10.99 | 10.78 | model | model and RTL, pump extracted |
-| reference spur (dBc) | at most -40 | -91.2 | -91.3 | -94.3 | model | schematic, pump extracted |
-| phase error, last 5 of 40 cycles (ps) | at most 20 | 7.56 | 0.85 | 16.84 | loop | schematic, pump extracted |
-| model against transistors (% of the step) | at most 20 | 4.58 | 19.63 | 15.42 | loop | model and schematic, pump extracted |
-| power (mW) | at most 35 (tt) | 17.99 | 15.75 | 20.70 | loop | schematic, pump extracted |
+| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.25 (2.08-2.25) | 1.64 (1.64-2.30) | 2.15 (2.06-2.15) | model | model, pump extracted |
+| phase margin (°) | at least 55 | 57.5 | 57.9 | 57.3 | model | model, pump extracted |
+| lock from cold, to 20 ps (µs) | at most 15 | 10.49 | 10.36 | 10.94 | model | model and RTL, pump extracted |
+| reference spur (dBc) | at most -40 | -91.2 | -92.4 | -86.5 | model | schematic, pump extracted |
+| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.608 | 0.791 | 0.497 | budget | estimate from device noise, schematic, pump extracted |
+| phase error, last 5 of 40 cycles (ps) | at most 20 | 7.56 | 0.74 | 14.81 | loop | schematic, pump extracted |
+| model against transistors (% of the step) | at most 20 | 4.54 | 19.38 | 9.94 | loop | model and schematic, pump extracted |
+| power (mW) | at most 35 (tt) | 17.99 | 15.75 | 20.58 | loop | schematic, pump extracted |
 | logic bench failures, cases | 0, at least 6 | 0 of 19 | | | logic | RTL and model |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
+| logic flow: routing violations | 0 | 0 | | | flow | routed logic (OpenROAD) |
+| logic flow: setup / hold slack, slow corner (ns) | at least 0 | 0.360 / 0.324 | | | flow | routed logic, 5 % derate |
+| logic flow: setup / hold slack, fast corner (ns) | at least 0 | 2.767 / 0.124 | | | flow | routed logic, 5 % derate |
 | drawn pump: DRC, LVS, area | clean, match | clean (KLayout and Magic), 26 devices and 8 ports match, 7580 µm² | | | signoff drc, lvs | extracted layout |
-| random jitter, flow slack and routing | | not built | | | budget, flow | |
 
 The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.766 V at
-tt, band 2, code 7 and 0.805 V at ss, and band 11, code 58 and 0.644 V at ff. The four
-crossings of process against temperature, supply and passives are recorded in
-`doc/crossings.md` (runs outside CI, on the schematic pump, one miss there: vco_drift_hot at
-0.498 V at slow_cold).
+tt, band 2, code 7 and 0.805 V at ss, and band 12, code 58 and 0.920 V at ff. The random jitter
+is an estimate from simulated sensitivities and device noise (doc/architecture.md, Random-jitter
+estimate), since ngspice has no periodic noise analysis and its devices are silent in
+transient. At tt its largest parts are the oscillator's bias chain (0.41 ps), the dividers
+(0.28 ps) and the PFD (0.23 ps). The logic's flow routes 1,680 cells in 18,610 µm² at 47 %
+utilisation. The four crossings of process against temperature, supply and passives are
+recorded in `doc/crossings.md` (runs outside CI), where every row is now met.
 
 ![lock transient at tt](doc/img/lock_transient.png)
 ![model against transistors at tt](doc/img/model_vs_transistors.png)
 ![tuning curves at tt](doc/img/vco_tuning.png)
+![phase noise by source at tt](doc/img/phase_noise.png)
 
-The three plots come from the tt runs of benches loop and vco in the clean-clone CI run below,
-drawn by the same steps as `make plots`, which makes them again together with the layout
+The four plots come from the tt runs of benches loop, vco and budget in the clean-clone CI run
+below, drawn by the same steps as `make plots`, which makes them again together with the layout
 picture above.
 
 ## Sign-off
@@ -93,10 +102,10 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason. The CI run above ended SIGNOFF PASS on
-`signoff/frond_clock_cp.toml` (DRC, LVS, extraction, pump_match at tt, ss and ff, and the
-planted layout fault caught) and SIGNOFF OPEN on `signoff/frond_clock.toml`, where the jitter
-budget and the logic's flow are not built yet.
+in `signoff/pending`, with its reason. The CI run above (commit 841bdd4) ended SIGNOFF PASS on
+both configurations: on `signoff/frond_clock_cp.toml` with DRC, LVS, extraction, pump_match at
+tt, ss and ff and the planted layout fault caught, and on `signoff/frond_clock.toml` with every
+row met at every corner and the three other planted faults caught. signoff/pending is empty.
 
 ## Documents
 
@@ -122,18 +131,20 @@ make check            # the test command: pytest, then signoff run on each confi
 `bash .ci/run` is what CI runs: the installation, `make check`, then `make datasheet`, which
 writes doc/datasheet.md from that sign-off run.
 
-The whole of `.ci/run` took 49 min 55 s on this 8-core machine, with 166 CPU-minutes of user
-and system time (163.7 and 2.6), on a clean clone, so a 2-core machine needs at least 83 minutes
-for it. A second clean-clone run, on the commit that added these results, gave every figure
-again to the printed digit in 53 min 28 s with 177 CPU-minutes (174.0 and 2.6). `make signoff` keeps at most four simulations going (`signoff run -j 4`, and
-FC_BENCH_JOBS=1 so that each bench runs one simulation at a time), because eight ngspice runs at
-once took about a third more CPU time each than one alone on this machine. A first clean-clone
-run of the same benches with eight at once and each bench's own pools of two or three took 254
-CPU-minutes in 48 min 28 s. Bench loop took 18.5 CPU-minutes at tt in a `signoff sim` run,
-most of it the 40-cycle closed run (12.0 minutes with the extracted pump against 9.6 with the
-schematic one, two decks run side by side). Bench pfdcp took 1.9 and taucal 1.3 CPU-minutes at
-tt in `signoff sim` runs beside other benches, and a mismatch sample costs a little less than
-its bench at tt.
+The whole of `.ci/run` took 60 min 11 s on this 8-core machine, with 209.2 CPU-minutes of user and
+system time (205.8 and 3.4), on a clean clone. That is over the 200 CPU-minutes that CI may
+spend, and a 2-core machine would need at least 105 minutes for it. The run before it, on the
+commit before the last bench change, took 66 min 17 s and 225.1 CPU-minutes (221.6 and 3.5)
+and failed on fault_circuit alone (bench taucal then exited with an error when the trim
+railed). The run before this issue's work took 176.6 CPU-minutes for fewer benches. Against it,
+the same ngspice runs took 16-45 % longer (loop 73.7 against 62.6 minutes of run time, vco 29.3
+against 20.2, taucal 23.8 against 16.5), while bench budget (12.5), the flow (9.7) and
+fault_circuit (2.8) were added. The runs that did not change grew because of what ran beside
+them, so the next step is to measure the cost at three and at two simulations at once before
+cutting any bench. `make signoff` keeps at most four simulations going (`signoff run -j 4`,
+and FC_BENCH_JOBS=1 so that each bench runs one simulation at a time). Bench loop took 21.0
+CPU-minutes at ff and 23.0 at ss in `signoff sim` runs beside other work, most of it the
+40-cycle closed run.
 
 | target | what it runs |
 |---|---|

@@ -292,9 +292,10 @@ logic_clk, pfd_en and the status pins also 4 ns against fb, and the SPI pins 20 
 (csb and mosi on the falling edge, miso on the rising one). The SDC is read again after the
 clock tree is built, before timing repair.
 
-The routed block has 1,665 cells (319 flops) in a die about 201 µm square at 47 % utilisation.
-The results are in the README. The flow costs about 5 CPU-minutes on one thread, with one pin
-access point a pin and the detailed router reusing the global router's access.
+The routed block has 1,680 cells (18,610 µm², 47 % utilisation) in a die about 201 µm square.
+The results are in the README. The flow took 9.7 CPU-minutes on one thread in the first clean-clone CI
+run, with one pin access point a pin, the detailed router reusing the global router's access,
+and pin access run again whenever antenna repair after routing inserts a diode.
 
 ## Real-number model
 

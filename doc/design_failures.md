@@ -154,6 +154,11 @@ decks at the corner named.
   That period runs about 9 ps long while the TSPC's dynamic nodes leave reset, and a tank edge
   fell inside it. The count now starts at the second fb edge and places each fb edge between
   tank edges by interpolation.
+- fault_circuit was first not counted as caught in the clean-clone CI run. At ff the SAR
+  railed at code 63 and bench taucal exited with an error, so sign-off read the row as not
+  measured there rather than as moved from pass to fail at tt and ss. A railed trim is now the
+  figure railed, judged by rows cal_range and cal_range_mismatch, and the filter's time
+  constant at that code is still printed and judged by tau_trim.
 
 ## Logic and model
 
