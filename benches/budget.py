@@ -159,6 +159,8 @@ vdnb dnb 0 0
 * Reads the current through vsense as a voltage for .noise, 1 V/A.
 hsense iout 0 vsense 1
 
+* .noise needs the Sparse solver; the sign-off header asks for KLU.
+.options sparse
 .control
 set num_threads=1
 op
@@ -397,8 +399,9 @@ vsweep {stage["swept"]} ramp dc 0 ac 1
 vramp ramp 0 pwl(0 0 {ramp:g} {vdd})
 
 * Gear integration, because trap rings on the floating dynamic nodes over the ramp's long steps
-* and needs some fifteen iterations a step.
-.options method=gear
+* and needs some fifteen iterations a step. .noise needs the Sparse solver; the sign-off header
+* asks for KLU.
+.options method=gear sparse
 .control
 set num_threads=1
 tran {ramp / RAMP_POINTS:g} {ramp:g}

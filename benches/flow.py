@@ -183,6 +183,19 @@ def read_file(path):
         raise FlowError(f"{path}: {exc.strerror}") from None
 
 
+def run_logged(command, log_path, environment, limit, what):
+    """Run a command in the flow's folder with its output in log_path; a time-out or an exit
+    code other than 0 is an error."""
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(command, cwd=WORK, stdout=log, stderr=subprocess.STDOUT,
+                                    env=environment, timeout=limit)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"{what} ran past {limit} s, see {log_path}") from None
+    if result.returncode != 0:
+        raise FlowError(f"{what} failed ({result.returncode}), see {log_path}")
+
+
 def flow_variable(name, environment):
     """A variable of the flow's configuration, as its Makefile sees it."""
     command = ["make", "--no-print-directory", "-f", os.path.join(environment["FLOW_HOME"], "Makefile"),
@@ -204,14 +217,7 @@ def run_flow(environment):
     log_path = os.path.join(WORK, "flow.log")
     command = ["make", "-f", os.path.join(environment["FLOW_HOME"], "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}"]
-    with open(log_path, "w") as log:
-        try:
-            result = subprocess.run(command, cwd=WORK, stdout=log, stderr=subprocess.STDOUT,
-                                    env=environment, timeout=FLOW_LIMIT)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"the flow ran past {FLOW_LIMIT} s, see {log_path}") from None
-    if result.returncode != 0:
-        raise FlowError(f"the flow failed ({result.returncode}), see {log_path}")
+    run_logged(command, log_path, environment, FLOW_LIMIT, "the flow")
 
 
 def run_timing(corner, liberty, environment):
@@ -224,14 +230,7 @@ def run_timing(corner, liberty, environment):
         if not os.path.isfile(environment[name]):
             raise FlowError(f"{environment[name]} is missing")
     command = ["openroad", "-no_init", "-threads", "1", "-exit", TIMING_TCL]
-    with open(report_path, "w") as report:
-        try:
-            result = subprocess.run(command, cwd=WORK, stdout=report, stderr=subprocess.STDOUT,
-                                    env=environment, timeout=TIMING_LIMIT)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"the {corner} timing session ran past {TIMING_LIMIT} s") from None
-    if result.returncode != 0:
-        raise FlowError(f"the {corner} timing session failed ({result.returncode}), see {report_path}")
+    run_logged(command, report_path, environment, TIMING_LIMIT, f"the {corner} timing session")
     timing = parse_timing(read_file(report_path), corner)
     if timing["liberty"] != os.path.basename(liberty):
         raise FlowError(f"the {corner} session read {timing['liberty'] or 'no Liberty'}, not {liberty}")

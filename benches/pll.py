@@ -687,7 +687,8 @@ def run_pll(corner, name, band, code, vctrl, stop, **kwargs):
     folder = os.path.join(corner.folder, name)
     deck = pll_deck(corner, f"frond-clock {name}, corner {corner.name}", band, code, vctrl, stop,
                     **kwargs)
-    fcmeas.run_ngspice(deck, folder, name, minutes=30)
+    # The closed run takes some 15 minutes of one core; the bench's own limit is 60.
+    fcmeas.run_ngspice(deck, folder, name, minutes=50)
     return fcmeas.read_wrdata(os.path.join(folder, "waves.txt"), WAVES)
 
 

@@ -89,7 +89,9 @@ module fc_lock_detect #(
     end
   end
 
-  // LOL
+  // HELD LOCK
+  // Set at the first declared lock; after a loss of lock, lock then needs RELOCK_WINDOWS
+  // clean windows (DR-28).
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       held <= 1'b0;
@@ -99,6 +101,7 @@ module fc_lock_detect #(
       held <= 1'b1;
   end
 
+  // LOL
   // lol stays up until lock is declared again or the sequence restarts.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)

@@ -159,6 +159,14 @@ decks at the corner named.
   measured there rather than as moved from pass to fail at tt and ss. A railed trim is now the
   figure railed, judged by rows cal_range and cal_range_mismatch, and the filter's time
   constant at that code is still printed and judged by tau_trim.
+- CI on 5adc4e2 failed its spec check after 4315 s, on a machine where the planted faults
+  took 761 s against 541 s here, while the spec check ended far sooner than that ratio gives,
+  which points to runs cut off. Bench loop ran 1340-1434 s a corner here
+  against its limit of 30 minutes (80 %), and at that ratio would run past it at every corner.
+  The part of CI's output on record shows no failed row, so this is inferred, not read. The
+  bench's limit is now 60 minutes and the closed run's own time-out 50 (was 30), and the
+  simulations of signoff/frond_clock.toml run on KLU (.noise on Sparse), which gave the same
+  closed-loop waveforms to 1e-10 V in four fifths of the time.
 
 ## Logic and model
 
