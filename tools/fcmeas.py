@@ -6,6 +6,8 @@ import subprocess
 
 import numpy as np
 
+import fccache
+
 
 class MeasureError(RuntimeError):
     pass
@@ -14,27 +16,33 @@ class MeasureError(RuntimeError):
 # NGSPICE RUNS
 
 def run_ngspice(deck, folder, name, minutes=30):
-    """Run one batch deck in folder and return its log; any simulator error raises."""
+    """Run one batch deck in folder and return its log; any simulator error raises. A deck
+    that this sign-off run has simulated already, in another folder, is copied (fccache)."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck)
     log_path = os.path.join(folder, name + ".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as exc:
-        raise MeasureError(f"{name}: ngspice ran past {minutes} min") from exc
-    log = result.stdout + result.stderr
+    log = fccache.fetch(deck, folder)
+    if log is None:
+        try:
+            result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
+                                    text=True, timeout=minutes * 60)
+        except subprocess.TimeoutExpired as exc:
+            raise MeasureError(f"{name}: ngspice ran past {minutes} min") from exc
+        log = result.stdout + result.stderr
+        if result.returncode != 0:
+            with open(log_path, "w") as handle:
+                handle.write(log)
+            raise MeasureError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
     with open(log_path, "w") as handle:
         handle.write(log)
-    if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
     for line in log.splitlines():
         low = line.lower()
         if low.startswith("error") or "fatal" in low or "timestep too small" in low \
                 or "simulation(s) aborted" in low or "could not find" in low:
             raise MeasureError(f"{name}: {line.strip()}")
+    fccache.store(deck, folder, log)
     return log
 
 

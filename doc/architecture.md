@@ -359,7 +359,10 @@ metastability, and the Gray crossings rest on the design itself.
 ## Model and loop benches
 
 One script (benches/pll.py) serves bench model and bench loop. Both measure the blocks at their
-corner, each with its own small deck, and fit the model's parameters from them.
+corner, each with its own small deck, and fit the model's parameters from them. Where the two
+benches (and bench budget) simulate the same deck at the same corner in one sign-off run, it
+runs once and the others take copies of its log and data (tools/fccache.py; the copy's log
+names the folder of the run).
 
 - Pump: up and down currents over vctrl, the PFD's reset time and the static offset at the lock
   window, from the transistor PFD and pump.
