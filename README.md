@@ -54,7 +54,7 @@ range over 20 fixed-seed samples at tt.
 | trim inside its range (railed runs) | 0 | 0 | 0 | 0 | taucal | schematic |
 | sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.78 | 1.53 | taucal | schematic |
 | static phase error before trim (ps) | ±30 | -11.00 | -12.99 | -12.64 | pfdcp | schematic, pump extracted |
-| static phase error, mismatch (ps) | ±30 | -19.96 to +12.85 | | | pfdcp | schematic, pump extracted |
+| static phase error, mismatch (ps) | ±30 | -19.96 to +12.86 | | | pfdcp | schematic, pump extracted |
 | pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump | extracted layout |
 | pump charge error a cycle (fC) | | 5.24 | 3.58 | 6.30 | pfdcp | schematic, pump extracted |
 | divide ratio | 32 ±0.01 % | 32.00003 | 31.99993 | 32.00001 | div | schematic |
@@ -64,10 +64,10 @@ range over 20 fixed-seed samples at tt.
 | bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.25 (2.08-2.25) | 1.64 (1.64-2.30) | 2.15 (2.06-2.15) | model | model, pump extracted |
 | phase margin (°) | at least 55 | 57.5 | 57.9 | 57.3 | model | model, pump extracted |
 | lock from cold, to 20 ps (µs) | at most 15 | 10.49 | 10.36 | 10.94 | model | model and RTL, pump extracted |
-| reference spur (dBc) | at most -40 | -91.2 | -92.4 | -86.5 | model | schematic, pump extracted |
+| reference spur (dBc) | at most -40 | -91.2 | -92.3 | -86.5 | model | schematic, pump extracted |
 | random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.608 | 0.791 | 0.497 | budget | estimate from device noise, schematic, pump extracted |
-| phase error, last 5 of 40 cycles (ps) | at most 20 | 7.56 | 0.74 | 14.81 | loop | schematic, pump extracted |
-| model against transistors (% of the step) | at most 20 | 4.54 | 19.38 | 9.94 | loop | model and schematic, pump extracted |
+| phase error, last 5 of 40 cycles (ps) | at most 20 | 7.56 | 0.75 | 14.82 | loop | schematic, pump extracted |
+| model against transistors (% of the step) | at most 20 | 4.54 | 19.40 | 9.95 | loop | model and schematic, pump extracted |
 | power (mW) | at most 35 (tt) | 17.99 | 15.75 | 20.58 | loop | schematic, pump extracted |
 | logic bench failures, cases | 0, at least 6 | 0 of 19 | | | logic | RTL and model |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
@@ -102,7 +102,7 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason. The CI run above (commit 841bdd4) ended SIGNOFF PASS on
+in `signoff/pending`, with its reason. The CI run above (commit 57b3b74) ended SIGNOFF PASS on
 both configurations: on `signoff/frond_clock_cp.toml` with DRC, LVS, extraction, pump_match at
 tt, ss and ff and the planted layout fault caught, and on `signoff/frond_clock.toml` with every
 row met at every corner and the three other planted faults caught. signoff/pending is empty.
@@ -131,20 +131,30 @@ make check            # the test command: pytest, then signoff run on each confi
 `bash .ci/run` is what CI runs: the installation, `make check`, then `make datasheet`, which
 writes doc/datasheet.md from that sign-off run.
 
-The whole of `.ci/run` took 60 min 11 s on this 8-core machine, with 209.2 CPU-minutes of user and
-system time (205.8 and 3.4), on a clean clone. That is over the 200 CPU-minutes that CI may
-spend, and a 2-core machine would need at least 105 minutes for it. The run before it, on the
-commit before the last bench change, took 66 min 17 s and 225.1 CPU-minutes (221.6 and 3.5)
-and failed on fault_circuit alone (bench taucal then exited with an error when the trim
-railed). The run before this issue's work took 176.6 CPU-minutes for fewer benches. Against it,
-the same ngspice runs took 16-45 % longer (loop 73.7 against 62.6 minutes of run time, vco 29.3
-against 20.2, taucal 23.8 against 16.5), while bench budget (12.5), the flow (9.7) and
-fault_circuit (2.8) were added. The runs that did not change grew because of what ran beside
-them, so the next step is to measure the cost at three and at two simulations at once before
-cutting any bench. `make signoff` keeps at most four simulations going (`signoff run -j 4`,
-and FC_BENCH_JOBS=1 so that each bench runs one simulation at a time). Bench loop took 21.0
-CPU-minutes at ff and 23.0 at ss in `signoff sim` runs beside other work, most of it the
-40-cycle closed run.
+The whole of `.ci/run` took 93 min 53 s on a clean clone of 57b3b74, held to two cores of
+this machine (`taskset -c 0,1`, so that `make signoff` keeps two simulations going, as on a
+2-core machine), with 179.8 CPU-minutes of user and system time (176.7 and 3.2). That is under
+the 200 CPU-minutes that CI may spend and under its 120 minutes on two cores. The spec check of
+signoff/frond_clock.toml took 5002 s of it and the planted faults 527 s.
+
+CI failed on 5adc4e2, the commit before, after 4315 s in all, in the spec check of
+signoff/frond_clock.toml, on a machine where the planted faults took 761 s against 541 s here.
+The part of its output on record names no failed row; bench loop, which ran 1340-1434 s a
+corner here against a 30-minute limit, would have run past that limit on such a machine
+(doc/design_failures.md, Benches). Since then bench loop's limit is 60 minutes;
+signoff/frond_clock.toml asks every simulation for the KLU solver (the .noise decks for
+Sparse), which ran a 60 ns stretch of the closed loop in 77 % of the time with the same
+waveforms to 1e-10 V; and a deck that benches model, loop and budget simulate alike at one
+corner runs once in a sign-off run (tools/fccache.py), which cut bench loop's block
+measurements from 176-208 s a corner to 38-48 s. Between the run on 841bdd4 and this one, the
+figures at tt are the same and a few at ss and ff moved in the last digit (model agreement at
+ss 19.38 to 19.40 %, lock error at ff 14.81 to 14.82 ps, spur at ss -92.37 to -92.28 dBc). The
+run on 841bdd4 took 60 min 11 s and 209.2 CPU-minutes on this 8-core machine with four
+simulations at once.
+
+`make signoff` keeps as many simulations going as the machine has cores, at most four
+(`signoff run -j`), and FC_BENCH_JOBS=1 makes each bench run one simulation at a time. The
+largest single run is bench loop's 40-cycle closed run, 905-934 s a corner in that run.
 
 | target | what it runs |
 |---|---|

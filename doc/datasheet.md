@@ -59,7 +59,7 @@ The source column says where a figure comes from:
 
 ### frond_clock
 
-Generated on commit 841bdd4 with local changes from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF PASS.
+Generated on commit 57b3b74 from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF PASS.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -71,16 +71,16 @@ Generated on commit 841bdd4 with local changes from `signoff run signoff/frond_c
 | `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.248 | 1.641 | 2.153 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
 | `phase_margin` | at least 55 | deg | 57.52 | 57.89 | 57.34 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
 | `lock_time` | at most 15 | us | 10.488 | 10.36 | 10.944 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur` | at most -40 | dBc | -91.21 | -92.37 | -86.48 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur_stretch` | at most -45 | dBc | -91.21 | -92.37 | -86.48 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur` | at most -40 | dBc | -91.21 | -92.28 | -86.5 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur_stretch` | at most -45 | dBc | -91.21 | -92.28 | -86.5 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
 | `static_phase_error` | at least -30, at most 30 | ps | -10.996 | -12.993 | -12.642 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
-| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -19.956 to 12.849 (20 samples, worst at sample 7) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
+| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -19.955 to 12.859 (20 samples, worst at sample 7) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
 | `jitter` | at most 1.5 | ps rms | 0.608 | 0.7905 | 0.4973 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
 | `jitter_stretch` | at most 1.2 | ps rms | 0.608 | 0.7905 | 0.4973 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
 | `lock_transistors_typical` | at most 20 | ps | 7.56 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `lock_transistors` | at most 20 | ps | 7.56 | 0.74 | 14.81 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `lock_transistors` | at most 20 | ps | 7.56 | 0.75 | 14.82 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `power` | at most 35 | mW | 17.99 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `model_agreement` | at most 20 | % | 4.54 | 19.38 | 9.94 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `model_agreement` | at most 20 | % | 4.54 | 19.4 | 9.95 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `logic_bench` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_cases` | at least 6 |  | 19.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_reset` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
@@ -132,7 +132,7 @@ What each row measures:
 
 ### frond_clock_cp
 
-Generated on commit 841bdd4 with local changes from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
+Generated on commit 57b3b74 from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
