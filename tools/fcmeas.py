@@ -23,20 +23,18 @@ def run_ngspice(deck, folder, name, minutes=30):
     with open(path, "w") as handle:
         handle.write(deck)
     log_path = os.path.join(folder, name + ".log")
-    log = fccache.fetch(deck, folder)
+    log, exit_code = fccache.fetch(deck, folder), 0
     if log is None:
         try:
             result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
                                     text=True, timeout=minutes * 60)
         except subprocess.TimeoutExpired as exc:
             raise MeasureError(f"{name}: ngspice ran past {minutes} min") from exc
-        log = result.stdout + result.stderr
-        if result.returncode != 0:
-            with open(log_path, "w") as handle:
-                handle.write(log)
-            raise MeasureError(f"{name}: ngspice exit {result.returncode}, see {log_path}")
+        log, exit_code = result.stdout + result.stderr, result.returncode
     with open(log_path, "w") as handle:
         handle.write(log)
+    if exit_code != 0:
+        raise MeasureError(f"{name}: ngspice exit {exit_code}, see {log_path}")
     for line in log.splitlines():
         low = line.lower()
         if low.startswith("error") or "fatal" in low or "timestep too small" in low \
