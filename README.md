@@ -102,7 +102,7 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason. The CI run above (commit 57b3b74) ended SIGNOFF PASS on
+in `signoff/pending`, with its reason. The CI run above (commit 1f30369) ended SIGNOFF PASS on
 both configurations: on `signoff/frond_clock_cp.toml` with DRC, LVS, extraction, pump_match at
 tt, ss and ff and the planted layout fault caught, and on `signoff/frond_clock.toml` with every
 row met at every corner and the three other planted faults caught. signoff/pending is empty.
@@ -131,11 +131,14 @@ make check            # the test command: pytest, then signoff run on each confi
 `bash .ci/run` is what CI runs: the installation, `make check`, then `make datasheet`, which
 writes doc/datasheet.md from that sign-off run.
 
-The whole of `.ci/run` took 93 min 53 s on a clean clone of 57b3b74, held to two cores of
+The whole of `.ci/run` took 82 min 14 s on a clean clone of 1f30369, held to two cores of
 this machine (`taskset -c 0,1`, so that `make signoff` keeps two simulations going, as on a
-2-core machine), with 179.8 CPU-minutes of user and system time (176.7 and 3.2). That is under
+2-core machine), with 153.7 CPU-minutes of user and system time (150.9 and 2.8). That is under
 the 200 CPU-minutes that CI may spend and under its 120 minutes on two cores. The spec check of
-signoff/frond_clock.toml took 5002 s of it and the planted faults 527 s.
+signoff/frond_clock.toml took 4198 s of it and the planted faults 633 s. The run before it, on
+57b3b74 (whose code differs only in how run_ngspice writes its log), gave the same values.csv
+and took 93 min 53 s and 179.8 CPU-minutes, with other simulations running on the machine's
+other cores during its first 20 minutes.
 
 CI failed on 5adc4e2, the commit before, after 4315 s in all, in the spec check of
 signoff/frond_clock.toml, on a machine where the planted faults took 761 s against 541 s here.

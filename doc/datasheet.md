@@ -59,7 +59,7 @@ The source column says where a figure comes from:
 
 ### frond_clock
 
-Generated on commit 57b3b74 from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF PASS.
+Generated on commit 1f30369 from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF PASS.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -132,7 +132,7 @@ What each row measures:
 
 ### frond_clock_cp
 
-Generated on commit 57b3b74 from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
+Generated on commit 1f30369 from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|

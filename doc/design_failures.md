@@ -167,7 +167,8 @@ decks at the corner named.
   bench's limit is now 60 minutes and the closed run's own time-out 50 (was 30), and the
   simulations of signoff/frond_clock.toml run on KLU (.noise on Sparse), which gave the same
   closed-loop waveforms to 1e-10 V in 77 % of the time over a 60 ns stretch. The clean-clone
-  run on two cores that followed took 93 min 53 s and 179.8 CPU-minutes (README).
+  runs on two cores that followed took 93 min 53 s and 179.8, then 82 min 14 s and 153.7
+  CPU-minutes (README).
 
 ## Logic and model
 
