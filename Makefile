@@ -18,14 +18,10 @@ test:
 
 # Concurrent simulations share memory bandwidth, and eight at once cost about a third more CPU
 # time each than one alone, so a sign-off run keeps at most four going and each bench runs one
-# simulation at a time. A deck that several benches simulate runs once in each sign-off run
-# (tools/fccache.py); the cache starts empty for each configuration.
-SIM_CACHE := $(CURDIR)/build/simcache
-
+# simulation at a time.
 signoff: layout
 	for config in $(CONFIGS); do \
-		rm -rf $(SIM_CACHE) && \
-		FC_SIM_CACHE=$(SIM_CACHE) FC_BENCH_JOBS=1 signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+		FC_BENCH_JOBS=1 signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # ONE BENCH AT ONE CORNER

@@ -6,8 +6,6 @@ import subprocess
 
 import numpy as np
 
-import fccache
-
 
 class MeasureError(RuntimeError):
     pass
@@ -16,21 +14,18 @@ class MeasureError(RuntimeError):
 # NGSPICE RUNS
 
 def run_ngspice(deck, folder, name, minutes=30):
-    """Run one batch deck in folder and return its log; any simulator error raises. A deck
-    that this sign-off run has simulated already, in another folder, is copied (fccache)."""
+    """Run one batch deck in folder and return its log; any simulator error raises."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck)
     log_path = os.path.join(folder, name + ".log")
-    log, exit_code = fccache.fetch(deck, folder), 0
-    if log is None:
-        try:
-            result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                    text=True, timeout=minutes * 60)
-        except subprocess.TimeoutExpired as exc:
-            raise MeasureError(f"{name}: ngspice ran past {minutes} min") from exc
-        log, exit_code = result.stdout + result.stderr, result.returncode
+    try:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
+                                text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as exc:
+        raise MeasureError(f"{name}: ngspice ran past {minutes} min") from exc
+    log, exit_code = result.stdout + result.stderr, result.returncode
     with open(log_path, "w") as handle:
         handle.write(log)
     if exit_code != 0:
@@ -40,7 +35,6 @@ def run_ngspice(deck, folder, name, minutes=30):
         if low.startswith("error") or "fatal" in low or "timestep too small" in low \
                 or "simulation(s) aborted" in low or "could not find" in low:
             raise MeasureError(f"{name}: {line.strip()}")
-    fccache.store(deck, folder, log)
     return log
 
 

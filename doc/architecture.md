@@ -359,10 +359,9 @@ metastability, and the Gray crossings rest on the design itself.
 ## Model and loop benches
 
 One script (benches/pll.py) serves bench model and bench loop. Both measure the blocks at their
-corner, each with its own small deck, and fit the model's parameters from them. Where the two
-benches (and bench budget) simulate the same deck at the same corner in one sign-off run, it
-runs once and the others take copies of its log and data (tools/fccache.py; the copy's log
-names the folder of the run).
+corner, each with its own small decks, and fit the model's parameters from them. Every bench
+simulates what it prints, so the two benches (and bench budget) each run their own copies of
+the decks they have in common.
 
 - Pump: up and down currents over vctrl, the PFD's reset time and the static offset at the lock
   window, from the transistor PFD and pump.
