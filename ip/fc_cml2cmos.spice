@@ -23,4 +23,15 @@ xi1p midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xi1n midb mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2p out midb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the TSPC clock
 xi2n out midb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE LOADS
+* 0.13 fF/um of route and 0.3 fF a device terminal, with 5 um of route a node and 10 um
+* where more than six terminals meet. Nodes inside a series stack share a diffusion and
+* carry none.
+cw_drainn drainn vss 1.85f
+cw_drainp drainp vss 1.85f
+cw_mid mid vss 1.85f
+cw_midb midb vss 1.85f
+cw_mirr mirr vss 1.85f
+cw_tail tail vss 1.55f
 .ends fc_cml2cmos

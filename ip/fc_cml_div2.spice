@@ -35,4 +35,20 @@ xslt1 qn qp ssrc2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.5
 xslt2 qp qn ssrc2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xsrp vdd qp vss sky130_fd_pr__res_high_po w=1 l=3.5
 xsrn vdd qn vss sky130_fd_pr__res_high_po w=1 l=3.5
+
+* WIRE LOADS
+* 0.13 fF/um of route and 0.3 fF a device terminal, with 5 um of route a node and 10 um
+* where more than six terminals meet. Nodes inside a series stack share a diffusion and
+* carry none.
+cw_gn gn vss 1.85f
+cw_gp gp vss 1.85f
+cw_mn mn vss 2.15f
+cw_mp mp vss 2.15f
+cw_msrc1 msrc1 vss 1.55f
+cw_msrc2 msrc2 vss 1.55f
+cw_nbias nbias vss 2.15f
+cw_ssrc1 ssrc1 vss 1.55f
+cw_ssrc2 ssrc2 vss 1.55f
+cw_tailm tailm vss 1.55f
+cw_tails tails vss 1.55f
 .ends fc_cml_div2

@@ -54,5 +54,5 @@ xnbp nz clamp vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 
 * WIRE LOADS
 cw_nz nz vss 15f ; Cz bottom plate to the trim string
-cw_vmid vmid vss 10f ; buffer to clamp switch
+cw_vmid vmid vss 8.3f ; 50 um, buffer to clamp switch
 .ends fc_lpf

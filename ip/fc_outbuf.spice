@@ -48,4 +48,23 @@ xkp_p s2_n s2_p khd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 
 xkn_p s2_n s2_p kft vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xkp_n s2_p s2_n khd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xkn_n s2_p s2_n kft vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* WIRE LOADS
+* 0.13 fF/um of route and 0.3 fF a device terminal, with 5 um of route a node and 10 um
+* where more than six terminals meet. Nodes inside a series stack share a diffusion and
+* carry none.
+cw_cmln cmln vss 1.55f
+cw_cmlp cmlp vss 1.55f
+cw_hd_n hd_n vss 1.25f
+cw_hd_p hd_p vss 1.25f
+cw_in_n in_n vss 1.85f
+cw_in_p in_p vss 1.85f
+cw_kft kft vss 1.55f
+cw_khd khd vss 1.55f
+cw_pdb pdb vss 1.55f
+cw_s1_n s1_n vss 2.45f
+cw_s1_p s1_p vss 2.45f
+cw_s2_n s2_n vss 3.70f
+cw_s2_p s2_p vss 3.70f
+cw_tail tail vss 1.55f
 .ends fc_outbuf

@@ -76,4 +76,22 @@ xr9 rst en vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps
 xr10 rst d1 rn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xr11 rn en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* WIRE LOADS
+* 0.13 fF/um of route and 0.3 fF a device terminal, with 5 um of route a node and 10 um
+* where more than six terminals meet. Nodes inside a series stack share a diffusion and
+* carry none.
+cw_both both vss 2.45f
+cw_d1 d1 vss 1.85f
+cw_d1x d1x vss 1.25f
+cw_dc dc vss 3.70f
+cw_de de vss 3.70f
+cw_qd qd vss 2.15f
+cw_qu qu vss 2.15f
+cw_rst rst vss 3.40f
+cw_uc uc vss 3.70f
+cw_ue ue vss 3.70f
+cw_xd xd vss 1.85f
+cw_xu xu vss 1.85f
+cw_yd yd vss 4.30f
+cw_yu yu vss 4.30f
 .ends fc_pfd

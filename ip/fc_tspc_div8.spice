@@ -51,4 +51,20 @@ xf1p fbb qc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xf1n fbb qc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xf2p fb fbb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; under 100 ps into 35 fF at ss
 xf2n fb fbb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIRE LOADS
+* 0.13 fF/um of route and 0.3 fF a device terminal, with 5 um of route a node and 10 um
+* where more than six terminals meet. Nodes inside a series stack share a diffusion and
+* carry none.
+cw_fbb fbb vss 1.85f
+cw_qa qa vss 4.00f
+cw_qb qb vss 4.60f
+cw_qc qc vss 3.40f
+cw_tapb tapb vss 1.85f
+cw_xa xa vss 1.85f
+cw_xb xb vss 1.85f
+cw_xc xc vss 1.85f
+cw_ya ya vss 1.85f
+cw_yb yb vss 1.85f
+cw_yc yc vss 1.85f
 .ends fc_tspc_div8

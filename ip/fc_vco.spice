@@ -76,8 +76,8 @@ xrb0_p bank0_p tankp vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrb0_n bank0_n tankn vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * WIRE LOADS
-cw_tankp tankp vss 20f
-cw_tankn tankn vss 20f
-cw_vctrl vctrl vss 20f ; wire to the filter
+cw_tankp tankp vss 19.4f ; 110 um of the pair to the coil, the dividers and the buffer
+cw_tankn tankn vss 19.7f
+cw_vctrl vctrl vss 20.4f ; 120 um from the pump through the filter
 cw_vtune vtune vss 30f ; varactor well
 .ends fc_vco

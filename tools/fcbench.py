@@ -116,6 +116,33 @@ def netlist_summary(text, schematics=SCHEMATICS):
     return lines
 
 
+def top_wire_loads(path=os.path.join(SCHEMATICS, "fc_pll.spice")):
+    """The estimated wire load of every net between blocks, {net: value}, from fc_pll's cw_*
+    lines."""
+    if not os.path.exists(path):
+        raise fcmeas.MeasureError(f"missing {path}")
+    with open(path) as handle:
+        body = element_lines(handle.read()).get("fc_pll")
+    if body is None:
+        raise fcmeas.MeasureError(f"{path} holds no fc_pll")
+    loads = {}
+    for line in body:
+        words = line.split()
+        if words[0].startswith("cw_"):
+            loads[words[1]] = words[3]
+    return loads
+
+
+def wire_load(net, node=None):
+    """The deck line that puts fc_pll's wire load of net on node (the net's own name by
+    default), for a bench that drives a block alone."""
+    loads = top_wire_loads()
+    if net not in loads:
+        raise fcmeas.MeasureError(f"fc_pll has no wire load on {net}")
+    node = node or net
+    return f"cw_{node} {node} 0 {loads[net]}"
+
+
 def levels(prefix, value, width, vdd, node_prefix=None, resistance=1e3):
     """Static logic levels for a bus, MSB first, each through a source resistance."""
     node_prefix = node_prefix or prefix
