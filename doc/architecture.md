@@ -136,6 +136,42 @@ The pump runs 18 half-units of source and sink against a diode of 2 (Icp = 9 x i
 L 1.5 um source devices, half-size dummy switches against gate kick, and a replica switch that
 sets the source mirror's drain voltage. Up and down match within 4 % over 0.30-1.39 V at tt.
 
+## Estimated wire loads
+
+Until a block is drawn, its schematic carries estimated wire loads as named capacitors to vss
+(cw_*), all by one rule:
+
+- 0.13 fF for each um of estimated route. This is a minimum-width metal1 or metal2 wire with one
+  neighbour at minimum spacing, from Magic's sky130A extraction values (metal2: 17.5 aF/um2 of
+  area, 37.8 aF/um of fringe on each edge, 50 aF/um to a neighbour 0.3 um away).
+- 0.3 fF for each device terminal on the net, drivers included, for its contact and via stack.
+- Inside a block, 5 um of route a node, and 10 um where more than six terminals meet. A node
+  inside a series stack shares a diffusion and carries none, since its junction is in the device
+  models.
+
+The nets between blocks carry theirs in ip/fc_pll.spice, with the route of each estimated from a
+floorplan in which the PFD abuts the pump, the dividers sit beside the tank, and the logic lies
+250-300 um away.
+
+| net | route (um) | load (fF) |
+|---|---|---|
+| up, upb, dn, dnb | 25 | 4.5 |
+| div2p/n, div4p/n, div4 | 30 | 5.7 |
+| ref | 150 | 20.1 |
+| fb | 180 | 24.6 |
+| tap250 | 200 | 26.6 |
+| bias lines ib_* | 60-250 | 9.9-34.0 |
+| vhold | 20 | 4.1 |
+| outp, outn (to the output pins) | 40 | 5.8 |
+| logic controls and buses | 250-300 | 33.1-42.6 |
+
+The tank pair (110 um to the coil, the dividers and the buffer, 19.4 and 19.7 fF) and vctrl
+(120 um from the pump through the filter, 20.4 fF) carry theirs inside fc_vco, and vmid (8.3 fF)
+inside fc_lpf. Every internal node of fc_pfd, fc_cml_div2, fc_cml2cmos, fc_tspc_div8 and
+fc_outbuf carries its own. The drawn pump carries none, because its extraction stands in. A
+bench that drives a block alone adds the load of the net that drives it, which
+tools/fcbench.py reads from fc_pll's cw_* lines.
+
 ## Charge pump layout
 
 fc_cp is the one drawn block. layout/fc_cp.tcl places the PDK's devices with Magic's own
