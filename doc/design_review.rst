@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by readers who had only the specification and the
 plan. Each fault below comes with the case that shows it, its severity, the fix taken into the
 plan and the test or run that covers it now. Where the covering part is not built yet, the
-entry says so and the part stands in ``signoff/pending``.
+entry says so and names its key in ``signoff/pending`` where it has one.
 
 .. list-table::
    :header-rows: 1
@@ -403,3 +403,208 @@ to 0.22 V/V and mismatch of ±1.3 mV from the ladder and diode. The clamp buffer
 226 mV on its input pair at the highest vmid, the first count stays within -5.1 mV at every
 corner and crossing run, no band picked hot leaves 1.25 V when cooled, and no case rails the SAR
 at a specification corner.
+
+Review of the fractional mode and the drawn oscillator
+------------------------------------------------------
+
+The plan for the fractional mode (N.f from 31.2 to 32.8, a MASH 1-1-1 modulator with a 24-bit
+fraction) and for the drawn oscillator core was read by one reader with no part in it, with the
+specification, the plan, the design notes, the README and the netlists. The reader worked by
+hand calculation and small python3 models, and nothing was simulated on the PDK. Five faults
+were reported and all were taken into the plan. No limit was eased. None of the covering parts
+is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-32
+     - The plan stretched dn as dn OR its delayed copy. That gives two 0.19 ns pulses 0.6 ns
+       apart, 0.39 ns of dn in place of 0.99 ns, so the loop settles only 0.21 ns off zero. The
+       dithered modulator swings the phase by ±0.41-0.49 ns and crosses zero about one cycle in
+       eight, where the slope of charge against phase changes 2:1 (2·Idn on one side, Iup on
+       the other). A gate-delay stretch of 0.8 ns is also only about 0.58 ns at ff.
+     - misses fractional spur and jitter
+     - A real stretch, in which dn's falling edge is delayed and dnb follows, of at least
+       0.65 ns at ff.
+     - Bench pfdcp: net charge against phase error from -0.6 to +0.6 ns, both slopes within
+       10 % at every corner (row frac_charge_kink). Not built yet
+       (``frond_clock:spec:frac_charge_kink``).
+   * - DR-33
+     - The stretch moves about 204 fC in and out of the filter each cycle, 38.8 uA at 125 MHz
+       and 27.5 mV on vtune, which gives -36 dBc at tt and -30 dBc at ss. Any offset of
+       Icp × 0.5 ns or more sets this spur, whatever the shape of the stretch.
+     - misses fractional reference spur
+     - In fractional mode Icp is halved and a third pole near 15 MHz is switched in, a series
+       R before the oscillator's control input. The spur comes to about -60 dBc at tt and
+       -54 dBc at ss.
+     - Bench model at every corner (row frac_ref_spur). Not built yet
+       (``frond_clock:spec:frac_ref_spur``).
+   * - DR-34
+     - The modulator's noise shaped by the integer loop (2.15 MHz, one pole near 8 MHz)
+       integrates to 1.91, 2.10 and 1.93 ps at tt, ss and ff on its own, where the plan had
+       0.25 ps. The loop's response falls 40 dB a decade past the pole while the modulator's
+       noise rises 40 dB a decade, so 83 % of the variance lies between 10 and 40 MHz.
+     - misses fractional jitter
+     - The fractional loop runs at about 1.2 MHz with Icp halved and the 15 MHz pole, which
+       leaves 0.59 ps of quantization noise at 52 degrees of margin.
+     - Bench budget (row frac_jitter) and bench model (rows frac_bandwidth and
+       frac_phase_margin) at every corner. Not built yet (``frond_clock:spec:frac_jitter``,
+       ``frac_bandwidth``, ``frac_phase_margin``).
+   * - DR-35
+     - fc_lock_detect compares the tap250 count with 512. At N.f = 32.8 a window reads 524.8,
+       so lock never rises and lol rises on a locked loop once armed. With a 4-bit target at
+       32 + 1/3 the sum gains a third of a count a window and lol rises by window 6. A tap250
+       taken from the program counter reads Σ⌊N_k/4⌋, 498.6 ± 5.6.
+     - blocks the lock output
+     - In fractional mode the detector counts fb edges (or ΣN_k), with the full fraction in
+       the running sum.
+     - Bench logic cases at N.f 31.2, 32 + 1/3 and 32.8 that hold lock for 64 windows with no
+       lol, and railed slips that must raise it. Not built yet. They come with the modulator
+       (``fc_frac_mod``).
+   * - DR-36
+     - A 40-cycle fractional transistor run (about 19 CPU-minutes) and a divider bench over 81
+       transitions at two frequencies (about 24 CPU-minutes) take CI to about 194 CPU-minutes
+       and 105 minutes on two cores, before the extracted oscillator makes six benches dearer.
+     - erodes the CI budget
+     - The fractional loop runs on transistors in a short form, 10 cycles started in lock from
+       bench loop's tt preset. frac_divider runs short steps at every corner and one de Bruijn
+       sequence at tt. The oscillator core bench takes bands 0 and 15 at two vctrl points. CPU
+       time is recorded before landing.
+     - The CPU-minutes and wall time of the clean-clone CI run in the README, once the
+       fractional mode and the drawn oscillator are built. Neither is built yet
+       (``frond_clock_vco``, ``fc_vco_layout`` and the fractional rows).
+
+The same reading found five lesser points, which were also taken into the plan and are not
+built yet:
+
+- A new target applied while locked restarts the sequence from the band search, because it can
+  lie outside the band.
+- The end-of-range failure bit waits for the end band's steep span. At ss band 0 reads
+  4.082 GHz at vmid and still locks 4.10 GHz near 0.83 V.
+- The oscillator core's row reads over vctrl 0.5-1.25 V, like the reach rows
+  (vco_core_margin).
+- The planted oscillator slip is a bank switch's drain strap cut, caught by LVS
+  (``fault_layout_vco``). A wire moved to a lower metal shifts the tank by about 3 MHz, which a
+  row with 50 MHz of margin cannot see.
+- The prescaler (``fc_dmp45``) needs at least five CML latches, about 2.3 mA, and fc_cml2cmos
+  sits inside its mc loop.
+
+Review of the whole loop as built
+---------------------------------
+
+The whole loop as built was read by one reader working as a designer, with every netlist,
+benches loop, pfdcp and model, the lock, model and phase-noise plots, the pending list (empty
+then), both configurations and ``.ci/run``. That reader also ran crossings inside the
+specification's ranges outside CI. A second reader with no part in the design was told those
+findings and read the design as built again. Ten findings were taken, two of them lesser
+(DR-44 and DR-45). Figures at tt, ss and ff come from the clean-clone CI run on 1f30369 in the
+README, and figures at crossings and in holdover from the readers' own runs. DR-41 to DR-43
+and DR-45 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-37
+     - Benches shared results through a simulation cache (tools/fccache.py, FC_SIM_CACHE from
+       ``make signoff``). A deck that several benches simulated at one corner ran once, and
+       the others printed figures from its copies.
+     - a bench prints what it did not simulate
+     - The cache and its tests are removed. Each bench simulates what it prints and writes
+       no cache.
+     - No covering run. The rule stands in the design notes (Model and loop benches) and is
+       checked before each change lands.
+   * - DR-38
+     - Estimated wire loads stood on eight nets only (tank, vctrl, vtune, nz, vmid, one
+       replica node, fb and div4). The nets between blocks and the internal nodes of the PFD,
+       the CML latches, the TSPC divider and the output buffer carried none, so static phase
+       error, reset width and divider speed were optimistic.
+     - optimistic rows
+     - One rule, 0.13 fF/um of estimated route plus 0.3 fF a device terminal
+       (doc/architecture.md), on every net between blocks in ip/fc_pll.spice and on every
+       internal node of fc_pfd, fc_cml_div2, fc_cml2cmos, fc_tspc_div8 and fc_outbuf. A bench
+       that drives a block alone adds the load of the net that drives it.
+     - Every bench that holds these blocks.
+   * - DR-39
+     - Model agreement was 19.40 % at ss against 20 %, and above 20 % at one crossing. The
+       model took the pump's DC currents, but a pump driven by 50 ps of phase error delivers
+       less than Icp × 50 ps because of its switch edges and charge sharing on sp and sn, so
+       the transistors start slower than the model.
+     - misses model agreement at a crossing
+     - The model's pump is fitted from a transient table of net charge a cycle against phase
+       error, by its slope and its charge at zero.
+     - Bench loop at tt, ss and ff (row model_agreement, loop.agree_pct), with 12 % as the
+       design target.
+   * - DR-40
+     - The 40-cycle transistor runs ended while the loop still moved. Fitted to their final
+       values with the step response, they settle near -9.8, +0.1 and -17.9 ps at tt, ss and
+       ff, against the -10.5, -7.2 and -12.6 ps that bench loop subtracted. At ss the lock figure was a tail
+       and an offset error cancelling, and most of the agreement gap was that offset error.
+     - rows judged on a moving loop
+     - Bench loop fits and prints settled_offset_ps and judges lock_err_ps and agree_pct about
+       it. Bench pfdcp is fed through real edges, fb from the divider's last stage and ref
+       through its source impedance.
+     - Bench loop at tt, ss and ff (rows offset_agreement with loop.offset_gap_ps within
+       ±3 ps, lock_transistors and model_agreement).
+   * - DR-41
+     - Static phase error is -11.00 to -12.99 ps at the three corners before mismatch and
+       about -23 ps at a hot, low-supply crossing, where mismatch can carry it past 30 ps. The
+       pump's charge error is 5.24, 3.58 and 6.30 fC at tt, ss and ff against the 3 fC of
+       DR-12.
+     - erodes margin, misses a row at a crossing with mismatch
+     - The pump is redrawn with short sp and sn nodes, and the PFD's skew between up and dn
+       is mended.
+     - Bench pfdcp (rows static_phase_error and static_phase_error_mismatch, qerr_fc). Not
+       built yet. It is the next repair.
+   * - DR-42
+     - With the reference missing at reset the logic clock never runs, pd stays high and fb
+       never runs, so the fb-domain watchdog stays in reset. ref_lost, lol and lock are all
+       low, which looks like a start under way. The same holds while div_rst is high, in the
+       2 us wait and each settle, about 2.8 us of a 9 us start.
+     - unsafe state
+     - ref_lost is raised in every state, from detection on a clock that div_rst does not
+       hold.
+     - Bench logic cases with the reference missing at reset, in the wait and in a settle.
+       Not built yet.
+   * - DR-43
+     - Until the watchdog acts, 16 ns after the loss, the unanswered dn stays high. At tt
+       vctrl falls to 0.17 V (nz to -0.62 V) and settles 134 mV low, about 19 MHz of holdover
+       error. Bench clamp's droop run dropped the PFD's enable 2 ns before the loss and read
+       +3.4 mV.
+     - unsafe state
+     - The charge between the loss and holdover is bounded, by a limit on dn's width in the
+       PFD or by faster detection. The droop run drops the enable when the RTL asserts
+       holdover.
+     - Bench clamp's holdover_step_mv within ±10 mV as a project row, and logic case ref_stop
+       comparing vctrl with its locked value. Not built yet.
+   * - DR-44
+     - Benches div and budget drove the divider at 0.8 V peak, against the tank's
+       1.17-1.83 V.
+     - lesser, a bench short of its drive
+     - Benches div and budget drive the divider at the tank's own swing.
+     - Benches div and budget (rows divide_ratio and jitter).
+   * - DR-45
+     - The lock time counts the static offset inside its 20 ps, so a part with a -18 ps
+       offset and mismatch would never count as locked.
+     - lesser, erodes margin
+     - The repair of DR-41.
+     - As DR-41. Not built yet.
+   * - DR-46
+     - The output clock, fc_outbuf into the converter's clock input, had no bench.
+     - a block with no bench
+     - Bench vco measures duty cycle, 20-80 % edges and skew at the lock point with 20 fF and
+       the wire on each output. Bench budget adds the buffer's edge noise, which the loop
+       does not filter.
+     - Bench vco at tt, ss and ff (rows outbuf_duty within 45-55 % and outbuf_edge at most
+       40 ps) and bench budget (row jitter).
