@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import concurrent.futures
 import sys
+import typing
 
 import numpy as np
 
@@ -17,8 +18,23 @@ MID_VCTRL = 0.875
 OFFSET_SPAN_PS = 60.0                        # ref minus fb, second point beside 0
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
-EDGE = 40e-12
-SOURCE_OHMS = 150
+
+# CLOCK DRIVERS
+REF_OHMS = 100
+REF_EDGE = 50e-12
+DIVIDE = 8                                   # fc_tspc_div8, div4 in, fb out
+# fc_cml2cmos gives div4 edges of about 42 ps rising and 32 ps falling (20-80 %) into the
+# divider at tt (bench div's chain deck at 4 GHz), which these ramps through the source
+# resistance give within 1 ps.
+DIV_CLOCK_OHMS = 300
+DIV_CLOCK_RISE = 70e-12
+DIV_CLOCK_FALL = 53e-12
+RESET_LEAD = 0.5e-9                          # div_rst falls this long before the first div4 edge
+LOGIC_INPUT = "5f"                           # fc_ctrl's input on fb and on tap250
+# The first fb edge after reset comes about 19 ps early, because the first two stages start
+# from their reset state. Every later edge repeats within 0.02 ps, so delays are read on the
+# second edge.
+DELAY_STOP = FIRST_EDGE + PERIOD + 1.5e-9
 
 # TIME STEP
 # The tight truncation and relative tolerances let the step grow to 50 ps between edges while
@@ -28,7 +44,8 @@ TMAX = 50e-12
 TMAX_WAVEFORM = 5e-12
 SPICE_OPTIONS = "method=trap trtol=1 reltol=1e-4"
 
-COUNT_START = 6e-9                           # mid-cycle, after the first edge pair settles
+COUNT_START = 5.5e-9                         # after the first edge pair settles, before fb falls
+STOP_MARGIN = 0.1e-9
 # Once settled, one cycle's net charge is within 0.005 fC of the next, so the offset search
 # counts one cycle and the charge error waveform two.
 OFFSET_CYCLES = 1
@@ -36,6 +53,11 @@ ERROR_CYCLES = 2
 MATCH_LIMIT_PCT = 4.0
 SWEEP_LOW = 0.3
 SWEEP_HIGH = 1.45
+
+
+class Delays(typing.NamedTuple):
+    ref: float                               # ref source's mid-edge to the ref pin at vdd/2
+    fb: float                                # launching div4 source mid-edge to the fb pin
 
 
 def oscillator_input(vdd):
@@ -49,6 +71,9 @@ rtie_n tankn tank_cm 10"""
 
 def bias_and_filter(corner, code=RESET_CODE):
     # Instance order is the same in every deck, so a mismatch seed draws the same devices.
+    loads = ["ref", "fb", "up", "upb", "dn", "dnb", "ib_cp", "ib_vco", "pd", "clamp"]
+    loads += [f"code{bit}" for bit in reversed(range(6))]
+    wire_loads = [fcbench.wire_load(net) for net in loads] + [fcbench.wire_load("pfd_en", "en")]
     return f"""vdd vdd 0 {corner.vdd}
 {fcbench.level("pd", False, corner.vdd)}
 {fcbench.levels("code", code, 6, corner.vdd)}
@@ -64,74 +89,193 @@ xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 {oscillator_input(corner.vdd)}
 
 * TOP-LEVEL WIRE LOADS
-cw_vctrl vctrl 0 20f
-cw_fb fb 0 25f"""
+{chr(10).join(wire_loads)}"""
 
 
-def clock(name, delay, vdd):
-    return (f"v{name}_src {name}_src 0 PULSE(0 {vdd} {delay:.6e} {EDGE:g} {EDGE:g} "
-            f"{PERIOD / 2 - EDGE:.6e} {PERIOD:g})\n"
-            f"r{name}_src {name}_src {name} {SOURCE_OHMS}")
+def reference_pulse(first_edge, period, vdd):
+    """The ref source's pulse values, its rising edge centred on first_edge."""
+    return (f"0 {vdd} {first_edge - REF_EDGE / 2:.6e} {REF_EDGE:g} {REF_EDGE:g} "
+            f"{period / 2 - REF_EDGE:.6e} {period:.6e}")
 
 
-def charge_deck(corner, vctrl, offset_ps, waveform=None, code=RESET_CODE, tmax=TMAX,
-                cycles=OFFSET_CYCLES):
-    stop = COUNT_START + cycles * PERIOD + 1e-9
-    save = ""
-    if waveform:
-        save = f"wrdata {waveform} i(vsense)"
-    return f"""pfd and pump charge at {vctrl:g} V, offset {offset_ps:g} ps, corner {corner.name}
+def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
+    """Deck lines of the ref source and of fb from fc_tspc_div8 and its div4 clock, placed so
+    that ref less fb at the PFD's pins comes out near offset (s); delays come from
+    driver_delays(), run once at the corner in the caller's own bench. With fb_edges, div4
+    stops after launching that many rising fb edges."""
+    vdd = corner.vdd
+    clock_period = period / DIVIDE
+    pulses = "" if fb_edges is None else f" {(fb_edges - 1) * DIVIDE + 1}"
+    launch = first_ref_edge - offset - delays.fb
+    clock_start = launch - DIV_CLOCK_RISE / 2
+    release = clock_start - RESET_LEAD
+    if release < 100e-12:
+        raise fcmeas.MeasureError(f"clock_lines: first ref edge {first_ref_edge:.3e} s leaves "
+                                  "no time to release the divider's reset")
+    high = clock_period / 2 - (DIV_CLOCK_RISE + DIV_CLOCK_FALL) / 2
+    return f"""* REFERENCE
+vref_src ref_src 0 pulse({reference_pulse(first_ref_edge - delays.ref, period, vdd)})
+rref_src ref_src ref {REF_OHMS}
+
+* FEEDBACK DIVIDER
+vdiv4_src div4_src 0 pulse(0 {vdd} {clock_start:.6e} {DIV_CLOCK_RISE:g} {DIV_CLOCK_FALL:g} {high:.6e} {clock_period:.6e}{pulses})
+rdiv4_src div4_src div4 {DIV_CLOCK_OHMS}
+vdiv_rst_src div_rst_src 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0)
+rdiv_rst_src div_rst_src div_rst 1k
+xtspc vdd 0 div4 div_rst fb tap250 fc_tspc_div8
+{fcbench.wire_load("div4")}
+{fcbench.wire_load("div_rst")}
+{fcbench.wire_load("tap250")}
+cload_fb fb 0 {LOGIC_INPUT}
+cload_tap250 tap250 0 {LOGIC_INPUT}"""
+
+
+def pin_offsets(path, columns, vdd, start=0.0, stop=np.inf):
+    """Ref less fb at the PFD's pins (s), one value a ref rising edge in [start, stop], from a
+    wrdata file whose columns include ref and fb."""
+    for name in ("ref", "fb"):
+        if name not in columns:
+            raise fcmeas.MeasureError(f"pin_offsets: no {name} column in {path}")
+    wave = fcmeas.read_wrdata(path, columns)
+    ref = fcmeas.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
+    fb = fcmeas.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+    ref = ref[(ref >= start) & (ref <= stop)]
+    if ref.size == 0 or fb.size == 0:
+        raise fcmeas.MeasureError(f"pin_offsets: {ref.size} ref and {fb.size} fb edges in {path}")
+    offsets = fcmeas.phase_errors(ref, fb)
+    if np.any(np.abs(offsets) > 1e-9):
+        raise fcmeas.MeasureError(f"pin_offsets: an fb edge lies over 1 ns from its ref edge in {path}")
+    return offsets
+
+
+def charge_deck(corner, vctrl, offset, delays, waveform, code=RESET_CODE, tmax=TMAX,
+                cycles=OFFSET_CYCLES, side=None, stop=None):
+    stop = stop or COUNT_START + cycles * PERIOD + STOP_MARGIN
+    window = f"from={COUNT_START:.6e} to={COUNT_START + cycles * PERIOD:.6e}"
+    second = ""
+    if side is not None:
+        # The second run moves ref alone, towards the zero of charge that the first run shows.
+        later, earlier = (reference_pulse(FIRST_EDGE - delays.ref + sign * side, PERIOD, corner.vdd)
+                          for sign in (1, -1))
+        second = f"""
+if qnet > 0
+  alter @vref_src[pulse] = [ {later} ]
+else
+  alter @vref_src[pulse] = [ {earlier} ]
+end
+tran {tmax:g} {stop:.6e} 0 {tmax:g}
+meas tran qside integ i(vsense) {window}
+wrdata {side_file(waveform)} v(ref) v(fb) i(vsense)"""
+    return f"""pfd and pump charge at {vctrl:g} V, offset {offset * 1e12:g} ps, corner {corner.name}
 {corner.includes()}
 
 {bias_and_filter(corner, code)}
-
-* CLOCKS
-{clock("ref", FIRST_EDGE, corner.vdd)}
-{clock("fb", FIRST_EDGE - offset_ps * 1e-12, corner.vdd)}
 {fcbench.level("en", True, corner.vdd)}
+
+{clock_lines(corner, FIRST_EDGE, offset, PERIOD, delays, fb_edges=cycles + 1)}
 
 .ic v(vctrl)={vctrl}
 .options {SPICE_OPTIONS}
 .control
 set num_threads=1
 tran {tmax:g} {stop:.6e} 0 {tmax:g}
-meas tran qnet integ i(vsense) from={COUNT_START:.6e} to={COUNT_START + cycles * PERIOD:.6e}
-{save}
+meas tran qnet integ i(vsense) {window}
+wrdata {waveform} v(ref) v(fb) i(vsense){second}
 .endc
 .end
 """
 
 
-def net_charge(corner, vctrl, offset_ps, code=RESET_CODE):
-    name = f"q_c{code}_{vctrl:g}_{offset_ps:+g}".replace(".", "p")
-    log = fcmeas.run_ngspice(charge_deck(corner, vctrl, offset_ps, code=code), corner.folder, name)
-    return fcmeas.read_figures(log, ["qnet"])["qnet"] / OFFSET_CYCLES
+def side_file(waveform):
+    return waveform.replace(".txt", "_side.txt")
 
 
-def lock_offset(corner, vctrl, pool=None, code=RESET_CODE):
+WAVE_COLUMNS = ["ref", "fb", "i"]
+
+
+def driver_delays(corner, code=RESET_CODE):
+    """Ref and fb drivers' delays at the corner from one short run, for clock_lines()."""
+    name = f"delays_c{code}"
+    waveform = f"{corner.folder}/{name}.txt"
+    deck = charge_deck(corner, MID_VCTRL, 0.0, Delays(0.0, 0.0), waveform, code=code,
+                       stop=DELAY_STOP)
+    fcmeas.run_ngspice(deck, corner.folder, name)
+    wave = fcmeas.read_wrdata(waveform, WAVE_COLUMNS)
+    edges = []
+    for pin in ("ref", "fb"):
+        rising = fcmeas.crossings(wave["time"], wave[pin], corner.vdd / 2, "rise")
+        if rising.size != 2:
+            raise fcmeas.MeasureError(f"{name}: {rising.size} rising {pin} edges, two expected")
+        edges.append(float(rising[1]) - FIRST_EDGE - PERIOD)
+    return Delays(*edges)
+
+
+def window_offset(waveform, vdd):
+    """Pin offset (s) of the edge pair inside the counted cycle."""
+    offsets = pin_offsets(waveform, WAVE_COLUMNS, vdd, COUNT_START, COUNT_START + PERIOD)
+    if offsets.size != 1:
+        raise fcmeas.MeasureError(f"{waveform}: {offsets.size} ref edges in the counted cycle")
+    return float(offsets[0])
+
+
+def charge_point(corner, vctrl, offset, code, delays):
+    """Measured pin offset (s) and net charge a cycle (C) at a nominal offset (s)."""
+    name = f"q_c{code}_{vctrl:g}_{offset * 1e12:+.2f}".replace(".", "p")
+    waveform = f"{corner.folder}/{name}.txt"
+    deck = charge_deck(corner, vctrl, offset, delays, waveform, code=code)
+    log = fcmeas.run_ngspice(deck, corner.folder, name)
+    charge = fcmeas.read_figures(log, ["qnet"])["qnet"] / OFFSET_CYCLES
+    return window_offset(waveform, corner.vdd), charge
+
+
+def charge_table(corner, code, vctrl, offsets, pool=None, delays=None):
+    """Measured pin offsets (s) and net charge a cycle (C) at nominal offsets (s), one run
+    each, sorted by offset."""
+    delays = delays or driver_delays(corner, code)
+    run = lambda offset: charge_point(corner, vctrl, offset, code, delays)
+    points = sorted(pool.map(run, offsets) if pool else map(run, offsets))
+    return np.array([point[0] for point in points]), np.array([point[1] for point in points])
+
+
+def net_charge(corner, vctrl, offset_ps, code=RESET_CODE, delays=None):
+    """Net pump charge a cycle (C) with ref less fb near offset_ps at the pins."""
+    delays = delays or driver_delays(corner, code)
+    return charge_point(corner, vctrl, offset_ps * 1e-12, code, delays)[1]
+
+
+def offset_pair(corner, vctrl, code, delays):
+    """Pin offsets (ps) and net charges (C) of the run at zero and of the run beside it."""
+    name = f"q_c{code}_{vctrl:g}".replace(".", "p")
+    waveform = f"{corner.folder}/{name}.txt"
+    deck = charge_deck(corner, vctrl, 0.0, delays, waveform, code=code,
+                       side=OFFSET_SPAN_PS * 1e-12)
+    log = fcmeas.run_ngspice(deck, corner.folder, name)
+    figures = fcmeas.read_figures(log, ["qnet", "qside"])
+    return [(window_offset(waveform, corner.vdd) * 1e12, figures["qnet"] / OFFSET_CYCLES),
+            (window_offset(side_file(waveform), corner.vdd) * 1e12,
+             figures["qside"] / OFFSET_CYCLES)]
+
+
+def lock_offset(corner, vctrl, pool=None, code=RESET_CODE, delays=None):
     # Net charge bends where up and down swap as the longer pulse, near zero offset, and is
-    # straight on either side. The run at zero picks the side, so the two runs are sequential
-    # and a caller's pool spreads vctrl points instead.
-    centre = net_charge(corner, vctrl, 0.0, code)
-    if centre == 0:
-        return 0.0
-    side = OFFSET_SPAN_PS if centre > 0 else -OFFSET_SPAN_PS
-    beside = net_charge(corner, vctrl, side, code)
-    points = sorted([(0.0, centre), (side, beside)])
+    # straight on either side. The run at zero picks the side, so both runs share one deck and
+    # a caller's pool spreads vctrl points instead.
+    delays = delays or driver_delays(corner, code)
+    points = sorted(offset_pair(corner, vctrl, code, delays))
     return fcmeas.zero_crossing([point[0] for point in points], [point[1] for point in points])
 
 
-def static_offset(corner, code, vctrl):
+def static_offset(corner, code, vctrl, delays=None):
     """Reference minus feedback offset of zero net pump charge, in seconds, at one vctrl."""
-    return lock_offset(corner, vctrl, code=code) * 1e-12
+    return lock_offset(corner, vctrl, code=code, delays=delays) * 1e-12
 
 
-def charge_error(corner, offset_ps):
+def charge_error(corner, offset_ps, delays):
     path = f"{corner.folder}/qerr.txt"
-    deck = charge_deck(corner, MID_VCTRL, offset_ps, waveform=path, tmax=TMAX_WAVEFORM,
-                      cycles=ERROR_CYCLES)
+    deck = charge_deck(corner, MID_VCTRL, offset_ps * 1e-12, delays, path, tmax=TMAX_WAVEFORM,
+                       cycles=ERROR_CYCLES)
     fcmeas.run_ngspice(deck, corner.folder, "qerr")
-    wave = fcmeas.read_wrdata(path, ["i"])
+    wave = fcmeas.read_wrdata(path, WAVE_COLUMNS)
     worst_span = 0.0
     for cycle in range(ERROR_CYCLES):
         start = COUNT_START + cycle * PERIOD
@@ -141,7 +285,19 @@ def charge_error(corner, offset_ps):
             raise fcmeas.MeasureError("qerr: too few samples in a cycle")
         charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
         worst_span = max(worst_span, float(charge.max() - charge.min()))
-    return worst_span
+    return worst_span, pin_edges(wave, corner.vdd)
+
+
+def pin_edges(wave, vdd):
+    """Slowest 20-80 % rise and fall of ref and fb at the PFD's pins (s), after the first cycle."""
+    keep = wave["time"] >= COUNT_START
+    edges = {}
+    for pin in ("ref", "fb"):
+        for sense in ("rise", "fall"):
+            times = fcmeas.transition_times(wave["time"][keep], wave[pin][keep], 0.2 * vdd,
+                                            0.8 * vdd, sense)
+            edges[f"{pin}_{sense}"] = float(np.max(times))
+    return edges
 
 
 def pump_currents(corner):
@@ -177,8 +333,10 @@ def matched_window(vctrl, mismatch):
 
 def main():
     corner = fcbench.Corner()
+    delays = driver_delays(corner)
     with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
-        offsets = list(pool.map(lambda point: lock_offset(corner, point), VCTRL_POINTS))
+        offsets = list(pool.map(lambda point: lock_offset(corner, point, delays=delays),
+                                VCTRL_POINTS))
     for point, offset in zip(VCTRL_POINTS, offsets):
         label = f"{point:g}".replace(".", "p")
         print(f"spe_{label}v_ps = {offset:.3f}")
@@ -191,7 +349,7 @@ def main():
     vctrl, i_up, i_down, mismatch = pump_currents(corner)
     at = lambda value, data: float(np.interp(value, vctrl, data))
     window_low, window_high = matched_window(vctrl, mismatch)
-    qerr = charge_error(corner, offsets[VCTRL_POINTS.index(MID_VCTRL)])
+    qerr, edges = charge_error(corner, offsets[VCTRL_POINTS.index(MID_VCTRL)], delays)
 
     print(f"icp_up_ua = {at(MID_VCTRL, i_up) * 1e6:.2f}")
     print(f"icp_dn_ua = {at(MID_VCTRL, i_down) * 1e6:.2f}")
@@ -202,6 +360,8 @@ def main():
     print(f"match_window_low_v = {window_low:.4f}")
     print(f"match_window_high_v = {window_high:.4f}")
     print(f"qerr_fc = {qerr * 1e15:.3f}")
+    for name, value in edges.items():
+        print(f"{name}_ps = {value * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -392,25 +392,122 @@ def test_pump_without_the_bias_file_fails(tmp_path):
 # STATIC PHASE OFFSET
 
 def kinked_charge(zero_ps, left=0.41e-15, right=0.51e-15):
-    """Net charge against offset, falling with two slopes that meet at zero offset."""
+    """Net charge against pin offset, falling with two slopes that meet at zero offset."""
     at_zero = left * zero_ps if zero_ps < 0 else right * zero_ps
 
-    def charge(corner, vctrl, offset_ps, code=pfdcp.RESET_CODE):
+    def charge(offset_ps):
         slope = left if offset_ps < 0 else right
         return at_zero - slope * offset_ps
     return charge
 
 
+def kinked_pair(zero_ps, centre_ps=0.0):
+    """The two runs of one deck: one near zero offset, then one 60 ps towards the zero."""
+    charge = kinked_charge(zero_ps)
+
+    def pair(corner, vctrl, code, delays):
+        side = centre_ps + (60.0 if charge(centre_ps) > 0 else -60.0)
+        return [(centre_ps, charge(centre_ps)), (side, charge(side))]
+    return pair
+
+
+NO_DELAYS = pfdcp.Delays(0.0, 0.0)
+
+
 @pytest.mark.parametrize("zero_ps", [-7.0, -0.4, 12.5, 55.0])
 def test_lock_offset_on_the_side_of_the_zero(monkeypatch, zero_ps):
-    monkeypatch.setattr(pfdcp, "net_charge", kinked_charge(zero_ps))
-    assert pfdcp.lock_offset(None, 0.875) == pytest.approx(zero_ps, abs=1e-9)
+    monkeypatch.setattr(pfdcp, "offset_pair", kinked_pair(zero_ps))
+    assert pfdcp.lock_offset(None, 0.875, delays=NO_DELAYS) == pytest.approx(zero_ps, abs=1e-9)
+
+
+def test_lock_offset_interpolates_on_the_pin_offsets(monkeypatch):
+    monkeypatch.setattr(pfdcp, "offset_pair", kinked_pair(-7.0, centre_ps=-1.5))
+    assert pfdcp.lock_offset(None, 0.875, delays=NO_DELAYS) == pytest.approx(-7.0, abs=1e-9)
 
 
 def test_lock_offset_beyond_the_span_fails(monkeypatch):
-    monkeypatch.setattr(pfdcp, "net_charge", kinked_charge(75.0))
+    monkeypatch.setattr(pfdcp, "offset_pair", kinked_pair(75.0))
     with pytest.raises(fcmeas.MeasureError):
-        pfdcp.lock_offset(None, 0.875)
+        pfdcp.lock_offset(None, 0.875, delays=NO_DELAYS)
+
+
+def edge_ramp(time, start, width, vdd, rising=True):
+    """A linear edge from start, width long, 0 to vdd or vdd to 0."""
+    share = np.clip((time - start) / width, 0.0, 1.0)
+    return vdd * share if rising else vdd * (1.0 - share)
+
+
+def pin_wave_file(path, order, ref_edge, fb_edge, vdd=1.8):
+    time = np.arange(0.0, 20e-9, 1e-12)
+    waves = {"ref": edge_ramp(time, ref_edge - 25e-12, 50e-12, vdd),
+             "fb": edge_ramp(time, fb_edge - 30e-12, 60e-12, vdd),
+             "i": np.zeros_like(time)}
+    columns = [column for name in order for column in (time, waves[name])]
+    np.savetxt(path, np.column_stack(columns))
+    return str(path)
+
+
+def test_pin_offset_of_known_edges(tmp_path):
+    path = pin_wave_file(tmp_path / "pins.txt", ["ref", "fb", "i"], 10e-9, 10e-9 - 12e-12)
+    offsets = pfdcp.pin_offsets(path, ["ref", "fb", "i"], 1.8)
+    assert offsets == pytest.approx([12e-12], abs=0.01e-12)
+
+
+def test_pin_offset_with_ref_and_fb_swapped_flips_sign(tmp_path):
+    path = pin_wave_file(tmp_path / "pins.txt", ["fb", "ref"], 10e-9, 10e-9 - 12e-12)
+    assert pfdcp.pin_offsets(path, ["ref", "fb"], 1.8) == pytest.approx([-12e-12], abs=0.01e-12)
+
+
+def test_pin_offset_counts_only_the_window(tmp_path):
+    path = pin_wave_file(tmp_path / "pins.txt", ["ref", "fb"], 10e-9, 10e-9 + 8e-12)
+    assert pfdcp.pin_offsets(path, ["ref", "fb"], 1.8, 6e-9, 14e-9) == pytest.approx([-8e-12], abs=0.01e-12)
+    with pytest.raises(fcmeas.MeasureError):
+        pfdcp.pin_offsets(path, ["ref", "fb"], 1.8, 11e-9, 14e-9)
+
+
+def test_pin_offset_needs_both_columns(tmp_path):
+    path = pin_wave_file(tmp_path / "pins.txt", ["ref", "i"], 10e-9, 10e-9)
+    with pytest.raises(fcmeas.MeasureError):
+        pfdcp.pin_offsets(path, ["ref", "i"], 1.8)
+
+
+def test_pin_offset_of_a_garbled_file_fails(tmp_path):
+    path = tmp_path / "pins.txt"
+    path.write_text("0 0.0 0 0.0\n1e-9 nan\n")
+    with pytest.raises(fcmeas.MeasureError):
+        pfdcp.pin_offsets(str(path), ["ref", "fb"], 1.8)
+    with pytest.raises(fcmeas.MeasureError):
+        pfdcp.pin_offsets(str(tmp_path / "absent.txt"), ["ref", "fb"], 1.8)
+
+
+def two_cycle_wave(first_rise, second_rise, fall, vdd=1.8):
+    time = np.arange(0.0, 24e-9, 1e-12)
+    wave = {"time": time}
+    for pin, shift in (("ref", 0.0), ("fb", 0.3e-9)):
+        value = np.zeros_like(time)
+        for start, rise in ((8e-9, first_rise), (16e-9, second_rise)):
+            high = edge_ramp(time, start + shift, rise, vdd)
+            low = edge_ramp(time, start + shift + 4e-9, fall, vdd, rising=False)
+            window = (time >= start - 2e-9) & (time < start + 6e-9)
+            value[window] = np.minimum(high, low)[window]
+        wave[pin] = value
+    return wave
+
+
+@pytest.mark.parametrize("first, second", [(50e-12, 100e-12), (100e-12, 50e-12)])
+def test_pin_edges_give_the_slowest_edge(first, second):
+    edges = pfdcp.pin_edges(two_cycle_wave(first, second, 200e-12), 1.8)
+    assert edges["ref_rise"] == pytest.approx(60e-12, abs=0.5e-12)
+    assert edges["fb_rise"] == pytest.approx(60e-12, abs=0.5e-12)
+    assert edges["ref_fall"] == pytest.approx(120e-12, abs=0.5e-12)
+    assert edges["fb_fall"] == pytest.approx(120e-12, abs=0.5e-12)
+
+
+def test_pin_edges_without_an_edge_fail():
+    wave = two_cycle_wave(50e-12, 50e-12, 100e-12)
+    wave["fb"] = np.zeros_like(wave["time"])
+    with pytest.raises(fcmeas.MeasureError):
+        pfdcp.pin_edges(wave, 1.8)
 
 
 # DROOP
