@@ -29,11 +29,13 @@ DIVIDE = 8                                   # fc_tspc_div8, div4 in, fb out
 DIV_CLOCK_OHMS = 300
 DIV_CLOCK_RISE = 70e-12
 DIV_CLOCK_FALL = 53e-12
+REF_ROOM = OFFSET_SPAN_PS * 1e-12            # ref's td, so that a run can move it either way
 RESET_LEAD = 0.5e-9                          # div_rst falls this long before the first div4 edge
 LOGIC_INPUT = "5f"                           # fc_ctrl's input on fb and on tap250
 # The first fb edge after reset comes about 19 ps early, because the first two stages start
-# from their reset state. Every later edge repeats within 0.02 ps, so delays are read on the
-# second edge.
+# from their reset state, and every later edge repeats within 0.02 ps. The charge in the
+# counted cycle still moves by about 0.13 fC with the first cycle's offset, so ref's first edge
+# follows the early fb edge, and delays are read on both.
 DELAY_STOP = FIRST_EDGE + PERIOD + 1.5e-9
 
 # TIME STEP
@@ -58,6 +60,7 @@ SWEEP_HIGH = 1.45
 class Delays(typing.NamedTuple):
     ref: float                               # ref source's mid-edge to the ref pin at vdd/2
     fb: float                                # launching div4 source mid-edge to the fb pin
+    fb_first: float                          # the same for the first fb edge after reset
 
 
 def oscillator_input(vdd):
@@ -92,17 +95,29 @@ xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 {chr(10).join(wire_loads)}"""
 
 
-def reference_pulse(first_edge, period, vdd):
-    """The ref source's pulse values, its rising edge centred on first_edge."""
-    return (f"0 {vdd} {first_edge - REF_EDGE / 2:.6e} {REF_EDGE:g} {REF_EDGE:g} "
-            f"{period / 2 - REF_EDGE:.6e} {period:.6e}")
+def reference_wave(first_edge, period, first_shift, vdd):
+    """The ref source's PWL, rising edges centred on first_edge plus first_shift and then on
+    first_edge plus each whole period, held REF_ROOM early by its points and delayed by td."""
+    start = first_edge - REF_ROOM
+    repeat = start + period * 3 / 4
+
+    def pulse(centre):
+        return [(centre - REF_EDGE / 2, 0), (centre + REF_EDGE / 2, vdd),
+                (centre + period / 2 - REF_EDGE / 2, vdd), (centre + period / 2 + REF_EDGE / 2, 0)]
+
+    points = [(0.0, 0), *pulse(start + first_shift), (repeat, 0), *pulse(start + period),
+              (repeat + period, 0)]
+    if points[1][0] <= 0:
+        raise fcmeas.MeasureError(f"reference_wave: first edge {first_edge:.3e} s is too early")
+    values = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return f"pwl({values}) r={repeat:.6e} td={REF_ROOM:g}"
 
 
 def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
     """Deck lines of the ref source and of fb from fc_tspc_div8 and its div4 clock, placed so
-    that ref less fb at the PFD's pins comes out near offset (s); delays come from
-    driver_delays(), run once at the corner in the caller's own bench. With fb_edges, div4
-    stops after launching that many rising fb edges."""
+    that ref less fb at the PFD's pins comes out near offset (s) from the first edge on;
+    delays come from driver_delays(), run once at the corner in the caller's own bench. With
+    fb_edges, div4 stops after launching that many rising fb edges."""
     vdd = corner.vdd
     clock_period = period / DIVIDE
     pulses = "" if fb_edges is None else f" {(fb_edges - 1) * DIVIDE + 1}"
@@ -113,8 +128,9 @@ def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
         raise fcmeas.MeasureError(f"clock_lines: first ref edge {first_ref_edge:.3e} s leaves "
                                   "no time to release the divider's reset")
     high = clock_period / 2 - (DIV_CLOCK_RISE + DIV_CLOCK_FALL) / 2
+    ref = reference_wave(first_ref_edge - delays.ref, period, delays.fb_first - delays.fb, vdd)
     return f"""* REFERENCE
-vref_src ref_src 0 pulse({reference_pulse(first_ref_edge - delays.ref, period, vdd)})
+vref_src ref_src 0 {ref}
 rref_src ref_src ref {REF_OHMS}
 
 * FEEDBACK DIVIDER
@@ -155,13 +171,11 @@ def charge_deck(corner, vctrl, offset, delays, waveform, code=RESET_CODE, tmax=T
     second = ""
     if side is not None:
         # The second run moves ref alone, towards the zero of charge that the first run shows.
-        later, earlier = (reference_pulse(FIRST_EDGE - delays.ref + sign * side, PERIOD, corner.vdd)
-                          for sign in (1, -1))
         second = f"""
 if qnet > 0
-  alter @vref_src[pulse] = [ {later} ]
+  alter @vref_src[td] = {REF_ROOM + side:g}
 else
-  alter @vref_src[pulse] = [ {earlier} ]
+  alter @vref_src[td] = {REF_ROOM - side:g}
 end
 tran {tmax:g} {stop:.6e} 0 {tmax:g}
 meas tran qside integ i(vsense) {window}
@@ -197,17 +211,17 @@ def driver_delays(corner, code=RESET_CODE):
     """Ref and fb drivers' delays at the corner from one short run, for clock_lines()."""
     name = f"delays_c{code}"
     waveform = f"{corner.folder}/{name}.txt"
-    deck = charge_deck(corner, MID_VCTRL, 0.0, Delays(0.0, 0.0), waveform, code=code,
+    deck = charge_deck(corner, MID_VCTRL, 0.0, Delays(0.0, 0.0, 0.0), waveform, code=code,
                        stop=DELAY_STOP)
     fcmeas.run_ngspice(deck, corner.folder, name)
     wave = fcmeas.read_wrdata(waveform, WAVE_COLUMNS)
-    edges = []
+    edges = {}
     for pin in ("ref", "fb"):
         rising = fcmeas.crossings(wave["time"], wave[pin], corner.vdd / 2, "rise")
         if rising.size != 2:
             raise fcmeas.MeasureError(f"{name}: {rising.size} rising {pin} edges, two expected")
-        edges.append(float(rising[1]) - FIRST_EDGE - PERIOD)
-    return Delays(*edges)
+        edges[pin] = rising - FIRST_EDGE - np.array([0.0, PERIOD])
+    return Delays(float(edges["ref"][1]), float(edges["fb"][1]), float(edges["fb"][0]))
 
 
 def window_offset(waveform, vdd):

@@ -411,7 +411,7 @@ def kinked_pair(zero_ps, centre_ps=0.0):
     return pair
 
 
-NO_DELAYS = pfdcp.Delays(0.0, 0.0)
+NO_DELAYS = pfdcp.Delays(0.0, 0.0, 0.0)
 
 
 @pytest.mark.parametrize("zero_ps", [-7.0, -0.4, 12.5, 55.0])
@@ -478,6 +478,50 @@ def test_pin_offset_of_a_garbled_file_fails(tmp_path):
         pfdcp.pin_offsets(str(path), ["ref", "fb"], 1.8)
     with pytest.raises(fcmeas.MeasureError):
         pfdcp.pin_offsets(str(tmp_path / "absent.txt"), ["ref", "fb"], 1.8)
+
+
+class FolderCorner:
+    def __init__(self, folder):
+        self.name, self.vdd, self.folder = "tt", 1.8, str(folder)
+
+    def includes(self, top=None):
+        return ".include header.spice"
+
+
+def fake_delay_run(fb_first, fb_second, ref_delay=2.5e-12):
+    """Writes the delay run's waveform with known pin edges in place of ngspice."""
+    def run(deck, folder, name, minutes=30):
+        time = np.arange(0.0, pfdcp.DELAY_STOP, 1e-12)
+        ref_centres = [pfdcp.FIRST_EDGE + ref_delay, pfdcp.FIRST_EDGE + pfdcp.PERIOD + ref_delay]
+        fb_centres = [pfdcp.FIRST_EDGE + fb_first]
+        if fb_second is not None:
+            fb_centres.append(pfdcp.FIRST_EDGE + pfdcp.PERIOD + fb_second)
+        waves = []
+        for centres in (ref_centres, fb_centres):
+            value = np.zeros_like(time)
+            for centre in centres:
+                value = np.maximum(value, np.minimum(edge_ramp(time, centre - 20e-12, 40e-12, 1.8),
+                                                     edge_ramp(time, centre + 4e-9, 40e-12, 1.8,
+                                                               rising=False)))
+            waves.append(value)
+        columns = [column for wave in (*waves, np.zeros_like(time)) for column in (time, wave)]
+        np.savetxt(os.path.join(folder, name + ".txt"), np.column_stack(columns))
+        return ""
+    return run
+
+
+def test_driver_delays_of_known_edges(monkeypatch, tmp_path):
+    monkeypatch.setattr(fcmeas, "run_ngspice", fake_delay_run(466e-12, 485e-12))
+    delays = pfdcp.driver_delays(FolderCorner(tmp_path))
+    assert delays.ref == pytest.approx(2.5e-12, abs=0.01e-12)
+    assert delays.fb == pytest.approx(485e-12, abs=0.01e-12)
+    assert delays.fb_first == pytest.approx(466e-12, abs=0.01e-12)
+
+
+def test_driver_delays_without_the_second_fb_edge_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(fcmeas, "run_ngspice", fake_delay_run(466e-12, None))
+    with pytest.raises(fcmeas.MeasureError):
+        pfdcp.driver_delays(FolderCorner(tmp_path))
 
 
 def two_cycle_wave(first_rise, second_rise, fall, vdd=1.8):
