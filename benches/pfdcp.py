@@ -96,8 +96,8 @@ xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 
 
 def reference_wave(first_edge, period, first_shift, vdd):
-    """The ref source's PWL, rising edges centred on first_edge plus first_shift and then on
-    first_edge plus each whole period, held REF_ROOM early by its points and delayed by td."""
+    """PWL of ref with its first rising edge moved by first_shift, then repeating."""
+    # The points sit REF_ROOM early and td puts them back, so a run can move ref either way.
     start = first_edge - REF_ROOM
     repeat = start + period * 3 / 4
 
@@ -114,10 +114,9 @@ def reference_wave(first_edge, period, first_shift, vdd):
 
 
 def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
-    """Deck lines of the ref source and of fb from fc_tspc_div8 and its div4 clock, placed so
-    that ref less fb at the PFD's pins comes out near offset (s) from the first edge on;
-    delays come from driver_delays(), run once at the corner in the caller's own bench. With
-    fb_edges, div4 stops after launching that many rising fb edges."""
+    """Deck lines of ref and of fb from fc_tspc_div8, for offset (s) at the PFD's pins."""
+    # delays come from driver_delays(). With fb_edges, div4 stops once it has launched that
+    # many rising fb edges, which saves the divider's time steps after the last one.
     vdd = corner.vdd
     clock_period = period / DIVIDE
     pulses = "" if fb_edges is None else f" {(fb_edges - 1) * DIVIDE + 1}"
@@ -128,13 +127,15 @@ def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
         raise fcmeas.MeasureError(f"clock_lines: first ref edge {first_ref_edge:.3e} s leaves "
                                   "no time to release the divider's reset")
     high = clock_period / 2 - (DIV_CLOCK_RISE + DIV_CLOCK_FALL) / 2
+    div4 = (f"0 {vdd} {clock_start:.6e} {DIV_CLOCK_RISE:g} {DIV_CLOCK_FALL:g} {high:.6e} "
+            f"{clock_period:.6e}{pulses}")
     ref = reference_wave(first_ref_edge - delays.ref, period, delays.fb_first - delays.fb, vdd)
     return f"""* REFERENCE
 vref_src ref_src 0 {ref}
 rref_src ref_src ref {REF_OHMS}
 
 * FEEDBACK DIVIDER
-vdiv4_src div4_src 0 pulse(0 {vdd} {clock_start:.6e} {DIV_CLOCK_RISE:g} {DIV_CLOCK_FALL:g} {high:.6e} {clock_period:.6e}{pulses})
+vdiv4_src div4_src 0 pulse({div4})
 rdiv4_src div4_src div4 {DIV_CLOCK_OHMS}
 vdiv_rst_src div_rst_src 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0)
 rdiv_rst_src div_rst_src div_rst 1k
@@ -160,7 +161,8 @@ def pin_offsets(path, columns, vdd, start=0.0, stop=np.inf):
         raise fcmeas.MeasureError(f"pin_offsets: {ref.size} ref and {fb.size} fb edges in {path}")
     offsets = fcmeas.phase_errors(ref, fb)
     if np.any(np.abs(offsets) > 1e-9):
-        raise fcmeas.MeasureError(f"pin_offsets: an fb edge lies over 1 ns from its ref edge in {path}")
+        raise fcmeas.MeasureError(f"pin_offsets: an fb edge lies over 1 ns from its ref edge "
+                                  f"in {path}")
     return offsets
 
 
@@ -208,7 +210,10 @@ WAVE_COLUMNS = ["ref", "fb", "i"]
 
 
 def driver_delays(corner, code=RESET_CODE):
-    """Ref and fb drivers' delays at the corner from one short run, for clock_lines()."""
+    """Ref and fb drivers' delays at the corner from one short run of this bench's deck.
+
+    A caller runs it once at its corner in its own bench, with the code of its decks, and
+    passes the result to clock_lines() or to static_offset()."""
     name = f"delays_c{code}"
     waveform = f"{corner.folder}/{name}.txt"
     deck = charge_deck(corner, MID_VCTRL, 0.0, Delays(0.0, 0.0, 0.0), waveform, code=code,
@@ -243,8 +248,7 @@ def charge_point(corner, vctrl, offset, code, delays):
 
 
 def charge_table(corner, code, vctrl, offsets, pool=None, delays=None):
-    """Measured pin offsets (s) and net charge a cycle (C) at nominal offsets (s), one run
-    each, sorted by offset."""
+    """Pin offsets (s) and net charges a cycle (C), sorted, one run a nominal offset (s)."""
     delays = delays or driver_delays(corner, code)
     run = lambda offset: charge_point(corner, vctrl, offset, code, delays)
     points = sorted(pool.map(run, offsets) if pool else map(run, offsets))

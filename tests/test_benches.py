@@ -460,7 +460,8 @@ def test_pin_offset_with_ref_and_fb_swapped_flips_sign(tmp_path):
 
 def test_pin_offset_counts_only_the_window(tmp_path):
     path = pin_wave_file(tmp_path / "pins.txt", ["ref", "fb"], 10e-9, 10e-9 + 8e-12)
-    assert pfdcp.pin_offsets(path, ["ref", "fb"], 1.8, 6e-9, 14e-9) == pytest.approx([-8e-12], abs=0.01e-12)
+    offsets = pfdcp.pin_offsets(path, ["ref", "fb"], 1.8, 6e-9, 14e-9)
+    assert offsets == pytest.approx([-8e-12], abs=0.01e-12)
     with pytest.raises(fcmeas.MeasureError):
         pfdcp.pin_offsets(path, ["ref", "fb"], 1.8, 11e-9, 14e-9)
 
