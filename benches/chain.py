@@ -6,6 +6,7 @@ import numpy as np
 sys.path.insert(0, "tools")
 sys.path.insert(0, "benches")
 import fcbench  # noqa: E402
+import div  # noqa: E402
 import fcmeas  # noqa: E402
 import vco  # noqa: E402
 
@@ -15,6 +16,8 @@ MIN_FB_CYCLES = 20
 STOP = 196e-9                 # 22 fb cycles counted after the release
 MIN_SWING = 0.05              # V, a node that moves less than this has no cycles to measure
 PROBES = ("tankp", "tankn", "gatep", "gaten", "div2p", "div2n", "div4", "fb")
+WIRED_NETS = div.BIAS_NETS + tuple(f"band{bit}" for bit in range(4)) \
+    + (("div_rst", "rst"), "div2p", "div2n", "div4p", "div4n", "div4", "fb", "tap250", "outp", "outn")
 
 
 # DECK
@@ -62,9 +65,7 @@ xc2c vdd 0 div4p div4n div4 ib_c2c fc_cml2cmos
 xtspc vdd 0 div4 rst fb tap250 fc_tspc_div8
 
 * LOADS AS IN THE LOOP
-cw_div4 div4 0 5f
-cw_fb fb 0 25f
-cw_tap250 tap250 0 10f
+{div.wire_loads(WIRED_NETS)}
 xpfd_p pfd_out fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpfd_n pfd_out fb 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xlogic_p logic_out tap250 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -17,14 +17,18 @@ EDGE = 40e-12
 SOURCE_OHMS = 150
 STOP = 1.2e-6
 SETTLE = 100e-9
-TMAX = 100e-12                   # only the PFD inputs switch while it is held in reset
+# The default truncation limit at a fixed 100 ps step left the droop 2 mV off a run at 25 ps.
+# A tight limit keeps it within 0.15 mV of that run and lets the step grow to 1 ns between
+# clock edges.
+TRTOL = 1
+TMAX = 1e-9                      # only the PFD inputs switch while it is held in reset
 
 # REFERENCE LOST
 LOCK_VCTRL = 0.875
 LOCK_CYCLES = 4                  # aligned edge pairs ahead of the drop
 HOLD = 1e-6
 DROP = 1e-9 + (LOCK_CYCLES - 0.25) * REF_PERIOD    # before the first missing ref edge
-DROOP_TMAX = 100e-12
+DROOP_TMAX = 1e-9
 
 # CLAMP FROM A DISCHARGED FILTER
 # The first band count runs from the end of the logic's wait (128 logic cycles) and one settle
@@ -53,8 +57,15 @@ xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 {pfdcp.oscillator_input(vdd)}
 
 * TOP-LEVEL WIRE LOADS
-cw_vctrl vctrl 0 20f
-cw_fb fb 0 25f"""
+{wire_loads()}"""
+
+
+def wire_loads():
+    # vctrl carries its route inside fc_vco
+    nets = ["pd", *[f"code{bit}" for bit in range(6)], "clamp", ("pfd_en", "en"), "ref", "fb",
+            "up", "upb", "dn", "dnb", "ib_cp", "ib_vco"]
+    pairs = [(net, net) if isinstance(net, str) else net for net in nets]
+    return "\n".join(fcbench.wire_load(net, node) for net, node in pairs)
 
 
 def clamp_deck(corner):
@@ -75,7 +86,7 @@ vdd vdd 0 {vdd}
 {clock("ref", REF_PERIOD, vdd)}
 {clock("fb", FB_PERIOD, vdd)}
 
-.options method=trap
+.options method=trap trtol={TRTOL}
 .control
 set num_threads=1
 tran {TMAX:g} {STOP:.6e} 0 {TMAX:g}
@@ -118,7 +129,7 @@ ren_src en_src en {SOURCE_OHMS}
 {clock("fb", REF_PERIOD, vdd)}
 
 .ic v(vctrl)={LOCK_VCTRL}
-.options method=trap
+.options method=trap trtol={TRTOL}
 .control
 set num_threads=1
 tran {DROOP_TMAX:g} {stop:.6e} 0 {DROOP_TMAX:g}
@@ -146,7 +157,7 @@ vdd vdd 0 {vdd}
 {blocks(vdd)}
 
 .ic v(vctrl)=0
-.options method=trap
+.options method=trap trtol={TRTOL}
 .control
 set num_threads=1
 tran {START_TMAX:g} {START_STOP:.6e} 0 {START_TMAX:g}

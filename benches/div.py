@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
 import concurrent.futures
+import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, "tools")
+sys.path.insert(0, "benches")
 import fcbench  # noqa: E402
 import fcmeas  # noqa: E402
+import pump  # noqa: E402
+import vco  # noqa: E402
 
 FREQUENCIES = (3.6e9, 4.0e9, 4.4e9)
-SWING = 0.8                   # V peak differential, low end of the tank swing
-SWEEP = (1.5, 0.8, 0.6, 0.5, 0.4, 0.3, 0.2, 0.15, 0.1)
+SWING = 0.8                   # V peak differential, for decks that do not measure the tank
+SWEEP = (0.8, 0.6, 0.5, 0.4, 0.3, 0.2, 0.15, 0.1)
 SWEEP_FREQUENCIES = (3.6e9, 4.4e9)
 SOURCE_OHMS = 150
 TMAX = 5e-12
@@ -22,14 +26,47 @@ SWEEP_STOP = 16e-9
 SUPPLIES = ("div1", "div2", "c2c", "tspc")
 MAIN_PROBES = ("srcp", "ckp", "srcn", "ckn", "div4", "fb")
 
+# TANK
+TANK_BANDS = (0, 15)          # highest and lowest band, at vmid
+TANK_CELLS = ("fc_vco", "fc_coil", "fc_outbuf", "fc_lpf")   # fc_lpf for vmid
+VCO_SCHEMATIC = os.path.join(fcbench.SCHEMATICS, "fc_vco.spice")
+BIAS_NETS = ("pd",) + tuple(f"code{bit}" for bit in range(6)) \
+    + ("ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp", "ib_cp")
 
-def tank_source(freq, swing):
+
+def vco_wire_load(net, node, path=VCO_SCHEMATIC):
+    """The deck line that puts fc_vco's own wire load of net on node."""
+    if not os.path.exists(path):
+        raise fcmeas.MeasureError(f"missing {path}")
+    with open(path) as handle:
+        body = fcbench.element_lines(handle.read()).get("fc_vco")
+    if body is None:
+        raise fcmeas.MeasureError(f"{path} holds no fc_vco")
+    for line in body:
+        words = line.split()
+        if words[0] == f"cw_{net}" and len(words) >= 4:
+            fcbench.capacitance(words[3])
+            return f"cw_{node} {node} 0 {words[3]}"
+    raise fcmeas.MeasureError(f"fc_vco has no wire load on {net}")
+
+
+def wire_loads(nets):
+    """fc_pll's wire loads, given as net or (net, node) pairs."""
+    pairs = [(net, net) if isinstance(net, str) else net for net in nets]
+    return "\n".join(fcbench.wire_load(net, node) for net, node in pairs)
+
+
+def tank_source(freq, swing, common=None):
     # The tank is sine-like, so a sine through the tank-like source resistance stands in for it.
+    # The divider's input carries the tank pair's own route from fc_vco.
     half = swing / 2
-    return f"""vsrcp srcp 0 sin({{vdd/2}} {half:g} {freq:.6e} 0 0 0)
-vsrcn srcn 0 sin({{vdd/2}} {-half:g} {freq:.6e} 0 0 0)
+    level = "{vdd/2}" if common is None else f"{common:.4f}"
+    return f"""vsrcp srcp 0 sin({level} {half:g} {freq:.6e} 0 0 0)
+vsrcn srcn 0 sin({level} {-half:g} {freq:.6e} 0 0 0)
 rsrcp srcp ckp {SOURCE_OHMS}
-rsrcn srcn ckn {SOURCE_OHMS}"""
+rsrcn srcn ckn {SOURCE_OHMS}
+{vco_wire_load("tankp", "ckp")}
+{vco_wire_load("tankn", "ckn")}"""
 
 
 def bias_block(corner, supply):
@@ -51,7 +88,7 @@ def inverter_load(name, node, supply):
             f"ad=0.145 as=0.145 pd=1.58 ps=1.58")
 
 
-def chain_deck(corner, freq, data):
+def chain_deck(corner, freq, data, swing=SWING, common=None):
     vdd = corner.vdd
     supplies = "\n".join(f"vdd_{name} vdd_{name} 0 {vdd}" for name in SUPPLIES + ("bias", "load"))
     currents = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
@@ -66,7 +103,7 @@ def chain_deck(corner, freq, data):
 {bias_block(corner, "vdd_bias")}
 
 * TANK
-{tank_source(freq, SWING)}
+{tank_source(freq, swing, common)}
 
 * RESET
 vrst_src rst_src 0 pwl(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 50e-12:.4e} 0)
@@ -79,9 +116,8 @@ xc2c vdd_c2c 0 div4p div4n div4 ib_c2c fc_cml2cmos
 xtspc vdd_tspc 0 div4 rst fb tap250 fc_tspc_div8
 
 * LOADS
-cw_div4 div4 0 5f
-cw_fb fb 0 25f
-cw_tap250 tap250 0 10f
+{wire_loads(BIAS_NETS + (("div_rst", "rst"), "div2p", "div2n", "div4p", "div4n", "div4", "fb",
+                         "tap250"))}
 {inverter_load("pfd", "fb", "vdd_load")}
 {inverter_load("logic", "tap250", "vdd_load")}
 
@@ -94,12 +130,13 @@ wrdata {data} {probes} {currents}
 """
 
 
-def sweep_deck(corner, data_files):
+def sweep_deck(corner, data_files, common=None):
     runs = []
     for (freq, swing), data in data_files.items():
         half = swing / 2
-        runs.append(f"alter @vsrcp[sin] = [ {corner.vdd / 2:g} {half:g} {freq:.6e} 0 0 0 ]\n"
-                    f"alter @vsrcn[sin] = [ {corner.vdd / 2:g} {-half:g} {freq:.6e} 0 0 0 ]\n"
+        level = corner.vdd / 2 if common is None else common
+        runs.append(f"alter @vsrcp[sin] = [ {level:.4f} {half:g} {freq:.6e} 0 0 0 ]\n"
+                    f"alter @vsrcn[sin] = [ {level:.4f} {-half:g} {freq:.6e} 0 0 0 ]\n"
                     f"tran 1p {SWEEP_STOP:.4e} 0 {TMAX:.1e}\n"
                     f"wrdata {data} v(ckp) v(ckn) v(div2p) v(div2n) v(div4p) v(div4n)")
     first_freq, first_swing = next(iter(data_files))
@@ -111,13 +148,13 @@ vdd vdd 0 {corner.vdd}
 {bias_block(corner, "vdd")}
 
 * TANK
-{tank_source(first_freq, first_swing)}
+{tank_source(first_freq, first_swing, common)}
 
 * FIRST STAGE AND ITS LOADS
 xdiv1 vdd 0 ckp ckn div2p div2n ib_div1 fc_cml_div2
 xdiv2 vdd 0 div2p div2n div4p div4n ib_div2 fc_cml_div2
 xc2c vdd 0 div4p div4n div4 ib_c2c fc_cml2cmos
-cw_div4 div4 0 5f
+{wire_loads(BIAS_NETS + ("div2p", "div2n", "div4p", "div4n", "div4"))}
 
 .control
 set num_threads=1
@@ -125,6 +162,78 @@ set num_threads=1
 .endc
 .end
 """
+
+
+def tank_deck(corner, band, vctrl, name, support):
+    return f"""div tank swing, band {band} vctrl {vctrl:.4f}, corner {corner.name}
+{corner.includes()}
+{support}
+.options method=trap
+
+{vco.oscillator(corner, band)}
+vctrl_src vctrl_src 0 {vctrl:.4f}
+rctrl_src vctrl_src vctrl {vco.SOURCE_OHMS}
+
+* TOP-LEVEL WIRE LOADS
+{wire_loads(BIAS_NETS + tuple(f"band{bit}" for bit in range(4))
+            + ("div2p", "div2n", "div4p", "div4n", "outp", "outn"))}
+
+.control
+set num_threads=1
+tran 1p {vco.STOP:.4e} 0 {vco.TMAX:.4e}
+wrdata {name}.txt v(tankp) v(tankn) i(vcore)
+.endc
+.end
+"""
+
+
+def settled_swing(wave, start, stop, vdd, name):
+    """Frequency, least peak differential swing and mean common mode of a settled tank."""
+    freq, _, _, _ = vco.settled_tone(wave, start, stop, vdd, name)
+    time = wave["time"]
+    tank = wave["tankp"] - wave["tankn"]
+    edges = fcmeas.crossings(time, tank, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    peaks = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        cycle = tank[(time >= first) & (time < last)]
+        peaks.append(0.5 * (cycle.max() - cycle.min()))
+    common = fcmeas.average(time, 0.5 * (wave["tankp"] + wave["tankn"]), edges[0], edges[-1])
+    return freq, float(min(peaks)), common
+
+
+def clamp_vmid(corner, support):
+    text = vco.vmid_deck(corner)
+    if corner.includes() not in text:
+        raise fcmeas.MeasureError("vmid: the deck does not include the corner")
+    text = text.replace(corner.includes(), f"{corner.includes()}\n{support}", 1)
+    log = fcmeas.run_ngspice(text, corner.folder, "vmid")
+    figures = fcmeas.read_figures(log, ["vmid_v", "vctrl_v"])
+    if not 0.2 * corner.vdd < figures["vmid_v"] < 0.8 * corner.vdd:
+        raise fcmeas.MeasureError(f"vmid: {figures['vmid_v']:.3f} V is no midpoint")
+    return figures["vmid_v"]
+
+
+def tank_swing(corner, band, vctrl, support):
+    name = f"tank_b{band:02d}"
+    wave = vco.run_at(corner, tank_deck(corner, band, vctrl, name, support), name, corner.temp)
+    return settled_swing(wave, vco.SETTLE, vco.STOP, corner.vdd, name)
+
+
+def drive_point(tanks):
+    """The least tank swing with its common mode, and the largest swing, from
+    {band: (frequency, swing, common mode)}."""
+    if not tanks:
+        raise fcmeas.MeasureError("no tank runs")
+    _, drive, common = min(tanks.values(), key=lambda tank: tank[1])
+    return drive, common, max(tank[1] for tank in tanks.values())
+
+
+def sweep_swings(drive, high):
+    """Swings of the sensitivity sweep, largest first: the tank's own two ends, then SWEEP."""
+    if not 0 < drive <= high:
+        raise fcmeas.MeasureError(f"tank swings {drive:.3f} and {high:.3f} V are unusable")
+    return sorted({round(high, 4), round(drive, 4), *SWEEP}, reverse=True)
 
 
 def whole_cycles(start, stop, freq):
@@ -192,13 +301,28 @@ def divides(data, freq):
 def main():
     corner = fcbench.Corner()
     folder = corner.folder
-    chain_data = {freq: f"{folder}/chain_{freq / 1e9:g}.txt" for freq in FREQUENCIES}
-    sweep_data = {(freq, swing): f"{folder}/sweep_{freq / 1e9:g}_{swing:g}.txt"
-                  for freq in SWEEP_FREQUENCIES for swing in SWEEP}
+    support = pump.support_includes(corner.netlist, cells=TANK_CELLS)
+    for line in support.splitlines():
+        with open(line.split(maxsplit=1)[1]) as handle:
+            for summary in fcbench.netlist_summary(handle.read()):
+                print(summary)
 
-    jobs = [(chain_deck(corner, freq, data), f"chain_{freq / 1e9:g}")
+    # TANK SWING AT THE CORNER
+    vmid = clamp_vmid(corner, support)
+    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
+        tanks = dict(zip(TANK_BANDS, pool.map(
+            lambda band: tank_swing(corner, band, vmid, support), TANK_BANDS)))
+    drive, common, high = drive_point(tanks)
+
+    # RATIO AT THE LEAST SWING, SENSITIVITY FROM THE LARGEST DOWN
+    chain_data = {freq: f"{folder}/chain_{freq / 1e9:g}.txt" for freq in FREQUENCIES}
+    swings = sweep_swings(drive, high)
+    sweep_data = {(freq, swing): f"{folder}/sweep_{freq / 1e9:g}_{swing:g}.txt"
+                  for freq in SWEEP_FREQUENCIES for swing in swings}
+
+    jobs = [(chain_deck(corner, freq, data, drive, common), f"chain_{freq / 1e9:g}")
             for freq, data in chain_data.items()]
-    jobs.append((sweep_deck(corner, sweep_data), "sweep"))
+    jobs.append((sweep_deck(corner, sweep_data, common), "sweep"))
     with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(3)) as pool:
         runs = [pool.submit(fcmeas.run_ngspice, deck, folder, name, 10) for deck, name in jobs]
         for run in runs:
@@ -212,14 +336,21 @@ def main():
 
     # least swing that divides at both ends of the band, every larger swing dividing too
     least = None
-    for swing in SWEEP:
+    for swing in swings:
         outcomes = [divides(sweep_data[(freq, swing)], freq) for freq in SWEEP_FREQUENCIES]
         if not all(ok for ok, _ in outcomes):
             break
         least = min(node for _, node in outcomes)
     if least is None:
-        raise fcmeas.MeasureError(f"the first stage does not divide at {SWEEP[0]} V")
+        raise fcmeas.MeasureError(f"the first stage does not divide at {swings[0]:.3f} V, "
+                                  "the tank's own swing")
 
+    print(f"vmid_v = {vmid:.4f}")
+    for band, (freq, swing, level) in tanks.items():
+        print(f"tank_b{band:02d}_ghz = {freq / 1e9:.4f}")
+        print(f"tank_b{band:02d}_peak_mv = {1e3 * swing:.1f}")
+        print(f"tank_b{band:02d}_common_v = {level:.4f}")
+    print(f"drive_peak_mv = {1e3 * drive:.1f}")
     print(f"ratio = {32 + fcmeas.worst(ratios - 32):.6f}")
     print(f"fb_duty_pct = {50 + fcmeas.worst(duties - 50):.3f}")
     print(f"fb_rise_ps = {max(result['rise'] for result in results.values()):.2f}")

@@ -18,15 +18,15 @@ SOURCE_OHMS = 1e3
 SUPPORT_CELLS = ("fc_rtrim", "fc_bias")     # fc_bias instantiates fc_rtrim
 
 
-def support_includes(netlist_path, root="."):
-    # The configuration lists fc_cp alone, so the bias and its trim string come from ip/ unless
-    # the netlist already defines them (a configuration that lists them too).
+def support_includes(netlist_path, root=".", cells=SUPPORT_CELLS):
+    # Cells that the configuration does not list come from ip/ unless the netlist already
+    # defines them (a configuration that lists them too).
     if not os.path.exists(netlist_path):
         raise fcmeas.MeasureError(f"missing {netlist_path}")
     with open(netlist_path) as handle:
         defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.IGNORECASE | re.MULTILINE))
     lines = []
-    for cell in SUPPORT_CELLS:
+    for cell in cells:
         if cell.lower() in {name.lower() for name in defined}:
             continue
         path = os.path.abspath(os.path.join(root, "ip", f"{cell}.spice"))
@@ -63,6 +63,9 @@ xload_c2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_cmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* TOP-LEVEL WIRE LOADS
+{wire_loads()}
+
 * PUMP, UP ALONE FIRST
 {switch_levels(True, False, vdd)}
 xcp vdd 0 up upb dn dnb vcp ib_cp fc_cp
@@ -82,6 +85,12 @@ wrdata pump_dn.txt i(vsense)
 .endc
 .end
 """
+
+
+def wire_loads():
+    nets = ["pd", *[f"code{bit}" for bit in range(6)], "up", "upb", "dn", "dnb",
+            "ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp", "ib_cp"]
+    return "\n".join(fcbench.wire_load(net) for net in nets)
 
 
 def figures(vctrl, current_up, current_down):

@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import fcbench  # noqa: E402
 import fcloop  # noqa: E402
 import clamp  # noqa: E402
+import div  # noqa: E402
 import fcmeas  # noqa: E402
 import pfdcp  # noqa: E402
 import pll  # noqa: E402
@@ -674,3 +675,130 @@ def test_a_short_or_falling_ramp_fails(tmp_path, stop):
     write_ramp(tmp_path / "up.txt", times, vctrl, np.full(times.size, 250e-6))
     with pytest.raises(fcmeas.MeasureError):
         pll.ramp_currents(str(tmp_path / "up.txt"), np.linspace(0.3, 1.45, 93))
+
+
+# DIVIDER DRIVE
+
+VCO_TEXT = """.subckt fc_vco vdd vss tankp tankn
+xmn tankp tankn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15
+cw_tankp tankp vss 19.4f ; route
+cw_tankn tankn vss 21.3f
+.ends
+"""
+
+
+class FakeCorner:
+    name = "tt"
+    vdd = 1.8
+
+    def includes(self, top=None):
+        return ".include header.spice\n.include cells.spice"
+
+
+def test_tank_wire_load_from_the_oscillator(tmp_path):
+    path = tmp_path / "fc_vco.spice"
+    path.write_text(VCO_TEXT)
+    assert div.vco_wire_load("tankp", "ckp", str(path)) == "cw_ckp ckp 0 19.4f"
+    assert div.vco_wire_load("tankn", "ckn", str(path)) == "cw_ckn ckn 0 21.3f"
+
+
+def test_tank_wire_load_of_the_real_oscillator():
+    assert div.vco_wire_load("tankp", "ckp").startswith("cw_ckp ckp 0 ")
+    assert div.vco_wire_load("tankn", "ckn").startswith("cw_ckn ckn 0 ")
+
+
+@pytest.mark.parametrize("text", [VCO_TEXT.replace("cw_tankn", "cx_tankn"),
+                                  VCO_TEXT.replace("21.3f", "wide"),
+                                  VCO_TEXT.replace("fc_vco", "fc_osc")])
+def test_garbled_tank_wire_load_fails(tmp_path, text):
+    path = tmp_path / "fc_vco.spice"
+    path.write_text(text)
+    with pytest.raises(fcmeas.MeasureError):
+        div.vco_wire_load("tankn", "ckn", str(path))
+
+
+def test_missing_oscillator_schematic_fails(tmp_path):
+    with pytest.raises(fcmeas.MeasureError):
+        div.vco_wire_load("tankp", "ckp", str(tmp_path / "none.spice"))
+
+
+def tank_wave(peaks, common=0.9, freq=4.0e9, stop=12e-9, step=1e-12):
+    """A differential tank whose peak moves linearly from peaks[0] to peaks[1]."""
+    time = np.arange(0.0, stop, step)
+    peak = np.interp(time, [0.0, stop], peaks)
+    half = 0.5 * peak * np.sin(2 * np.pi * freq * time)
+    return {"time": time, "tankp": common + half, "tankn": common - half,
+            "core": np.full(time.size, -5e-3)}
+
+
+def test_settled_swing_is_the_peak_differential():
+    freq, swing, common = div.settled_swing(tank_wave((1.2, 1.2), 0.93), 8e-9, 12e-9, 1.8, "t")
+    assert freq == pytest.approx(4.0e9, rel=1e-4)
+    assert swing == pytest.approx(1.2, rel=2e-3)
+    assert common == pytest.approx(0.93, abs=1e-3)
+
+
+@pytest.mark.parametrize("peaks", [(1.21, 1.20), (1.20, 1.21)])
+def test_settled_swing_keeps_the_least_cycle(peaks):
+    _, swing, _ = div.settled_swing(tank_wave(peaks), 8e-9, 12e-9, 1.8, "t")
+    ends = np.interp([8e-9, 12e-9], [0.0, 12e-9], peaks)
+    assert swing == pytest.approx(ends.min(), abs=1e-3)
+
+
+def test_settled_swing_of_a_dead_tank_fails():
+    with pytest.raises(fcmeas.MeasureError):
+        div.settled_swing(tank_wave((0.05, 0.05)), 8e-9, 12e-9, 1.8, "t")
+
+
+def test_drive_point_takes_the_smaller_tank_in_either_order():
+    tanks = {0: (4.27e9, 1.70, 0.93), 15: (3.68e9, 1.54, 0.92)}
+    assert div.drive_point(tanks) == (1.54, 0.92, 1.70)
+    tanks = {0: (4.27e9, 1.40, 0.93), 15: (3.68e9, 1.54, 0.92)}
+    assert div.drive_point(tanks) == (1.40, 0.93, 1.54)
+    with pytest.raises(fcmeas.MeasureError):
+        div.drive_point({})
+
+
+def test_sweep_starts_at_the_tank_ends():
+    swings = div.sweep_swings(1.17, 1.83)
+    assert swings[:2] == [1.83, 1.17]
+    assert swings[2:] == sorted(div.SWEEP, reverse=True)
+    assert div.sweep_swings(0.8, 0.8) == sorted(div.SWEEP, reverse=True)
+    with pytest.raises(fcmeas.MeasureError):
+        div.sweep_swings(1.83, 1.17)
+
+
+def test_chain_deck_drives_at_the_given_swing_with_the_wire_loads():
+    deck = div.chain_deck(FakeCorner(), 4.0e9, "chain.txt", 1.54, 0.917)
+    assert "vsrcp srcp 0 sin(0.9170 0.77 4.000000e+09" in deck
+    assert "vsrcn srcn 0 sin(0.9170 -0.77 4.000000e+09" in deck
+    assert div.vco_wire_load("tankp", "ckp") in deck.splitlines()
+    assert div.vco_wire_load("tankn", "ckn") in deck.splitlines()
+    for net, node in (("div_rst", "rst"), ("ib_div1", "ib_div1"), ("ib_c2c", "ib_c2c"),
+                      ("fb", "fb"), ("tap250", "tap250"), ("div2n", "div2n")):
+        assert fcbench.wire_load(net, node) in deck.splitlines()
+    assert "sin({vdd/2} 0.4 " in div.chain_deck(FakeCorner(), 4.0e9, "chain.txt")
+
+
+# WIRE LOADS OF THE BLOCK BENCHES
+
+def test_clamp_loads_every_driven_net_and_leaves_vctrl_to_the_oscillator():
+    lines = clamp.wire_loads().splitlines()
+    for net, node in (("pfd_en", "en"), ("clamp", "clamp"), ("ref", "ref"), ("fb", "fb"),
+                      ("upb", "upb"), ("dn", "dn"), ("ib_cp", "ib_cp"), ("code0", "code0")):
+        assert fcbench.wire_load(net, node) in lines
+    assert not any(line.split()[1] == "vctrl" for line in lines)
+
+
+def test_taucal_loads_every_driven_net():
+    lines = taucal.wire_loads().splitlines()
+    for net, node in (("cal_en", "en"), ("charge", "charge"), ("discharge", "discharge"),
+                      ("sample", "sample"), ("latch", "latch"), ("ib_cmp", "ib_cmp"),
+                      ("vhold", "vhold"), ("code5", "code5")):
+        assert fcbench.wire_load(net, node) in lines
+
+
+def test_pump_loads_every_driven_net():
+    lines = pump.wire_loads().splitlines()
+    for net in ("up", "upb", "dn", "dnb", "ib_cp", "pd", "code3"):
+        assert fcbench.wire_load(net) in lines
