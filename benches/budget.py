@@ -85,6 +85,17 @@ DIV_PINS = ("srcp", "srcn", "rst_src", "xdiv1.mp", "xdiv1.mn", "xdiv2.mp", "xdiv
             "xtspc.xa", "xtspc.xb", "xtspc.xc")
 CML_STAGES = 2
 
+# OUTPUT BUFFER
+# The outp path from the tank's rising edge: the CML stage's output that chain p takes, the
+# self-biased inverter, the stage the keepers pull, and the output stage.
+OUTBUF_STAGES = [
+    ("xbuf.cmln", "fall", "tankp", ("tankn",)),
+    ("xbuf.s1_p", "rise", "xbuf.in_p", ()),
+    ("xbuf.s2_p", "fall", "xbuf.s1_p", ("xbuf.s2_n",)),
+    ("outp", "rise", "xbuf.s2_p", ()),
+]
+OUTBUF_PINS = ("tankp", "tankn")
+
 
 # DECK PIECES
 
@@ -97,6 +108,39 @@ def noise_lines(output, source, sweep, name):
     return (f"noise v({output}) {source} dec {points} {start:g} {stop:g}\n"
             f"setplot previous\n"
             f"wrdata {name}.txt onoise_spectrum")
+
+
+def loads(*nets):
+    """fc_pll's wire load of each net, given as a name or as (net, node in the deck)."""
+    lines = []
+    for net in nets:
+        net, node = (net, net) if isinstance(net, str) else net
+        lines.append(fcbench.wire_load(net, node))
+    return "\n".join(lines)
+
+
+CODE_NETS = tuple(f"code{bit}" for bit in range(6))
+PUMP_NETS = ("up", "upb", "dn", "dnb")
+BAND_NETS = tuple(f"band{bit}" for bit in range(4))
+
+
+def tank_loads(nodes=("ckp", "ckn")):
+    """fc_vco's own wire loads of tankp and tankn, put on the nodes that stand for the tank."""
+    path = os.path.join(fcbench.SCHEMATICS, "fc_vco.spice")
+    if not os.path.exists(path):
+        raise fcmeas.MeasureError(f"missing {path}")
+    with open(path) as handle:
+        body = fcbench.element_lines(handle.read()).get("fc_vco")
+    if body is None:
+        raise fcmeas.MeasureError(f"{path} holds no fc_vco")
+    found = {words[1]: words[3] for words in (line.split() for line in body)
+             if words[0].startswith("cw_")}
+    lines = []
+    for net, node in zip(("tankp", "tankn"), nodes):
+        if net not in found:
+            raise fcmeas.MeasureError(f"fc_vco has no wire load on {net}")
+        lines.append(f"cw_{node} {node} 0 {found[net]}")
+    return "\n".join(lines)
 
 
 def read_noise(folder, name):
@@ -135,7 +179,12 @@ def lock_point(corner, vmid):
     freqs = [stairs[point][0] for point in points]
     vlock = fcloop.lock_point(points, freqs, F_OUT)
     kvco = fcloop.slope_at(points, freqs, vlock)
-    return {"band": band, "vlock": vlock, "kvco": kvco, "searched": sorted(runs)}
+
+    # The staircase gives the peak-to-peak differential swing, and the divider's drive is
+    # given as its peak.
+    swing = 0.5 * float(np.interp(vlock, points, [stairs[point][2] for point in points]))
+    return {"band": band, "vlock": vlock, "kvco": kvco, "swing": swing,
+            "searched": sorted(runs)}
 
 
 # PUMP
@@ -158,6 +207,9 @@ vdn dn 0 {vdd}
 vdnb dnb 0 0
 * Reads the current through vsense as a voltage for .noise, 1 V/A.
 hsense iout 0 vsense 1
+
+* TOP-LEVEL WIRE LOADS
+{loads("pd", "ib_cp", *PUMP_NETS, *CODE_NETS)}
 
 * .noise needs the Sparse solver; the sign-off header asks for KLU.
 .options sparse
@@ -188,6 +240,9 @@ vup up 0 {vdd}
 vupb upb 0 0
 vdn dn 0 0
 vdnb dnb 0 {vdd}
+
+* TOP-LEVEL WIRE LOADS
+{loads("pd", "ib_cp", *PUMP_NETS, *CODE_NETS)}
 
 .control
 set num_threads=1
@@ -231,10 +286,12 @@ def pfd_stage_base(corner, code, vlock):
 xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
 vhold_vctrl vctrl 0 {vlock:.5f}
-cw_fb fb 0 25f
 {fcbench.level("en", True, vdd)}
 rref_src ref_src ref {pll.CLOCK_OHMS}
-rfb_src fb_src fb {pll.CLOCK_OHMS}"""
+rfb_src fb_src fb {pll.CLOCK_OHMS}
+
+* TOP-LEVEL WIRE LOADS
+{loads("ref", "fb", ("pfd_en", "en"), "pd", *vco.BIAS_NETS, *PUMP_NETS, *CODE_NETS)}"""
 
 
 def pfd_deck(corner, code, vlock, nodes):
@@ -253,6 +310,11 @@ vref_src ref_src 0 {clock}
 rref_src ref_src ref {pll.CLOCK_OHMS}
 vfb_src fb_src 0 {clock}
 rfb_src fb_src fb {pll.CLOCK_OHMS}
+
+* TOP-LEVEL WIRE LOADS
+* pfdcp's own piece already loads vctrl and fb.
+{loads("ref", ("pfd_en", "en"), "pd", "clamp", *vco.BIAS_NETS, *PUMP_NETS, *CODE_NETS,
+       *BAND_NETS)}
 
 .ic v(vctrl)={vlock:.5f} v(xvco.vtune)={vlock:.5f} v(xlpf.nz)=0
 .options {pll.SPUR_OPTIONS}
@@ -293,7 +355,9 @@ def divider_base(corner, cml=True):
     cml_lines = f"""xdiv1 vdd 0 ckp ckn div2p div2n ib_div1 fc_cml_div2
 xdiv2 vdd 0 div2p div2n div4p div4n ib_div2 fc_cml_div2
 rsrcp srcp ckp {div.SOURCE_OHMS}
-rsrcn srcn ckn {div.SOURCE_OHMS}""" if cml else ""
+rsrcn srcn ckn {div.SOURCE_OHMS}
+{tank_loads()}
+{loads("div2p", "div2n")}""" if cml else ""
     return f"""vdd vdd 0 {vdd}
 {div.bias_block(corner, "vdd")}
 
@@ -304,14 +368,13 @@ xtspc vdd 0 div4 rst fb tap250 fc_tspc_div8
 rrst_src rst_src rst 1k
 
 * LOADS
-cw_div4 div4 0 5f
-cw_fb fb 0 25f
-cw_tap250 tap250 0 10f
+{loads("div4p", "div4n", "div4", "fb", "tap250", ("div_rst", "rst"), "pd", *vco.BIAS_NETS,
+       *CODE_NETS)}
 {div.inverter_load("pfd", "fb", "vdd")}
 {div.inverter_load("logic", "tap250", "vdd")}"""
 
 
-def divider_deck(corner, nodes):
+def divider_deck(corner, nodes, swing):
     vdd = corner.vdd
     return f"""divider chain edges at {F_OUT / 1e9:g} GHz, corner {corner.name}
 {corner.includes()}
@@ -319,9 +382,10 @@ def divider_deck(corner, nodes):
 {divider_base(corner)}
 
 * TANK AND RESET
-* A sine through the source resistance stands for the tank, at the low end of its swing.
-vsrcp srcp 0 sin({vdd / 2:g} {div.SWING / 2:g} {F_OUT:.6e} 0 0 0)
-vsrcn srcn 0 sin({vdd / 2:g} {-div.SWING / 2:g} {F_OUT:.6e} 0 0 0)
+* A sine through the source resistance stands for the tank, at the peak differential swing
+* of the oscillator at the lock point.
+vsrcp srcp 0 sin({vdd / 2:g} {swing / 2:.5f} {F_OUT:.6e} 0 0 0)
+vsrcn srcn 0 sin({vdd / 2:g} {-swing / 2:.5f} {F_OUT:.6e} 0 0 0)
 vrst_src rst_src 0 pwl(0 {vdd} {div.RESET_RELEASE:.4e} {vdd} {div.RESET_RELEASE + 50e-12:.4e} 0)
 
 .options method=trap
@@ -334,10 +398,11 @@ wrdata divider_edges.txt {" ".join(f"v({node})" for node in nodes)}
 """
 
 
-def divider_edges(corner):
+def divider_edges(corner, swing):
     nodes = path_nodes({"divider": DIV_STAGES}, DIV_PINS)
     nodes += [node for node in ("fb",) if node not in nodes]
-    fcmeas.run_ngspice(divider_deck(corner, nodes), corner.folder, "divider_edges", minutes=5)
+    fcmeas.run_ngspice(divider_deck(corner, nodes, swing), corner.folder, "divider_edges",
+                       minutes=5)
     return fcmeas.read_wrdata(os.path.join(corner.folder, "divider_edges.txt"), nodes)
 
 
@@ -432,7 +497,7 @@ def continuous(out, level, swing, name):
                                   f"so the stage has no switching point to hold")
 
 
-def stage_jitter(corner, title, base, stage, name):
+def stage_jitter(corner, title, base, stage, name, rate=F_REF):
     log = fcmeas.run_ngspice(stage_deck(corner, title, base, stage, name), corner.folder, name,
                              minutes=2)
     pll.echoed(log, "stage", ["input"])
@@ -440,13 +505,14 @@ def stage_jitter(corner, title, base, stage, name):
     continuous(ramp["out"], stage["level"], stage["swing"], name)
     freq, density = read_noise(corner.folder, name)
     sigma = fcbudget.edge_jitter(freq, density, stage["slope"], EDGE_NOISE[0], EDGE_NOISE[1])
-    return sigma, fcbudget.aliased(freq, density, F_REF, OFFSETS) / stage["slope"] ** 2
+    return sigma, fcbudget.aliased(freq, density, rate, OFFSETS) / stage["slope"] ** 2
 
 
-def path_jitter(pool, corner, title, decks, label):
-    """rms jitter and edge-time PSD of each stage, from a list of (base netlist, stage)."""
+def path_jitter(pool, corner, title, decks, label, rate=F_REF):
+    """rms jitter and edge-time PSD of each stage, from a list of (base netlist, stage), the
+    edge read once every 1/rate."""
     jobs = {f"{label}_{index}": pool.submit(stage_jitter, corner, title, base, stage,
-                                            f"edge_{label}_{index}")
+                                            f"edge_{label}_{index}", rate)
             for index, (base, stage) in enumerate(decks)}
     return {name: job.result() for name, job in jobs.items()}
 
@@ -461,6 +527,33 @@ def without_cml(stage, wave):
             held.setdefault(node, float(np.interp(stage["time"], wave["time"], wave[node])))
     stage["held"] = held
     return stage
+
+
+# OUTPUT BUFFER EDGES
+
+def outbuf_base(corner):
+    """The buffer alone on its bias, loaded as at the pins; the tank nodes are left to the
+    stage decks' held sources."""
+    vdd = corner.vdd
+    return f"""vdd vdd 0 {vdd}
+{pll.bias(corner, vco.TRIM_CODE, [net for net in vco.BIAS_NETS if net != "ib_buf"])}
+xbuf vdd 0 tankp tankn pd outp outn ib_buf fc_outbuf
+cload_p outp 0 {vco.OUTBUF_LOAD:g}
+cload_n outn 0 {vco.OUTBUF_LOAD:g}
+
+* TOP-LEVEL WIRE LOADS
+{loads("outp", "outn", "pd", *vco.BIAS_NETS, *CODE_NETS)}"""
+
+
+def outbuf_edges(corner, band, vlock):
+    """Switching instants of the outp path from bench vco's output-clock deck at the lock
+    point, walking back from the last rising edge of outp."""
+    nodes = path_nodes({"outbuf": OUTBUF_STAGES}, OUTBUF_PINS)
+    wave, _ = vco.outbuf_run(corner, band, vlock, nodes, "outbuf_edges")
+    rises = fcmeas.crossings(wave["time"], wave["outp"], corner.vdd / 2, "rise")
+    if rises.size == 0:
+        raise fcmeas.MeasureError("outbuf: no rising edge on outp")
+    return stage_instants(wave, OUTBUF_STAGES, rises[-1] + 1e-12, corner.vdd, OUTBUF_PINS)
 
 
 # OSCILLATOR
@@ -526,12 +619,13 @@ def main():
         lock_job = pool.submit(lock_point, corner, parts["vmid"])
         r_table = string_job.result()
         replica_job = pool.submit(pll.replica_taus, corner, r_table)
-        divider_job = pool.submit(divider_edges, corner)
         taus, _ = replica_job.result()
         charge_time = pll.replica_timing()[1]
         code = fcloop.sar_code(taus, vdd, vdd, comparator_job.result(), charge_time)
         lock = lock_job.result()
         band, vlock, kvco = lock["band"], lock["vlock"], lock["kvco"]
+        divider_job = pool.submit(divider_edges, corner, lock["swing"])
+        outbuf_job = pool.submit(outbuf_edges, corner, band, vlock)
 
         # SOURCES
         oscillator_job = pool.submit(oscillator_noise, corner, band, vlock)
@@ -557,6 +651,9 @@ def main():
         decks += [(divider_base(corner, cml=False), without_cml(stage, div_wave))
                   for stage in instants[CML_STAGES:]]
         div_edges_noise = path_jitter(pool, corner, div_title, decks, "div")
+        outbuf_title = f"output buffer stage at its switching point, corner {corner.name}"
+        decks = [(outbuf_base(corner), stage) for stage in outbuf_job.result()]
+        outbuf_edges_noise = path_jitter(pool, corner, outbuf_title, decks, "outbuf", F_OUT)
         icp = pump_job.result()
         noise_freq, pump_density = pump_noise_job.result()
         oscillator = oscillator_job.result()
@@ -579,9 +676,15 @@ def main():
     for name, stages in (("pfd", pfd_edges_noise), ("divider", div_edges_noise)):
         time_psd = sum(psd for _, psd in stages.values())
         shares[name] = fcbudget.sphi_from_edge_psd(time_psd, F_REF) * reference
-    sigmas = {name: sigma for name, (sigma, _) in {**pfd_edges_noise, **div_edges_noise}.items()}
+
+    # The buffer follows the loop's output, so its edge noise reaches the pins unfiltered.
+    shares["outbuf"] = fcbudget.unfiltered_edge_share(
+        [psd for _, psd in outbuf_edges_noise.values()], F_OUT)
+    sigmas = {name: sigma for name, (sigma, _) in {**pfd_edges_noise, **div_edges_noise,
+                                                   **outbuf_edges_noise}.items()}
     sigma_pfd = fcbudget.combined([sigma for sigma, _ in pfd_edges_noise.values()])
     sigma_div = fcbudget.combined([sigma for sigma, _ in div_edges_noise.values()])
+    sigma_outbuf = fcbudget.combined([sigma for sigma, _ in outbuf_edges_noise.values()])
     total = sum(shares.values())
 
     rj = {name: fcbudget.rms_jitter(fcbudget.integrate(OFFSETS, sphi, *BAND), F_OUT)
@@ -618,6 +721,8 @@ def main():
     print(f"pm_deg = {margin:.2f}")
     print(f"pfd_edge_fs = {sigma_pfd * 1e15:.2f}")
     print(f"divider_edge_fs = {sigma_div * 1e15:.2f}")
+    print(f"outbuf_edge_fs = {sigma_outbuf * 1e15:.2f}")
+    print(f"divider_drive_v = {lock['swing']:.3f}")
     for name, value in sigmas.items():
         print(f"edge_{name}_fs = {value * 1e15:.2f}")
     print(f"vco_f0_ghz = {oscillator['f0_hz'] / 1e9:.4f}")

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, "tools")
 import fcbench  # noqa: E402
+import fcclock  # noqa: E402
 import fcloop  # noqa: E402
 import fcmeas  # noqa: E402
 
@@ -24,6 +25,14 @@ FREQUENCY_DRIFT = 0.5e6       # Hz, largest change between the two halves of the
 MIN_SWING = 0.2               # V, differential swing below which the tank counts as stopped
 MIN_EDGES = 6
 JOBS = fcbench.jobs(3)
+
+# OUTPUT CLOCK AT THE LOCK POINT
+OUTBUF_TMAX = 1e-12           # 20-80 % edges of 15 to 40 ps get 15 or more steps
+OUTBUF_SETTLE = 8e-9
+OUTBUF_STOP = 10e-9           # 8 cycles counted
+OUTBUF_LOAD = 20e-15          # the converter's clock input
+OUTBUF_DUTY_DRIFT = 0.5       # % points between the two halves of the count
+OUTBUF_NODES = ("tankp", "tankn", "outp", "outn")
 
 # STAIRCASE
 STEP_SETTLE = 3e-9
@@ -58,6 +67,9 @@ class NoStart(fcmeas.MeasureError):
 
 # DECKS
 
+BIAS_NETS = ("ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp", "ib_cp")
+
+
 def oscillator(corner, band):
     vdd = corner.vdd
     return f"""* SUPPLIES
@@ -86,8 +98,16 @@ ikick tankn tankp pulse(0 1m 20p 20p 20p 100p 1)
 xdiv1 vdd 0 tankp tankn div2p div2n ib_div1 fc_cml_div2
 xdiv2 vdd 0 div2p div2n div4p div4n ib_div2 fc_cml_div2
 xbuf vdd 0 tankp tankn pd outp outn ib_buf fc_outbuf
-cload_p outp 0 20f
-cload_n outn 0 20f"""
+cload_p outp 0 {OUTBUF_LOAD:g}
+cload_n outn 0 {OUTBUF_LOAD:g}
+
+* TOP-LEVEL WIRE LOADS
+{top_loads(BIAS_NETS + ("pd", "div2p", "div2n", "div4p", "div4n", "outp", "outn")
+           + tuple(f"band{bit}" for bit in range(4)) + tuple(f"code{bit}" for bit in range(6)))}"""
+
+
+def top_loads(nets):
+    return "\n".join(fcbench.wire_load(net) for net in nets)
 
 
 def deck(corner, band, vctrl, name, temp, stop):
@@ -105,6 +125,25 @@ vctrl vctrl 0 {vctrl:g}
 set num_threads=1
 tran 1p {stop:.4e} 0 {TMAX:.4e}
 wrdata {name}.txt v(tankp) v(tankn) i(vcore)
+.endc
+.end
+"""
+
+
+def outbuf_deck(corner, band, vctrl, name, nodes):
+    probes = " ".join(f"v({node})" for node in nodes)
+    return f"""vco output clock, band {band} vctrl {vctrl:g}, corner {corner.name}
+{corner.includes()}
+.temp {corner.temp:g}
+.options method=trap
+
+{oscillator(corner, band)}
+vctrl vctrl 0 {vctrl:g}
+
+.control
+set num_threads=1
+tran 1p {OUTBUF_STOP:.4e} 0 {OUTBUF_TMAX:.4e}
+wrdata {name}.txt {probes} i(vcore)
 .endc
 .end
 """
@@ -157,6 +196,7 @@ xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_b
 + ib_cmp ib_cp fc_bias
 xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 cw_vctrl vctrl 0 20f
+{top_loads(("pd", "clamp") + tuple(f"code{bit}" for bit in range(6)))}
 
 .control
 set num_threads=1
@@ -189,6 +229,7 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 xr vdd top 0 0 {fcbench.bus_nodes("code", 6)} fc_rtrim
 vtest top 0 {TEST_VOLTS}
+{top_loads(("pd", "ib_cp", "up", "upb", "dn", "dnb") + tuple(f"code{bit}" for bit in range(6)))}
 
 .control
 set num_threads=1
@@ -270,6 +311,39 @@ def measure(corner, band, vctrl, temp=None):
         settle, stop = DRIFT_SETTLE, DRIFT_STOP
     wave = run_at(corner, deck(corner, band, vctrl, name, temp, stop), name, temp)
     return settled_tone(wave, settle, stop, corner.vdd, name)
+
+
+def outbuf_run(corner, band, vctrl, nodes=OUTBUF_NODES, name="vco_outbuf"):
+    """The oscillator at one band and vctrl with a fine time step for the output clock; the
+    waveform of nodes and the settled tank's tone."""
+    nodes = tuple(nodes)
+    if not {"tankp", "tankn"} <= set(nodes):
+        raise fcmeas.MeasureError(f"{name}: the tank nodes must be among the probes")
+    log = fcmeas.run_ngspice(outbuf_deck(corner, band, vctrl, name, nodes), corner.folder, name)
+    simulated = simulated_temperature(log, name)
+    if abs(simulated - corner.temp) > 1e-6:
+        raise fcmeas.MeasureError(f"{name}: ran at {simulated:g} C instead of {corner.temp:g} C")
+    wave = fcmeas.read_wrdata(os.path.join(corner.folder, name + ".txt"), [*nodes, "core"])
+    step = np.diff(wave["time"][wave["time"] >= OUTBUF_SETTLE]).max()
+    if step > OUTBUF_TMAX * 1.001:
+        raise fcmeas.MeasureError(f"{name}: time step {step:.3g} s over the count")
+    tone = settled_tone(wave, OUTBUF_SETTLE, OUTBUF_STOP, corner.vdd, name)
+    return wave, tone
+
+
+def outbuf_figures(wave, vdd):
+    """Duty, slowest edge and skew of outp and outn over the count. The two halves of the count
+    must agree on the duty, or the buffer's self-bias is still moving."""
+    figures = fcclock.measure(wave, vdd, OUTBUF_SETTLE, OUTBUF_STOP)
+    middle = 0.5 * (OUTBUF_SETTLE + OUTBUF_STOP)
+    first = fcclock.measure(wave, vdd, OUTBUF_SETTLE, middle)
+    second = fcclock.measure(wave, vdd, middle, OUTBUF_STOP)
+    for name in ("outp", "outn"):
+        drift = second[f"duty_{name}"] - first[f"duty_{name}"]
+        if abs(drift) > OUTBUF_DUTY_DRIFT:
+            raise fcmeas.MeasureError(f"outbuf: duty of {name} still moving by {drift:.2f} % "
+                                      f"at {OUTBUF_SETTLE:g} s")
+    return figures
 
 
 # STAIRCASE SWEEPS
@@ -606,6 +680,7 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         drift_band, holds, drift_vmid = temperature_drift(corner, table, vmid, pool)
+        outbuf_job = pool.submit(outbuf_run, corner, drift_band, holds[corner.temp][0])
         steep = steep_bands(table, vmid)
         ends = {}
         for band in steep:
@@ -613,6 +688,7 @@ def main():
                 ends[band] = drift_vmid if len(drift_vmid) == len(holds) else None
             else:
                 ends[band] = band_ends(corner, band, vmid, pool)
+        outbuf_wave, outbuf_tone = outbuf_job.result()
     lock, cold, hot = holds[corner.temp], holds[TEMP_ENDS[0]], holds[TEMP_ENDS[1]]
 
     # A band that does not start at a temperature end has no drift, so it gets no margin and
@@ -665,6 +741,18 @@ def main():
         print(f"drift_vctrl_v = {drift:.4f}")
         print(f"drift_in_reach = {int(in_reach)}")
         print(f"tempco_mhz_per_c = {tempco / 1e6:.3f}")
+
+    # OUTPUT CLOCK
+    outbuf = outbuf_figures(outbuf_wave, corner.vdd)
+    print(f"outbuf_freq_ghz = {outbuf_tone[0] / 1e9:.4f}")
+    print(f"outbuf_duty_outp_pct = {outbuf['duty_outp']:.2f}")
+    print(f"outbuf_duty_outn_pct = {outbuf['duty_outn']:.2f}")
+    print(f"outbuf_duty_pct = {outbuf['duty']:.2f}")
+    for name in ("outp", "outn"):
+        print(f"outbuf_rise_{name}_ps = {outbuf[f'rise_{name}'] * 1e12:.2f}")
+        print(f"outbuf_fall_{name}_ps = {outbuf[f'fall_{name}'] * 1e12:.2f}")
+    print(f"outbuf_edge_ps = {outbuf['edge'] * 1e12:.2f}")
+    print(f"outbuf_skew_ps = {outbuf['skew'] * 1e12:+.2f}")
     print(f"wall_s = {time.time() - started:.0f}")
 
 

@@ -226,3 +226,38 @@ def test_ramp_through_the_switching_level_is_continuous():
 def test_latch_flip_or_no_crossing_fails(out):
     with pytest.raises(fcmeas.MeasureError):
         budget.continuous(out, 0.9, 1.8, "latch")
+
+
+# OUTPUT BUFFER SHARE
+
+def test_buffer_edge_noise_gives_its_jitter_unfiltered():
+    # 1e-12 V^2/Hz below half the output rate, over slopes of 1e10 and 2e10 V/s: each stage's
+    # edge noise over 10 kHz-40 MHz is sqrt(1e-12 * (4e7 - 1e4)) / slope, 0.6324 and 0.3162 ps.
+    freq = np.geomspace(1e3, 1e9, 120)
+    density = np.full(freq.size, 1e-12)
+    grid = np.geomspace(1e4, 4e7, 40)
+    psds = [fcbudget.aliased(freq, density, F_OUT, grid) / slope ** 2 for slope in (1e10, 2e10)]
+    sphi = fcbudget.unfiltered_edge_share(psds, F_OUT)
+    jitter = fcbudget.rms_jitter(fcbudget.integrate(grid, sphi, 1e4, 4e7), F_OUT)
+    single = math.sqrt(1e-12 * (4e7 - 1e4))
+    assert jitter == pytest.approx(math.hypot(single / 1e10, single / 2e10), rel=2e-3)
+    alone = fcbudget.rms_jitter(fcbudget.integrate(
+        grid, fcbudget.unfiltered_edge_share(psds[:1], F_OUT), 1e4, 4e7), F_OUT)
+    assert alone == pytest.approx(single / 1e10, rel=2e-3)
+
+
+def test_buffer_white_noise_above_half_the_rate_folds_in():
+    # White noise up to 1.5 times the rate folds three times into the band
+    freq = np.geomspace(1e3, 1.5 * F_OUT, 200)
+    grid = np.geomspace(1e4, 4e7, 40)
+    psd = fcbudget.aliased(freq, np.full(freq.size, 1e-12), F_OUT, grid)
+    assert psd == pytest.approx(np.full(grid.size, 3e-12), rel=1e-6)
+
+
+def test_buffer_share_refuses_bad_input():
+    with pytest.raises(fcmeas.MeasureError):
+        fcbudget.unfiltered_edge_share([], F_OUT)
+    with pytest.raises(fcmeas.MeasureError):
+        fcbudget.unfiltered_edge_share([np.ones(3), np.ones(4)], F_OUT)
+    with pytest.raises(fcmeas.MeasureError):
+        fcbudget.unfiltered_edge_share([np.array([1.0, np.nan])], F_OUT)

@@ -156,6 +156,17 @@ def sphi_from_edge_psd(time_psd, carrier):
     return (2 * math.pi * carrier) ** 2 * np.asarray(time_psd, dtype=float)
 
 
+def unfiltered_edge_share(time_psds, carrier):
+    """Phase PSD at carrier (rad^2/Hz) of independent stages after the loop, such as the
+    output buffer, from each stage's edge-time PSD (s^2/Hz). No loop shaping applies."""
+    arrays = [np.asarray(psd, dtype=float) for psd in time_psds]
+    if not arrays or any(psd.shape != arrays[0].shape for psd in arrays) \
+            or not all(np.all(np.isfinite(psd)) and np.all(psd >= 0) for psd in arrays):
+        raise fcmeas.MeasureError("edge share: need one or more finite, non-negative PSDs "
+                                  "on one grid")
+    return sphi_from_edge_psd(sum(arrays), carrier)
+
+
 def thermal_voltage(resistance, temp_c):
     """4kTR (V^2/Hz)."""
     _positive("resistance", resistance)
