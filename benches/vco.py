@@ -28,10 +28,12 @@ JOBS = fcbench.jobs(3)
 
 # OUTPUT CLOCK AT THE LOCK POINT
 OUTBUF_TMAX = 1e-12           # 20-80 % edges of 15 to 40 ps get 15 or more steps
-OUTBUF_SETTLE = 8e-9
-OUTBUF_STOP = 10e-9           # 8 cycles counted
+# The keepers start latched from the operating point, and at ss the buffer's duty still moves
+# by 0.1 % a cycle at 10 ns, so the count starts later than the tank's.
+OUTBUF_SETTLE = 16e-9
+OUTBUF_STOP = 18e-9           # 8 cycles counted
 OUTBUF_LOAD = 20e-15          # the converter's clock input
-OUTBUF_DUTY_DRIFT = 0.5       # % points between the two halves of the count
+OUTBUF_DUTY_DRIFT = 0.2       # % points between the two halves of the count
 OUTBUF_NODES = ("tankp", "tankn", "outp", "outn")
 
 # STAIRCASE
