@@ -453,6 +453,7 @@ The loop is the fitted model's at the corner, from the cheapest runs that set it
 | pump | .noise of the output current at the lock voltage with both switches on | folded by the switching window, input-referred by 2π/Icp | abs(N·H)² |
 | filter resistor | 4kTR at the code and the corner's temperature | in series with R | Cz/(Cz + C2), the filter's pole, Kvco/f, 1/(1 + G) |
 | PFD, dividers | .noise of each stage held at its switching point | edge-time noise over the slope, sampled once a reference period | abs(N·H)² |
+| output buffer | .noise of each stage of the outp chain held at its switching point | edge-time noise over the slope, read once an output cycle | none, it lies outside the loop |
 
 The pump's switches let its noise into vctrl for t_reset of every reference period. The
 window's harmonics fold the noise from around every multiple of 125 MHz, each weighted by
@@ -489,12 +490,15 @@ The results are in the README, from the clean-clone CI run.
 What the estimate leaves out or overstates:
 
 - A stage held at its switching point shows its whole small-signal gain, so its noise, and its
-  flicker most of all, is larger than during a real edge. The PFD's and the dividers' shares
-  are therefore upper bounds.
-- Supply, substrate and reference noise, the output buffer and the bias's noise into the PFD
-  and the dividers are not counted. The bias's noise into the pump and into the oscillator is.
-- The divider is driven by a 0.8 V sine, the low end of the tank's swing, and not by the
-  oscillator itself.
+  flicker most of all, is larger than during a real edge. The PFD's, the dividers' and the
+  output buffer's shares are therefore upper bounds.
+- The output buffer's share counts the outp chain alone, as if the converter read outp
+  single-ended, which overstates it for a differential clock input.
+- Supply, substrate and reference noise and the bias's noise into the PFD, the dividers and the
+  output buffer are not counted. The bias's noise into the pump and into the oscillator is.
+- The divider is driven by a sine at the peak differential swing that the bench's own
+  oscillator run shows at the lock point (1.64 V at tt, 1.47 V at ss, 1.80 V at ff), and not by
+  the oscillator itself.
 - The pump's window is taken as rectangular, t_reset wide.
 - The varactors' pull by the noise of their own control node (rtune, about -131 dBc/Hz at
   1 MHz) and the nfet_01v8 generators that the kit gives NaN thermal noise when fully on at ff
