@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import concurrent.futures
+import os
 import sys
 import typing
 
@@ -37,6 +38,11 @@ LOGIC_INPUT = "5f"                           # fc_ctrl's input on fb and on tap2
 # counted cycle still moves by about 0.13 fC with the first cycle's offset, so ref's first edge
 # follows the early fb edge, and delays are read on both.
 DELAY_STOP = FIRST_EDGE + PERIOD + 1.5e-9
+# Driver delays at tt (delay deck, nominal) place the first pair deck at mid vctrl. Its own
+# edges then give the delays of its corner and sample, and it runs again with them when it
+# lands further than PLACE_TOLERANCE from zero offset at the pins.
+GUESS_DELAYS = (2.477e-12, 484.81e-12, 466.39e-12)
+PLACE_TOLERANCE = 2e-12
 
 # TIME STEP
 # The tight truncation and relative tolerances let the step grow to 50 ps between edges while
@@ -46,7 +52,7 @@ TMAX = 50e-12
 TMAX_WAVEFORM = 5e-12
 SPICE_OPTIONS = "method=trap trtol=1 reltol=1e-4"
 
-COUNT_START = 5.5e-9                         # after the first edge pair settles, before fb falls
+COUNT_START = 4.0e-9                         # after the first edge pair settles, before fb falls
 STOP_MARGIN = 0.1e-9
 # Once settled, one cycle's net charge is within 0.005 fC of the next, so the offset search
 # counts one cycle and the charge error waveform two.
@@ -216,16 +222,24 @@ def driver_delays(corner, code=RESET_CODE):
     passes the result to clock_lines() or to static_offset()."""
     name = f"delays_c{code}"
     waveform = f"{corner.folder}/{name}.txt"
-    deck = charge_deck(corner, MID_VCTRL, 0.0, Delays(0.0, 0.0, 0.0), waveform, code=code,
-                       stop=DELAY_STOP)
+    placed = Delays(0.0, 0.0, 0.0)
+    deck = charge_deck(corner, MID_VCTRL, 0.0, placed, waveform, code=code, stop=DELAY_STOP)
     fcmeas.run_ngspice(deck, corner.folder, name)
+    return measured_delays(waveform, corner.vdd, placed)
+
+
+def measured_delays(waveform, vdd, placed):
+    """Driver delays from the pin edges of a run at zero offset whose sources were placed with
+    the delays placed."""
     wave = fcmeas.read_wrdata(waveform, WAVE_COLUMNS)
+    launches = {"ref": FIRST_EDGE - placed.ref, "fb": FIRST_EDGE - placed.fb}
     edges = {}
     for pin in ("ref", "fb"):
-        rising = fcmeas.crossings(wave["time"], wave[pin], corner.vdd / 2, "rise")
+        rising = fcmeas.crossings(wave["time"], wave[pin], vdd / 2, "rise")
         if rising.size != 2:
-            raise fcmeas.MeasureError(f"{name}: {rising.size} rising {pin} edges, two expected")
-        edges[pin] = rising - FIRST_EDGE - np.array([0.0, PERIOD])
+            raise fcmeas.MeasureError(f"{waveform}: {rising.size} rising {pin} edges, "
+                                      "two expected")
+        edges[pin] = rising - launches[pin] - np.array([0.0, PERIOD])
     return Delays(float(edges["ref"][1]), float(edges["fb"][1]), float(edges["fb"][0]))
 
 
@@ -261,10 +275,14 @@ def net_charge(corner, vctrl, offset_ps, code=RESET_CODE, delays=None):
     return charge_point(corner, vctrl, offset_ps * 1e-12, code, delays)[1]
 
 
+def pair_waveform(corner, vctrl, code):
+    return f"{corner.folder}/q_c{code}_{vctrl:g}".replace(".", "p") + ".txt"
+
+
 def offset_pair(corner, vctrl, code, delays):
     """Pin offsets (ps) and net charges (C) of the run at zero and of the run beside it."""
-    name = f"q_c{code}_{vctrl:g}".replace(".", "p")
-    waveform = f"{corner.folder}/{name}.txt"
+    waveform = pair_waveform(corner, vctrl, code)
+    name = os.path.basename(waveform)[:-len(".txt")]
     deck = charge_deck(corner, vctrl, 0.0, delays, waveform, code=code,
                        side=OFFSET_SPAN_PS * 1e-12)
     log = fcmeas.run_ngspice(deck, corner.folder, name)
@@ -274,13 +292,33 @@ def offset_pair(corner, vctrl, code, delays):
              figures["qside"] / OFFSET_CYCLES)]
 
 
-def lock_offset(corner, vctrl, pool=None, code=RESET_CODE, delays=None):
+def lock_offset(corner, vctrl, pool=None, code=RESET_CODE, delays=None, points=None):
     # Net charge bends where up and down swap as the longer pulse, near zero offset, and is
     # straight on either side. The run at zero picks the side, so both runs share one deck and
     # a caller's pool spreads vctrl points instead.
-    delays = delays or driver_delays(corner, code)
-    points = sorted(offset_pair(corner, vctrl, code, delays))
+    if points is None:
+        delays = delays or driver_delays(corner, code)
+        points = offset_pair(corner, vctrl, code, delays)
+    points = sorted(points)
     return fcmeas.zero_crossing([point[0] for point in points], [point[1] for point in points])
+
+
+def placed_pair(corner, code=RESET_CODE):
+    """Driver delays measured in the pair deck at mid vctrl, and that deck's two points."""
+    delays = Delays(*GUESS_DELAYS)
+    for attempt in range(2):
+        points = offset_pair(corner, MID_VCTRL, code, delays)
+        waveform = pair_waveform(corner, MID_VCTRL, code)
+        first = pin_offsets(waveform, WAVE_COLUMNS, corner.vdd, 0.0, COUNT_START)
+        if first.size != 1:
+            raise fcmeas.MeasureError(f"{waveform}: {first.size} ref edges before the "
+                                      "counted cycle")
+        landing = max(abs(points[0][0] * 1e-12), abs(float(first[0])))
+        delays = measured_delays(waveform, corner.vdd, delays)
+        if landing <= PLACE_TOLERANCE:
+            return delays, points
+    raise fcmeas.MeasureError(f"{waveform}: lands {landing * 1e12:.2f} ps from zero offset "
+                              "with its own measured delays")
 
 
 def static_offset(corner, code, vctrl, delays=None):
@@ -351,10 +389,12 @@ def matched_window(vctrl, mismatch):
 
 def main():
     corner = fcbench.Corner()
-    delays = driver_delays(corner)
+    delays, mid_points = placed_pair(corner)
     with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
-        offsets = list(pool.map(lambda point: lock_offset(corner, point, delays=delays),
-                                VCTRL_POINTS))
+        offsets = list(pool.map(
+            lambda point: lock_offset(corner, point, delays=delays,
+                                      points=mid_points if point == MID_VCTRL else None),
+            VCTRL_POINTS))
     for point, offset in zip(VCTRL_POINTS, offsets):
         label = f"{point:g}".replace(".", "p")
         print(f"spe_{label}v_ps = {offset:.3f}")

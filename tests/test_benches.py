@@ -526,6 +526,93 @@ def test_driver_delays_without_the_second_fb_edge_fail(monkeypatch, tmp_path):
         pfdcp.driver_delays(FolderCorner(tmp_path))
 
 
+def pin_edge_file(path, ref_centres, fb_centres, stop=pfdcp.DELAY_STOP):
+    time = np.arange(0.0, stop, 1e-12)
+    waves = []
+    for centres in (ref_centres, fb_centres):
+        value = np.zeros_like(time)
+        for centre in centres:
+            value = np.maximum(value, np.minimum(edge_ramp(time, centre - 20e-12, 40e-12, 1.8),
+                                                 edge_ramp(time, centre + 4e-9, 40e-12, 1.8,
+                                                           rising=False)))
+        waves.append(value)
+    columns = [column for wave in (*waves, np.zeros_like(time)) for column in (time, wave)]
+    np.savetxt(path, np.column_stack(columns))
+    return str(path)
+
+
+def placed_edges(placed, true, first_offset=0.0):
+    """Ref and fb pin edges of a run placed with delays placed in a circuit whose delays are
+    true, with the first pair first_offset apart."""
+    ref_launch = pfdcp.FIRST_EDGE - placed.ref
+    fb_launch = pfdcp.FIRST_EDGE - placed.fb
+    fb = [fb_launch + true.fb_first, fb_launch + pfdcp.PERIOD + true.fb]
+    ref = [fb[0] + first_offset, ref_launch + pfdcp.PERIOD + true.ref]
+    return ref, fb
+
+
+TRUE_DELAYS = pfdcp.Delays(3.5e-12, 470e-12, 452e-12)
+
+
+def test_measured_delays_of_a_placed_run(tmp_path):
+    placed = pfdcp.Delays(2.0e-12, 480e-12, 460e-12)
+    path = pin_edge_file(tmp_path / "pair.txt", *placed_edges(placed, TRUE_DELAYS))
+    delays = pfdcp.measured_delays(path, 1.8, placed)
+    assert delays.ref == pytest.approx(TRUE_DELAYS.ref, abs=0.01e-12)
+    assert delays.fb == pytest.approx(TRUE_DELAYS.fb, abs=0.01e-12)
+    assert delays.fb_first == pytest.approx(TRUE_DELAYS.fb_first, abs=0.01e-12)
+
+
+def test_measured_delays_without_a_second_ref_edge_fail(tmp_path):
+    ref, fb = placed_edges(TRUE_DELAYS, TRUE_DELAYS)
+    path = pin_edge_file(tmp_path / "pair.txt", ref[:1], fb)
+    with pytest.raises(fcmeas.MeasureError):
+        pfdcp.measured_delays(path, 1.8, TRUE_DELAYS)
+    with pytest.raises(fcmeas.MeasureError):
+        pfdcp.measured_delays(str(tmp_path / "absent.txt"), 1.8, TRUE_DELAYS)
+
+
+def fake_pair_run(true, calls, first_offset=0.0):
+    """Writes a mid vctrl pair deck's first waveform in place of ngspice and returns the
+    counted cycle's pin offset as the deck would."""
+    def pair(corner, vctrl, code, delays):
+        calls.append(delays)
+        ref, fb = placed_edges(delays, true, first_offset)
+        pin_edge_file(pfdcp.pair_waveform(corner, vctrl, code), ref, fb, stop=12.1e-9)
+        landing = (ref[1] - fb[1]) * 1e12
+        return [(landing, 1e-15), (landing + 60.0, -1e-14)]
+    return pair
+
+
+def test_placed_pair_keeps_a_run_that_lands_near_zero(monkeypatch, tmp_path):
+    calls = []
+    true = pfdcp.Delays(pfdcp.GUESS_DELAYS[0], pfdcp.GUESS_DELAYS[1] + 1.2e-12,
+                        pfdcp.GUESS_DELAYS[2] + 1.0e-12)
+    monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(true, calls))
+    delays, points = pfdcp.placed_pair(FolderCorner(tmp_path))
+    assert len(calls) == 1
+    assert delays.fb == pytest.approx(true.fb, abs=0.01e-12)
+    assert points[0][0] == pytest.approx(-1.2, abs=0.01)
+
+
+def test_placed_pair_runs_again_with_its_own_delays(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(TRUE_DELAYS, calls))
+    delays, points = pfdcp.placed_pair(FolderCorner(tmp_path))
+    assert len(calls) == 2
+    assert calls[1].fb == pytest.approx(TRUE_DELAYS.fb, abs=0.01e-12)
+    assert delays.ref == pytest.approx(TRUE_DELAYS.ref, abs=0.01e-12)
+    assert points[0][0] == pytest.approx(0.0, abs=0.01)
+
+
+def test_placed_pair_that_never_lands_fails(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(TRUE_DELAYS, calls, first_offset=5e-12))
+    with pytest.raises(fcmeas.MeasureError):
+        pfdcp.placed_pair(FolderCorner(tmp_path))
+    assert len(calls) == 2
+
+
 def two_cycle_wave(first_rise, second_rise, fall, vdd=1.8):
     time = np.arange(0.0, 24e-9, 1e-12)
     wave = {"time": time}
