@@ -38,9 +38,9 @@ LOGIC_INPUT = "5f"                           # fc_ctrl's input on fb and on tap2
 # counted cycle still moves by about 0.13 fC with the first cycle's offset, so ref's first edge
 # follows the early fb edge, and delays are read on both.
 DELAY_STOP = FIRST_EDGE + PERIOD + 1.5e-9
-# Driver delays at tt (delay deck, nominal) place the first pair deck at mid vctrl. Its own
-# edges then give the delays of its corner and sample, and it runs again with them when it
-# lands further than PLACE_TOLERANCE from zero offset at the pins.
+# The pair deck at mid vctrl is placed with the driver delays of tt nominal (driver_delays),
+# and its own edges then give the delays of its corner and sample for the other points. It runs
+# again with those when either edge pair lands further than PLACE_TOLERANCE from zero offset.
 GUESS_DELAYS = (2.477e-12, 484.81e-12, 466.39e-12)
 PLACE_TOLERANCE = 2e-12
 
@@ -306,7 +306,7 @@ def lock_offset(corner, vctrl, pool=None, code=RESET_CODE, delays=None, points=N
 def placed_pair(corner, code=RESET_CODE):
     """Driver delays measured in the pair deck at mid vctrl, and that deck's two points."""
     delays = Delays(*GUESS_DELAYS)
-    for attempt in range(2):
+    for _ in range(2):
         points = offset_pair(corner, MID_VCTRL, code, delays)
         waveform = pair_waveform(corner, MID_VCTRL, code)
         first = pin_offsets(waveform, WAVE_COLUMNS, corner.vdd, 0.0, COUNT_START)
