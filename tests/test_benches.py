@@ -547,7 +547,8 @@ def placed_edges(placed, true, first_offset=0.0):
     ref_launch = pfdcp.FIRST_EDGE - placed.ref
     fb_launch = pfdcp.FIRST_EDGE - placed.fb
     fb = [fb_launch + true.fb_first, fb_launch + pfdcp.PERIOD + true.fb]
-    ref = [fb[0] + first_offset, ref_launch + pfdcp.PERIOD + true.ref]
+    ref = [ref_launch + placed.fb_first - placed.fb + true.ref + first_offset,
+           ref_launch + pfdcp.PERIOD + true.ref]
     return ref, fb
 
 
@@ -572,7 +573,7 @@ def test_measured_delays_without_a_second_ref_edge_fail(tmp_path):
         pfdcp.measured_delays(str(tmp_path / "absent.txt"), 1.8, TRUE_DELAYS)
 
 
-def fake_pair_run(true, calls, first_offset=0.0):
+def fake_pair_run(true, calls, first_offset=0.0, side_ps=60.0):
     """Writes a mid vctrl pair deck's first waveform in place of ngspice and returns the
     counted cycle's pin offset as the deck would."""
     def pair(corner, vctrl, code, delays):
@@ -580,7 +581,7 @@ def fake_pair_run(true, calls, first_offset=0.0):
         ref, fb = placed_edges(delays, true, first_offset)
         pin_edge_file(pfdcp.pair_waveform(corner, vctrl, code), ref, fb, stop=12.1e-9)
         landing = (ref[1] - fb[1]) * 1e12
-        return [(landing, 1e-15), (landing + 60.0, -1e-14)]
+        return [(landing, 1e-15 * np.sign(side_ps)), (landing + side_ps, -1e-14 * np.sign(side_ps))]
     return pair
 
 
@@ -595,9 +596,21 @@ def test_placed_pair_keeps_a_run_that_lands_near_zero(monkeypatch, tmp_path):
     assert points[0][0] == pytest.approx(-1.2, abs=0.01)
 
 
+@pytest.mark.parametrize("late_ps, side_ps", [(5.3, -60.0), (-5.3, 60.0)])
+def test_placed_pair_keeps_a_far_run_on_one_side_of_the_bend(monkeypatch, tmp_path, late_ps,
+                                                             side_ps):
+    calls = []
+    true = pfdcp.Delays(pfdcp.GUESS_DELAYS[0], pfdcp.GUESS_DELAYS[1] + late_ps * 1e-12,
+                        pfdcp.GUESS_DELAYS[2] + late_ps * 1e-12)
+    monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(true, calls, side_ps=side_ps))
+    delays, points = pfdcp.placed_pair(FolderCorner(tmp_path))
+    assert len(calls) == 1
+    assert points[0][0] == pytest.approx(-late_ps, abs=0.01)
+
+
 def test_placed_pair_runs_again_with_its_own_delays(monkeypatch, tmp_path):
     calls = []
-    monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(TRUE_DELAYS, calls))
+    monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(TRUE_DELAYS, calls, side_ps=-60.0))
     delays, points = pfdcp.placed_pair(FolderCorner(tmp_path))
     assert len(calls) == 2
     assert calls[1].fb == pytest.approx(TRUE_DELAYS.fb, abs=0.01e-12)
