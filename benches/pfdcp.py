@@ -39,12 +39,12 @@ LOGIC_INPUT = "5f"                           # fc_ctrl's input on fb and on tap2
 # follows the early fb edge, and delays are read on both.
 DELAY_STOP = FIRST_EDGE + PERIOD + 1.5e-9
 # The pair deck at mid vctrl is placed with the driver delays of tt nominal (driver_delays),
-# and its own edges then give the delays of its corner and sample for the other points. Its
-# two points are kept when the run at zero lands within PLACE_TOLERANCE of zero offset, or when
-# both lie on one side of the bend at zero offset, at least PLACE_TOLERANCE from it, where the
-# charge is straight. Otherwise it runs again with the measured delays.
+# and its own edges then give the delays of its corner and sample for the other points. It runs
+# again with those when either edge pair lands further than PLACE_TOLERANCE from zero offset.
+# In mismatch samples at tt, a pair kept 5.3 ps from zero moved the zero by 0.58 ps, and one
+# kept 0.9 ps away moved it by 0.01 ps.
 GUESS_DELAYS = (2.477e-12, 484.81e-12, 466.39e-12)
-PLACE_TOLERANCE = 2e-12
+PLACE_TOLERANCE = 1e-12
 
 # TIME STEP
 # The tight truncation and relative tolerances let the step grow to 50 ps between edges while
@@ -305,11 +305,6 @@ def lock_offset(corner, vctrl, pool=None, code=RESET_CODE, delays=None, points=N
     return fcmeas.zero_crossing([point[0] for point in points], [point[1] for point in points])
 
 
-def one_side(points, margin_ps):
-    offsets = np.array([point[0] for point in points])
-    return bool(np.all(offsets >= margin_ps) or np.all(offsets <= -margin_ps))
-
-
 def placed_pair(corner, code=RESET_CODE):
     """Driver delays measured in the pair deck at mid vctrl, and that deck's two points."""
     delays = Delays(*GUESS_DELAYS)
@@ -320,11 +315,10 @@ def placed_pair(corner, code=RESET_CODE):
         if first.size != 1:
             raise fcmeas.MeasureError(f"{waveform}: {first.size} ref edges before the "
                                       "counted cycle")
-        landing = points[0][0] * 1e-12
+        landing = max(abs(points[0][0] * 1e-12), abs(float(first[0])))
         delays = measured_delays(waveform, corner.vdd, delays)
-        if abs(float(first[0]) - landing) <= PLACE_TOLERANCE:
-            if abs(landing) <= PLACE_TOLERANCE or one_side(points, PLACE_TOLERANCE * 1e12):
-                return delays, points
+        if landing <= PLACE_TOLERANCE:
+            return delays, points
     raise fcmeas.MeasureError(f"{waveform}: lands {landing * 1e12:.2f} ps from zero offset "
                               "with its own measured delays")
 

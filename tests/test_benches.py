@@ -587,25 +587,26 @@ def fake_pair_run(true, calls, first_offset=0.0, side_ps=60.0):
 
 def test_placed_pair_keeps_a_run_that_lands_near_zero(monkeypatch, tmp_path):
     calls = []
-    true = pfdcp.Delays(pfdcp.GUESS_DELAYS[0], pfdcp.GUESS_DELAYS[1] + 1.2e-12,
-                        pfdcp.GUESS_DELAYS[2] + 1.0e-12)
+    true = pfdcp.Delays(pfdcp.GUESS_DELAYS[0], pfdcp.GUESS_DELAYS[1] + 0.8e-12,
+                        pfdcp.GUESS_DELAYS[2] + 0.7e-12)
     monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(true, calls))
     delays, points = pfdcp.placed_pair(FolderCorner(tmp_path))
     assert len(calls) == 1
     assert delays.fb == pytest.approx(true.fb, abs=0.01e-12)
-    assert points[0][0] == pytest.approx(-1.2, abs=0.01)
+    assert points[0][0] == pytest.approx(-0.8, abs=0.01)
 
 
 @pytest.mark.parametrize("late_ps, side_ps", [(5.3, -60.0), (-5.3, 60.0)])
-def test_placed_pair_keeps_a_far_run_on_one_side_of_the_bend(monkeypatch, tmp_path, late_ps,
-                                                             side_ps):
+def test_placed_pair_runs_again_on_one_side_of_the_bend(monkeypatch, tmp_path, late_ps,
+                                                        side_ps):
     calls = []
     true = pfdcp.Delays(pfdcp.GUESS_DELAYS[0], pfdcp.GUESS_DELAYS[1] + late_ps * 1e-12,
                         pfdcp.GUESS_DELAYS[2] + late_ps * 1e-12)
     monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(true, calls, side_ps=side_ps))
     delays, points = pfdcp.placed_pair(FolderCorner(tmp_path))
-    assert len(calls) == 1
-    assert points[0][0] == pytest.approx(-late_ps, abs=0.01)
+    assert len(calls) == 2
+    assert delays.fb == pytest.approx(true.fb, abs=0.01e-12)
+    assert points[0][0] == pytest.approx(0.0, abs=0.01)
 
 
 def test_placed_pair_runs_again_with_its_own_delays(monkeypatch, tmp_path):
