@@ -36,6 +36,7 @@ BIT_BANDS = (1, 2, 4, 8)
 TEST_VOLTS = 0.05                          # across the trimmed string
 FILTER_FREQS = (2e4, 5e6, 4)               # start, stop, points a decade
 REPLICA_CODES = (16, 40)
+DIVIDER_STOP = 42e-9
 RAMP_SPAN = 0.015                          # V either side of 0.2 vdd
 RAMP_PERIODS = 30
 LATCH_PERIOD = 6e-9
@@ -65,6 +66,14 @@ LAST_CYCLES = 5
 INITIAL_ERROR = 50e-12
 SECOND_RUN_HZ = 3e6                        # first-run error above which a second run sets the slope
 MODEL_REF_FIRST = 20e-9
+MODEL_CYCLES = 400                         # long enough for the model's own settled value
+SETTLED_SPREAD = 0.05e-12                  # over the model's last 20 cycles
+
+# PUMP CHARGE TABLE
+# Nominal ref less fb. The step starts 50 ps out and undershoots by a fraction of that, and the
+# zero and the bend of the charge curve sit within about 15 ps of zero, so the points are 10 ps
+# apart there and sparse beyond.
+CHARGE_OFFSETS = (-30e-12, -15e-12, -5e-12, 5e-12, 25e-12, 50e-12)
 
 # COLD START
 COLD_STOP_US = 20.0
@@ -391,13 +400,7 @@ def pump_currents(corner, code):
 
 # RIPPLE ON THE OSCILLATOR'S CONTROL NODE
 
-def clock(name, delay, vdd):
-    return (f"v{name}_src {name}_src 0 pulse(0 {vdd} {delay:.6e} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
-            f"{REF_PERIOD / 2 - CLOCK_EDGE:.6e} {REF_PERIOD:.6e})\n"
-            f"r{name}_src {name}_src {name} {CLOCK_OHMS}")
-
-
-def spur_deck(corner, code, vlock, offset, cycles=SPUR_CYCLES):
+def spur_deck(corner, code, vlock, offset, delays, cycles=SPUR_CYCLES, name="spur"):
     vdd = corner.vdd
     stop = SPUR_FIRST + cycles * REF_PERIOD
     return f"""pump ripple on the oscillator's varactor node at {vlock:.4f} V, corner {corner.name}
@@ -407,31 +410,41 @@ def spur_deck(corner, code, vlock, offset, cycles=SPUR_CYCLES):
 {fcbench.level("en", True, vdd)}
 
 * CLOCKS AT THE LOCK OFFSET
-{clock("ref", SPUR_FIRST, vdd)}
-{clock("fb", SPUR_FIRST - offset, vdd)}
+{pfdcp.clock_lines(corner, SPUR_FIRST, offset, REF_PERIOD, delays)}
 
 .ic v(vctrl)={vlock:.5f} v(xvco.vtune)={vlock:.5f} v(xlpf.nz)=0
 .options {SPUR_OPTIONS}
 .control
 set num_threads=1
 tran {SPUR_TMAX:g} {stop:.6e} 0 {SPUR_TMAX:g}
-wrdata spur.txt v(xvco.vtune) v(up) v(dn)
+wrdata {name}.txt v(xvco.vtune) v(up) v(dn)
+wrdata {name}_pins.txt v(ref) v(fb)
 .endc
 .end
 """
 
 
-def ripple_and_reset(corner, code, vlock, offset):
-    fcmeas.run_ngspice(spur_deck(corner, code, vlock, offset), corner.folder, "spur", minutes=10)
-    return read_spur(os.path.join(corner.folder, "spur.txt"), corner.vdd)
+def ripple_and_reset(corner, code, vlock, offset, delays):
+    """Ripple amplitude, reset width and the offset the run had at the PFD's pins."""
+    fcmeas.run_ngspice(spur_deck(corner, code, vlock, offset, delays), corner.folder, "spur",
+                       minutes=10)
+    amplitude, width = read_spur(os.path.join(corner.folder, "spur.txt"), corner.vdd)
+    return amplitude, width, settled_pin_offset(corner, "spur", SPUR_CYCLES)
 
 
-def reset_width(corner, code, vlock, offset):
-    deck = spur_deck(corner, code, vlock, offset, RESET_CYCLES).replace("wrdata spur.txt",
-                                                                        "wrdata reset.txt")
+def reset_width(corner, code, vlock, offset, delays):
+    deck = spur_deck(corner, code, vlock, offset, delays, RESET_CYCLES, "reset")
     fcmeas.run_ngspice(deck, corner.folder, "reset", minutes=10)
     wave = fcmeas.read_wrdata(os.path.join(corner.folder, "reset.txt"), ["vtune", "up", "dn"])
     return pulse_width(wave, corner.vdd, SPUR_FIRST + REF_PERIOD / 2, RESET_CYCLES - 2)
+
+
+def settled_pin_offset(corner, name, cycles):
+    """Mean ref less fb at the PFD's pins over the run's last cycles."""
+    start = SPUR_FIRST + (cycles - LAST_CYCLES) * REF_PERIOD - REF_PERIOD / 2
+    offsets = pfdcp.pin_offsets(os.path.join(corner.folder, f"{name}_pins.txt"), ["ref", "fb"],
+                                corner.vdd, start)
+    return float(np.mean(offsets))
 
 
 def pulse_width(wave, vdd, start, count):
@@ -525,22 +538,36 @@ class Blocks:
                  for other in (band - 1, band + 1) if 0 <= other < BANDS]
         return float(np.mean(steps))
 
-    def icp(self, vctrl):
+    def currents(self, vctrl):
+        """Source and sink currents at vctrl from the DC sweep."""
         if not self.pump_vctrl[0] <= vctrl <= self.pump_vctrl[-1]:
             raise fcmeas.MeasureError(f"pump: {vctrl:.3f} V is outside the swept range")
-        return 0.5 * float(np.interp(vctrl, self.pump_vctrl, self.pump_up)
-                           + np.interp(vctrl, self.pump_vctrl, self.pump_dn))
+        return (float(np.interp(vctrl, self.pump_vctrl, self.pump_up)),
+                float(np.interp(vctrl, self.pump_vctrl, self.pump_dn)))
 
-    def params(self, static_offset, t_reset):
+    def icp(self, vctrl):
+        return 0.5 * sum(self.currents(vctrl))
+
+    def pump_scales(self, pump, vlock):
+        """Charge-table gain over the DC current at the lock voltage, for the source and the
+        sink."""
+        source, sink = self.currents(vlock)
+        return pump["below"] / source, pump["above"] / sink
+
+    def params(self, static_offset, t_reset, pump=None, vlock=None):
         corner = self.corner
         keep = np.linspace(0, self.pump_vctrl.size - 1, 24).round().astype(int)
+        up, down = self.pump_up[keep], self.pump_dn[keep]
+        if pump is not None:
+            up_scale, down_scale = self.pump_scales(pump, vlock)
+            up, down = up * up_scale, down * down_scale
         return {
             "vdd": corner.vdd,
             "fref": fcbench.REF_HZ,
             "n_div": self.n_div,
             "icp_vctrl": self.pump_vctrl[keep],
-            "icp_up_table": self.pump_up[keep],
-            "icp_dn_table": self.pump_dn[keep],
+            "icp_up_table": up,
+            "icp_dn_table": down,
             "t_reset": t_reset,
             "static_offset": static_offset,
             "r_table": self.r_table,
@@ -567,9 +594,15 @@ class Blocks:
 
 
 def divide_ratio(corner):
+    # Bench div's chain deck, cut short: the ratio needs three fb periods after the settle,
+    # not the full run that bench div takes for power and duty. It moves in the seventh digit.
     data = os.path.join(corner.folder, "divider.txt")
-    fcmeas.run_ngspice(div.chain_deck(corner, fcbench.F_TARGET, data), corner.folder, "divider",
-                       minutes=10)
+    deck = div.chain_deck(corner, fcbench.F_TARGET, data)
+    full = f"tran 1p {div.STOP:.4e} "
+    if full not in deck:
+        raise fcmeas.MeasureError("divider: the chain deck's transient line has changed")
+    deck = deck.replace(full, f"tran 1p {DIVIDER_STOP:.4e} ")
+    fcmeas.run_ngspice(deck, corner.folder, "divider", minutes=10)
     return div.measure_chain(corner, fcbench.F_TARGET, data)["ratio"]
 
 
@@ -740,7 +773,8 @@ def predicted_fb(runs, vlock, slope):
 
 def model_step(blocks, params, band, code, vlock, slope, first_error, folder):
     """The model alone from its own equilibrium, with the band's curve moved to pass through
-    the transistors' lock point at their slope."""
+    the transistors' lock point at their slope. Returns the first CYCLES errors and the value
+    the model settles at."""
     curve = np.array(blocks.freq[band], dtype=float)
     vctrl = np.array(TABLE_VCTRL)
     segment = min(np.searchsorted(vctrl, vlock, side="right") - 1, vctrl.size - 2)
@@ -752,8 +786,12 @@ def model_step(blocks, params, band, code, vlock, slope, first_error, folder):
     equilibrium = fcloop.lock_point(TABLE_VCTRL, curve, fcbench.F_TARGET)
     step = dict(params, vco_freq=table, start_vctrl=equilibrium, start_vcz=equilibrium,
                 start_first_fb=MODEL_REF_FIRST - first_error)
-    log = fcmodel.run_step(step, folder, band, code, MODEL_REF_FIRST, CYCLES)
-    return log[:CYCLES, 1], equilibrium
+    log = fcmodel.run_step(step, folder, band, code, MODEL_REF_FIRST, MODEL_CYCLES)
+    tail = log[MODEL_CYCLES - 20:MODEL_CYCLES, 1]
+    if np.ptp(tail) > SETTLED_SPREAD:
+        raise fcmeas.MeasureError(f"model step: still moving {np.ptp(tail) * 1e12:.3f} ps over "
+                                  f"its last 20 of {MODEL_CYCLES} cycles")
+    return log[:CYCLES, 1], float(np.mean(tail))
 
 
 # BENCHES
@@ -763,42 +801,68 @@ def comment(corner, bench):
             f"--corner {corner.name}")
 
 
-def fitted_model(corner, blocks, band_guess, spur=True):
-    """Static offset and pump pulses at the guessed band's lock point, then the parameters.
-    Without the spur, a short run gives the reset width alone."""
-    vlock = fcloop.lock_point(TABLE_VCTRL, blocks.freq[band_guess], fcbench.F_TARGET)
-    offset = pfdcp.static_offset(corner, blocks.code, vlock)
-    if spur:
-        amplitude, t_reset = ripple_and_reset(corner, blocks.code, vlock, offset)
-    else:
-        amplitude, t_reset = None, reset_width(corner, blocks.code, vlock, offset)
-    return blocks.params(offset, t_reset), offset, amplitude, t_reset
+def search_params(blocks):
+    """Parameters for a cold start that only picks the band and the code. The band search and
+    the SAR run with the clamp on and the PFD held off, so the pump's fit cannot change them."""
+    return blocks.params(0.0, 0.0)
+
+
+def pump_fit(corner, code, vlock):
+    """Zero-charge offset and the pump's gain either side of it, from the transistor PFD and
+    pump at the lock voltage, and the clock drivers' delays that placed the edges."""
+    delays = pfdcp.driver_delays(corner, code)
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        offsets, charges = pfdcp.charge_table(corner, code, vlock, CHARGE_OFFSETS, pool, delays)
+    zero, above, below, overlap = fcloop.pump_charge_fit(offsets, charges)
+    np.savetxt(os.path.join(corner.folder, "charge_table.txt"), np.column_stack((offsets, charges)),
+               header="pin_offset_s net_charge_c")
+    return {"zero": zero, "above": above, "below": below, "overlap": overlap, "delays": delays}
+
+
+def fitted_params(blocks, pump, vlock, t_reset):
+    # The model's reset overlap puts the bend of its charge curve on the table's, and it
+    # cannot outlast the reset pulse the transistors show.
+    return blocks.params(pump["zero"], min(pump["overlap"], t_reset), pump, vlock)
+
+
+def check_search(fitted, search):
+    for key in ("band", "code"):
+        if fitted[key] != search[key]:
+            raise fcmeas.MeasureError(f"the fitted model picked {key} {fitted[key]}, the search "
+                                      f"run {search[key]}")
 
 
 def model_bench(corner, bench="model"):
     blocks = Blocks(corner)
     blocks.measure()
-    band_guess = blocks.pick_band()
-    params, offset, amplitude, t_reset = fitted_model(corner, blocks, band_guess)
+    search = fcmodel.run_cold_start(search_params(blocks), os.path.join(corner.folder, "cold_search"),
+                                    COLD_STOP_US, RST_RELEASE)
+    band = search["band"]
+    vlock = fcloop.lock_point(TABLE_VCTRL, blocks.freq[band], fcbench.F_TARGET)
+    kvco = fcloop.slope_at(TABLE_VCTRL, blocks.freq[band], vlock)
+
+    # PUMP AND RIPPLE AT THE LOCK POINT
+    pump = pump_fit(corner, blocks.code, vlock)
+    offset = pump["zero"]
+    amplitude, t_reset, spur_offset = ripple_and_reset(corner, blocks.code, vlock, offset,
+                                                       pump["delays"])
+    params = fitted_params(blocks, pump, vlock, t_reset)
     fcmodel.write_params(params, os.path.join(corner.folder, "model_params.txt"),
                          comment(corner, bench))
 
     # COLD START
-    cases = cold_start_cases(blocks, params, band_guess, corner.folder)
-    band, code = cases["fit"]["band"], cases["fit"]["code"]
-    vlock = fcloop.lock_point(TABLE_VCTRL, blocks.freq[band], fcbench.F_TARGET)
-    kvco = fcloop.slope_at(TABLE_VCTRL, blocks.freq[band], vlock)
-    if band != band_guess:
-        print(f"# model picked band {band}, not {band_guess}; spur rerun there", file=sys.stderr)
-        spur_offset = pfdcp.static_offset(corner, blocks.code, vlock)
-        amplitude, _ = ripple_and_reset(corner, blocks.code, vlock, spur_offset)
+    cases = cold_start_cases(blocks, params, band, corner.folder)
+    check_search(cases["fit"], search)
+    code = cases["fit"]["code"]
 
     # LOOP GAIN OVER THE LOCK WINDOW
     # The pump was measured at the code predicted from the replica; Icp R is held by the
-    # trim, so another code scales the current by the resistance ratio.
+    # trim, so another code scales the current by the resistance ratio. The loop gain takes
+    # the model's pump, the DC currents scaled to the charge table's gain.
     drifts = drift_at_ends(corner, band, blocks.filter["vmid"])
     scale = blocks.r_table[blocks.code] / blocks.r_table[code]
-    bandwidths, margins, span = window_figures(blocks, band, code, drifts, scale)
+    gain_scale = float(np.mean(blocks.pump_scales(pump, vlock)))
+    bandwidths, margins, span = window_figures(blocks, band, code, drifts, scale * gain_scale)
 
     blocks.print_blocks()
     print(f"band = {band}")
@@ -806,9 +870,12 @@ def model_bench(corner, bench="model"):
     print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.1f}")
     print(f"icp_ua = {blocks.icp(vlock) * scale * 1e6:.2f}")
+    print(f"icp_small_signal_ua = {blocks.icp(vlock) * scale * gain_scale * 1e6:.2f}")
     print(f"r_kohm = {blocks.r_table[code] / 1e3:.3f}")
     print(f"static_offset_ps = {offset * 1e12:.2f}")
+    print_pump(blocks, pump, vlock)
     print(f"t_reset_ps = {t_reset * 1e12:.1f}")
+    print(f"overlap_ps = {params['t_reset'] * 1e12:.1f}")
     print(f"drift_cold_mhz = {drifts[0] / 1e6:.2f}")
     print(f"drift_hot_mhz = {drifts[1] / 1e6:.2f}")
     print(f"window_low_v = {span[0]:.4f}")
@@ -820,27 +887,40 @@ def model_bench(corner, bench="model"):
     for name, case in cases.items():
         print(f"lock_{name}_us = {case['lock_s'] * 1e6:.3f}")
     print(f"lock_us = {max(case['lock_s'] for case in cases.values()) * 1e6:.3f}")
+    print(f"spur_offset_ps = {spur_offset * 1e12:.2f}")
     print(f"spur_dbc = {fcloop.spur_dbc(kvco, amplitude, fcbench.REF_HZ):.2f}")
+
+
+def print_pump(blocks, pump, vlock):
+    source, sink = blocks.currents(vlock)
+    up_scale, down_scale = blocks.pump_scales(pump, vlock)
+    print(f"icp_up_dc_ua = {source * 1e6:.2f}")
+    print(f"icp_dn_dc_ua = {sink * 1e6:.2f}")
+    print(f"pump_up_gain_ua = {pump['below'] * 1e6:.2f}")
+    print(f"pump_dn_gain_ua = {pump['above'] * 1e6:.2f}")
+    print(f"pump_up_scale = {up_scale:.4f}")
+    print(f"pump_dn_scale = {down_scale:.4f}")
 
 
 def loop_bench(corner):
     blocks = Blocks(corner)
     blocks.measure(transistor_code=True)
     code = blocks.code
-    band_guess = blocks.pick_band()
-    params, offset, _, _ = fitted_model(corner, blocks, band_guess, spur=False)
+    search = fcmodel.run_cold_start(search_params(blocks), os.path.join(corner.folder, "cold_search"),
+                                    COLD_STOP_US, RST_RELEASE)
+    band = search["band"]
+
+    # LOCK POINT AND PUMP THERE
+    vlock, slope, runs = lock_voltage(corner, blocks, band, code)
+    pump = pump_fit(corner, code, vlock)
+    offset = pump["zero"]
+    t_reset = reset_width(corner, code, vlock, offset, pump["delays"])
+    params = fitted_params(blocks, pump, vlock, t_reset)
     fcmodel.write_params(params, os.path.join(corner.folder, "model_params.txt"),
                          comment(corner, "loop"))
     fit = fcmodel.run_cold_start(params, os.path.join(corner.folder, "cold_fit"), COLD_STOP_US,
                                  RST_RELEASE)
-    band = fit["band"]
-
-    # LOCK POINT
-    # The static offset stays the one measured at the table's lock point, a few mV away,
-    # unless the model picked another band.
-    vlock, slope, runs = lock_voltage(corner, blocks, band, code)
-    if band != band_guess:
-        offset = pfdcp.static_offset(corner, code, vlock)
+    check_search(fit, search)
     ref_first = predicted_fb(runs, vlock, slope) + INITIAL_ERROR
     stop = ref_first + (CYCLES + 0.5) / fcbench.REF_HZ
 
@@ -855,17 +935,21 @@ def loop_bench(corner):
         raise fcmeas.MeasureError(f"{ref_edges.size} reference edges, {CYCLES} expected")
     ref_edges = ref_edges[:CYCLES]
     errors = fcmeas.phase_errors(ref_edges, fb_edges)
-    lock_err = fcmeas.worst(errors[-LAST_CYCLES:] - offset)
     power = -fcmeas.average(waves["time"], waves["ivdd"], ref_edges[0], ref_edges[-1]) * corner.vdd
 
     # MODEL FROM THE SAME START
-    model_errors, equilibrium = model_step(blocks, params, band, code, vlock, slope, errors[0],
-                                           os.path.join(corner.folder, "step"))
-    agree = fcloop.agreement(model_errors, errors)
+    model_errors, model_settled = model_step(blocks, params, band, code, vlock, slope, errors[0],
+                                             os.path.join(corner.folder, "step"))
+
+    # SETTLED OFFSET
+    settled, gain = fcloop.settled_offset(errors, model_errors, model_settled)
+    lock_err = fcmeas.worst(errors[-LAST_CYCLES:] - settled)
+    agree = fcloop.agreement(model_errors - model_settled, errors - settled)
 
     np.savetxt(os.path.join(corner.folder, "phase_error.txt"),
                np.column_stack((ref_edges, errors, model_errors)),
-               header="ref_edge_s transistor_error_s model_error_s")
+               header=f"ref_edge_s transistor_error_s model_error_s; settled {settled:.6e} s, "
+                      f"model settled {model_settled:.6e} s")
     blocks.print_blocks()
     print(f"code = {code}")
     print(f"code_model = {fit['code']}")
@@ -874,8 +958,16 @@ def loop_bench(corner):
     print(f"vlock_table_v = {runs[0]['vctrl']:.4f}")
     print(f"open_runs = {len(runs)}")
     print(f"kvco_open_mhz_v = {slope / 1e6:.1f}")
+    print_pump(blocks, pump, vlock)
+    print(f"t_reset_ps = {t_reset * 1e12:.1f}")
+    print(f"overlap_ps = {params['t_reset'] * 1e12:.1f}")
     print(f"static_offset_ps = {offset * 1e12:.2f}")
+    print(f"model_settled_ps = {model_settled * 1e12:.2f}")
+    print(f"settled_offset_ps = {settled * 1e12:.2f}")
+    print(f"settled_gain = {gain:.4f}")
+    print(f"offset_gap_ps = {(settled - offset) * 1e12:.2f}")
     print(f"initial_err_ps = {errors[0] * 1e12:.2f}")
+    print(f"final_err_ps = {errors[-1] * 1e12:.2f}")
     print(f"lock_err_ps = {abs(lock_err) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"agree_pct = {agree:.2f}")

@@ -270,3 +270,122 @@ def test_agreement_of_unequal_runs_or_no_step_fails():
         fcloop.agreement(np.zeros(3), np.zeros(4))
     with pytest.raises(fcmeas.MeasureError):
         fcloop.agreement(np.zeros(3), np.zeros(3))
+
+
+# SETTLED OFFSET
+
+def damped_step(cycles=40, start=60e-12):
+    k = np.arange(cycles)
+    return start * np.exp(-k / 9.0) * np.cos(k / 7.0)
+
+
+def test_settled_offset_and_gain_are_recovered():
+    model_settled = -10.5e-12
+    model = model_settled + damped_step()
+    transistors = -9.8e-12 + 0.93 * (model - model_settled)
+    offset, gain = fcloop.settled_offset(transistors, model, model_settled)
+    assert offset == pytest.approx(-9.8e-12, abs=0.01e-12)
+    assert gain == pytest.approx(0.93, rel=1e-6)
+
+
+def test_a_gain_of_two_is_reported_and_a_sign_flip_fails():
+    model = 3e-12 + damped_step()
+    offset, gain = fcloop.settled_offset(5e-12 + 2 * (model - 3e-12), model, 3e-12)
+    assert gain == pytest.approx(2.0, rel=1e-6)
+    assert offset == pytest.approx(5e-12, abs=0.01e-12)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.settled_offset(5e-12 - (model - 3e-12), model, 3e-12)
+
+
+def test_settled_offset_is_not_the_last_error_of_a_slow_tail():
+    # the run ends with 2 ps still to go; the fit sees the tail's shape
+    model = damped_step() + 2e-12 * np.exp(-np.arange(40) / 30.0)
+    transistors = -7.0e-12 + model
+    offset, _ = fcloop.settled_offset(transistors, model, 0.0)
+    assert offset == pytest.approx(-7.0e-12, abs=0.01e-12)
+    assert abs(transistors[-1] - offset) > 0.5e-12
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "unequal", "flat"])
+def test_settled_offset_of_too_few_or_garbled_points_fails(case):
+    model = damped_step()
+    transistors = model.copy()
+    if case == "short":
+        model, transistors = model[:3], transistors[:3]
+    elif case == "nan":
+        transistors[5] = np.nan
+    elif case == "unequal":
+        transistors = transistors[:-1]
+    else:
+        model = np.full(40, 2e-12)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.settled_offset(transistors, model, 0.0)
+
+
+# PUMP GAIN FROM THE CHARGE TABLE
+
+def charge_curve(offsets, zero=-10e-12, source=240e-6, sink=230e-6, overlap=0.0):
+    """A tri-state pump's charge a cycle, with its zero moved to zero."""
+    offsets = np.asarray(offsets)
+    bend = zero - overlap * (source - sink) / min(source, sink)
+    at_bend = (source - sink) * overlap
+    return at_bend - np.where(offsets > bend, sink, source) * (offsets - bend)
+
+
+OFFSETS = np.array([-35, -20, -12, -5, 10, 25, 50]) * 1e-12
+WIDTH = 200e-12
+
+
+@pytest.mark.parametrize("source, sink", [(240e-6, 230e-6), (226e-6, 250e-6)])
+def test_pump_fit_recovers_zero_gains_and_overlap(source, sink):
+    curve = charge_curve(OFFSETS, source=source, sink=sink, overlap=80e-12)
+    zero, above, below, overlap = fcloop.pump_charge_fit(OFFSETS, curve, WIDTH)
+    assert zero == pytest.approx(-10e-12, abs=0.01e-12)
+    assert above == pytest.approx(sink, rel=1e-3)
+    assert below == pytest.approx(source, rel=1e-3)
+    assert overlap == pytest.approx(80e-12, rel=0.01)
+
+
+def test_pump_fit_overlap_stops_at_the_reset_width():
+    curve = charge_curve(OFFSETS, source=240e-6, sink=230e-6, overlap=80e-12)
+    *_, overlap = fcloop.pump_charge_fit(OFFSETS, curve, 50e-12)
+    assert overlap == 50e-12
+
+
+def test_pump_fit_moves_a_bend_no_overlap_reaches_to_the_zero():
+    # bend above a zero although the source is the larger: no overlap puts it there
+    offsets = OFFSETS
+    bend = 0.0
+    at_bend = -240e-6 * (bend + 10e-12)
+    curve = at_bend - np.where(offsets > bend, 230e-6, 240e-6) * (offsets - bend)
+    zero, above, below, overlap = fcloop.pump_charge_fit(offsets, curve, WIDTH)
+    assert zero == pytest.approx(-10e-12, abs=0.01e-12)
+    assert overlap == 0.0
+    assert 230e-6 < above < 240e-6
+    assert below == pytest.approx(240e-6, rel=1e-6)
+
+
+def test_pump_fit_keeps_the_sides_apart_in_either_order():
+    curve = charge_curve(OFFSETS, source=200e-6, sink=260e-6, overlap=20e-12)
+    _, above, below, _ = fcloop.pump_charge_fit(OFFSETS[::-1], curve[::-1], WIDTH)
+    assert (above, below) == (pytest.approx(260e-6, rel=1e-3), pytest.approx(200e-6, rel=1e-3))
+    curve = charge_curve(OFFSETS, source=260e-6, sink=200e-6, overlap=20e-12)
+    _, above, below, _ = fcloop.pump_charge_fit(OFFSETS, curve, WIDTH)
+    assert (above, below) == (pytest.approx(200e-6, rel=1e-3), pytest.approx(260e-6, rel=1e-3))
+
+
+@pytest.mark.parametrize("case", ["rising", "short", "nan", "one_side", "no_zero"])
+def test_pump_fit_of_a_swapped_sign_or_garbled_table_fails(case):
+    offsets, charges = OFFSETS.copy(), charge_curve(OFFSETS)
+    if case == "rising":
+        charges = -charges
+    elif case == "short":
+        offsets, charges = offsets[:4], charges[:4]
+    elif case == "nan":
+        charges[2] = np.nan
+    elif case == "one_side":
+        charges = charge_curve(offsets, zero=40e-12) + 0.1e-15
+    else:
+        charges = charge_curve(offsets, zero=80e-12)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.pump_charge_fit(offsets, charges, WIDTH)

@@ -268,3 +268,88 @@ def agreement(model, transistors):
     if transistors[0] == 0:
         raise fcmeas.MeasureError("agreement: the transistor run starts with no error")
     return float(100 * np.max(np.abs(model - transistors)) / abs(transistors[0]))
+
+
+# SETTLED OFFSET AND PUMP GAIN
+
+def settled_offset(transistors, model, model_settled):
+    """Settled value s and gain a of the least-squares fit e_k = s + a (m_k - m_inf), where e
+    is the transistors' phase error, m the model's from the same start and m_inf the model's
+    own settled value."""
+    transistors = np.asarray(transistors, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistors.ndim != 1 or transistors.shape != model.shape or transistors.size < 4:
+        raise fcmeas.MeasureError("settled_offset: need four or more cycles of both responses")
+    if not (np.all(np.isfinite(transistors)) and np.all(np.isfinite(model))
+            and math.isfinite(model_settled)):
+        raise fcmeas.MeasureError("settled_offset: non-finite phase error")
+    step = model - model_settled
+    if not np.ptp(step) > 1e-3 * np.max(np.abs(step)):
+        raise fcmeas.MeasureError("settled_offset: the model's response does not move")
+    columns = np.column_stack((np.ones_like(step), step))
+    (offset, gain), *_ = np.linalg.lstsq(columns, transistors, rcond=None)
+    if not gain > 0:
+        raise fcmeas.MeasureError(f"settled_offset: the transistors move against the model "
+                                  f"(gain {gain:.3f})")
+    return float(offset), float(gain)
+
+
+def charge_bend(offsets, charges, resolution=0.02e-12):
+    """Least-squares fit of two lines meeting at a bend, Q = q_b - g (offset - b) with its own
+    gain g on each side: returns b, q_b and the two gains above and below the bend."""
+    best = None
+    for bend in np.arange(offsets[1], offsets[-2] + resolution / 2, resolution):
+        shift = offsets - bend
+        columns = np.column_stack((np.ones_like(shift), -np.maximum(shift, 0.0),
+                                   -np.minimum(shift, 0.0)))
+        solution, *_ = np.linalg.lstsq(columns, charges, rcond=None)
+        residual = float(np.sum((columns @ solution - charges) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(bend), *(float(value) for value in solution))
+    return best[1:]
+
+
+def pump_charge_fit(offsets, charges, longest_overlap=math.inf):
+    """The model's pump from net charge a cycle (C) against phase offset (s, ref less fb):
+    zero-charge offset, sink and source gains (A) and the reset overlap (s) of a tri-state pump
+    whose charge follows the same two lines.
+
+    Charge falls as the offset grows, since an early fb drives the sink. Two lines meeting at
+    a free bend are fitted, because the transistors' bend (where up and down swap as the longer
+    pulse) need not sit at their zero. A model pump with source gain g_s and sink gain g_k bends
+    at zero - overlap (g_s - g_k) / min(g_s, g_k), so the overlap is chosen to put its bend on
+    the fitted one, up to longest_overlap (the measured reset width). A bend on the side that
+    no overlap reaches is moved to the zero, with each side's gain the least-squares slope
+    through the zero of the points on that side."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 5:
+        raise fcmeas.MeasureError("pump_charge_fit: need five or more offsets with a charge each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))
+            and longest_overlap >= 0):
+        raise fcmeas.MeasureError("pump_charge_fit: non-finite offset, charge or overlap")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise fcmeas.MeasureError("pump_charge_fit: two runs at one offset")
+    falls = np.nonzero((charges[:-1] > 0) & (charges[1:] <= 0))[0]
+    if falls.size != 1 or np.any(charges[:falls[0] + 1] <= 0) or np.any(charges[falls[0] + 1:] > 0):
+        raise fcmeas.MeasureError("pump_charge_fit: charge does not fall through zero once")
+
+    bend, at_bend, sink, source = charge_bend(offsets, charges)
+    if not (sink > 0 and source > 0):
+        raise fcmeas.MeasureError("pump_charge_fit: a side's charge does not fall with offset")
+    zero = bend + at_bend / (sink if at_bend > 0 else source)
+    if min(np.count_nonzero(offsets > zero), np.count_nonzero(offsets < zero)) < 2:
+        raise fcmeas.MeasureError("pump_charge_fit: need two offsets on each side of zero")
+    overlap = 0.0
+    if source != sink:
+        overlap = (zero - bend) * min(source, sink) / (source - sink)
+    if overlap > 0:
+        return float(zero), sink, source, float(min(overlap, longest_overlap))
+
+    gains = []
+    for side in (offsets > zero, offsets < zero):
+        shift = offsets[side] - zero
+        gains.append(float(-np.sum(shift * charges[side]) / np.sum(shift ** 2)))
+    return float(zero), gains[0], gains[1], 0.0
