@@ -707,13 +707,13 @@ cload_cmp cmp 0 5f
 .control
 set num_threads=1
 tran {TMAX:g} {stop:.6e} 0 {TMAX:g}
-wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd)
+wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.up) v(xpll.dn)
 .endc
 .end
 """
 
 
-WAVES = ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd"]
+WAVES = ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd", "up", "dn"]
 
 
 def run_pll(corner, name, band, code, vctrl, stop, **kwargs):
@@ -913,14 +913,6 @@ def loop_bench(corner):
     # LOCK POINT AND PUMP THERE
     vlock, slope, runs = lock_voltage(corner, blocks, band, code)
     pump = pump_fit(corner, code, vlock)
-    offset = pump["zero"]
-    t_reset = reset_width(corner, code, vlock, offset, pump["delays"])
-    params = fitted_params(blocks, pump, vlock, t_reset)
-    fcmodel.write_params(params, os.path.join(corner.folder, "model_params.txt"),
-                         comment(corner, "loop"))
-    fit = fcmodel.run_cold_start(params, os.path.join(corner.folder, "cold_fit"), COLD_STOP_US,
-                                 RST_RELEASE)
-    check_search(fit, search)
     ref_first = predicted_fb(runs, vlock, slope) + INITIAL_ERROR
     stop = ref_first + (CYCLES + 0.5) / fcbench.REF_HZ
 
@@ -936,6 +928,18 @@ def loop_bench(corner):
     ref_edges = ref_edges[:CYCLES]
     errors = fcmeas.phase_errors(ref_edges, fb_edges)
     power = -fcmeas.average(waves["time"], waves["ivdd"], ref_edges[0], ref_edges[-1]) * corner.vdd
+
+    # FITTED MODEL
+    # The reset width comes from the closed run's own last cycles, near lock, so no separate
+    # run is needed for it.
+    t_reset = pulse_width(waves, corner.vdd, ref_edges[-LAST_CYCLES] - 1e-9, LAST_CYCLES - 1)
+    params = fitted_params(blocks, pump, vlock, t_reset)
+    fcmodel.write_params(params, os.path.join(corner.folder, "model_params.txt"),
+                         comment(corner, "loop"))
+    fit = fcmodel.run_cold_start(params, os.path.join(corner.folder, "cold_fit"), COLD_STOP_US,
+                                 RST_RELEASE)
+    check_search(fit, search)
+    offset = pump["zero"]
 
     # MODEL FROM THE SAME START
     model_errors, model_settled = model_step(blocks, params, band, code, vlock, slope, errors[0],
