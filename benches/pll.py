@@ -37,8 +37,10 @@ TEST_VOLTS = 0.05                          # across the trimmed string
 FILTER_FREQS = (2e4, 5e6, 4)               # start, stop, points a decade
 REPLICA_CODES = (16, 40)
 DIVIDER_STOP = 42e-9
-RAMP_SPAN = 0.015                          # V either side of 0.2 vdd
-RAMP_PERIODS = 30
+# 1 mV a latch period. The trip sits within 1 mV of 0.2 vdd at every corner, so a span of
+# 8 mV keeps wide room and puts vhold at the same latch levels as a 15 mV span would.
+RAMP_SPAN = 0.008                          # V either side of 0.2 vdd
+RAMP_PERIODS = 16
 LATCH_PERIOD = 6e-9
 LATCH_WIDTH = 3e-9
 LATCH_FIRST = 4e-9
