@@ -52,7 +52,6 @@ CLOCK_OHMS = 150
 SPUR_FIRST = 2e-9
 SPUR_CYCLES = 14
 SPUR_SKIP = 6                              # cycles before the ripple is read
-RESET_CYCLES = 4                           # a short run for the reset width alone
 # The oscillator is in these decks for its control input alone, so the step follows the PFD's
 # edges under tight tolerances. The 125 MHz ripple agrees within 1 % with a 5 ps step run.
 SPUR_TMAX = 50e-12
@@ -402,9 +401,9 @@ def pump_currents(corner, code):
 
 # RIPPLE ON THE OSCILLATOR'S CONTROL NODE
 
-def spur_deck(corner, code, vlock, offset, delays, cycles=SPUR_CYCLES, name="spur"):
+def spur_deck(corner, code, vlock, offset, delays):
     vdd = corner.vdd
-    stop = SPUR_FIRST + cycles * REF_PERIOD
+    stop = SPUR_FIRST + SPUR_CYCLES * REF_PERIOD
     return f"""pump ripple on the oscillator's varactor node at {vlock:.4f} V, corner {corner.name}
 {corner.includes()}
 
@@ -419,8 +418,8 @@ def spur_deck(corner, code, vlock, offset, delays, cycles=SPUR_CYCLES, name="spu
 .control
 set num_threads=1
 tran {SPUR_TMAX:g} {stop:.6e} 0 {SPUR_TMAX:g}
-wrdata {name}.txt v(xvco.vtune) v(up) v(dn)
-wrdata {name}_pins.txt v(ref) v(fb)
+wrdata spur.txt v(xvco.vtune) v(up) v(dn)
+wrdata spur_pins.txt v(ref) v(fb)
 .endc
 .end
 """
@@ -431,20 +430,13 @@ def ripple_and_reset(corner, code, vlock, offset, delays):
     fcmeas.run_ngspice(spur_deck(corner, code, vlock, offset, delays), corner.folder, "spur",
                        minutes=10)
     amplitude, width = read_spur(os.path.join(corner.folder, "spur.txt"), corner.vdd)
-    return amplitude, width, settled_pin_offset(corner, "spur", SPUR_CYCLES)
+    return amplitude, width, spur_pin_offset(corner)
 
 
-def reset_width(corner, code, vlock, offset, delays):
-    deck = spur_deck(corner, code, vlock, offset, delays, RESET_CYCLES, "reset")
-    fcmeas.run_ngspice(deck, corner.folder, "reset", minutes=10)
-    wave = fcmeas.read_wrdata(os.path.join(corner.folder, "reset.txt"), ["vtune", "up", "dn"])
-    return pulse_width(wave, corner.vdd, SPUR_FIRST + REF_PERIOD / 2, RESET_CYCLES - 2)
-
-
-def settled_pin_offset(corner, name, cycles):
-    """Mean ref less fb at the PFD's pins over the run's last cycles."""
-    start = SPUR_FIRST + (cycles - LAST_CYCLES) * REF_PERIOD - REF_PERIOD / 2
-    offsets = pfdcp.pin_offsets(os.path.join(corner.folder, f"{name}_pins.txt"), ["ref", "fb"],
+def spur_pin_offset(corner):
+    """Mean ref less fb at the PFD's pins over the cycles the ripple is read from."""
+    start = SPUR_FIRST + SPUR_SKIP * REF_PERIOD - REF_PERIOD / 2
+    offsets = pfdcp.pin_offsets(os.path.join(corner.folder, "spur_pins.txt"), ["ref", "fb"],
                                 corner.vdd, start)
     return float(np.mean(offsets))
 
