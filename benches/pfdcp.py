@@ -29,11 +29,13 @@ DIVIDE = 8                                   # fc_tspc_div8, div4 in, fb out
 DIV_CLOCK_OHMS = 300
 DIV_CLOCK_RISE = 70e-12
 DIV_CLOCK_FALL = 53e-12
+REF_ROOM = OFFSET_SPAN_PS * 1e-12            # ref's td, so that a run can move it either way
 RESET_LEAD = 0.5e-9                          # div_rst falls this long before the first div4 edge
 LOGIC_INPUT = "5f"                           # fc_ctrl's input on fb and on tap250
 # The first fb edge after reset comes about 19 ps early, because the first two stages start
-# from their reset state. Every later edge repeats within 0.02 ps, so delays are read on the
-# second edge.
+# from their reset state, and every later edge repeats within 0.02 ps. The charge in the
+# counted cycle still moves by about 0.13 fC with the first cycle's offset, so ref's first edge
+# follows the early fb edge, and delays are read on both.
 DELAY_STOP = FIRST_EDGE + PERIOD + 1.5e-9
 
 # TIME STEP
@@ -58,6 +60,7 @@ SWEEP_HIGH = 1.45
 class Delays(typing.NamedTuple):
     ref: float                               # ref source's mid-edge to the ref pin at vdd/2
     fb: float                                # launching div4 source mid-edge to the fb pin
+    fb_first: float                          # the same for the first fb edge after reset
 
 
 def oscillator_input(vdd):
@@ -92,17 +95,28 @@ xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 {chr(10).join(wire_loads)}"""
 
 
-def reference_pulse(first_edge, period, vdd):
-    """The ref source's pulse values, its rising edge centred on first_edge."""
-    return (f"0 {vdd} {first_edge - REF_EDGE / 2:.6e} {REF_EDGE:g} {REF_EDGE:g} "
-            f"{period / 2 - REF_EDGE:.6e} {period:.6e}")
+def reference_wave(first_edge, period, first_shift, vdd):
+    """PWL of ref with its first rising edge moved by first_shift, then repeating."""
+    # The points sit REF_ROOM early and td puts them back, so a run can move ref either way.
+    start = first_edge - REF_ROOM
+    repeat = start + period * 3 / 4
+
+    def pulse(centre):
+        return [(centre - REF_EDGE / 2, 0), (centre + REF_EDGE / 2, vdd),
+                (centre + period / 2 - REF_EDGE / 2, vdd), (centre + period / 2 + REF_EDGE / 2, 0)]
+
+    points = [(0.0, 0), *pulse(start + first_shift), (repeat, 0), *pulse(start + period),
+              (repeat + period, 0)]
+    if points[1][0] <= 0:
+        raise fcmeas.MeasureError(f"reference_wave: first edge {first_edge:.3e} s is too early")
+    values = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+    return f"pwl({values}) r={repeat:.6e} td={REF_ROOM:g}"
 
 
 def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
-    """Deck lines of the ref source and of fb from fc_tspc_div8 and its div4 clock, placed so
-    that ref less fb at the PFD's pins comes out near offset (s); delays come from
-    driver_delays(), run once at the corner in the caller's own bench. With fb_edges, div4
-    stops after launching that many rising fb edges."""
+    """Deck lines of ref and of fb from fc_tspc_div8, for offset (s) at the PFD's pins."""
+    # delays come from driver_delays(). With fb_edges, div4 stops once it has launched that
+    # many rising fb edges, which saves the divider's time steps after the last one.
     vdd = corner.vdd
     clock_period = period / DIVIDE
     pulses = "" if fb_edges is None else f" {(fb_edges - 1) * DIVIDE + 1}"
@@ -113,12 +127,15 @@ def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
         raise fcmeas.MeasureError(f"clock_lines: first ref edge {first_ref_edge:.3e} s leaves "
                                   "no time to release the divider's reset")
     high = clock_period / 2 - (DIV_CLOCK_RISE + DIV_CLOCK_FALL) / 2
+    div4 = (f"0 {vdd} {clock_start:.6e} {DIV_CLOCK_RISE:g} {DIV_CLOCK_FALL:g} {high:.6e} "
+            f"{clock_period:.6e}{pulses}")
+    ref = reference_wave(first_ref_edge - delays.ref, period, delays.fb_first - delays.fb, vdd)
     return f"""* REFERENCE
-vref_src ref_src 0 pulse({reference_pulse(first_ref_edge - delays.ref, period, vdd)})
+vref_src ref_src 0 {ref}
 rref_src ref_src ref {REF_OHMS}
 
 * FEEDBACK DIVIDER
-vdiv4_src div4_src 0 pulse(0 {vdd} {clock_start:.6e} {DIV_CLOCK_RISE:g} {DIV_CLOCK_FALL:g} {high:.6e} {clock_period:.6e}{pulses})
+vdiv4_src div4_src 0 pulse({div4})
 rdiv4_src div4_src div4 {DIV_CLOCK_OHMS}
 vdiv_rst_src div_rst_src 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0)
 rdiv_rst_src div_rst_src div_rst 1k
@@ -144,7 +161,8 @@ def pin_offsets(path, columns, vdd, start=0.0, stop=np.inf):
         raise fcmeas.MeasureError(f"pin_offsets: {ref.size} ref and {fb.size} fb edges in {path}")
     offsets = fcmeas.phase_errors(ref, fb)
     if np.any(np.abs(offsets) > 1e-9):
-        raise fcmeas.MeasureError(f"pin_offsets: an fb edge lies over 1 ns from its ref edge in {path}")
+        raise fcmeas.MeasureError(f"pin_offsets: an fb edge lies over 1 ns from its ref edge "
+                                  f"in {path}")
     return offsets
 
 
@@ -155,13 +173,11 @@ def charge_deck(corner, vctrl, offset, delays, waveform, code=RESET_CODE, tmax=T
     second = ""
     if side is not None:
         # The second run moves ref alone, towards the zero of charge that the first run shows.
-        later, earlier = (reference_pulse(FIRST_EDGE - delays.ref + sign * side, PERIOD, corner.vdd)
-                          for sign in (1, -1))
         second = f"""
 if qnet > 0
-  alter @vref_src[pulse] = [ {later} ]
+  alter @vref_src[td] = {REF_ROOM + side:g}
 else
-  alter @vref_src[pulse] = [ {earlier} ]
+  alter @vref_src[td] = {REF_ROOM - side:g}
 end
 tran {tmax:g} {stop:.6e} 0 {tmax:g}
 meas tran qside integ i(vsense) {window}
@@ -194,20 +210,23 @@ WAVE_COLUMNS = ["ref", "fb", "i"]
 
 
 def driver_delays(corner, code=RESET_CODE):
-    """Ref and fb drivers' delays at the corner from one short run, for clock_lines()."""
+    """Ref and fb drivers' delays at the corner from one short run of this bench's deck.
+
+    A caller runs it once at its corner in its own bench, with the code of its decks, and
+    passes the result to clock_lines() or to static_offset()."""
     name = f"delays_c{code}"
     waveform = f"{corner.folder}/{name}.txt"
-    deck = charge_deck(corner, MID_VCTRL, 0.0, Delays(0.0, 0.0), waveform, code=code,
+    deck = charge_deck(corner, MID_VCTRL, 0.0, Delays(0.0, 0.0, 0.0), waveform, code=code,
                        stop=DELAY_STOP)
     fcmeas.run_ngspice(deck, corner.folder, name)
     wave = fcmeas.read_wrdata(waveform, WAVE_COLUMNS)
-    edges = []
+    edges = {}
     for pin in ("ref", "fb"):
         rising = fcmeas.crossings(wave["time"], wave[pin], corner.vdd / 2, "rise")
         if rising.size != 2:
             raise fcmeas.MeasureError(f"{name}: {rising.size} rising {pin} edges, two expected")
-        edges.append(float(rising[1]) - FIRST_EDGE - PERIOD)
-    return Delays(*edges)
+        edges[pin] = rising - FIRST_EDGE - np.array([0.0, PERIOD])
+    return Delays(float(edges["ref"][1]), float(edges["fb"][1]), float(edges["fb"][0]))
 
 
 def window_offset(waveform, vdd):
@@ -229,8 +248,7 @@ def charge_point(corner, vctrl, offset, code, delays):
 
 
 def charge_table(corner, code, vctrl, offsets, pool=None, delays=None):
-    """Measured pin offsets (s) and net charge a cycle (C) at nominal offsets (s), one run
-    each, sorted by offset."""
+    """Pin offsets (s) and net charges a cycle (C), sorted, one run a nominal offset (s)."""
     delays = delays or driver_delays(corner, code)
     run = lambda offset: charge_point(corner, vctrl, offset, code, delays)
     points = sorted(pool.map(run, offsets) if pool else map(run, offsets))
