@@ -435,9 +435,15 @@ def ripple_and_reset(corner, code, vlock, offset, delays):
 
 def spur_pin_offset(corner):
     """Mean ref less fb at the PFD's pins over the cycles the ripple is read from."""
+    # The run stops on a ref edge whose fb edge may fall after the end, so the window stops
+    # half a cycle short as the ripple's does.
     start = SPUR_FIRST + SPUR_SKIP * REF_PERIOD - REF_PERIOD / 2
+    stop = start + (SPUR_CYCLES - SPUR_SKIP) * REF_PERIOD
     offsets = pfdcp.pin_offsets(os.path.join(corner.folder, "spur_pins.txt"), ["ref", "fb"],
-                                corner.vdd, start)
+                                corner.vdd, start, stop)
+    if offsets.size != SPUR_CYCLES - SPUR_SKIP:
+        raise fcmeas.MeasureError(f"spur: {offsets.size} ref edges in the read cycles, "
+                                  f"{SPUR_CYCLES - SPUR_SKIP} expected")
     return float(np.mean(offsets))
 
 
