@@ -333,23 +333,16 @@ def charge_curve(offsets, zero=-10e-12, source=240e-6, sink=230e-6, overlap=0.0)
 
 
 OFFSETS = np.array([-35, -20, -12, -5, 10, 25, 50]) * 1e-12
-WIDTH = 200e-12
 
 
 @pytest.mark.parametrize("source, sink", [(240e-6, 230e-6), (226e-6, 250e-6)])
 def test_pump_fit_recovers_zero_gains_and_overlap(source, sink):
     curve = charge_curve(OFFSETS, source=source, sink=sink, overlap=80e-12)
-    zero, above, below, overlap = fcloop.pump_charge_fit(OFFSETS, curve, WIDTH)
+    zero, above, below, overlap = fcloop.pump_charge_fit(OFFSETS, curve)
     assert zero == pytest.approx(-10e-12, abs=0.01e-12)
     assert above == pytest.approx(sink, rel=1e-3)
     assert below == pytest.approx(source, rel=1e-3)
     assert overlap == pytest.approx(80e-12, rel=0.01)
-
-
-def test_pump_fit_overlap_stops_at_the_reset_width():
-    curve = charge_curve(OFFSETS, source=240e-6, sink=230e-6, overlap=80e-12)
-    *_, overlap = fcloop.pump_charge_fit(OFFSETS, curve, 50e-12)
-    assert overlap == 50e-12
 
 
 def test_pump_fit_moves_a_bend_no_overlap_reaches_to_the_zero():
@@ -358,7 +351,7 @@ def test_pump_fit_moves_a_bend_no_overlap_reaches_to_the_zero():
     bend = 0.0
     at_bend = -240e-6 * (bend + 10e-12)
     curve = at_bend - np.where(offsets > bend, 230e-6, 240e-6) * (offsets - bend)
-    zero, above, below, overlap = fcloop.pump_charge_fit(offsets, curve, WIDTH)
+    zero, above, below, overlap = fcloop.pump_charge_fit(offsets, curve)
     assert zero == pytest.approx(-10e-12, abs=0.01e-12)
     assert overlap == 0.0
     assert 230e-6 < above < 240e-6
@@ -367,10 +360,10 @@ def test_pump_fit_moves_a_bend_no_overlap_reaches_to_the_zero():
 
 def test_pump_fit_keeps_the_sides_apart_in_either_order():
     curve = charge_curve(OFFSETS, source=200e-6, sink=260e-6, overlap=20e-12)
-    _, above, below, _ = fcloop.pump_charge_fit(OFFSETS[::-1], curve[::-1], WIDTH)
+    _, above, below, _ = fcloop.pump_charge_fit(OFFSETS[::-1], curve[::-1])
     assert (above, below) == (pytest.approx(260e-6, rel=1e-3), pytest.approx(200e-6, rel=1e-3))
     curve = charge_curve(OFFSETS, source=260e-6, sink=200e-6, overlap=20e-12)
-    _, above, below, _ = fcloop.pump_charge_fit(OFFSETS, curve, WIDTH)
+    _, above, below, _ = fcloop.pump_charge_fit(OFFSETS, curve)
     assert (above, below) == (pytest.approx(200e-6, rel=1e-3), pytest.approx(260e-6, rel=1e-3))
 
 
@@ -388,4 +381,4 @@ def test_pump_fit_of_a_swapped_sign_or_garbled_table_fails(case):
     else:
         charges = charge_curve(offsets, zero=80e-12)
     with pytest.raises(fcmeas.MeasureError):
-        fcloop.pump_charge_fit(offsets, charges, WIDTH)
+        fcloop.pump_charge_fit(offsets, charges)

@@ -309,7 +309,7 @@ def charge_bend(offsets, charges, resolution=0.02e-12):
     return best[1:]
 
 
-def pump_charge_fit(offsets, charges, longest_overlap=math.inf):
+def pump_charge_fit(offsets, charges):
     """The model's pump from net charge a cycle (C) against phase offset (s, ref less fb):
     zero-charge offset, sink and source gains (A) and the reset overlap (s) of a tri-state pump
     whose charge follows the same two lines.
@@ -318,16 +318,14 @@ def pump_charge_fit(offsets, charges, longest_overlap=math.inf):
     a free bend are fitted, because the transistors' bend (where up and down swap as the longer
     pulse) need not sit at their zero. A model pump with source gain g_s and sink gain g_k bends
     at zero - overlap (g_s - g_k) / min(g_s, g_k), so the overlap is chosen to put its bend on
-    the fitted one, up to longest_overlap (the measured reset width). A bend on the side that
-    no overlap reaches is moved to the zero, with each side's gain the least-squares slope
-    through the zero of the points on that side."""
+    the fitted one. A bend on the side that no overlap reaches is moved to the zero, with each
+    side's gain the least-squares slope through the zero of the points on that side."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 5:
         raise fcmeas.MeasureError("pump_charge_fit: need five or more offsets with a charge each")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))
-            and longest_overlap >= 0):
-        raise fcmeas.MeasureError("pump_charge_fit: non-finite offset, charge or overlap")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise fcmeas.MeasureError("pump_charge_fit: non-finite offset or charge")
     order = np.argsort(offsets)
     offsets, charges = offsets[order], charges[order]
     if np.any(np.diff(offsets) <= 0):
@@ -346,7 +344,7 @@ def pump_charge_fit(offsets, charges, longest_overlap=math.inf):
     if source != sink:
         overlap = (zero - bend) * min(source, sink) / (source - sink)
     if overlap > 0:
-        return float(zero), sink, source, float(min(overlap, longest_overlap))
+        return float(zero), sink, source, float(overlap)
 
     gains = []
     for side in (offsets > zero, offsets < zero):
