@@ -95,6 +95,20 @@ def bias(corner, code, loads):
     return "\n".join(lines)
 
 
+BIAS_LINES = ("ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp", "ib_cp")
+
+
+def wire_loads(nets, nodes=None):
+    """fc_pll's wire loads on the nets a deck drives into its blocks, a line each."""
+    nodes = nodes or nets
+    return "\n".join(fcbench.wire_load(net, node) for net, node in zip(nets, nodes))
+
+
+def bias_loads():
+    """fc_pll's wire loads on pd, the code bus and the bias lines, for a deck built on bias()."""
+    return wire_loads(["pd", *(f"code{bit}" for bit in reversed(range(6))), *BIAS_LINES])
+
+
 def code_alters(code, vdd):
     return "\n".join(f"alter vcode{bit}_src dc = {vdd if (code >> bit) & 1 else 0.0}"
                      for bit in reversed(range(6)))
@@ -130,6 +144,7 @@ def string_deck(corner):
 
 vdd vdd 0 {vdd}
 {fcbench.levels("code", 0, 6, vdd)}
+{wire_loads([f"code{bit}" for bit in reversed(range(6))])}
 vtop top 0 {TEST_VOLTS}
 xr vdd top 0 0 {fcbench.bus_nodes("code", 6)} fc_rtrim
 
@@ -169,6 +184,7 @@ def filter_deck(corner, code):
 
 vdd vdd 0 {vdd}
 {bias(corner, code, ["ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp"])}
+{bias_loads()}
 
 * PFD HELD IN RESET, PUMP AND FILTER
 {fcbench.level("en", False, vdd)}
@@ -178,9 +194,12 @@ vdd vdd 0 {vdd}
 xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
 xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
+{wire_loads(["pfd_en", "ref", "fb", "clamp", "up", "upb", "dn", "dnb"],
+            ["en", "ref", "fb", "clamp", "up", "upb", "dn", "dnb"])}
 
 * OSCILLATOR
 {fcbench.levels("band", 8, 4, vdd)}
+{wire_loads([f"band{bit}" for bit in reversed(range(4))])}
 xvco vdd 0 tankp tankn vctrl {fcbench.bus_nodes("band", 4)} ib_vco fc_vco
 xcoil tankp tankn coil_ct fc_coil
 
@@ -247,6 +266,7 @@ echo "replica code={code} vhold=$&held\"""" for code in codes)
 
 vdd vdd 0 {vdd}
 {bias(corner, codes[0], ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cp"])}
+{bias_loads()}
 
 * REGISTER OUTPUTS
 {chr(10).join(sources)}
@@ -258,6 +278,8 @@ xreplica vdd 0 {fcbench.bus_nodes("code", 6)} charge discharge vp fc_cal_replica
 xsampler vdd 0 vp sample vhold fc_cal_sampler
 xcomp vdd 0 en vhold latch cmp ib_cmp fc_cal_comp
 cload_cmp cmp 0 5f
+{wire_loads(["charge", "discharge", "sample", "latch", "cal_en", "cmp", "vhold"],
+            ["charge", "discharge", "sample", "latch", "en", "cmp", "vhold"])}
 
 .options method=trap
 .control
@@ -290,6 +312,7 @@ def comparator_deck(corner):
 
 vdd vdd 0 {vdd}
 {bias(corner, 32, ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cp"])}
+{bias_loads()}
 
 * RAMP THROUGH THE SAMPLER
 vvp_src vp_src 0 pwl(0 {low:.5f} {start:.4e} {low:.5f} {stop:.4e} {high:.5f})
@@ -301,6 +324,8 @@ vlatch_src latch_src 0 pulse(0 {vdd} {LATCH_FIRST:.4e} {edge:g} {edge:g} {LATCH_
 rlatch_src latch_src latch {taucal.SOURCE_OHMS}
 xsampler vdd 0 vp sample vhold fc_cal_sampler
 xcomp vdd 0 en vhold latch cmp ib_cmp fc_cal_comp
+
+{wire_loads(["sample", "latch", "cal_en", "cmp", "vhold"], ["sample", "latch", "en", "cmp", "vhold"])}
 
 * LOGIC INPUT ON CMP
 xcmp_p cmp_in cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -347,6 +372,7 @@ def pump_deck(corner, code):
 
 vdd vdd 0 {vdd}
 {bias(corner, code, ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp"])}
+{bias_loads()}
 
 * PUMP ON A FORCED VCTRL
 * Static levels on the switch inputs: up alone, then down alone. The forced vctrl makes the
