@@ -399,8 +399,12 @@ corner, each with its own small decks, and fit the model's parameters from them.
 simulates what it prints, so the two benches (and bench budget) each run their own copies of
 the decks they have in common.
 
-- Pump: up and down currents over vctrl, the PFD's reset time and the static offset at the lock
-  window, from the transistor PFD and pump.
+- Pump: up and down currents over vctrl from a DC sweep, and net charge a cycle at six phase
+  offsets (-30 to +50 ps) at the lock voltage from bench pfdcp's decks, with ref and fb fed
+  through real edges. Two lines meeting at a bend are fitted to the charge. The model's static
+  offset is their zero, its source and sink tables are scaled by the fitted gain on each side
+  over the DC current, and its reset overlap puts its own bend on the fitted one, no longer
+  than the reset width.
 - Filter: R and Cz at the trim code and the whole shunt capacitance on vctrl (the oscillator's
   input included), fitted to the admittance seen at vctrl. The fitted R agrees with the
   string's DC value within 0.1 %.
@@ -416,9 +420,10 @@ the decks they have in common.
 Bench model then runs three cold starts around the RTL (the fitted table, and the target half a
 step above and below the picked band) and prints the worst lock time. The phase error is
 judged as it stands, with the static offset left in, which is the stricter reading. Bandwidth and margin are
-read with the local Kvco over the lock window and the worst is printed. The spur comes from a
-transistor run of PFD, pump, filter and the oscillator's input at the lock offset, as the
-125 MHz part of vtune with the measured Kvco, on the extracted pump.
+read with the local Kvco and the model's scaled pump over the lock window, and the worst is
+printed. The spur comes from a transistor run of PFD, pump, filter and the oscillator's input
+at the lock offset, fed through the same real edges, as the 125 MHz part of vtune with the
+measured Kvco, on the extracted pump.
 
 Bench loop takes the trim code from the calibrator's SAR on transistors and the band from the
 model's cold start. It corrects the table's lock voltage with one open-loop run of the whole
@@ -426,6 +431,11 @@ PLL (a second run only if the first misses by more than 3 MHz), then runs 40 ref
 the transistor loop from a 50 ps error and the model from its own equilibrium with the same
 error. The open-loop run warms up for 48 ns. With 32 ns the oscillator was still drifting and
 the agreement at tt fell from 2.5 % to 13.7 %.
+
+The 40 cycles end while the loop still moves, so the transistors' settled offset s is fitted
+as e = s + a (m - m_inf), where m is the model's error from the same start and m_inf the value
+the model settles at after 400 cycles. lock_err_ps takes the last 5 cycles about s, and
+agree_pct compares e - s with m - m_inf. offset_gap_ps is s less the charge table's zero.
 
 ## Random-jitter estimate
 

@@ -73,6 +73,16 @@ decks at the corner named.
   on its curve once heated. A weak-inversion diode at the foot of the vmid ladder lifts vmid by
   about 0.1 V at -40 °C, and slow_cold now picks band 2 and holds 4.0 GHz at 0.807 V at 110 °C.
   A triode NMOS in the ladder's lower leg or a PMOS in its upper leg moved vmid the wrong way.
+- The output buffer missed both of its rows at ss when first measured at the lock point with
+  20 fF and its 5.8 fF wire on each output: 38.9 % duty, 46.1 ps edges and -15.8 ps of skew,
+  counted from 8 to 10 ns while the cross-coupled keepers were still settling (a 30 ns run
+  outside the bench settled near 45 %). The output PMOS was too weak for the load, so the
+  fall beat the rise. The output PMOS grew from 12 to 16 um and the second stage from 6/3 to
+  8/4 um, and the bench counts from 16 to 18 ns (bench vco at tt, ss and ff in the
+  development runs before the clean-clone run).
+- At the same vctrl, a run at a 1 ps step puts the tank about 5 MHz higher than bench vco's
+  5 ps runs (4.0053 against 4.000 GHz at tt), as trap's phase error at 5 ps predicts. Every
+  frequency bench vco prints carries that bias. It is recorded and not yet corrected.
 
 ## Bias
 
@@ -136,6 +146,14 @@ decks at the corner named.
   20 ns. The open-loop runs read their frequency during that transient, so the preset was about
   2.5 MHz from the settled lock point and the loop had to move Cz. The open-loop runs now read
   from 100 ns, and the closed loop starts after the same 100 ns.
+- With the loop judged about its own settled offset (fitted against the model's step
+  response), the closed runs settle 5.4-7.1 ps more negative than bench pfdcp's zero-charge
+  offset fed through real edges, against the 3 ps of row offset_agreement (-7.11, -5.43 and
+  -6.70 ps at tt, ss and ff in the development runs). The fit itself is stable, since it gave
+  the same offset with the old pump model and within 0.02 ps in a replay from an equal step.
+  The cause is not found. The first candidates are the oscillator's ripple on vctrl and the
+  supply, which the pfdcp bench does not have, and the divider's own fb edge in the loop. The
+  row stands in signoff/pending after this one recorded attempt.
 
 ## Benches
 
@@ -169,6 +187,13 @@ decks at the corner named.
   closed-loop waveforms to 1e-10 V in 77 % of the time over a 60 ns stretch. The clean-clone
   runs on two cores that followed took 93 min 53 s and 179.8, then 82 min 14 s and 153.7
   CPU-minutes (README).
+- Removing the simulation cache and feeding bench pfdcp through the divider's real edges made
+  the sign-off run dearer. One pfdcp mismatch sample went from about 120 to 208 CPU-seconds on
+  a loaded machine, because fc_tspc_div8 toggling at 1 GHz sets the time step (about 1,370
+  points a transient against 660). Placing the pair decks from the mid point's own edges and
+  counting an earlier cycle won back about 11 % of the points. Bench taucal's decks at trtol=1
+  with a 1 ns step limit cut it to about a third of its CPU, within 0.06 mV of vhold and 1 ps
+  of the holdoff.
 
 ## Logic and model
 
