@@ -312,9 +312,8 @@ vfb_src fb_src 0 {clock}
 rfb_src fb_src fb {pll.CLOCK_OHMS}
 
 * TOP-LEVEL WIRE LOADS
-* pfdcp's own piece already loads vctrl and fb.
-{loads("ref", ("pfd_en", "en"), "pd", "clamp", *vco.BIAS_NETS, *PUMP_NETS, *CODE_NETS,
-       *BAND_NETS)}
+* pfdcp's own piece loads the PFD's and the pump's nets, pd, clamp, the code and ib_cp and ib_vco.
+{loads("ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp", *BAND_NETS)}
 
 .ic v(vctrl)={vlock:.5f} v(xvco.vtune)={vlock:.5f} v(xlpf.nz)=0
 .options {pll.SPUR_OPTIONS}

@@ -174,10 +174,6 @@ def tank_deck(corner, band, vctrl, name, support):
 vctrl_src vctrl_src 0 {vctrl:.4f}
 rctrl_src vctrl_src vctrl {vco.SOURCE_OHMS}
 
-* TOP-LEVEL WIRE LOADS
-{wire_loads(BIAS_NETS + tuple(f"band{bit}" for bit in range(4))
-            + ("div2p", "div2n", "div4p", "div4n", "outp", "outn"))}
-
 .control
 set num_threads=1
 tran 1p {vco.STOP:.4e} 0 {vco.TMAX:.4e}

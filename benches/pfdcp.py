@@ -278,7 +278,8 @@ def net_charge(corner, vctrl, offset_ps, code=RESET_CODE, delays=None):
 
 
 def pair_waveform(corner, vctrl, code):
-    return f"{corner.folder}/q_c{code}_{vctrl:g}".replace(".", "p") + ".txt"
+    name = f"q_c{code}_{vctrl:g}".replace(".", "p")
+    return f"{corner.folder}/{name}.txt"
 
 
 def offset_pair(corner, vctrl, code, delays):

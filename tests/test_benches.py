@@ -9,6 +9,8 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import fcbench  # noqa: E402
 import fcloop  # noqa: E402
+import budget  # noqa: E402
+import chain  # noqa: E402
 import clamp  # noqa: E402
 import div  # noqa: E402
 import fcmeas  # noqa: E402
@@ -1045,3 +1047,69 @@ def test_pump_loads_every_driven_net():
     lines = pump.wire_loads().splitlines()
     for net in ("up", "upb", "dn", "dnb", "ib_cp", "pd", "code3"):
         assert fcbench.wire_load(net) in lines
+
+
+# ONE ELEMENT A NAME IN EVERY DECK
+
+class DeckCorner(FakeCorner):
+    temp = 27.0
+    folder = "build/signoff/frond_clock.sim.pfdcp/spec/pfdcp/tt"
+
+
+def element_names(deck):
+    names = []
+    control = False
+    for line in deck.splitlines():
+        words = line.strip().lower().split()
+        if not words:
+            continue
+        if words[0] == ".control":
+            control = True
+        elif words[0] == ".endc":
+            control = False
+        elif not control and words[0][0] not in ".*+":
+            names.append(words[0])
+    return names
+
+
+DELAYS = pfdcp.Delays(*pfdcp.GUESS_DELAYS)
+DECKS = {
+    "div tank": lambda corner: div.tank_deck(corner, 0, 0.78, "tank", ""),
+    "div chain": lambda corner: div.chain_deck(corner, 4e9, "chain.txt", 1.5, 0.9),
+    "div sweep": lambda corner: div.sweep_deck(corner, {(3.6e9, 0.8): "sweep.txt"}),
+    "budget pfd": lambda corner: budget.pfd_deck(corner, 28, 0.78, ["ref"]),
+    "budget pump noise": lambda corner: budget.pump_noise_deck(corner, 28, 0.78),
+    "budget pump current": lambda corner: budget.pump_current_deck(corner, 28, 0.78),
+    "budget divider": lambda corner: budget.divider_deck(corner, ["fb"], 1.5),
+    "pfdcp charge": lambda corner: pfdcp.charge_deck(corner, 0.8, 0.0, DELAYS, "q.txt",
+                                                     side=6e-11),
+    "pll string": lambda corner: pll.string_deck(corner),
+    "pll filter": lambda corner: pll.filter_deck(corner, 28),
+    "pll replica": lambda corner: pll.replica_deck(corner, [20, 40]),
+    "pll comparator": lambda corner: pll.comparator_deck(corner),
+    "pll pump": lambda corner: pll.pump_deck(corner, 28),
+    "pll spur": lambda corner: pll.spur_deck(corner, 28, 0.78, 0.0, DELAYS),
+    "pll closed": lambda corner: pll.pll_deck(corner, "closed", 6, 28, 0.78, 1e-7),
+    "vco": lambda corner: vco.deck(corner, 6, 0.78, "vco", 27, 1e-8),
+    "vco outbuf": lambda corner: vco.outbuf_deck(corner, 6, 0.78, "outbuf", vco.OUTBUF_NODES),
+    "vco staircase": lambda corner: vco.staircase_deck(corner, 6, [0.4, 0.8], "stairs", 27),
+    "vco vmid": lambda corner: vco.vmid_deck(corner),
+    "vco loop parts": lambda corner: vco.loop_parts_deck(corner),
+    "clamp": lambda corner: clamp.clamp_deck(corner),
+    "clamp droop": lambda corner: clamp.droop_deck(corner),
+    "clamp start": lambda corner: clamp.start_deck(corner),
+    "chain": lambda corner: chain.chain_deck(corner, 6, 0.78, "chain"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(DECKS))
+def test_no_element_is_named_twice_in_a_deck(name):
+    # ngspice stops at a second element of one name, so two benches' wire loads on one net fail
+    names = element_names(DECKS[name](DeckCorner()))
+    assert len(names) > 3
+    assert sorted({element for element in names if names.count(element) > 1}) == []
+
+
+def test_pair_waveform_keeps_a_dotted_folder():
+    path = pfdcp.pair_waveform(DeckCorner(), 0.875, 32)
+    assert path == f"{DeckCorner.folder}/q_c32_0p875.txt"
