@@ -194,6 +194,15 @@ decks at the corner named.
   counting an earlier cycle won back about 11 % of the points. Bench taucal's decks at trtol=1
   with a 1 ns step limit cut it to about a third of its CPU, within 0.06 mV of vhold and 1 ps
   of the holdoff.
+- Once every net carried its wire load, benches div and budget failed at their first deck at
+  tt: bench div's tank deck loaded the bias lines, the bands and the dividers' outputs again on
+  top of the oscillator piece it builds on, and budget's PFD deck loaded ref, the pump's nets
+  and the code again on top of pfdcp's piece. ngspice stops at the second element of one name.
+  Each deck now loads a net once, and a test builds every bench deck and looks for an element
+  named twice.
+- Bench pfdcp failed under `signoff sim`, whose run folder has dots in its name, because the
+  pair deck's file name was made by replacing every dot in the whole path. Only the file's own
+  name is changed now.
 
 ## Logic and model
 
