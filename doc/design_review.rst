@@ -523,8 +523,8 @@ and DR-45 are not built yet.
      - a bench prints what it did not simulate
      - The cache and its tests are removed. Each bench simulates what it prints and writes
        no cache.
-     - No covering run. The rule stands in the design notes (Model and loop benches) and is
-       checked before each change lands.
+     - No run covers it. tools/fccache.py and FC_SIM_CACHE are gone from the tree, and the
+       rule stands in the design notes (Model and loop benches).
    * - DR-38
      - Estimated wire loads stood on eight nets only (tank, vctrl, vtune, nz, vmid, one
        replica node, fb and div4). The nets between blocks and the internal nodes of the PFD,
