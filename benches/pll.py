@@ -64,6 +64,10 @@ WARM_UP = 48e-9
 SPAN = 16e-9
 CYCLES = 40
 LAST_CYCLES = 5
+# The filter's charge is read mid-cycle, far from the pump's pulses, over four oscillator periods
+# so that its ripple averages out. The last ten cycles give the loop's own charge line.
+CHARGE_CYCLES = 10
+CHARGE_WINDOW = 1e-9
 INITIAL_ERROR = 50e-12
 SECOND_RUN_HZ = 3e6                        # first-run error above which a second run sets the slope
 MODEL_REF_FIRST = 20e-9
@@ -733,13 +737,13 @@ cload_cmp cmp 0 5f
 .control
 set num_threads=1
 tran {TMAX:g} {stop:.6e} 0 {TMAX:g}
-wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.up) v(xpll.dn)
+wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.up) v(xpll.dn) v(xpll.xlpf.nz)
 .endc
 .end
 """
 
 
-WAVES = ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd", "up", "dn"]
+WAVES = ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd", "up", "dn", "vzero"]
 
 
 def run_pll(corner, name, band, code, vctrl, stop, **kwargs):
@@ -842,7 +846,8 @@ def pump_fit(corner, code, vlock):
     zero, above, below, overlap = fcloop.pump_charge_fit(offsets, charges)
     np.savetxt(os.path.join(corner.folder, "charge_table.txt"), np.column_stack((offsets, charges)),
                header="pin_offset_s net_charge_c")
-    return {"zero": zero, "above": above, "below": below, "overlap": overlap, "delays": delays}
+    return {"zero": zero, "above": above, "below": below, "overlap": overlap, "delays": delays,
+            "offsets": offsets, "charges": charges}
 
 
 def fitted_params(blocks, pump, vlock, t_reset):
@@ -972,14 +977,19 @@ def loop_bench(corner):
                                              os.path.join(corner.folder, "step"))
 
     # SETTLED OFFSET
-    settled, gain = fcloop.settled_offset(errors, model_errors, model_settled)
-    lock_err = fcmeas.worst(errors[-LAST_CYCLES:] - settled)
-    agree = fcloop.agreement(model_errors - model_settled, errors - settled)
+    # The fit against the model's step response judges the shape alone. The offset the loop
+    # comes to rest at is the zero of its own net charge a cycle, read from the filter in its
+    # last cycles. The transistors undershoot deeper than the model and are still well out on
+    # their slow tail after 40 cycles, so the fit misplaces that offset by several picoseconds.
+    settled_fit, gain = fcloop.settled_offset(errors, model_errors, model_settled)
+    lock_err = fcmeas.worst(errors[-LAST_CYCLES:] - settled_fit)
+    agree = fcloop.agreement(model_errors - model_settled, errors - settled_fit)
+    settled = loop_settled(waves, ref_edges, errors, blocks.filter, pump)
 
     np.savetxt(os.path.join(corner.folder, "phase_error.txt"),
                np.column_stack((ref_edges, errors, model_errors)),
                header=f"ref_edge_s transistor_error_s model_error_s; settled {settled:.6e} s, "
-                      f"model settled {model_settled:.6e} s")
+                      f"fitted {settled_fit:.6e} s, model settled {model_settled:.6e} s")
     blocks.print_blocks()
     print(f"code = {code}")
     print(f"code_model = {fit['code']}")
@@ -994,6 +1004,7 @@ def loop_bench(corner):
     print(f"static_offset_ps = {offset * 1e12:.2f}")
     print(f"model_settled_ps = {model_settled * 1e12:.2f}")
     print(f"settled_offset_ps = {settled * 1e12:.2f}")
+    print(f"settled_fit_ps = {settled_fit * 1e12:.2f}")
     print(f"settled_gain = {gain:.4f}")
     print(f"offset_gap_ps = {(settled - offset) * 1e12:.2f}")
     print(f"initial_err_ps = {errors[0] * 1e12:.2f}")
@@ -1001,6 +1012,16 @@ def loop_bench(corner):
     print(f"lock_err_ps = {abs(lock_err) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"agree_pct = {agree:.2f}")
+
+
+def loop_settled(waves, ref_edges, errors, filter_parts, pump):
+    """Offset at which the closed run's own net charge a cycle is zero, from the charge on the
+    filter half a cycle after each of its last reference edges."""
+    last = ref_edges[-CHARGE_CYCLES - 1:] + REF_PERIOD / 2
+    held = fcloop.filter_charge(waves["time"], waves["vctrl"], waves["vzero"], filter_parts["cz"],
+                                filter_parts["c2"], last, CHARGE_WINDOW)
+    return fcloop.loop_charge_zero(errors[-CHARGE_CYCLES:], np.diff(held), pump["offsets"],
+                                   pump["charges"])
 
 
 def table_check(corner):

@@ -382,3 +382,52 @@ def test_pump_fit_of_a_swapped_sign_or_garbled_table_fails(case):
         charges = charge_curve(offsets, zero=80e-12)
     with pytest.raises(fcmeas.MeasureError):
         fcloop.pump_charge_fit(offsets, charges)
+
+
+# LOOP'S OWN CHARGE
+
+def test_filter_charge_is_cz_across_the_zero_plus_c2_and_averages_a_ripple():
+    time = np.linspace(0, 10e-9, 20001)
+    ripple = 5e-3 * np.sin(2 * np.pi * 4e9 * time)
+    vctrl = 0.8 + 1e5 * time + ripple
+    vzero = 0.01 + 0 * time
+    held = fcloop.filter_charge(time, vctrl, vzero, 24e-12, 2e-12, [3e-9, 7e-9], 1e-9)
+    expected = 24e-12 * (0.8 + 1e5 * np.array([3e-9, 7e-9]) - 0.01) \
+        + 2e-12 * (0.8 + 1e5 * np.array([3e-9, 7e-9]))
+    assert held == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["outside", "unequal", "no_cap"])
+def test_filter_charge_outside_the_run_or_garbled_fails(case):
+    time = np.linspace(0, 10e-9, 1001)
+    vctrl, vzero, cz, centre = 0.8 + 0 * time, 0 * time, 24e-12, 5e-9
+    if case == "outside":
+        centre = 9.8e-9
+    elif case == "unequal":
+        vzero = vzero[:-1]
+    else:
+        cz = 0.0
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.filter_charge(time, vctrl, vzero, cz, 2e-12, [centre], 1e-9)
+
+
+@pytest.mark.parametrize("shift", [0.0, -0.4e-15, 0.6e-15])
+def test_loop_zero_moves_the_table_by_the_loop_mean_charge(shift):
+    # bend at the zero: more charge moves the zero up the sink's side, less down the source's
+    table = charge_curve(OFFSETS, source=230e-6, sink=255e-6)
+    loop_offsets = np.array([-22, -21, -20, -19]) * 1e-12
+    loop_charges = charge_curve(loop_offsets, source=230e-6, sink=255e-6) + shift
+    expected = -10e-12 + shift / (255e-6 if shift >= 0 else 230e-6)
+    loop_zero = fcloop.loop_charge_zero(loop_offsets, loop_charges, OFFSETS, table)
+    assert loop_zero == pytest.approx(expected, abs=0.02e-12)
+
+
+def test_loop_zero_of_garbled_charge_or_far_outside_the_table_fails():
+    table = charge_curve(OFFSETS)
+    offsets = np.array([-20e-12, -19e-12])
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.loop_charge_zero(offsets, np.array([1e-15, np.nan]), OFFSETS, table)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.loop_charge_zero(offsets, np.array([1e-15]), OFFSETS, table)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.loop_charge_zero(offsets, charge_curve(offsets) + 50e-15, OFFSETS, table)

@@ -294,6 +294,53 @@ def settled_offset(transistors, model, model_settled):
     return float(offset), float(gain)
 
 
+def filter_charge(time, vctrl, vzero, cz, c2, centres, width):
+    """Charge held on the loop filter (C), Cz across vctrl less the zero node plus C2 at vctrl,
+    averaged over a window of width (s) about each centre."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    vzero = np.asarray(vzero, dtype=float)
+    if time.ndim != 1 or vctrl.shape != time.shape or vzero.shape != time.shape:
+        raise fcmeas.MeasureError("filter_charge: time and the two voltages must be equal runs")
+    if not (cz > 0 and c2 > 0 and width > 0):
+        raise fcmeas.MeasureError("filter_charge: capacitances and window must be positive")
+    charge = cz * (vctrl - vzero) + c2 * vctrl
+    held = []
+    for centre in np.asarray(centres, dtype=float):
+        start, stop = centre - width / 2, centre + width / 2
+        keep = (time >= start) & (time <= stop)
+        if start < time[0] or stop > time[-1] or np.count_nonzero(keep) < 4:
+            raise fcmeas.MeasureError(f"filter_charge: too few samples about {centre:.4e} s")
+        held.append(np.trapezoid(charge[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+    return np.array(held)
+
+
+def loop_charge_zero(offsets, charges, table_offsets, table_charges):
+    """Offset (s) at which the closed loop's own net charge a cycle is zero.
+
+    The charge table's two lines are moved by the mean of the loop's charge less theirs at the
+    loop's offsets, and their zero is returned, so the loop's line keeps the table's gains and
+    only its level comes from the loop."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size == 0:
+        raise fcmeas.MeasureError("loop_charge_zero: need equal runs of offsets and charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise fcmeas.MeasureError("loop_charge_zero: non-finite offset or charge")
+    pump_charge_fit(table_offsets, table_charges)  # the table's own checks
+    order = np.argsort(table_offsets)
+    bend, at_bend, sink, source = charge_bend(np.asarray(table_offsets, dtype=float)[order],
+                                              np.asarray(table_charges, dtype=float)[order])
+    shift = offsets - bend
+    table = at_bend - sink * np.maximum(shift, 0.0) - source * np.minimum(shift, 0.0)
+    moved = at_bend + float(np.mean(charges - table))
+    loop_zero = bend + moved / (sink if moved > 0 else source)
+    if not np.min(table_offsets) < loop_zero < np.max(table_offsets):
+        raise fcmeas.MeasureError(f"loop_charge_zero: {loop_zero:.3e} s lies outside the "
+                                  "table's offsets")
+    return float(loop_zero)
+
+
 def charge_bend(offsets, charges, resolution=0.02e-12):
     """Least-squares fit of two lines meeting at a bend, Q = q_b - g (offset - b) with its own
     gain g on each side: returns b, q_b and the two gains above and below the bend."""

@@ -31,7 +31,7 @@ def phase_table(run):
 def lock_transient(run, output):
     edges, errors, _ = phase_table(run)
     waves = fcmeas.read_wrdata(os.path.join(run, "closed", "waves.txt"),
-                               ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd", "up", "dn"])
+                               ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd", "up", "dn", "vzero"])
     keep = waves["time"] >= edges[0] - 2e-9
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
