@@ -761,27 +761,39 @@ def tank_frequency(waves, start):
     return fcmeas.frequency(fcmeas.crossings(waves["time"][keep], diff, 0.0, "rise"))
 
 
-def open_loop(corner, band, code, vctrl, name):
+def open_loop(corner, band, code, vctrl, name, filter_parts):
     waves = run_pll(corner, name, band, code, vctrl, WARM_UP + SPAN)
     freq = tank_frequency(waves, WARM_UP)
+    drain = oscillator_drain(waves, filter_parts)
     fb = fcmeas.crossings(waves["time"], waves["fb"], corner.vdd / 2, "rise")
     fb = fb[fb > WARM_UP]
     if fb.size == 0:
         raise fcmeas.MeasureError(f"{name}: no feedback edge after the warm-up")
-    print(f"# {name}: vctrl {vctrl:.5f} V, {freq / 1e9:.6f} GHz", file=sys.stderr)
-    return {"vctrl": vctrl, "freq": freq, "fb": fb[0]}
+    print(f"# {name}: vctrl {vctrl:.5f} V, {freq / 1e9:.6f} GHz, drain {drain * 1e9:.1f} nA",
+          file=sys.stderr)
+    return {"vctrl": vctrl, "freq": freq, "fb": fb[0], "drain": drain}
+
+
+def oscillator_drain(waves, filter_parts):
+    """Current the running oscillator draws from vctrl while the PFD is held off, from the
+    charge on the filter after the warm-up."""
+    centres = WARM_UP + CHARGE_WINDOW * (np.arange(int(round(SPAN / CHARGE_WINDOW)) - 1) + 0.5)
+    held = fcloop.filter_charge(waves["time"], waves["vctrl"], waves["vzero"], filter_parts["cz"],
+                                filter_parts["c2"], centres, CHARGE_WINDOW)
+    return fcloop.drain_current(centres, held)
 
 
 def lock_voltage(corner, blocks, band, code):
     """The table's lock voltage, corrected by one or two open-loop runs; also the slope there."""
     curve = blocks.freq[band]
     target = fcbench.F_TARGET
-    first = open_loop(corner, band, code, fcloop.lock_point(TABLE_VCTRL, curve, target), "open0")
+    first = open_loop(corner, band, code, fcloop.lock_point(TABLE_VCTRL, curve, target), "open0",
+                      blocks.filter)
     runs = [first]
     slope = fcloop.slope_at(TABLE_VCTRL, curve, first["vctrl"])
     vlock = first["vctrl"] - (first["freq"] - target) / slope
     if abs(first["freq"] - target) > SECOND_RUN_HZ:
-        second = open_loop(corner, band, code, vlock, "open1")
+        second = open_loop(corner, band, code, vlock, "open1", blocks.filter)
         runs.append(second)
         slope = (second["freq"] - first["freq"]) / (second["vctrl"] - first["vctrl"])
         if slope <= 0:
@@ -970,7 +982,13 @@ def loop_bench(corner):
     fit = fcmodel.run_cold_start(params, os.path.join(corner.folder, "cold_fit"), COLD_STOP_US,
                                  RST_RELEASE)
     check_search(fit, search)
-    offset = pump["zero"]
+
+    # TABLE UNDER THE LOOP'S LOAD
+    # The running oscillator draws a steady current from vctrl through its control input, which
+    # the charge table's tied tank does not. The loop rests where the pump's charge meets it, so
+    # the table's zero is moved by that charge a cycle, from the open-loop run nearest vlock.
+    drain = min(runs, key=lambda run: abs(run["vctrl"] - vlock))["drain"]
+    offset = fcloop.moved_charge_zero(pump["offsets"], pump["charges"], -drain * REF_PERIOD)
 
     # MODEL FROM THE SAME START
     model_errors, model_settled = model_step(blocks, params, band, code, vlock, slope, errors[0],
@@ -1001,7 +1019,9 @@ def loop_bench(corner):
     print_pump(blocks, pump, vlock)
     print(f"t_reset_ps = {t_reset * 1e12:.1f}")
     print(f"overlap_ps = {params['t_reset'] * 1e12:.1f}")
-    print(f"static_offset_ps = {offset * 1e12:.2f}")
+    print(f"static_offset_ps = {pump['zero'] * 1e12:.2f}")
+    print(f"oscillator_drain_na = {drain * 1e9:.1f}")
+    print(f"loaded_offset_ps = {offset * 1e12:.2f}")
     print(f"model_settled_ps = {model_settled * 1e12:.2f}")
     print(f"settled_offset_ps = {settled * 1e12:.2f}")
     print(f"settled_fit_ps = {settled_fit * 1e12:.2f}")

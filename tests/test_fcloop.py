@@ -431,3 +431,26 @@ def test_loop_zero_of_garbled_charge_or_far_outside_the_table_fails():
         fcloop.loop_charge_zero(offsets, np.array([1e-15]), OFFSETS, table)
     with pytest.raises(fcmeas.MeasureError):
         fcloop.loop_charge_zero(offsets, charge_curve(offsets) + 50e-15, OFFSETS, table)
+
+
+def test_moved_zero_follows_the_side_the_shift_lands_on():
+    table = charge_curve(OFFSETS, source=230e-6, sink=255e-6)
+    assert fcloop.moved_charge_zero(OFFSETS, table, 0.0) == pytest.approx(-10e-12, abs=0.02e-12)
+    assert fcloop.moved_charge_zero(OFFSETS, table, -0.5e-15) \
+        == pytest.approx(-10e-12 - 0.5e-15 / 230e-6, abs=0.02e-12)
+    assert fcloop.moved_charge_zero(OFFSETS, table, 0.5e-15) \
+        == pytest.approx(-10e-12 + 0.5e-15 / 255e-6, abs=0.02e-12)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.moved_charge_zero(OFFSETS, table, 50e-15)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.moved_charge_zero(OFFSETS, table, np.nan)
+
+
+def test_drain_is_the_falling_slope_of_the_held_charge():
+    centres = 48.5e-9 + 1e-9 * np.arange(15)
+    held = 20e-12 - 60e-9 * centres + 1e-17 * np.sin(centres * 3e9)
+    assert fcloop.drain_current(centres, held) == pytest.approx(60e-9, rel=0.01)
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.drain_current(centres[:2], held[:2])
+    with pytest.raises(fcmeas.MeasureError):
+        fcloop.drain_current(centres[::-1], held)

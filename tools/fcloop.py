@@ -315,30 +315,55 @@ def filter_charge(time, vctrl, vzero, cz, c2, centres, width):
     return np.array(held)
 
 
+def moved_charge_zero(table_offsets, table_charges, shift):
+    """Zero (s) of the charge table's two lines moved by shift (C a cycle)."""
+    pump_charge_fit(table_offsets, table_charges)  # the table's own checks
+    if not math.isfinite(shift):
+        raise fcmeas.MeasureError("moved_charge_zero: non-finite shift")
+    table_offsets = np.asarray(table_offsets, dtype=float)
+    order = np.argsort(table_offsets)
+    bend, at_bend, sink, source = charge_bend(table_offsets[order],
+                                              np.asarray(table_charges, dtype=float)[order])
+    moved = at_bend + shift
+    zero = bend + moved / (sink if moved > 0 else source)
+    if not table_offsets.min() < zero < table_offsets.max():
+        raise fcmeas.MeasureError(f"moved_charge_zero: {zero:.3e} s lies outside the table's "
+                                  "offsets")
+    return float(zero)
+
+
 def loop_charge_zero(offsets, charges, table_offsets, table_charges):
     """Offset (s) at which the closed loop's own net charge a cycle is zero.
 
     The charge table's two lines are moved by the mean of the loop's charge less theirs at the
-    loop's offsets, and their zero is returned, so the loop's line keeps the table's gains and
-    only its level comes from the loop."""
+    loop's offsets, so the loop's line keeps the table's gains and only its level comes from
+    the loop."""
     offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size == 0:
         raise fcmeas.MeasureError("loop_charge_zero: need equal runs of offsets and charges")
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
         raise fcmeas.MeasureError("loop_charge_zero: non-finite offset or charge")
-    pump_charge_fit(table_offsets, table_charges)  # the table's own checks
+    pump_charge_fit(table_offsets, table_charges)
+    table_offsets = np.asarray(table_offsets, dtype=float)
     order = np.argsort(table_offsets)
-    bend, at_bend, sink, source = charge_bend(np.asarray(table_offsets, dtype=float)[order],
+    bend, at_bend, sink, source = charge_bend(table_offsets[order],
                                               np.asarray(table_charges, dtype=float)[order])
     shift = offsets - bend
     table = at_bend - sink * np.maximum(shift, 0.0) - source * np.minimum(shift, 0.0)
-    moved = at_bend + float(np.mean(charges - table))
-    loop_zero = bend + moved / (sink if moved > 0 else source)
-    if not np.min(table_offsets) < loop_zero < np.max(table_offsets):
-        raise fcmeas.MeasureError(f"loop_charge_zero: {loop_zero:.3e} s lies outside the "
-                                  "table's offsets")
-    return float(loop_zero)
+    return moved_charge_zero(table_offsets, table_charges, float(np.mean(charges - table)))
+
+
+def drain_current(centres, held):
+    """Steady current (A) out of the filter, the negative slope of a line fitted to the charge
+    it holds (C) at the times centres (s)."""
+    centres = np.asarray(centres, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if centres.ndim != 1 or held.shape != centres.shape or centres.size < 3:
+        raise fcmeas.MeasureError("drain_current: need three or more charge samples")
+    if not (np.all(np.isfinite(held)) and np.all(np.diff(centres) > 0)):
+        raise fcmeas.MeasureError("drain_current: non-finite charge or unordered times")
+    return float(-np.polyfit(centres, held, 1)[0])
 
 
 def charge_bend(offsets, charges, resolution=0.02e-12):
