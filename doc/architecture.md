@@ -432,10 +432,27 @@ the transistor loop from a 50 ps error and the model from its own equilibrium wi
 error. The open-loop run warms up for 48 ns. With 32 ns the oscillator was still drifting and
 the agreement at tt fell from 2.5 % to 13.7 %.
 
-The 40 cycles end while the loop still moves, so the transistors' settled offset s is fitted
-as e = s + a (m - m_inf), where m is the model's error from the same start and m_inf the value
-the model settles at after 400 cycles. lock_err_ps takes the last 5 cycles about s, and
-agree_pct compares e - s with m - m_inf. offset_gap_ps is s less the charge table's zero.
+The 40 cycles end while the loop still moves, so the transistors' response is fitted as
+e = s_fit + a (m - m_inf), where m is the model's error from the same start and m_inf the value
+the model settles at after 400 cycles. lock_err_ps takes the last 5 cycles about s_fit, and
+agree_pct compares e - s_fit with m - m_inf.
+
+The offset the loop comes to rest at is read from its own charge instead, because the
+transistors undershoot deeper than the model and are still far out on their slow tail, so s_fit
+does not land on it. The whole-PLL runs write the filter's zero node (vz) with vctrl.
+
+- The charge held on the filter, Cz (vctrl - vz) + C2 vctrl with the fitted Cz and C2, is
+  averaged over 1 ns half a cycle after each of the last 11 reference edges. The differences
+  are the net charge of the last 10 cycles.
+- The charge table's two lines are moved by the mean of the loop's charge less theirs at the
+  loop's own offsets. Their zero is the settled offset (settled_offset_ps).
+- The running oscillator draws a steady current from vctrl through its control input, which
+  the charge decks' tied tank does not. The open-loop run nearest the lock voltage reads it as
+  the falling slope of the filter's charge after the warm-up, with the PFD held off
+  (oscillator_drain_na). The table's zero moved by that charge a cycle is the loaded offset
+  (loaded_offset_ps), where the pump's charge meets the drain.
+- offset_gap_ps is the settled offset less the loaded offset. s_fit is printed as
+  settled_fit_ps, and the model keeps the table's own zero (static_offset_ps).
 
 ## Random-jitter estimate
 

@@ -154,6 +154,40 @@ decks at the corner named.
   The cause is not found. The first candidates are the oscillator's ripple on vctrl and the
   supply, which the pfdcp bench does not have, and the divider's own fb edge in the loop. The
   row stands in signoff/pending after this one recorded attempt.
+- A second attempt took the settled offset from the closed run's own net charge a cycle (the
+  charge on Cz and C2, read mid-cycle in the last 10 cycles and set against the charge table at
+  the same offsets) instead of the fit against the model's step response. The transistors
+  undershoot deeper than the model (-22.45 against -14.39 ps at tt) and end the 40 cycles 13 ps
+  short of rest, so the fit had placed the settled offset 5.7 ps too far out at tt and 6.1 ps
+  at ff. In bench loop at commit 7b8c9b4 the charge gave -5.66, -0.13 and -12.76 ps at tt, ss
+  and ff against fitted values of -11.32, -0.29 and -18.86 ps, and offset_gap_ps came to -1.48,
+  -5.32 and -0.32 ps, so ss still failed. The ss run's charge lay about 1.5 fC a cycle below
+  the table's at every offset from the 50 ps start to the end, which points to a steady drain
+  on vctrl and not to the fit. These candidates did not hold, at the lock voltage in bench
+  loop's tt run at commit 8f1a233 (which also wrote the pump's bias nodes) and in scratch decks
+  built in the bench's folders:
+  - The pump's bias nodes in the closed run at tt sat within 0.2 mV of the charge deck's
+    (ib_cp 0.8470 against 0.8472 V, pdio 0.5272 V in both).
+  - Counting the seventh cycle of a longer charge deck instead of the first moved the net
+    charge by 0.12 fC at most (0.5 ps) at tt.
+  - DC operating points gave 4 pA at tt and 0.13 nA at ss through the filter, the clamp switch
+    and the oscillator's input with a tied tank, and 25 pA through the idle pump at ss.
+  - Ref and fb are read at vdd/2 on the same nodes with the same wire loads in the loop and in
+    the charge decks, and vdd is an ideal source in both, so supply ripple cannot differ.
+- A third attempt found the drain. Once the tank swings, the oscillator draws a steady current
+  from vctrl through its control input, which the charge decks' tied tank does not. The
+  open-loop run shows it with the PFD held off, as the filter's charge falling after the
+  warm-up: 60.7, 215.6 and 15.7 nA at tt, ss and ff (0.49, 1.72 and 0.13 fC a cycle), rising
+  with temperature (25, 110 and -40 °C). Fitting C2 freely to the same runs over windows from
+  16, 24 or 32 ns on put it within 6 % of the AC fit and moved the drain by 7 nA at most. The
+  drain is close to the charge by which the closed runs at 7b8c9b4 lay below the table over
+  their last 10 cycles (0.35, 1.5 and 0.07 fC a cycle). An oscillator-alone scratch deck with
+  vctrl forced by an ideal source gave 95, 175 and 140 nA, so the drain is read from the whole
+  PLL's own open-loop run only. The bench now compares the settled offset with the table's zero
+  moved by that charge. In bench loop at commit 51cfe09 the loaded offsets are -6.29, -0.78 and
+  -12.96 ps against settled offsets of -5.66, -0.13 and -12.76 ps, so offset_gap_ps is 0.63,
+  0.65 and 0.20 ps at tt, ss and ff and the row is met. The model keeps the table's own zero,
+  so its settled value (model_settled_ps) still leaves out the drain.
 
 ## Benches
 
