@@ -64,6 +64,10 @@ WARM_UP = 48e-9
 SPAN = 16e-9
 CYCLES = 40
 LAST_CYCLES = 5
+# The filter's charge is read mid-cycle, far from the pump's pulses, over four oscillator periods
+# so that its ripple averages out. The last ten cycles give the loop's own charge line.
+CHARGE_CYCLES = 10
+CHARGE_WINDOW = 1e-9
 INITIAL_ERROR = 50e-12
 SECOND_RUN_HZ = 3e6                        # first-run error above which a second run sets the slope
 MODEL_REF_FIRST = 20e-9
@@ -733,13 +737,13 @@ cload_cmp cmp 0 5f
 .control
 set num_threads=1
 tran {TMAX:g} {stop:.6e} 0 {TMAX:g}
-wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.up) v(xpll.dn)
+wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.up) v(xpll.dn) v(xpll.xlpf.nz)
 .endc
 .end
 """
 
 
-WAVES = ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd", "up", "dn"]
+WAVES = ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd", "up", "dn", "vzero"]
 
 
 def run_pll(corner, name, band, code, vctrl, stop, **kwargs):
@@ -757,27 +761,39 @@ def tank_frequency(waves, start):
     return fcmeas.frequency(fcmeas.crossings(waves["time"][keep], diff, 0.0, "rise"))
 
 
-def open_loop(corner, band, code, vctrl, name):
+def open_loop(corner, band, code, vctrl, name, filter_parts):
     waves = run_pll(corner, name, band, code, vctrl, WARM_UP + SPAN)
     freq = tank_frequency(waves, WARM_UP)
+    drain = oscillator_drain(waves, filter_parts)
     fb = fcmeas.crossings(waves["time"], waves["fb"], corner.vdd / 2, "rise")
     fb = fb[fb > WARM_UP]
     if fb.size == 0:
         raise fcmeas.MeasureError(f"{name}: no feedback edge after the warm-up")
-    print(f"# {name}: vctrl {vctrl:.5f} V, {freq / 1e9:.6f} GHz", file=sys.stderr)
-    return {"vctrl": vctrl, "freq": freq, "fb": fb[0]}
+    print(f"# {name}: vctrl {vctrl:.5f} V, {freq / 1e9:.6f} GHz, drain {drain * 1e9:.1f} nA",
+          file=sys.stderr)
+    return {"vctrl": vctrl, "freq": freq, "fb": fb[0], "drain": drain}
+
+
+def oscillator_drain(waves, filter_parts):
+    """Current the running oscillator draws from vctrl while the PFD is held off, from the
+    charge on the filter after the warm-up."""
+    centres = WARM_UP + CHARGE_WINDOW * (np.arange(int(round(SPAN / CHARGE_WINDOW)) - 1) + 0.5)
+    held = fcloop.filter_charge(waves["time"], waves["vctrl"], waves["vzero"], filter_parts["cz"],
+                                filter_parts["c2"], centres, CHARGE_WINDOW)
+    return fcloop.drain_current(centres, held)
 
 
 def lock_voltage(corner, blocks, band, code):
     """The table's lock voltage, corrected by one or two open-loop runs; also the slope there."""
     curve = blocks.freq[band]
     target = fcbench.F_TARGET
-    first = open_loop(corner, band, code, fcloop.lock_point(TABLE_VCTRL, curve, target), "open0")
+    first = open_loop(corner, band, code, fcloop.lock_point(TABLE_VCTRL, curve, target), "open0",
+                      blocks.filter)
     runs = [first]
     slope = fcloop.slope_at(TABLE_VCTRL, curve, first["vctrl"])
     vlock = first["vctrl"] - (first["freq"] - target) / slope
     if abs(first["freq"] - target) > SECOND_RUN_HZ:
-        second = open_loop(corner, band, code, vlock, "open1")
+        second = open_loop(corner, band, code, vlock, "open1", blocks.filter)
         runs.append(second)
         slope = (second["freq"] - first["freq"]) / (second["vctrl"] - first["vctrl"])
         if slope <= 0:
@@ -842,7 +858,8 @@ def pump_fit(corner, code, vlock):
     zero, above, below, overlap = fcloop.pump_charge_fit(offsets, charges)
     np.savetxt(os.path.join(corner.folder, "charge_table.txt"), np.column_stack((offsets, charges)),
                header="pin_offset_s net_charge_c")
-    return {"zero": zero, "above": above, "below": below, "overlap": overlap, "delays": delays}
+    return {"zero": zero, "above": above, "below": below, "overlap": overlap, "delays": delays,
+            "offsets": offsets, "charges": charges}
 
 
 def fitted_params(blocks, pump, vlock, t_reset):
@@ -965,21 +982,32 @@ def loop_bench(corner):
     fit = fcmodel.run_cold_start(params, os.path.join(corner.folder, "cold_fit"), COLD_STOP_US,
                                  RST_RELEASE)
     check_search(fit, search)
-    offset = pump["zero"]
+
+    # TABLE UNDER THE LOOP'S LOAD
+    # The running oscillator draws a steady current from vctrl through its control input, which
+    # the charge table's tied tank does not. The loop rests where the pump's charge meets it, so
+    # the table's zero is moved by that charge a cycle, from the open-loop run nearest vlock.
+    drain = min(runs, key=lambda run: abs(run["vctrl"] - vlock))["drain"]
+    offset = fcloop.moved_charge_zero(pump["offsets"], pump["charges"], -drain * REF_PERIOD)
 
     # MODEL FROM THE SAME START
     model_errors, model_settled = model_step(blocks, params, band, code, vlock, slope, errors[0],
                                              os.path.join(corner.folder, "step"))
 
     # SETTLED OFFSET
-    settled, gain = fcloop.settled_offset(errors, model_errors, model_settled)
-    lock_err = fcmeas.worst(errors[-LAST_CYCLES:] - settled)
-    agree = fcloop.agreement(model_errors - model_settled, errors - settled)
+    # The fit against the model's step response judges the shape alone. The offset the loop
+    # comes to rest at is the zero of its own net charge a cycle, read from the filter in its
+    # last cycles. The transistors undershoot deeper than the model and are still well out on
+    # their slow tail after 40 cycles, so the fit misplaces that offset by several picoseconds.
+    settled_fit, gain = fcloop.settled_offset(errors, model_errors, model_settled)
+    lock_err = fcmeas.worst(errors[-LAST_CYCLES:] - settled_fit)
+    agree = fcloop.agreement(model_errors - model_settled, errors - settled_fit)
+    settled = loop_settled(waves, ref_edges, errors, blocks.filter, pump)
 
     np.savetxt(os.path.join(corner.folder, "phase_error.txt"),
                np.column_stack((ref_edges, errors, model_errors)),
                header=f"ref_edge_s transistor_error_s model_error_s; settled {settled:.6e} s, "
-                      f"model settled {model_settled:.6e} s")
+                      f"fitted {settled_fit:.6e} s, model settled {model_settled:.6e} s")
     blocks.print_blocks()
     print(f"code = {code}")
     print(f"code_model = {fit['code']}")
@@ -991,9 +1019,12 @@ def loop_bench(corner):
     print_pump(blocks, pump, vlock)
     print(f"t_reset_ps = {t_reset * 1e12:.1f}")
     print(f"overlap_ps = {params['t_reset'] * 1e12:.1f}")
-    print(f"static_offset_ps = {offset * 1e12:.2f}")
+    print(f"static_offset_ps = {pump['zero'] * 1e12:.2f}")
+    print(f"oscillator_drain_na = {drain * 1e9:.1f}")
+    print(f"loaded_offset_ps = {offset * 1e12:.2f}")
     print(f"model_settled_ps = {model_settled * 1e12:.2f}")
     print(f"settled_offset_ps = {settled * 1e12:.2f}")
+    print(f"settled_fit_ps = {settled_fit * 1e12:.2f}")
     print(f"settled_gain = {gain:.4f}")
     print(f"offset_gap_ps = {(settled - offset) * 1e12:.2f}")
     print(f"initial_err_ps = {errors[0] * 1e12:.2f}")
@@ -1001,6 +1032,16 @@ def loop_bench(corner):
     print(f"lock_err_ps = {abs(lock_err) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"agree_pct = {agree:.2f}")
+
+
+def loop_settled(waves, ref_edges, errors, filter_parts, pump):
+    """Offset at which the closed run's own net charge a cycle is zero, from the charge on the
+    filter half a cycle after each of its last reference edges."""
+    last = ref_edges[-CHARGE_CYCLES - 1:] + REF_PERIOD / 2
+    held = fcloop.filter_charge(waves["time"], waves["vctrl"], waves["vzero"], filter_parts["cz"],
+                                filter_parts["c2"], last, CHARGE_WINDOW)
+    return fcloop.loop_charge_zero(errors[-CHARGE_CYCLES:], np.diff(held), pump["offsets"],
+                                   pump["charges"])
 
 
 def table_check(corner):

@@ -294,6 +294,78 @@ def settled_offset(transistors, model, model_settled):
     return float(offset), float(gain)
 
 
+def filter_charge(time, vctrl, vzero, cz, c2, centres, width):
+    """Charge held on the loop filter (C), Cz across vctrl less the zero node plus C2 at vctrl,
+    averaged over a window of width (s) about each centre."""
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    vzero = np.asarray(vzero, dtype=float)
+    if time.ndim != 1 or vctrl.shape != time.shape or vzero.shape != time.shape:
+        raise fcmeas.MeasureError("filter_charge: time and the two voltages must be equal runs")
+    if not (cz > 0 and c2 > 0 and width > 0):
+        raise fcmeas.MeasureError("filter_charge: capacitances and window must be positive")
+    charge = cz * (vctrl - vzero) + c2 * vctrl
+    held = []
+    for centre in np.asarray(centres, dtype=float):
+        start, stop = centre - width / 2, centre + width / 2
+        keep = (time >= start) & (time <= stop)
+        if start < time[0] or stop > time[-1] or np.count_nonzero(keep) < 4:
+            raise fcmeas.MeasureError(f"filter_charge: too few samples about {centre:.4e} s")
+        held.append(np.trapezoid(charge[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+    return np.array(held)
+
+
+def moved_charge_zero(table_offsets, table_charges, shift):
+    """Zero (s) of the charge table's two lines moved by shift (C a cycle)."""
+    pump_charge_fit(table_offsets, table_charges)  # the table's own checks
+    if not math.isfinite(shift):
+        raise fcmeas.MeasureError("moved_charge_zero: non-finite shift")
+    table_offsets = np.asarray(table_offsets, dtype=float)
+    order = np.argsort(table_offsets)
+    bend, at_bend, sink, source = charge_bend(table_offsets[order],
+                                              np.asarray(table_charges, dtype=float)[order])
+    moved = at_bend + shift
+    zero = bend + moved / (sink if moved > 0 else source)
+    if not table_offsets.min() < zero < table_offsets.max():
+        raise fcmeas.MeasureError(f"moved_charge_zero: {zero:.3e} s lies outside the table's "
+                                  "offsets")
+    return float(zero)
+
+
+def loop_charge_zero(offsets, charges, table_offsets, table_charges):
+    """Offset (s) at which the closed loop's own net charge a cycle is zero.
+
+    The charge table's two lines are moved by the mean of the loop's charge less theirs at the
+    loop's offsets, so the loop's line keeps the table's gains and only its level comes from
+    the loop."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size == 0:
+        raise fcmeas.MeasureError("loop_charge_zero: need equal runs of offsets and charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise fcmeas.MeasureError("loop_charge_zero: non-finite offset or charge")
+    pump_charge_fit(table_offsets, table_charges)
+    table_offsets = np.asarray(table_offsets, dtype=float)
+    order = np.argsort(table_offsets)
+    bend, at_bend, sink, source = charge_bend(table_offsets[order],
+                                              np.asarray(table_charges, dtype=float)[order])
+    shift = offsets - bend
+    table = at_bend - sink * np.maximum(shift, 0.0) - source * np.minimum(shift, 0.0)
+    return moved_charge_zero(table_offsets, table_charges, float(np.mean(charges - table)))
+
+
+def drain_current(centres, held):
+    """Steady current (A) out of the filter, the negative slope of a line fitted to the charge
+    it holds (C) at the times centres (s)."""
+    centres = np.asarray(centres, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if centres.ndim != 1 or held.shape != centres.shape or centres.size < 3:
+        raise fcmeas.MeasureError("drain_current: need three or more charge samples")
+    if not (np.all(np.isfinite(held)) and np.all(np.diff(centres) > 0)):
+        raise fcmeas.MeasureError("drain_current: non-finite charge or unordered times")
+    return float(-np.polyfit(centres, held, 1)[0])
+
+
 def charge_bend(offsets, charges, resolution=0.02e-12):
     """Least-squares fit of two lines meeting at a bend, Q = q_b - g (offset - b) with its own
     gain g on each side: returns b, q_b and the two gains above and below the bend."""
