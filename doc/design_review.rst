@@ -505,7 +505,8 @@ specification's ranges outside CI. A second reader with no part in the design wa
 findings and read the design as built again. Ten findings were taken, two of them lesser
 (DR-44 and DR-45). Figures at tt, ss and ff come from the clean-clone CI run on 1f30369 in the
 README, and figures at crossings and in holdover from the readers' own runs. DR-41 to DR-43
-and DR-45 are not built yet.
+and DR-45 are not built yet. DR-47 came later, from bench loop's own runs while its settled
+offset was mended, and is not built yet either.
 
 .. list-table::
    :header-rows: 1
@@ -556,7 +557,9 @@ and DR-45 are not built yet.
        it. Bench pfdcp is fed through real edges, fb from the divider's last stage and ref
        through its source impedance.
      - Bench loop at tt, ss and ff (rows offset_agreement with loop.offset_gap_ps within
-       ±3 ps, lock_transistors and model_agreement).
+       ±3 ps, lock_transistors and model_agreement). The settled offset that the row judges
+       is now the zero of the closed run's own net charge a cycle, and the fit judges
+       lock_err_ps and agree_pct (doc/architecture.md, Model and loop benches).
    * - DR-41
      - Static phase error is -11.00 to -12.99 ps at the three corners before mismatch and
        about -23 ps at a hot, low-supply crossing, where mismatch can carry it past 30 ps. The
@@ -608,3 +611,17 @@ and DR-45 are not built yet.
        does not filter.
      - Bench vco at tt, ss and ff (rows outbuf_duty within 45-55 % and outbuf_edge at most
        40 ps) and bench budget (row jitter).
+   * - DR-47
+     - Bench pfdcp's static phase error and the model's static offset come from decks whose
+       oscillator does not run. The running oscillator draws a steady current from vctrl
+       through its control input (60.7, 215.6 and 15.7 nA at tt, ss and ff in bench loop's
+       open-loop runs, 0.49-1.72 fC a cycle), so the loop rests 2.1, 6.0 and 0.5 ps more
+       negative than the charge table's zero. An oscillator-alone deck with vctrl forced gave
+       95, 175 and 140 nA, so the drain is not pinned yet. Found by bench loop's second and
+       third attempts at row offset_agreement.
+     - optimistic row
+     - Bench pfdcp and the model take the drain into their static offset, from decks with
+       the oscillator running, once the drain is understood.
+     - Bench pfdcp (rows static_phase_error and static_phase_error_mismatch) and bench loop
+       (row offset_agreement, which already moves the table's zero by the drain). Not built
+       yet. It belongs with the repair of DR-41.

@@ -102,10 +102,20 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason. The CI run above (commit 1f30369) ended SIGNOFF PASS on
-both configurations: on `signoff/frond_clock_cp.toml` with DRC, LVS, extraction, pump_match at
-tt, ss and ff and the planted layout fault caught, and on `signoff/frond_clock.toml` with every
-row met at every corner and the three other planted faults caught. signoff/pending is empty.
+in `signoff/pending`, with its reason, and that nothing else failed.
+
+`signoff/pending` lists what is not built yet, and CI prints it first:
+
+- the rows of the fractional-N mode (frond_clock:spec:frac_*), whose divider, modulator, dn
+  stretch and benches are not built yet;
+- the parts not built yet, under keys with no colon: the drawn oscillator core and its
+  configuration (fc_vco_layout, frond_clock_vco, fault_layout_vco), the prescaler fc_dmp45,
+  the program and swallow counter fc_pscount, the modulator fc_frac_mod, and their planted
+  faults.
+
+The two stretch rows of the fractional mode (frac_spur_stretch and frac_jitter_stretch) are
+not in the list. signoff reports a stretch row that has no figure as a note, not as a failure,
+so a pending row for either would have nothing failing under it, which signoff refuses.
 
 ## Documents
 

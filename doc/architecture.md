@@ -454,6 +454,11 @@ does not land on it. The whole-PLL runs write the filter's zero node (vz) with v
 - offset_gap_ps is the settled offset less the loaded offset. s_fit is printed as
   settled_fit_ps, and the model keeps the table's own zero (static_offset_ps).
 
+Neither reading is the rest point itself after 40 cycles. A 100-cycle run at tt (outside CI,
+doc/design_failures.md) rested near -8.9 ps, between the 40-cycle charge reading (-5.66 ps) and
+s_fit (-11.32 ps), so lock_err_ps and agree_pct about s_fit and offset_gap_ps about the charge
+reading each carry about 2-4 ps of that uncertainty.
+
 ## Random-jitter estimate
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random

@@ -158,8 +158,8 @@ decks at the corner named.
   charge on Cz and C2, read mid-cycle in the last 10 cycles and set against the charge table at
   the same offsets) instead of the fit against the model's step response. The transistors
   undershoot deeper than the model (-22.45 against -14.39 ps at tt) and end the 40 cycles 13 ps
-  short of rest, so the fit had placed the settled offset 5.7 ps too far out at tt and 6.1 ps
-  at ff. In bench loop at commit 7b8c9b4 the charge gave -5.66, -0.13 and -12.76 ps at tt, ss
+  short of rest, so the fit lay 5.7 ps beyond the charge's reading at tt and 6.1 ps at
+  ff. In bench loop at commit 7b8c9b4 the charge gave -5.66, -0.13 and -12.76 ps at tt, ss
   and ff against fitted values of -11.32, -0.29 and -18.86 ps, and offset_gap_ps came to -1.48,
   -5.32 and -0.32 ps, so ss still failed. The ss run's charge lay about 1.5 fC a cycle below
   the table's at every offset from the 50 ps start to the end, which points to a steady drain
@@ -188,6 +188,17 @@ decks at the corner named.
   -12.96 ps against settled offsets of -5.66, -0.13 and -12.76 ps, so offset_gap_ps is 0.63,
   0.65 and 0.20 ps at tt, ss and ff and the row is met. The model keeps the table's own zero,
   so its settled value (model_settled_ps) still leaves out the drain.
+- A 100-cycle closed run at tt, outside CI (bench loop at commit 7b8c9b4 with CYCLES = 100 and
+  its time limits raised), ended at -8.94 ps, its last ten cycles within 0.05 ps of each other.
+  Over those ten cycles the charge read -7.31 ps, and the fit over all 100 cycles -8.92 ps
+  (-11.32 over the first 40, as in the 40-cycle run). Neither 40-cycle reading is the rest
+  point, then. The fit lies about 2.4-4.0 ps beyond it and the charge about 1.7-3.3 ps short
+  of it. Against the loaded offset of -6.29 ps the gap is -1.0 to -2.6 ps on that run, still
+  inside the row's 3 ps, while bench loop prints the 40-cycle charge reading (0.63 ps). About
+  the charge reading, lock_err_ps and agree_pct would be 14.53 ps and 14.59 % on the same run's
+  first 40 cycles, and about the 100-cycle fit 11.27 ps and 8.44 %, against 8.87 ps and
+  11.95 % about the 40-cycle fit that the bench uses. No run longer than 40 cycles was made at
+  ss or ff.
 
 ## Benches
 
