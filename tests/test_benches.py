@@ -495,21 +495,11 @@ class FolderCorner:
 def fake_delay_run(fb_first, fb_second, ref_delay=2.5e-12):
     """Writes the delay run's waveform with known pin edges in place of ngspice."""
     def run(deck, folder, name, minutes=30):
-        time = np.arange(0.0, pfdcp.DELAY_STOP, 1e-12)
         ref_centres = [pfdcp.FIRST_EDGE + ref_delay, pfdcp.FIRST_EDGE + pfdcp.PERIOD + ref_delay]
         fb_centres = [pfdcp.FIRST_EDGE + fb_first]
         if fb_second is not None:
             fb_centres.append(pfdcp.FIRST_EDGE + pfdcp.PERIOD + fb_second)
-        waves = []
-        for centres in (ref_centres, fb_centres):
-            value = np.zeros_like(time)
-            for centre in centres:
-                value = np.maximum(value, np.minimum(edge_ramp(time, centre - 20e-12, 40e-12, 1.8),
-                                                     edge_ramp(time, centre + 4e-9, 40e-12, 1.8,
-                                                               rising=False)))
-            waves.append(value)
-        columns = [column for wave in (*waves, np.zeros_like(time)) for column in (time, wave)]
-        np.savetxt(os.path.join(folder, name + ".txt"), np.column_stack(columns))
+        pin_edge_file(os.path.join(folder, name + ".txt"), ref_centres, fb_centres)
         return ""
     return run
 
