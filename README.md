@@ -33,7 +33,7 @@ pump simulates its capacitance-only extraction.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on each
+Every figure below comes from one clean-clone run of `.ci/run` on a3b6bee (`signoff run` on each
 configuration under `signoff/`), from the bench named. The source is the transistor schematic
 (with junction areas and estimated wire loads), the model fitted from it, or the charge pump's
 extracted layout. A source marked "pump extracted" is a bench that holds the pump, which then
@@ -42,48 +42,62 @@ range over 20 fixed-seed samples at tt.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lowest frequency reached (GHz) | at most 3.90 | 3.645 | 3.458 | 3.851 | vco | schematic, pump extracted |
-| highest frequency reached (GHz) | at least 4.10 | 4.342 | 4.152 | 4.544 | vco | schematic, pump extracted |
-| band overlap (% of a step) | at least 30 | 128.3 | 96.8 | 149.0 | vco | schematic, pump extracted |
-| Kvco at vmid, over the lock window (MHz/V) | | 143 (129-144) | 152 (105-160) | 130 (125-133) | vco | schematic, pump extracted |
+| lowest frequency reached (GHz) | at most 3.90 | 3.644 | 3.457 | 3.850 | vco | schematic, pump extracted |
+| highest frequency reached (GHz) | at least 4.10 | 4.341 | 4.151 | 4.543 | vco | schematic, pump extracted |
+| band overlap (% of a step) | at least 30 | 128.5 | 97.0 | 149.1 | vco | schematic, pump extracted |
+| Kvco at vmid, over the lock window (MHz/V) | | 143 (128-144) | 152 (105-160) | 130 (125-133) | vco | schematic, pump extracted |
 | vmid (V) | | 0.781 | 0.715 | 0.835 | vco | schematic, pump extracted |
-| steep margin (MHz) | at least 0 | 24.6 | 5.9 | 26.1 | vco | schematic, pump extracted |
-| vctrl holding 4.0 GHz at -40 / 110 °C (V) | 0.5-1.25 | 0.829 / 0.697 | 0.945 / 0.806 | 0.926 / 0.809 | vco | schematic, pump extracted |
+| steep margin (MHz) | at least 0 | 24.6 | 6.2 | 26.0 | vco | schematic, pump extracted |
+| vctrl holding 4.0 GHz at -40 / 110 °C (V) | 0.5-1.25 | 0.836 / 0.704 | 0.952 / 0.813 | 0.933 / 0.816 | vco | schematic, pump extracted |
+| output duty cycle, worse of outp and outn (%) | 45-55 | 51.47 | 47.96 | 52.00 | vco | schematic, pump extracted |
+| output 20-80 % edge, slowest (ps) | at most 40 | 26.45 | 38.31 | 20.29 | vco | schematic, pump extracted |
+| output skew, outp less outn (ps) | | -3.70 | -5.18 | -5.00 | vco | schematic, pump extracted |
 | filter τ after trim (%) | ±8 | -1.08 | -0.70 | +0.45 | taucal | schematic |
 | filter τ after trim, mismatch (%) | ±8 | -1.15 to +1.72 | | | taucal | schematic |
 | trim inside its range (railed runs) | 0 | 0 | 0 | 0 | taucal | schematic |
 | sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.78 | 1.53 | taucal | schematic |
-| static phase error before trim (ps) | ±30 | -11.00 | -12.99 | -12.64 | pfdcp | schematic, pump extracted |
-| static phase error, mismatch (ps) | ±30 | -19.96 to +12.86 | | | pfdcp | schematic, pump extracted |
+| static phase error before trim, worst over the lock window (ps) | ±30 | -6.15 | +8.41 | -12.73 | pfdcp | schematic, pump extracted |
+| static phase error, mismatch (ps) | ±30 | -15.51 to +18.52 | | | pfdcp | schematic, pump extracted |
 | pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump | extracted layout |
-| pump charge error a cycle (fC) | | 5.24 | 3.58 | 6.30 | pfdcp | schematic, pump extracted |
-| divide ratio | 32 ±0.01 % | 32.00003 | 31.99993 | 32.00001 | div | schematic |
-| vctrl against vmid, clamp on (mV) | at most 10 | 0.0002 | 0.0005 | 0.0002 | clamp | schematic, pump extracted |
+| pump charge error a cycle (fC) | | 5.04 | 3.32 | 6.16 | pfdcp | schematic, pump extracted |
+| divide ratio | 32 ±0.01 % | 32.00003 | 31.99988 | 32.00002 | div | schematic |
+| vctrl against vmid, clamp on (mV) | at most 10 | 0.0002 | 0.0004 | 0.0001 | clamp | schematic, pump extracted |
 | vctrl less vmid over the first band count (mV) | ±20 | -2.8 | -1.5 | -3.6 | clamp | schematic, pump extracted |
-| vctrl droop, 1 µs with the PFD held (mV) | | +3.36 | +3.59 | +3.92 | clamp | schematic, pump extracted |
-| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.25 (2.08-2.25) | 1.64 (1.64-2.30) | 2.15 (2.06-2.15) | model | model, pump extracted |
-| phase margin (°) | at least 55 | 57.5 | 57.9 | 57.3 | model | model, pump extracted |
-| lock from cold, to 20 ps (µs) | at most 15 | 10.49 | 10.36 | 10.94 | model | model and RTL, pump extracted |
-| reference spur (dBc) | at most -40 | -91.2 | -92.3 | -86.5 | model | schematic, pump extracted |
-| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.608 | 0.791 | 0.497 | budget | estimate from device noise, schematic, pump extracted |
-| phase error, last 5 of 40 cycles (ps) | at most 20 | 7.56 | 0.75 | 14.82 | loop | schematic, pump extracted |
-| model against transistors (% of the step) | at most 20 | 4.54 | 19.40 | 9.95 | loop | model and schematic, pump extracted |
-| power (mW) | at most 35 (tt) | 17.99 | 15.75 | 20.58 | loop | schematic, pump extracted |
+| vctrl droop, 1 µs with the PFD held (mV) | | +3.89 | +3.46 | +4.68 | clamp | schematic, pump extracted |
+| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.09 (1.94-2.09) | 1.66 (1.66-2.33) | 1.95 (1.95-2.05) | model | model, pump extracted |
+| phase margin (°) | at least 55 | 57.9 | 57.8 | 57.6 | model | model, pump extracted |
+| lock from cold, to 20 ps (µs) | at most 15 | 10.58 | 11.55 | 10.98 | model | model and RTL, pump extracted |
+| reference spur (dBc) | at most -40 | -105.2 | -92.0 | -90.5 | model | schematic, pump extracted |
+| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.652 | 0.865 | 0.526 | budget | estimate from device noise, schematic, pump extracted |
+| phase error about the fitted settled offset, last 5 of 40 cycles (ps) | at most 20 | 8.87 | 7.44 | 10.82 | loop | schematic, pump extracted |
+| model against transistors (% of the step) | at most 20 | 11.95 | 11.03 | 9.58 | loop | model and schematic, pump extracted |
+| settled offset, from the loop's own charge (ps) | | -5.66 | -0.13 | -12.76 | loop | schematic, pump extracted |
+| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.63 | +0.65 | +0.20 | loop | schematic, pump extracted |
+| power (mW) | at most 35 (tt) | 18.49 | 16.08 | 21.21 | loop | schematic, pump extracted |
 | logic bench failures, cases | 0, at least 6 | 0 of 19 | | | logic | RTL and model |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
 | logic flow: routing violations | 0 | 0 | | | flow | routed logic (OpenROAD) |
 | logic flow: setup / hold slack, slow corner (ns) | at least 0 | 0.360 / 0.324 | | | flow | routed logic, 5 % derate |
 | logic flow: setup / hold slack, fast corner (ns) | at least 0 | 2.767 / 0.124 | | | flow | routed logic, 5 % derate |
-| drawn pump: DRC, LVS, area | clean, match | clean (KLayout and Magic), 26 devices and 8 ports match, 7580 µm² | | | signoff drc, lvs | extracted layout |
+| drawn pump: DRC, LVS, area | clean, match | no violation, 26 devices and 8 ports match, 7580 µm² | | | signoff drc, lvs | extracted layout |
 
-The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.766 V at
-tt, band 2, code 7 and 0.805 V at ss, and band 12, code 58 and 0.920 V at ff. The random jitter
-is an estimate from simulated sensitivities and device noise (doc/architecture.md, Random-jitter
-estimate), since ngspice has no periodic noise analysis and its devices are silent in
-transient. At tt its largest parts are the oscillator's bias chain (0.41 ps), the dividers
-(0.28 ps) and the PFD (0.23 ps). The logic's flow routes 1,680 cells in 18,610 µm² at 47 %
-utilisation. The four crossings of process against temperature, supply and passives are
-recorded in `doc/crossings.md` (runs outside CI), where every row is now met.
+The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.774 V at
+tt, band 2, code 7 and 0.814 V at ss, and band 12, code 58 and 0.928 V at ff. The static phase
+error and the charge error come from bench pfdcp with ref and fb fed through real edges (fb
+from the divide-by-8 with its wire load, ref through 100 Ohm), read at the PFD's pins. Bench
+loop reads the loop's settled offset from its own net charge a cycle over its last 10 cycles
+and compares it with the charge table's zero moved by the current the running oscillator draws
+from vctrl (60.7, 215.6 and 15.7 nA). The 40 cycles end before the loop rests, and a 100-cycle
+run at tt outside CI rested near -8.9 ps, between the charge reading and the fit of the phase
+error against the model's step response (-11.32 ps at tt), which judges the lock error and the
+agreement (doc/architecture.md, Model and loop benches). The random jitter is an estimate from
+simulated sensitivities and device noise (doc/architecture.md, Random-jitter estimate), since
+ngspice has no periodic noise analysis and its devices are silent in transient. At tt its
+largest parts are the oscillator's bias chain (0.41 ps), the dividers (0.32 ps), the PFD
+(0.27 ps) and the output buffer (0.08 ps, outside the loop). The logic's flow routes 1,680
+cells in 18,610 µm² at 47 % utilisation. The four crossings of process against temperature,
+supply and passives are recorded in `doc/crossings.md`, from runs outside CI on the design as
+it stood at 9989c65, before the wire loads and the real edges; they have not been run again.
 
 ![lock transient at tt](doc/img/lock_transient.png)
 ![model against transistors at tt](doc/img/model_vs_transistors.png)
@@ -102,7 +116,11 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason, and that nothing else failed.
+in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (a3b6bee)
+ended SIGNOFF OPEN on `signoff/frond_clock.toml`, where 38 of its 47 spec items passed and the
+nine that failed are the fractional rows in the pending list, with the three planted faults
+caught, and SIGNOFF PASS on `signoff/frond_clock_cp.toml`, with DRC, LVS, extraction, pump_match
+at tt, ss and ff and the planted layout fault caught.
 
 `signoff/pending` lists what is not built yet, and CI prints it first:
 
@@ -141,33 +159,24 @@ make check            # the test command: pytest, then signoff run on each confi
 `bash .ci/run` is what CI runs: the installation, `make check`, then `make datasheet`, which
 writes doc/datasheet.md from that sign-off run.
 
-The whole of `.ci/run` took 82 min 14 s on a clean clone of 1f30369, held to two cores of
-this machine (`taskset -c 0,1`, so that `make signoff` keeps two simulations going, as on a
-2-core machine), with 153.7 CPU-minutes of user and system time (150.9 and 2.8). That is under
-the 200 CPU-minutes that CI may spend and under its 120 minutes on two cores. The spec check of
-signoff/frond_clock.toml took 4198 s of it and the planted faults 633 s. The run before it, on
-57b3b74 (whose code differs only in how run_ngspice writes its log), gave the same values.csv
-and took 93 min 53 s and 179.8 CPU-minutes, with other simulations running on the machine's
-other cores during its first 20 minutes.
+The whole of `.ci/run` took 99 min 55 s on a clean clone of a3b6bee, held to two cores of this
+machine (`taskset -c 0,1`, so that `make signoff` keeps two simulations going, as on a 2-core
+machine), with 186.2 CPU-minutes of user and system time (183.2 and 3.0). That is under the
+200 CPU-minutes that CI may spend and under its 120 minutes on two cores, but only 5 s under
+the 100 minutes held to two cores that we aim for. The spec check of signoff/frond_clock.toml
+took 5142 s of it and its planted faults 749 s. Bench pfdcp with its 20 mismatch samples is
+the largest part, about 29 minutes of the run on two cores, because each pair deck now clocks
+the divide-by-8 that drives fb (doc/design_failures.md, Benches).
 
-CI failed on 5adc4e2, the commit before, after 4315 s in all, in the spec check of
-signoff/frond_clock.toml, on a machine where the planted faults took 761 s against 541 s here.
-The part of its output on record names no failed row; bench loop, which ran 1340-1434 s a
-corner here against a 30-minute limit, would have run past that limit on such a machine
-(doc/design_failures.md, Benches). Since then bench loop's limit is 60 minutes;
+Every bench simulates what it prints. No bench reads another's results and none writes a
+cache, so benches model, loop and budget each run their own block decks at their corner.
 signoff/frond_clock.toml asks every simulation for the KLU solver (the .noise decks for
 Sparse), which ran a 60 ns stretch of the closed loop in 77 % of the time with the same
-waveforms to 1e-10 V; and a deck that benches model, loop and budget simulate alike at one
-corner runs once in a sign-off run (tools/fccache.py), which cut bench loop's block
-measurements from 176-208 s a corner to 38-48 s. Between the run on 841bdd4 and this one, the
-figures at tt are the same and a few at ss and ff moved in the last digit (model agreement at
-ss 19.38 to 19.40 %, lock error at ff 14.81 to 14.82 ps, spur at ss -92.37 to -92.28 dBc). The
-run on 841bdd4 took 60 min 11 s and 209.2 CPU-minutes on this 8-core machine with four
-simulations at once.
+waveforms to 1e-10 V.
 
 `make signoff` keeps as many simulations going as the machine has cores, at most four
 (`signoff run -j`), and FC_BENCH_JOBS=1 makes each bench run one simulation at a time. The
-largest single run is bench loop's 40-cycle closed run, 905-934 s a corner in that run.
+largest single run is bench loop's 40-cycle closed run, 561-727 s a corner in the run above.
 
 | target | what it runs |
 |---|---|

@@ -136,6 +136,34 @@ The pump runs 18 half-units of source and sink against a diode of 2 (Icp = 9 x i
 L 1.5 um source devices, half-size dummy switches against gate kick, and a replica switch that
 sets the source mirror's drain voltage. Up and down match within 4 % over 0.30-1.39 V at tt.
 
+## Output clock
+
+fc_outbuf turns the tank into the converter's clock. A CML pair with a 1.4 mA tail and 600 Ohm
+loads takes the tank at full steering (about 15 fF on each tank node) and gives about 0.8 V of
+swing. Each output then has its own CMOS chain of three inverters. The first is AC-coupled
+through 140 fF and biased at its own threshold by a 20 kOhm feedback resistor, so the duty
+cycle does not follow the CML stage's common mode, and the last (16 um PMOS, 6 um NMOS) drives
+the pin. Cross-coupled keepers between the two chains' middle stages hold outp and outn in
+antiphase, which holds the duty cycle at the slow corner. pd turns off the chains' headers and
+the keepers' supply, and pulls the CML bias to vss.
+
+Bench vco runs the oscillator at the corner's lock point (the band it picks and the vctrl that
+holds 4.0 GHz) with the buffer loaded by 20 fF on each output (the converter's clock input) and
+the 5.8 fF of the outp and outn wires, at a 1 ps step limit. It counts eight cycles from
+16 ns, because the keepers start latched from the operating point and at ss the duty cycle
+still moves by 0.1 % a cycle at 10 ns. The two halves of the count must agree within
+0.2 points. The figures below come from the clean-clone CI run on a3b6bee (bench vco).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| duty cycle, worse of outp and outn (%) | 45-55 | 51.47 | 47.96 | 52.00 |
+| slowest 20-80 % rise (ps) | at most 40 | 26.45 | 38.31 | 20.29 |
+| slowest 20-80 % fall (ps) | at most 40 | 22.49 | 29.97 | 17.62 |
+| skew, outp less outn at mid-supply (ps) | | -3.70 | -5.18 | -5.00 |
+
+The rise is the slower edge at every corner, so the output stage's PMOS limits it. The
+buffer's own edge noise is in the jitter estimate (Random-jitter estimate), outside the loop.
+
 ## Estimated wire loads
 
 Until a block is drawn, its schematic carries estimated wire loads as named capacitors to vss
@@ -529,12 +557,49 @@ What the estimate leaves out or overstates:
 - Supply, substrate and reference noise and the bias's noise into the PFD, the dividers and the
   output buffer are not counted. The bias's noise into the pump and into the oscillator is.
 - The divider is driven by a sine at the peak differential swing that the bench's own
-  oscillator run shows at the lock point (1.64 V at tt, 1.47 V at ss, 1.80 V at ff), and not by
+  oscillator run shows at the lock point (1.64 V at tt, 1.47 V at ss, 1.80 V at ff in the CI run on
+  a3b6bee), and not by
   the oscillator itself.
 - The pump's window is taken as rectangular, t_reset wide.
 - The varactors' pull by the noise of their own control node (rtune, about -131 dBc/Hz at
   1 MHz) and the nfet_01v8 generators that the kit gives NaN thermal noise when fully on at ff
   and -40 °C (bank pull-downs and bias switches, under 1e-5 of the total at tt) are left out.
+
+## Figures moved by the wire loads, the real edges and the settled offset
+
+The estimated wire loads, the divider driven at the tank's swing, bench pfdcp fed through real
+edges, the model's pump from the charge table, the settled offset and the output buffer's
+noise went in together. These figures moved by more than 5 % between the clean-clone CI run on
+1f30369 (before) and the clean-clone CI run on a3b6bee (after), each in the bench named.
+
+| figure | bench | corner | before | after | cause |
+|---|---|---|---|---|---|
+| static phase error, worst over the lock window (ps) | pfdcp | tt | -11.00 | -6.15 | ref and fb through real edges, read at the PFD's pins |
+| | | ss | -12.99 | +8.41 | as at tt |
+| static phase error, mismatch (ps) | pfdcp | tt | -19.96 to +12.86 | -15.51 to +18.52 | as above |
+| pump charge error a cycle (fC) | pfdcp | ss | 3.58 | 3.32 | as above |
+| steep margin (MHz) | vco | ss | 5.9 | 6.2 | wire loads on the oscillator's outputs and bias lines |
+| vctrl droop, 1 us with the PFD held (mV) | clamp | tt | +3.36 | +3.89 | wire loads on the PFD's and the pump's nets; not separated further |
+| | | ff | +3.92 | +4.68 | as at tt |
+| vctrl against vmid, clamp on (mV) | clamp | ss | 0.0005 | 0.0004 | below 1 uV either way |
+| | | ff | 0.0002 | 0.0001 | as at ss |
+| bandwidth, worst over the lock window (MHz) | model | tt | 2.25 | 2.09 | the model's pump gain from the charge table, 0.88-0.96 of the DC current at tt and 0.91-0.98 at ff (1.00-1.03 at ss) |
+| | | ff | 2.15 | 1.95 | as at tt |
+| lock from cold (us) | model | ss | 10.36 | 11.55 | as for the bandwidth |
+| reference spur (dBc) | model | tt | -91.2 | -105.2 | the spur run sits at the real-edge table's zero and is fed through the same edges; why tt moved 14 dB and ss and ff under 4 dB is not analysed |
+| random jitter (ps rms) | budget | tt | 0.608 | 0.652 | the output buffer's share (0.079 ps), wire loads on the PFD and divider nodes, the divider driven at the tank's swing |
+| | | ss | 0.791 | 0.865 | as at tt, buffer 0.133 ps |
+| | | ff | 0.497 | 0.526 | as at tt, buffer 0.058 ps |
+| phase error, last 5 of 40 cycles (ps) | loop | tt | 7.56 | 8.87 | judged about the fitted settled offset, before about pfdcp's ideal-edge offset |
+| | | ss | 0.75 | 7.44 | as at tt |
+| | | ff | 14.82 | 10.82 | as at tt |
+| model against transistors (%) | loop | tt | 4.54 | 11.95 | judged about the fitted settled offset, with the model's pump from the charge table |
+| | | ss | 19.40 | 11.03 | as at tt |
+
+The agreement is now at most 12 % at tt, ss and ff (11.95, 11.03 and 9.58 %), against 4.54,
+19.40 and 9.95 % before. It is judged about the fitted settled offset, and about the charge
+reading it would be about 14.6 % at tt (Model and loop benches). Every other row of the
+README's table moved by 5 % or less.
 
 ## Open points
 
@@ -544,20 +609,24 @@ What the estimate leaves out or overstates:
 - The tail-less oscillator draws 8.8 mW at tt against the 5.4 mW planned for it.
 - The registers stop with the reference (DR-27). The lock, lol and ref_lost pins stay correct,
   and the datasheet states that SPI access needs the reference.
-- Model against transistors agrees within 19.63 % at ss, against the 20 % row (4.58 % at tt and
-  15.42 % at ff, bench loop on the extracted pump, 17.95 % at ss on the schematic pump). The
-  transistors start about 20 % slower than the model at ss and the cause is not found. The model
-  carries the pump's offset and currents but not its charge error a cycle, which the extraction
-  doubled.
+- Bench loop's 40 cycles end before the loop rests. The charge reading of the settled offset
+  and the fit against the model's step response bracket the rest point, 2-4 ps either side at
+  tt (a 100-cycle run outside CI), so lock_err_ps, agree_pct and offset_gap_ps each carry that
+  much. No longer run was made at ss or ff.
+- The running oscillator draws 16-216 nA from vctrl (DR-47), which bench pfdcp's static phase
+  error and the model's static offset leave out. An oscillator-alone deck gave other values
+  (95-175 nA), so the drain is not understood yet.
 - The trim has little range left at the slow and fast corners. The SAR ends at code 6 or 7 at ss
   and 58 at ff of 0-63, and code 63 at ff is only about 4 % of R above the trimmed point. The
   mismatch rows run at tt only, so no run has shown whether a mismatch sample at ss or ff rails
   the SAR.
-- The extracted pump puts 5.2 fC a cycle of charge error into vctrl at tt and 6.3 fC at ff,
-  against the 3 fC planned (DR-12). The spur it sets stays near -91 dBc.
+- The extracted pump puts 5.0 fC a cycle of charge error into vctrl at tt and 6.2 fC at ff,
+  against the 3 fC planned (DR-12). The spur is -92.0 and -90.5 dBc at ss and ff, and -105.2 dBc
+  at tt, where the cause of the lower figure is not analysed.
 - Bench clamp's droop over 1 us with the PFD held grew from +1.5 to +3.4 mV at tt with the
-  extracted pump. The run starts from a few cycles near lock, so the figure holds the settling
-  of those cycles' charge as well as leakage, and no run has yet separated the two.
+  extracted pump, and to +3.9 mV with the wire loads. The run starts from a few cycles near
+  lock, so the figure holds the settling of those cycles' charge as well as leakage, and no run
+  has yet separated the two.
 
 ## Loop bring-up
 

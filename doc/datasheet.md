@@ -59,28 +59,28 @@ The source column says where a figure comes from:
 
 ### frond_clock
 
-Generated on commit 1f30369 from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF PASS.
+Generated on commit a3b6bee from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF OPEN.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
-| `vco_reach_low` | at most 3.9 | GHz | 3.6445 | 3.458 | 3.8511 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `vco_reach_high` | at least 4.1 | GHz | 4.3419 | 4.1523 | 4.5439 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `vco_band_overlap` | at least 30 | % | 128.3 | 96.8 | 149.0 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_reach_low` | at most 3.9 | GHz | 3.6437 | 3.4572 | 3.8501 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_reach_high` | at least 4.1 | GHz | 4.3406 | 4.1511 | 4.5425 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_band_overlap` | at least 30 | % | 128.5 | 97.0 | 149.1 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `tau_trim` | at least -8, at most 8 | % | -1.077 | -0.699 | 0.445 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `tau_trim_mismatch` | at least -8, at most 8 | % | -1.145 to 1.724 (20 samples, worst at sample 7) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
-| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.248 | 1.641 | 2.153 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `phase_margin` | at least 55 | deg | 57.52 | 57.89 | 57.34 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `lock_time` | at most 15 | us | 10.488 | 10.36 | 10.944 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur` | at most -40 | dBc | -91.21 | -92.28 | -86.5 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur_stretch` | at most -45 | dBc | -91.21 | -92.28 | -86.5 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `static_phase_error` | at least -30, at most 30 | ps | -10.996 | -12.993 | -12.642 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
-| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -19.955 to 12.859 (20 samples, worst at sample 7) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
-| `jitter` | at most 1.5 | ps rms | 0.608 | 0.7905 | 0.4973 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `jitter_stretch` | at most 1.2 | ps rms | 0.608 | 0.7905 | 0.4973 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `lock_transistors_typical` | at most 20 | ps | 7.56 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `lock_transistors` | at most 20 | ps | 7.56 | 0.75 | 14.82 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
-| `power` | at most 35 | mW | 17.99 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `model_agreement` | at most 20 | % | 4.54 | 19.4 | 9.95 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.091 | 1.663 | 1.952 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `phase_margin` | at least 55 | deg | 57.94 | 57.79 | 57.61 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `lock_time` | at most 15 | us | 10.576 | 11.552 | 10.984 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur` | at most -40 | dBc | -105.18 | -92.04 | -90.48 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur_stretch` | at most -45 | dBc | -105.18 | -92.04 | -90.48 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `static_phase_error` | at least -30, at most 30 | ps | -6.15 | 8.406 | -12.733 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
+| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -15.512 to 18.515 (20 samples, worst at sample 1) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
+| `jitter` | at most 1.5 | ps rms | 0.6519 | 0.8654 | 0.5261 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `jitter_stretch` | at most 1.2 | ps rms | 0.6519 | 0.8654 | 0.5261 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `lock_transistors_typical` | at most 20 | ps | 8.87 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `lock_transistors` | at most 20 | ps | 8.87 | 7.44 | 10.82 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `power` | at most 35 | mW | 18.49 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `model_agreement` | at most 20 | % | 11.95 | 11.03 | 9.58 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `logic_bench` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_cases` | at least 6 |  | 19.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_reset` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
@@ -89,17 +89,31 @@ Generated on commit 1f30369 from `signoff run signoff/frond_clock.toml` in build
 | `slack_slow_hold` | at least 0 | ns | 0.3239 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
 | `slack_fast_setup` | at least 0 | ns | 2.7667 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
 | `slack_fast_hold` | at least 0 | ns | 0.1243 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
-| `divide_ratio` | at least 31.997, at most 32.003 |  | 32.000029 | 31.999928 | 32.000011 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench div at tt, ss, ff |
-| `clamp_hold` | at most 10 | mV | 0.00024 | 0.00047 | 0.00015 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
+| `frac_divider` | at most 0 |  |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench div: no figure |
+| `frac_charge_kink` | at most 10 | % |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench pfdcp: no figure |
+| `frac_bandwidth` | at least 0.84, at most 1.56 | MHz |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench model: no figure |
+| `frac_phase_margin` | at least 50 | deg |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench model: no figure |
+| `frac_lock_time` | at most 15 | us |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench model: no figure |
+| `frac_spur` | at most -45 | dBc |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench model: no figure |
+| `frac_spur_stretch` | at most -55 | dBc |  |  |  | not measured (stretch) |  | signoff run signoff/frond_clock.toml, bench model: no figure |
+| `frac_ref_spur` | at most -40 | dBc |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench model: no figure |
+| `frac_jitter` | at most 1.5 | ps rms |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench budget: no figure |
+| `frac_jitter_stretch` | at most 1.2 | ps rms |  |  |  | not measured (stretch) |  | signoff run signoff/frond_clock.toml, bench budget: no figure |
+| `frac_lock_transistors` | at most 20 | ps |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench loop: no figure |
+| `divide_ratio` | at least 31.997, at most 32.003 |  | 32.000028 | 31.999881 | 32.000024 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench div at tt, ss, ff |
+| `clamp_hold` | at most 10 | mV | 0.00019 | 0.00039 | 0.0001 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
 | `clamp_first_count` | at least -20, at most 20 | mV | -2.79 | -1.472 | -3.611 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
 | `cal_range` | at most 0 |  | 0.0 | 0.0 | 0.0 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `cal_range_mismatch` | at most 0 |  | 0 to 0 (20 samples, worst at sample 1) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
-| `cal_holdoff` | at least 0.5 | ns | 2.084 | 2.775 | 1.533 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
+| `cal_holdoff` | at least 0.5 | ns | 2.081 | 2.775 | 1.531 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `vco_start_cold` | at least 1 |  | 1.0 | 1.0 | 1.0 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `vco_start_hot` | at least 1 |  | 1.0 | 1.0 | 1.0 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `vco_drift_cold` | at least 0.5, at most 1.25 | V | 0.8289 | 0.9451 | 0.9257 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `vco_drift_hot` | at least 0.5, at most 1.25 | V | 0.6966 | 0.8058 | 0.8092 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `vco_steep_margin` | at least 0 | MHz | 24.61 | 5.93 | 26.06 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_drift_cold` | at least 0.5, at most 1.25 | V | 0.8363 | 0.9523 | 0.9334 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_drift_hot` | at least 0.5, at most 1.25 | V | 0.7038 | 0.8134 | 0.8163 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_steep_margin` | at least 0 | MHz | 24.63 | 6.2 | 25.96 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `offset_agreement` | at least -3, at most 3 | ps | 0.63 | 0.65 | 0.2 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `outbuf_duty` | at least 45, at most 55 | % | 51.47 | 47.96 | 52.0 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `outbuf_edge` | at most 40 | ps | 26.45 | 38.31 | 20.29 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 
 What each row measures:
 
@@ -118,6 +132,15 @@ What each row measures:
 - `model_agreement`: model against transistors on the response to the same phase step
 - `logic_bench`: self-checking bench closed around the model, a calibration that cannot succeed among its cases
 - `logic_reset`: outputs unknown after reset, in Icarus
+- `frac_divider`: divider cycles whose length differs from the programmed modulus: every modulus 28 to 36 and the 28-36 steps both ways at 4.1 GHz input, and at tt a de Bruijn sequence of moduli
+- `frac_charge_kink`: fractional mode, dn stretched: net pump charge against phase error from -0.6 to +0.6 ns, the slopes of its two halves apart by at most this share
+- `frac_bandwidth`: fractional mode: open-loop unity-gain frequency after trim, 1.2 MHz +-30 %, worst over the lock window
+- `frac_phase_margin`: fractional mode, with its third pole, worst over the lock window
+- `frac_lock_time`: fractional mode: cold start to under 20 ps phase error less the modulator's accumulated quantization phase, worst of targets 3.90 GHz, 4.00 GHz plus one step and 4.10 GHz
+- `frac_spur`: largest fractional spur from 10 kHz to 40 MHz over the bench's fractions (near-integer, near-half, one third), dither on, with the pump's transistor charge against phase
+- `frac_ref_spur`: reference spur in fractional mode, dn stretched
+- `frac_jitter`: fractional mode, integrated 10 kHz to 40 MHz: device noise and the modulator's quantization noise shaped by the fitted fractional loop; an estimate
+- `frac_lock_transistors`: 10 reference cycles on transistors at N.f = 32 + 1/3 started in lock, the RTL modulator on the transistor fb: largest phase error less the accumulated quantization phase and the stretch's offset; a wrong divider count fails the bench
 - `divide_ratio`: input over fb frequency of the whole divider chain at 3.6, 4.0 and 4.4 GHz, within 0.01 %
 - `clamp_hold`: vctrl against vmid with clamp high and pfd_en low, PFD fed 125 and 126 MHz (DR-2)
 - `clamp_first_count`: mean of vctrl less vmid over the first band count, from a discharged filter at power-up; 20 mV is 3 MHz at 150 MHz/V, under half a count (DR-24)
@@ -129,10 +152,13 @@ What each row measures:
 - `vco_drift_cold`: vctrl that holds 4.0 GHz at -40 C in the band picked at the corner, within the pump's matched window (DR-15)
 - `vco_drift_hot`: the same at 110 C (DR-15)
 - `vco_steep_margin`: span around vmid where the local Kvco keeps the crossover within 1.4-2.6 MHz and the margin at least 55 deg, less half a step, a count and the drift to -40 or 110 C, worst side of the bands within a step of 4.0 GHz (DR-19)
+- `offset_agreement`: the closed loop's own settled offset (bench loop, the zero of its net charge a cycle on the filter over its last cycles) less the zero-charge offset of bench pfdcp's transistor PFD and pump, fed through real edges and moved by the charge the running oscillator draws from vctrl
+- `outbuf_duty`: duty cycle of outp and outn, the worse of the two, with the buffer driven by the tank at its lock point and each output loaded by the converter's clock input (20 fF) and its wire
+- `outbuf_edge`: 20-80 % rise and fall time of outp and outn, the slowest, under the same load
 
 ### frond_clock_cp
 
-Generated on commit 1f30369 from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
+Generated on commit a3b6bee from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -254,7 +280,23 @@ A restart trims it again.
 
 The sign-off runs list these items as open, each with its reason (signoff/pending):
 
-Nothing is listed.
+- `frond_clock:spec:frac_divider`: fractional mode not built yet: the pulse-swallow divider (fc_dmp45, fc_pscount) and bench div's frac_wrong_cycles
+- `frond_clock:spec:frac_charge_kink`: fractional mode not built yet: the PFD's dn stretch and bench pfdcp's frac_kink_pct
+- `frond_clock:spec:frac_bandwidth`: fractional mode not built yet: half Icp, the third pole and bench model's fractional fit
+- `frond_clock:spec:frac_phase_margin`: fractional mode not built yet: half Icp, the third pole and bench model's fractional fit
+- `frond_clock:spec:frac_lock_time`: fractional mode not built yet: the modulator and the model in fractional mode
+- `frond_clock:spec:frac_spur`: fractional mode not built yet: the modulator, the fractional loop and bench model's spur runs
+- `frond_clock:spec:frac_ref_spur`: fractional mode not built yet: the dn stretch and the fractional loop
+- `frond_clock:spec:frac_jitter`: fractional mode not built yet: the modulator's quantization noise in bench budget
+- `frond_clock:spec:frac_lock_transistors`: fractional mode not built yet: bench loop's 10-cycle fractional run on transistors
+- `fc_vco_layout`: the oscillator core is not drawn yet: layout/fc_vco.tcl, its extraction in every bench that holds it
+- `frond_clock_vco`: the drawn oscillator's configuration is not written yet: signoff/frond_clock_vco.toml with bench core and row vco_core_margin
+- `fault_layout_vco`: the planted oscillator layout slip comes with the layout: a bank switch's drain strap cut, caught by LVS
+- `fc_dmp45`: the CML divide-by-4/5 prescaler is not built yet
+- `fc_pscount`: the program and swallow counter is not built yet
+- `fault_circuit_divider`: the planted divider slip comes with the pulse-swallow divider, caught by frac_divider
+- `fc_frac_mod`: the MASH 1-1-1 modulator and its registers are not built yet
+- `fault_logic_frac`: the planted modulator slip comes with the modulator, caught by bench logic
 
 ## Plots
 

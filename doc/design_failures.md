@@ -238,7 +238,11 @@ decks at the corner named.
   points a transient against 660). Placing the pair decks from the mid point's own edges and
   counting an earlier cycle won back about 11 % of the points. Bench taucal's decks at trtol=1
   with a 1 ns step limit cut it to about a third of its CPU, within 0.06 mV of vhold and 1 ps
-  of the holdoff.
+  of the holdoff. The clean-clone run on a3b6bee held to two cores then took 99 min 55 s and
+  186.2 CPU-minutes, 5 s inside the 100 minutes we aim for, and bench pfdcp with its 20
+  samples took about 29 minutes of it. A mismatch sample places its mid pair again in most
+  runs, since mismatch moves the divider's fb delay by a few picoseconds (4.1 ps in sample 1),
+  so it simulates six pair decks.
 - Once every net carried its wire load, benches div and budget failed at their first deck at
   tt: bench div's tank deck loaded the bias lines, the bands and the dividers' outputs again on
   top of the oscillator piece it builds on, and budget's PFD deck loaded ref, the pump's nets
