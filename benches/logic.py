@@ -44,6 +44,9 @@ CASES = (
     ("railed", "tt", 600),
     ("band_off", "tt", 40),
     ("fb_align", "tt", 80),
+    ("ref_absent_reset", "tt", 40),
+    ("ref_stop_wait", "tt", 40),
+    ("ref_stop_settle", "tt", 40),
 )
 
 # Hz added to the whole tuning table, so the target falls elsewhere within a band step

@@ -35,7 +35,8 @@ entry says so and names its key in ``signoff/pending`` where it has one.
        below the pump's window.
      - blocks lock
      - Count from an aligned divider start, nearest-band check on both edges of tap250, bands
-       span at least 2.5 steps.
+       span at least 2.5 steps. The aligned start was later given up for DR-42, and the
+       counts come from a free-running divider.
      - Bench logic cases band_boundary and cold_tt_minus20 to cold_tt_plus20. Bench model's
        lock_us takes the worst of three cold starts with the target half a step either side.
    * - DR-4
@@ -504,7 +505,7 @@ then), both configurations and ``.ci/run``. That reader also ran crossings insid
 specification's ranges outside CI. A second reader with no part in the design was told those
 findings and read the design as built again. Ten findings were taken, two of them lesser
 (DR-44 and DR-45). Figures at tt, ss and ff come from the clean-clone CI run on 1f30369 in the
-README, and figures at crossings and in holdover from the readers' own runs. DR-41 to DR-43
+README, and figures at crossings and in holdover from the readers' own runs. DR-41, DR-43
 and DR-45 are not built yet. DR-47 came later, from bench loop's own runs while its settled
 offset was mended, and is not built yet either.
 
@@ -576,10 +577,14 @@ offset was mended, and is not built yet either.
        low, which looks like a start under way. The same holds while div_rst is high, in the
        2 us wait and each settle, about 2.8 us of a 9 us start.
      - unsafe state
-     - ref_lost is raised in every state, from detection on a clock that div_rst does not
-       hold.
-     - Bench logic cases with the reference missing at reset, in the wait and in a settle.
-       Not built yet.
+     - ref_lost is raised in every state. The divider is held only in OFF, so fb clocks the
+       watchdog through the wait and the settles, and a flag set asynchronously by the reset
+       and whenever the watch is cleared holds ref_lost high until the logic has counted 16
+       cycles of reference with the watch running. The search gives up its aligned divider
+       start (DR-3) for this.
+     - Bench logic cases ref_absent_reset, ref_stop_wait and ref_stop_settle: ref_lost high
+       from the fall of rst_n, or within three fb cycles of the first missing edge, low within
+       40 logic cycles of the return, then a whole cold start.
    * - DR-43
      - Until the watchdog acts, 16 ns after the loss, the unanswered dn stays high. At tt
        vctrl falls to 0.17 V (nz to -0.62 V) and settles 134 mV low, about 19 MHz of holdover

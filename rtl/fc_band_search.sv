@@ -11,7 +11,6 @@ module fc_band_search #(
   input  logic        window_done,
   input  logic [10:0] count,
   output logic [3:0]  band,
-  output logic        div_rst,
   output logic        count_start,
   output logic        busy,
   output logic        checking,
@@ -66,7 +65,6 @@ module fc_band_search #(
       final_band   <= RESET_BAND;
       final_error  <= '0;
       band         <= RESET_BAND;
-      div_rst      <= 1'b1;
       count_start  <= 1'b0;
       busy         <= 1'b0;
       checking     <= 1'b0;
@@ -77,7 +75,6 @@ module fc_band_search #(
       weight       <= 4'b0000;
       settle_timer <= '0;
       band         <= RESET_BAND;
-      div_rst      <= 1'b1;
       count_start  <= 1'b0;
       busy         <= 1'b0;
       checking     <= 1'b0;
@@ -88,7 +85,6 @@ module fc_band_search #(
 
       case (step)
         STEP_IDLE: begin
-          div_rst <= start;
           if (start) begin
             pass         <= PASS_SEARCH;
             weight       <= 4'b1000;
@@ -100,11 +96,10 @@ module fc_band_search #(
           end
         end
 
-        // Hold the divider while the bank settles, then release it as the window opens.
+        // The window opens once the bank has settled.
         STEP_SETTLE: begin
           settle_timer <= settle_timer + 1'b1;
           if (settle_timer == 4'(SETTLE_CYCLES - 1)) begin
-            div_rst     <= 1'b0;
             count_start <= 1'b1;
             step        <= STEP_COUNT;
           end
@@ -113,7 +108,6 @@ module fc_band_search #(
         STEP_COUNT: begin
           if (window_done) begin
             settle_timer <= '0;
-            div_rst      <= ~finish;
             busy         <= ~finish;
             if (finish)
               step <= STEP_IDLE;

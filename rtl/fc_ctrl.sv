@@ -71,6 +71,7 @@ module fc_ctrl (
   logic        lol_found;
   logic        holdover;
   logic        holdover_seen;
+  logic        unconfirmed;
   logic        cal_fail;
   logic        band_fail;
   logic [10:0] status;
@@ -155,6 +156,7 @@ module fc_ctrl (
     .sar_start(sar_start),
     .loop_enable(loop_enable),
     .count_enable(count_enable),
+    .div_rst(div_rst),
     .done(done));
 
   fc_band_search #(.RESET_BAND(RESET_BAND)) u_band_search (
@@ -165,7 +167,6 @@ module fc_ctrl (
     .window_done(window_done),
     .count(window_count),
     .band(search_band),
-    .div_rst(div_rst),
     .count_start(count_start),
     .busy(search_busy),
     .checking(search_checking),
@@ -226,7 +227,8 @@ module fc_ctrl (
     .ref_gray(ref_gray),
     .div_rst(div_rst),
     .holdover(holdover),
-    .holdover_seen(holdover_seen));
+    .holdover_seen(holdover_seen),
+    .unconfirmed(unconfirmed));
 
   // OUTPUTS
   // Lock and the PFD are gated in the fb domain as well, because the logic clock stops with
@@ -238,6 +240,6 @@ module fc_ctrl (
   assign pd       = ~logic_rst_n | power_down;
   assign lock     = lock_found & ~holdover;
   assign lol      = lol_found | holdover;
-  assign ref_lost = holdover;
+  assign ref_lost = holdover | unconfirmed;
 
 endmodule

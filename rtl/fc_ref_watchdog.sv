@@ -10,7 +10,8 @@ module fc_ref_watchdog #(
   input  logic [1:0] ref_gray,   // Gray count of reference rising edges
   input  logic div_rst,          // divider held, fb stopped
   output logic holdover,         // fb domain
-  output logic holdover_seen     // logic domain
+  output logic holdover_seen,    // logic domain
+  output logic unconfirmed       // logic domain, set while the watch cannot see the reference
 );
 
   logic       fb_rst_n;
@@ -23,6 +24,8 @@ module fc_ref_watchdog #(
   logic       release_fb;
   logic       release_request;
   logic [4:0] release_timer;
+  logic       watching;          // logic domain copy of primed[1]
+  logic [4:0] confirm_timer;
 
   // FB DOMAIN
   fc_sync2 u_fb_reset (.clk(fb), .rst_n(async_rst_n), .d(1'b1), .q(fb_rst_n));
@@ -67,7 +70,8 @@ module fc_ref_watchdog #(
   end
 
   // LOGIC DOMAIN
-  fc_sync2 u_seen (.clk(clk), .rst_n(rst_n), .d(holdover), .q(holdover_seen));
+  fc_sync2 u_seen  (.clk(clk), .rst_n(rst_n), .d(holdover), .q(holdover_seen));
+  fc_sync2 u_watch (.clk(clk), .rst_n(rst_n), .d(primed[1]), .q(watching));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -80,6 +84,25 @@ module fc_ref_watchdog #(
       release_timer <= release_timer + 1'b1;
     end else begin
       release_request <= 1'b1;
+    end
+  end
+
+  // UNCONFIRMED REFERENCE
+  // Nothing clocks the watch in reset, with pd high or before fb runs, and with no reference
+  // the logic clock and its reset release stop as well. The flag is therefore set by the
+  // asynchronous reset and while the watch is cleared, and falls only after the logic has
+  // counted RELEASE_CYCLES of reference with the watch running.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      confirm_timer <= '0;
+      unconfirmed   <= 1'b1;
+    end else if (!watching) begin
+      confirm_timer <= '0;
+      unconfirmed   <= 1'b1;
+    end else if (confirm_timer != 5'(RELEASE_CYCLES)) begin
+      confirm_timer <= confirm_timer + 1'b1;
+    end else begin
+      unconfirmed <= 1'b0;
     end
   end
 

@@ -22,6 +22,7 @@ module fc_sequencer #(
   output logic       sar_start,
   output logic       loop_enable,
   output logic       count_enable,
+  output logic       div_rst,
   output logic       done
 );
 
@@ -40,6 +41,7 @@ module fc_sequencer #(
   seq_state_t current_next;
   logic [7:0] timer;
   logic       start_both;
+  logic       rewait;           // the wait starts again from its first cycle
 
   assign state          = current;
   assign sequence_clear = current == SEQ_OFF || current == SEQ_WAIT;
@@ -93,29 +95,33 @@ module fc_sequencer #(
         current_next = SEQ_OFF;
     endcase
 
-    // A reference lost before the loop closes stops the logic clock in the middle of a count,
-    // so the sequence starts again once it is back.
-    if (holdover_seen && current != SEQ_CLOSED && current != SEQ_HOLD)
-      current_next = SEQ_WAIT;
-    if (restart)
+    if (rewait)
       current_next = SEQ_WAIT;
     if (power_down)
       current_next = SEQ_OFF;
   end
 
+  // A reference lost before the loop closes stops the logic clock in the middle of a count,
+  // so the sequence starts again once it is back, with the whole wait.
+  assign rewait = restart || (holdover_seen && current != SEQ_CLOSED && current != SEQ_HOLD);
+
   // Each output is a single flop assigned once per edge, so none of them glitches. On a restart
-  // or a power-down the clamp closes one cycle after the PFD is disabled.
+  // or a power-down the clamp closes one cycle after the PFD is disabled. The divider is held
+  // only while the oscillator is powered down. It runs through the wait and the search, so
+  // that fb keeps clocking the reference watchdog in every state that can lose the reference.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       current      <= SEQ_OFF;
       timer        <= '0;
       clamp        <= 1'b1;
       pfd_enable   <= 1'b0;
+      div_rst      <= 1'b1;
       search_start <= 1'b0;
       sar_start    <= 1'b0;
     end else begin
       current      <= current_next;
-      timer        <= current_next == current ? timer + 1'b1 : '0;
+      timer        <= current_next == current && !rewait ? timer + 1'b1 : '0;
+      div_rst      <= current_next == SEQ_OFF;
       clamp        <= current_next != SEQ_RELEASE && current_next != SEQ_CLOSED
                       && current_next != SEQ_HOLD && !pfd_enable;
       pfd_enable   <= current_next == SEQ_CLOSED || current_next == SEQ_HOLD;

@@ -883,6 +883,130 @@ module fc_logic_tb;
     join
   endtask
 
+  // REFERENCE MISSING OUTSIDE THE CLOSED LOOP (DR-42)
+  // The watchdog raises holdover at the second fb cycle whose falling edge saw no new reference
+  // edge, so ref_lost must rise within three fb cycles of the first missing edge. fb runs at
+  // the band's own frequency before the loop closes, so its period is taken from the last two
+  // rising edges before the stop.
+  localparam integer LOST_FB_CYCLES = 3;
+  localparam integer CONFIRM_CYCLES = 40;  // logic cycles from the return to ref_lost low
+  localparam real LOST_SPAN = 2000.0;      // ns the reference stays away
+
+  real fb_rise_last = -1.0;
+  real fb_period = -1.0;
+  always @(posedge fb) begin
+    if (fb_rise_last >= 0.0)
+      fb_period = $realtime - fb_rise_last;
+    fb_rise_last = $realtime;
+  end
+
+  // ref_lost must stay high and lock low up to the given time.
+  task automatic hold_lost(input real stop_time, input string phase);
+    while ($realtime < stop_time) begin
+      if (ref_lost !== 1'b1 || lock !== 1'b0) begin
+        miss($sformatf("%s: ref_lost %b, lock %b with the reference missing", phase, ref_lost,
+                       lock));
+        return;
+      end
+      #(1.0);
+    end
+  endtask
+
+  // ref_lost must fall within CONFIRM_CYCLES logic cycles of the first returned edge.
+  task automatic wait_confirmed(input real first_edge, input string phase);
+    real deadline;
+    deadline = first_edge + CONFIRM_CYCLES * T_LOGIC;
+    while (ref_lost !== 1'b0 && $realtime < deadline)
+      #(1.0);
+    if (ref_lost !== 1'b0)
+      miss($sformatf("%s: ref_lost still high %0d logic cycles after the reference returned",
+                     phase, CONFIRM_CYCLES));
+    else
+      $display("  %s: ref_lost low %0.1f ns after the reference returned", phase,
+               $realtime - first_edge);
+  endtask
+
+  // Stop the reference now, check ref_lost and hold it away for LOST_SPAN, then bring it back
+  // and check a whole start from the release of ref_lost.
+  task automatic lose_and_restart(input string phase);
+    real missing_edge, first_edge, period, limit, lost_at;
+    if (ref_lost !== 1'b0)
+      miss($sformatf("%s: ref_lost %b before the stop", phase, ref_lost));
+
+    // A divider held before the stop is a miss of its own, and the limit then takes 8 ns.
+    period = fb_period;
+    if (period < 0.0 || $realtime - fb_rise_last > 2 * period) begin
+      miss($sformatf("%s: fb not running before the stop", phase));
+      period = 8.0;
+    end
+    reference.stop(missing_edge);
+    limit = missing_edge + LOST_FB_CYCLES * period;
+    while (ref_lost !== 1'b1 && $realtime < limit)
+      #(0.01);
+    if (ref_lost !== 1'b1) begin
+      miss($sformatf("%s: ref_lost still low %0d fb cycles of %0.3f ns after the missing edge",
+                     phase, LOST_FB_CYCLES, period));
+      return;
+    end
+    lost_at = $realtime;
+    $display("  %s: state %0d, ref_lost %0.3f ns after the missing edge (fb %0.3f ns)", phase,
+             dut.state, lost_at - missing_edge, period);
+    hold_lost(missing_edge + LOST_SPAN, phase);
+    reference.restart(first_edge);
+    wait_confirmed(first_edge, phase);
+    if (ref_lost !== 1'b0)
+      return;
+    start_recording;
+    cold_start(0, {phase, ", restarted"});
+    check_schedule;
+  endtask
+
+  // No reference from before reset: ref_lost high from the fall of rst_n, without any clock.
+  task automatic case_ref_absent_reset;
+    real first_edge;
+    reference.running = 1'b0;
+    #1 rst_n = 1'b0;
+    #(EPSILON);
+    if (ref_lost !== 1'b1 || lock !== 1'b0 || lol !== 1'b0 || pd !== 1'b1)
+      miss($sformatf("in reset with no reference ref_lost %b, lock %b, lol %b, pd %b", ref_lost,
+                     lock, lol, pd));
+    hold_lost(RESET_RELEASE, "no reference in reset");
+    rst_n = 1'b1;
+    hold_lost($realtime + LOST_SPAN, "no reference after reset");
+    if (pd !== 1'b1 || lol !== 1'b0)
+      miss($sformatf("no reference after release: pd %b, lol %b", pd, lol));
+    reference.restart(first_edge);
+    fork
+      wait_confirmed(first_edge, "no reference at reset");
+      begin
+        #(first_edge - $realtime);
+        start_recording;
+        cold_start(0, "reference returned after reset");
+      end
+    join
+    check_schedule;
+  endtask
+
+  // Reference lost halfway through the 2 us wait.
+  task automatic case_ref_stop_wait;
+    release_reset;
+    wait (dut.state === 3'd1);
+    #(1000.0);
+    lose_and_restart("stopped in the wait");
+  endtask
+
+  // Reference lost three logic cycles into the second settle of the band search.
+  task automatic case_ref_stop_settle;
+    release_reset;
+    wait (dut.u_band_search.step === 2'd1);
+    wait (dut.u_band_search.step === 2'd2);
+    wait (dut.u_band_search.step === 2'd1);
+    #(3 * T_LOGIC);
+    if (dut.state !== 3'd2)
+      miss($sformatf("state %0d in the second settle, not the search", dut.state));
+    lose_and_restart("stopped in a settle");
+  endtask
+
   // RUN ONE CASE
   real simulated_limit;
   string schedule_path;
@@ -930,6 +1054,12 @@ module fc_logic_tb;
       case_band_off;
     else if (case_name == "fb_align")
       case_fb_align;
+    else if (case_name == "ref_absent_reset")
+      case_ref_absent_reset;
+    else if (case_name == "ref_stop_wait")
+      case_ref_stop_wait;
+    else if (case_name == "ref_stop_settle")
+      case_ref_stop_settle;
     else
       $fatal(1, "unknown case %s", case_name);
     end_overlap_check;

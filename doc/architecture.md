@@ -279,16 +279,17 @@ crossing is a two-flop synchroniser, or a frame held steady by a request and ack
 | state | clamp | pfd_en | div_rst | what happens |
 |---|---|---|---|---|
 | OFF | 1 | 0 | 1 | reset or CTRL.pd, pd high |
-| WAIT | 1 | 0 | 1 | 128 logic cycles (2 us) for bias, oscillator and the clamp's slew |
-| SEARCH | 1 | 0 | pulses | four binary steps of 150 reference cycles, SAR alongside |
-| CHECK | 1 | 0 | pulses | the final band and its neighbour across the target, the nearer kept |
+| WAIT | 1 | 0 | 0 | 128 logic cycles (2 us) for bias, oscillator and the clamp's slew |
+| SEARCH | 1 | 0 | 0 | four binary steps of 150 reference cycles, SAR alongside |
+| CHECK | 1 | 0 | 0 | the final band and its neighbour across the target, the nearer kept |
 | CAL | 1 | 0 | 0 | SAR still running (band forced, or the search finished first) |
 | RELEASE | 0 | 0 | 0 | 2 cycles, clamp off before pfd_en |
 | CLOSED | 0 | 1 | 0 | lock detect running |
 | HOLD | 0 | 0 | 0 | reference lost in CLOSED, back to CLOSED after release |
 
-Each search step settles 16 reference cycles, resets the divider for an aligned start and
-counts tap250 on both edges over 128 reference cycles (512 at 4.0 GHz, 7.8 MHz a count). The
+Each search step settles 16 reference cycles and counts tap250 on both edges over 128
+reference cycles (512 at 4.0 GHz, 7.8 MHz a count). The divider runs freely from the start of
+the wait, so a count starts at whatever phase tap250 has. The
 bit under test is kept while the count is above target. A count is the difference of two Gray
 snapshots, so a snapshot taken on a tap250 edge reads one low at most, and the running sum over
 back-to-back windows telescopes to within ±1 in lock. Lock is declared after four windows with
@@ -305,7 +306,29 @@ The watchdog samples a two-bit Gray count of reference edges on fb's falling edg
 cycles with no change hold the PFD in reset, raise ref_lost and lol and drop lock, gated in the
 fb domain because the logic clock has stopped. Holdover is released 16 logic cycles after the
 reference returns, through a handshake into the fb domain. The watch is cleared while div_rst
-is high. A reference lost before the loop closes restarts the sequence from WAIT.
+is high, which is only in OFF. A reference lost before the loop closes restarts the sequence
+from the first cycle of WAIT once holdover is released.
+
+The watch needs fb, and fb runs only with pd low and div_rst low. In reset and with CTRL.pd
+set nothing runs but the reference and sclk, and with no reference the logic clock and the
+release of the logic reset stop too. ref_lost is therefore also driven by a logic-domain flag
+that is set asynchronously by the logic reset and whenever the watch is cleared (its primed
+state, taken through two flops). The flag falls only after the logic has counted 16 cycles of
+reference with the watch running. With the reference missing at reset, ref_lost is high from
+the fall of rst_n without any clock, while lock and lol stay low. In a normal start it falls
+about 0.3 us into WAIT. While pd is high ref_lost reads high whether or not the reference is
+there, since nothing watches it then.
+
+We chose to let the divider run rather than hold it through the wait and each settle. fb and
+tap250 are the only clocks that do not come from the reference, and div_rst holds both, so
+with the divider held no clock is left that could see the reference go. Any hold that the
+logic clock ends can freeze high when the reference stops in it, so a shorter hold would not
+close the gap either. The search loses its aligned divider start (DR-3). A count read from a
+free-running divider can be one off, and the nearest-band check already allows for a count
+either way. The cold starts of bench logic pick the same bands and codes as before and lock
+no later. The watch now runs in every state with pd low. A reference lost in WAIT or in a
+settle raises holdover, ref_lost and lol within three fb cycles, as in the closed loop, and
+the holdover timing in CLOSED is unchanged.
 
 | addr | name | access | bits | reset |
 |---|---|---|---|---|
@@ -324,7 +347,7 @@ and band_force skips the search and the check. A restart, or pd cleared, starts 
 and clears the sticky bits. The registers sit on the logic clock, so while the reference is
 lost a write is carried out only when it returns, and a read returns the last word read (DR-27).
 
-Yosys (read_slang) synthesises fc_ctrl to about 1,330 generic cells and 324 flops with no
+Yosys (read_slang) synthesises fc_ctrl to about 1,370 generic cells and 336 flops with no
 latch (tests/test_rtl.py).
 
 ## Logic implementation
@@ -408,6 +431,9 @@ cases, reset_unknown and one case_NAME figure a case (1 when it passed).
 | ref_stop | reference stopped in lock, then restarted | within three fb cycles pfd_en low, ref_lost and lol high, lock low; vctrl within 2 mV; pfd_en back no sooner than four reference cycles after the restart; lock back no sooner than 32 windows after pfd_en, within 40 windows of the restart |
 | reset_mid_search | rst_n pulsed 2.5 us into the search | reset values, then a full cold start |
 | forced | band and code forced over SPI, calibration skipped | forced values on the outputs and in the registers, cal_en never high, lock |
+| ref_absent_reset | no reference from before rst_n falls until 2 us after its release | ref_lost high and lock and lol low from rst_n's fall, pd high; once the reference returns ref_lost low within 40 logic cycles and a cold start as cold_tt from the return |
+| ref_stop_wait | reference stopped 1 us into WAIT for 2 us | ref_lost low before the stop and high within three fb cycles of the first missing edge (fb's period taken from its last two edges), lock low while stopped; ref_lost low within 40 logic cycles of the return, then a cold start as cold_tt from the fall of ref_lost |
+| ref_stop_settle | reference stopped 3 logic cycles into the second settle of the search for 2 us | as ref_stop_wait |
 | spi_phase | 16 frame start phases 1 ns apart at 10 MHz | BAND_SET and CODE_SET written and read back |
 | railed | bench divider 25 and 4 MHz off each way, then 1 and 2 MHz slips each way from a held lock | lol within 3 or 8 windows and lock low after; in a slip lol rises and stays high with lock low for 40 (1 MHz) or 24 (2 MHz) windows; lock back within 40 windows |
 | band_off | band one step off, 25 MHz from the target | lol rises (armed eight windows after the loop closes), lock not held |

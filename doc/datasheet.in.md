@@ -95,7 +95,7 @@ fc_pll's connect to them, and ref_clk connects to ref.
 | `pd` | out | power-down, high during reset and while CTRL.pd is set |
 | `lock` | out | loop locked |
 | `lol` | out | loss of lock |
-| `ref_lost` | out | reference missing, the PFD is held in reset |
+| `ref_lost` | out | reference missing or not yet confirmed, the PFD is held in reset |
 
 ## Registers
 
@@ -116,7 +116,8 @@ between frames. An address above 6 returns data 0.
 | 6 | COUNT | r | [10:0] last frequency count (512 at 4.0 GHz) | |
 
 cal_fail and band_fail are sticky and clear on a restart or a reset. STATUS[0] and STATUS[1]
-are the lock detector's own flags, while the lock and lol pins also follow ref_lost.
+are the lock detector's own flags, while the lock and lol pins also follow ref_lost. STATUS[2]
+is the watchdog's holdover as the logic clock sees it.
 
 | state | value | clamp | pfd_en |
 |---|---|---|---|
@@ -129,13 +130,32 @@ are the lock detector's own flags, while the lock and lol pins also follow ref_l
 | CLOSED | 6 | 0 | 1 |
 | HOLD | 7 | 0 | 0 |
 
+## Status pins
+
+lock, lol and ref_lost stay valid with the reference lost, in every state.
+
+| condition | ref_lost | lol | lock |
+|---|---|---|---|
+| rst_n low, or CTRL.pd set | 1 | 0 | 0 |
+| after reset or power-down, until 16 logic cycles of reference with fb running | 1 | 0 | 0 |
+| reference lost with pd low, from three fb cycles after the first missing edge | 1 | 1 | 0 |
+| reference present and confirmed | 0 | lock detector | lock detector |
+
+ref_lost is set without any clock by the reset, so with no reference at reset it is high from
+the fall of rst_n, and it falls about 0.3 µs after the reference returns. While pd is high it
+reads high whether or not the reference is there, since nothing watches the reference then.
+The divider runs with pd low, so fb clocks the reference watchdog through the wait, the
+search and the closed loop. A reference lost before the loop closes starts the sequence again
+from the beginning of the wait once ref_lost falls.
+
 ## Start-up sequence
 
 1. Reset. While rst_n is low, pd is high, the clamp holds vctrl at vmid, the PFD is held in
-   reset and the divider is held. Once rst_n is released, pd falls and the logic waits 128
-   logic cycles (2 µs) for the bias, the oscillator and the clamp to settle.
-2. Band search. Four binary steps pick the band. Each step settles for 16 reference cycles,
-   releases the divider and counts tap250 on both edges over 128 reference cycles (512 counts
+   reset and the divider is held. Once rst_n is released, pd falls, the divider is released and
+   the logic waits 128 logic cycles (2 µs) for the bias, the oscillator and the clamp to
+   settle.
+2. Band search. Four binary steps pick the band. Each step settles for 16 reference cycles
+   and counts tap250 on both edges over 128 reference cycles (512 counts
    at 4.0 GHz, 7.8 MHz a count), and keeps its bit while the count is above the target. A check
    then compares the final band with its neighbour across the target and keeps the nearer. A
    search that ends on band 0 or 15 on the wrong side of the target sets band_fail.
