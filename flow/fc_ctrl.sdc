@@ -23,8 +23,8 @@ set_clock_uncertainty -hold 0.05 [all_clocks]
 # through synchronisers:
 #   tap250 to logic_clk     Gray counts into two-flop synchronisers
 #   ref_clk to fb           a two-bit Gray count of reference edges, sampled on fb's falling edge
-#   fb and logic_clk        holdover and its release through two-flop synchronisers, and div_rst
-#                           clearing the watch asynchronously
+#   fb and logic_clk        holdover, its release and the watch's primed state through two-flop
+#                           synchronisers, and div_rst clearing the watch asynchronously
 #   spi_sclk and logic_clk  request and acknowledge, each through two flops, while the frame
 #                           and the read word stand still
 set_clock_groups -asynchronous -name crossings \

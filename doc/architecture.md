@@ -315,8 +315,8 @@ release of the logic reset stop too. ref_lost is therefore also driven by a logi
 that is set asynchronously by the logic reset and whenever the watch is cleared (its primed
 state, taken through two flops). The flag falls only after the logic has counted 16 cycles of
 reference with the watch running. With the reference missing at reset, ref_lost is high from
-the fall of rst_n without any clock, while lock and lol stay low. In a normal start it falls
-about 0.3 us into WAIT. While pd is high ref_lost reads high whether or not the reference is
+the fall of rst_n without any clock, while lock and lol stay low. Bench logic sees it fall
+312 to 353 ns after the reference returns. While pd is high ref_lost reads high whether or not the reference is
 there, since nothing watches it then.
 
 We chose to let the divider run rather than hold it through the wait and each settle. fb and
@@ -325,8 +325,11 @@ with the divider held no clock is left that could see the reference go. Any hold
 logic clock ends can freeze high when the reference stops in it, so a shorter hold would not
 close the gap either. The search loses its aligned divider start (DR-3). A count read from a
 free-running divider can be one off, and the nearest-band check already allows for a count
-either way. The cold starts of bench logic pick the same bands and codes as before and lock
-no later. The watch now runs in every state with pd low. A reference lost in WAIT or in a
+either way. In bench logic the cold starts pick the same bands and codes as with the aligned
+start. Lock still comes 13.5 or 14.5 us after release, a window earlier in cold_ff and
+cold_tt_minus10 and a window later in cold_tt_plus20, since the loop now closes at another
+divider phase. Bench model's lock from cold, which runs this RTL, has not been run again
+since. The watch now runs in every state with pd low. A reference lost in WAIT or in a
 settle raises holdover, ref_lost and lol within three fb cycles, as in the closed loop, and
 the holdover timing in CLOSED is unchanged.
 
@@ -370,7 +373,8 @@ installed and is left out.
 
 Only ref_clk and logic_clk share a timebase. The other four groups are asynchronous, and every
 crossing between them goes through a Gray count into two-flop synchronisers (tap250 and the
-reference watchdog), two-flop synchronisers (holdover) or request and acknowledge (SPI). STA
+reference watchdog), two-flop synchronisers (holdover, its release and the watch's primed
+state) or request and acknowledge (SPI). STA
 leaves the skew between Gray bits unbounded under the groups, so it was read from the routed
 block at the slow corner: 0.12 ns at the synchroniser inputs against the 4 ns tap250 period.
 rst_n carries the only false path, since only u_reset needs a timed release. Port delays count

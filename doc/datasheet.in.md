@@ -142,7 +142,7 @@ lock, lol and ref_lost stay valid with the reference lost, in every state.
 | reference present and confirmed | 0 | lock detector | lock detector |
 
 ref_lost is set without any clock by the reset, so with no reference at reset it is high from
-the fall of rst_n, and it falls about 0.3 µs after the reference returns. While pd is high it
+the fall of rst_n, and it falls about 0.35 µs after the reference returns. While pd is high it
 reads high whether or not the reference is there, since nothing watches the reference then.
 The divider runs with pd low, so fb clocks the reference watchdog through the wait, the
 search and the closed loop. A reference lost before the loop closes starts the sequence again
