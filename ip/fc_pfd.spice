@@ -76,6 +76,95 @@ xr9 rst en vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps
 xr10 rst d1 rn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xr11 rn en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* DN WIDTH LIMITER
+* Without a reference edge dn would stay high until the watchdog drops en two fb cycles later.
+* Once yd has been low for 0.3-0.5 ns with no reference edge, hold is set. It resets the
+* feedback flip-flop and pulls d1 low, so that the reset holds both flip-flops and swallows the
+* next reference edge. hold clears once ref is high while fb is low, which first happens after
+* that edge, so a wide fb lead gives dn alone, cut short, and never an up pulse.
+xl1p dn_seen yd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1n dn_seen yd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2p up_seen yu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same load on yu as on yd
+xl2n up_seen yu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2c vss up_seen vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=2.0 ps=2.0 ; evens the gate load with dn_seen
+xl11p up_clear up_seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow rise outlasts dn_seen's fall
+xl11n up_clear up_seen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3p dn_wait dn_seen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3n dn_wait dn_seen ls vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3s ls vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; starves the fall, sets the limit
+xl4p dn_long dn_wait vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl4n dn_long dn_wait vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl5a fb_low fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl5b fb_low fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holdb = NOR(dn_long AND dn_seen AND up_clear, hold)
+* hold is set only while dn is still high and no reference edge has come since, because once
+* both have come the normal reset runs and nothing would clear it.
+xl6p hs hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl6q holdb dn_long hs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl6r holdb dn_seen hs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl6s holdb up_clear hs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl6n holdb dn_long ha vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl6o ha dn_seen hc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl6t hc up_clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl6m holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clr = ref AND fb_low, OR en low, OR hold high for far longer than the 16 ns to holdover
+xl7a cb ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl7b cb fb_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl7c cb ref hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl7d hn fb_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl7e clr cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl7f clr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl7g clr hold_lag vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl7h clr cb hm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl7i hm en hk vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl7j hk hold_lag vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+* hold = NOR(clr, holdb)
+xl7p hp clr vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xl7q hold holdb hp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xl7n hold clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl7o hold holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The timeout (over 45 ns at ff) only makes hold = 0 the one DC state, so that a run that
+* starts with en high does not start held. Its inverter trips below the latch's threshold and
+* its delay is an RC, which carries no current at DC.
+xl13p hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl13n hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; trips near 0.55 V
+xl14p hold_p hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl14n hold_p hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl15r hold_lag vdd hr vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; with xl15s about 160 kOhm
+xl15s hr vdd hold_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl15p hold_lag hold_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; recharges within a cycle
+xl15c vss hold_lag vss vss sky130_fd_pr__nfet_01v8 w=4 l=6.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 220 fF
+* limit resets the feedback flip-flop at once, and pulls d1 under the NAND's threshold against
+* xr5p so that the reset holds the reference flip-flop as well
+xl8p limit holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.16 ps=3.16
+xl8q limit holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl9n xd limit vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xl9d xu vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same junction on xu as on xd
+xl10n d1 limit hd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xl10m hd en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* LIMITER WIRE LOADS
+* By the rule below, with the limiter's terminals added to yd, yu, xd, xu and d1.
+cw_dn_seen dn_seen vss 2.45f
+cw_up_seen up_seen vss 2.15f
+cw_up_clear up_clear vss 1.85f
+cw_dn_wait dn_wait vss 1.85f
+cw_dn_long dn_long vss 1.85f
+cw_fb_low fb_low vss 1.85f
+cw_holdb holdb vss 4.00f
+cw_hold hold vss 3.40f
+cw_cb cb vss 2.15f
+cw_clr clr vss 2.45f
+cw_hold_n hold_n vss 2.15f
+cw_hold_p hold_p vss 1.55f
+cw_hold_lag hold_lag vss 2.15f
+cw_limit limit vss 1.85f
+cw_yd_limiter yd vss 0.60f
+cw_yu_limiter yu vss 0.60f
+cw_xd_limiter xd vss 0.30f
+cw_xu_limiter xu vss 0.30f
+cw_d1_limiter d1 vss 0.30f
+
 * WIRE LOADS
 * 0.13 fF/um of route and 0.3 fF a device terminal, with 5 um of route a node and 10 um
 * where more than six terminals meet. Nodes inside a series stack share a diffusion and
