@@ -25,9 +25,19 @@ TMAX = 1e-9                      # only the PFD inputs switch while it is held i
 
 # REFERENCE LOST
 LOCK_VCTRL = 0.875
-LOCK_CYCLES = 4                  # aligned edge pairs ahead of the drop
+LOCK_CYCLES = 4                  # aligned edge pairs ahead of the loss
+LOSS = 1e-9 + LOCK_CYCLES * REF_PERIOD                  # the first missing reference edge
+# fc_ref_watchdog samples the reference count on fb's fall and compares it on fb's rise. The
+# rise at the loss still sees the last edge, the next one counts the first miss, and the one
+# after that sets holdover, so en falls with fb's second rise after the loss.
+HOLDOVER = LOSS + 2 * REF_PERIOD
 HOLD = 1e-6
-DROP = 1e-9 + (LOCK_CYCLES - 0.25) * REF_PERIOD    # before the first missing ref edge
+CZ = 24.5e-12                    # the filter's design values, whose ratio alone is used
+C2 = 1.63e-12
+# vctrl - vz settles with R Cz C2 / (Cz + C2), about 20 ns, so after 200 ns the step is read
+# without the filter's own transient. The droop is then read over the hold from the same point.
+STEP_SETTLE = 200e-9
+STEP_SPAN = 5 * REF_PERIOD
 DROOP_TMAX = 1e-9
 
 # CLAMP FROM A DISCHARGED FILTER
@@ -107,11 +117,11 @@ def stopping_clock(name, cycles, vdd):
 
 
 def droop_deck(corner):
-    # The reference stops after its last edge and the PFD is then held in reset, as in holdover.
-    # fb keeps running because the oscillator does.
+    # The reference stops after its last edge and the PFD is held in reset from the instant the
+    # logic asserts holdover. fb keeps running because the oscillator does.
     vdd = corner.vdd
-    stop = DROP + HOLD + 2e-9
-    return f"""vctrl droop with the pfd held in reset near lock, corner {corner.name}
+    stop = HOLDOVER + STEP_SETTLE + HOLD + STEP_SPAN + 2e-9
+    return f"""vctrl step and droop after the reference is lost near lock, corner {corner.name}
 {corner.includes()}
 
 * SUPPLY AND CONTROLS
@@ -119,7 +129,7 @@ vdd vdd 0 {vdd}
 {fcbench.level("pd", False, vdd)}
 {fcbench.levels("code", RESET_CODE, 6, vdd)}
 {fcbench.level("clamp", False, vdd)}
-ven_src en_src 0 pwl(0 {vdd} {DROP:.6e} {vdd} {DROP + EDGE:.6e} 0)
+ven_src en_src 0 pwl(0 {vdd} {HOLDOVER:.6e} {vdd} {HOLDOVER + EDGE:.6e} 0)
 ren_src en_src en {SOURCE_OHMS}
 
 {blocks(vdd)}
@@ -133,7 +143,7 @@ ren_src en_src en {SOURCE_OHMS}
 .control
 set num_threads=1
 tran {DROOP_TMAX:g} {stop:.6e} 0 {DROOP_TMAX:g}
-wrdata droop.txt v(vctrl) v(en)
+wrdata droop.txt v(vctrl) v(en) v(xlpf.nz) v(dn)
 .endc
 .end
 """
@@ -189,37 +199,50 @@ def clamp_error(corner):
     return np.max(np.abs(error)), np.mean(wave["vmid"][keep]), max(wave["up"].max(), wave["dn"].max())
 
 
-def droop(wave, vdd, hold=HOLD):
-    """Change of vctrl over hold from the fall of en."""
+def holdover_reading(wave, vdd):
+    """vctrl's lasting step from the loss to holdover, and its droop over the hold after it."""
     falls = fcmeas.crossings(wave["time"], wave["en"], vdd / 2, "fall")
     if falls.size != 1:
         raise fcmeas.MeasureError(f"droop: en falls {falls.size} times, not once")
-    start = falls[0]
-    if start + hold > wave["time"][-1]:
+    # A PFD that never left reset would read no step at all.
+    rises = fcmeas.crossings(wave["time"], wave["dn"], vdd / 2, "rise")
+    if not np.any(np.abs(rises - LOSS) < REF_PERIOD / 4):
+        raise fcmeas.MeasureError("droop: dn does not rise at the first missing reference edge")
+    settled = falls[0] + STEP_SETTLE
+    if settled + HOLD + STEP_SPAN > wave["time"][-1]:
         raise fcmeas.MeasureError("droop: the run ends before the hold does")
-    return float(np.interp(start + hold, wave["time"], wave["vctrl"])
-                 - np.interp(start, wave["time"], wave["vctrl"]))
+
+    # Before the loss vctrl still carries the last lock pulses' kick on C2, so the locked
+    # value is the level the filter's charge comes to, vctrl less the share of vz that
+    # returns through R. After holdover it is the mean once that transient has gone.
+    share = CZ / (CZ + C2)
+    locked = float(np.interp(LOSS, wave["time"], wave["vctrl"])
+                   - share * np.interp(LOSS, wave["time"], wave["vz"]))
+    held = fcmeas.average(wave["time"], wave["vctrl"], settled, settled + STEP_SPAN)
+    later = fcmeas.average(wave["time"], wave["vctrl"], settled + HOLD, settled + HOLD + STEP_SPAN)
+    return held - locked, later - held
 
 
-def vctrl_droop(corner):
+def vctrl_holdover(corner):
     fcmeas.run_ngspice(droop_deck(corner), corner.folder, "droop")
-    wave = fcmeas.read_wrdata(os.path.join(corner.folder, "droop.txt"), ["vctrl", "en"])
-    return droop(wave, corner.vdd)
+    wave = fcmeas.read_wrdata(os.path.join(corner.folder, "droop.txt"), ["vctrl", "en", "vz", "dn"])
+    return holdover_reading(wave, corner.vdd)
 
 
 def main():
     corner = fcbench.Corner()
     with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
         clamped = pool.submit(clamp_error, corner)
-        held = pool.submit(vctrl_droop, corner)
+        held = pool.submit(vctrl_holdover, corner)
         started = pool.submit(clamp_start, corner)
         error, vmid, pulses = clamped.result()
-        change = held.result()
+        step, change = held.result()
         first = started.result()
 
     print(f"clamp_err_mv = {error * 1e3:.5f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"pfd_out_max_v = {pulses:.4f}")
+    print(f"holdover_step_mv = {step * 1e3:.4f}")
     print(f"droop_mv = {change * 1e3:.4f}")
     print(f"first_count_mv = {first * 1e3:.3f}")
 

@@ -504,7 +504,7 @@ then), both configurations and ``.ci/run``. That reader also ran crossings insid
 specification's ranges outside CI. A second reader with no part in the design was told those
 findings and read the design as built again. Ten findings were taken, two of them lesser
 (DR-44 and DR-45). Figures at tt, ss and ff come from the clean-clone CI run on 1f30369 in the
-README, and figures at crossings and in holdover from the readers' own runs. DR-41 to DR-43
+README, and figures at crossings and in holdover from the readers' own runs. DR-41, DR-42
 and DR-45 are not built yet. DR-47 came later, from bench loop's own runs while its settled
 offset was mended, and is not built yet either.
 
@@ -590,7 +590,8 @@ offset was mended, and is not built yet either.
        PFD or by faster detection. The droop run drops the enable when the RTL asserts
        holdover.
      - Bench clamp's holdover_step_mv within ±10 mV as a project row, and logic case ref_stop
-       comparing vctrl with its locked value. Not built yet.
+       comparing vctrl with its locked value. Built: fc_pfd's dn limiter, the model's
+       dn_limit, and the droop run's en falling when the RTL asserts holdover.
    * - DR-44
      - Benches div and budget drove the divider at 0.8 V peak, against the tank's
        1.17-1.83 V.

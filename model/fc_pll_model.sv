@@ -13,6 +13,7 @@ module fc_pll_model (
 
   // PARAMETERS
   real vdd, fref, n_div, t_reset, static_offset;
+  real dn_limit;      // widest dn the PFD's limiter passes without a reference edge (s)
   real icp_up, icp_dn;
   real icp_vctrl [0:MAX_POINTS-1];
   real icp_up_table [0:MAX_POINTS-1];
@@ -35,6 +36,9 @@ module fc_pll_model (
   real icp_net, r_filter, pfd_ref_delay, pfd_fb_delay;
   int  tick_count, tick_generation, tick_request;
   int  reset_generation, reset_request;
+  int  limit_generation, limit_request;
+  real limit_due = -1.0;
+  bit  limit_hold;    // limiter holding the PFD in reset until ref is high with fb low
   real tick_due = -1.0, reset_due = -1.0;  // ns, -1 when none is pending
   int  band_state;
   bit  clamp_state, pd_state, div_rst_state;
@@ -70,6 +74,7 @@ module fc_pll_model (
     if (fd == 0) $fatal(1, "fc_pll_model: cannot open %s", path);
 
     freq_shift = 0.0;
+    dn_limit = 0.55e-9;  // dn at the loss of the reference, bench clamp at tt
     start_first_fb = -1.0;
     icp_points = 0;
     found_count = 0;
@@ -103,6 +108,7 @@ module fc_pll_model (
         "c2":            begin expect_count(key, count, 1); c2 = values[0]; have_c2 = 1; end
         "vmid":          begin expect_count(key, count, 1); vmid = values[0]; have_vmid = 1; end
         "freq_shift":    begin expect_count(key, count, 1); freq_shift = values[0]; end
+        "dn_limit":      begin expect_count(key, count, 1); dn_limit = values[0]; end
         "v_a":           begin expect_count(key, count, 1); v_a = values[0]; have_v_a = 1; end
         "cmp_offset":    begin expect_count(key, count, 1); cmp_offset = values[0]; have_cmp_offset = 1; end
         "start_vcz":     begin expect_count(key, count, 1); start_vcz = values[0]; have_start_vcz = 1; end
@@ -568,21 +574,47 @@ module fc_pll_model (
     reset_request <= #(t_reset * 1e9) reset_generation;
   endtask
 
-  always @(posedge ref_pfd) if (ready && pfd_en === 1'b1 && !up) begin
+  // The limiter ends a dn that has had no reference edge for dn_limit and holds the PFD in
+  // reset until ref is high while fb is low. That swallows the reference edge that was
+  // missing, so a wide fb lead gives dn_limit of dn a cycle and no up.
+  task automatic limit_arm;
+    limit_generation++;
+    limit_due = $realtime + dn_limit * 1e9;
+    limit_request <= #(dn_limit * 1e9) limit_generation;
+  endtask
+
+  always @(limit_request) if (ready && limit_due >= 0.0 && $realtime >= limit_due - 1e-6) begin
+    limit_due = -1.0;
+    if (dn && !up && pfd_en === 1'b1) begin
+      advance();
+      dn = 1'b0;
+      limit_hold = 1'b1;
+      pump_update();
+      schedule_tick();
+    end
+  end
+
+  always @(posedge ref_pfd)
+    if (limit_hold) begin
+      if (fb_pfd === 1'b0) limit_hold = 1'b0;
+    end else if (ready && pfd_en === 1'b1 && !up) begin
+      advance();
+      up = 1'b1;
+      if (dn) pfd_both_set();
+      pump_update();
+      schedule_tick();
+    end
+
+  always @(posedge fb_pfd) if (ready && pfd_en === 1'b1 && !dn && !limit_hold) begin
     advance();
-    up = 1'b1;
-    if (dn) pfd_both_set();
+    dn = 1'b1;
+    if (up) pfd_both_set();
+    else limit_arm();
     pump_update();
     schedule_tick();
   end
 
-  always @(posedge fb_pfd) if (ready && pfd_en === 1'b1 && !dn) begin
-    advance();
-    dn = 1'b1;
-    if (up) pfd_both_set();
-    pump_update();
-    schedule_tick();
-  end
+  always @(negedge fb_pfd) if (ref_pfd === 1'b1) limit_hold = 1'b0;
 
   always @(reset_request) if (ready && reset_due >= 0.0 && $realtime >= reset_due - 1e-6) begin
     reset_due = -1.0;

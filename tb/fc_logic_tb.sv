@@ -519,31 +519,49 @@ module fc_logic_tb;
 
   // Reference stopped in lock and restarted (DR-21).
   task automatic case_ref_stop;
-    real missing_edge, first_edge, enabled_at, relocked_at, deadline;
+    real missing_edge, first_edge, enabled_at, relocked_at, deadline, disabled_at;
     real vctrl_locked, vctrl_held, held_since;
     release_reset;
     cold_start(0, "before the stop");
     if (miss_count > 0)
       return;
 
+    // The level the filter's charge comes to, so that the last lock pulse's kick on C2 is
+    // left out.
     spi.read_request(ADDR_STATUS, reply);
-    vctrl_locked = model.vctrl;
+    vctrl_locked = (model.cz * model.vcz + model.c2 * model.vctrl) / (model.cz + model.c2);
     reference.stop(missing_edge);
+    disabled_at = -1.0;
+    while (pfd_en === 1'b1 && $realtime < missing_edge + 3 * 8.0 + 1.0)
+      #(0.01);
+    if (pfd_en !== 1'b1)
+      disabled_at = $realtime;
     #(missing_edge + 3 * 8.0 + 1.0 - $realtime);
     if (pfd_en !== 1'b0 || ref_lost !== 1'b1 || lol !== 1'b1 || lock !== 1'b0)
       miss($sformatf("%s: pfd_en %b ref_lost %b lol %b lock %b",
                      "three fb cycles after the reference stopped", pfd_en, ref_lost, lol, lock));
+    else
+      $display("  pfd_en fell %0.2f ns after the first missing reference edge",
+               disabled_at - missing_edge);
     #(200.0);
     vctrl_held = model.vctrl;
     held_since = $realtime;
+
+    // The limiter passes the model's dn_limit of dn after the loss, 5.3 mV at the tt
+    // parameters. 8 mV leaves room for the other corners' sink current, while the 16 ns of
+    // dn that the watchdog alone would let through steps vctrl by over 100 mV.
+    $display("  vctrl %0.4f V locked, %0.4f V in holdover, a step of %0.3f mV",
+             vctrl_locked, vctrl_held, (vctrl_held - vctrl_locked) * 1000.0);
+    if (vctrl_held - vctrl_locked > 0.008 || vctrl_locked - vctrl_held > 0.008)
+      miss($sformatf("vctrl stepped %0.2f mV from lock into holdover",
+                     (vctrl_held - vctrl_locked) * 1000.0));
 
     // The status read before the stop comes back over sclk alone (DR-6).
     spi.read_request(ADDR_STATUS, reply);
     if (reply[15:11] !== {ADDR_STATUS, 1'b0} || reply[STATUS_LOCK] !== 1'b1)
       miss($sformatf("with the reference stopped, the read issued in lock returned %h", reply));
-    $display("  vctrl %0.4f V in lock, %0.4f V in holdover, moved %0.3f mV over %0.1f us",
-             vctrl_locked, model.vctrl, (model.vctrl - vctrl_held) * 1000.0,
-             ($realtime - held_since) / 1000.0);
+    $display("  vctrl moved %0.3f mV over %0.1f us of holdover",
+             (model.vctrl - vctrl_held) * 1000.0, ($realtime - held_since) / 1000.0);
     if (model.vctrl - vctrl_held > 0.002 || vctrl_held - model.vctrl > 0.002)
       miss($sformatf("vctrl moved %0.2f mV in holdover", (model.vctrl - vctrl_held) * 1000.0));
     if (pfd_en !== 1'b0 || lock !== 1'b0)

@@ -651,25 +651,37 @@ def test_pin_edges_without_an_edge_fail():
 
 # DROOP
 
-def droop_wave(drop, slope, stop=1.2e-6, vdd=1.8):
-    time = np.arange(0.0, stop, 1e-9)
-    en = np.where(time < drop, vdd, 0.0)
-    vctrl = 0.875 + slope * np.clip(time - drop, 0.0, None)
-    return {"time": time, "en": en, "vctrl": vctrl}
+def holdover_wave(step, slope, stop=1.35e-6, vdd=1.8, vz_at_loss=-0.01):
+    # vctrl holds its charge level until the loss, steps by step once en falls and then
+    # drifts at slope; vz carries the last lock pulse's kick at the loss.
+    time = np.arange(0.0, stop, 0.5e-9)
+    fall = clamp.HOLDOVER
+    en = np.where(time < fall, vdd, 0.0)
+    share = clamp.CZ / (clamp.CZ + clamp.C2)
+    vz = np.where(time < fall, vz_at_loss, 0.0)
+    vctrl = np.where(time < fall, 0.875 + share * vz,
+                     0.875 + step + slope * np.clip(time - fall - clamp.STEP_SETTLE, 0.0, None))
+    dn = np.where(np.abs(time - clamp.LOSS - 0.3e-9) < 0.3e-9, vdd, 0.0)
+    return {"time": time, "en": en, "vctrl": vctrl, "vz": vz, "dn": dn}
 
 
-def test_droop_over_the_hold_from_the_fall_of_en():
-    assert clamp.droop(droop_wave(31e-9, -2e3), 1.8) == pytest.approx(-2e-3, rel=1e-3)
-    assert clamp.droop(droop_wave(31e-9, 5e2), 1.8) == pytest.approx(0.5e-3, rel=1e-3)
+def test_holdover_step_from_the_locked_charge_level_and_droop_after_it():
+    step, droop = clamp.holdover_reading(holdover_wave(-5e-3, -2e3), 1.8)
+    assert step == pytest.approx(-5e-3 - 2e3 * clamp.STEP_SPAN / 2, abs=1e-6)
+    assert droop == pytest.approx(-2e-3, rel=1e-3)
 
 
-def test_droop_needs_one_fall_and_the_whole_hold():
-    wave = droop_wave(31e-9, -2e3)
+def test_holdover_reading_needs_one_fall_the_whole_hold_and_a_dn_pulse():
+    wave = holdover_wave(-5e-3, 0.0)
     wave["en"][:] = 1.8
     with pytest.raises(fcmeas.MeasureError):
-        clamp.droop(wave, 1.8)
+        clamp.holdover_reading(wave, 1.8)
     with pytest.raises(fcmeas.MeasureError):
-        clamp.droop(droop_wave(31e-9, -2e3, stop=0.9e-6), 1.8)
+        clamp.holdover_reading(holdover_wave(-5e-3, 0.0, stop=1.0e-6), 1.8)
+    wave = holdover_wave(-5e-3, 0.0)
+    wave["dn"][:] = 0.0
+    with pytest.raises(fcmeas.MeasureError):
+        clamp.holdover_reading(wave, 1.8)
 
 
 # LOOP AND MODEL BENCHES

@@ -136,6 +136,67 @@ The pump runs 18 half-units of source and sink against a diode of 2 (Icp = 9 x i
 L 1.5 um source devices, half-size dummy switches against gate kick, and a replica switch that
 sets the source mirror's drain voltage. Up and down match within 4 % over 0.30-1.39 V at tt.
 
+## Reference loss and the dn limiter
+
+When the reference stops, the first fb edge without a reference edge sets dn. The watchdog
+samples the reference count on fb's fall and compares it on fb's rise, so it asserts holdover,
+and pfd_en falls, on the second fb rise after that edge, 16 ns later (logic case ref_stop reads
+16.05 ns). Until then dn would stay high, and at tt that stepped vctrl 134 mV down, about
+19 MHz of holdover error (DR-43).
+
+fc_pfd therefore limits dn. A starved inverter times how long yd has been low, and once dn has
+been high for 0.3-0.5 ns with no reference edge since, a latch (hold) resets the feedback
+flip-flop and pulls d1 low against xr5p, so that the reset holds both flip-flops. The next
+reference edge is swallowed, and hold clears once ref is high while fb is low, which first
+happens after that edge. A wide fb lead thus gives dn alone, cut short, in every cycle, and
+never an up pulse of the wrong sign, which a plain timeout that reset both flip-flops would
+give from the next reference edge. With the reference gone hold stays until en falls, so the
+second and third fb edges set nothing.
+
+hold is set only while dn is still high and no reference edge has come. Once both edges have
+come, the normal reset runs and nothing would clear a latch set late. In lock the reference edge
+comes within the offset, so the limiter never acts there. hold also clears while en is low, and
+a slow self-clear (over 45 ns at ff) leaves hold low as the only DC state, so that a run that
+starts with en high does not start held.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| dn in lock, aligned edges (ps) | 225 | 285 | 175 |
+| dn at the loss of the reference (ps) | 595 | 840 | 430 |
+| limiter acts with fb 0.3 ns ahead | no | no | yes |
+| holdover_step_mv, bench clamp (mV) | -5.44 | -5.63 | -5.38 |
+
+The first three rows come from a scratch deck of fc_pfd alone (ref and fb through 150 Ohm with
+20 fF, 10 fF on each output, 5 ps step), the last from bench clamp on 6447397. The limiter adds
+one small inverter's input to yd and to yu (0.13 um2 of gate and 0.6 fF of wire each), a 1.5 um
+junction to xd and its copy to xu, a 3 um drain to d1, and small gates to the ref, fb and en
+pins. The loads on yu and xu only mirror those on yd and xd, so that up and dn stay matched.
+In the same deck at tt with aligned edges up and dn still match within 0.1 ps, but both rise
+4 ps later and the reset pulse grows from 215 to 226 ps. Bench pfdcp at tt moved by +2.3 to
++3.5 ps over its five vctrl points (spe_ps -6.15 to -3.14 ps) and its charge error from 5.04
+to 4.65 fC a cycle, both runs on this tree with and without the limiter. The pump's charge
+error depends on the pulse width (Charge pump layout), which is the likely path, and the
+limiter itself never acts there.
+
+The sequence releases the PFD with the divider free-running since the last search step, so
+the phase at release is arbitrary and the first dn can last most of a period. The model's
+three cold starts at tt met fb leads of up to 4.0 ns. With the same fitted parameters, the
+limiter (dn_limit 0.55 ns) moved their lock times by -0.06 to +0.28 us. Bench model's lock_us
+at tt went from 10.58 us to 11.46 us, mostly through the refitted pump table. In bench logic it
+delays lock by one 1.024 us window in cold_ff and cold_tt_minus10, which then miss the 15 us
+limit (15.55 us, against 14.53 us without it). The model's cases pass with dn_limit 1.2 ns and
+fail cold_ff with 0.8 ns, while 1.2 ns of dn would step vctrl by about 11.6 mV at tt. This is
+open.
+
+Bench clamp's step run starts from vctrl at 0.875 V with four aligned edge pairs, stops the
+reference, and drops en on the fb edge on which the RTL asserts holdover. holdover_step_mv is
+vctrl averaged over five reference periods 200 ns after en falls (ten times the filter's
+R Cz C2 / (Cz + C2)) less the level the filter's charge held at the first missing edge, which
+is vctrl less Cz/(Cz + C2) of the zero node's voltage. droop_mv is vctrl's change over the
+following 1 us. The droop run used to drop en 2 ns before the loss and read +3.4 mV from en's
+fall. Most of that was the last lock pulses' kick on C2 settling into Cz, since read from the
+settled level the drift over 1 us is under 0.02 mV at every corner.
+
 ## Output clock
 
 fc_outbuf turns the tank into the converter's clock. A CML pair with a 1.4 mA tail and 600 Ohm
@@ -370,7 +431,9 @@ between events the filter and the oscillator phase are solved exactly.
   pfd_en is low. The pump sources icp_up while up alone is on, sinks icp_dn while dn alone is
   on, and gives their difference while both are on. The pump's own zero sits at
   t_reset·(up − dn)/min(up, dn). The rest of the measured static offset delays one PFD input,
-  so the loop settles with ref − fb = static_offset at the pins.
+  so the loop settles with ref − fb = static_offset at the pins. A dn that has had no
+  reference edge for dn_limit (0.55 ns unless the parameter file sets it) ends there, and the
+  PFD then ignores both inputs until ref is high while fb is low, as fc_pfd's limiter does.
 - Filter: the charge on Cz and C2 grows at the pump current, and vctrl − vcz settles to
   Icp·R·Cz/(Cz + C2) with τ = R·Cz·C2/(Cz + C2). The clamp ties vctrl and vcz to vmid. vctrl is
   limited to the rails at each event.
@@ -405,7 +468,7 @@ cases, reset_unknown and one case_NAME figure a case (1 when it passed).
 | band_boundary | target midway between two bands | as cold_tt, either band accepted |
 | cal_stuck_high, cal_stuck_low | cmp held high or low | code 0 or 63, cal_fail set, lock within 30 us |
 | band_low_end, band_high_end | target 40 MHz beyond band 0 or 15 | end band kept, band_fail set, loop closed |
-| ref_stop | reference stopped in lock, then restarted | within three fb cycles pfd_en low, ref_lost and lol high, lock low; vctrl within 2 mV; pfd_en back no sooner than four reference cycles after the restart; lock back no sooner than 32 windows after pfd_en, within 40 windows of the restart |
+| ref_stop | reference stopped in lock, then restarted | within three fb cycles pfd_en low, ref_lost and lol high, lock low; vctrl 200 ns later within 8 mV of the level the filter's charge held in lock, and within 2 mV over the rest of the hold; pfd_en back no sooner than four reference cycles after the restart; lock back no sooner than 32 windows after pfd_en, within 40 windows of the restart |
 | reset_mid_search | rst_n pulsed 2.5 us into the search | reset values, then a full cold start |
 | forced | band and code forced over SPI, calibration skipped | forced values on the outputs and in the registers, cal_en never high, lock |
 | spi_phase | 16 frame start phases 1 ns apart at 10 MHz | BAND_SET and CODE_SET written and read back |
@@ -623,10 +686,10 @@ README's table moved by 5 % or less.
 - The extracted pump puts 5.0 fC a cycle of charge error into vctrl at tt and 6.2 fC at ff,
   against the 3 fC planned (DR-12). The spur is -92.0 and -90.5 dBc at ss and ff, and -105.2 dBc
   at tt, where the cause of the lower figure is not analysed.
-- Bench clamp's droop over 1 us with the PFD held grew from +1.5 to +3.4 mV at tt with the
-  extracted pump, and to +3.9 mV with the wire loads. The run starts from a few cycles near
-  lock, so the figure holds the settling of those cycles' charge as well as leakage, and no run
-  has yet separated the two.
+- The dn limiter clears only when ref is high while fb is low. A fb lead of nearly a whole
+  period leaves that window as narrow as the rest of the period, and no run has shown how narrow
+  a window still clears it at ss. The self-clear bounds the hold, but the loop then loses the
+  cycles in between.
 
 ## Loop bring-up
 

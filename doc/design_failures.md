@@ -132,6 +132,34 @@ decks at the corner named.
   80.8 fF, 48 fF of it to vdd. The units now alternate, so a drain strip faces a drain of its own
   net, and like units are paired. sp fell to 63.8 fF.
 
+## Dn limiter
+
+The runs are a scratch deck of fc_pfd alone (ref and fb through 150 Ohm with 20 fF, 10 fF on
+each output) and bench clamp's step run.
+
+- The first limiter latched hold from a starved-inverter timer and acted only through d1. dn at
+  the loss of the reference was 795 ps wide at tt and 995 ps at ss, near the 10 mV row at ss,
+  because hold to d1 to rst to the flip-flop took 390 ps at tt. limit now resets the feedback
+  flip-flop's first stage directly and the timer is shorter (xl3s L 0.9 um), which gave 555 ps at
+  tt and 785 ps at ss.
+- That latch held the PFD in reset for good with fb leading by 100 ps at tt and ff. The timer
+  fired after the reference edge had come, the normal reset ran, and ref high with fb low then
+  lasted only the 100 ps of lead at each falling edge, too short to clear it. hold is now set
+  only while dn is still high and no reference edge has come since (dn_seen, up_clear).
+- A static latch has two DC states. Bench clamp's step run starts with en high, and at ss and ff
+  the operating point put hold high, so the PFD sat in reset and the run read 0.00 mV. Clearing
+  hold while en is low did not settle the DC state at ss. A slow self-clear does, if it trips
+  below the latch's own threshold. With a starved inverter as its delay, the operating point sat
+  at an equilibrium with hold_lag at 0.79 V, which lost the first edge pair at tt and ff. The
+  delay is now an RC (two L 12 um nfets and a MOS capacitor) behind an inverter that trips near
+  0.55 V, and hold = 0 is the only operating point at every corner.
+- With the limiter in the model (dn_limit 0.55 ns), bench logic's cold_ff and cold_tt_minus10
+  lock one window later, at 15.55 us against the 15 us limit (14.53 us without it). Their
+  release leaves fb well ahead, and the limited dn pulls the loop back more slowly. dn_limit
+  1.2 ns passes both and 0.8 ns still fails cold_ff, but 1.2 ns of dn steps vctrl by about
+  11.6 mV at tt. Not solved: the fix needs a limiter that tells a missing reference edge from a
+  late one sooner, or a release that starts the PFD near alignment.
+
 ## Closed loop
 
 - The first whole transistor loop at tt settled toward the first pump's -38 ps static offset
