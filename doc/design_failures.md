@@ -157,8 +157,10 @@ each output) and bench clamp's step run.
   lock one window later, at 15.55 us against the 15 us limit (14.53 us without it). Their
   release leaves fb well ahead, and the limited dn pulls the loop back more slowly. dn_limit
   1.2 ns passes both and 0.8 ns still fails cold_ff, but 1.2 ns of dn steps vctrl by about
-  11.6 mV at tt. Not solved: the fix needs a limiter that tells a missing reference edge from a
-  late one sooner, or a release that starts the PFD near alignment.
+  11.6 mV at tt. With main's free-running divider (9068249) applied on top, those two lock at
+  13.50 us and ref_stop_wait and ref_stop_settle miss instead. They lock at 14.51 us without
+  the limiter and with dn_limit 0.8 ns. Not solved: the fix needs a limiter that tells a missing
+  reference edge from a late one sooner, or a release that starts the PFD near alignment.
 
 ## Closed loop
 
