@@ -283,15 +283,16 @@ def pfd_stage_base(corner, code, vlock):
     vdd = corner.vdd
     return f"""vdd vdd 0 {vdd}
 {pll.bias(corner, code, ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp"])}
-xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
+xpfd vdd 0 en lock ref fb up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
 vhold_vctrl vctrl 0 {vlock:.5f}
 {fcbench.level("en", True, vdd)}
+{fcbench.level("lock", True, vdd)}
 rref_src ref_src ref {pll.CLOCK_OHMS}
 rfb_src fb_src fb {pll.CLOCK_OHMS}
 
 * TOP-LEVEL WIRE LOADS
-{loads("ref", "fb", ("pfd_en", "en"), "pd", *vco.BIAS_NETS, *PUMP_NETS, *CODE_NETS)}"""
+{loads("ref", "fb", ("pfd_en", "en"), "lock", "pd", *vco.BIAS_NETS, *PUMP_NETS, *CODE_NETS)}"""
 
 
 def pfd_deck(corner, code, vlock, nodes):

@@ -59,7 +59,7 @@ def blocks(vdd):
     return f"""* BLOCKS
 xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
 + ib_cmp ib_cp fc_bias
-xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
+xpfd vdd 0 en lock ref fb up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
 xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 
@@ -72,7 +72,7 @@ xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 
 def wire_loads():
     # vctrl carries its route inside fc_vco
-    nets = ["pd", *[f"code{bit}" for bit in range(6)], "clamp", ("pfd_en", "en"), "ref", "fb",
+    nets = ["pd", *[f"code{bit}" for bit in range(6)], "clamp", ("pfd_en", "en"), "lock", "ref", "fb",
             "up", "upb", "dn", "dnb", "ib_cp", "ib_vco"]
     pairs = [(net, net) if isinstance(net, str) else net for net in nets]
     return "\n".join(fcbench.wire_load(net, node) for net, node in pairs)
@@ -89,6 +89,7 @@ vdd vdd 0 {vdd}
 {fcbench.levels("code", RESET_CODE, 6, vdd)}
 {fcbench.level("clamp", True, vdd)}
 {fcbench.level("en", False, vdd)}
+{fcbench.level("lock", False, vdd)}
 
 {blocks(vdd)}
 
@@ -131,6 +132,7 @@ vdd vdd 0 {vdd}
 {fcbench.level("clamp", False, vdd)}
 ven_src en_src 0 pwl(0 {vdd} {HOLDOVER:.6e} {vdd} {HOLDOVER + EDGE:.6e} 0)
 ren_src en_src en {SOURCE_OHMS}
+{fcbench.level("lock", True, vdd)}
 
 {blocks(vdd)}
 
@@ -161,6 +163,7 @@ vdd vdd 0 {vdd}
 {fcbench.levels("code", RESET_CODE, 6, vdd)}
 {fcbench.level("clamp", True, vdd)}
 {fcbench.level("en", False, vdd)}
+{fcbench.level("lock", False, vdd)}
 {fcbench.level("ref", False, vdd)}
 {fcbench.level("fb", False, vdd)}
 

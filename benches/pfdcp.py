@@ -82,15 +82,16 @@ rtie_n tankn tank_cm 10"""
 
 def bias_and_filter(corner, code=RESET_CODE):
     # Instance order is the same in every deck, so a mismatch seed draws the same devices.
-    loads = ["ref", "fb", "up", "upb", "dn", "dnb", "ib_cp", "ib_vco", "pd", "clamp"]
+    loads = ["ref", "fb", "up", "upb", "dn", "dnb", "ib_cp", "ib_vco", "pd", "clamp", "lock"]
     loads += [f"code{bit}" for bit in reversed(range(6))]
     wire_loads = [fcbench.wire_load(net) for net in loads] + [fcbench.wire_load("pfd_en", "en")]
     return f"""vdd vdd 0 {corner.vdd}
 {fcbench.level("pd", False, corner.vdd)}
 {fcbench.levels("code", code, 6, corner.vdd)}
+{fcbench.level("lock", True, corner.vdd)}
 xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
 + ib_cmp ib_cp fc_bias
-xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
+xpfd vdd 0 en lock ref fb up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vcp ib_cp fc_cp
 vsense vcp vctrl 0
 xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf

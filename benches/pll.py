@@ -192,14 +192,15 @@ vdd vdd 0 {vdd}
 
 * PFD HELD IN RESET, PUMP AND FILTER
 {fcbench.level("en", False, vdd)}
+{fcbench.level("lock", False, vdd)}
 {fcbench.level("ref", False, vdd)}
 {fcbench.level("fb", False, vdd)}
 {fcbench.level("clamp", True, vdd)}
-xpfd vdd 0 en ref fb up upb dn dnb fc_pfd
+xpfd vdd 0 en lock ref fb up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
 xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
-{wire_loads(["pfd_en", "ref", "fb", "clamp", "up", "upb", "dn", "dnb"],
-            ["en", "ref", "fb", "clamp", "up", "upb", "dn", "dnb"])}
+{wire_loads(["pfd_en", "lock", "ref", "fb", "clamp", "up", "upb", "dn", "dnb"],
+            ["en", "lock", "ref", "fb", "clamp", "up", "upb", "dn", "dnb"])}
 
 * OSCILLATOR
 {fcbench.levels("band", 8, 4, vdd)}
@@ -699,7 +700,7 @@ def pll_deck(corner, title, band, code, vctrl, stop, ref_first=None, pfd_on=None
         pfd_en = "vpfd_en_src pfd_en_src 0 0"
     else:
         pfd_en = f"vpfd_en_src pfd_en_src 0 pwl(0 0 {pfd_on:.6e} 0 {pfd_on + 100e-12:.6e} {vdd})"
-    ports = ("vdd 0 ref pd clamp pfd_en div_rst " + fcbench.bus_nodes("band", 4) + " "
+    ports = ("vdd 0 ref pd clamp pfd_en lock div_rst " + fcbench.bus_nodes("band", 4) + " "
              + fcbench.bus_nodes("code", 6)
              + " cal_en charge discharge sample latch cmp outp outn fb tap250")
     return f"""{title}
@@ -712,6 +713,7 @@ vdd vdd 0 {vdd}
 rref_src ref_src ref 100
 {pfd_en}
 rpfd_en_src pfd_en_src pfd_en 1k
+{fcbench.level("lock", False, vdd)}
 {fcbench.level("pd", False, vdd)}
 {fcbench.level("clamp", False, vdd)}
 {fcbench.level("div_rst", False, vdd)}

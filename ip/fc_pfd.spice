@@ -1,4 +1,4 @@
-.subckt fc_pfd vdd vss en ref fb up upb dn dnb
+.subckt fc_pfd vdd vss en limit_en ref fb up upb dn dnb
 
 * REFERENCE FLIP-FLOP
 xu1 ua rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -96,16 +96,21 @@ xl4p dn_long dn_wait vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xl4n dn_long dn_wait vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl5a fb_low fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl5b fb_low fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* holdb = NOR(dn_long AND dn_seen AND up_clear, hold)
+* holdb = NOR(dn_long AND dn_seen AND up_clear AND limit_en, hold)
+* limit_en is the logic's lock. During acquisition a wide fb lead must keep its whole dn,
+* because a cut dn with the next reference edge swallowed slows the pull-in by a window or
+* more, so the limiter is armed only once lock has been declared.
 * hold is set only while dn is still high and no reference edge has come since, because once
 * both have come the normal reset runs and nothing would clear it.
 xl6p hs hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
 xl6q holdb dn_long hs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
 xl6r holdb dn_seen hs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
 xl6s holdb up_clear hs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl6v holdb limit_en hs vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
 xl6n holdb dn_long ha vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
 xl6o ha dn_seen hc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
-xl6t hc up_clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl6t hc up_clear he vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl6u he limit_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
 xl6m holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * clr = ref AND fb_low, OR en low, OR hold high for far longer than the 16 ns to holdover
 xl7a cb ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -151,7 +156,7 @@ cw_up_clear up_clear vss 1.85f
 cw_dn_wait dn_wait vss 1.85f
 cw_dn_long dn_long vss 1.85f
 cw_fb_low fb_low vss 1.85f
-cw_holdb holdb vss 4.00f
+cw_holdb holdb vss 4.30f
 cw_hold hold vss 3.40f
 cw_cb cb vss 2.15f
 cw_clr clr vss 2.45f

@@ -1,5 +1,5 @@
 * frond-clock top level
-.subckt fc_pll vdd vss ref pd clamp pfd_en div_rst band3 band2 band1 band0
+.subckt fc_pll vdd vss ref pd clamp pfd_en lock div_rst band3 band2 band1 band0
 + code5 code4 code3 code2 code1 code0 cal_en charge discharge sample latch cmp
 + outp outn fb tap250
 
@@ -8,7 +8,7 @@ xbias vdd vss pd code5 code4 code3 code2 code1 code0 ib_vco ib_div1 ib_div2 ib_c
 + ib_cmp ib_cp fc_bias
 
 * PHASE DETECTOR, PUMP AND FILTER
-xpfd vdd vss pfd_en ref fb up upb dn dnb fc_pfd
+xpfd vdd vss pfd_en lock ref fb up upb dn dnb fc_pfd
 xcp vdd vss up upb dn dnb vctrl ib_cp fc_cp
 xlpf vdd vss vctrl code5 code4 code3 code2 code1 code0 clamp vmid fc_lpf
 
@@ -56,6 +56,7 @@ cw_outn outn vss 5.8f
 cw_pd pd vss 42.6f ; 300 um, logic to every block
 cw_clamp clamp vss 34.0f ; 250 um, logic to the filter and its pins
 cw_pfd_en pfd_en vss 33.1f
+cw_lock lock vss 33.1f
 cw_div_rst div_rst vss 35.2f
 cw_band3 band3 vss 33.4f
 cw_band2 band2 vss 33.4f

@@ -24,7 +24,7 @@ module fc_model_top;
 
   fc_pll_model model (
     .ref_clk(ref_clk), .pd(pd), .clamp(clamp), .pfd_en(pfd_en), .div_rst(div_rst),
-    .band(band), .code(code),
+    .limit_en(lock), .band(band), .code(code),
     .cal_en(cal_en), .charge(charge), .discharge(discharge), .sample(sample), .latch(latch),
     .fb(fb), .tap250(tap250), .cmp(cmp));
 

@@ -3,6 +3,7 @@
 
 module fc_pll_model (
   input  wire ref_clk, pd, clamp, pfd_en, div_rst,
+  input  wire limit_en,     // the logic's lock, which arms the dn limiter
   input  wire [3:0] band, input wire [5:0] code,
   input  wire cal_en, charge, discharge, sample, latch,
   output reg  fb, tap250, cmp);
@@ -574,9 +575,9 @@ module fc_pll_model (
     reset_request <= #(t_reset * 1e9) reset_generation;
   endtask
 
-  // The limiter ends a dn that has had no reference edge for dn_limit and holds the PFD in
-  // reset until ref is high while fb is low. That swallows the reference edge that was
-  // missing, so a wide fb lead gives dn_limit of dn a cycle and no up.
+  // Once lock arms it, the limiter ends a dn that has had no reference edge for dn_limit and
+  // holds the PFD in reset until ref is high while fb is low. That swallows the reference
+  // edge that was missing, so a wide fb lead gives dn_limit of dn a cycle and no up.
   task automatic limit_arm;
     limit_generation++;
     limit_due = $realtime + dn_limit * 1e9;
@@ -585,7 +586,7 @@ module fc_pll_model (
 
   always @(limit_request) if (ready && limit_due >= 0.0 && $realtime >= limit_due - 1e-6) begin
     limit_due = -1.0;
-    if (dn && !up && pfd_en === 1'b1) begin
+    if (dn && !up && pfd_en === 1'b1 && limit_en === 1'b1) begin
       advance();
       dn = 1'b0;
       limit_hold = 1'b1;
@@ -609,7 +610,7 @@ module fc_pll_model (
     advance();
     dn = 1'b1;
     if (up) pfd_both_set();
-    else limit_arm();
+    else if (limit_en === 1'b1) limit_arm();
     pump_update();
     schedule_tick();
   end

@@ -11,7 +11,7 @@ module fc_step_top;
 
   fc_pll_model model (
     .ref_clk(ref_clk), .pd(1'b0), .clamp(1'b0), .pfd_en(pfd_en), .div_rst(1'b0),
-    .band(band), .code(code),
+    .limit_en(1'b0), .band(band), .code(code),
     .cal_en(1'b0), .charge(1'b0), .discharge(1'b0), .sample(1'b0), .latch(1'b0),
     .fb(fb), .tap250(tap250), .cmp(cmp));
 

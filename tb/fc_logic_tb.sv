@@ -72,7 +72,7 @@ module fc_logic_tb;
   // The model is powered down while the bench divider stands in for it, to save run time.
   fc_pll_model model (
     .ref_clk(ref_clk), .pd(pd | use_bench_divider), .clamp(clamp), .pfd_en(pfd_en),
-    .div_rst(div_rst), .band(band), .code(code), .cal_en(cal_en), .charge(charge),
+    .div_rst(div_rst), .limit_en(lock), .band(band), .code(code), .cal_en(cal_en), .charge(charge),
     .discharge(discharge), .sample(sample), .latch(latch),
     .fb(model_fb), .tap250(model_tap250), .cmp(model_cmp));
 

@@ -1,5 +1,5 @@
 * frond-clock top level with ideal blocks, for loop bring-up only
-.subckt fc_pll vdd vss ref pd clamp pfd_en div_rst band3 band2 band1 band0
+.subckt fc_pll vdd vss ref pd clamp pfd_en lock div_rst band3 band2 band1 band0
 + code5 code4 code3 code2 code1 code0 cal_en charge discharge sample latch cmp
 + outp outn fb tap250
 .param icp=300u rz=13.0k cz=24.5p c2=1.63p f0=4.0e9 kvco=110e6 v0=0.9

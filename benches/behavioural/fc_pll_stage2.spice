@@ -1,13 +1,13 @@
 * frond-clock top level with transistor PFD, pump, filter and bias, and an ideal oscillator
 * and divider, for loop bring-up only
-.subckt fc_pll vdd vss ref pd clamp pfd_en div_rst band3 band2 band1 band0
+.subckt fc_pll vdd vss ref pd clamp pfd_en lock div_rst band3 band2 band1 band0
 + code5 code4 code3 code2 code1 code0 cal_en charge discharge sample latch cmp
 + outp outn fb tap250
 .param f0=4.0e9 kvco=110e6 v0=0.9
 
 xbias vdd vss pd code5 code4 code3 code2 code1 code0 ib_vco ib_div1 ib_div2 ib_c2c ib_buf
 + ib_cmp ib_cp fc_bias
-xpfd vdd vss pfd_en ref fb up upb dn dnb fc_pfd
+xpfd vdd vss pfd_en lock ref fb up upb dn dnb fc_pfd
 xcp vdd vss up upb dn dnb vctrl ib_cp fc_cp
 xlpf vdd vss vctrl code5 code4 code3 code2 code1 code0 clamp vmid fc_lpf
 

@@ -178,15 +178,17 @@ to 4.65 fC a cycle, both runs on this tree with and without the limiter. The pum
 error depends on the pulse width (Charge pump layout), which is the likely path, and the
 limiter itself never acts there.
 
-The sequence releases the PFD with the divider free-running since the last search step, so
-the phase at release is arbitrary and the first dn can last most of a period. The model's
-three cold starts at tt met fb leads of up to 4.0 ns. With the same fitted parameters, the
-limiter (dn_limit 0.55 ns) moved their lock times by -0.06 to +0.28 us. Bench model's lock_us
-at tt went from 10.58 us to 11.46 us, mostly through the refitted pump table. In bench logic it
-delays lock by one 1.024 us window in cold_ff and cold_tt_minus10, which then miss the 15 us
-limit (15.55 us, against 14.53 us without it). The model's cases pass with dn_limit 1.2 ns and
-fail cold_ff with 0.8 ns, while 1.2 ns of dn would step vctrl by about 11.6 mV at tt. This is
-open.
+The sequence releases the PFD with the divider free-running, so the phase at release is
+arbitrary and the first dn can last most of a period. The model's three cold starts at tt met fb
+leads of up to 4.0 ns. A limiter that acted there slowed the pull-in: with dn_limit 0.55 ns,
+bench logic's cold_ff and cold_tt_minus10 locked one 1.024 us window later, at 15.55 us against
+the 15 us limit, and no single limit both passed those cases and held the step within 10 mV
+(1.2 ns passed them and steps vctrl about 11.6 mV at tt). The limiter is therefore armed by the
+logic's lock, through pin limit_en of fc_pfd (net lock of fc_pll). While the loop acquires the
+PFD keeps its whole dn, and once lock has been declared the phase error is tens of picoseconds,
+so the limiter acts only on a missing reference edge. lock stays high until holdover is
+asserted, which covers the 16 ns that matter. A reference lost before lock gives the old step,
+and the loop pulls it back once the reference returns, with lock low and the limiter disarmed.
 
 Bench clamp's step run starts from vctrl at 0.875 V with four aligned edge pairs, stops the
 reference, and drops en on the fb edge on which the RTL asserts holdover. holdover_step_mv is
@@ -459,8 +461,9 @@ between events the filter and the oscillator phase are solved exactly.
   on, and gives their difference while both are on. The pump's own zero sits at
   t_reset·(up − dn)/min(up, dn). The rest of the measured static offset delays one PFD input,
   so the loop settles with ref − fb = static_offset at the pins. A dn that has had no
-  reference edge for dn_limit (0.55 ns unless the parameter file sets it) ends there, and the
-  PFD then ignores both inputs until ref is high while fb is low, as fc_pfd's limiter does.
+  reference edge for dn_limit (0.55 ns unless the parameter file sets it) ends there while
+  limit_en (the logic's lock) is high, and the PFD then ignores both inputs until ref is high
+  while fb is low, as fc_pfd's limiter does.
 - Filter: the charge on Cz and C2 grows at the pump current, and vctrl − vcz settles to
   Icp·R·Cz/(Cz + C2) with τ = R·Cz·C2/(Cz + C2). The clamp ties vctrl and vcz to vmid. vctrl is
   limited to the rails at each event.

@@ -69,7 +69,8 @@ The analog top level is the subcircuit fc_pll in ip/fc_pll.spice.
 | `code[5:0]` | in | trim code to the filter resistor, the replica and the pump reference, a higher code gives more resistance |
 | `clamp` | in | holds vctrl at vmid (about 0.43·vdd at 25 °C, higher when cold) |
 | `pfd_en` | in | PFD enable, low holds the PFD in reset |
-| `div_rst` | in | holds the divide-by-8 in reset for an aligned count start |
+| `lock` | in | arms the PFD's limit on dn without a reference edge, from the logic's lock |
+| `div_rst` | in | holds the divide-by-8 in reset while the oscillator is powered down |
 | `cal_en`, `charge`, `discharge`, `sample`, `latch` | in | calibrator controls |
 | `cmp` | out | calibrator comparator, high when the replica's τ is long |
 | `fb` | out | 125 MHz divider output |
@@ -93,7 +94,7 @@ fc_pll's connect to them, and ref_clk connects to ref.
 | `cal_en`, `charge`, `discharge`, `sample`, `latch` | out | calibrator controls, one trial every 128 ns |
 | `cmp` | in | calibrator comparator |
 | `pd` | out | power-down, high during reset and while CTRL.pd is set |
-| `lock` | out | loop locked |
+| `lock` | out | loop locked, also arms the PFD's dn limit |
 | `lol` | out | loss of lock |
 | `ref_lost` | out | reference missing or not yet confirmed, the PFD is held in reset |
 
@@ -173,8 +174,8 @@ band_force skips the search, and cal_skip or code_force skips the SAR. A restart
 CTRL.pd, starts the sequence again from the wait. A reference lost before the loop closes also
 restarts it once the reference returns. A reference lost while the loop is closed holds the PFD
 in reset and raises ref_lost and lol, and the loop closes again 16 logic cycles after the
-reference returns. The PFD ends the dn pulse that the first missing reference edge leaves
-after 0.3-0.5 ns, well before the reset 16 ns later, so vctrl holds within 5.7 mV of its
+reference returns. Once lock has been declared, the PFD ends the dn pulse that the first missing
+reference edge leaves after 0.3-0.5 ns, well before the reset 16 ns later, so vctrl holds within 5.7 mV of its
 locked value, about 0.8 MHz (bench clamp, holdover_step_mv, -5.63 to -5.38 mV at tt, ss and
 ff).
 

@@ -159,8 +159,8 @@ each output) and bench clamp's step run.
   1.2 ns passes both and 0.8 ns still fails cold_ff, but 1.2 ns of dn steps vctrl by about
   11.6 mV at tt. With main's free-running divider (9068249) applied on top, those two lock at
   13.50 us and ref_stop_wait and ref_stop_settle miss instead. They lock at 14.51 us without
-  the limiter and with dn_limit 0.8 ns. Not solved: the fix needs a limiter that tells a missing
-  reference edge from a late one sooner, or a release that starts the PFD near alignment.
+  the limiter and with dn_limit 0.8 ns. The limiter is now armed by the logic's lock (pin
+  limit_en), so acquisition runs with the whole dn and only a locked loop has its dn cut.
 
 ## Closed loop
 
