@@ -319,6 +319,7 @@ rfb_src fb_src fb {pll.CLOCK_OHMS}
 .options {pll.SPUR_OPTIONS}
 .control
 set num_threads=1
+save {" ".join(f"v({node})" for node in nodes)}
 tran 1p {stop:.6e} 0 {PFD_TMAX:g}
 wrdata pfd_edges.txt {" ".join(f"v({node})" for node in nodes)}
 .endc
@@ -390,6 +391,7 @@ vrst_src rst_src 0 pwl(0 {vdd} {div.RESET_RELEASE:.4e} {vdd} {div.RESET_RELEASE 
 .options method=trap
 .control
 set num_threads=1
+save {" ".join(f"v({node})" for node in nodes)}
 tran 1p {DIV_STOP:.4e} 0 {DIV_TMAX:g}
 wrdata divider_edges.txt {" ".join(f"v({node})" for node in nodes)}
 .endc

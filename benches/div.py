@@ -123,6 +123,7 @@ xtspc vdd_tspc 0 div4 rst fb tap250 fc_tspc_div8
 
 .control
 set num_threads=1
+save {probes} {currents}
 tran 1p {STOP:.4e} 0 {TMAX:.1e}
 wrdata {data} {probes} {currents}
 .endc
@@ -158,6 +159,7 @@ xc2c vdd 0 div4p div4n div4 ib_c2c fc_cml2cmos
 
 .control
 set num_threads=1
+save v(ckp) v(ckn) v(div2p) v(div2n) v(div4p) v(div4n)
 {chr(10).join(runs)}
 .endc
 .end
@@ -176,6 +178,7 @@ rctrl_src vctrl_src vctrl {vco.SOURCE_OHMS}
 
 .control
 set num_threads=1
+save v(tankp) v(tankn) i(vcore)
 tran 1p {vco.STOP:.4e} 0 {vco.TMAX:.4e}
 wrdata {name}.txt v(tankp) v(tankn) i(vcore)
 .endc

@@ -288,6 +288,7 @@ cload_cmp cmp 0 5f
 .options method=trap
 .control
 set num_threads=1
+save v(vhold)
 {runs}
 .endc
 .end
@@ -338,6 +339,7 @@ xcmp_n cmp_in cmp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 .options method=trap
 .control
 set num_threads=1
+save v(vhold) v(latch) v(cmp)
 tran 20p {stop + LATCH_PERIOD:.4e} 0 20p
 wrdata comparator.txt v(vhold) v(latch) v(cmp)
 .endc
@@ -393,6 +395,7 @@ vdnb dnb 0 {vdd}
 
 .control
 set num_threads=1
+save v(vctrl) i(vsense)
 tran 20n {stop:.3e} 0 20n
 wrdata icp_up.txt v(vctrl) i(vsense)
 alter vup 0
@@ -447,6 +450,7 @@ def spur_deck(corner, code, vlock, offset, delays):
 .options {SPUR_OPTIONS}
 .control
 set num_threads=1
+save v(xvco.vtune) v(up) v(dn) v(ref) v(fb)
 tran {SPUR_TMAX:g} {stop:.6e} 0 {SPUR_TMAX:g}
 wrdata spur.txt v(xvco.vtune) v(up) v(dn)
 wrdata spur_pins.txt v(ref) v(fb)
@@ -736,6 +740,7 @@ cload_cmp cmp 0 5f
 .options method=trap
 .control
 set num_threads=1
+save v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.up) v(xpll.dn) v(xpll.xlpf.nz)
 tran {TMAX:g} {stop:.6e} 0 {TMAX:g}
 wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.up) v(xpll.dn) v(xpll.xlpf.nz)
 .endc

@@ -155,6 +155,7 @@ xlpf vdd 0 vctrl {codes} clamp vmid fc_lpf
 set num_threads=1
 let vhigh = {high}
 let half = {vdd / 2:.4f}
+save v(xsampler.sg) v(xreplica.chgb) v(cmp) v(vhold) v(xlpf.nz) v(vctrl)
 
 * SAR
 * The run halts on each decision edge, where the comparator's held result is read and the next

@@ -125,6 +125,7 @@ vctrl vctrl 0 {vctrl:g}
 
 .control
 set num_threads=1
+save v(tankp) v(tankn) i(vcore)
 tran 1p {stop:.4e} 0 {TMAX:.4e}
 wrdata {name}.txt v(tankp) v(tankn) i(vcore)
 .endc
@@ -144,6 +145,7 @@ vctrl vctrl 0 {vctrl:g}
 
 .control
 set num_threads=1
+save {probes} i(vcore)
 tran 1p {OUTBUF_STOP:.4e} 0 {OUTBUF_TMAX:.4e}
 wrdata {name}.txt {probes} i(vcore)
 .endc
@@ -178,6 +180,7 @@ rctrl_src vctrl_src vctrl {SOURCE_OHMS}
 
 .control
 set num_threads=1
+save v(tankp) v(tankn) i(vcore)
 tran 1p {windows[-1][2]:.4e} 0 {TMAX:.4e}
 wrdata {name}.txt v(tankp) v(tankn) i(vcore)
 .endc

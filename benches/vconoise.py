@@ -197,6 +197,7 @@ vctrl vctrl 0 {vctrl:g}
 
 .control
 set num_threads=1
+save v(tankp_kicked) v(tankn_kicked) v(tankp) v(tankn) {probes}
 tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}
 wrdata {name}.txt v(tankp_kicked) v(tankn_kicked) v(tankp) v(tankn) {probes}
 .endc
@@ -286,6 +287,7 @@ ilower ib_lowered 0 dc {PUSH:g}
 
 .control
 set num_threads=1
+save v(tankp_raised) v(tankn_raised) v(tankp) v(tankn)
 tran 1p {PUSH_STOP:.4e} 0 {vco.TMAX:.4e}
 wrdata {name}.txt v(tankp_raised) v(tankn_raised) v(tankp) v(tankn)
 .endc
