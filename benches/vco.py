@@ -536,9 +536,9 @@ def pick_band(corner, table, vmid, pool):
     candidates = [max(above)] if above else []
     if not above or max(above) < BANDS[-1]:
         candidates.append(max(above) + 1 if above else BANDS[0])
-    runs = dict(zip(candidates, pool.map(lambda band: measure(corner, band, vmid), candidates)))
-    band = min(candidates, key=lambda band: abs(runs[band][0] - fcbench.F_TARGET))
-    return band, runs[band][0]
+    runs = dict(zip(candidates, pool.map(lambda band: measure(corner, band, vmid)[0], candidates)))
+    band = min(candidates, key=lambda band: abs(runs[band] - fcbench.F_TARGET))
+    return band, runs
 
 
 def hold_vctrl(corner, table, band, temp, first):
@@ -580,7 +580,8 @@ def hold_vctrl(corner, table, band, temp, first):
 
 
 def temperature_drift(corner, table, vmid, pool):
-    band, f_mid = pick_band(corner, table, vmid, pool)
+    band, picked = pick_band(corner, table, vmid, pool)
+    f_mid = picked[band]
     temps = sorted({corner.temp, *TEMP_ENDS})
 
     # All chains start at vmid, so the searches run side by side. A temperature end where the
@@ -603,15 +604,18 @@ def temperature_drift(corner, table, vmid, pool):
                 handle.write(f"{temp:g},{vctrl:.5f},{freq:.6e}\n")
     holds = {temp: results[temp][:2] if results[temp] else None for temp in temps}
     at_vmid = {temp: results[temp][2][0][1] for temp in temps if results[temp]}
-    return band, holds, at_vmid
+    return band, holds, at_vmid, picked
 
 
-def band_ends(corner, band, vmid, pool):
+def band_ends(corner, band, vmid, pool, at_corner=None):
     """{temp: frequency at vmid} at the corner's temperature and both ends, or None where the
-    tank does not start."""
+    tank does not start. at_corner is the band's frequency at the corner's temperature where
+    the band pick has already run that same deck."""
     temps = sorted({corner.temp, *TEMP_ENDS})
 
     def run(temp):
+        if temp == corner.temp and at_corner is not None:
+            return at_corner
         try:
             return measure(corner, band, vmid, temp)[0]
         except NoStart as exc:
@@ -684,7 +688,7 @@ def main():
     plot(table, corner, vmid, os.path.join(corner.folder, "vco_tuning.png"))
 
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        drift_band, holds, drift_vmid = temperature_drift(corner, table, vmid, pool)
+        drift_band, holds, drift_vmid, picked = temperature_drift(corner, table, vmid, pool)
         outbuf_job = pool.submit(outbuf_run, corner, drift_band, holds[corner.temp][0])
         steep = steep_bands(table, vmid)
         ends = {}
@@ -692,7 +696,7 @@ def main():
             if band == drift_band:
                 ends[band] = drift_vmid if len(drift_vmid) == len(holds) else None
             else:
-                ends[band] = band_ends(corner, band, vmid, pool)
+                ends[band] = band_ends(corner, band, vmid, pool, picked.get(band))
         outbuf_wave, outbuf_tone = outbuf_job.result()
     lock, cold, hot = holds[corner.temp], holds[TEMP_ENDS[0]], holds[TEMP_ENDS[1]]
 
