@@ -179,11 +179,11 @@ it writes out or reads back (`save` ahead of `tran`), where ngspice would otherw
 node of the circuit at every time point. The waveforms are the same to the last digit, and the
 benches printed the same figures at tt on 96753fd and on 3350098. The gain is small. Run side
 by side on a shared machine, so that both saw the same load, bench vco's 50 ns staircase of
-band 0 took 26.6 s of CPU against 28.0 s, bench div's 4.0 GHz chain deck 30.9 s against 33.9 s and its
-swing sweep 84.3 s against 86.7 s. The whole-loop deck (a 64 ns open run, 169 s against 160 s
-run one after the other) and bench model's spur deck gain nothing within the machine's noise.
-What drops is memory: bench loop at tt peaked at 394 MB against 1443 MB, and the swing sweep at
-100 MB against 324 MB. Over the runs in CI we expect about 3 CPU-minutes less, an
+band 0 took 26.6 s of CPU against 28.0 s, bench div's 4.0 GHz chain deck 30.9 s against 33.9 s
+and its swing sweep 84.3 s against 86.7 s. The whole-loop deck (a 64 ns open run, 169 s against
+160 s run one after the other) and bench model's spur deck gain nothing within the machine's
+noise. What drops is memory: bench loop at tt peaked at 394 MB against 1443 MB, and the swing
+sweep at 100 MB against 324 MB. Over the runs in CI we expect about 3 CPU-minutes less, an
 estimate that no run of `.ci/run` has measured yet.
 
 `make signoff` keeps as many simulations going as the machine has cores, at most four
