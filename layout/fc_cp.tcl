@@ -269,33 +269,33 @@ proc ring_tie {channel net xleft xright} {
 # sit on the vertical axis under and over the mirrors, so vctrl and dump leave on either side of
 # the sp and sn straps. The mirror units are in two rows whose gate contacts face each other and
 # share one strap, and the second row is the mirror image of the first, so every mirror device
-# has its centroid on the array centre. Units alternate in orientation and come in pairs of one
-# device where the counts allow, so a drain strip faces a drain of its own net rather than the
-# supply.
+# has its centroid on the array centre. Like units are drawn in pairs as one two-finger device
+# that shares its drain, which halves the drain junction and strips on sp and sn, and each row's
+# odd unit turns its drain towards the centre.
 
 set pmos_pitch 2.35
 set nmos_pitch 2.85
 
-# mirror rows, S xps or xns, T xbpt or xbnt, D xpd or xnd, M xnm
-set pmos_row {S T T S S S D S S T T S S S}
-set nmos_row {S T T S S S D M S S S T T S S}
+# mirror rows, S xps or xns, T xbpt or xbnt, D xpd or xnd, M xnm, a doubled letter a pair
+set pmos_row {SS TT SS D SS TT SS S}
+set nmos_row {SS TT SS D M SS TT SS S}
 set pmos_drain {S sp T tp D prep}
 set nmos_drain {S sn T tn D ib_cp M pdio}
 set pmos_name {S xps T xbpt D xpd}
 set nmos_name {S xns T xbnt D xnd M xnm}
 
-set pmos_mirror_tracks {sp 1.0 tp 0.4 prep 0.4 vdd 1.0}
-set nmos_mirror_tracks {sn 1.0 tn 0.4 ib_cp 0.4 pdio 0.4 vss 1.0}
-set pmos_switch_tracks {sp 1.0 vctrl 0.5 dump 0.5 tp 0.4 lb 0.4 la 0.4 pdio 0.4 prep 0.4 vdd 1.0}
+set pmos_mirror_tracks {sp 0.4 tp 0.4 prep 0.4 vdd 1.0}
+set nmos_mirror_tracks {sn 0.4 tn 0.4 ib_cp 0.4 pdio 0.4 vss 1.0}
+set pmos_switch_tracks {sp 0.4 vctrl 0.5 dump 0.5 tp 0.4 lb 0.4 la 0.4 pdio 0.4 prep 0.4 vdd 1.0}
 set pmos_gate_tracks {dump 0.4 vctrl 0.4 la 0.4 vss 0.4 up 0.4 upb 0.4}
-set nmos_switch_tracks {sn 1.0 vctrl 0.5 dump 0.5 tn 0.4 la 0.4 lb 0.4 vss 1.0}
+set nmos_switch_tracks {sn 0.4 vctrl 0.5 dump 0.5 tn 0.4 la 0.4 lb 0.4 vss 1.0}
 set nmos_gate_tracks {dump 0.4 vctrl 0.4 lb 0.4 dn 0.4 dnb 0.4}
 
 # COLUMNS
 # sp and sn share x, as they never meet in y.
 proc place_columns {} {
-    column sp 0.0 2.4
-    column sn 0.0 2.4
+    column sp 0.0 0.6
+    column sn 0.0 0.6
     column vctrl -2.6 1.0
     column dump 2.6 1.0
     column up -4.3 0.6
@@ -356,27 +356,40 @@ set nmos_bottom [expr {$nmos_lower_channel_end - 0.9}]
 
 # MIRROR ARRAYS
 
-proc mirror_row {prefix type w l side y pattern pitch names drains channel dummy_net phase} {
+proc mirror_row {prefix type w l side y pattern pitch names drains channel dummy_net} {
     global placed
-    set count [expr {[llength $pattern] + 2}]
-    set units [concat X $pattern X]
-    for {set i 0} {$i < $count} {incr i} {
-        set x [expr {($i - ($count - 1) / 2.0) * $pitch}]
-        set unit [lindex $units $i]
+    set elements [concat X $pattern X]
+    set slots 0
+    foreach element $elements {
+        incr slots [string length $element]
+    }
+    set slot 0
+    set index 0
+    foreach element $elements {
+        set size [string length $element]
+        set x [expr {($slot + ($size - 1) / 2.0 - ($slots - 1) / 2.0) * $pitch}]
+        incr slot $size
+        set unit [string index $element 0]
         if {$unit eq "X"} {
-            set name ${prefix}_dummy$i
+            set name ${prefix}_dummy$index
             device $name $type $w $l 1 $side $x $y
             strips $name $channel [list $dummy_net $dummy_net]
             dummy_gate $name
+        } elseif {$size == 2} {
+            set name [dict get $names $unit]_${prefix}$index
+            device $name $type $w $l 2 $side $x $y
+            strips $name $channel [list $dummy_net [dict get $drains $unit] $dummy_net]
         } else {
-            set name [dict get $names $unit]_${prefix}$i
+            # a single unit turns its drain towards the array centre
+            set name [dict get $names $unit]_${prefix}$index
             device $name $type $w $l 1 $side $x $y
             set terminals [list $dummy_net [dict get $drains $unit]]
-            if {($i + $phase) % 2} {
+            if {$x > 0} {
                 set terminals [lreverse $terminals]
             }
             strips $name $channel $terminals
         }
+        incr index
     }
 }
 
@@ -396,16 +409,14 @@ proc dummy_gate {name} {
 
 proc pmos_mirror {} {
     global pmos_upper_y pmos_lower_y pmos_row pmos_pitch pmos_name pmos_drain
-    set phase [expr {[llength $pmos_row] % 2}]
-    mirror_row pmos_upper pfet 10 1.5 b $pmos_upper_y $pmos_row $pmos_pitch $pmos_name $pmos_drain pmos_upper vdd 0
-    mirror_row pmos_lower pfet 10 1.5 t $pmos_lower_y [lreverse $pmos_row] $pmos_pitch $pmos_name $pmos_drain pmos_lower vdd $phase
+    mirror_row pmos_upper pfet 10 1.5 b $pmos_upper_y $pmos_row $pmos_pitch $pmos_name $pmos_drain pmos_upper vdd
+    mirror_row pmos_lower pfet 10 1.5 t $pmos_lower_y [lreverse $pmos_row] $pmos_pitch $pmos_name $pmos_drain pmos_lower vdd
 }
 
 proc nmos_mirror {} {
     global nmos_upper_y nmos_lower_y nmos_row nmos_pitch nmos_name nmos_drain
-    set phase [expr {[llength $nmos_row] % 2}]
-    mirror_row nmos_upper nfet 3 2 b $nmos_upper_y $nmos_row $nmos_pitch $nmos_name $nmos_drain nmos_upper vss 0
-    mirror_row nmos_lower nfet 3 2 t $nmos_lower_y [lreverse $nmos_row] $nmos_pitch $nmos_name $nmos_drain nmos_lower vss $phase
+    mirror_row nmos_upper nfet 3 2 b $nmos_upper_y $nmos_row $nmos_pitch $nmos_name $nmos_drain nmos_upper vss
+    mirror_row nmos_lower nfet 3 2 t $nmos_lower_y [lreverse $nmos_row] $nmos_pitch $nmos_name $nmos_drain nmos_lower vss
 }
 
 pmos_mirror
@@ -427,13 +438,17 @@ proc mirror_units {row} {
 proc mirror_gate_strap {upper lower net} {
     global placed column
     set units [mirror_units $upper]
-    set xs [lsort -real [lmap name $units {dict get $placed($name) x}]]
+    set gates {}
+    foreach name $units {
+        lappend gates {*}[dict get $placed($name) gates]
+    }
+    set gates [lsort -real $gates]
     set first $placed([lindex $units 0])
     # the gate contact's metal1 ends 20 nm inside the gate
     set half [expr {[dict get $first l] / 2.0 - 0.02}]
     set lo [lindex [dict get $placed([lindex [mirror_units $lower] 0]) pad] 0]
     set hi [lindex [dict get $first pad] 1]
-    rect metal1 [expr {[lindex $xs 0] - $half}] $lo [expr {[lindex $xs end] + $half}] $hi
+    rect metal1 [expr {[lindex $gates 0] - $half}] $lo [expr {[lindex $gates end] + $half}] $hi
     set x [lindex $column($net) 0]
     via_stack $x [expr {($lo + $hi) / 2.0}]
     column_reach $net [expr {($lo + $hi) / 2.0}]
