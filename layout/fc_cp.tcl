@@ -42,17 +42,23 @@ proc pin {name layer x1 y1 x2 y2 index} {
 
 set cellcache [dict create]
 
-proc device {name type w l nf side x y} {
+# The generator's drains are the even strips and its sources the odd ones. A strip listed in
+# bare keeps only its local interconnect, and its own track reaches it through one mcon.
+proc device {name type w l nf side x y {bare {}}} {
     global placed cellcache
     if {$side eq "b"} {
         set contacts {topc 0 botc 1}
     } else {
         set contacts {topc 1 botc 0}
     }
-    set key "$type $w $l $nf $side"
+    set metal {}
+    foreach index $bare {
+        lappend metal [expr {$index % 2 ? "viasrc" : "viadrn"}] 0
+    }
+    set key "$type $w $l $nf $side $metal"
     if {![dict exists $cellcache $key]} {
         dict set cellcache $key [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
-            w $w l $l nf $nf guard 0 {*}$contacts]
+            w $w l $l nf $nf guard 0 {*}$contacts {*}$metal]
         load fc_cp
     }
     box values [um $x] [um $y] [um $x] [um $y]
@@ -84,7 +90,7 @@ proc device {name type w l nf side x y} {
         set hi [expr {$y + $w / 2.0 - $offset}]
         set pad [list [expr {$hi + $padgap - 0.23}] [expr {$hi + $padgap}]]
     }
-    set placed($name) [dict create x $x l $l nf $nf side $side strips $strips gates $gates \
+    set placed($name) [dict create x $x l $l nf $nf side $side strips $strips gates $gates bare $bare \
         lo $lo hi $hi pad $pad]
 }
 
@@ -98,8 +104,9 @@ proc origin_for {type w side edge} {
 }
 
 # CHANNELS AND COLUMNS
-# A channel is a stack of metal2 tracks, listed from the row outwards. Each net that leaves a
-# channel does so on its own metal3 column, so a track joins its column with one via2.
+# A channel is a stack of metal2 tracks, listed from the row outwards, and "space" widens the gap
+# after the track before it. Each net that leaves a channel does so on its own metal3 column, so
+# a track joins its column with one via2.
 
 set trackgap 0.35
 
@@ -107,6 +114,10 @@ proc channel {name edge direction tracks} {
     global track trackgap
     set y $edge
     foreach {net width} $tracks {
+        if {$net eq "space"} {
+            set y [expr {$y + $direction * $width}]
+            continue
+        }
         if {$direction > 0} {
             set track($name,$net) [list $y [expr {$y + $width}]]
             set y [expr {$y + $width + $trackgap}]
@@ -123,7 +134,11 @@ proc channel_height {tracks} {
     global trackgap
     set height [expr {-$trackgap}]
     foreach {net width} $tracks {
-        set height [expr {$height + $width + $trackgap}]
+        if {$net eq "space"} {
+            set height [expr {$height + $width}]
+        } else {
+            set height [expr {$height + $width + $trackgap}]
+        }
     }
     return $height
 }
@@ -144,10 +159,16 @@ proc strip {name index channel net} {
     global placed track
     set x [lindex [dict get $placed($name) strips] $index]
     lassign $track($channel,$net) lo hi
+    set bare [expr {$index in [dict get $placed($name) bare]}]
     if {$lo > [dict get $placed($name) hi]} {
-        rect metal1 [expr {$x - 0.13}] [expr {[dict get $placed($name) hi] - 0.3}] [expr {$x + 0.13}] $hi
+        set end [expr {[dict get $placed($name) hi] - 0.2}]
+        rect metal1 [expr {$x - 0.13}] [expr {$end - ($bare ? 0.15 : 0.1)}] [expr {$x + 0.13}] $hi
     } else {
-        rect metal1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] [expr {[dict get $placed($name) lo] + 0.3}]
+        set end [expr {[dict get $placed($name) lo] + 0.2}]
+        rect metal1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] [expr {$end + ($bare ? 0.15 : 0.1)}]
+    }
+    if {$bare} {
+        rect mcon [expr {$x - 0.085}] [expr {$end - 0.085}] [expr {$x + 0.085}] [expr {$end + 0.085}]
     }
     via1 $x [track_mid $channel $net]
     track_reach $channel $net $x
@@ -178,10 +199,13 @@ proc gate {name channel net} {
     track_reach $channel $net $x
 }
 
-proc column {net x width} {
+# A metal4 column keeps clear of the metal2 and metal3 below it. Its via3 are painted after the
+# column, as paint over a contact replaces it.
+proc column {net x width {layer metal3}} {
     global column
-    set column($net) [list $x $width]
+    set column($net) [list $x $width $layer]
     set column($net,span) {}
+    set column($net,vias) {}
 }
 
 proc column_reach {net y} {
@@ -192,8 +216,15 @@ proc column_reach {net y} {
 # a track tied to its net's column
 proc tap_column {channel net} {
     global column track
-    lassign $column($net) x width
-    via2 $x [track_mid $channel $net] [expr {$width - 0.1}] 0.3
+    lassign $column($net) x width layer
+    set y [track_mid $channel $net]
+    if {$layer eq "metal3"} {
+        via2 $x $y [expr {$width - 0.1}] 0.3
+    } else {
+        rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        via2 $x $y 0.3 0.3
+        lappend column($net,vias) $y
+    }
     track_reach $channel $net [expr {$x - $width / 2.0}]
     track_reach $channel $net [expr {$x + $width / 2.0}]
     lassign $track($channel,$net) lo hi
@@ -218,10 +249,13 @@ proc draw_columns {} {
     global column
     foreach key [array names column *,span] {
         set net [string range $key 0 end-5]
-        lassign $column($net) x width
+        lassign $column($net) x width layer
         set ys [lsort -real $column($key)]
-        rect metal3 [expr {$x - $width / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
+        rect $layer [expr {$x - $width / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
             [expr {$x + $width / 2.0}] [expr {[lindex $ys end] + 0.2}]
+        foreach y $column($net,vias) {
+            rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
     }
 }
 
@@ -272,30 +306,35 @@ proc ring_tie {channel net xleft xright} {
 # has its centroid on the array centre. Like units are drawn in pairs as one two-finger device
 # that shares its drain, which halves the drain junction and strips on sp and sn, and each row's
 # odd unit turns its drain towards the centre.
+# The source units fill the middle of each row and the tail units its ends, so the sp and sn
+# tracks span the source units alone, with a wider gap to the track beside them. A source
+# unit's drain strip keeps only its local interconnect, joined to the track by one mcon at its
+# end: the strip's few hundred ohms are harmless in the drain of a current source, and its
+# metal1 would add about 0.7 fF to each PMOS strip.
 
 set pmos_pitch 2.35
 set nmos_pitch 2.85
 
 # mirror rows, S xps or xns, T xbpt or xbnt, D xpd or xnd, M xnm, a doubled letter a pair
-set pmos_row {SS TT SS D SS TT SS S}
-set nmos_row {SS TT SS D M SS TT SS S}
+set pmos_row {TT SS SS D SS SS S TT}
+set nmos_row {TT SS SS D M SS SS S TT}
 set pmos_drain {S sp T tp D prep}
 set nmos_drain {S sn T tn D ib_cp M pdio}
 set pmos_name {S xps T xbpt D xpd}
 set nmos_name {S xns T xbnt D xnd M xnm}
 
-set pmos_mirror_tracks {sp 0.4 tp 0.4 prep 0.4 vdd 1.0}
-set nmos_mirror_tracks {sn 0.4 tn 0.4 ib_cp 0.4 pdio 0.4 vss 1.0}
+set pmos_mirror_tracks {sp 0.4 space 0.35 tp 0.4 prep 0.4 vdd 1.0}
+set nmos_mirror_tracks {sn 0.4 space 0.35 tn 0.4 ib_cp 0.4 pdio 0.4 vss 1.0}
 set pmos_switch_tracks {sp 0.4 vctrl 0.5 dump 0.5 tp 0.4 lb 0.4 la 0.4 pdio 0.4 prep 0.4 vdd 1.0}
 set pmos_gate_tracks {dump 0.4 vctrl 0.4 la 0.4 vss 0.4 up 0.4 upb 0.4}
 set nmos_switch_tracks {sn 0.4 vctrl 0.5 dump 0.5 tn 0.4 la 0.4 lb 0.4 vss 1.0}
 set nmos_gate_tracks {dump 0.4 vctrl 0.4 lb 0.4 dn 0.4 dnb 0.4}
 
 # COLUMNS
-# sp and sn share x, as they never meet in y.
+# sp and sn share x, as they never meet in y, and run on metal4 over the rows.
 proc place_columns {} {
-    column sp 0.0 0.6
-    column sn 0.0 0.6
+    column sp 0.0 0.6 metal4
+    column sn 0.0 0.6 metal4
     column vctrl -2.6 1.0
     column dump 2.6 1.0
     column up -4.3 0.6
@@ -377,12 +416,13 @@ proc mirror_row {prefix type w l side y pattern pitch names drains channel dummy
             dummy_gate $name
         } elseif {$size == 2} {
             set name [dict get $names $unit]_${prefix}$index
-            device $name $type $w $l 2 $side $x $y
+            device $name $type $w $l 2 $side $x $y [expr {$unit eq "S" ? 1 : {}}]
             strips $name $channel [list $dummy_net [dict get $drains $unit] $dummy_net]
         } else {
             # a single unit turns its drain towards the array centre
             set name [dict get $names $unit]_${prefix}$index
-            device $name $type $w $l 1 $side $x $y
+            set drain [expr {$x > 0 ? 0 : 1}]
+            device $name $type $w $l 1 $side $x $y [expr {$unit eq "S" ? $drain : {}}]
             set terminals [list $dummy_net [dict get $drains $unit]]
             if {$x > 0} {
                 set terminals [lreverse $terminals]
