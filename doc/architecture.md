@@ -204,59 +204,63 @@ tools/fcbench.py reads from fc_pll's cw_* lines.
 
 fc_cp is the one drawn block. layout/fc_cp.tcl places the PDK's devices with Magic's own
 generators and draws every wire, ring and label by coordinates, and `make layout` writes
-build/layout/fc_cp.gds and its picture. The cell is 74.3 x 102.0 um (7580 um2). Every bench that
+build/layout/fc_cp.gds and its picture. The cell is 74.3 x 99.8 um (7417 um2). Every bench that
 holds the pump simulates its capacitance-only extraction, and each bench log names the netlist
 of every block it simulated (a line `netlist fc_cp: extracted layout, ...`).
 
 - PMOS sits on top in one n-well with an n+ ring and a tap bar to vdd, and NMOS below in a p+
   ring with a tap bar to vss, so only vss taps the substrate.
-- Each mirror is two rows of single units whose gate contacts face one shared strap. The lower
-  row is the mirror image of the upper, so the source, diode and tail units share one centroid.
-  Each row ends in a dummy on either side. The units alternate in orientation so that a drain
-  strip faces a drain of its own net.
+- Each mirror is two rows whose gate contacts face one shared strap. The lower row is the
+  mirror image of the upper, so the source, diode and tail units share one centroid. Like units
+  are drawn in pairs, as one two-finger device that shares its drain, and each row ends in a
+  dummy on either side. The source units fill the middle of each row and the tail units its
+  ends, so the sp and sn tracks span the source units alone.
+- The drain strips of the source units carry local interconnect only, and one mcon at the end
+  of each joins it to its track. The strip's resistance is harmless in the drain of a current
+  source, and its metal1 would add about 0.7 fF to each PMOS strip.
 - The steering pairs sit on the vertical axis with their half-size dummies outside them, vctrl
   on the left and dump on the right. The replica switch sits under the PMOS diode units, and the
   dump buffer's pairs beside the dump node.
-- sp and sn run on 2.4 um metal3 columns. The bias MIM capacitors sit on the left, each beside
-  the mirror whose gate it holds.
+- sp and sn run on 0.4 um metal2 tracks with a wider gap to the track beside them, and join
+  across the rows on 0.6 um metal4 columns, clear of the metal2 and metal3 wiring. The bias MIM
+  capacitors sit on the left, each beside the mirror whose gate it holds.
 
 | net | sp | sn | vctrl | dump | pdio | ib_cp | all |
 |---|---|---|---|---|---|---|---|
-| extracted wiring (fF) | 63.8 | 40.8 | 23.0 | 34.3 | 125.9 | 80.9 | 684.4 |
+| extracted wiring (fF) | 29.9 | 20.7 | 21.2 | 32.7 | 120.8 | 79.1 | 633.8 |
 
 The wiring figures are the sums of Magic's capacitors on each net in the extraction that
-signoff writes (`signoff extract`). Junctions stay in the device models.
+signoff writes (`signoff extract`). Junctions stay in the device models, and the schematic
+carries the halved drain junctions of the paired units.
 
 ![charge pump layout](img/fc_cp_layout.png)
 
 The extraction holds capacitance only, so the DC currents and pump_match are those of the
-schematic to the printed digit. The transient figures move with the wiring on the source nodes.
-Each time a steering pair changes over, it borrows charge from vctrl to swing sp or sn, and the
-extraction adds 64 fF to sp and 41 fF to sn. The charge error a cycle therefore doubles at tt
-and ff, and the 125 MHz ripple grows by a factor of 1.9 at tt (the spur by 5.5 dB). sp gains
-more than sn, because the PMOS drain strips are 10 um long beside their gates and the wiring
-inside the n-well couples to vdd. The up pulses therefore lose more charge than the down
-pulses, and the static phase error moves by -2.6 ps at tt and -7.2 ps at ff, and by up to
--4.5 ps in the mismatch samples. Every row still holds.
+schematic to the printed digit. The transient figures move with the source nodes. Each time a
+steering pair changes over, it borrows charge from vctrl to swing sp or sn. The first drawing,
+with single units and 2.4 um metal3 columns, added 64 fF to sp and 41 fF to sn and doubled the
+charge error a cycle at tt and ff against the schematic. The present drawing adds 30 and 21 fF,
+and the drain junctions on sp and sn are half as large.
 
-| figure | schematic tt / ss / ff | extracted tt / ss / ff | bench |
+| figure | first drawing tt / ss / ff | present drawing tt / ss / ff | bench |
 |---|---|---|---|
+| sp and sn wiring (fF) | 63.8 and 40.8 | 29.9 and 20.7 | signoff extract |
 | pump_match (%) | -2.74 / -2.90 / -2.96 | -2.74 / -2.90 / -2.96 | pump |
-| static_phase_error (ps) | -8.43 / -13.80 / -5.47 | -11.00 / -12.99 / -12.64 | pfdcp |
-| static_phase_error_mismatch, 20 samples at tt (ps) | -15.50 to +16.66 | -19.96 to +12.85 | pfdcp |
-| ref_spur and ref_spur_stretch (dBc) | -96.68 / -92.98 / -100.47 | -91.21 / -91.30 / -94.34 | model |
-| charge error a cycle (fC) | 2.60 / 2.53 / 3.41 | 5.24 / 3.58 / 6.30 | pfdcp |
-| model_agreement (%) | 2.46 / 17.95 / 9.73 | 4.58 / 19.63 / 15.42 | loop |
-| lock_transistors (ps) | 8.24 / 1.89 / 14.77 | 7.56 / 0.85 / 16.84 | loop |
+| static_phase_error (ps) | -6.15 / +8.41 / -12.73 | +7.22 / +19.20 / -3.38 | pfdcp |
+| charge error a cycle (fC) | 5.04 / 3.32 / 6.16 | 3.41 / 3.23 / 4.26 | pfdcp |
 
-The schematic figures come from the clean-clone CI run of the version before the pump was
-drawn, and the extracted ones from the clean-clone CI run recorded in the README. Between the
-two runs the spur run also moved from a 5 ps step to a 50 ps step under tight tolerances, which
-on its own moved the tt spur by 0.2 dB. At ss the charge error grows by 41 % and the static
-phase error barely moves. No run has yet separated the causes there, and the slower edges at ss
-are the likely one. The agreement of model and transistors worsens at ss and ff. The model
-carries the pump's offset and currents but not its charge error a cycle, which the extraction
-doubled, and that is the likely cause.
+The first drawing's figures come from the clean-clone CI run on a3b6bee recorded in the README,
+and the present ones from `signoff run signoff/frond_clock_cp.toml` and from `signoff sim
+signoff/frond_clock.toml pfdcp --corner X --samples 0` at each corner, on bfbc03a. The mismatch
+samples and benches model and loop have not been run on the present drawing.
+
+The up pulses used to lose more charge than the down pulses, because sp carried more wiring and
+the larger junctions. With both nodes lighter the balance has turned, and the static phase
+error moved by +9 to +13 ps at every corner, which leaves +19.2 ps at ss at 0.4 V. At tt the
+spike as up turns on fell from 3.3 to 0.7 fC. What remains of the charge error a cycle is the
+pulse that leads at the zero-charge offset and the turn-off of both pulses (-1.9 fC at tt and
+-2.5 fC at ff), and at tt and ss neither moved by more than 0.1 fC between the last two
+drawings. The charge error still misses the 3 fC of DR-12 (doc/design_failures.md).
 
 ## Logic
 
@@ -620,9 +624,10 @@ README's table moved by 5 % or less.
   and 58 at ff of 0-63, and code 63 at ff is only about 4 % of R above the trimmed point. The
   mismatch rows run at tt only, so no run has shown whether a mismatch sample at ss or ff rails
   the SAR.
-- The extracted pump puts 5.0 fC a cycle of charge error into vctrl at tt and 6.2 fC at ff,
-  against the 3 fC planned (DR-12). The spur is -92.0 and -90.5 dBc at ss and ff, and -105.2 dBc
-  at tt, where the cause of the lower figure is not analysed.
+- The extracted pump puts 3.4 fC a cycle of charge error into vctrl at tt and 4.3 fC at ff
+  (bench pfdcp on bfbc03a), against the 3 fC planned (DR-12). On the first drawing the spur was
+  -92.0 and -90.5 dBc at ss and ff, and -105.2 dBc at tt, where the cause of the lower figure is
+  not analysed. Bench model has not been run on the present drawing.
 - Bench clamp's droop over 1 us with the PFD held grew from +1.5 to +3.4 mV at tt with the
   extracted pump, and to +3.9 mV with the wire loads. The run starts from a few cycles near
   lock, so the figure holds the settling of those cycles' charge as well as leakage, and no run

@@ -131,6 +131,27 @@ decks at the corner named.
 - With every mirror unit drawn the same way round, sp ran 0.3 um beside vdd strips and carried
   80.8 fF, 48 fF of it to vdd. The units now alternate, so a drain strip faces a drain of its own
   net, and like units are paired. sp fell to 63.8 fF.
+- That drawing's wiring on sp and sn (63.8 and 40.8 fF) doubled the charge error a cycle to
+  5.04, 3.32 and 6.16 fC at tt, ss and ff (clean-clone CI run on a3b6bee), against the 3 fC of
+  DR-12. Pairs of units drawn as one two-finger device with a shared drain, and narrower sp and
+  sn tracks and columns, brought sp to 45.5 fF and sn to 27.8 fF and halved their drain
+  junctions. The charge error fell to 3.47, 3.17 and 4.32 fC (bench pfdcp on 1da8168).
+- Source units in the middle of each row, drain strips of local interconnect alone and metal4
+  columns then brought sp to 29.9 fF and sn to 20.7 fF, and the charge error to 3.41, 3.23 and
+  4.26 fC (bench pfdcp on bfbc03a). That is the third drawing aimed at the source nodes, and the
+  target is still missed. The best figures are 3.41 fC at tt, 3.17 fC at ss and 4.26 fC at ff.
+  At tt the spike as up turns on fell from 3.3 to 0.7 fC. The rest of the span is the pulse
+  that leads at the zero-charge offset and the turn-off of both pulses (-1.9 fC at tt, -2.5 fC
+  at ff), and at tt and ss neither moved by more than 0.1 fC between the last two drawings, so
+  shorter source nodes will not close the gap. The leading pulse follows the static offset,
+  which moved by +9 to +13 ps with the lighter nodes (+7.22, +19.20 and -3.38 ps at tt, ss and
+  ff), so the repair of the PFD's skew (DR-41) is to be judged on this drawing. No run has yet
+  separated the turn-off charge. The steering switches' gate kick and the dump buffer's input
+  pair, whose gates sit on vctrl, are the first candidates.
+- Steering switches of L 0.15 um drawn as two fingers around a shared source, to halve the
+  source junction, shorted sp to vctrl and dump. The generator alternates the gate contacts of
+  L 0.15 um fingers between the two sides whatever topc and botc say, so one lands where the
+  strips leave, and the switches stay single fingers.
 
 ## Closed loop
 
