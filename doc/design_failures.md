@@ -145,9 +145,14 @@ decks at the corner named.
   at ff), and at tt and ss neither moved by more than 0.1 fC between the last two drawings, so
   shorter source nodes will not close the gap. The leading pulse follows the static offset,
   which moved by +9 to +13 ps with the lighter nodes (+7.22, +19.20 and -3.38 ps at tt, ss and
-  ff), so the repair of the PFD's skew (DR-41) is to be judged on this drawing. No run has yet
-  separated the turn-off charge. The steering switches' gate kick and the dump buffer's input
-  pair, whose gates sit on vctrl, are the first candidates.
+  ff), so the repair of the PFD's skew (DR-41) is to be judged on this drawing.
+- The turn-off charge sits in the feedthrough dummies. A scratch copy of bench pfdcp's charge
+  deck at tt on bfbc03a, with each device on vctrl fed through its own zero-volt source, shows
+  that at the bottom of the dip xdmdn has still to take back 2.2 of the 5.6 fC it gave up while
+  dnb was low, and xdmup 0.6 fC, while the two steering switches are within 0.1 fC of their
+  charge at the end of the cycle. The dummies' charge follows the edges of dnb and up against
+  dn and upb, which the PFD sets. Feeding the dump buffer's input pair from a copy of vctrl
+  widened the span from 3.41 to 3.75 fC, so that pair is not the cause.
 - Steering switches of L 0.15 um drawn as two fingers around a shared source, to halve the
   source junction, shorted sp to vctrl and dump. The generator alternates the gate contacts of
   L 0.15 um fingers between the two sides whatever topc and botc say, so one lands where the
