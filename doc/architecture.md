@@ -247,12 +247,13 @@ and the drain junctions on sp and sn are half as large.
 | sp and sn wiring (fF) | 63.8 and 40.8 | 29.9 and 20.7 | signoff extract |
 | pump_match (%) | -2.74 / -2.90 / -2.96 | -2.74 / -2.90 / -2.96 | pump |
 | static_phase_error (ps) | -6.15 / +8.41 / -12.73 | +7.22 / +19.20 / -3.38 | pfdcp |
+| static_phase_error_mismatch, 20 samples at tt (ps) | -15.51 to +18.52 | -10.60 to +19.55 | pfdcp |
 | charge error a cycle (fC) | 5.04 / 3.32 / 6.16 | 3.41 / 3.23 / 4.26 | pfdcp |
 
 The first drawing's figures come from the clean-clone CI run on a3b6bee recorded in the README,
 and the present ones from `signoff run signoff/frond_clock_cp.toml` and from `signoff sim
-signoff/frond_clock.toml pfdcp --corner X --samples 0` at each corner, on bfbc03a. The mismatch
-samples and benches model and loop have not been run on the present drawing.
+signoff/frond_clock.toml pfdcp --corner X --samples 0` at each corner and with `--samples 20`
+at tt, on bfbc03a. Benches model and loop have not been run on the present drawing.
 
 The up pulses used to lose more charge than the down pulses, because sp carried more wiring and
 the larger junctions. With both nodes lighter the balance has turned, and the static phase
