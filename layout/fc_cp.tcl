@@ -42,17 +42,23 @@ proc pin {name layer x1 y1 x2 y2 index} {
 
 set cellcache [dict create]
 
-proc device {name type w l nf side x y} {
+# The generator's drains are the even strips and its sources the odd ones. A strip listed in
+# bare keeps only its local interconnect, and its own track reaches it through one mcon.
+proc device {name type w l nf side x y {bare {}}} {
     global placed cellcache
     if {$side eq "b"} {
         set contacts {topc 0 botc 1}
     } else {
         set contacts {topc 1 botc 0}
     }
-    set key "$type $w $l $nf $side"
+    set metal {}
+    foreach index $bare {
+        lappend metal [expr {$index % 2 ? "viasrc" : "viadrn"}] 0
+    }
+    set key "$type $w $l $nf $side $metal"
     if {![dict exists $cellcache $key]} {
         dict set cellcache $key [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
-            w $w l $l nf $nf guard 0 {*}$contacts]
+            w $w l $l nf $nf guard 0 {*}$contacts {*}$metal]
         load fc_cp
     }
     box values [um $x] [um $y] [um $x] [um $y]
@@ -84,7 +90,7 @@ proc device {name type w l nf side x y} {
         set hi [expr {$y + $w / 2.0 - $offset}]
         set pad [list [expr {$hi + $padgap - 0.23}] [expr {$hi + $padgap}]]
     }
-    set placed($name) [dict create x $x l $l nf $nf side $side strips $strips gates $gates \
+    set placed($name) [dict create x $x l $l nf $nf side $side strips $strips gates $gates bare $bare \
         lo $lo hi $hi pad $pad]
 }
 
@@ -98,8 +104,9 @@ proc origin_for {type w side edge} {
 }
 
 # CHANNELS AND COLUMNS
-# A channel is a stack of metal2 tracks, listed from the row outwards. Each net that leaves a
-# channel does so on its own metal3 column, so a track joins its column with one via2.
+# A channel is a stack of metal2 tracks, listed from the row outwards, and "space" widens the gap
+# after the track before it. Each net that leaves a channel does so on its own metal3 column, so
+# a track joins its column with one via2.
 
 set trackgap 0.35
 
@@ -107,6 +114,10 @@ proc channel {name edge direction tracks} {
     global track trackgap
     set y $edge
     foreach {net width} $tracks {
+        if {$net eq "space"} {
+            set y [expr {$y + $direction * $width}]
+            continue
+        }
         if {$direction > 0} {
             set track($name,$net) [list $y [expr {$y + $width}]]
             set y [expr {$y + $width + $trackgap}]
@@ -123,7 +134,11 @@ proc channel_height {tracks} {
     global trackgap
     set height [expr {-$trackgap}]
     foreach {net width} $tracks {
-        set height [expr {$height + $width + $trackgap}]
+        if {$net eq "space"} {
+            set height [expr {$height + $width}]
+        } else {
+            set height [expr {$height + $width + $trackgap}]
+        }
     }
     return $height
 }
@@ -144,10 +159,16 @@ proc strip {name index channel net} {
     global placed track
     set x [lindex [dict get $placed($name) strips] $index]
     lassign $track($channel,$net) lo hi
+    set bare [expr {$index in [dict get $placed($name) bare]}]
     if {$lo > [dict get $placed($name) hi]} {
-        rect metal1 [expr {$x - 0.13}] [expr {[dict get $placed($name) hi] - 0.3}] [expr {$x + 0.13}] $hi
+        set end [expr {[dict get $placed($name) hi] - 0.2}]
+        rect metal1 [expr {$x - 0.13}] [expr {$end - ($bare ? 0.15 : 0.1)}] [expr {$x + 0.13}] $hi
     } else {
-        rect metal1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] [expr {[dict get $placed($name) lo] + 0.3}]
+        set end [expr {[dict get $placed($name) lo] + 0.2}]
+        rect metal1 [expr {$x - 0.13}] $lo [expr {$x + 0.13}] [expr {$end + ($bare ? 0.15 : 0.1)}]
+    }
+    if {$bare} {
+        rect mcon [expr {$x - 0.085}] [expr {$end - 0.085}] [expr {$x + 0.085}] [expr {$end + 0.085}]
     }
     via1 $x [track_mid $channel $net]
     track_reach $channel $net $x
@@ -178,10 +199,13 @@ proc gate {name channel net} {
     track_reach $channel $net $x
 }
 
-proc column {net x width} {
+# A metal4 column keeps clear of the metal2 and metal3 below it. Its via3 are painted after the
+# column, as paint over a contact replaces it.
+proc column {net x width {layer metal3}} {
     global column
-    set column($net) [list $x $width]
+    set column($net) [list $x $width $layer]
     set column($net,span) {}
+    set column($net,vias) {}
 }
 
 proc column_reach {net y} {
@@ -192,8 +216,15 @@ proc column_reach {net y} {
 # a track tied to its net's column
 proc tap_column {channel net} {
     global column track
-    lassign $column($net) x width
-    via2 $x [track_mid $channel $net] [expr {$width - 0.1}] 0.3
+    lassign $column($net) x width layer
+    set y [track_mid $channel $net]
+    if {$layer eq "metal3"} {
+        via2 $x $y [expr {$width - 0.1}] 0.3
+    } else {
+        rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        via2 $x $y 0.3 0.3
+        lappend column($net,vias) $y
+    }
     track_reach $channel $net [expr {$x - $width / 2.0}]
     track_reach $channel $net [expr {$x + $width / 2.0}]
     lassign $track($channel,$net) lo hi
@@ -218,10 +249,13 @@ proc draw_columns {} {
     global column
     foreach key [array names column *,span] {
         set net [string range $key 0 end-5]
-        lassign $column($net) x width
+        lassign $column($net) x width layer
         set ys [lsort -real $column($key)]
-        rect metal3 [expr {$x - $width / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
+        rect $layer [expr {$x - $width / 2.0}] [expr {[lindex $ys 0] - 0.2}] \
             [expr {$x + $width / 2.0}] [expr {[lindex $ys end] + 0.2}]
+        foreach y $column($net,vias) {
+            rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
     }
 }
 
@@ -269,33 +303,38 @@ proc ring_tie {channel net xleft xright} {
 # sit on the vertical axis under and over the mirrors, so vctrl and dump leave on either side of
 # the sp and sn straps. The mirror units are in two rows whose gate contacts face each other and
 # share one strap, and the second row is the mirror image of the first, so every mirror device
-# has its centroid on the array centre. Units alternate in orientation and come in pairs of one
-# device where the counts allow, so a drain strip faces a drain of its own net rather than the
-# supply.
+# has its centroid on the array centre. Like units are drawn in pairs as one two-finger device
+# that shares its drain, which halves the drain junction and strips on sp and sn, and each row's
+# odd unit turns its drain towards the centre.
+# The source units fill the middle of each row and the tail units its ends, so the sp and sn
+# tracks span the source units alone, with a wider gap to the track beside them. A source
+# unit's drain strip keeps only its local interconnect, joined to the track by one mcon at its
+# end: the strip's few hundred ohms are harmless in the drain of a current source, and its
+# metal1 would add about 0.7 fF to each PMOS strip.
 
 set pmos_pitch 2.35
 set nmos_pitch 2.85
 
-# mirror rows, S xps or xns, T xbpt or xbnt, D xpd or xnd, M xnm
-set pmos_row {S T T S S S D S S T T S S S}
-set nmos_row {S T T S S S D M S S S T T S S}
+# mirror rows, S xps or xns, T xbpt or xbnt, D xpd or xnd, M xnm, a doubled letter a pair
+set pmos_row {TT SS SS D SS SS S TT}
+set nmos_row {TT SS SS D M SS SS S TT}
 set pmos_drain {S sp T tp D prep}
 set nmos_drain {S sn T tn D ib_cp M pdio}
 set pmos_name {S xps T xbpt D xpd}
 set nmos_name {S xns T xbnt D xnd M xnm}
 
-set pmos_mirror_tracks {sp 1.0 tp 0.4 prep 0.4 vdd 1.0}
-set nmos_mirror_tracks {sn 1.0 tn 0.4 ib_cp 0.4 pdio 0.4 vss 1.0}
-set pmos_switch_tracks {sp 1.0 vctrl 0.5 dump 0.5 tp 0.4 lb 0.4 la 0.4 pdio 0.4 prep 0.4 vdd 1.0}
+set pmos_mirror_tracks {sp 0.4 space 0.35 tp 0.4 prep 0.4 vdd 1.0}
+set nmos_mirror_tracks {sn 0.4 space 0.35 tn 0.4 ib_cp 0.4 pdio 0.4 vss 1.0}
+set pmos_switch_tracks {sp 0.4 vctrl 0.5 dump 0.5 tp 0.4 lb 0.4 la 0.4 pdio 0.4 prep 0.4 vdd 1.0}
 set pmos_gate_tracks {dump 0.4 vctrl 0.4 la 0.4 vss 0.4 up 0.4 upb 0.4}
-set nmos_switch_tracks {sn 1.0 vctrl 0.5 dump 0.5 tn 0.4 la 0.4 lb 0.4 vss 1.0}
+set nmos_switch_tracks {sn 0.4 vctrl 0.5 dump 0.5 tn 0.4 la 0.4 lb 0.4 vss 1.0}
 set nmos_gate_tracks {dump 0.4 vctrl 0.4 lb 0.4 dn 0.4 dnb 0.4}
 
 # COLUMNS
-# sp and sn share x, as they never meet in y.
+# sp and sn share x, as they never meet in y, and run on metal4 over the rows.
 proc place_columns {} {
-    column sp 0.0 2.4
-    column sn 0.0 2.4
+    column sp 0.0 0.6 metal4
+    column sn 0.0 0.6 metal4
     column vctrl -2.6 1.0
     column dump 2.6 1.0
     column up -4.3 0.6
@@ -356,27 +395,41 @@ set nmos_bottom [expr {$nmos_lower_channel_end - 0.9}]
 
 # MIRROR ARRAYS
 
-proc mirror_row {prefix type w l side y pattern pitch names drains channel dummy_net phase} {
+proc mirror_row {prefix type w l side y pattern pitch names drains channel dummy_net} {
     global placed
-    set count [expr {[llength $pattern] + 2}]
-    set units [concat X $pattern X]
-    for {set i 0} {$i < $count} {incr i} {
-        set x [expr {($i - ($count - 1) / 2.0) * $pitch}]
-        set unit [lindex $units $i]
+    set elements [concat X $pattern X]
+    set slots 0
+    foreach element $elements {
+        incr slots [string length $element]
+    }
+    set slot 0
+    set index 0
+    foreach element $elements {
+        set size [string length $element]
+        set x [expr {($slot + ($size - 1) / 2.0 - ($slots - 1) / 2.0) * $pitch}]
+        incr slot $size
+        set unit [string index $element 0]
         if {$unit eq "X"} {
-            set name ${prefix}_dummy$i
+            set name ${prefix}_dummy$index
             device $name $type $w $l 1 $side $x $y
             strips $name $channel [list $dummy_net $dummy_net]
             dummy_gate $name
+        } elseif {$size == 2} {
+            set name [dict get $names $unit]_${prefix}$index
+            device $name $type $w $l 2 $side $x $y [expr {$unit eq "S" ? 1 : {}}]
+            strips $name $channel [list $dummy_net [dict get $drains $unit] $dummy_net]
         } else {
-            set name [dict get $names $unit]_${prefix}$i
-            device $name $type $w $l 1 $side $x $y
+            # a single unit turns its drain towards the array centre
+            set name [dict get $names $unit]_${prefix}$index
+            set drain [expr {$x > 0 ? 0 : 1}]
+            device $name $type $w $l 1 $side $x $y [expr {$unit eq "S" ? $drain : {}}]
             set terminals [list $dummy_net [dict get $drains $unit]]
-            if {($i + $phase) % 2} {
+            if {$x > 0} {
                 set terminals [lreverse $terminals]
             }
             strips $name $channel $terminals
         }
+        incr index
     }
 }
 
@@ -396,16 +449,14 @@ proc dummy_gate {name} {
 
 proc pmos_mirror {} {
     global pmos_upper_y pmos_lower_y pmos_row pmos_pitch pmos_name pmos_drain
-    set phase [expr {[llength $pmos_row] % 2}]
-    mirror_row pmos_upper pfet 10 1.5 b $pmos_upper_y $pmos_row $pmos_pitch $pmos_name $pmos_drain pmos_upper vdd 0
-    mirror_row pmos_lower pfet 10 1.5 t $pmos_lower_y [lreverse $pmos_row] $pmos_pitch $pmos_name $pmos_drain pmos_lower vdd $phase
+    mirror_row pmos_upper pfet 10 1.5 b $pmos_upper_y $pmos_row $pmos_pitch $pmos_name $pmos_drain pmos_upper vdd
+    mirror_row pmos_lower pfet 10 1.5 t $pmos_lower_y [lreverse $pmos_row] $pmos_pitch $pmos_name $pmos_drain pmos_lower vdd
 }
 
 proc nmos_mirror {} {
     global nmos_upper_y nmos_lower_y nmos_row nmos_pitch nmos_name nmos_drain
-    set phase [expr {[llength $nmos_row] % 2}]
-    mirror_row nmos_upper nfet 3 2 b $nmos_upper_y $nmos_row $nmos_pitch $nmos_name $nmos_drain nmos_upper vss 0
-    mirror_row nmos_lower nfet 3 2 t $nmos_lower_y [lreverse $nmos_row] $nmos_pitch $nmos_name $nmos_drain nmos_lower vss $phase
+    mirror_row nmos_upper nfet 3 2 b $nmos_upper_y $nmos_row $nmos_pitch $nmos_name $nmos_drain nmos_upper vss
+    mirror_row nmos_lower nfet 3 2 t $nmos_lower_y [lreverse $nmos_row] $nmos_pitch $nmos_name $nmos_drain nmos_lower vss
 }
 
 pmos_mirror
@@ -427,13 +478,17 @@ proc mirror_units {row} {
 proc mirror_gate_strap {upper lower net} {
     global placed column
     set units [mirror_units $upper]
-    set xs [lsort -real [lmap name $units {dict get $placed($name) x}]]
+    set gates {}
+    foreach name $units {
+        lappend gates {*}[dict get $placed($name) gates]
+    }
+    set gates [lsort -real $gates]
     set first $placed([lindex $units 0])
     # the gate contact's metal1 ends 20 nm inside the gate
     set half [expr {[dict get $first l] / 2.0 - 0.02}]
     set lo [lindex [dict get $placed([lindex [mirror_units $lower] 0]) pad] 0]
     set hi [lindex [dict get $first pad] 1]
-    rect metal1 [expr {[lindex $xs 0] - $half}] $lo [expr {[lindex $xs end] + $half}] $hi
+    rect metal1 [expr {[lindex $gates 0] - $half}] $lo [expr {[lindex $gates end] + $half}] $hi
     set x [lindex $column($net) 0]
     via_stack $x [expr {($lo + $hi) / 2.0}]
     column_reach $net [expr {($lo + $hi) / 2.0}]
