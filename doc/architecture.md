@@ -725,10 +725,11 @@ README's table moved by 5 % or less.
   (bench pfdcp on bfbc03a), against the 3 fC planned (DR-12). On the first drawing the spur was
   -92.0 and -90.5 dBc at ss and ff, and -105.2 dBc at tt, where the cause of the lower figure is
   not analysed. Bench model has not been run on the present drawing.
-- The dn limiter clears only when ref is high while fb is low. A fb lead of nearly a whole
-  period leaves that window as narrow as the rest of the period, and no run has shown how narrow
-  a window still clears it at ss. The self-clear bounds the hold, but the loop then loses the
-  cycles in between.
+- The dn limiter's hold clears when ref is high while fb is low, or while en is low. A fb lead
+  of nearly a whole period would leave the first window as narrow as the rest of the period, and
+  no run has shown how narrow a window still clears it at ss. Armed by lock, the limiter meets
+  such a lead only after a phase jump in lock (a supply or reference step), where the self-clear
+  bounds the hold and the loop loses the cycles in between.
 
 ## Loop bring-up
 
