@@ -107,22 +107,28 @@ wrdata clamp.txt v(vctrl) v(vmid) v(up) v(dn)
 """
 
 
-def stopping_clock(name, cycles, vdd):
+def stopping_clock(name, cycles, vdd, stop_high=False):
+    # With stop_high the last cycle never falls, as from a driver whose input is pulled high.
     points = ["0 0"]
     for cycle in range(cycles):
         rise = 1e-9 + cycle * REF_PERIOD
         fall = rise + REF_PERIOD / 2
-        points.append(f"{rise:.6e} 0 {rise + EDGE:.6e} {vdd} {fall:.6e} {vdd} {fall + EDGE:.6e} 0")
+        points.append(f"{rise:.6e} 0 {rise + EDGE:.6e} {vdd}")
+        if not (stop_high and cycle == cycles - 1):
+            points.append(f"{fall:.6e} {vdd} {fall + EDGE:.6e} 0")
     return (f"v{name}_src {name}_src 0 pwl({' '.join(points)})\n"
             f"r{name}_src {name}_src {name} {SOURCE_OHMS}")
 
 
-def droop_deck(corner):
+def droop_deck(corner, stop_high=False):
     # The reference stops after its last edge and the PFD is held in reset from the instant the
-    # logic asserts holdover. fb keeps running because the oscillator does.
+    # logic asserts holdover. fb keeps running because the oscillator does. A reference stopped
+    # high is run for the step alone.
     vdd = corner.vdd
-    stop = HOLDOVER + STEP_SETTLE + HOLD + STEP_SPAN + 2e-9
-    return f"""vctrl step and droop after the reference is lost near lock, corner {corner.name}
+    hold = 0.0 if stop_high else HOLD
+    stop = HOLDOVER + STEP_SETTLE + hold + STEP_SPAN + 2e-9
+    level = "high" if stop_high else "low"
+    return f"""vctrl step after the reference is lost near lock, stopped {level}, corner {corner.name}
 {corner.includes()}
 
 * SUPPLY AND CONTROLS
@@ -137,7 +143,7 @@ ren_src en_src en {SOURCE_OHMS}
 {blocks(vdd)}
 
 * CLOCKS
-{stopping_clock("ref", LOCK_CYCLES, vdd)}
+{stopping_clock("ref", LOCK_CYCLES, vdd, stop_high)}
 {clock("fb", REF_PERIOD, vdd)}
 
 .ic v(vctrl)={LOCK_VCTRL}
@@ -145,7 +151,7 @@ ren_src en_src en {SOURCE_OHMS}
 .control
 set num_threads=1
 tran {DROOP_TMAX:g} {stop:.6e} 0 {DROOP_TMAX:g}
-wrdata droop.txt v(vctrl) v(en) v(xlpf.nz) v(dn)
+wrdata {droop_name(stop_high)}.txt v(vctrl) v(en) v(xlpf.nz) v(dn)
 .endc
 .end
 """
@@ -202,8 +208,13 @@ def clamp_error(corner):
     return np.max(np.abs(error)), np.mean(wave["vmid"][keep]), max(wave["up"].max(), wave["dn"].max())
 
 
-def holdover_reading(wave, vdd):
-    """vctrl's lasting step from the loss to holdover, and its droop over the hold after it."""
+def droop_name(stop_high):
+    return "droop_high" if stop_high else "droop"
+
+
+def holdover_reading(wave, vdd, hold=HOLD):
+    """vctrl's lasting step from the loss to holdover, and its droop over the hold after it
+    (None without a hold)."""
     falls = fcmeas.crossings(wave["time"], wave["en"], vdd / 2, "fall")
     if falls.size != 1:
         raise fcmeas.MeasureError(f"droop: en falls {falls.size} times, not once")
@@ -212,7 +223,7 @@ def holdover_reading(wave, vdd):
     if not np.any(np.abs(rises - LOSS) < REF_PERIOD / 4):
         raise fcmeas.MeasureError("droop: dn does not rise at the first missing reference edge")
     settled = falls[0] + STEP_SETTLE
-    if settled + HOLD + STEP_SPAN > wave["time"][-1]:
+    if settled + hold + STEP_SPAN > wave["time"][-1]:
         raise fcmeas.MeasureError("droop: the run ends before the hold does")
 
     # Before the loss vctrl still carries the last lock pulses' kick on C2, so the locked
@@ -222,14 +233,17 @@ def holdover_reading(wave, vdd):
     locked = float(np.interp(LOSS, wave["time"], wave["vctrl"])
                    - share * np.interp(LOSS, wave["time"], wave["vz"]))
     held = fcmeas.average(wave["time"], wave["vctrl"], settled, settled + STEP_SPAN)
-    later = fcmeas.average(wave["time"], wave["vctrl"], settled + HOLD, settled + HOLD + STEP_SPAN)
+    if not hold:
+        return held - locked, None
+    later = fcmeas.average(wave["time"], wave["vctrl"], settled + hold, settled + hold + STEP_SPAN)
     return held - locked, later - held
 
 
-def vctrl_holdover(corner):
-    fcmeas.run_ngspice(droop_deck(corner), corner.folder, "droop")
-    wave = fcmeas.read_wrdata(os.path.join(corner.folder, "droop.txt"), ["vctrl", "en", "vz", "dn"])
-    return holdover_reading(wave, corner.vdd)
+def vctrl_holdover(corner, stop_high=False):
+    name = droop_name(stop_high)
+    fcmeas.run_ngspice(droop_deck(corner, stop_high), corner.folder, name)
+    wave = fcmeas.read_wrdata(os.path.join(corner.folder, f"{name}.txt"), ["vctrl", "en", "vz", "dn"])
+    return holdover_reading(wave, corner.vdd, 0.0 if stop_high else HOLD)
 
 
 def main():
@@ -237,15 +251,19 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
         clamped = pool.submit(clamp_error, corner)
         held = pool.submit(vctrl_holdover, corner)
+        held_high = pool.submit(vctrl_holdover, corner, True)
         started = pool.submit(clamp_start, corner)
         error, vmid, pulses = clamped.result()
-        step, change = held.result()
+        step_low, change = held.result()
+        step_high, _ = held_high.result()
         first = started.result()
 
     print(f"clamp_err_mv = {error * 1e3:.5f}")
     print(f"vmid_v = {vmid:.4f}")
     print(f"pfd_out_max_v = {pulses:.4f}")
-    print(f"holdover_step_mv = {step * 1e3:.4f}")
+    print(f"holdover_step_low_mv = {step_low * 1e3:.4f}")
+    print(f"holdover_step_high_mv = {step_high * 1e3:.4f}")
+    print(f"holdover_step_mv = {fcmeas.worst([step_low, step_high]) * 1e3:.4f}")
     print(f"droop_mv = {change * 1e3:.4f}")
     print(f"first_count_mv = {first * 1e3:.3f}")
 

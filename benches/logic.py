@@ -38,6 +38,7 @@ CASES = (
     ("band_low_end", "tt", 40),
     ("band_high_end", "tt", 40),
     ("ref_stop", "tt", 80),
+    ("ref_stop_high", "tt", 80),
     ("reset_mid_search", "tt", 40),
     ("forced", "tt", 40),
     ("spi_phase", "tt", 150),

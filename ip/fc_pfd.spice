@@ -80,8 +80,8 @@ xr11 rn en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps
 * Without a reference edge dn would stay high until the watchdog drops en two fb cycles later.
 * Once yd has been low for 0.3-0.5 ns with no reference edge, hold is set. It resets the
 * feedback flip-flop and pulls d1 low, so that the reset holds both flip-flops and swallows the
-* next reference edge. hold clears once ref is high while fb is low, which first happens after
-* that edge, so a wide fb lead gives dn alone, cut short, and never an up pulse.
+* next reference edge. hold clears once ref has risen and is high while fb is low, which first
+* happens after that edge, so a wide fb lead gives dn alone, cut short, and never an up pulse.
 xl1p dn_seen yd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl1n dn_seen yd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl2p up_seen yu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same load on yu as on yd
@@ -112,11 +112,29 @@ xl6o ha dn_seen hc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xl6t hc up_clear he vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
 xl6u he limit_en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
 xl6m holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clr = ref AND fb_low, OR en low, OR hold high for far longer than the 16 ns to holdover
+* armed = ref seen low since hold was set. A reference stopped high must not clear hold at
+* each fb fall, or every fb edge before holdover starts another cut dn.
+xl16p ref_low ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl16n ref_low ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* armedb = NOT((hold AND ref_low) OR armed), armed = NOR(hold_n, armedb)
+xl17a armedb hold ha2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl17b ha2 ref_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl17c armedb armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl17d ap hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl17e ap ref_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl17f armedb armed ap vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl18a armed hold_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl18b armed armedb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl18c aq hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+xl18d armed armedb aq vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.32 ps=2.32
+* clr = ref AND fb_low AND armed, OR en low, OR hold high for far longer than the 16 ns to
+* holdover
 xl7a cb ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl7b cb fb_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl7k cb armed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl7c cb ref hn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl7d hn fb_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl7d hn fb_low hn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl7l hn2 armed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl7e clr cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl7f clr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl7g clr hold_lag vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -157,10 +175,13 @@ cw_dn_wait dn_wait vss 1.85f
 cw_dn_long dn_long vss 1.85f
 cw_fb_low fb_low vss 1.85f
 cw_holdb holdb vss 4.30f
-cw_hold hold vss 3.40f
-cw_cb cb vss 2.15f
+cw_hold hold vss 4.00f
+cw_cb cb vss 2.45f
 cw_clr clr vss 2.45f
-cw_hold_n hold_n vss 2.15f
+cw_hold_n hold_n vss 3.40f
+cw_ref_low ref_low vss 1.85f
+cw_armed armed vss 3.40f
+cw_armedb armedb vss 2.15f
 cw_hold_p hold_p vss 1.55f
 cw_hold_lag hold_lag vss 2.15f
 cw_limit limit vss 1.85f

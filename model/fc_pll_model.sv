@@ -40,6 +40,7 @@ module fc_pll_model (
   int  limit_generation, limit_request;
   real limit_due = -1.0;
   bit  limit_hold;    // limiter holding the PFD in reset until ref is high with fb low
+  bit  limit_ref_rose; // ref has risen since the hold was set
   real tick_due = -1.0, reset_due = -1.0;  // ns, -1 when none is pending
   int  band_state;
   bit  clamp_state, pd_state, div_rst_state;
@@ -590,6 +591,7 @@ module fc_pll_model (
       advance();
       dn = 1'b0;
       limit_hold = 1'b1;
+      limit_ref_rose = 1'b0;
       pump_update();
       schedule_tick();
     end
@@ -597,6 +599,7 @@ module fc_pll_model (
 
   always @(posedge ref_pfd)
     if (limit_hold) begin
+      limit_ref_rose = 1'b1;
       if (fb_pfd === 1'b0) limit_hold = 1'b0;
     end else if (ready && pfd_en === 1'b1 && !up) begin
       advance();
@@ -615,7 +618,8 @@ module fc_pll_model (
     schedule_tick();
   end
 
-  always @(negedge fb_pfd) if (ref_pfd === 1'b1) limit_hold = 1'b0;
+  // A reference stopped high never clears the hold, which then lasts until pfd_en falls.
+  always @(negedge fb_pfd) if (ref_pfd === 1'b1 && limit_ref_rose) limit_hold = 1'b0;
 
   always @(reset_request) if (ready && reset_due >= 0.0 && $realtime >= reset_due - 1e-6) begin
     reset_due = -1.0;
@@ -625,6 +629,8 @@ module fc_pll_model (
     pump_update();
     schedule_tick();
   end
+
+  always @(pfd_en) if (pfd_en !== 1'b1) limit_hold = 1'b0;
 
   always @(pfd_en) if (ready && pfd_en !== 1'b1 && (up || dn)) begin
     advance();

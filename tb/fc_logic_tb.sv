@@ -517,8 +517,8 @@ module fc_logic_tb;
       miss($sformatf("after the status read band %0d, pfd_en %b, clamp %b", band, pfd_en, clamp));
   endtask
 
-  // Reference stopped in lock and restarted (DR-21).
-  task automatic case_ref_stop;
+  // Reference stopped in lock, low or high, and restarted (DR-21, DR-48).
+  task automatic case_ref_stop(input bit stop_high);
     real missing_edge, first_edge, enabled_at, relocked_at, deadline, disabled_at;
     real vctrl_locked, vctrl_held, held_since;
     release_reset;
@@ -530,7 +530,10 @@ module fc_logic_tb;
     // left out.
     spi.read_request(ADDR_STATUS, reply);
     vctrl_locked = (model.cz * model.vcz + model.c2 * model.vctrl) / (model.cz + model.c2);
-    reference.stop(missing_edge);
+    if (stop_high)
+      reference.stop_high(missing_edge);
+    else
+      reference.stop(missing_edge);
     disabled_at = -1.0;
     while (pfd_en === 1'b1 && $realtime < missing_edge + 3 * 8.0 + 1.0)
       #(0.01);
@@ -1059,7 +1062,9 @@ module fc_logic_tb;
     else if (case_name == "band_high_end")
       case_band_end(15);
     else if (case_name == "ref_stop")
-      case_ref_stop;
+      case_ref_stop(1'b0);
+    else if (case_name == "ref_stop_high")
+      case_ref_stop(1'b1);
     else if (case_name == "reset_mid_search")
       case_reset_mid_search;
     else if (case_name == "forced")

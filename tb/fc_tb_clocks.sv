@@ -8,6 +8,7 @@ module fc_tb_reference (
   real period = 8.0;             // ns, 125 MHz
   real first_rise = 8.0;
   reg  running = 1'b1;
+  reg  stuck_high = 1'b0;        // stopped after a rise, so ref stays high
   real last_rise = 0.0;
 
   // Rising edges stay on the grid first_rise + k * period, across a stop and a restart.
@@ -23,7 +24,8 @@ module fc_tb_reference (
       end
       #(period / 2);
       grid = 1'b0;
-      ref_clk = 1'b0;
+      if (!stuck_high)
+        ref_clk = 1'b0;
       #(period / 2);
     end
   end
@@ -36,9 +38,18 @@ module fc_tb_reference (
     missing_edge = $realtime + period / 2;
   endtask
 
+  task automatic stop_high(output real missing_edge);
+    @(posedge grid);
+    running = 1'b0;
+    stuck_high = 1'b1;
+    missing_edge = $realtime + period;
+  endtask
+
   task automatic restart(output real first_edge);
     @(negedge grid);
     running = 1'b1;
+    stuck_high = 1'b0;
+    ref_clk = 1'b0;
     first_edge = $realtime + period / 2;
   endtask
 

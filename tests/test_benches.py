@@ -1099,6 +1099,7 @@ DECKS = {
     "vco loop parts": lambda corner: vco.loop_parts_deck(corner),
     "clamp": lambda corner: clamp.clamp_deck(corner),
     "clamp droop": lambda corner: clamp.droop_deck(corner),
+    "clamp droop stopped high": lambda corner: clamp.droop_deck(corner, True),
     "clamp start": lambda corner: clamp.start_deck(corner),
     "chain": lambda corner: chain.chain_deck(corner, 6, 0.78, "chain"),
 }

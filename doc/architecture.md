@@ -147,8 +147,11 @@ and pfd_en falls, on the second fb rise after that edge, 16 ns later (logic case
 fc_pfd therefore limits dn. A starved inverter times how long yd has been low, and once dn has
 been high for 0.3-0.5 ns with no reference edge since, a latch (hold) resets the feedback
 flip-flop and pulls d1 low against xr5p, so that the reset holds both flip-flops. The next
-reference edge is swallowed, and hold clears once ref is high while fb is low, which first
-happens after that edge. A wide fb lead thus gives dn alone, cut short, in every cycle, and
+reference edge is swallowed, and hold clears once ref has risen and is high while fb is low,
+which first happens after that edge. A flag (armed) records that ref has been low since hold was
+set, so a reference that stops high never clears hold at fb's fall. Without it every fb edge
+before holdover started another cut dn, and the step at ss was -11.79 mV with the reference
+stopped high (DR-48). A wide fb lead thus gives dn alone, cut short, in every cycle, and
 never an up pulse of the wrong sign, which a plain timeout that reset both flip-flops would
 give from the next reference edge. With the reference gone hold stays until en falls, so the
 second and third fb edges set nothing.
@@ -504,6 +507,7 @@ cases, reset_unknown and one case_NAME figure a case (1 when it passed).
 | cal_stuck_high, cal_stuck_low | cmp held high or low | code 0 or 63, cal_fail set, lock within 30 us |
 | band_low_end, band_high_end | target 40 MHz beyond band 0 or 15 | end band kept, band_fail set, loop closed |
 | ref_stop | reference stopped in lock, then restarted | within three fb cycles pfd_en low, ref_lost and lol high, lock low; vctrl 200 ns later within 8 mV of the level the filter's charge held in lock, and within 2 mV over the rest of the hold; pfd_en back no sooner than four reference cycles after the restart; lock back no sooner than 32 windows after pfd_en, within 40 windows of the restart |
+| ref_stop_high | as ref_stop with the reference stopped after a rise, so it stays high | as ref_stop |
 | reset_mid_search | rst_n pulsed 2.5 us into the search | reset values, then a full cold start |
 | forced | band and code forced over SPI, calibration skipped | forced values on the outputs and in the registers, cal_en never high, lock |
 | ref_absent_reset | no reference from before rst_n falls until 2 us after its release | ref_lost high and lock and lol low from rst_n's fall, pd high; once the reference returns ref_lost low within 40 logic cycles and a cold start as cold_tt from the return |
