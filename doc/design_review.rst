@@ -631,3 +631,83 @@ offset was mended, and is not built yet either.
      - Bench pfdcp (rows static_phase_error and static_phase_error_mismatch) and bench loop
        (row offset_agreement, which already moves the table's zero by the drain). Not built
        yet. It belongs with the repair of DR-41.
+
+Review of the repairs of DR-41 to DR-43
+---------------------------------------
+
+The changes for DR-41 to DR-43 were read by one reader with no part in them: the diffs of the
+RTL, the PFD's dn limiter, the model, benches clamp, pll, pfdcp and budget, the logic bench's
+new cases and the design notes, with the branches of the pump drawing and of the PFD's input
+buffers read as diffs. The reader ran copies of bench clamp's ss step deck and open-loop PFD
+and pump decks at ss, one thread each, outside the project's build folders. The layout script,
+the register file, the synthesis flow and the limiter's single DC state were not read or
+checked. Seven findings were taken, five of them lesser (DR-50 to DR-54). DR-48 is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-48
+     - The limiter's hold cleared whenever fb fell with ref high. A reference that stops at
+       its high level then let every fb edge before holdover start another cut dn, 1.80 ns
+       of dn against 0.90 ns for a low stop, and the step at ss was -11.79 mV against the
+       ±10 mV row. Benches clamp and logic stopped the reference low only.
+     - misses a row
+     - hold clears only once ref has been low since it was set (flag armed in fc_pfd), so a
+       reference stuck high holds it until en falls. The model's limiter likewise.
+     - Bench clamp's step run with the reference stopped low and stopped high, the row
+       holdover_step_mv taking the worse, at tt, ss and ff (-6.08 mV high and -6.09 mV low
+       at ss on 20437e7, bench clamp run alone). Logic case ref_stop_high.
+   * - DR-49
+     - The model's dn_limit is 0.55 ns, the tt figure, at every corner, and no bench sets
+       it. The dn at the loss is 0.89 ns at ss at the pin. Logic case ref_stop's 8 mV
+       tolerance was set from the tt value, and the datasheet quoted bench clamp figures from
+       before the limiter was armed by lock.
+     - optimistic row
+     - Bench clamp prints the dn width at the loss, and the model takes dn_limit per corner
+       from it. The datasheet quotes the CI run.
+     - The datasheet's holdover figures come from the CI run. The per-corner dn_limit is not
+       built yet.
+   * - DR-50
+     - With lock high and one reference edge missing, a reference that returns 2 ns or more
+       ahead of fb clears hold on its returning edge and is swallowed, so the PFD gives a cut
+       dn every cycle with no up (0.89-0.91 ns a cycle at ss, vctrl 0.87 to 0.54 V in 12
+       cycles open loop). A plain PFD gives 7.3 ns of dn a cycle in the same case.
+     - lesser, not a regression
+     - None chosen. A missing-edge recovery is not asked for by the specification.
+     - A model case with one missing edge and a 2-5 ns return lead, checking lol and the
+       frequency excursion. Not built yet.
+   * - DR-51
+     - With a good reference and a dead oscillator or divider the watch is never primed,
+       so ref_lost stays high for good and points at the reference. STATUS[2] is
+       holdover_seen and reads 0 while the pin is high after reset.
+     - lesser, a misleading status
+     - A separate status for fb not running, and the register table's entry renamed.
+     - A logic case with the model's oscillator off. Not built yet.
+   * - DR-52
+     - The watch now sees fb while the oscillator and bias start. A divider that ran above
+       250 MHz then (CML self-oscillation, TSPC runts while the tank grows) would give a false
+       holdover and restart the 2 us wait. No bench looks at fb in that window.
+     - lesser, not shown
+     - None chosen until a run shows it.
+     - Bench div or vco from pd falling with div_rst low, with fb's fastest period over the
+       first 2 us. Not built yet.
+   * - DR-53
+     - Bench logic's lock pin comes at 13.5-14.5 us against its 15 us, and it moves a whole
+       1.024 us window with the divider's phase at release, which each case samples once.
+     - lesser, margin unknown
+     - None chosen.
+     - Row lock_time at every corner in CI. Cold starts with the release phase swept in bench
+       logic are not built yet.
+   * - DR-54
+     - The pump drawing and the PFD's input buffers were measured on different trees, and
+       the buffered flip-flop inputs shorten the time between the limiter's release (raw
+       pins) and the edge it must swallow.
+     - lesser, unmeasured
+     - Measure the merge.
+     - Benches pfdcp and clamp at tt, ss and ff on the merged tree in CI.
