@@ -175,9 +175,9 @@ CTRL.pd, starts the sequence again from the wait. A reference lost before the lo
 restarts it once the reference returns. A reference lost while the loop is closed holds the PFD
 in reset and raises ref_lost and lol, and the loop closes again 16 logic cycles after the
 reference returns. Once lock has been declared, the PFD ends the dn pulse that the first missing
-reference edge leaves after 0.3-0.5 ns, well before the reset 16 ns later, so vctrl holds within 5.7 mV of its
-locked value, about 0.8 MHz (bench clamp, holdover_step_mv, -5.63 to -5.38 mV at tt, ss and
-ff).
+reference edge leaves after about 0.4-0.9 ns, well before the reset 16 ns later, with the
+reference stopped low or high. vctrl then holds within the row holdover_step_mv of the table
+above, about 1 MHz at 150 MHz/V.
 
 ## Limitations
 
