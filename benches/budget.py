@@ -50,10 +50,14 @@ DIV_TMAX = 5e-12
 # or differential pair that switches, its sense, the input swept to put it at its switching
 # point, and the other inputs of its drivers, held at their values at that instant.
 PFD_STAGES = {
-    "ref": [("xpfd.yu", "fall", "ref", ("xpfd.xu", "xpfd.qu")),
+    "ref": [("xpfd.refn", "fall", "ref", ()),
+            ("xpfd.refi", "rise", "xpfd.refn", ()),
+            ("xpfd.yu", "fall", "xpfd.refi", ("xpfd.xu", "xpfd.qu")),
             ("xpfd.ue", "rise", "xpfd.yu", ("xpfd.uc",)),
             ("upb", "fall", "xpfd.ue", ())],
-    "fb": [("xpfd.yd", "fall", "fb", ("xpfd.xd", "xpfd.qd")),
+    "fb": [("xpfd.fbn", "fall", "fb", ()),
+           ("xpfd.fbi", "rise", "xpfd.fbn", ()),
+           ("xpfd.yd", "fall", "xpfd.fbi", ("xpfd.xd", "xpfd.qd")),
            ("xpfd.qd", "rise", "xpfd.yd", ()),
            ("xpfd.dc", "fall", "xpfd.qd", ("xpfd.de",)),
            ("dn", "rise", "xpfd.dc", ())],
