@@ -504,9 +504,9 @@ then), both configurations and ``.ci/run``. That reader also ran crossings insid
 specification's ranges outside CI. A second reader with no part in the design was told those
 findings and read the design as built again. Ten findings were taken, two of them lesser
 (DR-44 and DR-45). Figures at tt, ss and ff come from the clean-clone CI run on 1f30369 in the
-README, and figures at crossings and in holdover from the readers' own runs. DR-41 to DR-43
-and DR-45 are not built yet. DR-47 came later, from bench loop's own runs while its settled
-offset was mended, and is not built yet either.
+README, and figures at crossings and in holdover from the readers' own runs. DR-41 is built in
+part, and DR-42, DR-43 and DR-45 are not built yet. DR-47 came later, from bench loop's own
+runs while its settled offset was mended, and is not built yet either.
 
 .. list-table::
    :header-rows: 1
@@ -568,8 +568,12 @@ offset was mended, and is not built yet either.
      - erodes margin, misses a row at a crossing with mismatch
      - The pump is redrawn with short sp and sn nodes, and the PFD's skew between up and dn
        is mended.
-     - Bench pfdcp (rows static_phase_error and static_phase_error_mismatch, qerr_fc). Not
-       built yet. It is the next repair.
+     - Bench pfdcp (rows static_phase_error and static_phase_error_mismatch, qerr_fc). The
+       pump is redrawn with short sp and sn, and the PFD's inputs are buffered so that fb's
+       slow-topped edge no longer sets dn late. On 7916a95 the static phase error is +4.41,
+       +15.98 and -6.64 ps and the charge error 3.48, 3.61 and 4.25 fC at tt, ss and ff, so
+       the ±5 ps aimed for is met at tt alone and the 3 fC at no corner. What remains at ss is
+       the pump's spread over vctrl (doc/architecture.md, Static phase error).
    * - DR-42
      - With the reference missing at reset the logic clock never runs, pd stays high and fb
        never runs, so the fb-domain watchdog stays in reset. ref_lost, lol and lock are all

@@ -258,6 +258,80 @@ are the likely one. The agreement of model and transistors worsens at ss and ff.
 carries the pump's offset and currents but not its charge error a cycle, which the extraction
 doubled, and that is the likely cause.
 
+## Static phase error
+
+Bench pfdcp's static phase error is the ref less fb offset at the PFD's pins where the pump's
+net charge a cycle is zero. We split it into its parts with scratch decks built from the
+bench's own charge deck (ref through its source resistance, fb from fc_tspc_div8) at zero offset
+at the pins, on a 2 ps step, with 0 V sources in series with the two steering switches on
+vctrl. The runs were made on the redrawn pump (1da8168) with the PFD as it stood before its
+inputs were buffered. Each part is given in picoseconds of up conducting longer than down, which
+is the sign of the static phase error.
+
+- Input skew: yd falls after yu with ref and fb level at vdd/2. fb reaches vdd/2 as fast as
+  ref but takes about 60 ps more to reach the top of its swing, and the flip-flop's series
+  stack responds to that top. The skew is 9.2, 14.9 and 5.2 ps at tt, ss and ff at every vctrl,
+  and it is the part that changes most between corners.
+- Gate widths: the width of upb low less that of dn high at vdd/2, where the steering switches
+  sit. It holds the input skew and the drivers' response to the switches' gates, which load
+  them more as vctrl rises (upb low grows, dn high shrinks).
+- Mismatch: the DC up less down current from the bench's sweep, times the reset pulse.
+- Gate kick: the charge into vctrl that does not pass the switch channels, which the
+  half-size dummies cancel to within 0.7 ps.
+- Charge sharing: what is left, the charge that sp and sn borrow from vctrl and the switches'
+  own thresholds, which depend on vctrl through sp and sn.
+
+| corner, vctrl (V) | gate widths | mismatch | gate kick | charge sharing | sum | spe_ps (bench) |
+|---|---|---|---|---|---|---|
+| tt, 0.4 | +2.13 | +3.44 | -0.24 | +1.36 | +6.70 | +7.83 |
+| tt, 0.875 | +7.91 | -3.41 | -0.20 | -0.27 | +4.03 | +4.03 |
+| tt, 1.25 | +13.50 | -5.70 | -0.09 | -5.52 | +2.20 | +2.51 |
+| ss, 0.4 | +3.83 | +6.12 | -0.66 | +7.66 | +16.94 | +20.04 |
+| ss, 0.875 | +11.82 | -3.28 | -0.62 | +3.87 | +11.79 | +11.62 |
+| ss, 1.25 | +18.99 | -7.76 | -0.18 | -7.09 | +3.97 | +4.92 |
+| ff, 0.4 | -4.65 | +2.39 | +0.07 | +0.68 | -1.51 | -1.95 |
+| ff, 0.875 | -0.54 | -3.04 | +0.16 | +0.71 | -2.70 | -2.97 |
+| ff, 1.25 | +3.52 | -4.74 | +0.08 | -0.51 | -1.66 | -1.62 |
+
+The sum is the net charge at zero offset over the mean pump current. The bench reads the zero
+of the charge between that run and one 60 ps away, and the charge bends near zero, so the two
+differ by up to 3 ps. The reset pulse (mean width of up and dn at vdd/2) was 211, 271 and 162 ps
+at tt, ss and ff in the same runs. The running oscillator's drain on vctrl (DR-47) is not in
+these decks. From bench loop's open-loop runs it moves the loop's rest point by -2.1, -6.0 and
+-0.5 ps at tt, ss and ff.
+
+The input skew was the one part of the PFD that followed the edges it is fed rather than its
+load, so each input is now buffered by two inverters whose first has a strong pull-down (4 um
+against 1 um). It trips low on the rising edge, where ref and fb are still level. In the same
+scratch deck at tt and 0.875 V the skew fell from 9.2 to 4.3 ps (a balanced 2 um and 1 um first
+stage left 9.4 ps, and 1 um and 2 um left 6.3 ps).
+
+Bench pfdcp on the design with the buffered inputs (7916a95, the redrawn pump and the dn width
+limiter merged) gives the figures below. The input skew and the reset pulse come from the
+scratch deck at 0.875 V on the same netlist.
+
+| figure | target | tt | ss | ff |
+|---|---|---|---|---|
+| spe_ps, worst of the five points | ±5 | +4.41 | +15.98 | -6.64 |
+| spe at 0.4 / 0.6375 / 0.875 / 1.0625 / 1.25 V | | +4.41 / -0.11 / -0.44 / -0.74 / -3.23 | +15.98 / +6.92 / +5.98 / +5.97 / -2.38 | -4.64 / -6.64 / -6.45 / -5.69 / -5.95 |
+| qerr_fc | 3 | 3.48 | 3.61 | 4.25 |
+| input skew, yd less yu (ps) | | 4.25 | 8.32 | 1.39 |
+| reset pulse (ps) | 150-250 | 221.1 | 284.6 | 170.7 |
+
+Before the buffers, on the redrawn pump alone, the bench read +7.83, +20.04 and -3.57 ps and a
+charge error of 3.47, 3.17 and 4.32 fC. With the limiter merged and before the buffers, the
+bench's offset search read +10.73, +23.84 and -1.60 ps. The buffers bring tt within ±5 ps. At ss
+the skew is still 8.3 ps and the pump's spread over vctrl stays, and at ff the offset moved
+about 2 ps further than the skew fell, which is not analysed.
+
+What is left varies with vctrl more at ss than at the other corners. At ss and 0.4 V the sink
+runs with sn at 0.28-0.40 V, so the down pulses lose charge while sn settles, and the DC up less
+down current goes from +2.2 % at 0.4 V to -2.9 % at 1.25 V. The mismatch and charge-sharing parts
+fall by 29 ps from 0.4 to 1.25 V at ss against 16 ps at tt, and the gate widths take back 15 ps
+of it. No uniform delay in the PFD can bring that spread within ±5 ps, so the pump's headroom at
+the window's bottom and its mismatch at the top are what remains (doc/design_failures.md,
+Charge pump).
+
 ## Logic
 
 The control logic (rtl/, SystemVerilog, one module a file) runs on ref/2 (62.5 MHz), made by one
@@ -606,6 +680,13 @@ README's table moved by 5 % or less.
 - The PFD's complementary outputs are skewed 12-14 ps, against 5 ps planned. Aligning them at
   mid-supply raised the pump's charge error, because the steering pairs respond to the start of
   each edge.
+- The static phase error before mismatch is +4.41, +15.98 and -6.64 ps at tt, ss and ff against
+  the ±5 ps aimed for (Static phase error). At ss it spans 18 ps over vctrl, from the pump's sink
+  headroom at 0.4 V and its mismatch at 1.25 V, which a change in the PFD cannot take out.
+- The reset pulse is 221, 285 and 171 ps at tt, ss and ff (scratch deck at 0.875 V on 7916a95),
+  so it leaves its 150-250 ps window at ss. It was 271 ps at ss in the clean-clone CI run on
+  a3b6bee (bench budget), after the wire loads. The ss to ff spread is 1.67:1, the window's own
+  ratio, so the RC share of the reset path has to grow before the pulse can be shortened.
 - The tail-less oscillator draws 8.8 mW at tt against the 5.4 mW planned for it.
 - The registers stop with the reference (DR-27). The lock, lol and ref_lost pins stay correct,
   and the datasheet states that SPI access needs the reference.
@@ -620,8 +701,9 @@ README's table moved by 5 % or less.
   and 58 at ff of 0-63, and code 63 at ff is only about 4 % of R above the trimmed point. The
   mismatch rows run at tt only, so no run has shown whether a mismatch sample at ss or ff rails
   the SAR.
-- The extracted pump puts 5.0 fC a cycle of charge error into vctrl at tt and 6.2 fC at ff,
-  against the 3 fC planned (DR-12). The spur is -92.0 and -90.5 dBc at ss and ff, and -105.2 dBc
+- The extracted pump puts 3.5 fC a cycle of charge error into vctrl at tt, 3.6 fC at ss and
+  4.2 fC at ff once redrawn (bench pfdcp on 7916a95), against the 3 fC planned (DR-12). Before
+  the redrawing it was 5.0 and 6.2 fC at tt and ff. The spur is -92.0 and -90.5 dBc at ss and ff, and -105.2 dBc
   at tt, where the cause of the lower figure is not analysed.
 - Bench clamp's droop over 1 us with the PFD held grew from +1.5 to +3.4 mV at tt with the
   extracted pump, and to +3.9 mV with the wire loads. The run starts from a few cycles near

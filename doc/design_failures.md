@@ -131,6 +131,42 @@ decks at the corner named.
 - With every mirror unit drawn the same way round, sp ran 0.3 um beside vdd strips and carried
   80.8 fF, 48 fF of it to vdd. The units now alternate, so a drain strip faces a drain of its own
   net, and like units are paired. sp fell to 63.8 fF.
+- After the pump was redrawn with short sp and sn (1da8168), bench pfdcp read +7.83, +20.04 and
+  -3.57 ps at tt, ss and ff (worst over the five vctrl points), and with the dn width limiter
+  merged as well the bench's own offset search read +10.73, +23.84 and -1.60 ps (scratch runs
+  of benches/pfdcp.py's functions on the merged netlist). The parts are in doc/architecture.md
+  (Static phase error). The corner-to-corner part was the PFD's input skew, dn set 9.2, 14.9 and
+  5.2 ps after up at tt, ss and ff, and the vctrl-dependent part the pump's.
+- Output drivers that made before they broke (up and upb with 2 um PMOS and 3 um NMOS, dn and
+  dnb with 6 um PMOS and 1 um NMOS) put the up pair's crossing at 0.34 V and the dn pair's at
+  1.54 V, and sp then moved over 1.225-1.280 V instead of 1.225-1.378 V. The switch thresholds
+  no longer offset the mismatch, though. In the scratch deck at tt on the redrawn pump the net
+  charge at zero offset gave +15.7 ps at 0.4 V and +3.7 ps at 1.25 V (+6.7 and +2.2 ps before),
+  and the charge span a cycle at 0.875 V rose from 2.9 to 5.6 fC. Not kept.
+- A stronger series stack on fb (xd5 2.6 um against 2 um) advanced dn by a gate delay's worth,
+  -12, -16 and -9 ps at tt, ss and ff, against a skew of 9, 15 and 5 ps. The offset search read
+  -8.65 to -0.43 ps at tt, -10.78 to +8.39 ps at ss and -10.58 to -8.54 ps at ff. Not kept.
+- Two inverters in front of each flip-flop input, the first with a 4 um pull-down against a
+  1 um pull-up, cut the input skew to 4.3, 8.3 and 1.4 ps. Bench pfdcp on 7916a95 reads +4.41,
+  +15.98 and -6.64 ps at tt, ss and ff, and qerr_fc 3.48, 3.61 and 4.25 fC. This is kept. The
+  static phase error stays outside ±5 ps at ss and ff after these three attempts, with +15.98 ps
+  at ss as the worst figure. At ss the error spans 18 ps over vctrl, because at 0.4 V the sink
+  runs with sn at 0.28-0.40 V and at 1.25 V down exceeds up by 2.9 %. The fix lies in the pump
+  (more headroom for the sink at the window's bottom, a closer match at its top), not in the
+  PFD.
+- The charge error a cycle stays above 3 fC at every corner (3.48, 3.61 and 4.25 fC on
+  7916a95). At tt and 0.875 V the cumulative charge in the scratch deck falls by 2.4 fC while
+  both pairs change over at the set edge, before either switch carries its current, and by
+  2.1 fC at the reset edge, where the down current's tail lasts about 20 ps longer than the up
+  current's. The drivers that made before they broke gave a 5.6 fC span at zero offset, the
+  stronger fb stack was not run for it, and the buffered inputs left it at the figures above,
+  which are the best.
+- The reset pulse is 221, 285 and 171 ps at tt, ss and ff on 7916a95 (scratch deck at 0.875 V),
+  above its 250 ps at ss. It was 271 ps at ss in bench budget of the clean-clone CI run on
+  a3b6bee, and 211, 271 and 162 ps on the redrawn pump before the dn width limiter was merged.
+  The limiter adds a 3 um drain on d1, the RC stage's node. The spread from ss to ff is 1.67:1,
+  the window's own ratio, so the RC share of the reset path has to grow. No attempt was made
+  yet.
 
 ## Closed loop
 
