@@ -572,8 +572,10 @@ runs while its settled offset was mended, and is not built yet either.
        pump is redrawn with short sp and sn, and the PFD's inputs are buffered so that fb's
        slow-topped edge no longer sets dn late. On 7916a95 the static phase error is +4.41,
        +15.98 and -6.64 ps and the charge error 3.48, 3.61 and 4.25 fC at tt, ss and ff, so
-       the ±5 ps aimed for is met at tt alone and the 3 fC at no corner. What remains at ss is
-       the pump's spread over vctrl (doc/architecture.md, Static phase error).
+       the ±5 ps aimed for is met at tt alone and the 3 fC at no corner. The 20 mismatch
+       samples read -17.47 to +26.20 ps, inside the row's ±30 ps but not the ±20 ps aimed for.
+       What remains at ss is the pump's spread over vctrl (doc/architecture.md, Static phase
+       error).
    * - DR-42
      - With the reference missing at reset the logic clock never runs, pd stays high and fb
        never runs, so the fb-domain watchdog stays in reset. ref_lost, lol and lock are all

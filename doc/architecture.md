@@ -314,6 +314,7 @@ scratch deck at 0.875 V on the same netlist.
 |---|---|---|---|---|
 | spe_ps, worst of the five points | ±5 | +4.41 | +15.98 | -6.64 |
 | spe at 0.4 / 0.6375 / 0.875 / 1.0625 / 1.25 V | | +4.41 / -0.11 / -0.44 / -0.74 / -3.23 | +15.98 / +6.92 / +5.98 / +5.97 / -2.38 | -4.64 / -6.64 / -6.45 / -5.69 / -5.95 |
+| spe_ps, 20 mismatch samples | ±20 | -17.47 to +26.20 | | |
 | qerr_fc | 3 | 3.48 | 3.61 | 4.25 |
 | input skew, yd less yu (ps) | | 4.25 | 8.32 | 1.39 |
 | reset pulse (ps) | 150-250 | 221.1 | 284.6 | 170.7 |
@@ -322,7 +323,12 @@ Before the buffers, on the redrawn pump alone, the bench read +7.83, +20.04 and 
 charge error of 3.47, 3.17 and 4.32 fC. With the limiter merged and before the buffers, the
 bench's offset search read +10.73, +23.84 and -1.60 ps. The buffers bring tt within ±5 ps. At ss
 the skew is still 8.3 ps and the pump's spread over vctrl stays, and at ff the offset moved
-about 2 ps further than the skew fell, which is not analysed.
+about 2 ps further than the skew fell, which is not analysed. The mismatch samples spread
+wider than on a3b6bee (standard deviation 8.5-10.6 ps over the five points, against 5.9-7.7 ps
+in the clean-clone CI run there), with the worst, sample 15, at 0.4 V. The PFD gained devices
+in front of the pump in the netlist, so each seed now draws other values and the samples
+cannot be compared one by one. The growth is not yet split between the input buffers, the
+limiter and the redrawn pump.
 
 What is left varies with vctrl more at ss than at the other corners. At ss and 0.4 V the sink
 runs with sn at 0.28-0.40 V, so the down pulses lose charge while sn settles, and the DC up less

@@ -148,7 +148,9 @@ decks at the corner named.
   -8.65 to -0.43 ps at tt, -10.78 to +8.39 ps at ss and -10.58 to -8.54 ps at ff. Not kept.
 - Two inverters in front of each flip-flop input, the first with a 4 um pull-down against a
   1 um pull-up, cut the input skew to 4.3, 8.3 and 1.4 ps. Bench pfdcp on 7916a95 reads +4.41,
-  +15.98 and -6.64 ps at tt, ss and ff, and qerr_fc 3.48, 3.61 and 4.25 fC. This is kept. The
+  +15.98 and -6.64 ps at tt, ss and ff, and qerr_fc 3.48, 3.61 and 4.25 fC. Its 20 mismatch
+  samples at tt read -17.47 to +26.20 ps against the ±20 ps aimed for (-15.51 to +18.52 ps on
+  a3b6bee), sample 15 at 0.4 V being the worst. This is kept. The
   static phase error stays outside ±5 ps at ss and ff after these three attempts, with +15.98 ps
   at ss as the worst figure. At ss the error spans 18 ps over vctrl, because at 0.4 V the sink
   runs with sn at 0.28-0.40 V and at 1.25 V down exceeds up by 2.9 %. The fix lies in the pump
