@@ -182,12 +182,12 @@ cw_d1_limiter d1 vss 0.30f
 * where more than six terminals meet. Nodes inside a series stack share a diffusion and
 * carry none.
 cw_both both vss 2.45f
-cw_fbi fbi vss 1.85f
-cw_fbn fbn vss 1.85f
 cw_d1 d1 vss 1.85f
 cw_d1x d1x vss 1.25f
 cw_dc dc vss 3.70f
 cw_de de vss 3.70f
+cw_fbi fbi vss 1.85f
+cw_fbn fbn vss 1.85f
 cw_qd qd vss 2.15f
 cw_qu qu vss 2.15f
 cw_refi refi vss 1.85f
