@@ -330,6 +330,10 @@ in front of the pump in the netlist, so each seed now draws other values and the
 cannot be compared one by one. The growth is not yet split between the input buffers, the
 limiter and the redrawn pump.
 
+Bench budget times the buffers as two more stages of each input path. At tt on e8dd85f it reads
+0.286 ps of PFD jitter and 0.659 ps in all (0.272 and 0.652 ps on a3b6bee), and a reset pulse of
+221.6 ps. It was not run at ss or ff.
+
 What is left varies with vctrl more at ss than at the other corners. At ss and 0.4 V the sink
 runs with sn at 0.28-0.40 V, so the down pulses lose charge while sn settles, and the DC up less
 down current goes from +2.2 % at 0.4 V to -2.9 % at 1.25 V. The mismatch and charge-sharing parts
