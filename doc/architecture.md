@@ -372,16 +372,18 @@ against 1 um). It trips low on the rising edge, where ref and fb are still level
 scratch deck at tt and 0.875 V the skew fell from 9.2 to 4.3 ps (a balanced 2 um and 1 um first
 stage left 9.4 ps, and 1 um and 2 um left 6.3 ps).
 
-Bench pfdcp on the design with the buffered inputs (7916a95, the redrawn pump and the dn width
-limiter merged) gives the figures below. The input skew and the reset pulse come from the
-scratch deck at 0.875 V on the same netlist.
+Bench pfdcp on the design with the buffered inputs, the dn width limiter and the present pump
+drawing (65d7b1d) gives the figures below. The mismatch samples, the input skew and the reset
+pulse come from 7916a95, with the second drawing, where the five points at tt, ss and ff read
+0.1-2.3 ps above these (+4.41, +15.98 and -6.64 ps worst). The skew and the pulse are read in
+the scratch deck at 0.875 V.
 
 | figure | target | tt | ss | ff |
 |---|---|---|---|---|
-| spe_ps, worst of the five points | ±5 | +4.41 | +15.98 | -6.64 |
-| spe at 0.4 / 0.6375 / 0.875 / 1.0625 / 1.25 V | | +4.41 / -0.11 / -0.44 / -0.74 / -3.23 | +15.98 / +6.92 / +5.98 / +5.97 / -2.38 | -4.64 / -6.64 / -6.45 / -5.69 / -5.95 |
-| spe_ps, 20 mismatch samples | ±20 | -17.47 to +26.20 | | |
-| qerr_fc | 3 | 3.48 | 3.61 | 4.25 |
+| spe_ps, worst of the five points | ±5 | -4.92 | +14.83 | -6.87 |
+| spe at 0.4 / 0.6375 / 0.875 / 1.0625 / 1.25 V | | +3.48 / -1.04 / -1.58 / -2.09 / -4.92 | +14.83 / +5.84 / +4.56 / +3.93 / -4.71 | -4.78 / -6.71 / -6.82 / -6.34 / -6.87 |
+| spe_ps, 20 mismatch samples (7916a95) | ±20 | -17.47 to +26.20 | | |
+| qerr_fc | 3 | 3.40 | 3.60 | 4.19 |
 | input skew, yd less yu (ps) | | 4.25 | 8.32 | 1.39 |
 | reset pulse (ps) | 150-250 | 221.1 | 284.6 | 170.7 |
 
@@ -758,8 +760,8 @@ README's table moved by 5 % or less.
 - The PFD's complementary outputs are skewed 12-14 ps, against 5 ps planned. Aligning them at
   mid-supply raised the pump's charge error, because the steering pairs respond to the start of
   each edge.
-- The static phase error before mismatch is +4.41, +15.98 and -6.64 ps at tt, ss and ff against
-  the ±5 ps aimed for (Static phase error). At ss it spans 18 ps over vctrl, from the pump's sink
+- The static phase error before mismatch is -4.92, +14.83 and -6.87 ps at tt, ss and ff against
+  the ±5 ps aimed for (Static phase error). At ss it spans 20 ps over vctrl, from the pump's sink
   headroom at 0.4 V and its mismatch at 1.25 V, which a change in the PFD cannot take out.
 - The reset pulse is 221, 285 and 171 ps at tt, ss and ff (scratch deck at 0.875 V on 7916a95),
   so it leaves its 150-250 ps window at ss. It was 271 ps at ss in the clean-clone CI run on
@@ -780,7 +782,8 @@ README's table moved by 5 % or less.
   mismatch rows run at tt only, so no run has shown whether a mismatch sample at ss or ff rails
   the SAR.
 - The extracted pump puts 3.4 fC a cycle of charge error into vctrl at tt and 4.3 fC at ff
-  (bench pfdcp on bfbc03a), against the 3 fC planned (DR-12). On the first drawing the spur was
+  (bench pfdcp on bfbc03a), against the 3 fC planned (DR-12), and 3.40, 3.60 and 4.19 fC at tt,
+  ss and ff with the PFD's inputs buffered (65d7b1d). On the first drawing the spur was
   -92.0 and -90.5 dBc at ss and ff, and -105.2 dBc at tt, where the cause of the lower figure is
   not analysed. Bench model has not been run on the present drawing.
 - Bench clamp's droop over 1 us with the PFD held grew from +1.5 to +3.4 mV at tt with the

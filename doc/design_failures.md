@@ -176,19 +176,21 @@ decks at the corner named.
   1 um pull-up, cut the input skew to 4.3, 8.3 and 1.4 ps. Bench pfdcp on 7916a95 reads +4.41,
   +15.98 and -6.64 ps at tt, ss and ff, and qerr_fc 3.48, 3.61 and 4.25 fC. Its 20 mismatch
   samples at tt read -17.47 to +26.20 ps against the ±20 ps aimed for (-15.51 to +18.52 ps on
-  a3b6bee), sample 15 at 0.4 V being the worst. This is kept. The
-  static phase error stays outside ±5 ps at ss and ff after these three attempts, with +15.98 ps
-  at ss as the worst figure. At ss the error spans 18 ps over vctrl, because at 0.4 V the sink
-  runs with sn at 0.28-0.40 V and at 1.25 V down exceeds up by 2.9 %. The fix lies in the pump
-  (more headroom for the sink at the window's bottom, a closer match at its top), not in the
-  PFD.
+  a3b6bee), sample 15 at 0.4 V being the worst. On the present drawing (65d7b1d) the bench
+  reads -4.92, +14.83 and -6.87 ps and 3.40, 3.60 and 4.19 fC. This is kept. The static phase
+  error stays outside ±5 ps at ss and ff after these three attempts, with +14.83 ps at ss and
+  -6.87 ps at ff as the best figures. At ss the error spans 20 ps over vctrl, because at 0.4 V
+  the sink runs with sn at 0.28-0.40 V and at 1.25 V down exceeds up by 2.9 %. The fix lies in
+  the pump (more headroom for the sink at the window's bottom, a closer match at its top), not
+  in the PFD.
 - The charge error a cycle stays above 3 fC at every corner (3.48, 3.61 and 4.25 fC on
-  7916a95). At tt and 0.875 V the cumulative charge in the scratch deck falls by 2.4 fC while
-  both pairs change over at the set edge, before either switch carries its current, and by
-  2.1 fC at the reset edge, where the down current's tail lasts about 20 ps longer than the up
-  current's. The drivers that made before they broke gave a 5.6 fC span at zero offset, the
-  stronger fb stack was not run for it, and the buffered inputs left it at the figures above,
-  which are the best.
+  7916a95, 3.40, 3.60 and 4.19 fC on 65d7b1d). At tt and 0.875 V on 7916a95 the cumulative
+  charge in the scratch deck falls by 2.4 fC while both pairs change over at the set edge,
+  before either switch carries its current, and by 2.1 fC at the reset edge, where the down
+  current's tail lasts about 20 ps longer than the up current's. The drivers that made before they broke gave a 5.6 fC span at zero offset, the
+  stronger fb stack was not run for it, and the buffered inputs left it at the figures above.
+  The best are 3.40, 3.17 and 4.19 fC at tt, ss and ff (65d7b1d, and 1da8168 at ss before the
+  buffers).
 - The reset pulse is 221, 285 and 171 ps at tt, ss and ff on 7916a95 (scratch deck at 0.875 V),
   above its 250 ps at ss. It was 271 ps at ss in bench budget of the clean-clone CI run on
   a3b6bee, and 211, 271 and 162 ps on the redrawn pump before the dn width limiter was merged.
