@@ -203,6 +203,7 @@ wrdata {side_file(waveform)} v(ref) v(fb) i(vsense)"""
 .options {SPICE_OPTIONS}
 .control
 set num_threads=1
+save v(ref) v(fb) i(vsense)
 tran {tmax:g} {stop:.6e} 0 {tmax:g}
 meas tran qnet integ i(vsense) {window}
 wrdata {waveform} v(ref) v(fb) i(vsense){second}
