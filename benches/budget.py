@@ -284,6 +284,10 @@ def pump_noise(corner, code, vlock):
 def pfd_stage_base(corner, code, vlock):
     """PFD and its pump load on a held vctrl; the filter and the oscillator's input sit on
     vctrl alone and drop out once it is held."""
+    # The dn limiter is disarmed. A stage held at its switching point can leave dn high with no
+    # reference edge, which with the limiter armed is the lost-reference state, where the
+    # limiter's self-clear has no DC solution (edge_fb_1 at ff found none within 2 min). In
+    # lock the limiter's hold is low, as it is here.
     vdd = corner.vdd
     return f"""vdd vdd 0 {vdd}
 {pll.bias(corner, code, ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp"])}
@@ -291,7 +295,7 @@ xpfd vdd 0 en lock ref fb up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
 vhold_vctrl vctrl 0 {vlock:.5f}
 {fcbench.level("en", True, vdd)}
-{fcbench.level("lock", True, vdd)}
+{fcbench.level("lock", False, vdd)}
 rref_src ref_src ref {pll.CLOCK_OHMS}
 rfb_src fb_src fb {pll.CLOCK_OHMS}
 
