@@ -571,11 +571,11 @@ mended, and is not built yet.
        is mended.
      - Bench pfdcp (rows static_phase_error and static_phase_error_mismatch, qerr_fc). The
        pump is redrawn with short sp and sn, and the PFD's inputs are buffered so that fb's
-       slow-topped edge no longer sets dn late. On 65d7b1d the static phase error is -4.92,
-       +14.83 and -6.87 ps and the charge error 3.40, 3.60 and 4.19 fC at tt, ss and ff, so
-       the ±5 ps aimed for is met at tt alone and the 3 fC at no corner. The 20 mismatch
-       samples on 7916a95 read -17.47 to +26.20 ps, inside the row's ±30 ps but not the
-       ±20 ps aimed for.
+       slow-topped edge no longer sets dn late. In the clean-clone CI run on 06f7bf0 the
+       static phase error is -4.91, +14.76 and -6.91 ps and the charge error 3.42, 3.60 and
+       4.18 fC at tt, ss and ff, so the ±5 ps aimed for is met at tt alone and the 3 fC at no
+       corner. The 20 mismatch samples read -18.46 to +23.55 ps, inside the row's ±30 ps but
+       not the ±20 ps aimed for.
        What remains at ss is the pump's spread over vctrl (doc/architecture.md, Static phase
        error).
    * - DR-42

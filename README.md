@@ -26,15 +26,15 @@ Icarus for bandwidth, phase margin and lock from cold.
 
 The charge pump, which sets the reference spur, is the one drawn block. `layout/fc_cp.tcl`
 places the PDK's devices with Magic's own generators and draws its wiring by coordinates. The
-cell is 74.3 x 102.0 µm (7580 µm², from signoff's lvs check), and every bench that holds the
-pump simulates its capacitance-only extraction.
+cell is 74.3 x 99.8 µm (7417 µm², from signoff's lvs check on bfbc03a), and every bench that holds
+the pump simulates its capacitance-only extraction.
 
 ![charge pump layout](doc/img/fc_cp_layout.png)
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on a3b6bee (`signoff run` on each
-configuration under `signoff/`), from the bench named. The source is the transistor schematic
+Every figure below comes from one clean-clone run of `.ci/run` on 06f7bf0 (`signoff run` on each
+configuration under `signoff/`), from the bench named, except the jitter at ff (below). The source is the transistor schematic
 (with junction areas and estimated wire loads), the model fitted from it, or the charge pump's
 extracted layout. A source marked "pump extracted" is a bench that holds the pump, which then
 simulates its extraction while every other block stays a schematic. Mismatch rows give the
@@ -56,30 +56,31 @@ range over 20 fixed-seed samples at tt.
 | filter τ after trim, mismatch (%) | ±8 | -1.15 to +1.72 | | | taucal | schematic |
 | trim inside its range (railed runs) | 0 | 0 | 0 | 0 | taucal | schematic |
 | sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.78 | 1.53 | taucal | schematic |
-| static phase error before trim, worst over the lock window (ps) | ±30 | -6.15 | +8.41 | -12.73 | pfdcp | schematic, pump extracted |
-| static phase error, mismatch (ps) | ±30 | -15.51 to +18.52 | | | pfdcp | schematic, pump extracted |
-| pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump | extracted layout |
-| pump charge error a cycle (fC) | | 5.04 | 3.32 | 6.16 | pfdcp | schematic, pump extracted |
+| static phase error before trim, worst over the lock window (ps) | ±30 | -4.91 | +14.76 | -6.91 | pfdcp | schematic, pump extracted |
+| static phase error, mismatch (ps) | ±30 | -18.46 to +23.55 | | | pfdcp | schematic, pump extracted |
+| pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump (pump configuration on bfbc03a, not in the CI run) | extracted layout |
+| pump charge error a cycle (fC) | | 3.42 | 3.60 | 4.18 | pfdcp | schematic, pump extracted |
 | divide ratio | 32 ±0.01 % | 32.00003 | 31.99988 | 32.00002 | div | schematic |
-| vctrl against vmid, clamp on (mV) | at most 10 | 0.0002 | 0.0004 | 0.0001 | clamp | schematic, pump extracted |
+| vctrl against vmid, clamp on (mV) | at most 10 | 0.0003 | 0.0004 | 0.0003 | clamp | schematic, pump extracted |
 | vctrl less vmid over the first band count (mV) | ±20 | -2.8 | -1.5 | -3.6 | clamp | schematic, pump extracted |
-| vctrl droop, 1 µs with the PFD held (mV) | | +3.89 | +3.46 | +4.68 | clamp | schematic, pump extracted |
-| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.09 (1.94-2.09) | 1.66 (1.66-2.33) | 1.95 (1.95-2.05) | model | model, pump extracted |
-| phase margin (°) | at least 55 | 57.9 | 57.8 | 57.6 | model | model, pump extracted |
-| lock from cold, to 20 ps (µs) | at most 15 | 10.58 | 11.55 | 10.98 | model | model and RTL, pump extracted |
-| reference spur (dBc) | at most -40 | -105.2 | -92.0 | -90.5 | model | schematic, pump extracted |
-| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.652 | 0.865 | 0.526 | budget | estimate from device noise, schematic, pump extracted |
-| phase error about the fitted settled offset, last 5 of 40 cycles (ps) | at most 20 | 8.87 | 7.44 | 10.82 | loop | schematic, pump extracted |
-| model against transistors (% of the step) | at most 20 | 11.95 | 11.03 | 9.58 | loop | model and schematic, pump extracted |
-| settled offset, from the loop's own charge (ps) | | -5.66 | -0.13 | -12.76 | loop | schematic, pump extracted |
-| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.63 | +0.65 | +0.20 | loop | schematic, pump extracted |
-| power (mW) | at most 35 (tt) | 18.49 | 16.08 | 21.21 | loop | schematic, pump extracted |
-| logic bench failures, cases | 0, at least 6 | 0 of 19 | | | logic | RTL and model |
+| vctrl step from lock into holdover, reference stopped low or high, the worse (mV) | ±10 | -5.88 | -6.08 | -5.85 | clamp | schematic, pump extracted |
+| vctrl droop, 1 µs of holdover after the step (mV) | | +0.002 | +0.015 | -0.000 | clamp | schematic, pump extracted |
+| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.09 (1.94-2.09) | 1.62 (1.62-2.28) | 1.93 (1.93-2.02) | model | model, pump extracted |
+| phase margin (°) | at least 55 | 57.9 | 58.0 | 57.7 | model | model, pump extracted |
+| lock from cold, to 20 ps (µs) | at most 15 | 10.78 | 10.87 | 10.71 | model | model and RTL, pump extracted |
+| reference spur (dBc) | at most -40 | -90.2 | -83.8 | -100.8 | model | schematic, pump extracted |
+| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.659 | 0.881 | 0.533 (not in the CI run, see below) | budget | estimate from device noise, schematic, pump extracted |
+| phase error about the fitted settled offset, last 5 of 40 cycles (ps) | at most 20 | 7.91 | 8.58 | 9.73 | loop | schematic, pump extracted |
+| model against transistors (% of the step) | at most 20 | 10.48 | 11.63 | 8.10 | loop | model and schematic, pump extracted |
+| settled offset, from the loop's own charge (ps) | | -1.32 | -0.07 | -7.92 | loop | schematic, pump extracted |
+| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +1.33 | -0.77 | +1.64 | loop | schematic, pump extracted |
+| power (mW) | at most 35 (tt) | 18.53 | 16.11 | 21.24 | loop | schematic, pump extracted |
+| logic bench failures, cases | 0, at least 6 | 0 of 23 | | | logic | RTL and model |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
 | logic flow: routing violations | 0 | 0 | | | flow | routed logic (OpenROAD) |
-| logic flow: setup / hold slack, slow corner (ns) | at least 0 | 0.360 / 0.324 | | | flow | routed logic, 5 % derate |
-| logic flow: setup / hold slack, fast corner (ns) | at least 0 | 2.767 / 0.124 | | | flow | routed logic, 5 % derate |
-| drawn pump: DRC, LVS, area | clean, match | no violation, 26 devices and 8 ports match, 7580 µm² | | | signoff drc, lvs | extracted layout |
+| logic flow: setup / hold slack, slow corner (ns) | at least 0 | 0.392 / 0.273 | | | flow | routed logic, 5 % derate |
+| logic flow: setup / hold slack, fast corner (ns) | at least 0 | 2.776 / 0.092 | | | flow | routed logic, 5 % derate |
+| drawn pump: DRC, LVS, area | clean, match | no violation, LVS match, 7417 µm² (signoff run of the pump configuration on bfbc03a, not in the CI run) | | | signoff drc, lvs | extracted layout |
 
 The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.774 V at
 tt, band 2, code 7 and 0.814 V at ss, and band 12, code 58 and 0.928 V at ff. The static phase
@@ -87,17 +88,25 @@ error and the charge error come from bench pfdcp with ref and fb fed through rea
 from the divide-by-8 with its wire load, ref through 100 Ohm), read at the PFD's pins. Bench
 loop reads the loop's settled offset from its own net charge a cycle over its last 10 cycles
 and compares it with the charge table's zero moved by the current the running oscillator draws
-from vctrl (60.7, 215.6 and 15.7 nA). The 40 cycles end before the loop rests, and a 100-cycle
-run at tt outside CI rested near -8.9 ps, between the charge reading and the fit of the phase
-error against the model's step response (-11.32 ps at tt), which judges the lock error and the
-agreement (doc/architecture.md, Model and loop benches). The random jitter is an estimate from
-simulated sensitivities and device noise (doc/architecture.md, Random-jitter estimate), since
-ngspice has no periodic noise analysis and its devices are silent in transient. At tt its
-largest parts are the oscillator's bias chain (0.41 ps), the dividers (0.32 ps), the PFD
-(0.27 ps) and the output buffer (0.08 ps, outside the loop). The logic's flow routes 1,680
-cells in 18,610 µm² at 47 % utilisation. The four crossings of process against temperature,
-supply and passives are recorded in `doc/crossings.md`, from runs outside CI on the design as
-it stood at 9989c65, before the wire loads and the real edges; they have not been run again.
+from vctrl (59.7, 216.2 and 15.8 nA). The random jitter is an estimate from simulated
+sensitivities and device noise (doc/architecture.md, Random-jitter estimate), since ngspice has
+no periodic noise analysis and its devices are silent in transient. At tt its largest parts are
+the oscillator's bias chain (0.41 ps), the dividers (0.32 ps), the PFD (0.29 ps) and the output
+buffer (0.08 ps, outside the loop). In the CI run bench budget stopped at ff, because one of its
+PFD stage decks (edge_fb_1, the new fb input buffer held at its switching point) found no DC
+operating point within its 2 min with the dn limiter armed. The decks now hold the limiter
+disarmed, as it is in lock (26b2969), and bench budget alone at ff on that commit gives
+0.533 ps. The tt and ss figures above were made with the limiter armed in those decks. The
+logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation. The four crossings of
+process against temperature, supply and passives are recorded in `doc/crossings.md`, from runs
+outside CI on the design as it stood at 9989c65, before the wire loads and the real edges; they
+have not been run again.
+
+Against the targets of this repair (DR-41), the static phase error is within ±5 ps at tt alone
+(+14.76 ps at ss, -6.91 ps at ff), the charge error stays above 3 fC at every corner and the
+mismatch samples reach +23.55 ps against the ±20 ps aimed for. Each was missed after three
+recorded attempts (doc/design_failures.md, Charge pump). At ss the error spans 20 ps over
+vctrl, which the pump's sink headroom at 0.4 V and its up/down match at 1.25 V set, not the PFD.
 
 ![lock transient at tt](doc/img/lock_transient.png)
 ![model against transistors at tt](doc/img/model_vs_transistors.png)
@@ -116,11 +125,12 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (a3b6bee)
-ended SIGNOFF OPEN on `signoff/frond_clock.toml`, where 38 of its 47 spec items passed and the
-nine that failed are the fractional rows in the pending list, with the three planted faults
-caught, and SIGNOFF PASS on `signoff/frond_clock_cp.toml`, with DRC, LVS, extraction, pump_match
-at tt, ss and ff and the planted layout fault caught.
+in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (06f7bf0)
+ended SIGNOFF FAIL on `signoff/frond_clock.toml`: 38 of its 48 spec items passed, the nine
+fractional rows in the pending list failed, row jitter had no value at ff (bench budget,
+mended since), and the three planted faults were caught. `signoff/frond_clock_cp.toml` did not
+run in it. On its own, on 1da8168 of the redrawn pump, it ended SIGNOFF PASS, with DRC, LVS,
+extraction, pump_match at tt, ss and ff and the planted layout fault caught.
 
 `signoff/pending` lists what is not built yet, and CI prints it first:
 
@@ -159,14 +169,27 @@ make check            # the test command: pytest, then signoff run on each confi
 `bash .ci/run` is what CI runs: the installation, `make check`, then `make datasheet`, which
 writes doc/datasheet.md from that sign-off run.
 
-The whole of `.ci/run` took 99 min 55 s on a clean clone of a3b6bee, held to two cores of this
-machine (`taskset -c 0,1`, so that `make signoff` keeps two simulations going, as on a 2-core
-machine), with 186.2 CPU-minutes of user and system time (183.2 and 3.0). That is under the
-200 CPU-minutes that CI may spend and under its 120 minutes on two cores, but only 5 s under
-the 100 minutes held to two cores that we aim for. The spec check of signoff/frond_clock.toml
-took 5142 s of it and its planted faults 749 s. Bench pfdcp with its 20 mismatch samples is
-the largest part, about 29 minutes of the run on two cores, because each pair deck now clocks
-the divide-by-8 that drives fb (doc/design_failures.md, Benches).
+The last clean-clone run of `.ci/run`, on 06f7bf0 held to two cores of this machine
+(`taskset -c 0,1`, so that `make signoff` keeps two simulations going, as on a 2-core machine),
+failed. It took 2 h 1 min 54 s and 222.6 CPU-minutes of user and system time (219.6 and 2.9),
+over the 200 CPU-minutes that CI may spend, over its 120 minutes on two cores and well over the
+100 minutes we aim for. The spec check of signoff/frond_clock.toml took 6125 s and its planted
+faults 1150 s (all three caught), against 5142 s and 749 s on a3b6bee, which took 99 min 55 s
+and 186.2 CPU-minutes. signoff/frond_clock.toml ended SIGNOFF FAIL, with 38 of 48 spec items
+passed: the nine fractional rows in the pending list failed as listed, and row jitter had no
+value at ff because bench budget stopped there (see Results). Since `make signoff` stops at the
+first configuration that fails, signoff/frond_clock_cp.toml and `make datasheet` did not run,
+so doc/datasheet.md is still that of a3b6bee. The fix of bench budget (26b2969) has not been
+run through `.ci/run`.
+
+The run grew because every deck that holds the PFD grew with it. The dn limiter and its armed
+flag add 67 devices and the input buffers 8 to the PFD's 70, and bench pfdcp at tt alone took
+191 CPU-s on 06f7bf0 against 157 CPU-s on 96753fd, both run side by side. Bench pfdcp with its
+20 mismatch samples, bench loop's closed runs and bench model's pump and spur decks, which the
+planted fault fault_circuit_model runs again at every corner, carry most of the growth, and
+bench clamp now runs a second step deck with the reference stopped high. Winning this back
+comes before any further bench work: a lighter limiter, one transient a pair deck in bench
+pfdcp, and the planted model fault aimed at a shorter run are the candidates.
 
 Every bench simulates what it prints. No bench reads another's results and none writes a
 cache, so benches model, loop and budget each run their own block decks at their corner.
