@@ -183,7 +183,7 @@ so doc/datasheet.md is still that of a3b6bee. The fix of bench budget (26b2969) 
 run through `.ci/run`.
 
 The run grew because every deck that holds the PFD grew with it. The dn limiter and its armed
-flag add 67 devices and the input buffers 8 to the PFD's 70, and bench pfdcp at tt alone took
+flag add 66 devices and the input buffers 8 to the PFD's 55, and bench pfdcp at tt alone took
 191 CPU-s on 06f7bf0 against 157 CPU-s on 96753fd, both run side by side. Bench pfdcp with its
 20 mismatch samples, bench loop's closed runs and bench model's pump and spur decks, which the
 planted fault fault_circuit_model runs again at every corner, carry most of the growth, and
