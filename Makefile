@@ -18,10 +18,12 @@ test:
 
 # Concurrent simulations share memory bandwidth, and eight at once cost about a third more CPU
 # time each than one alone, so a sign-off run keeps at most four going and each bench runs one
-# simulation at a time.
+# simulation at a time. On two cores a bench runs two, so that a bench left running alone (the
+# planted model fault's three corners, the last corners of bench loop) still fills both cores.
+BENCH_JOBS ?= $(shell [ $$(nproc) -le 2 ] && echo 2 || echo 1)
 signoff: layout
 	for config in $(CONFIGS); do \
-		FC_BENCH_JOBS=1 signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+		FC_BENCH_JOBS=$(BENCH_JOBS) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # ONE BENCH AT ONE CORNER

@@ -38,21 +38,24 @@ LOGIC_INPUT = "5f"                           # fc_ctrl's input on fb and on tap2
 # counted cycle still moves by about 0.13 fC with the first cycle's offset, so ref's first edge
 # follows the early fb edge, and delays are read on both.
 DELAY_STOP = FIRST_EDGE + PERIOD + 1.5e-9
-# The pair deck at mid vctrl is placed with the driver delays of tt nominal (driver_delays),
-# and its own edges then give the delays of its corner and sample for the other points. It runs
-# again with those when either edge pair lands further than PLACE_TOLERANCE from zero offset.
-# In mismatch samples at tt, a pair kept 5.3 ps from zero moved the zero by 0.58 ps, and one
-# kept 0.9 ps away moved it by 0.01 ps.
-GUESS_DELAYS = (2.477e-12, 484.81e-12, 466.39e-12)
+# The pair deck at mid vctrl is placed with the driver delays that driver_delays() reads at the
+# run's own corner and sample, and its own edges then give the delays for the other points. It
+# runs again with those when either edge pair lands further than PLACE_TOLERANCE from zero
+# offset. In mismatch samples at tt, a pair kept 5.3 ps from zero moved the zero by 0.58 ps, and
+# one kept 0.9 ps away moved it by 0.01 ps. Placed with tt nominal's delays instead, 18 of the
+# 23 runs of the clean-clone CI run on 06f7bf0 landed too far and ran their pair deck twice; the
+# delay deck is one transient of about the length of one of the pair deck's two.
 PLACE_TOLERANCE = 1e-12
 
 # TIME STEP
-# The tight truncation and relative tolerances let the step grow to 50 ps between edges while
-# the net charge stays within about 0.05 fC of a run at a 2 ps step. The default tolerances
-# need a 5 ps step and still err by 0.2 fC.
+# The tight relative tolerance lets the step grow to 50 ps between edges. The default
+# tolerances need a 5 ps step and still err by 0.2 fC. Against runs of the same decks at a 1 ps
+# step and reltol 1e-5 (the five vctrl points at tt, ss and ff of the CI run on 06f7bf0), the
+# zero of net charge came within 0.41 ps with trtol 3 and within 0.24 ps with trtol 1, which
+# took about a third more time; qerr_fc within 0.10 fC with either.
 TMAX = 50e-12
 TMAX_WAVEFORM = 5e-12
-SPICE_OPTIONS = "method=trap trtol=1 reltol=1e-4"
+SPICE_OPTIONS = "method=trap trtol=3 reltol=1e-4"
 
 COUNT_START = 4.0e-9                         # after the first edge pair settles, before fb falls
 STOP_MARGIN = 0.1e-9
@@ -308,9 +311,9 @@ def lock_offset(corner, vctrl, pool=None, code=RESET_CODE, delays=None, points=N
     return fcmeas.zero_crossing([point[0] for point in points], [point[1] for point in points])
 
 
-def placed_pair(corner, code=RESET_CODE):
-    """Driver delays measured in the pair deck at mid vctrl, and that deck's two points."""
-    delays = Delays(*GUESS_DELAYS)
+def placed_pair(corner, delays, code=RESET_CODE):
+    """Driver delays measured in the pair deck at mid vctrl, first placed with delays, and that
+    deck's two points."""
     for _ in range(2):
         points = offset_pair(corner, MID_VCTRL, code, delays)
         waveform = pair_waveform(corner, MID_VCTRL, code)
@@ -394,7 +397,7 @@ def matched_window(vctrl, mismatch):
 
 def main():
     corner = fcbench.Corner()
-    delays, mid_points = placed_pair(corner)
+    delays, mid_points = placed_pair(corner, driver_delays(corner))
     with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
         offsets = list(pool.map(
             lambda point: lock_offset(corner, point, delays=delays,

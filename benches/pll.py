@@ -53,9 +53,11 @@ SPUR_FIRST = 2e-9
 SPUR_CYCLES = 14
 SPUR_SKIP = 6                              # cycles before the ripple is read
 # The oscillator is in these decks for its control input alone, so the step follows the PFD's
-# edges under tight tolerances. The 125 MHz ripple agrees within 1 % with a 5 ps step run.
+# edges under tight tolerances. With trtol 1 the 125 MHz ripple agreed within 1 % with a 5 ps
+# step run; trtol 3 takes about a quarter less time and moved it by 1.0 % at tt and 2.9 % at ff
+# (0.25 dB) from trtol 1 (the spur decks of the CI run on 06f7bf0).
 SPUR_TMAX = 50e-12
-SPUR_OPTIONS = "method=trap trtol=1 reltol=1e-4"
+SPUR_OPTIONS = "method=trap trtol=3 reltol=1e-4"
 
 # WHOLE PLL
 TOP = "ip/fc_pll.spice"

@@ -545,6 +545,10 @@ def placed_edges(placed, true, first_offset=0.0):
 
 
 TRUE_DELAYS = pfdcp.Delays(3.5e-12, 470e-12, 452e-12)
+# Driver delays a pair deck is first placed with in these tests: tt nominal's, read off a run
+# of bench pfdcp's delay deck.
+GUESS_DELAYS = (2.477e-12, 484.81e-12, 466.39e-12)
+GUESS = pfdcp.Delays(*GUESS_DELAYS)
 
 
 def test_measured_delays_of_a_placed_run(tmp_path):
@@ -579,10 +583,10 @@ def fake_pair_run(true, calls, first_offset=0.0, side_ps=60.0):
 
 def test_placed_pair_keeps_a_run_that_lands_near_zero(monkeypatch, tmp_path):
     calls = []
-    true = pfdcp.Delays(pfdcp.GUESS_DELAYS[0], pfdcp.GUESS_DELAYS[1] + 0.8e-12,
-                        pfdcp.GUESS_DELAYS[2] + 0.7e-12)
+    true = pfdcp.Delays(GUESS_DELAYS[0], GUESS_DELAYS[1] + 0.8e-12,
+                        GUESS_DELAYS[2] + 0.7e-12)
     monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(true, calls))
-    delays, points = pfdcp.placed_pair(FolderCorner(tmp_path))
+    delays, points = pfdcp.placed_pair(FolderCorner(tmp_path), GUESS)
     assert len(calls) == 1
     assert delays.fb == pytest.approx(true.fb, abs=0.01e-12)
     assert points[0][0] == pytest.approx(-0.8, abs=0.01)
@@ -592,10 +596,10 @@ def test_placed_pair_keeps_a_run_that_lands_near_zero(monkeypatch, tmp_path):
 def test_placed_pair_runs_again_on_one_side_of_the_bend(monkeypatch, tmp_path, late_ps,
                                                         side_ps):
     calls = []
-    true = pfdcp.Delays(pfdcp.GUESS_DELAYS[0], pfdcp.GUESS_DELAYS[1] + late_ps * 1e-12,
-                        pfdcp.GUESS_DELAYS[2] + late_ps * 1e-12)
+    true = pfdcp.Delays(GUESS_DELAYS[0], GUESS_DELAYS[1] + late_ps * 1e-12,
+                        GUESS_DELAYS[2] + late_ps * 1e-12)
     monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(true, calls, side_ps=side_ps))
-    delays, points = pfdcp.placed_pair(FolderCorner(tmp_path))
+    delays, points = pfdcp.placed_pair(FolderCorner(tmp_path), GUESS)
     assert len(calls) == 2
     assert delays.fb == pytest.approx(true.fb, abs=0.01e-12)
     assert points[0][0] == pytest.approx(0.0, abs=0.01)
@@ -604,7 +608,7 @@ def test_placed_pair_runs_again_on_one_side_of_the_bend(monkeypatch, tmp_path, l
 def test_placed_pair_runs_again_with_its_own_delays(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(TRUE_DELAYS, calls, side_ps=-60.0))
-    delays, points = pfdcp.placed_pair(FolderCorner(tmp_path))
+    delays, points = pfdcp.placed_pair(FolderCorner(tmp_path), GUESS)
     assert len(calls) == 2
     assert calls[1].fb == pytest.approx(TRUE_DELAYS.fb, abs=0.01e-12)
     assert delays.ref == pytest.approx(TRUE_DELAYS.ref, abs=0.01e-12)
@@ -615,7 +619,7 @@ def test_placed_pair_that_never_lands_fails(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(pfdcp, "offset_pair", fake_pair_run(TRUE_DELAYS, calls, first_offset=5e-12))
     with pytest.raises(fcmeas.MeasureError):
-        pfdcp.placed_pair(FolderCorner(tmp_path))
+        pfdcp.placed_pair(FolderCorner(tmp_path), GUESS)
     assert len(calls) == 2
 
 
@@ -1074,7 +1078,7 @@ def element_names(deck):
     return names
 
 
-DELAYS = pfdcp.Delays(*pfdcp.GUESS_DELAYS)
+DELAYS = pfdcp.Delays(*GUESS_DELAYS)
 DECKS = {
     "div tank": lambda corner: div.tank_deck(corner, 0, 0.78, "tank", ""),
     "div chain": lambda corner: div.chain_deck(corner, 4e9, "chain.txt", 1.5, 0.9),
