@@ -50,8 +50,10 @@ REF_PERIOD = 1 / fcbench.REF_HZ
 CLOCK_EDGE = 40e-12
 CLOCK_OHMS = 150
 SPUR_FIRST = 2e-9
-SPUR_CYCLES = 14
-SPUR_SKIP = 6                              # cycles before the ripple is read
+# Read over cycles 3 to 8 of a 14-cycle run at tt and ff (trtol 3), the ripple came within
+# 0.13 %, the reset width within 0.02 ps and the pin offset within 0.03 ps of cycles 6 to 14.
+SPUR_CYCLES = 8
+SPUR_SKIP = 3                              # cycles before the ripple is read
 # The oscillator is in these decks for its control input alone, so the step follows the PFD's
 # edges under tight tolerances. With trtol 1 the 125 MHz ripple agreed within 1 % with a 5 ps
 # step run; trtol 3 takes about a quarter less time and moved it by 1.0 % at tt and 2.9 % at ff
