@@ -18,9 +18,10 @@ SOURCE_OHMS = 150
 STOP = 1.2e-6
 SETTLE = 100e-9
 # The default truncation limit at a fixed 100 ps step left the droop 2 mV off a run at 25 ps.
-# A tight limit keeps it within 0.15 mV of that run and lets the step grow to 1 ns between
-# clock edges.
-TRTOL = 1
+# A tight limit (trtol 1) kept it within 0.15 mV of that run and lets the step grow to 1 ns
+# between clock edges. trtol 3 takes a quarter less time and moved holdover_step_mv by 0.08-0.14
+# mV from trtol 1 at tt, ss and ff, and the clamp error, droop and first count by under 0.001 mV.
+TRTOL = 3
 TMAX = 1e-9                      # only the PFD inputs switch while it is held in reset
 
 # REFERENCE LOST
