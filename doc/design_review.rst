@@ -718,3 +718,40 @@ checked. Seven findings were taken, five of them lesser (DR-50 to DR-54). DR-48 
      - lesser, unmeasured
      - Measure the merge.
      - Benches pfdcp and clamp at tt, ss and ff on the merged tree in CI.
+
+Bench tolerances and the oscillator's drain
+-------------------------------------------
+
+While bench time was cut back (bench pfdcp's, clamp's and the spur deck's truncation limit,
+each checked against runs at tighter settings), bench loop's open-loop deck at tt was run again
+outside CI at other time steps and tolerances, one thread each, from the deck of the CI run on
+06f7bf0. The oscillator drain that DR-47 reads from the filter's charge is 3.3 nA with reltol
+1e-4 and 59.7 nA with the default 1e-3, both at the 5 ps step; at the default reltol it is
+12.4, 59.7, 78.9 (trtol 1), 122.0, 331.6 and 267.3 nA at steps of 6.25, 5, 5, 4, 3 and 2.5 ps,
+and 46.8 nA with gear at 5 ps. Over the 16 ns window 59.7 nA is 37 uV on vctrl, under the
+default reltol's 0.8 mV at vctrl. The drain is the solver's error, not the oscillator's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-55
+     - Bench loop's open and closed runs use the default reltol (1e-3). The filter's charge
+       then moves by solver error alone at a rate of 12-332 nA at tt as the step or truncation
+       limit changes, against 3.3 nA at reltol 1e-4, and the closed loop rests where the pump
+       cancels that charge: 0.5 fC a cycle (about 2 ps) at tt with the drain of the CI run on
+       06f7bf0, 1.7 fC (about 7 ps) at ss. The table's zero is moved by the same error
+       (loaded_offset_ps), so row offset_gap compares two readings of one artefact, and
+       settled_offset_ps, lock_err_ps and agree_pct carry it. DR-47's drain of 60.7, 215.6 and
+       15.7 nA is this error.
+     - a figure that measures the solver
+     - The open and closed runs at reltol 1e-4. The 64 ns open run took 221 CPU-s against
+       177 s (trtol 1) and 171 s (gear) at the same step, run beside it, so the closed runs
+       would cost some 10-15 CPU-minutes more in CI, which the CI budget does not hold yet.
+     - Bench loop (rows lock_transistors, lock_transistors_typical, model_agreement and
+       offset_agreement). Not built yet.

@@ -369,7 +369,8 @@ of the charge between that run and one 60 ps away, and the charge bends near zer
 differ by up to 3 ps. The reset pulse (mean width of up and dn at vdd/2) was 211, 271 and 162 ps
 at tt, ss and ff in the same runs. The running oscillator's drain on vctrl (DR-47) is not in
 these decks. From bench loop's open-loop runs it moves the loop's rest point by -2.1, -6.0 and
--0.5 ps at tt, ss and ff.
+-0.5 ps at tt, ss and ff, but that drain is the solver's error at the default reltol (DR-55):
+the same open-loop deck at tt read 3.3 nA at reltol 1e-4 against 59.7 nA.
 
 The input skew was the one part of the PFD that followed the edges it is fed rather than its
 load, so each input is now buffered by two inverters whose first has a strong pull-down (4 um
@@ -811,9 +812,12 @@ README's table moved by 5 % or less.
   and the fit against the model's step response bracket the rest point, 2-4 ps either side at
   tt (a 100-cycle run outside CI), so lock_err_ps, agree_pct and offset_gap_ps each carry that
   much. No longer run was made at ss or ff.
-- The running oscillator draws 16-216 nA from vctrl (DR-47), which bench pfdcp's static phase
-  error and the model's static offset leave out. An oscillator-alone deck gave other values
-  (95-175 nA), so the drain is not understood yet.
+- Bench loop reads 16-216 nA drawn from vctrl by the running oscillator (DR-47), which bench
+  pfdcp's static phase error and the model's static offset leave out. The reading is the
+  solver's error at the default reltol (DR-55): the open-loop deck at tt gave 3.3 nA at reltol
+  1e-4 and 12-332 nA at the default as the step went from 6.25 to 2.5 ps (runs outside CI). The
+  closed runs rest where the pump cancels that error, about 2 ps at tt and 7 ps at ss; running
+  them at reltol 1e-4 costs CPU time that CI does not have yet.
 - The trim has little range left at the slow and fast corners. The SAR ends at code 6 or 7 at ss
   and 58 at ff of 0-63, and code 63 at ff is only about 4 % of R above the trimmed point. The
   mismatch rows run at tt only, so no run has shown whether a mismatch sample at ss or ff rails

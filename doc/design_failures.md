@@ -357,6 +357,12 @@ each output) and bench clamp's step run.
 - The same run took 222.6 CPU-minutes and 122 minutes on two cores, against 186.2 and 100 on
   a3b6bee, because the PFD grew from 55 devices to 129 with the limiter, its armed flag and the
   input buffers, and every deck that holds it grew too. Not mended yet.
+- Bench loop's oscillator drain (DR-47) read 59.7 nA at tt from the filter's charge in the
+  open-loop run, 37 uV on vctrl over 16 ns, well under the default reltol's error on a node
+  at 0.78 V. The same deck read 3.3 nA at reltol 1e-4, and 12-332 nA at the default as the
+  step or truncation limit changed (DR-55). The closed runs rest where the pump cancels that
+  error. Running bench loop's open and closed runs at reltol 1e-4 is the fix; it is not built,
+  because it costs CI time the budget does not hold yet.
 
 ## Logic and model
 
