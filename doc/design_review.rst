@@ -730,6 +730,11 @@ outside CI at other time steps and tolerances, one thread each, from the deck of
 12.4, 59.7, 78.9 (trtol 1), 122.0, 331.6 and 267.3 nA at steps of 6.25, 5, 5, 4, 3 and 2.5 ps,
 and 46.8 nA with gear at 5 ps. Over the 16 ns window 59.7 nA is 37 uV on vctrl, under the
 default reltol's 0.8 mV at vctrl. The drain is the solver's error, not the oscillator's.
+Bench loop at tt, run whole outside CI with the step of its open and closed runs changed,
+followed it: at 6.25, 5 and 2.5 ps it read a drain of 12.5, 59.7 and 276.0 nA, a settled
+offset of -0.05, -1.32 and -8.29 ps, lock_err_ps 7.69, 7.91 and 9.90, agree_pct 8.67, 10.48
+and 14.48 and offset_gap_ps 1.26, 1.33 and 1.91 (the 5 ps figures from the CI run on
+06f7bf0).
 
 .. list-table::
    :header-rows: 1
