@@ -33,8 +33,8 @@ the pump simulates its capacitance-only extraction.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on 06f7bf0 (`signoff run` on each
-configuration under `signoff/`), from the bench named, except the jitter at ff (below). The source is the transistor schematic
+Every figure below comes from one clean-clone run of `.ci/run` on 7404f60 (`signoff run` on each
+configuration under `signoff/`), from the bench named. The source is the transistor schematic
 (with junction areas and estimated wire loads), the model fitted from it, or the charge pump's
 extracted layout. A source marked "pump extracted" is a bench that holds the pump, which then
 simulates its extraction while every other block stays a schematic. Mismatch rows give the
@@ -56,31 +56,31 @@ range over 20 fixed-seed samples at tt.
 | filter τ after trim, mismatch (%) | ±8 | -1.15 to +1.72 | | | taucal | schematic |
 | trim inside its range (railed runs) | 0 | 0 | 0 | 0 | taucal | schematic |
 | sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.78 | 1.53 | taucal | schematic |
-| static phase error before trim, worst over the lock window (ps) | ±30 | -4.91 | +14.76 | -6.91 | pfdcp | schematic, pump extracted |
-| static phase error, mismatch (ps) | ±30 | -18.46 to +23.55 | | | pfdcp | schematic, pump extracted |
-| pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump (pump configuration on bfbc03a, not in the CI run) | extracted layout |
-| pump charge error a cycle (fC) | | 3.42 | 3.60 | 4.18 | pfdcp | schematic, pump extracted |
+| static phase error before trim, worst over the lock window (ps) | ±30 | -4.75 | +14.70 | -6.86 | pfdcp | schematic, pump extracted |
+| static phase error, mismatch (ps) | ±30 | -18.39 to +23.55 | | | pfdcp | schematic, pump extracted |
+| pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump (pump configuration) | extracted layout |
+| pump charge error a cycle (fC) | | 3.38 | 3.50 | 4.06 | pfdcp | schematic, pump extracted |
 | divide ratio | 32 ±0.01 % | 32.00003 | 31.99988 | 32.00002 | div | schematic |
 | vctrl against vmid, clamp on (mV) | at most 10 | 0.0003 | 0.0004 | 0.0003 | clamp | schematic, pump extracted |
 | vctrl less vmid over the first band count (mV) | ±20 | -2.8 | -1.5 | -3.6 | clamp | schematic, pump extracted |
-| vctrl step from lock into holdover, reference stopped low or high, the worse (mV) | ±10 | -5.88 | -6.08 | -5.85 | clamp | schematic, pump extracted |
+| vctrl step from lock into holdover, reference stopped low or high, the worse (mV) | ±10 | -6.00 | -6.16 | -5.99 | clamp | schematic, pump extracted |
 | vctrl droop, 1 µs of holdover after the step (mV) | | +0.002 | +0.015 | -0.000 | clamp | schematic, pump extracted |
-| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.09 (1.94-2.09) | 1.62 (1.62-2.28) | 1.93 (1.93-2.02) | model | model, pump extracted |
+| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.10 (1.94-2.10) | 1.63 (1.63-2.28) | 1.93 (1.93-2.02) | model | model, pump extracted |
 | phase margin (°) | at least 55 | 57.9 | 58.0 | 57.7 | model | model, pump extracted |
-| lock from cold, to 20 ps (µs) | at most 15 | 10.78 | 10.87 | 10.71 | model | model and RTL, pump extracted |
-| reference spur (dBc) | at most -40 | -90.2 | -83.8 | -100.8 | model | schematic, pump extracted |
-| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.659 | 0.881 | 0.533 (not in the CI run, see below) | budget | estimate from device noise, schematic, pump extracted |
-| phase error about the fitted settled offset, last 5 of 40 cycles (ps) | at most 20 | 7.91 | 8.58 | 9.73 | loop | schematic, pump extracted |
-| model against transistors (% of the step) | at most 20 | 10.48 | 11.63 | 8.10 | loop | model and schematic, pump extracted |
-| settled offset, from the loop's own charge (ps) | | -1.32 | -0.07 | -7.92 | loop | schematic, pump extracted |
-| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +1.33 | -0.77 | +1.64 | loop | schematic, pump extracted |
+| lock from cold, to 20 ps (µs) | at most 15 | 10.77 | 10.87 | 10.71 | model | model and RTL, pump extracted |
+| reference spur (dBc) | at most -40 | -90.4 | -83.5 | -101.1 | model | schematic, pump extracted |
+| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.660 | 0.889 | 0.533 | budget | estimate from device noise, schematic, pump extracted |
+| phase error about the fitted settled offset, last 5 of 40 cycles (ps) | at most 20 | 7.81 | 8.63 | 9.72 | loop | schematic, pump extracted |
+| model against transistors (% of the step) | at most 20 | 10.45 | 11.33 | 8.03 | loop | model and schematic, pump extracted |
+| settled offset, from the loop's own charge (ps) | | -1.77 | -0.14 | -7.91 | loop | schematic, pump extracted |
+| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.90 | -0.75 | +1.70 | loop | schematic, pump extracted |
 | power (mW) | at most 35 (tt) | 18.53 | 16.11 | 21.24 | loop | schematic, pump extracted |
 | logic bench failures, cases | 0, at least 6 | 0 of 23 | | | logic | RTL and model |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
 | logic flow: routing violations | 0 | 0 | | | flow | routed logic (OpenROAD) |
 | logic flow: setup / hold slack, slow corner (ns) | at least 0 | 0.392 / 0.273 | | | flow | routed logic, 5 % derate |
 | logic flow: setup / hold slack, fast corner (ns) | at least 0 | 2.776 / 0.092 | | | flow | routed logic, 5 % derate |
-| drawn pump: DRC, LVS, area | clean, match | no violation, LVS match, 7417 µm² (signoff run of the pump configuration on bfbc03a, not in the CI run) | | | signoff drc, lvs | extracted layout |
+| drawn pump: DRC, LVS, area | clean, match | no violation, LVS match, 7417 µm² (pump configuration) | | | signoff drc, lvs | extracted layout |
 
 The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.774 V at
 tt, band 2, code 7 and 0.814 V at ss, and band 12, code 58 and 0.928 V at ff. The static phase
@@ -88,23 +88,26 @@ error and the charge error come from bench pfdcp with ref and fb fed through rea
 from the divide-by-8 with its wire load, ref through 100 Ohm), read at the PFD's pins. Bench
 loop reads the loop's settled offset from its own net charge a cycle over its last 10 cycles
 and compares it with the charge table's zero moved by the current the running oscillator draws
-from vctrl (59.7, 216.2 and 15.8 nA). The random jitter is an estimate from simulated
+from vctrl (59.7, 216.2 and 15.8 nA). That drain is the solver's error at the default reltol
+(DR-55: the same open-loop deck at tt read 3.3 nA at reltol 1e-4), and the closed runs rest where
+the pump cancels it, so the settled offset, the phase error about it and the model agreement
+carry about 2 ps at tt and 7 ps at ss of it; the fix (open and closed runs at reltol 1e-4)
+costs CI time that is not free yet. The random jitter is an estimate from simulated
 sensitivities and device noise (doc/architecture.md, Random-jitter estimate), since ngspice has
 no periodic noise analysis and its devices are silent in transient. At tt its largest parts are
 the oscillator's bias chain (0.41 ps), the dividers (0.32 ps), the PFD (0.29 ps) and the output
-buffer (0.08 ps, outside the loop). In the CI run bench budget stopped at ff, because one of its
-PFD stage decks (edge_fb_1, the new fb input buffer held at its switching point) found no DC
-operating point within its 2 min with the dn limiter armed. The decks now hold the limiter
-disarmed, as it is in lock (26b2969), and bench budget alone at ff on that commit gives
-0.533 ps. The tt and ss figures above were made with the limiter armed in those decks. The
-logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation. The four crossings of
+buffer (0.08 ps, outside the loop). Bench budget's PFD stage decks hold the dn limiter
+disarmed, as it is in lock. The logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation. The four crossings of
 process against temperature, supply and passives are recorded in `doc/crossings.md`, from runs
 outside CI on the design as it stood at 9989c65, before the wire loads and the real edges; they
 have not been run again.
 
 Against the targets of this repair (DR-41), the static phase error is within ±5 ps at tt alone
-(+14.76 ps at ss, -6.91 ps at ff), the charge error stays above 3 fC at every corner and the
-mismatch samples reach +23.55 ps against the ±20 ps aimed for. Each was missed after three
+(+14.70 ps at ss, -6.86 ps at ff), the charge error stays above 3 fC at every corner and the
+mismatch samples reach +23.55 ps against the ±20 ps aimed for. Bench pfdcp's charge decks read
+the zero of charge within 0.41 ps of decks run at a 1 ps step and reltol 1e-5 (outside CI, on the
+decks of the run on 06f7bf0); at tt that reference put the worst point at -5.11 ps, so tt too
+is a hair outside ±5 ps. Each was missed after three
 recorded attempts (doc/design_failures.md, Charge pump). At ss the error spans 20 ps over
 vctrl, which the pump's sink headroom at 0.4 V and its up/down match at 1.25 V set, not the PFD.
 
@@ -125,12 +128,11 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (06f7bf0)
-ended SIGNOFF FAIL on `signoff/frond_clock.toml`: 38 of its 48 spec items passed, the nine
-fractional rows in the pending list failed, row jitter had no value at ff (bench budget,
-mended since), and the three planted faults were caught. `signoff/frond_clock_cp.toml` did not
-run in it. On its own, on 1da8168 of the redrawn pump, it ended SIGNOFF PASS, with DRC, LVS,
-extraction, pump_match at tt, ss and ff and the planted layout fault caught.
+in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (7404f60)
+ended SIGNOFF OPEN on `signoff/frond_clock.toml`: 39 of its 48 spec items passed, the nine
+that failed are the fractional rows in the pending list, and the three planted faults were
+caught. `signoff/frond_clock_cp.toml` ended SIGNOFF PASS, with DRC, LVS, extraction,
+pump_match at tt, ss and ff and the planted layout fault caught.
 
 `signoff/pending` lists what is not built yet, and CI prints it first:
 
@@ -169,27 +171,37 @@ make check            # the test command: pytest, then signoff run on each confi
 `bash .ci/run` is what CI runs: the installation, `make check`, then `make datasheet`, which
 writes doc/datasheet.md from that sign-off run.
 
-The last clean-clone run of `.ci/run`, on 06f7bf0 held to two cores of this machine
-(`taskset -c 0,1`, so that `make signoff` keeps two simulations going, as on a 2-core machine),
-failed. It took 2 h 1 min 54 s and 222.6 CPU-minutes of user and system time (219.6 and 2.9),
-over the 200 CPU-minutes that CI may spend, over its 120 minutes on two cores and well over the
-100 minutes we aim for. The spec check of signoff/frond_clock.toml took 6125 s and its planted
-faults 1150 s (all three caught), against 5142 s and 749 s on a3b6bee, which took 99 min 55 s
-and 186.2 CPU-minutes. signoff/frond_clock.toml ended SIGNOFF FAIL, with 38 of 48 spec items
-passed: the nine fractional rows in the pending list failed as listed, and row jitter had no
-value at ff because bench budget stopped there (see Results). Since `make signoff` stops at the
-first configuration that fails, signoff/frond_clock_cp.toml and `make datasheet` did not run,
-so doc/datasheet.md is still that of a3b6bee. The fix of bench budget (26b2969) has not been
-run through `.ci/run`.
+The last clean-clone run of `.ci/run`, on 7404f60 held to two cores of this machine
+(`taskset -c 0,1`, so that `make signoff` runs as on a 2-core machine, and nothing else ran on
+those cores), passed. It took 1 h 32 min 12 s and 180.1 CPU-minutes of user and system time
+(177.3 and 2.8), inside the 200 CPU-minutes that CI may spend and the 100 minutes we aim for.
+The spec check of signoff/frond_clock.toml took 5020 s and its planted faults 427 s, against
+6125 s and 1150 s in the run before it, on 06f7bf0, which failed after 2 h 1 min 54 s and 222.6
+CPU-minutes (bench budget stopped at ff; the PFD had grown from 55 to 129 devices with the dn
+limiter, its armed flag and the input buffers).
 
-The run grew because every deck that holds the PFD grew with it. The dn limiter and its armed
-flag add 66 devices and the input buffers 8 to the PFD's 55, and bench pfdcp at tt alone took
-191 CPU-s on 06f7bf0 against 157 CPU-s on 96753fd, both run side by side. Bench pfdcp with its
-20 mismatch samples, bench loop's closed runs and bench model's pump and spur decks, which the
-planted fault fault_circuit_model runs again at every corner, carry most of the growth, and
-bench clamp now runs a second step deck with the reference stopped high. Winning this back
-comes before any further bench work: a lighter limiter, one transient a pair deck in bench
-pfdcp, and the planted model fault aimed at a shorter run are the candidates.
+What won the time back, each checked against runs at tighter settings outside CI:
+- Bench pfdcp places its pair decks with the driver delays that a short delay deck reads at
+  its own corner and sample. Placed with tt nominal's delays, 18 of the 23 runs on 06f7bf0 ran
+  their mid pair deck twice.
+- Bench pfdcp's charge decks run at trtol 3 (was 1), about 28 % less time a pair deck. Against
+  decks at a 1 ps step and reltol 1e-5, the zero of charge at the five vctrl points at tt, ss
+  and ff came within 0.41 ps (0.24 ps at trtol 1), and qerr_fc within 0.10 fC.
+- Bench model's spur deck runs at trtol 3 and 8 reference cycles, read over the last five (was
+  14 and eight): the ripple within 3 % of trtol 1 and within 0.13 % of the longer read.
+- Bench clamp's decks run at trtol 3, a quarter less time: holdover_step_mv within 0.14 mV of
+  trtol 1 at tt, ss and ff.
+- Bench budget's PFD stage decks hold the dn limiter disarmed (26b2969), so the stage deck that
+  took 105 s at tt on 06f7bf0 no longer hunts for a DC point.
+- On two cores `make signoff` runs two simulations a bench (FC_BENCH_JOBS=2), so that a bench
+  left running alone, as the planted model fault's corners at the end, still fills both cores.
+  Two copies of one deck on one core took 14.4 and 14.8 CPU-s against 13.9 s alone.
+
+This machine's speed moves: the same staircase deck alone took 19.8 CPU-s and, twenty minutes
+later, 13.9 CPU-s while the CI run above went on two other cores, so a run's CPU-minutes carry
+that much of the host. Bench loop's closed runs (about 10 minutes a corner in that run) are now
+the largest part, and the fix of DR-55 (its open and closed runs at reltol 1e-4) would add some
+10-15 CPU-minutes.
 
 Every bench simulates what it prints. No bench reads another's results and none writes a
 cache, so benches model, loop and budget each run their own block decks at their corner.
@@ -210,8 +222,8 @@ sweep at 100 MB against 324 MB. Over the runs in CI we expect about 3 CPU-minute
 estimate that no run of `.ci/run` has measured yet.
 
 `make signoff` keeps as many simulations going as the machine has cores, at most four
-(`signoff run -j`), and FC_BENCH_JOBS=1 makes each bench run one simulation at a time. The
-largest single run is bench loop's 40-cycle closed run, 561-727 s a corner in the run above.
+(`signoff run -j`), and each bench runs one simulation at a time (FC_BENCH_JOBS=1), or two on
+a machine of two cores. The largest single run is bench loop's 40-cycle closed run.
 
 | target | what it runs |
 |---|---|

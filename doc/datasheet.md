@@ -59,7 +59,7 @@ The source column says where a figure comes from:
 
 ### frond_clock
 
-Generated on commit a3b6bee from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF OPEN.
+Generated on commit 7404f60 from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF OPEN.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -68,27 +68,27 @@ Generated on commit a3b6bee from `signoff run signoff/frond_clock.toml` in build
 | `vco_band_overlap` | at least 30 | % | 128.5 | 97.0 | 149.1 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `tau_trim` | at least -8, at most 8 | % | -1.077 | -0.699 | 0.445 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `tau_trim_mismatch` | at least -8, at most 8 | % | -1.145 to 1.724 (20 samples, worst at sample 7) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
-| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.091 | 1.663 | 1.952 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `phase_margin` | at least 55 | deg | 57.94 | 57.79 | 57.61 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `lock_time` | at most 15 | us | 10.576 | 11.552 | 10.984 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur` | at most -40 | dBc | -105.18 | -92.04 | -90.48 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur_stretch` | at most -45 | dBc | -105.18 | -92.04 | -90.48 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `static_phase_error` | at least -30, at most 30 | ps | -6.15 | 8.406 | -12.733 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
-| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -15.512 to 18.515 (20 samples, worst at sample 1) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
-| `jitter` | at most 1.5 | ps rms | 0.6519 | 0.8654 | 0.5261 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `jitter_stretch` | at most 1.2 | ps rms | 0.6519 | 0.8654 | 0.5261 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `lock_transistors_typical` | at most 20 | ps | 8.87 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `lock_transistors` | at most 20 | ps | 8.87 | 7.44 | 10.82 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
-| `power` | at most 35 | mW | 18.49 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `model_agreement` | at most 20 | % | 11.95 | 11.03 | 9.58 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.095 | 1.627 | 1.93 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `phase_margin` | at least 55 | deg | 57.94 | 57.96 | 57.67 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `lock_time` | at most 15 | us | 10.768 | 10.872 | 10.712 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur` | at most -40 | dBc | -90.36 | -83.51 | -101.13 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur_stretch` | at most -45 | dBc | -90.36 | -83.51 | -101.13 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `static_phase_error` | at least -30, at most 30 | ps | -4.75 | 14.697 | -6.856 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
+| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -18.393 to 23.551 (20 samples, worst at sample 14) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
+| `jitter` | at most 1.5 | ps rms | 0.66 | 0.8892 | 0.5333 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `jitter_stretch` | at most 1.2 | ps rms | 0.66 | 0.8892 | 0.5333 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `lock_transistors_typical` | at most 20 | ps | 7.81 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `lock_transistors` | at most 20 | ps | 7.81 | 8.63 | 9.72 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `power` | at most 35 | mW | 18.53 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `model_agreement` | at most 20 | % | 10.45 | 11.33 | 8.03 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `logic_bench` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
-| `logic_cases` | at least 6 |  | 19.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
+| `logic_cases` | at least 6 |  | 23.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_reset` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `flow_routing` | at most 0 |  | 0.0 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
-| `slack_slow_setup` | at least 0 | ns | 0.3599 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
-| `slack_slow_hold` | at least 0 | ns | 0.3239 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
-| `slack_fast_setup` | at least 0 | ns | 2.7667 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
-| `slack_fast_hold` | at least 0 | ns | 0.1243 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
+| `slack_slow_setup` | at least 0 | ns | 0.3915 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
+| `slack_slow_hold` | at least 0 | ns | 0.2726 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
+| `slack_fast_setup` | at least 0 | ns | 2.7755 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
+| `slack_fast_hold` | at least 0 | ns | 0.0915 |  |  | met | routed netlist (OpenROAD) | signoff run signoff/frond_clock.toml, bench flow at tt |
 | `frac_divider` | at most 0 |  |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench div: no figure |
 | `frac_charge_kink` | at most 10 | % |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench pfdcp: no figure |
 | `frac_bandwidth` | at least 0.84, at most 1.56 | MHz |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench model: no figure |
@@ -101,8 +101,9 @@ Generated on commit a3b6bee from `signoff run signoff/frond_clock.toml` in build
 | `frac_jitter_stretch` | at most 1.2 | ps rms |  |  |  | not measured (stretch) |  | signoff run signoff/frond_clock.toml, bench budget: no figure |
 | `frac_lock_transistors` | at most 20 | ps |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench loop: no figure |
 | `divide_ratio` | at least 31.997, at most 32.003 |  | 32.000028 | 31.999881 | 32.000024 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench div at tt, ss, ff |
-| `clamp_hold` | at most 10 | mV | 0.00019 | 0.00039 | 0.0001 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
+| `clamp_hold` | at most 10 | mV | 0.0003 | 0.00044 | 0.00034 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
 | `clamp_first_count` | at least -20, at most 20 | mV | -2.79 | -1.472 | -3.611 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
+| `holdover_step_mv` | at least -10, at most 10 | mV | -5.9993 | -6.1553 | -5.9908 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
 | `cal_range` | at most 0 |  | 0.0 | 0.0 | 0.0 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `cal_range_mismatch` | at most 0 |  | 0 to 0 (20 samples, worst at sample 1) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
 | `cal_holdoff` | at least 0.5 | ns | 2.081 | 2.775 | 1.531 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
@@ -111,7 +112,7 @@ Generated on commit a3b6bee from `signoff run signoff/frond_clock.toml` in build
 | `vco_drift_cold` | at least 0.5, at most 1.25 | V | 0.8363 | 0.9523 | 0.9334 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `vco_drift_hot` | at least 0.5, at most 1.25 | V | 0.7038 | 0.8134 | 0.8163 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `vco_steep_margin` | at least 0 | MHz | 24.63 | 6.2 | 25.96 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `offset_agreement` | at least -3, at most 3 | ps | 0.63 | 0.65 | 0.2 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `offset_agreement` | at least -3, at most 3 | ps | 0.9 | -0.75 | 1.7 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `outbuf_duty` | at least 45, at most 55 | % | 51.47 | 47.96 | 52.0 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `outbuf_edge` | at most 40 | ps | 26.45 | 38.31 | 20.29 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 
@@ -144,6 +145,7 @@ What each row measures:
 - `divide_ratio`: input over fb frequency of the whole divider chain at 3.6, 4.0 and 4.4 GHz, within 0.01 %
 - `clamp_hold`: vctrl against vmid with clamp high and pfd_en low, PFD fed 125 and 126 MHz (DR-2)
 - `clamp_first_count`: mean of vctrl less vmid over the first band count, from a discharged filter at power-up; 20 mV is 3 MHz at 150 MHz/V, under half a count (DR-24)
+- `holdover_step_mv`: vctrl settled in holdover less vctrl locked before the reference stopped, with en falling at the fb edge on which the watchdog asserts holdover; 10 mV is 1.4 MHz at 143 MHz/V (DR-43)
 - `cal_range`: the SAR ends inside the trim range (code 1 to 62) with sample late and early
 - `cal_range_mismatch`: the same, over 20 fixed-seed mismatch samples
 - `cal_holdoff`: sampler opening ahead of the replica's charge switch, with sample 0.3 ns early or late (DR-14)
@@ -158,7 +160,7 @@ What each row measures:
 
 ### frond_clock_cp
 
-Generated on commit a3b6bee from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
+Generated on commit 7404f60 from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -182,7 +184,8 @@ The analog top level is the subcircuit fc_pll in ip/fc_pll.spice.
 | `code[5:0]` | in | trim code to the filter resistor, the replica and the pump reference, a higher code gives more resistance |
 | `clamp` | in | holds vctrl at vmid (about 0.43·vdd at 25 °C, higher when cold) |
 | `pfd_en` | in | PFD enable, low holds the PFD in reset |
-| `div_rst` | in | holds the divide-by-8 in reset for an aligned count start |
+| `lock` | in | arms the PFD's limit on dn without a reference edge, from the logic's lock |
+| `div_rst` | in | holds the divide-by-8 in reset while the oscillator is powered down |
 | `cal_en`, `charge`, `discharge`, `sample`, `latch` | in | calibrator controls |
 | `cmp` | out | calibrator comparator, high when the replica's τ is long |
 | `fb` | out | 125 MHz divider output |
@@ -205,9 +208,9 @@ fc_pll's connect to them, and ref_clk connects to ref.
 | `cal_en`, `charge`, `discharge`, `sample`, `latch` | out | calibrator controls, one trial every 128 ns |
 | `cmp` | in | calibrator comparator |
 | `pd` | out | power-down, high during reset and while CTRL.pd is set |
-| `lock` | out | loop locked |
+| `lock` | out | loop locked, also arms the PFD's dn limit |
 | `lol` | out | loss of lock |
-| `ref_lost` | out | reference missing, the PFD is held in reset |
+| `ref_lost` | out | reference missing or not yet confirmed, the PFD is held in reset |
 
 ## Registers
 
@@ -227,7 +230,8 @@ between frames. An address above 6 returns data 0.
 | 6 | COUNT | r | [10:0] last frequency count (512 at 4.0 GHz) | |
 
 cal_fail and band_fail are sticky and clear on a restart or a reset. STATUS[0] and STATUS[1]
-are the lock detector's own flags, while the lock and lol pins also follow ref_lost.
+are the lock detector's own flags, while the lock and lol pins also follow ref_lost. STATUS[2]
+is the watchdog's holdover as the logic clock sees it.
 
 | state | value | clamp | pfd_en |
 |---|---|---|---|
@@ -240,13 +244,32 @@ are the lock detector's own flags, while the lock and lol pins also follow ref_l
 | CLOSED | 6 | 0 | 1 |
 | HOLD | 7 | 0 | 0 |
 
+## Status pins
+
+lock, lol and ref_lost stay valid with the reference lost, in every state.
+
+| condition | ref_lost | lol | lock |
+|---|---|---|---|
+| rst_n low, or CTRL.pd set | 1 | 0 | 0 |
+| after reset or power-down, until 16 logic cycles of reference with fb running | 1 | 0 | 0 |
+| reference lost with pd low, from three fb cycles after the first missing edge | 1 | 1 | 0 |
+| reference present and confirmed | 0 | lock detector | lock detector |
+
+ref_lost is set without any clock by the reset, so with no reference at reset it is high from
+the fall of rst_n, and it falls about 0.35 µs after the reference returns. While pd is high it
+reads high whether or not the reference is there, since nothing watches the reference then.
+The divider runs with pd low, so fb clocks the reference watchdog through the wait, the
+search and the closed loop. A reference lost before the loop closes starts the sequence again
+from the beginning of the wait once ref_lost falls.
+
 ## Start-up sequence
 
 1. Reset. While rst_n is low, pd is high, the clamp holds vctrl at vmid, the PFD is held in
-   reset and the divider is held. Once rst_n is released, pd falls and the logic waits 128
-   logic cycles (2 µs) for the bias, the oscillator and the clamp to settle.
-2. Band search. Four binary steps pick the band. Each step settles for 16 reference cycles,
-   releases the divider and counts tap250 on both edges over 128 reference cycles (512 counts
+   reset and the divider is held. Once rst_n is released, pd falls, the divider is released and
+   the logic waits 128 logic cycles (2 µs) for the bias, the oscillator and the clamp to
+   settle.
+2. Band search. Four binary steps pick the band. Each step settles for 16 reference cycles
+   and counts tap250 on both edges over 128 reference cycles (512 counts
    at 4.0 GHz, 7.8 MHz a count), and keeps its bit while the count is above the target. A check
    then compares the final band with its neighbour across the target and keeps the nearer. A
    search that ends on band 0 or 15 on the wrong side of the target sets band_fail.
@@ -264,7 +287,10 @@ band_force skips the search, and cal_skip or code_force skips the SAR. A restart
 CTRL.pd, starts the sequence again from the wait. A reference lost before the loop closes also
 restarts it once the reference returns. A reference lost while the loop is closed holds the PFD
 in reset and raises ref_lost and lol, and the loop closes again 16 logic cycles after the
-reference returns.
+reference returns. Once lock has been declared, the PFD ends the dn pulse that the first missing
+reference edge leaves after about 0.4-0.9 ns, well before the reset 16 ns later, with the
+reference stopped low or high. vctrl then holds within the row holdover_step_mv of the table
+above, about 1 MHz at 150 MHz/V.
 
 ## Limitations
 

@@ -356,7 +356,13 @@ each output) and bench clamp's step run.
   and the ff deck converges in 18 s (26b2969). Row jitter at ff had no value in that run.
 - The same run took 222.6 CPU-minutes and 122 minutes on two cores, against 186.2 and 100 on
   a3b6bee, because the PFD grew from 55 devices to 129 with the limiter, its armed flag and the
-  input buffers, and every deck that holds it grew too. Not mended yet.
+  input buffers, and every deck that holds it grew too. Mended without touching the circuits:
+  bench pfdcp places its pair decks from a delay deck at its own corner and sample (18 of 23
+  runs had placed their mid pair twice), and its charge decks, bench model's spur deck and
+  bench clamp's decks run at trtol 3, each checked against tighter runs (README); the spur deck
+  reads 5 of 8 cycles instead of 8 of 14, and on two cores each bench runs two simulations.
+  The clean-clone run on 7404f60 then took 92 min 12 s and 180.1 CPU-minutes. A lighter
+  limiter and one transient a pair deck were not needed and were not tried.
 - Bench loop's oscillator drain (DR-47) read 59.7 nA at tt from the filter's charge in the
   open-loop run, 37 uV on vctrl over 16 ns, well under the default reltol's error on a node
   at 0.78 V. The same deck read 3.3 nA at reltol 1e-4, and 12-332 nA at the default as the
