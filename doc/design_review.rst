@@ -571,11 +571,11 @@ mended, and is not built yet.
        is mended.
      - Bench pfdcp (rows static_phase_error and static_phase_error_mismatch, qerr_fc). The
        pump is redrawn with short sp and sn, and the PFD's inputs are buffered so that fb's
-       slow-topped edge no longer sets dn late. In the clean-clone CI run on 06f7bf0 the
-       static phase error is -4.91, +14.76 and -6.91 ps and the charge error 3.42, 3.60 and
-       4.18 fC at tt, ss and ff, so the ±5 ps aimed for is met at tt alone and the 3 fC at no
-       corner. The 20 mismatch samples read -18.46 to +23.55 ps, inside the row's ±30 ps but
-       not the ±20 ps aimed for.
+       slow-topped edge no longer sets dn late. In the clean-clone CI run on 7404f60 the
+       static phase error is -4.75, +14.70 and -6.86 ps and the charge error 3.38, 3.50 and
+       4.06 fC at tt, ss and ff, so the ±5 ps aimed for is met at tt alone (a hair outside
+       it in a 1 ps step run, -5.11 ps) and the 3 fC at no corner. The 20 mismatch samples
+       read -18.39 to +23.55 ps, inside the row's ±30 ps but not the ±20 ps aimed for.
        What remains at ss is the pump's spread over vctrl (doc/architecture.md, Static phase
        error).
    * - DR-42
@@ -717,7 +717,8 @@ checked. Seven findings were taken, five of them lesser (DR-50 to DR-54). DR-48 
        pins) and the edge it must swallow.
      - lesser, unmeasured
      - Measure the merge.
-     - Benches pfdcp and clamp at tt, ss and ff on the merged tree in CI.
+     - Benches pfdcp and clamp at tt, ss and ff on the merged tree in CI: in the run on
+       7404f60 the static phase error above, and holdover_step_mv -6.00, -6.16 and -5.99 mV.
 
 Bench tolerances and the oscillator's drain
 -------------------------------------------
