@@ -84,32 +84,32 @@ range over 20 fixed-seed samples at tt.
 
 The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.774 V at
 tt, band 2, code 7 and 0.814 V at ss, and band 12, code 58 and 0.928 V at ff. The static phase
-error and the charge error come from bench pfdcp with ref and fb fed through real edges (fb
-from the divide-by-8 with its wire load, ref through 100 Ohm), read at the PFD's pins. Bench
-loop reads the loop's settled offset from its own net charge a cycle over its last 10 cycles
-and compares it with the charge table's zero moved by the current the running oscillator draws
-from vctrl (59.7, 216.2 and 15.8 nA). That drain is the solver's error at the default reltol
-(DR-55: the same open-loop deck at tt read 3.3 nA at reltol 1e-4), and the closed runs rest where
-the pump cancels it, so the settled offset, the phase error about it and the model agreement
-carry about 2 ps at tt and 7 ps at ss of it; the fix (open and closed runs at reltol 1e-4)
-costs CI time that is not free yet. The random jitter is an estimate from simulated
-sensitivities and device noise (doc/architecture.md, Random-jitter estimate), since ngspice has
-no periodic noise analysis and its devices are silent in transient. At tt its largest parts are
-the oscillator's bias chain (0.41 ps), the dividers (0.32 ps), the PFD (0.29 ps) and the output
-buffer (0.08 ps, outside the loop). Bench budget's PFD stage decks hold the dn limiter
-disarmed, as it is in lock. The logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation. The four crossings of
-process against temperature, supply and passives are recorded in `doc/crossings.md`, from runs
-outside CI on the design as it stood at 9989c65, before the wire loads and the real edges; they
-have not been run again.
+error and the charge error come from bench pfdcp with ref and fb fed through real edges (fb from
+the divide-by-8 with its wire load, ref through 100 Ohm), read at the PFD's pins. Bench loop
+reads the loop's settled offset from its own net charge a cycle over its last 10 cycles and
+compares it with the charge table's zero moved by the current the running oscillator draws from
+vctrl (59.7, 216.2 and 15.8 nA). That drain is the solver's error at the default reltol (DR-55:
+the same open-loop deck at tt read 3.3 nA at reltol 1e-4), and the closed runs rest where the
+pump cancels it, so the settled offset, the phase error about it and the model agreement carry
+about 2 ps at tt and 7 ps at ss of it; the fix (open and closed runs at reltol 1e-4) costs CI
+time that is not free yet. The random jitter is an estimate from simulated sensitivities and
+device noise (doc/architecture.md, Random-jitter estimate), since ngspice has no periodic noise
+analysis and its devices are silent in transient. At tt its largest parts are the oscillator's
+bias chain (0.41 ps), the dividers (0.32 ps), the PFD (0.29 ps) and the output buffer (0.08 ps,
+outside the loop). Bench budget's PFD stage decks hold the dn limiter disarmed, as it is in
+lock. The logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation. The four crossings
+of process against temperature, supply and passives are recorded in `doc/crossings.md`, from
+runs outside CI on the design as it stood at 9989c65, before the wire loads and the real edges;
+they have not been run again.
 
 Against the targets of this repair (DR-41), the static phase error is within ±5 ps at tt alone
 (+14.70 ps at ss, -6.86 ps at ff), the charge error stays above 3 fC at every corner and the
 mismatch samples reach +23.55 ps against the ±20 ps aimed for. Bench pfdcp's charge decks read
-the zero of charge within 0.41 ps of decks run at a 1 ps step and reltol 1e-5 (outside CI, on the
-decks of the run on 06f7bf0); at tt that reference put the worst point at -5.11 ps, so tt too
-is a hair outside ±5 ps. Each was missed after three
-recorded attempts (doc/design_failures.md, Charge pump). At ss the error spans 20 ps over
-vctrl, which the pump's sink headroom at 0.4 V and its up/down match at 1.25 V set, not the PFD.
+the zero of charge within 0.41 ps of decks run at a 1 ps step and reltol 1e-5 (outside CI, on
+the decks of the run on 06f7bf0); at tt that reference put the worst point at -5.11 ps, so tt
+too is a hair outside ±5 ps. Each was missed after three recorded attempts
+(doc/design_failures.md, Charge pump). At ss the error spans 20 ps over vctrl, which the pump's
+sink headroom at 0.4 V and its up/down match at 1.25 V set, not the PFD.
 
 ![lock transient at tt](doc/img/lock_transient.png)
 ![model against transistors at tt](doc/img/model_vs_transistors.png)
