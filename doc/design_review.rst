@@ -761,3 +761,117 @@ and 14.48 and offset_gap_ps 1.26, 1.33 and 1.91 (the 5 ps figures from the CI ru
        would cost some 10-15 CPU-minutes more in CI, which the CI budget does not hold yet.
      - Bench loop (rows lock_transistors, lock_transistors_typical, model_agreement and
        offset_agreement). Not built yet.
+
+Fourth review: the repaired loop and the fractional plan
+---------------------------------------------------------
+
+After the two repair parts landed, the design was read again as a designer would read it: the
+PFD with its dn limiter and input buffers, the redrawn pump, the wire loads, benches loop,
+pfdcp and clamp, the lock, model and phase-noise plots, the pending list and both
+configurations. One fresh reader hunted faults between the circuits as built and the plans of
+the drawn oscillator and the fractional mode, by reading and small loop models. Two findings
+were checked by runs outside CI: `make start` on a fresh clone of 79a4fa7, and bench pfdcp at
+tt with a slower reference edge. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-56
+     - `make start` on a fresh clone runs the tt loop for 10 minutes and stops with exit 2
+       before the datasheet, because `signoff sim` exits 1 when row frac_lock_transistors
+       (pending, not built) printed no figure. make loop, corners, model and model-params stop
+       the same way on their pending rows.
+     - blocks a new user
+     - The convenience targets finish their main job and print what stays pending, with its
+       reason. A bench that fails, a row out of its limits or a row with no figure that is not
+       pending still fails the target. Nothing of signoff's checks is re-implemented.
+     - `make start` on a fresh clone with an empty HOME (README, Running).
+   * - DR-57
+     - The PFD's input inverters trip near 0.65 V (4:1 NMOS to PMOS), so the PFD sees ref
+       early by (0.9 V less the trip) over the edge's slew, and every bench drives ref with a
+       50 ps edge. Bench pfdcp at tt with a 150 ps (20-80 %) reference edge gave -19.75 ps
+       against -4.75 ps, and the 20 mismatch samples (-18.4 to +23.6 ps) would then reach about
+       -33 ps.
+     - misses static_phase_error for a real reference
+     - A reference receiver on transistors (fc_refbuf) between the ref pin and the PFD, which
+       accepts the slowest edge the datasheet allows and gives the PFD an edge like fb's. The
+       datasheet states the reference input's edge range.
+     - Rows static_phase_error and static_phase_error_mismatch at both ends of the stated
+       edge range. Not built yet.
+   * - DR-58
+     - The project's DR-55 read the oscillator's drain as the solver's error. Runs of bench
+       loop at tt outside CI on 79a4fa7 with the charge tolerance tightened (chgtol 1e-16,
+       where the default 1e-14 C lets each step err by about 10 fC) moved the settled offset
+       by 0.47 ps, agreement by 1.0 % and lock error by 0.08 ps as the step went from 5 to
+       2.5 ps, and read a drain of 81-95 nA, as gear at 2.5 ps did (93.8 nA) and an
+       oscillator-alone deck did (95 nA). Judged about the loop's own charge zero instead of an
+       offset fitted to the model, agreement read 13.0-14.0 % and lock error 13.0-13.3 ps.
+       The closed run also held lock low, so the dn limiter was disarmed as in no locked part.
+     - a figure that measures the solver
+     - Open and closed runs at settings where halving the step moves lock_err_ps, agree_pct
+       and the settled offset by under 1 ps, 1 % and 1 ps. Each response judged about its own
+       rest point (the transistors' charge zero, the model's equilibrium). The closed run with
+       lock high. The drain, where it is the circuit's, in bench pfdcp's offset and the model.
+     - Rows lock_transistors, lock_transistors_typical, model_agreement and
+       offset_agreement, and the convergence runs in doc/architecture.md (bench loop).
+   * - DR-59
+     - The CI run on 7404f60 took 180.1 CPU-minutes and 92 minutes on two cores. DR-58, the
+       reference receiver, the oscillator's extraction in six benches, the fractional benches
+       and the reruns of each planted fault's bench at every corner add about 40-70
+       CPU-minutes, 113-128 minutes on two cores against CI's 120-minute stop.
+     - CI cannot land
+     - Cuts first, bench by bench from the CI run's own deck times, to at most 150
+       CPU-minutes with DR-58 paid, so that the oscillator and the fractional parts have 50.
+     - The README's per-bench CPU table from the clean-clone CI run.
+   * - DR-60
+     - The dn limiter, armed by lock, fires on dn still high after up has ended, which is what
+       a stretch built in the flip-flop looks like. At ss it would cut dn and swallow the next
+       reference edge every cycle. Swept from -0.6 to +0.6 ns with lock high, every fb lead
+       past the limiter's 0.3-0.5 ns reads the same cut charge, a 29-50 % kink on a correct
+       design, and the loop rests near -S rather than about zero.
+     - blocks fractional lock, misses frac_charge_kink
+     - The stretch is built in the dn and dnb drivers, downstream of the node the limiter
+       watches. The kink table is swept about the corner's own rest point with lock high, and
+       the fractional and integer transistor runs hold lock high.
+     - Rows frac_charge_kink and frac_lock_transistors, and a pfdcp deck in fractional mode
+       with lock high showing no limiter event. Not built yet.
+   * - DR-61
+     - Counting fb edges in fractional mode (DR-35's fix) makes one count 32 oscillator
+       cycles, not 8. A 1 MHz slip then moves the sum 0.032 counts a window, the 32-window
+       relock sees about 1 count and declares lock on a slipping loop, and the logic bench's
+       railed and slip cases no longer raise or hold lol.
+     - unsafe state in fractional mode
+     - Keep a count of 8 oscillator cycles in fractional mode: a free-running divide-by-4 of
+       the prescaler's output, Gray-counted on both edges, plus the modulator's own sum of
+       divide-by-5 cycles, against 512·N.f/32 a window.
+     - Logic cases in which railed and slipping loops in fractional mode raise lol and keep
+       lock low. Not built yet.
+   * - DR-62
+     - The third pole's series R takes the oscillator input's 1.21 pF away from the pump node,
+       which keeps only C2's 0.42 pF. The pump-to-vtune transfer at 125 MHz then falls 8.5 dB,
+       not 18, so the fractional reference spur is about -50.5 and -44.5 dBc at tt and ss with
+       52.7°, and the stretch's charge swings the pump node 0.15-0.33 V a cycle, past the up
+       source's matched edge at the top of the lock window.
+     - misses the plan's spur and margin
+     - C2, the series R and Icp sized together for margin, spur and the pump node's swing,
+       with targets stated from the network as drawn. The model's fractional charge table is
+       taken at both ends of the lock window as well as at the lock point.
+     - Rows frac_ref_spur, frac_phase_margin and frac_charge_kink at every corner. Not built
+       yet.
+
+Lesser findings of the same reading:
+
+- An apply while locked changes N before pfd_en falls, so fb walks about 0.4 ns a cycle and the
+  armed limiter cuts dn and swallows edges until it does. The new N is to apply only after
+  pfd_en has fallen. Not built yet (the fractional registers).
+- Bench budget's PFD stage decks hold the limiter disarmed, which the notes called "as in
+  lock". In lock the limiter is armed and idle; the stage decks hold it disarmed so that a held
+  fb edge without a reference edge does not read as a lost reference.
+- The datasheet called lock_transistors the largest phase error. It is the largest phase error
+  over the last five cycles about the loop's own settled offset.

@@ -96,8 +96,9 @@ time that is not free yet. The random jitter is an estimate from simulated sensi
 device noise (doc/architecture.md, Random-jitter estimate), since ngspice has no periodic noise
 analysis and its devices are silent in transient. At tt its largest parts are the oscillator's
 bias chain (0.41 ps), the dividers (0.32 ps), the PFD (0.29 ps) and the output buffer (0.08 ps,
-outside the loop). Bench budget's PFD stage decks hold the dn limiter disarmed, as it is in
-lock. The logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation. The four crossings
+outside the loop). Bench budget's PFD stage decks hold the dn limiter disarmed. In lock it is armed
+and idle, but a stage deck holds an fb edge with no reference edge, which the armed limiter
+would read as a lost reference. The logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation. The four crossings
 of process against temperature, supply and passives are recorded in `doc/crossings.md`, from
 runs outside CI on the design as it stood at 9989c65, before the wire loads and the real edges;
 they have not been run again.

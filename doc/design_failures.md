@@ -352,8 +352,9 @@ each output) and bench clamp's step run.
   new fb input buffer (edge_fb_1), which holds fb high and ref low at the switching point, found
   no DC operating point within its 2 min. With the dn limiter armed that held state is the
   lost-reference state, whose self-clear relaxes and has no DC point, and at tt the deck had
-  converged in 14 s by chance. The stage decks now hold the limiter disarmed, as it is in lock,
-  and the ff deck converges in 18 s (26b2969). Row jitter at ff had no value in that run.
+  converged in 14 s by chance. The stage decks now hold the limiter disarmed (in lock it is armed
+  and idle, but a stage deck holds an fb edge with no reference edge, which the armed limiter
+  reads as a lost reference), and the ff deck converges in 18 s (26b2969). Row jitter at ff had no value in that run.
 - The same run took 222.6 CPU-minutes and 122 minutes on two cores, against 186.2 and 100 on
   a3b6bee, because the PFD grew from 55 devices to 129 with the limiter, its armed flag and the
   input buffers, and every deck that holds it grew too. Mended without touching the circuits:
