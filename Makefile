@@ -27,41 +27,55 @@ signoff: layout
 	done
 
 # ONE BENCH AT ONE CORNER
+# signoff sim exits 1 when any row of the bench has no figure, the pending rows included, so its
+# exit alone would stop every target on the fractional rows. tools/sim_pending.py reads the
+# bench's table against signoff/pending instead, lists what stays pending and fails on the rest.
+# The old folder goes first, so that a run that never starts leaves no table to read.
+PENDING := $(PYTHON) tools/sim_pending.py
+define bench
+rm -rf build/signoff/$(basename $(notdir $(1))).sim.$(2)
+signoff sim $(1) $(2) $(3); $(PENDING) --exit $$? build/signoff/$(basename $(notdir $(1))).sim.$(2)
+endef
+
 loop: layout
-	signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
+	$(call bench,$(CONFIG),loop,--corner $(CORNER) --samples 0)
 
 corners: layout
-	for corner in tt ss ff; do signoff sim $(CONFIG) loop --corner $$corner --samples 0 || exit 1; done
+	$(call bench,$(CONFIG),loop,--corner tt --samples 0)
+	$(call bench,$(CONFIG),loop,--corner ss --samples 0)
+	$(call bench,$(CONFIG),loop,--corner ff --samples 0)
 
 tau-cal: layout
-	signoff sim $(CONFIG) taucal --corner $(CORNER) --samples 0
+	$(call bench,$(CONFIG),taucal,--corner $(CORNER) --samples 0)
 
 vco pfdcp div clamp model: layout
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+	$(call bench,$(CONFIG),$@,--corner $(CORNER) --samples 0)
 
 logic:
-	signoff sim $(CONFIG) logic
+	$(call bench,$(CONFIG),logic)
 
 pump: layout
-	signoff sim $(CP_CONFIG) pump --corner $(CORNER) --samples 0
+	$(call bench,$(CP_CONFIG),pump,--corner $(CORNER) --samples 0)
 
 # OUTSIDE CI
 crossings:
 	signoff run $(CROSSINGS)
 
 model-params: layout
-	for corner in tt ss ff; do \
-		signoff sim $(CONFIG) model --corner $$corner --samples 0 || exit 1; \
-		cp $(SIM).model/spec/model/$$corner/model_params.txt tests/cases/model_params_$$corner.txt || exit 1; \
-	done
+	$(call bench,$(CONFIG),model,--corner tt --samples 0)
+	cp $(SIM).model/spec/model/tt/model_params.txt tests/cases/model_params_tt.txt
+	$(call bench,$(CONFIG),model,--corner ss --samples 0)
+	cp $(SIM).model/spec/model/ss/model_params.txt tests/cases/model_params_ss.txt
+	$(call bench,$(CONFIG),model,--corner ff --samples 0)
+	cp $(SIM).model/spec/model/ff/model_params.txt tests/cases/model_params_ff.txt
 
 plots: layout
-	signoff sim $(CONFIG) vco --corner tt --samples 0
+	$(call bench,$(CONFIG),vco,--corner tt --samples 0)
 	cp $(SIM).vco/spec/vco/tt/vco_tuning.png doc/img/vco_tuning.png
-	signoff sim $(CONFIG) loop --corner tt --samples 0
+	$(call bench,$(CONFIG),loop,--corner tt --samples 0)
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/tt doc/img/lock_transient.png
 	$(PYTHON) tools/plot_lock.py --model $(SIM).loop/spec/loop/tt doc/img/model_vs_transistors.png
-	signoff sim $(CONFIG) budget --corner tt --samples 0
+	$(call bench,$(CONFIG),budget,--corner tt --samples 0)
 	cp $(SIM).budget/spec/budget/tt/phase_noise.png doc/img/phase_noise.png
 	cp build/layout/fc_cp.png doc/img/fc_cp_layout.png
 
@@ -78,14 +92,16 @@ datasheet:
 	$(PYTHON) tools/datasheet.py
 
 flow:
-	signoff sim $(CONFIG) flow
+	$(call bench,$(CONFIG),flow)
 
 budget: layout
-	signoff sim $(CONFIG) budget --corner $(CORNER) --samples 0
+	$(call bench,$(CONFIG),budget,--corner $(CORNER) --samples 0)
 	if [ "$(CORNER)" = tt ]; then cp $(SIM).budget/spec/budget/tt/phase_noise.png doc/img/phase_noise.png; fi
 
 # QUICK START
+# The bench's rows are read once more at the end, so that the pending ones are the last lines.
 start:
 	bash .ci/install
 	$(MAKE) loop CORNER=tt
 	$(PYTHON) tools/datasheet.py $(SIM).loop --output build/datasheet.md
+	$(PENDING) $(SIM).loop

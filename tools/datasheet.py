@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import fnmatch
 import json
 import math
 import os
@@ -143,7 +144,8 @@ def _short(number):
 
 # ONE RUN
 
-def read_run(folder, root):
+def read_rows(folder, root):
+    """The rows of a sign-off run's table, each with its configuration entry and its values."""
     name = config_name(folder)
     config = load_config(root, name)
     corners = [corner["name"] for corner in config["corner"]]
@@ -174,17 +176,31 @@ def read_run(folder, root):
         value["corner"], value["sample"] = _where(value["where"], corners, values_path)
         by_row.setdefault(value["row"], []).append(value)
 
-    if simulated:
-        command = f"signoff sim {config['path']} {os.path.basename(os.path.normpath(folder)).split('.sim.')[1]}"
-    else:
-        command = f"signoff run {config['path']}"
-
     rows = []
     for row, spec in matched:
         found = by_row.get(spec["name"], [])
         _check_agreement(row, found, spec["name"], spec_folder)
         if found and not simulated:
             _check_complete(spec, found, corners, spec_folder)
+        rows.append((row, spec, found))
+    return dict(name=name, config=config, corners=corners, spec_folder=spec_folder, simulated=simulated,
+                rows=rows)
+
+
+def read_run(folder, root):
+    read = read_rows(folder, root)
+    name, config, corners, spec_folder = read["name"], read["config"], read["corners"], read["spec_folder"]
+    if read["simulated"]:
+        command = f"signoff sim {config['path']} {os.path.basename(os.path.normpath(folder)).split('.sim.')[1]}"
+        missing = [failure for failure in judge_sim(read, read_pending(root))["failed"] if failure["figure"]]
+        if missing:
+            raise DatasheetError(f"{spec_folder}: the datasheet needs figures that the run did not give: "
+                                 + "; ".join(failure["text"] for failure in missing))
+    else:
+        command = f"signoff run {config['path']}"
+
+    rows = []
+    for row, spec, found in read["rows"]:
         bench = spec.get("figure", "").split(".")[0]
         if bench not in config["benches"]:
             raise DatasheetError(f"{config['path']}: row {spec['name']} names bench {bench!r}, which is not configured")
@@ -315,6 +331,68 @@ def _verdict(folder, command):
     except (ValueError, KeyError, TypeError) as exc:
         raise DatasheetError(f"{path}: no verdict") from exc
     return f"SIGNOFF {verdict}"
+
+
+# PENDING ROWS OF ONE BENCH
+
+def read_pending(root):
+    path = os.path.join(root, "signoff", "pending")
+    items = []
+    for number, line in enumerate(_read_text(path).splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise DatasheetError(f"{path}:{number}: an item needs its reason: {line}")
+        items.append((parts[0], parts[1].strip()))
+    return items
+
+
+def pending_reason(pending, name, row):
+    """The reason of the first pending item whose key (NAME:spec or NAME:spec:ROW) covers the row."""
+    for key, reason in pending:
+        parts = key.split(":")
+        if len(parts) in (2, 3) and parts[1] == "spec" and fnmatch.fnmatchcase(name, parts[0]) \
+                and fnmatch.fnmatchcase(row, parts[2] if len(parts) == 3 else "*"):
+            return reason
+    return None
+
+
+def judge_sim(read, pending):
+    """Sorts the rows of a `signoff sim` run by the status signoff gave each.
+
+    The table says met, missed or not measured. A bench that crashed or timed out leaves every
+    row not measured, as if its figures had never been printed, so a failed bench is caught by
+    its built rows and by the rule that some row must have a figure.
+    """
+    result = dict(met=[], pending=[], notes=[], failed=[])
+    if not any(found for _, _, found in read["rows"]):
+        result["failed"].append(dict(name="", figure=True, text=(
+            "no row of the bench has a figure, so the bench itself failed or printed nothing "
+            "(signoff's lines above say which)")))
+    for row, spec, found in read["rows"]:
+        name, status = spec["name"], row["status"]
+        reason = pending_reason(pending, read["name"], name)
+        figure = f"{row['worst']} {row['unit']}".rstrip() + f" at {row['where']} ({row['limit']})" if found else ""
+        held = spec.get("corners")
+        if reason is not None:
+            result["pending"].append(dict(name=name, status=status, reason=reason))
+        elif status.startswith("met"):
+            result["met"].append(dict(name=name, status=status))
+        elif status.endswith("(stretch)"):
+            result["notes"].append(dict(name=name, text=f"{name}: {status}" + f", {figure}" * bool(figure)
+                                        + " (a stretch row gates nothing)"))
+        elif found and held and not {value["corner"] for value in found} & set(held):
+            result["notes"].append(dict(name=name, text=f"{name}: {status}, {figure}, a row held at "
+                                        f"{', '.join(held)} alone"))
+        elif status.startswith("missed"):
+            result["failed"].append(dict(name=name, figure=False, text=f"{name}: {status}, {figure}"))
+        elif status.startswith("not measured"):
+            result["failed"].append(dict(name=name, figure=True, text=(
+                f"{name}: {status}, and signoff/pending does not list it")))
+        else:
+            result["failed"].append(dict(name=name, figure=False, text=f"{name}: unknown status {status!r}"))
+    return result
 
 
 # TEMPLATE CHECKS AGAINST THE RTL AND THE NETLIST
@@ -448,15 +526,7 @@ def performance_section(runs, commit):
 
 
 def pending_section(root):
-    path = os.path.join(root, "signoff", "pending")
-    lines = []
-    for number, line in enumerate(_read_text(path).splitlines(), start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        parts = line.split(None, 1)
-        if len(parts) != 2:
-            raise DatasheetError(f"{path}:{number}: an item needs its reason: {line}")
-        lines.append(f"- `{parts[0]}`: {parts[1].strip()}")
+    lines = [f"- `{key}`: {reason}" for key, reason in read_pending(root)]
     return "\n".join(lines) if lines else "Nothing is listed."
 
 
