@@ -171,6 +171,32 @@ make check            # the test command: pytest, then signoff run on each confi
 `bash .ci/run` is what CI runs: the installation, `make check`, then `make datasheet`, which
 writes doc/datasheet.md from that sign-off run.
 
+The targets that run one bench (`make loop`, `corners`, `model`, `model-params`, `budget`,
+`plots` and the others in the table below) finish their work while rows of that bench stand in
+`signoff/pending`. `signoff sim` exits 1 whenever a row of the bench has no figure, pending or
+not, so each target reads the bench's table instead (spec/table.md and spec/values.csv under
+build/signoff/CONFIG.sim.BENCH/) with tools/sim_pending.py. It prints the pending rows with
+their reasons, notes a stretch row without a figure and a row held at tt alone that misses at
+another corner, and stops the target on a row that was
+missed, a row without a figure that is not pending, a bench in which no row has a figure, a
+table it cannot read, and any exit of `signoff sim` other than 0 or 1. A bench that crashes or
+times out leaves every row without a figure, and its table cannot tell that from figures that
+were never printed, so a failed bench is caught through its built rows.
+
+The last run of `make start` on a fresh clone was on 375d917 (`git clone`, then `make start`
+with an empty HOME and FC_BENCH_JOBS=1, so that bench loop ran one simulation at a time, on a
+machine shared with other runs). It exited 0 after 12 min 59.6 s and 13.0 CPU-minutes of user and
+system time (774.1 and 5.0 s), wrote build/datasheet.md and ended with:
+
+```
+datasheet: wrote build/datasheet.md
+python3 tools/sim_pending.py build/signoff/frond_clock.sim.loop
+bench loop at tt, rows: 5 met, 1 pending, 0 failed
+pending: frac_lock_transistors (not measured): fractional mode not built yet: bench loop's 10-cycle fractional run on transistors
+```
+
+Without FC_BENCH_JOBS, bench loop runs two simulations at a time.
+
 The last clean-clone run of `.ci/run`, on 7404f60 held to two cores of this machine
 (`taskset -c 0,1`, so that `make signoff` runs as on a 2-core machine, and nothing else ran on
 those cores), passed. It took 1 h 32 min 12 s and 180.1 CPU-minutes of user and system time
@@ -241,4 +267,4 @@ a machine of two cores. The largest single run is bench loop's 40-cycle closed r
 | `make budget CORNER=tt` | the random-jitter estimate at one corner, and at tt the phase-noise plot under doc/img |
 | `make flow` | the control logic through the stock OpenROAD flow, then its timing at the slow and fast corners |
 | `make datasheet` | doc/datasheet.md from the last `signoff run` of both configurations (the fixed text is doc/datasheet.in.md) |
-| `make start` | the installation, the closed loop at tt and a datasheet of that run in build/datasheet.md |
+| `make start` | the installation, the closed loop at tt, a datasheet of that run in build/datasheet.md and the rows that stay pending |
