@@ -369,6 +369,13 @@ each output) and bench clamp's step run.
   step or truncation limit changed (DR-55). The closed runs rest where the pump cancels that
   error. Running bench loop's open and closed runs at reltol 1e-4 is the fix; it is not built,
   because it costs CI time the budget does not hold yet.
+- `make start` on a fresh clone of 79a4fa7 ran bench loop at tt for about 10 minutes and
+  stopped with exit 2 before writing build/datasheet.md (DR-56). `signoff sim` exits 1 when
+  any row of the bench has no figure, and row frac_lock_transistors is pending and not built;
+  every target built on `signoff sim` of a bench with a pending row stopped the same way. The
+  targets now read the bench's table with tools/sim_pending.py against signoff/pending and
+  fail only on a missed row, a row without a figure that is not pending, a bench with no
+  figure at all or an unreadable table. `make start` on a fresh clone of 375d917 exited 0.
 
 ## Logic and model
 
