@@ -3,7 +3,6 @@ import glob
 import math
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -181,10 +180,12 @@ def compile_top(folder, top, sources):
     output = os.path.join(folder, top + ".vvp")
     if os.path.exists(output):
         os.remove(output)
-    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", output] + sources,
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.exists(output):
-        raise fcmeas.MeasureError(f"iverilog failed on {top}:\n{result.stdout}{result.stderr}")
+    code, stdout, stderr, user, system = fcmeas.run_child(
+        ["iverilog", "-g2012", "-s", top, "-o", output] + sources)
+    with open(os.path.join(folder, f"{top}_compile.log"), "w") as handle:
+        handle.write(stdout + stderr + fcmeas.cpu_line(user, system) + "\n")
+    if code != 0 or not os.path.exists(output):
+        raise fcmeas.MeasureError(f"iverilog failed on {top}:\n{stdout}{stderr}")
     return output
 
 
@@ -201,19 +202,14 @@ def build(folder):
 
 
 def run_vvp(program, arguments, log_path):
-    try:
-        result = subprocess.run(["vvp", "-n", program] + arguments, capture_output=True,
-                                text=True, timeout=WALL_LIMIT, cwd=os.path.dirname(program))
-        output = result.stdout + result.stderr
-        failed = result.returncode != 0
-    except subprocess.TimeoutExpired as exc:
-        output = exc.stdout or ""
-        if isinstance(output, bytes):
-            output = output.decode(errors="replace")
+    code, stdout, stderr, user, system = fcmeas.run_child(
+        ["vvp", "-n", program] + arguments, cwd=os.path.dirname(program), timeout=WALL_LIMIT)
+    output = stdout + stderr
+    if code is None:
         output += f"\nvvp ran past {WALL_LIMIT} s\n"
-        failed = True
+    failed = code != 0
     with open(log_path, "w") as handle:
-        handle.write(output)
+        handle.write(output.rstrip("\n") + "\n" + fcmeas.cpu_line(user, system) + "\n")
     return output, failed
 
 

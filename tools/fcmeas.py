@@ -3,12 +3,74 @@
 import os
 import re
 import subprocess
+import tempfile
+import time
 
 import numpy as np
 
 
 class MeasureError(RuntimeError):
     pass
+
+
+# CHILD RUNS AND THEIR CPU TIME
+
+CPU_LINE = re.compile(r"child cpu: user (\d+\.\d{3}) s, system (\d+\.\d{3}) s")
+
+
+def run_child(command, cwd=None, env=None, timeout=None):
+    """Run command to its end and return (exit code, stdout, stderr, user s, system s) of that
+    child alone; the exit code is None when it ran past timeout (s) and was killed."""
+    # Benches run children from several threads at once, so the CPU time comes from wait4 on
+    # this child's own pid. RUSAGE_CHILDREN of the bench would hold its other children too.
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(command, cwd=cwd, env=env, stdout=out, stderr=err)
+        deadline = None if timeout is None else time.monotonic() + timeout
+        timed_out = False
+        pause = 0.002
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if deadline is not None and not timed_out and time.monotonic() > deadline:
+                process.kill()
+                timed_out = True
+            time.sleep(pause)
+            pause = min(2 * pause, 0.05)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        texts = []
+        for handle in (out, err):
+            handle.seek(0)
+            texts.append(handle.read().decode(errors="replace"))
+    code = None if timed_out else process.returncode
+    return code, texts[0], texts[1], usage.ru_utime, usage.ru_stime
+
+
+def cpu_line(user, system):
+    return f"child cpu: user {user:.3f} s, system {system:.3f} s"
+
+
+def read_cpu(text, where="log"):
+    """User plus system seconds of every run that a child's log records. A log that a bench
+    wrote more than once holds a CPU line after each run, and must end with one."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if not lines or not CPU_LINE.fullmatch(lines[-1]):
+        raise MeasureError(f"{where}: no CPU line at its end")
+    total = 0.0
+    for line in lines:
+        if line.startswith("child cpu"):
+            match = CPU_LINE.fullmatch(line)
+            if not match:
+                raise MeasureError(f"{where}: garbled CPU line {line!r}")
+            total += float(match.group(1)) + float(match.group(2))
+    return total
+
+
+def read_cpu_file(path):
+    if not os.path.exists(path):
+        raise MeasureError(f"missing log {path}")
+    with open(path, errors="replace") as handle:
+        return read_cpu(handle.read(), path)
 
 
 # NGSPICE RUNS
@@ -20,14 +82,14 @@ def run_ngspice(deck, folder, name, minutes=30):
     with open(path, "w") as handle:
         handle.write(deck)
     log_path = os.path.join(folder, name + ".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                                text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as exc:
-        raise MeasureError(f"{name}: ngspice ran past {minutes} min") from exc
-    log, exit_code = result.stdout + result.stderr, result.returncode
-    with open(log_path, "w") as handle:
-        handle.write(log)
+    exit_code, stdout, stderr, user, system = run_child(["ngspice", "-b", path], cwd=folder,
+                                                        timeout=minutes * 60)
+    log = stdout + stderr
+    # A deck run again under its name adds to its log, so that the log keeps both CPU lines
+    with open(log_path, "a") as handle:
+        handle.write(log.rstrip("\n") + "\n" + cpu_line(user, system) + "\n")
+    if exit_code is None:
+        raise MeasureError(f"{name}: ngspice ran past {minutes} min")
     if exit_code != 0:
         raise MeasureError(f"{name}: ngspice exit {exit_code}, see {log_path}")
     for line in log.splitlines():

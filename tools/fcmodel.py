@@ -156,14 +156,15 @@ def build(folder):
 def _run(image, arguments, minutes):
     if not os.path.exists(image):
         raise fcmeas.MeasureError(f"{image} not built")
-    try:
-        result = subprocess.run(["vvp", "-n", image] + arguments, capture_output=True,
-                                text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired as exc:
-        raise fcmeas.MeasureError(f"{image}: vvp ran past {minutes} min") from exc
-    output = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise fcmeas.MeasureError(f"{image}: vvp exit {result.returncode}:\n{output[-2000:]}")
+    code, stdout, stderr, user, system = fcmeas.run_child(["vvp", "-n", image] + arguments,
+                                                          timeout=minutes * 60)
+    output = stdout + stderr
+    with open(image + ".log", "a") as handle:
+        handle.write(output.rstrip("\n") + "\n" + fcmeas.cpu_line(user, system) + "\n")
+    if code is None:
+        raise fcmeas.MeasureError(f"{image}: vvp ran past {minutes} min")
+    if code != 0:
+        raise fcmeas.MeasureError(f"{image}: vvp exit {code}:\n{output[-2000:]}")
     for line in output.splitlines():
         low = line.lower()
         if "fatal" in low or "error" in low:
