@@ -16,6 +16,12 @@ RESET_CODE = 0b100000
 # its band and then heats up, so the lowest point lies under the pump's 0.5 V.
 VCTRL_POINTS = (0.4, 0.6375, 0.875, 1.0625, 1.25)
 MID_VCTRL = 0.875
+# A mismatch sample runs the two ends of the lock window alone. The zero of charge falls by 4 to
+# 13 ps from 0.4 to 1.25 V and mismatch shifts the whole curve, so the worst point is an end. All 20 samples
+# run at the five points at tt (4cadb76, signoff sim --samples 20) had it there: 10 at 0.4 V
+# and 10 at 1.25 V, at least 0.71 ps (samples 11 and 13) beyond the worst inner point, with
+# values from -18.39 to +23.55 ps.
+SAMPLE_POINTS = (VCTRL_POINTS[0], VCTRL_POINTS[-1])
 OFFSET_SPAN_PS = 60.0                        # ref minus fb, second point beside 0
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
@@ -311,12 +317,12 @@ def lock_offset(corner, vctrl, pool=None, code=RESET_CODE, delays=None, points=N
     return fcmeas.zero_crossing([point[0] for point in points], [point[1] for point in points])
 
 
-def placed_pair(corner, delays, code=RESET_CODE):
-    """Driver delays measured in the pair deck at mid vctrl, first placed with delays, and that
-    deck's two points."""
+def placed_pair(corner, delays, code=RESET_CODE, vctrl=MID_VCTRL):
+    """Driver delays measured in the pair deck at vctrl (mid vctrl by default), first placed
+    with delays, and that deck's two points."""
     for _ in range(2):
-        points = offset_pair(corner, MID_VCTRL, code, delays)
-        waveform = pair_waveform(corner, MID_VCTRL, code)
+        points = offset_pair(corner, vctrl, code, delays)
+        waveform = pair_waveform(corner, vctrl, code)
         first = pin_offsets(waveform, WAVE_COLUMNS, corner.vdd, 0.0, COUNT_START)
         if first.size != 1:
             raise fcmeas.MeasureError(f"{waveform}: {first.size} ref edges before the "
@@ -395,8 +401,30 @@ def matched_window(vctrl, mismatch):
     return vctrl[low], vctrl[high]
 
 
+def sample_offsets(corner):
+    """Zero-charge offsets (ps) of a mismatch sample at SAMPLE_POINTS, each pair deck placed
+    with the sample's own delay deck and run again if it lands too far from zero."""
+    delays = driver_delays(corner)
+
+    def at(point):
+        _, points = placed_pair(corner, delays, vctrl=point)
+        return lock_offset(corner, point, points=points)
+
+    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
+        return list(pool.map(at, SAMPLE_POINTS))
+
+
 def main():
     corner = fcbench.Corner()
+
+    # Mismatch samples are judged on spe_ps alone
+    if corner.seed:
+        offsets = sample_offsets(corner)
+        for point, offset in zip(SAMPLE_POINTS, offsets):
+            print(f"spe_{point:g}v_ps = {offset:.3f}".replace(".", "p", 1))
+        print(f"spe_ps = {fcmeas.worst(offsets):.3f}")
+        return
+
     delays, mid_points = placed_pair(corner, driver_delays(corner))
     with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
         offsets = list(pool.map(
@@ -407,10 +435,6 @@ def main():
         label = f"{point:g}".replace(".", "p")
         print(f"spe_{label}v_ps = {offset:.3f}")
     print(f"spe_ps = {fcmeas.worst(offsets):.3f}")
-
-    # Mismatch samples are judged on spe_ps alone.
-    if corner.seed:
-        return
 
     vctrl, i_up, i_down, mismatch = pump_currents(corner)
     at = lambda value, data: float(np.interp(value, vctrl, data))

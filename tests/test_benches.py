@@ -623,6 +623,42 @@ def test_placed_pair_that_never_lands_fails(monkeypatch, tmp_path):
     assert len(calls) == 2
 
 
+def window_end_pair(zeros, true, calls):
+    """Pair decks at the lock window's ends of a circuit whose delays are true, whose zero of
+    charge sits at zeros[vctrl] (ps)."""
+    def pair(corner, vctrl, code, delays):
+        calls.append(vctrl)
+        ref, fb = placed_edges(delays, true[vctrl])
+        pin_edge_file(pfdcp.pair_waveform(corner, vctrl, code), ref, fb, stop=12.1e-9)
+        landing = (ref[1] - fb[1]) * 1e12
+        charge = kinked_charge(zeros[vctrl] - landing)
+        side = 60.0 if charge(0.0) > 0 else -60.0
+        return [(landing, charge(0.0)), (landing + side, charge(side))]
+    return pair
+
+
+@pytest.mark.parametrize("low, high", [(6.0, -3.0), (-2.0, 7.5)])
+def test_sample_runs_the_window_ends_and_keeps_both(monkeypatch, tmp_path, low, high):
+    calls = []
+    true = {0.4: GUESS, 1.25: GUESS}
+    monkeypatch.setattr(pfdcp, "driver_delays", lambda corner, code=pfdcp.RESET_CODE: GUESS)
+    monkeypatch.setattr(pfdcp, "offset_pair", window_end_pair({0.4: low, 1.25: high}, true, calls))
+    offsets = pfdcp.sample_offsets(FolderCorner(tmp_path))
+    assert sorted(calls) == [0.4, 1.25]
+    assert offsets == pytest.approx([low, high], abs=1e-6)
+
+
+def test_sample_end_that_lands_far_runs_again(monkeypatch, tmp_path):
+    calls = []
+    late = pfdcp.Delays(GUESS.ref, GUESS.fb + 5e-12, GUESS.fb_first + 5e-12)
+    true = {0.4: GUESS, 1.25: late}
+    monkeypatch.setattr(pfdcp, "driver_delays", lambda corner, code=pfdcp.RESET_CODE: GUESS)
+    monkeypatch.setattr(pfdcp, "offset_pair", window_end_pair({0.4: 4.0, 1.25: -6.0}, true, calls))
+    offsets = pfdcp.sample_offsets(FolderCorner(tmp_path))
+    assert sorted(calls) == [0.4, 1.25, 1.25]
+    assert offsets == pytest.approx([4.0, -6.0], abs=1e-6)
+
+
 def two_cycle_wave(first_rise, second_rise, fall, vdd=1.8):
     time = np.arange(0.0, 24e-9, 1e-12)
     wave = {"time": time}
