@@ -16,11 +16,14 @@ RESET_CODE = 0b100000
 # its band and then heats up, so the lowest point lies under the pump's 0.5 V.
 VCTRL_POINTS = (0.4, 0.6375, 0.875, 1.0625, 1.25)
 MID_VCTRL = 0.875
-# A mismatch sample runs the two ends of the lock window alone. The zero of charge falls by 4 to
-# 13 ps from 0.4 to 1.25 V and mismatch shifts the whole curve, so the worst point is an end. All 20 samples
-# run at the five points at tt (4cadb76, signoff sim --samples 20) had it there: 10 at 0.4 V
-# and 10 at 1.25 V, at least 0.71 ps (samples 11 and 13) beyond the worst inner point, with
-# values from -18.39 to +23.55 ps.
+# A mismatch sample runs the two ends of the lock window alone, each pair deck placed from the
+# sample's own delay deck. The zero of charge falls by 4 to 13 ps from 0.4 to 1.25 V and
+# mismatch shifts the whole curve, so the worst point is an end. The 20 samples at tt run at all
+# five points (4cadb76, signoff sim --samples 20) had it there, 10 at each end and at least
+# 0.71 ps beyond the worst inner point (samples 11 and 13), from -18.39 to +23.55 ps. Run at the
+# ends alone (d8ef36e), the pairs landed 0.23 to 0.57 ps from zero against under 0.21 ps when
+# placed from the mid pair, an end moved by up to 0.43 ps, a sample's worst by up to 0.21 ps,
+# and the row's worst went from 23.55 to 23.53 ps (sample 14), in 618 CPU-s against 1940.
 SAMPLE_POINTS = (VCTRL_POINTS[0], VCTRL_POINTS[-1])
 OFFSET_SPAN_PS = 60.0                        # ref minus fb, second point beside 0
 PERIOD = 8e-9
