@@ -15,6 +15,16 @@ import fcmeas  # noqa: E402
 
 BANDS = range(16)
 VCTRL_POINTS = (0.3, 0.4, 0.5, 0.625, 0.75, 0.875, 1.0, 1.125, 1.25)
+# A band away from 4.0 GHz gives only the reach, the overlap and its step at vmid, which need the
+# control range's ends and the points either side of vmid (0.73 to 0.82 V over the corners).
+# Bands 0 and 15 always run every point: band 0's staircase is the fixed deck that compares
+# hosts, and band 15 at 0.3 V draws the most power with the least swing. Against every band at
+# every point (4cadb76) at tt, ss and ff, the coarse staircases read within 0.10 MHz of the full
+# ones, overlap_pct moved by 0.1 and 0.2 points (128.5 to 128.4 at tt, 149.1 to 148.9 at ff),
+# steep_margin_mhz by 0.01 MHz at tt, the other rows not at all, and the bench's CPU time fell
+# from 796 to 634 s over the three corners.
+COARSE_POINTS = (0.5, 0.625, 0.75, 0.875, 1.25)
+FULL_BANDS = (0, 15)
 CONTROL_RANGE = (0.5, 1.25)   # V, the pump's matched window
 TRIM_CODE = 32
 TMAX = 5e-12
@@ -353,12 +363,12 @@ def outbuf_figures(wave, vdd):
 
 # STAIRCASE SWEEPS
 
-def staircase(corner, band, vctrl_points, temp=None):
+def staircase(corner, band, vctrl_points, temp=None, tag=""):
     """One transient with vctrl stepped through the points; {vctrl: (freq, power, swing, drift)}."""
     temp = corner.temp if temp is None else temp
     if len(vctrl_points) < 2 or np.any(np.diff(vctrl_points) <= 0):
         raise fcmeas.MeasureError("staircase: vctrl points must rise, two or more")
-    name = f"vco_b{band:02d}_stairs"
+    name = f"vco_b{band:02d}_stairs{tag}"
     if temp != corner.temp:
         name += f"_t{round(temp):+04d}"
     wave = run_at(corner, staircase_deck(corner, band, vctrl_points, name, temp), name, temp)
@@ -368,10 +378,38 @@ def staircase(corner, band, vctrl_points, temp=None):
     return results
 
 
-def sweep(corner, bands, vctrl_points, jobs=JOBS):
+def sweep(corner, bands, vctrl_points, jobs=JOBS, tag=""):
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        runs = pool.map(lambda band: staircase(corner, band, tuple(vctrl_points)), bands)
+        runs = pool.map(lambda band: staircase(corner, band, tuple(vctrl_points), tag=tag), bands)
         return dict(zip(bands, runs))
+
+
+def band_sweep(corner, vmid, jobs=JOBS):
+    """Staircases of every band, {band: {vctrl: record}}: every point for band 0 and for each
+    band within a step of 4.0 GHz, COARSE_POINTS for the rest."""
+    coarse = [band for band in BANDS if band not in FULL_BANDS]
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        runs = {band: pool.submit(staircase, corner, band, VCTRL_POINTS) for band in FULL_BANDS}
+        runs.update({band: pool.submit(staircase, corner, band, COARSE_POINTS, tag="_coarse")
+                     for band in coarse})
+        results = {band: run.result() for band, run in runs.items()}
+
+        # The steep bands follow from the table, and their full staircases may move it a little
+        full = set(FULL_BANDS)
+        for _ in range(3):
+            wanted = [band for band in steep_bands(records_table(results), vmid) if band not in full]
+            if not wanted:
+                return dict(sorted(results.items()))
+            results.update(zip(wanted, pool.map(
+                lambda band: staircase(corner, band, VCTRL_POINTS), wanted)))
+            full.update(wanted)
+    raise fcmeas.MeasureError("the steep bands did not settle in three sweeps")
+
+
+def records_table(results):
+    """{band: {vctrl: frequency}} from staircase records."""
+    return {band: {vctrl: record[0] for vctrl, record in points.items()}
+            for band, points in results.items()}
 
 
 def tuning_table(corner, bands=BANDS, vctrl_points=VCTRL_POINTS, jobs=JOBS):
@@ -661,10 +699,12 @@ def plot(table, corner, vmid, path):
 
 
 def write_tables(corner, table):
+    # A band run at COARSE_POINTS alone leaves the other points empty
     with open(os.path.join(corner.folder, "vco_table.csv"), "w") as handle:
         handle.write("band," + ",".join(f"f_{v:g}V_hz" for v in VCTRL_POINTS) + "\n")
         for band in BANDS:
-            handle.write(f"{band}," + ",".join(f"{table[band][v]:.6e}" for v in VCTRL_POINTS) + "\n")
+            cells = [f"{table[band][v]:.6e}" if v in table[band] else "" for v in VCTRL_POINTS]
+            handle.write(f"{band}," + ",".join(cells) + "\n")
     with open(os.path.join(corner.folder, "vco_kvco.csv"), "w") as handle:
         handle.write("band,vctrl_v,freq_hz,kvco_mhz_v\n")
         for band in BANDS:
@@ -678,9 +718,9 @@ def main():
     corner = fcbench.Corner()
     vmid = clamp_vmid(corner)
     icp, resistance = loop_parts(corner)
-    results = sweep(corner, list(BANDS), VCTRL_POINTS)
+    results = band_sweep(corner, vmid)
 
-    table = {band: {v: results[band][v][0] for v in VCTRL_POINTS} for band in BANDS}
+    table = records_table(results)
     shares, steps = overlaps(table, vmid)
     in_range = [f for band in BANDS for v, f in table[band].items()
                 if CONTROL_RANGE[0] <= v <= CONTROL_RANGE[1]]
@@ -689,6 +729,8 @@ def main():
 
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         drift_band, holds, drift_vmid, picked = temperature_drift(corner, table, vmid, pool)
+        if len(table[drift_band]) < len(VCTRL_POINTS):
+            raise fcmeas.MeasureError(f"band {drift_band} was picked but has no full staircase")
         outbuf_job = pool.submit(outbuf_run, corner, drift_band, holds[corner.temp][0])
         steep = steep_bands(table, vmid)
         ends = {}

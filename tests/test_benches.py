@@ -32,6 +32,29 @@ def tuning_table(step, span):
     return table
 
 
+def linear_staircase(calls, centre_band=7.5, step=40e6):
+    """Staircase records of bands step apart that cross 4.0 GHz between centre_band's
+    neighbours at 0.78 V, rising 150 MHz/V."""
+    def run(corner, band, points, temp=None, tag=""):
+        calls.append((band, tuple(points)))
+        return {v: (4.0e9 + (centre_band - band) * step + 150e6 * (v - 0.78), 8e-3, 3.0, 0.0)
+                for v in points}
+    return run
+
+
+@pytest.mark.parametrize("centre, steep", [(7.5, {7, 8}), (14.4, {14, 15}), (0.6, {0, 1})])
+def test_band_sweep_runs_every_point_where_it_is_needed(monkeypatch, centre, steep):
+    calls = []
+    monkeypatch.setattr(vco, "staircase", linear_staircase(calls, centre))
+    results = vco.band_sweep(None, 0.78, jobs=2)
+    full = {band for band, points in results.items() if tuple(points) == vco.VCTRL_POINTS}
+    assert full == steep | set(vco.FULL_BANDS)
+    assert sorted(results) == list(vco.BANDS)
+    for band in set(vco.BANDS) - full:
+        assert tuple(results[band]) == vco.COARSE_POINTS
+    assert sorted(band for band, points in calls if points == vco.VCTRL_POINTS) == sorted(full)
+
+
 def test_overlap_of_bands_twice_a_step_wide():
     shares, steps = vco.overlaps(tuning_table(45e6, 90e6), 0.875)
     assert np.allclose(shares, 100.0)
