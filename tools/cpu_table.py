@@ -148,8 +148,8 @@ def table(root):
     lines.append(f"spec runs: {spec_total / 60:.2f} CPU-min; planted faults: "
                  f"{fault_total / 60:.2f} CPU-min; total: {(spec_total + fault_total) / 60:.2f} "
                  "CPU-min")
-    lines.append("Left out: signoff's own tools (netlisting, extraction, LVS), the iverilog "
-                 "compiles of the model's images, the flow's make queries, and python.")
+    lines.append("Left out: signoff's own tools (extraction, LVS, the planted faults' builds), "
+                 "the iverilog compiles of the model's images, and the benches' own python.")
     return "\n".join(lines)
 
 

@@ -221,6 +221,34 @@ noise. What drops is memory: bench loop at tt peaked at 394 MB against 1443 MB, 
 sweep at 100 MB against 324 MB. Over the runs in CI we expect about 3 CPU-minutes less, an
 estimate that no run of `.ci/run` has measured yet.
 
+Every child process of a bench (ngspice, and vvp and iverilog in benches model, loop and logic)
+ends its log in the run folder with its own user and system CPU time, which the bench takes
+from wait4 on that child's pid, since a bench runs several at once from threads. After a
+sign-off run, `python3 tools/cpu_table.py` prints the CPU-minutes of every bench at each
+corner and sample, of each planted fault's reruns (signoff keeps them under
+build/signoff/frond_clock/faults/NAME/run), and the CPU seconds of bench vco's band-0
+staircase at tt, a fixed deck that lets runs on hosts of different speed be compared. A log
+without its CPU line stops the table. The flow bench runs its tools one at a time and prints
+their time as its own figure cpu_s, which the table reads. Signoff's own tools, the model's
+iverilog compiles and the benches' python are not counted.
+
+Two cuts since the run on 7404f60, each checked against the figures it must not move:
+- A mismatch sample of bench pfdcp runs the lock window's two ends (0.4 and 1.25 V) alone, each
+  pair deck placed from the sample's own delay deck. The 20 samples at tt run at all five points
+  (4cadb76) had their worst point at an end, 10 at each, at least 0.71 ps beyond the worst inner
+  point. At the ends alone (d8ef36e) a sample's worst moved by at most 0.21 ps, the row's worst
+  went from 23.55 to 23.53 ps, and the 20 samples took 618 CPU-s against 1940 s.
+- Bench vco steps the bands away from 4.0 GHz through 0.5, 0.625, 0.75, 0.875 and 1.25 V alone.
+  Bands 0 and 15 and those within a step of the target still run all nine points. At tt, ss and
+  ff (4eedf7f against 4cadb76), overlap_pct moved by at most 0.2 points, steep_margin_mhz by
+  0.01 MHz, the other rows not at all, and the bench took 634 CPU-s over the three corners
+  against 796 s. The tuning plot now draws those bands from five points.
+
+Measured against the CI run's shares of deck time (23 % for pfdcp's samples, 15 % for vco),
+the two cuts should save about 30 CPU-minutes, an estimate that no run of `.ci/run` has
+measured yet. Bench taucal's samples keep both skews: over 20 samples at tt the worst code came
+from the late run in 8, the early run in 8, and both agreed in 4.
+
 `make signoff` keeps as many simulations going as the machine has cores, at most four
 (`signoff run -j`), and each bench runs one simulation at a time (FC_BENCH_JOBS=1), or two on
 a machine of two cores. The largest single run is bench loop's 40-cycle closed run.
