@@ -183,7 +183,7 @@ def compile_top(folder, top, sources):
     code, stdout, stderr, user, system = fcmeas.run_child(
         ["iverilog", "-g2012", "-s", top, "-o", output] + sources)
     with open(os.path.join(folder, f"{top}_compile.log"), "w") as handle:
-        handle.write(stdout + stderr + fcmeas.cpu_line(user, system) + "\n")
+        handle.write(fcmeas.with_cpu(stdout + stderr, user, system))
     if code != 0 or not os.path.exists(output):
         raise fcmeas.MeasureError(f"iverilog failed on {top}:\n{stdout}{stderr}")
     return output
@@ -209,7 +209,7 @@ def run_vvp(program, arguments, log_path):
         output += f"\nvvp ran past {WALL_LIMIT} s\n"
     failed = code != 0
     with open(log_path, "w") as handle:
-        handle.write(output.rstrip("\n") + "\n" + fcmeas.cpu_line(user, system) + "\n")
+        handle.write(fcmeas.with_cpu(output, user, system))
     return output, failed
 
 

@@ -55,6 +55,13 @@ def test_cpu_line_reads_back():
     assert fcmeas.read_cpu(text) == pytest.approx(12.75)
 
 
+def test_output_without_a_last_newline_keeps_its_cpu_line_apart():
+    text = fcmeas.with_cpu("compiled, no newline", 1.5, 0.25)
+    assert text.splitlines()[0] == "compiled, no newline"
+    assert fcmeas.read_cpu(text) == pytest.approx(1.75)
+    assert fcmeas.read_cpu(fcmeas.with_cpu("", 2.0, 0.0)) == pytest.approx(2.0)
+
+
 def test_log_of_two_runs_adds_both():
     text = "first\n" + fcmeas.cpu_line(3.0, 1.0) + "\nsecond\n" + fcmeas.cpu_line(5.0, 0.0)
     assert fcmeas.read_cpu(text) == pytest.approx(9.0)

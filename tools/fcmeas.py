@@ -50,6 +50,11 @@ def cpu_line(user, system):
     return f"child cpu: user {user:.3f} s, system {system:.3f} s"
 
 
+def with_cpu(text, user, system):
+    """A child's output as its log holds it, ending with its CPU line."""
+    return text.rstrip("\n") + "\n" + cpu_line(user, system) + "\n"
+
+
 def read_cpu(text, where="log"):
     """User plus system seconds of every run that a child's log records. A log that a bench
     wrote more than once holds a CPU line after each run, and must end with one."""
@@ -87,7 +92,7 @@ def run_ngspice(deck, folder, name, minutes=30):
     log = stdout + stderr
     # A deck run again under its name adds to its log, so that the log keeps both CPU lines
     with open(log_path, "a") as handle:
-        handle.write(log.rstrip("\n") + "\n" + cpu_line(user, system) + "\n")
+        handle.write(with_cpu(log, user, system))
     if exit_code is None:
         raise MeasureError(f"{name}: ngspice ran past {minutes} min")
     if exit_code != 0:

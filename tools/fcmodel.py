@@ -160,7 +160,7 @@ def _run(image, arguments, minutes):
                                                           timeout=minutes * 60)
     output = stdout + stderr
     with open(image + ".log", "a") as handle:
-        handle.write(output.rstrip("\n") + "\n" + fcmeas.cpu_line(user, system) + "\n")
+        handle.write(fcmeas.with_cpu(output, user, system))
     if code is None:
         raise fcmeas.MeasureError(f"{image}: vvp ran past {minutes} min")
     if code != 0:
