@@ -16,7 +16,7 @@ import fcmeas  # noqa: E402
 BANDS = range(16)
 VCTRL_POINTS = (0.3, 0.4, 0.5, 0.625, 0.75, 0.875, 1.0, 1.125, 1.25)
 # A band away from 4.0 GHz gives only the reach, the overlap and its step at vmid, which need the
-# control range's ends and the points either side of vmid (0.73 to 0.82 V over the corners).
+# control range's ends and the points either side of vmid (0.72 to 0.84 V over the corners).
 # Bands 0 and 15 always run every point: band 0's staircase is the fixed deck that compares
 # hosts, and band 15 at 0.3 V draws the most power with the least swing. Against every band at
 # every point (4cadb76) at tt, ss and ff, the coarse staircases read within 0.10 MHz of the full
@@ -378,15 +378,15 @@ def staircase(corner, band, vctrl_points, temp=None, tag=""):
     return results
 
 
-def sweep(corner, bands, vctrl_points, jobs=JOBS, tag=""):
+def sweep(corner, bands, vctrl_points, jobs=JOBS):
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        runs = pool.map(lambda band: staircase(corner, band, tuple(vctrl_points), tag=tag), bands)
+        runs = pool.map(lambda band: staircase(corner, band, tuple(vctrl_points)), bands)
         return dict(zip(bands, runs))
 
 
 def band_sweep(corner, vmid, jobs=JOBS):
-    """Staircases of every band, {band: {vctrl: record}}: every point for band 0 and for each
-    band within a step of 4.0 GHz, COARSE_POINTS for the rest."""
+    """Staircases of every band, {band: {vctrl: record}}: every point for FULL_BANDS and for
+    each band within a step of 4.0 GHz, COARSE_POINTS for the rest."""
     coarse = [band for band in BANDS if band not in FULL_BANDS]
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         runs = {band: pool.submit(staircase, corner, band, VCTRL_POINTS) for band in FULL_BANDS}
