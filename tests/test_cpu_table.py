@@ -99,6 +99,7 @@ def test_table_of_known_logs():
     assert seconds[("pfdcp", "tt_sample_2")] == (1, pytest.approx(16.0))
     assert seconds[("model", "tt")] == (2, pytest.approx(63.0))
     assert seconds[("flow", "tt")] == (1, pytest.approx(300.0))
+    assert seconds[("logic", "tt")] == (1, pytest.approx(2.0))
     assert [row[2] for row in rows if row[1] == "pfdcp"] == ["tt_sample_2", "tt_sample_10"]
     assert faults == [("frond_clock", "fault_circuit", "taucal", "ff", 1, pytest.approx(12.0))]
     assert walls[("frond_clock", "fault_circuit")] == pytest.approx(41.5)
@@ -106,7 +107,7 @@ def test_table_of_known_logs():
 
     text = cpu_table.table(CASES)
     assert "band 0 staircase at tt): 21.0 CPU-s" in text
-    assert "total: 8.20 CPU-min" in text
+    assert "total: 8.23 CPU-min" in text
     assert "no bench run folder kept" in text
 
 

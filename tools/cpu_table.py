@@ -10,7 +10,7 @@ import fcmeas  # noqa: E402
 
 # Logs in a run folder that no child of ours wrote: signoff's own record of the bench, and the
 # model's phase logs, which are data.
-NOT_CHILD = re.compile(r"^command\.log$|_phase\.log$")
+NOT_CHILD = re.compile(r"^(command|cold_phase|step_phase)\.log$")
 REFERENCE = ("vco", "tt", "vco_b00_stairs.log")
 FLOW_CPU = re.compile(r"^cpu_s = ([0-9.]+)$", re.M)
 
