@@ -221,16 +221,16 @@ noise. What drops is memory: bench loop at tt peaked at 394 MB against 1443 MB, 
 sweep at 100 MB against 324 MB. Over the runs in CI we expect about 3 CPU-minutes less, an
 estimate that no run of `.ci/run` has measured yet.
 
-Every child process of a bench (ngspice, and vvp and iverilog in benches model, loop and logic)
-ends its log in the run folder with its own user and system CPU time, which the bench takes
-from wait4 on that child's pid, since a bench runs several at once from threads. After a
-sign-off run, `python3 tools/cpu_table.py` prints the CPU-minutes of every bench at each
+Every child process of a bench (ngspice, vvp in benches model, loop and logic, and iverilog in
+bench logic) ends its log in the run folder with its own user and system CPU time, which the
+bench takes from wait4 on that child's pid, since a bench runs several at once from threads.
+After a sign-off run, `python3 tools/cpu_table.py` prints the CPU-minutes of every bench at each
 corner and sample, of each planted fault's reruns (signoff keeps them under
-build/signoff/frond_clock/faults/NAME/run), and the CPU seconds of bench vco's band-0
-staircase at tt, a fixed deck that lets runs on hosts of different speed be compared. A log
-without its CPU line stops the table. The flow bench runs its tools one at a time and prints
-their time as its own figure cpu_s, which the table reads. Signoff's own tools, the model's
-iverilog compiles and the benches' python are not counted.
+build/signoff/frond_clock/faults/NAME/run), and the CPU seconds of bench vco's band-0 staircase
+at tt, a fixed deck that lets runs on hosts of different speed be compared. A log without its
+CPU line stops the table. The flow bench runs its tools one at a time and prints their time as
+its own figure cpu_s, which the table reads. Signoff's own tools, the model's iverilog compiles
+and the benches' python are not counted.
 
 Two cuts since the run on 7404f60, each checked against the figures it must not move:
 - A mismatch sample of bench pfdcp runs the lock window's two ends (0.4 and 1.25 V) alone, each
