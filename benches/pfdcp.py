@@ -16,6 +16,15 @@ RESET_CODE = 0b100000
 # its band and then heats up, so the lowest point lies under the pump's 0.5 V.
 VCTRL_POINTS = (0.4, 0.6375, 0.875, 1.0625, 1.25)
 MID_VCTRL = 0.875
+# A mismatch sample runs the two ends of the lock window alone, each pair deck placed from the
+# sample's own delay deck. The zero of charge falls by 4 to 13 ps from 0.4 to 1.25 V and
+# mismatch shifts the whole curve, so the worst point is an end. The 20 samples at tt run at all
+# five points (4cadb76, signoff sim --samples 20) had it there, 10 at each end and at least
+# 0.71 ps beyond the worst inner point (samples 11 and 13), from -18.39 to +23.55 ps. Run at the
+# ends alone (d8ef36e), the pairs landed 0.23 to 0.57 ps from zero against under 0.21 ps when
+# placed from the mid pair, an end moved by up to 0.43 ps, a sample's worst by up to 0.21 ps,
+# and the row's worst went from 23.55 to 23.53 ps (sample 14), in 618 CPU-s against 1940.
+SAMPLE_POINTS = (VCTRL_POINTS[0], VCTRL_POINTS[-1])
 OFFSET_SPAN_PS = 60.0                        # ref minus fb, second point beside 0
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
@@ -311,12 +320,12 @@ def lock_offset(corner, vctrl, pool=None, code=RESET_CODE, delays=None, points=N
     return fcmeas.zero_crossing([point[0] for point in points], [point[1] for point in points])
 
 
-def placed_pair(corner, delays, code=RESET_CODE):
-    """Driver delays measured in the pair deck at mid vctrl, first placed with delays, and that
-    deck's two points."""
+def placed_pair(corner, delays, code=RESET_CODE, vctrl=MID_VCTRL):
+    """Driver delays measured in the pair deck at vctrl (mid vctrl by default), first placed
+    with delays, and that deck's two points."""
     for _ in range(2):
-        points = offset_pair(corner, MID_VCTRL, code, delays)
-        waveform = pair_waveform(corner, MID_VCTRL, code)
+        points = offset_pair(corner, vctrl, code, delays)
+        waveform = pair_waveform(corner, vctrl, code)
         first = pin_offsets(waveform, WAVE_COLUMNS, corner.vdd, 0.0, COUNT_START)
         if first.size != 1:
             raise fcmeas.MeasureError(f"{waveform}: {first.size} ref edges before the "
@@ -395,8 +404,30 @@ def matched_window(vctrl, mismatch):
     return vctrl[low], vctrl[high]
 
 
+def sample_offsets(corner):
+    """Zero-charge offsets (ps) of a mismatch sample at SAMPLE_POINTS, each pair deck placed
+    with the sample's own delay deck and run again if it lands too far from zero."""
+    delays = driver_delays(corner)
+
+    def at(point):
+        _, points = placed_pair(corner, delays, vctrl=point)
+        return lock_offset(corner, point, points=points)
+
+    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
+        return list(pool.map(at, SAMPLE_POINTS))
+
+
 def main():
     corner = fcbench.Corner()
+
+    # Mismatch samples are judged on spe_ps alone
+    if corner.seed:
+        offsets = sample_offsets(corner)
+        for point, offset in zip(SAMPLE_POINTS, offsets):
+            print(f"spe_{point:g}v_ps = {offset:.3f}".replace(".", "p", 1))
+        print(f"spe_ps = {fcmeas.worst(offsets):.3f}")
+        return
+
     delays, mid_points = placed_pair(corner, driver_delays(corner))
     with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
         offsets = list(pool.map(
@@ -407,10 +438,6 @@ def main():
         label = f"{point:g}".replace(".", "p")
         print(f"spe_{label}v_ps = {offset:.3f}")
     print(f"spe_ps = {fcmeas.worst(offsets):.3f}")
-
-    # Mismatch samples are judged on spe_ps alone.
-    if corner.seed:
-        return
 
     vctrl, i_up, i_down, mismatch = pump_currents(corner)
     at = lambda value, data: float(np.interp(value, vctrl, data))

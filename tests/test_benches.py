@@ -32,6 +32,29 @@ def tuning_table(step, span):
     return table
 
 
+def linear_staircase(calls, centre_band=7.5, step=40e6):
+    """Staircase records of bands step apart that cross 4.0 GHz between centre_band's
+    neighbours at 0.78 V, rising 150 MHz/V."""
+    def run(corner, band, points, temp=None, tag=""):
+        calls.append((band, tuple(points)))
+        return {v: (4.0e9 + (centre_band - band) * step + 150e6 * (v - 0.78), 8e-3, 3.0, 0.0)
+                for v in points}
+    return run
+
+
+@pytest.mark.parametrize("centre, steep", [(7.5, {7, 8}), (14.4, {14, 15}), (0.6, {0, 1})])
+def test_band_sweep_runs_every_point_where_it_is_needed(monkeypatch, centre, steep):
+    calls = []
+    monkeypatch.setattr(vco, "staircase", linear_staircase(calls, centre))
+    results = vco.band_sweep(None, 0.78, jobs=2)
+    full = {band for band, points in results.items() if tuple(points) == vco.VCTRL_POINTS}
+    assert full == steep | set(vco.FULL_BANDS)
+    assert sorted(results) == list(vco.BANDS)
+    for band in set(vco.BANDS) - full:
+        assert tuple(results[band]) == vco.COARSE_POINTS
+    assert sorted(band for band, points in calls if points == vco.VCTRL_POINTS) == sorted(full)
+
+
 def test_overlap_of_bands_twice_a_step_wide():
     shares, steps = vco.overlaps(tuning_table(45e6, 90e6), 0.875)
     assert np.allclose(shares, 100.0)
@@ -621,6 +644,42 @@ def test_placed_pair_that_never_lands_fails(monkeypatch, tmp_path):
     with pytest.raises(fcmeas.MeasureError):
         pfdcp.placed_pair(FolderCorner(tmp_path), GUESS)
     assert len(calls) == 2
+
+
+def window_end_pair(zeros, true, calls):
+    """Pair decks at the lock window's ends of a circuit whose delays are true, whose zero of
+    charge sits at zeros[vctrl] (ps)."""
+    def pair(corner, vctrl, code, delays):
+        calls.append(vctrl)
+        ref, fb = placed_edges(delays, true[vctrl])
+        pin_edge_file(pfdcp.pair_waveform(corner, vctrl, code), ref, fb, stop=12.1e-9)
+        landing = (ref[1] - fb[1]) * 1e12
+        charge = kinked_charge(zeros[vctrl] - landing)
+        side = 60.0 if charge(0.0) > 0 else -60.0
+        return [(landing, charge(0.0)), (landing + side, charge(side))]
+    return pair
+
+
+@pytest.mark.parametrize("low, high", [(6.0, -3.0), (-2.0, 7.5)])
+def test_sample_runs_the_window_ends_and_keeps_both(monkeypatch, tmp_path, low, high):
+    calls = []
+    true = {0.4: GUESS, 1.25: GUESS}
+    monkeypatch.setattr(pfdcp, "driver_delays", lambda corner, code=pfdcp.RESET_CODE: GUESS)
+    monkeypatch.setattr(pfdcp, "offset_pair", window_end_pair({0.4: low, 1.25: high}, true, calls))
+    offsets = pfdcp.sample_offsets(FolderCorner(tmp_path))
+    assert sorted(calls) == [0.4, 1.25]
+    assert offsets == pytest.approx([low, high], abs=1e-6)
+
+
+def test_sample_end_that_lands_far_runs_again(monkeypatch, tmp_path):
+    calls = []
+    late = pfdcp.Delays(GUESS.ref, GUESS.fb + 5e-12, GUESS.fb_first + 5e-12)
+    true = {0.4: GUESS, 1.25: late}
+    monkeypatch.setattr(pfdcp, "driver_delays", lambda corner, code=pfdcp.RESET_CODE: GUESS)
+    monkeypatch.setattr(pfdcp, "offset_pair", window_end_pair({0.4: 4.0, 1.25: -6.0}, true, calls))
+    offsets = pfdcp.sample_offsets(FolderCorner(tmp_path))
+    assert sorted(calls) == [0.4, 1.25, 1.25]
+    assert offsets == pytest.approx([4.0, -6.0], abs=1e-6)
 
 
 def two_cycle_wave(first_rise, second_rise, fall, vdd=1.8):
