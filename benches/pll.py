@@ -63,7 +63,11 @@ SPUR_OPTIONS = "method=trap trtol=3 reltol=1e-4"
 
 # WHOLE PLL
 TOP = "ip/fc_pll.spice"
+# Step and tolerances of the open and closed runs, from the convergence runs in
+# doc/architecture.md. The default charge tolerance (1e-14 C) lets each step err by more than
+# the pump's charge a cycle near lock.
 TMAX = 5e-12
+LOOP_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
 WARM_UP = 48e-9
 SPAN = 16e-9
 CYCLES = 40
@@ -77,6 +81,7 @@ SECOND_RUN_HZ = 3e6                        # first-run error above which a secon
 MODEL_REF_FIRST = 20e-9
 MODEL_CYCLES = 400                         # long enough for the model's own settled value
 SETTLED_SPREAD = 0.05e-12                  # over the model's last 20 cycles
+DRAIN_POINTS = 32                          # tank phases of the static drain deck
 
 # PUMP CHARGE TABLE
 # Nominal ref less fb. The step starts 50 ps out and undershoots by a fraction of that, and the
@@ -721,7 +726,7 @@ vdd vdd 0 {vdd}
 rref_src ref_src ref 100
 {pfd_en}
 rpfd_en_src pfd_en_src pfd_en 1k
-{fcbench.level("lock", False, vdd)}
+{fcbench.level("lock", True, vdd)}
 {fcbench.level("pd", False, vdd)}
 {fcbench.level("clamp", False, vdd)}
 {fcbench.level("div_rst", False, vdd)}
@@ -743,18 +748,18 @@ cload_tap tap250 0 5f
 cload_cmp cmp 0 5f
 
 .ic v(xpll.vctrl)={vctrl:.6f} v(xpll.tankp)={vdd / 2 + 0.2:.4f} v(xpll.tankn)={vdd / 2 - 0.2:.4f}
-.options method=trap
+.options {LOOP_OPTIONS}
 .control
 set num_threads=1
-save v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.up) v(xpll.dn) v(xpll.xlpf.nz)
+save v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.up) v(xpll.dn) v(xpll.xlpf.nz) v(xpll.xpfd.hold)
 tran {TMAX:g} {stop:.6e} 0 {TMAX:g}
-wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.up) v(xpll.dn) v(xpll.xlpf.nz)
+wrdata waves.txt v(ref) v(fb) v(xpll.vctrl) v(xpll.tankp) v(xpll.tankn) i(vdd) v(xpll.up) v(xpll.dn) v(xpll.xlpf.nz) v(xpll.xpfd.hold)
 .endc
 .end
 """
 
 
-WAVES = ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd", "up", "dn", "vzero"]
+WAVES = ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd", "up", "dn", "vzero", "hold"]
 
 
 def run_pll(corner, name, band, code, vctrl, stop, **kwargs):
@@ -782,7 +787,7 @@ def open_loop(corner, band, code, vctrl, name, filter_parts):
         raise fcmeas.MeasureError(f"{name}: no feedback edge after the warm-up")
     print(f"# {name}: vctrl {vctrl:.5f} V, {freq / 1e9:.6f} GHz, drain {drain * 1e9:.1f} nA",
           file=sys.stderr)
-    return {"vctrl": vctrl, "freq": freq, "fb": fb[0], "drain": drain}
+    return {"vctrl": vctrl, "freq": freq, "fb": fb[0], "drain": drain, "waves": waves}
 
 
 def oscillator_drain(waves, filter_parts):
@@ -792,6 +797,58 @@ def oscillator_drain(waves, filter_parts):
     held = fcloop.filter_charge(waves["time"], waves["vctrl"], waves["vzero"], filter_parts["cz"],
                                 filter_parts["c2"], centres, CHARGE_WINDOW)
     return fcloop.drain_current(centres, held)
+
+
+def swing(waves, start):
+    """Common mode and differential amplitude of the tank after the warm-up."""
+    keep = waves["time"] >= start
+    diff = 0.5 * (waves["tankp"][keep] - waves["tankn"][keep])
+    common = 0.5 * (waves["tankp"][keep] + waves["tankn"][keep])
+    return float(np.mean(common)), float(0.5 * np.ptp(diff))
+
+
+def static_drain_deck(corner, band, vctrl, common, amplitude):
+    vdd = corner.vdd
+    return f"""static current from vctrl into the oscillator over one cycle of the tank's swing, corner {corner.name}
+{corner.includes()}
+
+vdd vdd 0 {vdd}
+vtankp tankp 0 {common:.4f}
+vtankn tankn 0 {common:.4f}
+vvctrl vctrl 0 {vctrl:.5f}
+{fcbench.levels("band", band, 4, vdd)}
+iib vdd ib_vco 0
+xvco vdd 0 tankp tankn vctrl {fcbench.bus_nodes("band", 4)} ib_vco fc_vco
+
+.control
+set num_threads=1
+let k = 0
+let total = 0
+while k < {DRAIN_POINTS}
+  let phase = 2 * 3.14159265358979 * k / {DRAIN_POINTS}
+  let plus = {common:.5f} + {amplitude:.5f} * sin(phase)
+  let minus = {common:.5f} - {amplitude:.5f} * sin(phase)
+  alter vtankp dc = $&plus
+  alter vtankn dc = $&minus
+  op
+  let total = total - i(vvctrl)
+  let k = k + 1
+end
+let drain = total / {DRAIN_POINTS}
+echo "static drain=$&drain"
+.endc
+.end
+"""
+
+
+def static_drain(corner, band, vctrl, waves):
+    """DC current the oscillator's control input draws, averaged over the tank held at each
+    point of its own swing by sources. Junction and gate-edge leakage are all a varactor can
+    draw at DC, so this is the part of the running oscillator's drain that is the circuit's."""
+    common, amplitude = swing(waves, WARM_UP)
+    log = fcmeas.run_ngspice(static_drain_deck(corner, band, vctrl, common, amplitude),
+                             corner.folder, "static_drain", minutes=5)
+    return echoed(log, "static", ["drain"])[-1]["drain"]
 
 
 def lock_voltage(corner, blocks, band, code):
@@ -826,8 +883,8 @@ def predicted_fb(runs, vlock, slope):
 
 def model_step(blocks, params, band, code, vlock, slope, first_error, folder):
     """The model alone from its own equilibrium, with the band's curve moved to pass through
-    the transistors' lock point at their slope. Returns the first CYCLES errors and the value
-    the model settles at."""
+    the transistors' lock point at their slope. Returns the first CYCLES errors, the value the
+    model settles at and how often its dn limiter held."""
     curve = np.array(blocks.freq[band], dtype=float)
     vctrl = np.array(TABLE_VCTRL)
     segment = min(np.searchsorted(vctrl, vlock, side="right") - 1, vctrl.size - 2)
@@ -839,12 +896,12 @@ def model_step(blocks, params, band, code, vlock, slope, first_error, folder):
     equilibrium = fcloop.lock_point(TABLE_VCTRL, curve, fcbench.F_TARGET)
     step = dict(params, vco_freq=table, start_vctrl=equilibrium, start_vcz=equilibrium,
                 start_first_fb=MODEL_REF_FIRST - first_error)
-    log = fcmodel.run_step(step, folder, band, code, MODEL_REF_FIRST, MODEL_CYCLES)
+    log, holds = fcmodel.run_step(step, folder, band, code, MODEL_REF_FIRST, MODEL_CYCLES)
     tail = log[MODEL_CYCLES - 20:MODEL_CYCLES, 1]
     if np.ptp(tail) > SETTLED_SPREAD:
         raise fcmeas.MeasureError(f"model step: still moving {np.ptp(tail) * 1e12:.3f} ps over "
                                   f"its last 20 of {MODEL_CYCLES} cycles")
-    return log[:CYCLES, 1], float(np.mean(tail))
+    return log[:CYCLES, 1], float(np.mean(tail)), holds
 
 
 # BENCHES
@@ -998,22 +1055,26 @@ def loop_bench(corner):
     # The running oscillator draws a steady current from vctrl through its control input, which
     # the charge table's tied tank does not. The loop rests where the pump's charge meets it, so
     # the table's zero is moved by that charge a cycle, from the open-loop run nearest vlock.
-    drain = min(runs, key=lambda run: abs(run["vctrl"] - vlock))["drain"]
+    nearest = min(runs, key=lambda run: abs(run["vctrl"] - vlock))
+    drain = nearest["drain"]
+    drain_dc = static_drain(corner, band, nearest["vctrl"], nearest["waves"])
     offset = fcloop.moved_charge_zero(pump["offsets"], pump["charges"], -drain * REF_PERIOD)
 
     # MODEL FROM THE SAME START
-    model_errors, model_settled = model_step(blocks, params, band, code, vlock, slope, errors[0],
-                                             os.path.join(corner.folder, "step"))
+    model_errors, model_settled, model_holds = model_step(
+        blocks, params, band, code, vlock, slope, errors[0], os.path.join(corner.folder, "step"))
 
-    # SETTLED OFFSET
-    # The fit against the model's step response judges the shape alone. The offset the loop
-    # comes to rest at is the zero of its own net charge a cycle, read from the filter in its
-    # last cycles. The transistors undershoot deeper than the model and are still well out on
-    # their slow tail after 40 cycles, so the fit misplaces that offset by several picoseconds.
-    settled_fit, gain = fcloop.settled_offset(errors, model_errors, model_settled)
-    lock_err = fcmeas.worst(errors[-LAST_CYCLES:] - settled_fit)
-    agree = fcloop.agreement(model_errors - model_settled, errors - settled_fit)
+    # REST POINTS
+    # Each response is judged about its own rest point, found apart from the comparison: the
+    # transistors' where their net charge a cycle is zero, read from the filter over the last
+    # cycles, and the model's where it settles. The fit of the transistors' errors to the
+    # model's shape is printed alone, since it would make the agreement its own objective.
     settled = loop_settled(waves, ref_edges, errors, blocks.filter, pump)
+    settled_fit, gain = fcloop.settled_offset(errors, model_errors, model_settled)
+    lock_err = fcmeas.worst(errors[-LAST_CYCLES:] - settled)
+    agree = fcloop.agreement(model_errors - model_settled, errors - settled)
+    limiter = fcmeas.crossings(waves["time"], waves["hold"], corner.vdd / 2, "rise")
+    limiter = limiter[limiter > ref_first - 2e-9]
 
     np.savetxt(os.path.join(corner.folder, "phase_error.txt"),
                np.column_stack((ref_edges, errors, model_errors)),
@@ -1032,6 +1093,7 @@ def loop_bench(corner):
     print(f"overlap_ps = {params['t_reset'] * 1e12:.1f}")
     print(f"static_offset_ps = {pump['zero'] * 1e12:.2f}")
     print(f"oscillator_drain_na = {drain * 1e9:.1f}")
+    print(f"static_drain_na = {drain_dc * 1e9:.4f}")
     print(f"loaded_offset_ps = {offset * 1e12:.2f}")
     print(f"model_settled_ps = {model_settled * 1e12:.2f}")
     print(f"settled_offset_ps = {settled * 1e12:.2f}")
@@ -1042,6 +1104,8 @@ def loop_bench(corner):
     print(f"final_err_ps = {errors[-1] * 1e12:.2f}")
     print(f"lock_err_ps = {abs(lock_err) * 1e12:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
+    print(f"limiter_events = {limiter.size}")
+    print(f"model_limiter_events = {model_holds}")
     print(f"agree_pct = {agree:.2f}")
 
 

@@ -8,12 +8,16 @@ module fc_step_top;
   reg [3:0] band = 4'd0;
   reg [5:0] code = 6'd0;
   wire fb, tap250, cmp;
+  int limit_holds = 0;
 
   fc_pll_model model (
     .ref_clk(ref_clk), .pd(1'b0), .clamp(1'b0), .pfd_en(pfd_en), .div_rst(1'b0),
-    .limit_en(1'b0), .band(band), .code(code),
+    .limit_en(1'b1), .band(band), .code(code),
     .cal_en(1'b0), .charge(1'b0), .discharge(1'b0), .sample(1'b0), .latch(1'b0),
     .fb(fb), .tap250(tap250), .cmp(cmp));
+
+  // lock is held high, as in a locked part, so the dn limiter is armed
+  always @(posedge model.limit_hold) limit_holds++;
 
   initial begin
     int band_arg, code_arg, cycles, k;
@@ -44,6 +48,7 @@ module fc_step_top;
       #(edge_ns + 0.5 * period - $realtime) ref_clk = 1'b0;
     end
     #(0.5 * period);
+    $display("limit_holds = %0d", limit_holds);
     $finish;
   end
 

@@ -34,8 +34,9 @@ def design(**changes):
 
 
 def step(params, folder, cycles=40, error=STEP):
-    return fcmodel.run_step(params, str(folder), band=BAND, code=0, ref_first=FIRST_FB + error,
-                            cycles=cycles)
+    log, _ = fcmodel.run_step(params, str(folder), band=BAND, code=0,
+                              ref_first=FIRST_FB + error, cycles=cycles)
+    return log
 
 
 def numeric_step(params, cycles, error=STEP, h=4e-12):

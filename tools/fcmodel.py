@@ -195,8 +195,8 @@ def _params_file(params, path):
 
 
 def run_step(params, folder, band, code, ref_first, cycles, minutes=2):
-    """Model alone from the start state in params (a dict or a parameter file); one row a
-    reference edge."""
+    """Model alone from the start state in params (a dict or a parameter file), with lock high.
+    Returns the phase log (one row a reference edge) and how often the dn limiter held."""
     os.makedirs(folder, exist_ok=True)
     image = _step_image(folder)
     if _stale(image, [MODEL, STEP_TOP]):
@@ -205,9 +205,11 @@ def run_step(params, folder, band, code, ref_first, cycles, minutes=2):
     log_path = os.path.join(folder, "step_phase.log")
     if os.path.exists(log_path):
         os.remove(log_path)
-    _run(image, [f"+model_params={params_path}", f"+phase_log={log_path}", f"+band={band}",
-                 f"+code={code}", f"+ref_first={ref_first:.15e}", f"+cycles={cycles}"], minutes)
-    return read_phase_log(log_path, cycles)
+    output = _run(image, [f"+model_params={params_path}", f"+phase_log={log_path}",
+                          f"+band={band}", f"+code={code}", f"+ref_first={ref_first:.15e}",
+                          f"+cycles={cycles}"], minutes)
+    holds = int(fcmeas.read_figures(output, ["limit_holds"])["limit_holds"])
+    return read_phase_log(log_path, cycles), holds
 
 
 def run_cold_start(params, folder, stop_us, rst_release=100e-9, minutes=5):

@@ -54,6 +54,13 @@ The source column says where a figure comes from:
 
 {{performance}}
 
+The closed-loop rows of bench loop judge the transistor loop about its own rest point, the
+phase offset at which its net charge a cycle on the filter is zero, and not about zero phase.
+lock_transistors is the largest phase error over the last 5 of 40 reference cycles less that
+offset (settled_offset_ps), and model_agreement compares that response with the model's about
+the model's own settled value. The run holds lock high, so the PFD's dn limiter is armed as in
+a locked part.
+
 ## Pins
 
 The analog top level is the subcircuit fc_pll in ip/fc_pll.spice.
