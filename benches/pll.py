@@ -701,7 +701,7 @@ def cold_start_cases(blocks, params, band_fit, folder):
 
 # WHOLE PLL ON TRANSISTORS
 
-def pll_deck(corner, title, band, code, vctrl, stop, ref_first=None, pfd_on=None):
+def pll_deck(corner, title, band, code, vctrl, stop, zero=0.0, ref_first=None, pfd_on=None):
     vdd = corner.vdd
     half = 0.5 / fcbench.REF_HZ
     if ref_first is None:
@@ -747,7 +747,7 @@ cload_fb fb 0 5f
 cload_tap tap250 0 5f
 cload_cmp cmp 0 5f
 
-.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.tankp)={vdd / 2 + 0.2:.4f} v(xpll.tankn)={vdd / 2 - 0.2:.4f}
+.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlpf.nz)={zero:.6f} v(xpll.tankp)={vdd / 2 + 0.2:.4f} v(xpll.tankn)={vdd / 2 - 0.2:.4f}
 .options {LOOP_OPTIONS}
 .control
 set num_threads=1
@@ -777,17 +777,38 @@ def tank_frequency(waves, start):
     return fcmeas.frequency(fcmeas.crossings(waves["time"][keep], diff, 0.0, "rise"))
 
 
-def open_loop(corner, band, code, vctrl, name, filter_parts):
-    waves = run_pll(corner, name, band, code, vctrl, WARM_UP + SPAN)
+def open_loop(corner, band, code, vctrl, name, filter_parts, released=0.0):
+    jump = released / filter_parts["c2"]
+    waves = run_pll(corner, name, band, code, vctrl - jump, WARM_UP + SPAN, zero=-jump)
     freq = tank_frequency(waves, WARM_UP)
     drain = oscillator_drain(waves, filter_parts)
     fb = fcmeas.crossings(waves["time"], waves["fb"], corner.vdd / 2, "rise")
     fb = fb[fb > WARM_UP]
     if fb.size == 0:
         raise fcmeas.MeasureError(f"{name}: no feedback edge after the warm-up")
-    print(f"# {name}: vctrl {vctrl:.5f} V, {freq / 1e9:.6f} GHz, drain {drain * 1e9:.1f} nA",
+    held = fcmeas.average(waves["time"], waves["vctrl"], WARM_UP, waves["time"][-1])
+    given = release(waves, filter_parts)
+    print(f"# {name}: vctrl {vctrl - jump:.5f} V at the start, {held:.5f} V held, "
+          f"{freq / 1e9:.6f} GHz, drain {drain * 1e9:.1f} nA, released {given * 1e15:.2f} fC",
           file=sys.stderr)
-    return {"vctrl": vctrl, "freq": freq, "fb": fb[0], "drain": drain, "waves": waves}
+    return {"start": vctrl - jump, "vctrl": held, "freq": freq, "fb": fb[0], "drain": drain,
+            "released": given, "waves": waves}
+
+
+def release(waves, filter_parts):
+    """Charge the oscillator's control input gives the filter as its swing builds up, from
+    the filter's charge after the warm-up less its charge at the start.
+
+    It reaches vctrl through the 450 Ohm isolation within the first nanoseconds, so vctrl and
+    the zero node jump together and settle back through R in R C2 (about 20 ns), slow enough
+    to drift the oscillator through a closed run. Started that much lower, with the zero node
+    below ground by the same jump, the filter comes out of the start-up at rest."""
+    cz, c2 = filter_parts["cz"], filter_parts["c2"]
+    start = cz * (waves["vctrl"][0] - waves["vzero"][0]) + c2 * waves["vctrl"][0]
+    centres = WARM_UP + CHARGE_WINDOW * (np.arange(int(round(SPAN / CHARGE_WINDOW)) - 1) + 0.5)
+    held = fcloop.filter_charge(waves["time"], waves["vctrl"], waves["vzero"], cz, c2, centres,
+                                CHARGE_WINDOW)
+    return float(np.mean(held) - start)
 
 
 def oscillator_drain(waves, filter_parts):
@@ -861,7 +882,7 @@ def lock_voltage(corner, blocks, band, code):
     slope = fcloop.slope_at(TABLE_VCTRL, curve, first["vctrl"])
     vlock = first["vctrl"] - (first["freq"] - target) / slope
     if abs(first["freq"] - target) > SECOND_RUN_HZ:
-        second = open_loop(corner, band, code, vlock, "open1", blocks.filter)
+        second = open_loop(corner, band, code, vlock, "open1", blocks.filter, first["released"])
         runs.append(second)
         slope = (second["freq"] - first["freq"]) / (second["vctrl"] - first["vctrl"])
         if slope <= 0:
@@ -1028,8 +1049,10 @@ def loop_bench(corner):
     stop = ref_first + (CYCLES + 0.5) / fcbench.REF_HZ
 
     # CLOSED LOOP
-    waves = run_pll(corner, "closed", band, code, vlock, stop, ref_first=ref_first,
-                    pfd_on=ref_first - 2e-9)
+    nearest = min(runs, key=lambda run: abs(run["vctrl"] - vlock))
+    jump = nearest["released"] / blocks.filter["c2"]
+    waves = run_pll(corner, "closed", band, code, vlock - jump, stop, zero=-jump,
+                    ref_first=ref_first, pfd_on=ref_first - 2e-9)
     half = corner.vdd / 2
     ref_edges = fcmeas.crossings(waves["time"], waves["ref"], half, "rise")
     fb_edges = fcmeas.crossings(waves["time"], waves["fb"], half, "rise")
@@ -1055,7 +1078,6 @@ def loop_bench(corner):
     # The running oscillator draws a steady current from vctrl through its control input, which
     # the charge table's tied tank does not. The loop rests where the pump's charge meets it, so
     # the table's zero is moved by that charge a cycle, from the open-loop run nearest vlock.
-    nearest = min(runs, key=lambda run: abs(run["vctrl"] - vlock))
     drain = nearest["drain"]
     drain_dc = static_drain(corner, band, nearest["vctrl"], nearest["waves"])
     offset = fcloop.moved_charge_zero(pump["offsets"], pump["charges"], -drain * REF_PERIOD)
@@ -1085,7 +1107,8 @@ def loop_bench(corner):
     print(f"code_model = {fit['code']}")
     print(f"band = {band}")
     print(f"vlock_v = {vlock:.4f}")
-    print(f"vlock_table_v = {runs[0]['vctrl']:.4f}")
+    print(f"vlock_table_v = {runs[0]['start']:.4f}")
+    print(f"released_fc = {nearest['released'] * 1e15:.2f}")
     print(f"open_runs = {len(runs)}")
     print(f"kvco_open_mhz_v = {slope / 1e6:.1f}")
     print_pump(blocks, pump, vlock)

@@ -763,6 +763,27 @@ def test_tank_frequency_of_a_dead_tank_fails():
         pll.tank_frequency(waves, 5e-9)
 
 
+def test_release_is_the_filter_charge_gained_after_the_start():
+    # 60 fC given at 2 ns lifts vctrl and the zero node together, then R lets the zero node back
+    cz, c2 = 24e-12, 1.75e-12
+    time = np.arange(0.0, pll.WARM_UP + pll.SPAN, 5e-12)
+    jump = 60e-15 / c2
+    settle = np.where(time > 2e-9, np.exp(-(time - 2e-9) / 20e-9), 1.0)
+    vzero = np.where(time > 2e-9, jump * settle, 0.0)
+    vctrl = 0.75 + vzero + np.where(time > 2e-9, 60e-15 * (1 - settle) / (cz + c2), 0.0)
+    waves = {"time": time, "vctrl": vctrl, "vzero": vzero}
+    assert pll.release(waves, {"cz": cz, "c2": c2}) == pytest.approx(60e-15, rel=1e-3)
+
+
+def test_swing_reads_the_tank_common_mode_and_amplitude():
+    time = np.arange(0.0, pll.WARM_UP + pll.SPAN, 2e-12)
+    phase = 2 * np.pi * 4e9 * time
+    waves = {"time": time, "tankp": 0.92 + 0.8 * np.sin(phase), "tankn": 0.92 - 0.8 * np.sin(phase)}
+    common, amplitude = pll.swing(waves, pll.WARM_UP)
+    assert common == pytest.approx(0.92, abs=1e-6)
+    assert amplitude == pytest.approx(0.8, rel=1e-3)
+
+
 def test_feedback_edge_moves_earlier_when_the_lock_voltage_runs_faster():
     runs = [{"vctrl": 0.75, "freq": 3.9985e9, "fb": 48e-9},
             {"vctrl": 0.76, "freq": 4.0000e9, "fb": 47.99e-9}]
@@ -1154,7 +1175,8 @@ DECKS = {
     "pll comparator": lambda corner: pll.comparator_deck(corner),
     "pll pump": lambda corner: pll.pump_deck(corner, 28),
     "pll spur": lambda corner: pll.spur_deck(corner, 28, 0.78, 0.0, DELAYS),
-    "pll closed": lambda corner: pll.pll_deck(corner, "closed", 6, 28, 0.78, 1e-7),
+    "pll closed": lambda corner: pll.pll_deck(corner, "closed", 6, 28, 0.78, 1e-7, zero=-0.03),
+    "pll static drain": lambda corner: pll.static_drain_deck(corner, 6, 0.78, 0.92, 0.8),
     "vco": lambda corner: vco.deck(corner, 6, 0.78, "vco", 27, 1e-8),
     "vco outbuf": lambda corner: vco.outbuf_deck(corner, 6, 0.78, "outbuf", vco.OUTBUF_NODES),
     "vco staircase": lambda corner: vco.staircase_deck(corner, 6, [0.4, 0.8], "stairs", 27),

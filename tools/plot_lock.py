@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 import matplotlib
@@ -28,10 +29,21 @@ def phase_table(run):
     return data.T
 
 
+def rest_points(run):
+    """The transistors' settled offset and the model's settled value, from the table's header."""
+    with open(os.path.join(run, "phase_error.txt")) as handle:
+        header = handle.readline()
+    found = re.search(r"; settled (\S+) s, .* model settled (\S+) s", header)
+    if not found:
+        raise fcmeas.MeasureError(f"{run}/phase_error.txt: no rest points in its header")
+    return float(found.group(1)), float(found.group(2))
+
+
 def lock_transient(run, output):
     edges, errors, _ = phase_table(run)
     waves = fcmeas.read_wrdata(os.path.join(run, "closed", "waves.txt"),
-                               ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd", "up", "dn", "vzero"])
+                               ["ref", "fb", "vctrl", "tankp", "tankn", "ivdd", "up", "dn", "vzero",
+                                "hold"])
     keep = waves["time"] >= edges[0] - 2e-9
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -49,14 +61,15 @@ def lock_transient(run, output):
 
 def model_against_transistors(run, output):
     edges, errors, model = phase_table(run)
+    settled, model_settled = rest_points(run)
     cycles = np.arange(edges.size)
 
     figure, axes = plt.subplots(figsize=(6, 3.2))
-    axes.plot(cycles, errors * 1e12, "o-", markersize=3, label="transistors")
-    axes.plot(cycles, model * 1e12, "s--", markersize=3, label="model")
+    axes.plot(cycles, (errors - settled) * 1e12, "o-", markersize=3, label="transistors")
+    axes.plot(cycles, (model - model_settled) * 1e12, "s--", markersize=3, label="model")
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("reference cycle")
-    axes.set_ylabel("phase error (ps)")
+    axes.set_ylabel("phase error about rest (ps)")
     axes.legend()
     axes.grid(alpha=0.3)
     figure.tight_layout()
