@@ -77,7 +77,7 @@ LAST_CYCLES = 5
 CHARGE_CYCLES = 10
 CHARGE_WINDOW = 1e-9
 INITIAL_ERROR = 50e-12
-SECOND_RUN_HZ = 3e6                        # first-run error above which a second run sets the slope
+SLOPE_SPAN = 0.01                          # V between the open runs for their own slope
 MODEL_REF_FIRST = 20e-9
 MODEL_CYCLES = 400                         # long enough for the model's own settled value
 SETTLED_SPREAD = 0.05e-12                  # over the model's last 20 cycles
@@ -873,39 +873,40 @@ def static_drain(corner, band, vctrl, waves):
 
 
 def lock_voltage(corner, blocks, band, code):
-    """The table's lock voltage, corrected by one or two open-loop runs; also the slope there."""
+    """The table's lock voltage, corrected by two open-loop runs; also the slope there."""
     curve = blocks.freq[band]
     target = fcbench.F_TARGET
     first = open_loop(corner, band, code, fcloop.lock_point(TABLE_VCTRL, curve, target), "open0",
                       blocks.filter)
-    runs = [first]
     slope = fcloop.slope_at(TABLE_VCTRL, curve, first["vctrl"])
     vlock = first["vctrl"] - (first["freq"] - target) / slope
-    if abs(first["freq"] - target) > SECOND_RUN_HZ:
-        second = open_loop(corner, band, code, vlock, "open1", blocks.filter, first["released"])
-        runs.append(second)
+
+    # The first run starts with the filter unset, so its start-up lifts vctrl and its fb edges
+    # come early. The second starts as the closed run will, and gives the fb edge.
+    second = open_loop(corner, band, code, vlock, "open1", blocks.filter, first["released"])
+    if abs(second["vctrl"] - first["vctrl"]) > SLOPE_SPAN:
         slope = (second["freq"] - first["freq"]) / (second["vctrl"] - first["vctrl"])
         if slope <= 0:
             raise fcmeas.MeasureError("open loop: frequency does not rise with vctrl")
-        vlock = second["vctrl"] - (second["freq"] - target) / slope
+    vlock = second["vctrl"] - (second["freq"] - target) / slope
     if not 0.2 < vlock < corner.vdd - 0.2:
         raise fcmeas.MeasureError(f"lock voltage {vlock:.3f} V is outside the control range")
-    return vlock, slope, runs
+    return vlock, slope, [first, second]
 
 
-def predicted_fb(runs, vlock, slope):
-    """First feedback edge after the warm-up at vlock, from the nearest open-loop run.
+def predicted_fb(run, vlock, slope):
+    """First feedback edge after the warm-up at vlock, from an open-loop run started alike.
 
     Each edge comes later in proportion to the time elapsed when the oscillator runs slower."""
-    nearest = min(runs, key=lambda run: abs(run["vctrl"] - vlock))
-    shift = slope * (vlock - nearest["vctrl"])
-    return nearest["fb"] * (1 - shift / fcbench.F_TARGET)
+    shift = slope * (vlock - run["vctrl"])
+    return run["fb"] * (1 - shift / fcbench.F_TARGET)
 
 
-def model_step(blocks, params, band, code, vlock, slope, first_error, folder):
-    """The model alone from its own equilibrium, with the band's curve moved to pass through
-    the transistors' lock point at their slope. Returns the first CYCLES errors, the value the
-    model settles at and how often its dn limiter held."""
+def model_step(blocks, params, band, code, vlock, slope, step_error, folder):
+    """The model alone, with the band's curve moved to pass through the transistors' lock point
+    at their slope, started step_error from its own rest point. A first run finds the value the
+    model settles at. Returns the first CYCLES errors of the second, that value and how often
+    the second run's dn limiter held."""
     curve = np.array(blocks.freq[band], dtype=float)
     vctrl = np.array(TABLE_VCTRL)
     segment = min(np.searchsorted(vctrl, vlock, side="right") - 1, vctrl.size - 2)
@@ -915,14 +916,18 @@ def model_step(blocks, params, band, code, vlock, slope, first_error, folder):
     table = [list(row) for row in blocks.freq]
     table[band] = list(curve)
     equilibrium = fcloop.lock_point(TABLE_VCTRL, curve, fcbench.F_TARGET)
-    step = dict(params, vco_freq=table, start_vctrl=equilibrium, start_vcz=equilibrium,
-                start_first_fb=MODEL_REF_FIRST - first_error)
-    log, holds = fcmodel.run_step(step, folder, band, code, MODEL_REF_FIRST, MODEL_CYCLES)
-    tail = log[MODEL_CYCLES - 20:MODEL_CYCLES, 1]
-    if np.ptp(tail) > SETTLED_SPREAD:
-        raise fcmeas.MeasureError(f"model step: still moving {np.ptp(tail) * 1e12:.3f} ps over "
-                                  f"its last 20 of {MODEL_CYCLES} cycles")
-    return log[:CYCLES, 1], float(np.mean(tail)), holds
+    settled = 0.0
+    for name in ("rest", "step"):
+        start = dict(params, vco_freq=table, start_vctrl=equilibrium, start_vcz=equilibrium,
+                     start_first_fb=MODEL_REF_FIRST - settled - step_error)
+        log, holds = fcmodel.run_step(start, os.path.join(folder, name), band, code,
+                                      MODEL_REF_FIRST, MODEL_CYCLES)
+        tail = log[MODEL_CYCLES - 20:MODEL_CYCLES, 1]
+        if np.ptp(tail) > SETTLED_SPREAD:
+            raise fcmeas.MeasureError(f"model step: still moving {np.ptp(tail) * 1e12:.3f} ps "
+                                      f"over its last 20 of {MODEL_CYCLES} cycles")
+        settled = float(np.mean(tail))
+    return log[:CYCLES, 1], settled, holds
 
 
 # BENCHES
@@ -1045,12 +1050,12 @@ def loop_bench(corner):
     # LOCK POINT AND PUMP THERE
     vlock, slope, runs = lock_voltage(corner, blocks, band, code)
     pump = pump_fit(corner, code, vlock)
-    ref_first = predicted_fb(runs, vlock, slope) + INITIAL_ERROR
+    ref_first = predicted_fb(runs[-1], vlock, slope) + INITIAL_ERROR
     stop = ref_first + (CYCLES + 0.5) / fcbench.REF_HZ
 
     # CLOSED LOOP
-    nearest = min(runs, key=lambda run: abs(run["vctrl"] - vlock))
-    jump = nearest["released"] / blocks.filter["c2"]
+    second = runs[-1]
+    jump = second["released"] / blocks.filter["c2"]
     waves = run_pll(corner, "closed", band, code, vlock - jump, stop, zero=-jump,
                     ref_first=ref_first, pfd_on=ref_first - 2e-9)
     half = corner.vdd / 2
@@ -1077,21 +1082,21 @@ def loop_bench(corner):
     # TABLE UNDER THE LOOP'S LOAD
     # The running oscillator draws a steady current from vctrl through its control input, which
     # the charge table's tied tank does not. The loop rests where the pump's charge meets it, so
-    # the table's zero is moved by that charge a cycle, from the open-loop run nearest vlock.
-    drain = nearest["drain"]
-    drain_dc = static_drain(corner, band, nearest["vctrl"], nearest["waves"])
+    # the table's zero is moved by that charge a cycle, from the second open-loop run.
+    drain = second["drain"]
+    drain_dc = static_drain(corner, band, second["vctrl"], second["waves"])
     offset = fcloop.moved_charge_zero(pump["offsets"], pump["charges"], -drain * REF_PERIOD)
 
-    # MODEL FROM THE SAME START
-    model_errors, model_settled, model_holds = model_step(
-        blocks, params, band, code, vlock, slope, errors[0], os.path.join(corner.folder, "step"))
-
-    # REST POINTS
+    # REST POINTS AND THE MODEL FROM THE SAME STEP
     # Each response is judged about its own rest point, found apart from the comparison: the
     # transistors' where their net charge a cycle is zero, read from the filter over the last
-    # cycles, and the model's where it settles. The fit of the transistors' errors to the
-    # model's shape is printed alone, since it would make the agreement its own objective.
+    # cycles, and the model's where it settles. The model starts as far from its rest point as
+    # the transistors started from theirs. The fit of the transistors' errors to the model's
+    # shape is printed alone, since it would make the agreement its own objective.
     settled = loop_settled(waves, ref_edges, errors, blocks.filter, pump)
+    model_errors, model_settled, model_holds = model_step(
+        blocks, params, band, code, vlock, slope, errors[0] - settled,
+        os.path.join(corner.folder, "step"))
     settled_fit, gain = fcloop.settled_offset(errors, model_errors, model_settled)
     lock_err = fcmeas.worst(errors[-LAST_CYCLES:] - settled)
     agree = fcloop.agreement(model_errors - model_settled, errors - settled)
@@ -1108,7 +1113,7 @@ def loop_bench(corner):
     print(f"band = {band}")
     print(f"vlock_v = {vlock:.4f}")
     print(f"vlock_table_v = {runs[0]['start']:.4f}")
-    print(f"released_fc = {nearest['released'] * 1e15:.2f}")
+    print(f"released_fc = {second['released'] * 1e15:.2f}")
     print(f"open_runs = {len(runs)}")
     print(f"kvco_open_mhz_v = {slope / 1e6:.1f}")
     print_pump(blocks, pump, vlock)

@@ -785,11 +785,10 @@ def test_swing_reads_the_tank_common_mode_and_amplitude():
 
 
 def test_feedback_edge_moves_earlier_when_the_lock_voltage_runs_faster():
-    runs = [{"vctrl": 0.75, "freq": 3.9985e9, "fb": 48e-9},
-            {"vctrl": 0.76, "freq": 4.0000e9, "fb": 47.99e-9}]
-    # 2 mV above the second run at 150 MHz/V is 0.3 MHz fast, 75 ppm of 48 ns
-    assert pll.predicted_fb(runs, 0.762, 150e6) == pytest.approx(47.99e-9 * (1 - 0.3e6 / 4e9))
-    assert pll.predicted_fb(runs, 0.758, 150e6) > 47.99e-9
+    run = {"vctrl": 0.76, "freq": 4.0000e9, "fb": 47.99e-9}
+    # 2 mV above the run at 150 MHz/V is 0.3 MHz fast, 75 ppm of 48 ns
+    assert pll.predicted_fb(run, 0.762, 150e6) == pytest.approx(47.99e-9 * (1 - 0.3e6 / 4e9))
+    assert pll.predicted_fb(run, 0.758, 150e6) > 47.99e-9
 
 
 def test_echoed_rows_and_a_missing_value():

@@ -295,6 +295,17 @@ each output) and bench clamp's step run.
   first 40 cycles, and about the 100-cycle fit 11.27 ps and 8.44 %, against 8.87 ps and
   11.95 % about the 40-cycle fit that the bench uses. No run longer than 40 cycles was made at
   ss or ff.
+- The open-loop runs' warm-up was later cut from 100 to 48 ns to save time, and the start-up
+  transient above came back. In bench loop at tt (reltol 1e-4, chgtol 1e-16, outside CI) the
+  open run's vctrl sat 23 mV above its initial value at 8 ns and was still falling 1.1 mV
+  every 8 ns at 56 ns, so the oscillator slowed by 0.2 MHz every 8 ns while the closed loop ran.
+  The transistors then trailed the model by a near-constant 6.8 ps from cycle 15 to 22, which
+  made agree_pct 12.5 % and lock_err_ps 13.2 ps about the loop's own rest point. The open runs
+  now measure the charge the start-up gives the filter (63-65 fC at tt), and the second open run
+  and the closed run start with vctrl lower by that charge over C2 and the zero node below
+  ground by the same step, so the filter comes out of the start-up at rest. With the default
+  reltol at 5 ps the same change took agree_pct from 13.55 to 3.79 % and lock_err_ps from
+  13.50 to 5.53 ps (runs K and K2 of the convergence record in doc/architecture.md).
 
 ## Benches
 
