@@ -63,11 +63,11 @@ SPUR_OPTIONS = "method=trap trtol=3 reltol=1e-4"
 
 # WHOLE PLL
 TOP = "ip/fc_pll.spice"
-# Step and tolerances of the open and closed runs, from the convergence runs in
-# doc/architecture.md. The default charge tolerance (1e-14 C) lets each step err by more than
-# the pump's charge a cycle near lock.
-TMAX = 5e-12
-LOOP_OPTIONS = "method=trap reltol=1e-4 chgtol=1e-16"
+# Integration, step and tolerance of the open and closed runs, from the convergence runs in
+# doc/architecture.md. Gear damps the tank a little at this step and runs it about 4 MHz slow,
+# which the open runs take into the lock voltage, since they run at the same settings.
+TMAX = 2.5e-12
+LOOP_OPTIONS = "method=gear reltol=1e-4"
 WARM_UP = 48e-9
 SPAN = 16e-9
 CYCLES = 40
@@ -766,8 +766,9 @@ def run_pll(corner, name, band, code, vctrl, stop, **kwargs):
     folder = os.path.join(corner.folder, name)
     deck = pll_deck(corner, f"frond-clock {name}, corner {corner.name}", band, code, vctrl, stop,
                     **kwargs)
-    # The closed run takes some 15 minutes of one core; the bench's own limit is 60.
-    fcmeas.run_ngspice(deck, folder, name, minutes=50)
+    # The closed run takes 16-25 minutes of one core, and on two cores a sign-off run gives it
+    # about half of one; the bench's own limit is 120.
+    fcmeas.run_ngspice(deck, folder, name, minutes=110)
     return fcmeas.read_wrdata(os.path.join(folder, "waves.txt"), WAVES)
 
 

@@ -760,7 +760,11 @@ and 14.48 and offset_gap_ps 1.26, 1.33 and 1.91 (the 5 ps figures from the CI ru
        177 s (trtol 1) and 171 s (gear) at the same step, run beside it, so the closed runs
        would cost some 10-15 CPU-minutes more in CI, which the CI budget does not hold yet.
      - Bench loop (rows lock_transistors, lock_transistors_typical, model_agreement and
-       offset_agreement). Not built yet.
+       offset_agreement) with its open and closed runs at gear, reltol 1e-4 and a 2.5 ps step,
+       and its static drain deck (static_drain_na, 3.3 pA at tt). The convergence runs are in
+       doc/architecture.md (Convergence of the closed runs). The drain is the solver's at
+       every setting tried (17.7-291.5 nA), so the settled offset still moves by up to 1.5 ps
+       with it between settings, while offset_gap_ps takes it out.
 
 Fourth review: the repaired loop and the fractional plan
 ---------------------------------------------------------

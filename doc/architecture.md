@@ -646,38 +646,114 @@ at the lock offset, fed through the same real edges, as the 125 MHz part of vtun
 measured Kvco, on the extracted pump.
 
 Bench loop takes the trim code from the calibrator's SAR on transistors and the band from the
-model's cold start. It corrects the table's lock voltage with one open-loop run of the whole
-PLL (a second run only if the first misses by more than 3 MHz), then runs 40 reference cycles of
-the transistor loop from a 50 ps error and the model from its own equilibrium with the same
-error. The open-loop run warms up for 48 ns. With 32 ns the oscillator was still drifting and
-the agreement at tt fell from 2.5 % to 13.7 %.
+model's cold start. Two open-loop runs of the whole PLL, with the PFD held off, find the lock
+voltage. The first starts at the table's lock point. The second starts at the voltage the
+first one and the table's slope give, and it starts the way the closed run will (below). Then
+40 reference cycles of the transistor loop run from a 50 ps error, and the model runs from its
+own rest point with the same step. Every open and closed run holds lock high, as the logic
+holds it in a locked part, so the PFD's dn limiter is armed. The bench prints how often the
+limiter held in the closed run (limiter_events) and in the model (model_limiter_events), and
+both were 0 at tt, ss and ff.
 
-The 40 cycles end while the loop still moves, so the transistors' response is fitted as
-e = s_fit + a (m - m_inf), where m is the model's error from the same start and m_inf the value
-the model settles at after 400 cycles. lock_err_ps takes the last 5 cycles about s_fit, and
-agree_pct compares e - s_fit with m - m_inf.
+The oscillator's start gives the filter charge. As the tank's swing builds up, the varactors'
+wells give back about 64 fC at tt through the 450 Ohm isolation, which lifts vctrl and the zero
+node together by some 36 mV within the first nanoseconds. R then hands the charge to Cz over
+R·C2, about 20 ns, so vctrl was still falling about 1 mV every 8 ns after a 48 ns warm-up and the
+closed loop chased a drifting oscillator (doc/design_failures.md, Closed loop). The open runs
+read that charge as the filter's charge after the warm-up less its charge at the start
+(released_fc). The second open run and the closed run start with vctrl lower by that charge
+over C2 and the zero node below ground by the same step, so the filter comes out of the
+start-up at rest.
 
-The offset the loop comes to rest at is read from its own charge instead, because the
-transistors undershoot deeper than the model and are still far out on their slow tail, so s_fit
-does not land on it. The whole-PLL runs write the filter's zero node (vz) with vctrl.
+Each response is judged about its own rest point, found apart from the comparison:
 
-- The charge held on the filter, Cz (vctrl - vz) + C2 vctrl with the fitted Cz and C2, is
-  averaged over 1 ns half a cycle after each of the last 11 reference edges. The differences
-  are the net charge of the last 10 cycles.
-- The charge table's two lines are moved by the mean of the loop's charge less theirs at the
-  loop's own offsets. Their zero is the settled offset (settled_offset_ps).
-- The running oscillator draws a steady current from vctrl through its control input, which
-  the charge decks' tied tank does not. The open-loop run nearest the lock voltage reads it as
-  the falling slope of the filter's charge after the warm-up, with the PFD held off
-  (oscillator_drain_na). The table's zero moved by that charge a cycle is the loaded offset
-  (loaded_offset_ps), where the pump's charge meets the drain.
-- offset_gap_ps is the settled offset less the loaded offset. s_fit is printed as
-  settled_fit_ps, and the model keeps the table's own zero (static_offset_ps).
+- The transistors' rest point is the offset at which their own net charge a cycle is zero.
+  The charge held on the filter, Cz (vctrl - vz) + C2 vctrl with the fitted Cz and C2, is
+  averaged over 1 ns half a cycle after each of the last 11 reference edges, and the
+  differences are the net charge of the last 10 cycles. The charge table's two lines are moved
+  by the mean of the loop's charge less theirs at the loop's own offsets, and their zero is
+  the settled offset (settled_offset_ps).
+- The model's rest point is the value it settles at after 400 cycles (model_settled_ps). A
+  first model run finds it, and the second starts as far from it as the transistors started
+  from theirs.
+- lock_err_ps is the largest of the last 5 of 40 errors less the settled offset. agree_pct is
+  the largest gap between the two responses, each less its own rest point, over the 40 cycles,
+  as a share of the transistors' first error.
+- The fit e = s_fit + a (m - m_inf) of the transistors' errors to the model's response is
+  printed as settled_fit_ps and settled_gain. It is not used, since it would make the agreement
+  its own objective.
 
-Neither reading is the rest point itself after 40 cycles. A 100-cycle run at tt (outside CI,
-doc/design_failures.md) rested near -8.9 ps, between the 40-cycle charge reading (-5.66 ps) and
-s_fit (-11.32 ps), so lock_err_ps and agree_pct about s_fit and offset_gap_ps about the charge
-reading each carry about 2-4 ps of that uncertainty.
+The running oscillator's drain on vctrl is read from the second open run as the falling slope
+of the filter's charge after the warm-up (oscillator_drain_na). The table's zero moved by that
+charge a cycle is the loaded offset (loaded_offset_ps), and offset_gap_ps is the settled offset
+less the loaded offset. The drain is the solver's, not the circuit's. A static deck
+(static_drain_na) holds the tank by sources at 32 points of one cycle of the second open run's
+own swing and common mode, and averages the DC current from vctrl. It reads 3.3 pA at tt,
+since junction leakage is all that a varactor with its gate on the tank can draw at DC (the
+kit's pfet_01v8 has no gate tunnelling current). At 110 °C the same deck read 92 pA. The
+transient reading went from 17.7 to 291.5 nA over the settings below, and so the settled
+offset follows the solver while offset_gap_ps does not. Nothing of the drain goes into bench
+pfdcp's offset or the model.
+
+### Convergence of the closed runs
+
+The open and closed runs use gear integration with reltol 1e-4 and a 2.5 ps step. The runs
+below are bench loop at tt outside
+CI, each `signoff sim signoff/frond_clock.toml loop --corner tt` with only the options and step
+of the open and closed runs changed, one thread each, eight or nine at once on one host. Runs
+A to K are bench loop as in commit e233298, before the filter preset at the start (A, B and C
+without its static drain deck, which moves no other figure). K2, K2h, A2, B2 and C2 are as in
+8c5707e, with the preset, and G2 and G2h add the second open run that is now always made. The CPU is the closed run's alone and the whole bench's, in seconds.
+
+| run | integration | reltol | chgtol (C) | step (ps) | drain (nA) | settled offset (ps) | offset gap (ps) | lock_err (ps) | agree (%) | closed CPU (s) | bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| K | trap | 1e-3 | 1e-16 | 5 | 60.8 | -1.42 | 1.30 | 13.50 | 13.55 | 438 | 611 |
+| J | trap | 3e-4 | 1e-16 | 5 | 19.2 | -0.19 | 1.18 | 13.45 | 15.34 | 628 | 955 |
+| A | trap | 1e-4 | 1e-16 | 5 | 79.8 | -2.08 | 1.24 | 13.24 | 12.54 | 1159 | 1772 |
+| B | trap | 1e-4 | 1e-16 | 2.5 | 95.5 | -2.52 | 1.29 | 13.35 | 13.58 | 1049 | 1555 |
+| C | trap | 5e-5 | 5e-17 | 2.5 | 37.7 | -0.83 | 1.12 | 13.82 | 14.83 | 1642 | 2467 |
+| G | gear | 1e-4 | 1e-14 | 2.5 | 93.2 | -2.12 | 1.65 | 13.17 | 12.63 | 728 | 993 |
+| K2 | trap | 1e-3 | 1e-16 | 5 | 60.8 | -2.11 | 0.62 | 5.53 | 3.79 | 409 | 587 |
+| K2h | trap | 1e-3 | 1e-16 | 2.5 | 269.5 | -7.83 | 1.75 | 10.16 | 12.54 | 550 | 897 |
+| A2 | trap | 1e-4 | 1e-16 | 5 | 80.2 | -2.44 | 0.90 | 8.95 | 3.22 | 990 | 1445 |
+| B2 | trap | 1e-4 | 1e-16 | 2.5 | 100.3 | -2.90 | 1.10 | 9.20 | 4.73 | 867 | 1322 |
+| C2 | trap | 5e-5 | 5e-17 | 2.5 | 40.7 | -1.17 | 0.87 | 8.93 | 4.06 | 1487 | 2089 |
+| G2 | gear | 1e-4 | 1e-14 | 2.5 | 79.5 | -2.49 | 0.83 | 9.05 | 4.87 | 691 | 1039 |
+| G2h | gear | 1e-4 | 1e-14 | 1.25 | 32.4 | -0.98 | 0.79 | 8.99 | 3.89 | 1179 | 1762 |
+K2 started from a first error of 32.5 ps, since its one open run had no preset. The bench now
+always runs the second open run, whose fb edge places the reference. Trap at reltol 5e-5 and
+chgtol 1e-17 stopped with a time step too small in the second open run, and its first took
+528 CPU-s.
+
+From A2 at 5 ps to B2 at 2.5 ps, lock_err_ps moved by 0.25 ps, the settled offset by 0.46 ps
+and agree_pct by 1.51 %. From A2 to C2 (half the step, reltol and chgtol halved) they moved by
+0.02 ps, 1.27 ps and 0.84 %. The settled offset follows the drain the solver makes, 0.32 fC a
+cycle or 1.26 ps for the 39.5 nA between A2 and C2, and offset_gap_ps, which takes the same
+drain out, stayed within 0.27 ps over A2, B2, C2 and G2. So lock_err_ps converges at these
+settings, the settled offset converges once the solver's drain is taken out, and agree_pct
+moves by up to 1.5 %, or 0.8 ps of the 51 ps step, against the 1 % aimed for. The default
+reltol does not converge (K2 to K2h moved the settled offset by 5.7 ps).
+
+Gear at reltol 1e-4 and 2.5 ps (G2) is what the bench uses. Halving its step (G2h) moved
+lock_err_ps by 0.06 ps, agree_pct by 0.98 % and offset_gap_ps by 0.04 ps, and the settled
+offset by 1.51 ps with 47 nA less drain, which is the solver's 1.5 ps. It costs about 70 % of
+the trap runs at 5 ps. At 2.5 ps gear runs the tank about 4 MHz slow (4.0011 against
+4.0048-4.0056 GHz in the first open run at tt), so the lock voltage sits some 25 mV higher than
+with trap (0.778 against 0.753 V at tt), where Kvco differs by under 1 %.
+
+Both settings were run at the three corners on the present bench (9bc0d47, outside CI, each
+`signoff sim ... loop --corner C` with the options set, bench CPU in seconds):
+
+| corner | setting | lock_err (ps) | agree (%) | offset gap (ps) | settled offset (ps) | drain (nA) | bench CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | gear, 2.5 ps | 9.05 | 4.81 | 0.83 | -2.49 | 79.5 | 1034 |
+| ss | gear, 2.5 ps | 6.89 | 3.63 | 0.41 | +4.90 | 80.3 | 907 |
+| ff | gear, 2.5 ps | 10.84 | 5.72 | 1.54 | -7.70 | 4.9 | 1124 |
+| tt | trap, 5 ps, chgtol 1e-16 | 8.95 | 3.17 | 0.90 | -2.44 | 80.2 | 1332 |
+| ss | trap, 5 ps, chgtol 1e-16 | 6.36 | 2.11 | 0.53 | +5.03 | 87.3 | 1080 |
+| ff | trap, 5 ps, chgtol 1e-16 | 11.01 | 5.25 | 1.60 | -7.85 | 10.8 | 1679 |
+
+The limiter held in none of these runs, on transistors or in the model.
 
 ## Random-jitter estimate
 
