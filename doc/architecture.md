@@ -368,9 +368,10 @@ The sum is the net charge at zero offset over the mean pump current. The bench r
 of the charge between that run and one 60 ps away, and the charge bends near zero, so the two
 differ by up to 3 ps. The reset pulse (mean width of up and dn at vdd/2) was 211, 271 and 162 ps
 at tt, ss and ff in the same runs. The running oscillator's drain on vctrl (DR-47) is not in
-these decks. From bench loop's open-loop runs it moves the loop's rest point by -2.1, -6.0 and
--0.5 ps at tt, ss and ff, but that drain is the solver's error at the default reltol (DR-55):
-the same open-loop deck at tt read 3.3 nA at reltol 1e-4 against 59.7 nA.
+these decks, and it is the solver's, not the circuit's (DR-55, DR-58). A static deck of the
+oscillator's control input under its own swing reads 3.3 pA at tt, while the transient reading
+in bench loop's open runs moves between 17.7 and 291.5 nA at tt with the solver's settings
+(Model and loop benches).
 
 The input skew was the one part of the PFD that followed the edges it is fed rather than its
 load, so each input is now buffered by two inverters whose first has a strong pull-down (4 um
@@ -864,10 +865,10 @@ noise went in together. These figures moved by more than 5 % between the clean-c
 | model against transistors (%) | loop | tt | 4.54 | 11.95 | judged about the fitted settled offset, with the model's pump from the charge table |
 | | | ss | 19.40 | 11.03 | as at tt |
 
-The agreement is now at most 12 % at tt, ss and ff (11.95, 11.03 and 9.58 %), against 4.54,
-19.40 and 9.95 % before. It is judged about the fitted settled offset, and about the charge
-reading it would be about 14.6 % at tt (Model and loop benches). Every other row of the
-README's table moved by 5 % or less.
+In the run on a3b6bee the agreement was 11.95, 11.03 and 9.58 % at tt, ss and ff, against
+4.54, 19.40 and 9.95 % before, judged about the fitted settled offset. Bench loop now judges it
+about each response's own rest point, with the filter preset at the start (Model and loop
+benches). Every other row of the README's table moved by 5 % or less.
 
 ## Open points
 
@@ -884,16 +885,16 @@ README's table moved by 5 % or less.
 - The tail-less oscillator draws 8.8 mW at tt against the 5.4 mW planned for it.
 - The registers stop with the reference (DR-27). The lock, lol and ref_lost pins stay correct,
   and the datasheet states that SPI access needs the reference.
-- Bench loop's 40 cycles end before the loop rests. The charge reading of the settled offset
-  and the fit against the model's step response bracket the rest point, 2-4 ps either side at
-  tt (a 100-cycle run outside CI), so lock_err_ps, agree_pct and offset_gap_ps each carry that
-  much. No longer run was made at ss or ff.
-- Bench loop reads 16-216 nA drawn from vctrl by the running oscillator (DR-47), which bench
-  pfdcp's static phase error and the model's static offset leave out. The reading is the
-  solver's error at the default reltol (DR-55): the open-loop deck at tt gave 3.3 nA at reltol
-  1e-4 and 12-332 nA at the default as the step went from 6.25 to 2.5 ps (runs outside CI). The
-  closed runs rest where the pump cancels that error, about 2 ps at tt and 7 ps at ss; running
-  them at reltol 1e-4 costs CPU time that CI does not have yet.
+- Bench loop's 40 cycles end some 7-11 ps short of the loop's rest point, so the settled
+  offset is read from the net charge of the last 10 cycles, not from the errors. No run longer
+  than 40 cycles was made on the present bench.
+- The oscillator drain that bench loop reads in its open runs (5-80 nA over the corners, and
+  17.7-291.5 nA at tt over the settings of the convergence runs) is the solver's. The static
+  deck reads 3.3 pA at tt. The closed runs rest where the pump cancels it, so the settled
+  offset carries up to about 2 ps of it at tt and moves by 1.5 ps when the step is halved,
+  while offset_gap_ps, lock_err_ps and agree_pct do not. Under a tighter reltol and chgtol the
+  drain falls (40 nA at reltol 5e-5 and chgtol 5e-17) at 1.5 times the cost, and reltol 5e-5
+  with chgtol 1e-17 stopped with a time step too small.
 - The trim has little range left at the slow and fast corners. The SAR ends at code 6 or 7 at ss
   and 58 at ff of 0-63, and code 63 at ff is only about 4 % of R above the trimmed point. The
   mismatch rows run at tt only, so no run has shown whether a mismatch sample at ss or ff rails
