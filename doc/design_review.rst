@@ -795,7 +795,8 @@ tt with a slower reference edge. No limit was eased.
      - The convenience targets finish their main job and print what stays pending, with its
        reason. A bench that fails, a row out of its limits or a row with no figure that is not
        pending still fails the target. Nothing of signoff's checks is re-implemented.
-     - `make start` on a fresh clone with an empty HOME (README, Running).
+     - `make start` on a fresh clone with an empty HOME (README, Running): on baab085 it exited
+       0 after 16 min 19.5 s, wrote build/datasheet.md and listed the one pending row.
    * - DR-57
      - The PFD's input inverters trip near 0.65 V (4:1 NMOS to PMOS), so the PFD sees ref
        early by (0.9 V less the trip) over the edge's slew, and every bench drives ref with a
@@ -823,7 +824,12 @@ tt with a slower reference edge. No limit was eased.
        rest point (the transistors' charge zero, the model's equilibrium). The closed run with
        lock high. The drain, where it is the circuit's, in bench pfdcp's offset and the model.
      - Rows lock_transistors, lock_transistors_typical, model_agreement and
-       offset_agreement, and the convergence runs in doc/architecture.md (bench loop).
+       offset_agreement, and the convergence runs in doc/architecture.md (bench loop). In the
+       clean-clone CI run on baab085 (gear, reltol 1e-4, 2.5 ps, lock high, no limiter event,
+       the filter preset at the start): lock error 9.05, 6.89 and 10.84 ps and agreement 4.81,
+       3.63 and 5.72 % at tt, ss and ff. Halving the step at tt moved them by 0.06 ps and
+       0.98 %; the settled offset moved by 1.5 ps with the solver's drain, which a static deck
+       shows is not the circuit's (3.3 pA at tt), so nothing went into pfdcp or the model.
    * - DR-59
      - The CI run on 7404f60 took 180.1 CPU-minutes and 92 minutes on two cores. DR-58, the
        reference receiver, the oscillator's extraction in six benches, the fractional benches
@@ -832,7 +838,8 @@ tt with a slower reference edge. No limit was eased.
      - CI cannot land
      - Cuts first, bench by bench from the CI run's own deck times, to at most 150
        CPU-minutes with DR-58 paid, so that the oscillator and the fractional parts have 50.
-     - The README's per-bench CPU table from the clean-clone CI run.
+     - The README's per-bench CPU table from the clean-clone CI run: on baab085, 97.9
+       CPU-minutes and 51 min 52.6 s held to two cores, with the staircase deck at 9.9 CPU-s.
    * - DR-60
      - The dn limiter, armed by lock, fires on dn still high after up has ended, which is what
        a stretch built in the flip-flop looks like. At ss it would cut dn and swallow the next

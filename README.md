@@ -33,7 +33,7 @@ the pump simulates its capacitance-only extraction.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on 7404f60 (`signoff run` on each
+Every figure below comes from one clean-clone run of `.ci/run` on baab085 (`signoff run` on each
 configuration under `signoff/`), from the bench named. The source is the transistor schematic
 (with junction areas and estimated wire loads), the model fitted from it, or the charge pump's
 extracted layout. A source marked "pump extracted" is a bench that holds the pump, which then
@@ -44,7 +44,7 @@ range over 20 fixed-seed samples at tt.
 |---|---|---|---|---|---|---|
 | lowest frequency reached (GHz) | at most 3.90 | 3.644 | 3.457 | 3.850 | vco | schematic, pump extracted |
 | highest frequency reached (GHz) | at least 4.10 | 4.341 | 4.151 | 4.543 | vco | schematic, pump extracted |
-| band overlap (% of a step) | at least 30 | 128.5 | 97.0 | 149.1 | vco | schematic, pump extracted |
+| band overlap (% of a step) | at least 30 | 128.4 | 97.0 | 148.9 | vco | schematic, pump extracted |
 | Kvco at vmid, over the lock window (MHz/V) | | 143 (128-144) | 152 (105-160) | 130 (125-133) | vco | schematic, pump extracted |
 | vmid (V) | | 0.781 | 0.715 | 0.835 | vco | schematic, pump extracted |
 | steep margin (MHz) | at least 0 | 24.6 | 6.2 | 26.0 | vco | schematic, pump extracted |
@@ -57,7 +57,7 @@ range over 20 fixed-seed samples at tt.
 | trim inside its range (railed runs) | 0 | 0 | 0 | 0 | taucal | schematic |
 | sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.78 | 1.53 | taucal | schematic |
 | static phase error before trim, worst over the lock window (ps) | ±30 | -4.75 | +14.70 | -6.86 | pfdcp | schematic, pump extracted |
-| static phase error, mismatch (ps) | ±30 | -18.39 to +23.55 | | | pfdcp | schematic, pump extracted |
+| static phase error, mismatch (ps) | ±30 | -18.45 to +23.53 | | | pfdcp | schematic, pump extracted |
 | pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump (pump configuration) | extracted layout |
 | pump charge error a cycle (fC) | | 3.38 | 3.50 | 4.06 | pfdcp | schematic, pump extracted |
 | divide ratio | 32 ±0.01 % | 32.00003 | 31.99988 | 32.00002 | div | schematic |
@@ -70,11 +70,12 @@ range over 20 fixed-seed samples at tt.
 | lock from cold, to 20 ps (µs) | at most 15 | 10.77 | 10.87 | 10.71 | model | model and RTL, pump extracted |
 | reference spur (dBc) | at most -40 | -90.4 | -83.5 | -101.1 | model | schematic, pump extracted |
 | random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.660 | 0.889 | 0.533 | budget | estimate from device noise, schematic, pump extracted |
-| phase error about the fitted settled offset, last 5 of 40 cycles (ps) | at most 20 | 7.81 | 8.63 | 9.72 | loop | schematic, pump extracted |
-| model against transistors (% of the step) | at most 20 | 10.45 | 11.33 | 8.03 | loop | model and schematic, pump extracted |
-| settled offset, from the loop's own charge (ps) | | -1.77 | -0.14 | -7.91 | loop | schematic, pump extracted |
-| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.90 | -0.75 | +1.70 | loop | schematic, pump extracted |
-| power (mW) | at most 35 (tt) | 18.53 | 16.11 | 21.24 | loop | schematic, pump extracted |
+| phase error about the loop's own rest point, last 5 of 40 cycles (ps) | at most 20 | 9.05 | 6.89 | 10.84 | loop | schematic, pump extracted |
+| model against transistors, each about its own rest point (% of the step) | at most 20 | 4.81 | 3.63 | 5.72 | loop | model and schematic, pump extracted |
+| settled offset, from the loop's own charge (ps) | | -2.49 | +4.90 | -7.70 | loop | schematic, pump extracted |
+| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.83 | +0.41 | +1.54 | loop | schematic, pump extracted |
+| dn limiter events in the closed run, transistors and model | | 0, 0 | 0, 0 | 0, 0 | loop | schematic and model |
+| power (mW) | at most 35 (tt) | 18.53 | 16.11 | 21.25 | loop | schematic, pump extracted |
 | logic bench failures, cases | 0, at least 6 | 0 of 23 | | | logic | RTL and model |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
 | logic flow: routing violations | 0 | 0 | | | flow | routed logic (OpenROAD) |
@@ -82,17 +83,21 @@ range over 20 fixed-seed samples at tt.
 | logic flow: setup / hold slack, fast corner (ns) | at least 0 | 2.776 / 0.092 | | | flow | routed logic, 5 % derate |
 | drawn pump: DRC, LVS, area | clean, match | no violation, LVS match, 7417 µm² (pump configuration) | | | signoff drc, lvs | extracted layout |
 
-The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.774 V at
-tt, band 2, code 7 and 0.814 V at ss, and band 12, code 58 and 0.928 V at ff. The static phase
+The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.778 V at
+tt, band 2, code 7 and 0.814 V at ss, and band 12, code 58 and 0.930 V at ff. The static phase
 error and the charge error come from bench pfdcp with ref and fb fed through real edges (fb from
-the divide-by-8 with its wire load, ref through 100 Ohm), read at the PFD's pins. Bench loop
-reads the loop's settled offset from its own net charge a cycle over its last 10 cycles and
-compares it with the charge table's zero moved by the current the running oscillator draws from
-vctrl (59.7, 216.2 and 15.8 nA). That drain is the solver's error at the default reltol (DR-55:
-the same open-loop deck at tt read 3.3 nA at reltol 1e-4), and the closed runs rest where the
-pump cancels it, so the settled offset, the phase error about it and the model agreement carry
-about 2 ps at tt and 7 ps at ss of it; the fix (open and closed runs at reltol 1e-4) costs CI
-time that is not free yet. The random jitter is an estimate from simulated sensitivities and
+the divide-by-8 with its wire load, ref through 100 Ohm), read at the PFD's pins. Bench loop's
+open and closed runs use gear integration at reltol 1e-4 and a 2.5 ps step, where halving the
+step moved the phase error by 0.06 ps and the agreement by 0.98 % at tt (doc/architecture.md,
+Convergence of the closed runs). They hold lock high, so the dn limiter is armed, and it held
+in none of them. The closed run starts with the filter as the oscillator's start-up leaves it,
+since the varactors give back about 60 fC as the swing builds. Each response is judged about
+its own rest point: the transistors' where their net charge a cycle on the filter is zero over
+the last 10 cycles, the model's where it settles. The running oscillator's drain on vctrl in
+the open runs (79.5, 80.3 and 4.9 nA) is the solver's: a static deck of the oscillator's input
+under its own swing reads 3.3, 91.7 and 4.0 pA. The settled offset carries that drain, which
+the row above takes out by moving the charge table's zero by the same charge.
+The random jitter is an estimate from simulated sensitivities and
 device noise (doc/architecture.md, Random-jitter estimate), since ngspice has no periodic noise
 analysis and its devices are silent in transient. At tt its largest parts are the oscillator's
 bias chain (0.41 ps), the dividers (0.32 ps), the PFD (0.29 ps) and the output buffer (0.08 ps,
@@ -129,8 +134,8 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (7404f60)
-ended SIGNOFF OPEN on `signoff/frond_clock.toml`: 39 of its 48 spec items passed, the nine
+in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (baab085)
+ended SIGNOFF OPEN on `signoff/frond_clock.toml`: 40 of its 49 spec items passed, the nine
 that failed are the fractional rows in the pending list, and the three planted faults were
 caught. `signoff/frond_clock_cp.toml` ended SIGNOFF PASS, with DRC, LVS, extraction,
 pump_match at tt, ss and ff and the planted layout fault caught.
@@ -184,10 +189,10 @@ table it cannot read, and any exit of `signoff sim` other than 0 or 1. A bench t
 times out leaves every row without a figure, and its table cannot tell that from figures that
 were never printed, so a failed bench is caught through its built rows.
 
-The last run of `make start` on a fresh clone was on 375d917 (`git clone`, then `make start`
-with an empty HOME and FC_BENCH_JOBS=1, so that bench loop ran one simulation at a time, on a
-machine shared with other runs). It exited 0 after 12 min 59.6 s and 13.0 CPU-minutes of user and
-system time (774.1 and 5.0 s), wrote build/datasheet.md and ended with:
+The last run of `make start` on a fresh clone was on baab085 (`git clone`, then `make start`
+with an empty HOME, held to six cores of a machine on whose other two the clean-clone CI run
+below went on). It exited 0 after 16 min 19.5 s and 17.1 CPU-minutes of user and system time
+(1019.2 and 7.6 s), wrote build/datasheet.md and ended with:
 
 ```
 datasheet: wrote build/datasheet.md
@@ -196,18 +201,47 @@ bench loop at tt, rows: 5 met, 1 pending, 0 failed
 pending: frac_lock_transistors (not measured): fractional mode not built yet: bench loop's 10-cycle fractional run on transistors
 ```
 
-Without FC_BENCH_JOBS, bench loop runs two simulations at a time.
+Bench loop runs two simulations at a time unless FC_BENCH_JOBS says otherwise. Its two open
+runs and its closed run follow one another and take most of that time (15 of the 17
+CPU-minutes).
 
-The last clean-clone run of `.ci/run`, on 7404f60 held to two cores of this machine
-(`taskset -c 0,1`, so that `make signoff` runs as on a 2-core machine, and nothing else ran on
-those cores), passed. It took 1 h 32 min 12 s and 180.1 CPU-minutes of user and system time
-(177.3 and 2.8), inside the 200 CPU-minutes that CI may spend and the 100 minutes we aim for.
-The spec check of signoff/frond_clock.toml took 5020 s and its planted faults 427 s, against
-6125 s and 1150 s in the run before it, on 06f7bf0, which failed after 2 h 1 min 54 s and 222.6
-CPU-minutes (bench budget stopped at ff; the PFD had grown from 55 to 129 devices with the dn
-limiter, its armed flag and the input buffers).
+The last clean-clone run of `.ci/run`, on baab085 held to two cores of this machine
+(`env HOME= CI=true taskset -c 0,1 bash .ci/run`, so that `make signoff` runs as on a 2-core
+machine; `make start` ran on the other six cores for its first 16 minutes), passed. It took
+51 min 52.6 s and 97.9 CPU-minutes of user and system time (5764.2 and 112.3 s), inside the 150
+CPU-minutes and 80 minutes we hold CI to and the 200 CPU-minutes and 120 minutes it may take.
+The spec check of signoff/frond_clock.toml took 2954 s and its planted faults 94 s. Bench vco's
+band-0 staircase at tt, the fixed deck, took 9.9 CPU-s in that run, against 13.9-19.8 s on the
+host of the run on 7404f60 (180.1 CPU-minutes, 1 h 32 min 12 s), so part of the drop is the
+host's.
 
-What won the time back, each checked against runs at tighter settings outside CI:
+CPU-minutes of each bench's child runs in that run, from `python3 tools/cpu_table.py` on its
+build folder (the logs' own CPU lines; signoff's tools and the benches' python left out):
+
+| bench | tt | ss | ff | samples at tt | total |
+|---|---|---|---|---|---|
+| loop | 13.98 | 13.14 | 15.51 | | 42.63 |
+| pfdcp | 1.30 | 1.50 | 2.16 | 8.00 (20, 0.33-0.51 each) | 12.95 |
+| vco | 3.23 | 2.81 | 3.06 | | 9.10 |
+| model | 2.61 | 2.33 | 2.57 | | 7.52 |
+| budget | 1.69 | 1.74 | 2.56 | | 5.98 |
+| clamp | 1.27 | 1.35 | 1.39 | | 4.02 |
+| taucal | 0.16 | 0.15 | 0.17 | 3.58 (20, 0.15-0.24 each) | 4.05 |
+| div | 1.25 | 1.23 | 1.26 | | 3.74 |
+| flow | 2.70 (once) | | | | 2.70 |
+| logic | 0.43 (once) | | | | 0.43 |
+| pump (pump configuration) | 0.14 | 0.12 | 0.31 | | 0.58 |
+| fault_circuit (taucal at each corner) | 0.13 | 0.13 | 0.14 | | 0.40 |
+| fault_circuit_model (model at tt) | 1.85 | | | | 1.85 |
+| fault_logic (logic) | 0.34 | | | | 0.34 |
+| fault_layout (pump configuration) | | | | | not recorded, 1 s of wall time |
+
+The children come to 96.29 CPU-minutes of the run's 97.9. Bench loop's three corners are 44 %
+of it, and each corner's two 64 ns open runs and 370 ns closed run are 11.6-13.9 of its
+13.1-15.5 CPU-minutes. At the default reltol (the run on 7404f60) the loop took about 14
+minutes a corner on a slower host.
+
+Earlier cuts, each checked against runs at tighter settings outside CI:
 - Bench pfdcp places its pair decks with the driver delays that a short delay deck reads at
   its own corner and sample. Placed with tt nominal's delays, 18 of the 23 runs on 06f7bf0 ran
   their mid pair deck twice.
@@ -223,12 +257,6 @@ What won the time back, each checked against runs at tighter settings outside CI
 - On two cores `make signoff` runs two simulations a bench (FC_BENCH_JOBS=2), so that a bench
   left running alone, as the planted model fault's corners at the end, still fills both cores.
   Two copies of one deck on one core took 14.4 and 14.8 CPU-s against 13.9 s alone.
-
-This machine's speed moves: the same staircase deck alone took 19.8 CPU-s and, twenty minutes
-later, 13.9 CPU-s while the CI run above went on two other cores, so a run's CPU-minutes carry
-that much of the host. Bench loop's closed runs (about 10 minutes a corner in that run) are now
-the largest part, and the fix of DR-55 (its open and closed runs at reltol 1e-4) would add some
-10-15 CPU-minutes.
 
 Every bench simulates what it prints. No bench reads another's results and none writes a
 cache, so benches model, loop and budget each run their own block decks at their corner.
@@ -259,7 +287,7 @@ CPU line stops the table. The flow bench runs its tools one at a time and prints
 its own figure cpu_s, which the table reads. Signoff's own tools, the model's iverilog compiles
 and the benches' python are not counted.
 
-Two cuts since the run on 7404f60, each checked against the figures it must not move:
+Three cuts since the run on 7404f60, each checked against the figures it must not move:
 - A mismatch sample of bench pfdcp runs the lock window's two ends (0.4 and 1.25 V) alone, each
   pair deck placed from the sample's own delay deck. The 20 samples at tt run at all five points
   (4cadb76) had their worst point at an end, 10 at each, at least 0.71 ps beyond the worst inner
@@ -270,10 +298,13 @@ Two cuts since the run on 7404f60, each checked against the figures it must not 
   ff (4eedf7f against 4cadb76), overlap_pct moved by at most 0.2 points, steep_margin_mhz by
   0.01 MHz, the other rows not at all, and the bench took 634 CPU-s over the three corners
   against 796 s. The tuning plot now draws those bands from five points.
+- The planted filter slip is aimed at row phase_margin_typical, which holds the same 55° at
+  tt alone, so its check reruns bench model once (1.85 CPU-minutes in the run on baab085) and
+  not at every corner. Row phase_margin still holds every corner.
 
-Measured against the CI run's shares of deck time (23 % for pfdcp's samples, 15 % for vco),
-the two cuts should save about 30 CPU-minutes, an estimate that no run of `.ci/run` has
-measured yet. Bench taucal's samples keep both skews: over 20 samples at tt the worst code came
+In the run on baab085 pfdcp's 20 samples took 8.0 CPU-minutes and bench vco 9.1, against
+about 41 and 27 from the shares of the run on 7404f60, on a host about 1.4-2 times faster by
+the staircase deck. Bench taucal's samples keep both skews: over 20 samples at tt the worst code came
 from the late run in 8, the early run in 8, and both agreed in 4.
 
 `make signoff` keeps as many simulations going as the machine has cores, at most four
