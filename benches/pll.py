@@ -782,13 +782,14 @@ def open_loop(corner, band, code, vctrl, name, filter_parts, released=0.0):
     jump = released / filter_parts["c2"]
     waves = run_pll(corner, name, band, code, vctrl - jump, WARM_UP + SPAN, zero=-jump)
     freq = tank_frequency(waves, WARM_UP)
-    drain = oscillator_drain(waves, filter_parts)
+    centres, held_charge = filter_after_warm_up(waves, filter_parts)
+    drain = fcloop.drain_current(centres, held_charge)
     fb = fcmeas.crossings(waves["time"], waves["fb"], corner.vdd / 2, "rise")
     fb = fb[fb > WARM_UP]
     if fb.size == 0:
         raise fcmeas.MeasureError(f"{name}: no feedback edge after the warm-up")
     held = fcmeas.average(waves["time"], waves["vctrl"], WARM_UP, waves["time"][-1])
-    given = release(waves, filter_parts)
+    given = release(waves, filter_parts, held_charge)
     print(f"# {name}: vctrl {vctrl - jump:.5f} V at the start, {held:.5f} V held, "
           f"{freq / 1e9:.6f} GHz, drain {drain * 1e9:.1f} nA, released {given * 1e15:.2f} fC",
           file=sys.stderr)
@@ -796,9 +797,9 @@ def open_loop(corner, band, code, vctrl, name, filter_parts, released=0.0):
             "released": given, "waves": waves}
 
 
-def release(waves, filter_parts):
-    """Charge the oscillator's control input gives the filter as its swing builds up, from
-    the filter's charge after the warm-up less its charge at the start.
+def release(waves, filter_parts, held_charge):
+    """Charge the oscillator's control input gives the filter as its swing builds up: the
+    filter's charge held after the warm-up less its charge at the start.
 
     It reaches vctrl through the 450 Ohm isolation within the first nanoseconds, so vctrl and
     the zero node jump together and settle back through R in R C2 (about 20 ns), slow enough
@@ -806,19 +807,16 @@ def release(waves, filter_parts):
     below ground by the same jump, the filter comes out of the start-up at rest."""
     cz, c2 = filter_parts["cz"], filter_parts["c2"]
     start = cz * (waves["vctrl"][0] - waves["vzero"][0]) + c2 * waves["vctrl"][0]
-    centres = WARM_UP + CHARGE_WINDOW * (np.arange(int(round(SPAN / CHARGE_WINDOW)) - 1) + 0.5)
-    held = fcloop.filter_charge(waves["time"], waves["vctrl"], waves["vzero"], cz, c2, centres,
-                                CHARGE_WINDOW)
-    return float(np.mean(held) - start)
+    return float(np.mean(held_charge) - start)
 
 
-def oscillator_drain(waves, filter_parts):
-    """Current the running oscillator draws from vctrl while the PFD is held off, from the
-    charge on the filter after the warm-up."""
+def filter_after_warm_up(waves, filter_parts):
+    """Window centres after the warm-up and the filter's charge held about each. With the PFD
+    held off, its falling slope is the current the running oscillator draws from vctrl."""
     centres = WARM_UP + CHARGE_WINDOW * (np.arange(int(round(SPAN / CHARGE_WINDOW)) - 1) + 0.5)
     held = fcloop.filter_charge(waves["time"], waves["vctrl"], waves["vzero"], filter_parts["cz"],
                                 filter_parts["c2"], centres, CHARGE_WINDOW)
-    return fcloop.drain_current(centres, held)
+    return centres, held
 
 
 def swing(waves, start):

@@ -772,7 +772,9 @@ def test_release_is_the_filter_charge_gained_after_the_start():
     vzero = np.where(time > 2e-9, jump * settle, 0.0)
     vctrl = 0.75 + vzero + np.where(time > 2e-9, 60e-15 * (1 - settle) / (cz + c2), 0.0)
     waves = {"time": time, "vctrl": vctrl, "vzero": vzero}
-    assert pll.release(waves, {"cz": cz, "c2": c2}) == pytest.approx(60e-15, rel=1e-3)
+    parts = {"cz": cz, "c2": c2}
+    _, held = pll.filter_after_warm_up(waves, parts)
+    assert pll.release(waves, parts, held) == pytest.approx(60e-15, rel=1e-3)
 
 
 def test_swing_reads_the_tank_common_mode_and_amplitude():
