@@ -93,6 +93,18 @@ def test_step_follows_an_independent_numeric_solution(tmp_path, error):
     assert abs(log[-1, 1]) < 0.5 * STEP
 
 
+def test_step_counts_the_armed_limiter_on_a_wide_fb_lead_alone(tmp_path):
+    # dn_limit is 0.55 ns. 50 ps either way leaves the limiter idle, fb 1.5 ns ahead of ref
+    # trips it, and ref 1.5 ns ahead gives an up pulse, which has no limit.
+    def holds(error, name):
+        return fcmodel.run_step(design(), str(tmp_path / name), band=BAND, code=0,
+                                ref_first=FIRST_FB + error, cycles=6)[1]
+    assert holds(STEP, "fb_lead_small") == 0
+    assert holds(-STEP, "ref_lead_small") == 0
+    assert holds(1.5e-9, "fb_lead_wide") >= 1
+    assert holds(-1.5e-9, "ref_lead_wide") == 0
+
+
 @pytest.mark.parametrize("offset", [7e-12, -7e-12])
 def test_settles_at_the_static_offset_with_unequal_currents(tmp_path, offset):
     params = design(static_offset=offset, icp_up=1.04 * ICP, icp_dn=0.96 * ICP)
