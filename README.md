@@ -189,10 +189,11 @@ table it cannot read, and any exit of `signoff sim` other than 0 or 1. A bench t
 times out leaves every row without a figure, and its table cannot tell that from figures that
 were never printed, so a failed bench is caught through its built rows.
 
-The last run of `make start` on a fresh clone was on baab085 (`git clone`, then `make start`
+The last run of `make start` on a fresh clone was on 46d67a0 (`git clone`, then `make start`
 with an empty HOME, held to six cores of a machine on whose other two the clean-clone CI run
-below went on). It exited 0 after 16 min 19.5 s and 17.1 CPU-minutes of user and system time
-(1019.2 and 7.6 s), wrote build/datasheet.md and ended with:
+below went on). It exited 0 after 13 min 24.9 s and 14.1 CPU-minutes of user and system time
+(837.8 and 7.6 s), wrote build/datasheet.md with the same loop figures as the run on baab085
+(16 min 19.5 s there), and ended with:
 
 ```
 datasheet: wrote build/datasheet.md
@@ -203,7 +204,7 @@ pending: frac_lock_transistors (not measured): fractional mode not built yet: be
 
 Bench loop runs two simulations at a time unless FC_BENCH_JOBS says otherwise. Its two open
 runs and its closed run follow one another and take most of that time (15 of the 17
-CPU-minutes).
+CPU-minutes on baab085).
 
 The last clean-clone run of `.ci/run`, on baab085 held to two cores of this machine
 (`env HOME= CI=true taskset -c 0,1 bash .ci/run`, so that `make signoff` runs as on a 2-core
@@ -236,7 +237,11 @@ build folder (the logs' own CPU lines; signoff's tools and the benches' python l
 | fault_logic (logic) | 0.34 | | | | 0.34 |
 | fault_layout (pump configuration) | | | | | not recorded, 1 s of wall time |
 
-The children come to 96.29 CPU-minutes of the run's 97.9. Bench loop's three corners are 44 %
+The children come to 96.29 CPU-minutes of the run's 97.9. A second clean-clone run, on 46d67a0
+(bench loop reads the open run's filter charge once for the drain and the start-up charge, with
+the same figures), passed the same way in 50 min 23.8 s and 94.7 CPU-minutes (5572.8 and
+111.6 s), every row of its datasheet equal to the run on baab085, with the staircase deck at
+9.1 CPU-s and the children at 93.25 CPU-minutes. Bench loop's three corners are 44 %
 of it, and each corner's two 64 ns open runs and 370 ns closed run are 11.6-13.9 of its
 13.1-15.5 CPU-minutes. At the default reltol (the run on 7404f60) the loop took about 14
 minutes a corner on a slower host.
