@@ -48,14 +48,28 @@ DIV_TMAX = 5e-12
 
 # Stages of each timing path, from the input edge to the edge that times the pump: the node
 # or differential pair that switches, its sense, the input swept to put it at its switching
-# point, and the other inputs of its drivers, held at their values at that instant.
+# point, and the other inputs of its drivers, held at their values at that instant. Each path
+# starts in its receiver, whose stages are a share of their own.
+def receiver_stages(instance, pin, output):
+    return [(f"{instance}.s1p,{instance}.s1n", "rise", pin, ()),
+            (f"{instance}.s2p,{instance}.s2n", "rise", f"{instance}.s1p", (f"{instance}.s1n",)),
+            (f"{instance}.s3p,{instance}.s3n", "rise", f"{instance}.s2p", (f"{instance}.s2n",)),
+            (f"{instance}.mid", "rise", f"{instance}.s3p", (f"{instance}.s3n",)),
+            (f"{instance}.midb", "fall", f"{instance}.mid", ()),
+            (output, "rise", f"{instance}.midb", ())]
+
+
+RECEIVER_STAGES = 6
+RECEIVER_SHARES = {"ref": "refbuf", "fb": "fbbuf"}
 PFD_STAGES = {
-    "ref": [("xpfd.refn", "fall", "ref", ()),
+    "ref": [*receiver_stages("xrefbuf", "ref", "refin"),
+            ("xpfd.refn", "fall", "refin", ()),
             ("xpfd.refi", "rise", "xpfd.refn", ()),
             ("xpfd.yu", "fall", "xpfd.refi", ("xpfd.xu", "xpfd.qu")),
             ("xpfd.ue", "rise", "xpfd.yu", ("xpfd.uc",)),
             ("upb", "fall", "xpfd.ue", ())],
-    "fb": [("xpfd.fbn", "fall", "fb", ()),
+    "fb": [*receiver_stages("xfbbuf", "fb", "fbin"),
+           ("xpfd.fbn", "fall", "fbin", ()),
            ("xpfd.fbi", "rise", "xpfd.fbn", ()),
            ("xpfd.yd", "fall", "xpfd.fbi", ("xpfd.xd", "xpfd.qd")),
            ("xpfd.qd", "rise", "xpfd.yd", ()),
@@ -64,7 +78,9 @@ PFD_STAGES = {
 }
 PFD_PINS = ("ref_src", "fb_src")
 # Reference and feedback switch together in lock. Each path is held with the other input low,
-# since at that instant the reset has not yet fired.
+# since at that instant the reset has not yet fired. The reference's edge is the slowest the
+# receiver takes (20-80 %), where its noise weighs most.
+REF_EDGE = pfdcp.REF_EDGES[-1]
 PFD_QUIET = {"ref": {"fb_src": 0.0}, "fb": {"ref_src": 0.0}}
 DIV_STAGES = [
     ("div2p,div2n", "either", "xdiv1.mp", ("xdiv1.mn", "xdiv1.gp", "xdiv1.gn")),
@@ -290,8 +306,9 @@ def pfd_stage_base(corner, code, vlock):
     # lock the limiter's hold is low, as it is here.
     vdd = corner.vdd
     return f"""vdd vdd 0 {vdd}
-{pll.bias(corner, code, ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp"])}
-xpfd vdd 0 en lock ref fb up upb dn dnb fc_pfd
+{pll.bias(corner, code, ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp"], receivers=True)}
+{fcbench.receivers()}
+xpfd vdd 0 en lock refin fbin up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
 vhold_vctrl vctrl 0 {vlock:.5f}
 {fcbench.level("en", True, vdd)}
@@ -308,6 +325,10 @@ def pfd_deck(corner, code, vlock, nodes):
     stop = PFD_STOP
     clock = (f"pulse(0 {vdd} {CLOCK_FIRST:.6e} {pll.CLOCK_EDGE:g} {pll.CLOCK_EDGE:g} "
              f"{0.5 / F_REF - pll.CLOCK_EDGE:.6e} {1 / F_REF:.6e})")
+    # ref's ramp is centred on fb's
+    ramp = REF_EDGE / 0.6
+    start = CLOCK_FIRST + pll.CLOCK_EDGE / 2 - ramp / 2
+    reference = f"pulse(0 {vdd} {start:.6e} {ramp:g} {ramp:g} {0.5 / F_REF - ramp:.6e} {1 / F_REF:.6e})"
     return f"""pfd edges with reference and feedback in phase at {vlock:.4f} V, corner {corner.name}
 {corner.includes()}
 
@@ -315,7 +336,7 @@ def pfd_deck(corner, code, vlock, nodes):
 {fcbench.level("en", True, vdd)}
 
 * CLOCKS IN PHASE
-vref_src ref_src 0 {clock}
+vref_src ref_src 0 {reference}
 rref_src ref_src ref {pll.CLOCK_OHMS}
 vfb_src fb_src 0 {clock}
 rfb_src fb_src fb {pll.CLOCK_OHMS}
@@ -646,11 +667,16 @@ def main():
         pfd_title = f"pfd stage at its switching point, corner {corner.name}"
         pfd_base_text = pfd_stage_base(corner, code, vlock)
         pfd_edges_noise = {}
+        receiver_noise = {}
         for label, stages in PFD_STAGES.items():
             edge = pfd_wave["time"][-1]
             instants = stage_instants(pfd_wave, stages, edge, vdd, PFD_PINS, PFD_QUIET[label])
             decks = [(pfd_base_text, stage) for stage in instants]
-            pfd_edges_noise.update(path_jitter(pool, corner, pfd_title, decks, label))
+            receiver = RECEIVER_SHARES[label]
+            receiver_noise[receiver] = path_jitter(pool, corner, pfd_title,
+                                                   decks[:RECEIVER_STAGES], receiver)
+            pfd_edges_noise.update(path_jitter(pool, corner, pfd_title,
+                                               decks[RECEIVER_STAGES:], label))
         div_wave = divider_job.result()
         fb_edges = fcmeas.crossings(div_wave["time"], div_wave["fb"], vdd / 2, "rise")
         if fb_edges.size == 0:
@@ -683,15 +709,20 @@ def main():
     pump_psd = fcbudget.folded(noise_freq, pump_density, duty, F_REF, OFFSETS)
     shares["pump"] = fcbudget.sphi_from_current(pump_psd, icp) * reference
     shares["resistor"] = fcbudget.thermal_voltage(resistance, corner.temp) * loop.resistor(OFFSETS)
-    for name, stages in (("pfd", pfd_edges_noise), ("divider", div_edges_noise)):
+    for name, stages in (("pfd", pfd_edges_noise), ("divider", div_edges_noise),
+                         *receiver_noise.items()):
         time_psd = sum(psd for _, psd in stages.values())
         shares[name] = fcbudget.sphi_from_edge_psd(time_psd, F_REF) * reference
 
     # The buffer follows the loop's output, so its edge noise reaches the pins unfiltered.
     shares["outbuf"] = fcbudget.unfiltered_edge_share(
         [psd for _, psd in outbuf_edges_noise.values()], F_OUT)
+    receiver_sigmas = {name: fcbudget.combined([sigma for sigma, _ in stages.values()])
+                       for name, stages in receiver_noise.items()}
     sigmas = {name: sigma for name, (sigma, _) in {**pfd_edges_noise, **div_edges_noise,
-                                                   **outbuf_edges_noise}.items()}
+                                                   **outbuf_edges_noise,
+                                                   **receiver_noise["refbuf"],
+                                                   **receiver_noise["fbbuf"]}.items()}
     sigma_pfd = fcbudget.combined([sigma for sigma, _ in pfd_edges_noise.values()])
     sigma_div = fcbudget.combined([sigma for sigma, _ in div_edges_noise.values()])
     sigma_outbuf = fcbudget.combined([sigma for sigma, _ in outbuf_edges_noise.values()])
@@ -730,6 +761,8 @@ def main():
     print(f"bw_mhz = {bandwidth / 1e6:.3f}")
     print(f"pm_deg = {margin:.2f}")
     print(f"pfd_edge_fs = {sigma_pfd * 1e15:.2f}")
+    for name, sigma in receiver_sigmas.items():
+        print(f"{name}_edge_fs = {sigma * 1e15:.2f}")
     print(f"divider_edge_fs = {sigma_div * 1e15:.2f}")
     print(f"outbuf_edge_fs = {sigma_outbuf * 1e15:.2f}")
     print(f"divider_drive_v = {lock['swing']:.3f}")

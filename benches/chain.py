@@ -35,7 +35,8 @@ vdd vdd 0 {vdd}
 {fcbench.level("pd", False, vdd)}
 {fcbench.levels("code", vco.TRIM_CODE, 6, vdd)}
 xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
-+ ib_cmp ib_cp fc_bias
++ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
+{fcbench.idle_receiver_bias()}
 xload_cmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -59,8 +59,9 @@ def clock(name, period, vdd):
 def blocks(vdd):
     return f"""* BLOCKS
 xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
-+ ib_cmp ib_cp fc_bias
-xpfd vdd 0 en lock ref fb up upb dn dnb fc_pfd
++ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
+{fcbench.receivers()}
+xpfd vdd 0 en lock refin fbin up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp
 xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 

@@ -74,7 +74,8 @@ def bias_block(corner, supply):
 {fcbench.level("pd", False, corner.vdd)}
 {fcbench.levels("code", 32, 6, corner.vdd)}
 xbias {supply} 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
-+ ib_cmp ib_cp fc_bias
++ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
+{fcbench.idle_receiver_bias()}
 xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -30,8 +30,11 @@ PERIOD = 8e-9
 FIRST_EDGE = 2e-9
 
 # CLOCK DRIVERS
+# The reference input takes 20-80 % edges from 50 ps to 1 ns, and the static phase error is
+# held at both ends. The model and the spur decks take the fast edge.
 REF_OHMS = 100
-REF_EDGE = 50e-12
+REF_EDGES = (50e-12, 1e-9)
+REF_EDGE = REF_EDGES[0]
 DIVIDE = 8                                   # fc_tspc_div8, div4 in, fb out
 # fc_cml2cmos gives div4 edges of about 42 ps rising and 32 ps falling (20-80 %) into the
 # divider at tt (bench div's chain deck at 4 GHz), which these ramps through the source
@@ -81,6 +84,11 @@ class Delays(typing.NamedTuple):
     ref: float                               # ref source's mid-edge to the ref pin at vdd/2
     fb: float                                # launching div4 source mid-edge to the fb pin
     fb_first: float                          # the same for the first fb edge after reset
+    ref_edge: float = REF_EDGE               # 20-80 % time of the ref source's edges
+
+    @property
+    def tag(self):
+        return f"e{self.ref_edge * 1e12:.0f}"
 
 
 def oscillator_input(vdd):
@@ -102,8 +110,9 @@ def bias_and_filter(corner, code=RESET_CODE):
 {fcbench.levels("code", code, 6, corner.vdd)}
 {fcbench.level("lock", True, corner.vdd)}
 xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
-+ ib_cmp ib_cp fc_bias
-xpfd vdd 0 en lock ref fb up upb dn dnb fc_pfd
++ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
+{fcbench.receivers()}
+xpfd vdd 0 en lock refin fbin up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vcp ib_cp fc_cp
 vsense vcp vctrl 0
 xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
@@ -116,15 +125,17 @@ xlpf vdd 0 vctrl {fcbench.bus_nodes("code", 6)} clamp vmid fc_lpf
 {chr(10).join(wire_loads)}"""
 
 
-def reference_wave(first_edge, period, first_shift, vdd):
-    """PWL of ref with its first rising edge moved by first_shift, then repeating."""
+def reference_wave(first_edge, period, first_shift, vdd, edge=REF_EDGE):
+    """PWL of ref with its first rising edge moved by first_shift, then repeating, each edge a
+    ramp of edge (20-80 %)."""
     # The points sit REF_ROOM early and td puts them back, so a run can move ref either way.
     start = first_edge - REF_ROOM
     repeat = start + period * 3 / 4
+    ramp = edge / 0.6
 
     def pulse(centre):
-        return [(centre - REF_EDGE / 2, 0), (centre + REF_EDGE / 2, vdd),
-                (centre + period / 2 - REF_EDGE / 2, vdd), (centre + period / 2 + REF_EDGE / 2, 0)]
+        return [(centre - ramp / 2, 0), (centre + ramp / 2, vdd),
+                (centre + period / 2 - ramp / 2, vdd), (centre + period / 2 + ramp / 2, 0)]
 
     points = [(0.0, 0), *pulse(start + first_shift), (repeat, 0), *pulse(start + period),
               (repeat + period, 0)]
@@ -135,7 +146,7 @@ def reference_wave(first_edge, period, first_shift, vdd):
 
 
 def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
-    """Deck lines of ref and of fb from fc_tspc_div8, for offset (s) at the PFD's pins."""
+    """Deck lines of ref and of fb from fc_tspc_div8, for offset (s) at ref and fb, the receivers' inputs."""
     # delays come from driver_delays(). With fb_edges, div4 stops once it has launched that
     # many rising fb edges, which saves the divider's time steps after the last one.
     vdd = corner.vdd
@@ -150,7 +161,8 @@ def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
     high = clock_period / 2 - (DIV_CLOCK_RISE + DIV_CLOCK_FALL) / 2
     div4 = (f"0 {vdd} {clock_start:.6e} {DIV_CLOCK_RISE:g} {DIV_CLOCK_FALL:g} {high:.6e} "
             f"{clock_period:.6e}{pulses}")
-    ref = reference_wave(first_ref_edge - delays.ref, period, delays.fb_first - delays.fb, vdd)
+    ref = reference_wave(first_ref_edge - delays.ref, period, delays.fb_first - delays.fb, vdd,
+                         delays.ref_edge)
     return f"""* REFERENCE
 vref_src ref_src 0 {ref}
 rref_src ref_src ref {REF_OHMS}
@@ -169,7 +181,7 @@ cload_tap250 tap250 0 {LOGIC_INPUT}"""
 
 
 def pin_offsets(path, columns, vdd, start=0.0, stop=np.inf):
-    """Ref less fb at the PFD's pins (s), one value a ref rising edge in [start, stop], from a
+    """Ref less fb at the receivers' inputs (s), one value a ref rising edge in [start, stop], from a
     wrdata file whose columns include ref and fb."""
     for name in ("ref", "fb"):
         if name not in columns:
@@ -202,7 +214,7 @@ else
 end
 tran {tmax:g} {stop:.6e} 0 {tmax:g}
 meas tran qside integ i(vsense) {window}
-wrdata {side_file(waveform)} v(ref) v(fb) i(vsense)"""
+wrdata {side_file(waveform)} v(ref) v(fb) i(vsense) v(refin) v(fbin)"""
     return f"""pfd and pump charge at {vctrl:g} V, offset {offset * 1e12:g} ps, corner {corner.name}
 {corner.includes()}
 
@@ -215,10 +227,10 @@ wrdata {side_file(waveform)} v(ref) v(fb) i(vsense)"""
 .options {SPICE_OPTIONS}
 .control
 set num_threads=1
-save v(ref) v(fb) i(vsense)
+save v(ref) v(fb) i(vsense) v(refin) v(fbin)
 tran {tmax:g} {stop:.6e} 0 {tmax:g}
 meas tran qnet integ i(vsense) {window}
-wrdata {waveform} v(ref) v(fb) i(vsense){second}
+wrdata {waveform} v(ref) v(fb) i(vsense) v(refin) v(fbin){second}
 .endc
 .end
 """
@@ -228,17 +240,17 @@ def side_file(waveform):
     return waveform.replace(".txt", "_side.txt")
 
 
-WAVE_COLUMNS = ["ref", "fb", "i"]
+WAVE_COLUMNS = ["ref", "fb", "i", "refin", "fbin"]
 
 
-def driver_delays(corner, code=RESET_CODE):
+def driver_delays(corner, code=RESET_CODE, ref_edge=REF_EDGE):
     """Ref and fb drivers' delays at the corner from one short run of this bench's deck.
 
     A caller runs it once at its corner in its own bench, with the code of its decks, and
     passes the result to clock_lines() or to static_offset()."""
-    name = f"delays_c{code}"
+    placed = Delays(0.0, 0.0, 0.0, ref_edge)
+    name = f"delays_c{code}_{placed.tag}"
     waveform = f"{corner.folder}/{name}.txt"
-    placed = Delays(0.0, 0.0, 0.0)
     deck = charge_deck(corner, MID_VCTRL, 0.0, placed, waveform, code=code, stop=DELAY_STOP)
     fcmeas.run_ngspice(deck, corner.folder, name)
     return measured_delays(waveform, corner.vdd, placed)
@@ -256,7 +268,8 @@ def measured_delays(waveform, vdd, placed):
             raise fcmeas.MeasureError(f"{waveform}: {rising.size} rising {pin} edges, "
                                       "two expected")
         edges[pin] = rising - launches[pin] - np.array([0.0, PERIOD])
-    return Delays(float(edges["ref"][1]), float(edges["fb"][1]), float(edges["fb"][0]))
+    return Delays(float(edges["ref"][1]), float(edges["fb"][1]), float(edges["fb"][0]),
+                  placed.ref_edge)
 
 
 def window_offset(waveform, vdd):
@@ -269,7 +282,7 @@ def window_offset(waveform, vdd):
 
 def charge_point(corner, vctrl, offset, code, delays):
     """Measured pin offset (s) and net charge a cycle (C) at a nominal offset (s)."""
-    name = f"q_c{code}_{vctrl:g}_{offset * 1e12:+.2f}".replace(".", "p")
+    name = f"q_c{code}_{delays.tag}_{vctrl:g}_{offset * 1e12:+.2f}".replace(".", "p")
     waveform = f"{corner.folder}/{name}.txt"
     deck = charge_deck(corner, vctrl, offset, delays, waveform, code=code)
     log = fcmeas.run_ngspice(deck, corner.folder, name)
@@ -291,14 +304,14 @@ def net_charge(corner, vctrl, offset_ps, code=RESET_CODE, delays=None):
     return charge_point(corner, vctrl, offset_ps * 1e-12, code, delays)[1]
 
 
-def pair_waveform(corner, vctrl, code):
-    name = f"q_c{code}_{vctrl:g}".replace(".", "p")
+def pair_waveform(corner, vctrl, code, delays):
+    name = f"q_c{code}_{delays.tag}_{vctrl:g}".replace(".", "p")
     return f"{corner.folder}/{name}.txt"
 
 
 def offset_pair(corner, vctrl, code, delays):
     """Pin offsets (ps) and net charges (C) of the run at zero and of the run beside it."""
-    waveform = pair_waveform(corner, vctrl, code)
+    waveform = pair_waveform(corner, vctrl, code, delays)
     name = os.path.basename(waveform)[:-len(".txt")]
     deck = charge_deck(corner, vctrl, 0.0, delays, waveform, code=code,
                        side=OFFSET_SPAN_PS * 1e-12)
@@ -325,7 +338,7 @@ def placed_pair(corner, delays, code=RESET_CODE, vctrl=MID_VCTRL):
     with delays, and that deck's two points."""
     for _ in range(2):
         points = offset_pair(corner, vctrl, code, delays)
-        waveform = pair_waveform(corner, vctrl, code)
+        waveform = pair_waveform(corner, vctrl, code, delays)
         first = pin_offsets(waveform, WAVE_COLUMNS, corner.vdd, 0.0, COUNT_START)
         if first.size != 1:
             raise fcmeas.MeasureError(f"{waveform}: {first.size} ref edges before the "
@@ -362,10 +375,11 @@ def charge_error(corner, offset_ps, delays):
 
 
 def pin_edges(wave, vdd):
-    """Slowest 20-80 % rise and fall of ref and fb at the PFD's pins (s), after the first cycle."""
+    """Slowest 20-80 % rise and fall (s) after the first cycle of ref and fb at the receivers'
+    inputs and of refin and fbin at the PFD's."""
     keep = wave["time"] >= COUNT_START
     edges = {}
-    for pin in ("ref", "fb"):
+    for pin in ("ref", "fb", "refin", "fbin"):
         for sense in ("rise", "fall"):
             times = fcmeas.transition_times(wave["time"][keep], wave[pin][keep], 0.2 * vdd,
                                             0.8 * vdd, sense)
@@ -404,17 +418,104 @@ def matched_window(vctrl, mismatch):
     return vctrl[low], vctrl[high]
 
 
+# REFERENCE RECEIVER ALONE
+# One transient drives the receiver with a rising and a falling edge of each 20-80 % time in
+# turn, a reference period apart, into the PFD's ref input held in reset.
+RECEIVER_EDGES = (50e-12, 100e-12, 200e-12, 500e-12, 1e-9)
+RECEIVER_FIRST = 2e-9
+
+
+def receiver_wave(vdd):
+    points = [(0.0, 0.0)]
+    for index, edge in enumerate(RECEIVER_EDGES):
+        ramp = edge / 0.6
+        rise = RECEIVER_FIRST + index * PERIOD
+        fall = rise + PERIOD / 2
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd),
+                   (fall + ramp / 2, 0.0)]
+    return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+
+
+def receiver_deck(corner):
+    vdd = corner.vdd
+    stop = RECEIVER_FIRST + len(RECEIVER_EDGES) * PERIOD
+    first = RECEIVER_FIRST - PERIOD / 4
+    measures = []
+    for index, edge in enumerate(RECEIVER_EDGES, start=1):
+        measures += [f"meas tran tin{index} when v(ref)={vdd / 2:g} rise={index}",
+                     f"meas tran tout{index} when v(refin)={vdd / 2:g} rise={index}"]
+    unused = ("ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp", "ib_cp", "ib_fbbuf")
+    return f"""reference receiver with edges of {RECEIVER_EDGES[0] * 1e12:g} ps to {RECEIVER_EDGES[-1] * 1e9:g} ns, corner {corner.name}
+{corner.includes()}
+
+vdd vdd 0 {vdd}
+vrx vdd vdd_rx 0
+{fcbench.level("pd", False, vdd)}
+{fcbench.levels("code", RESET_CODE, 6, vdd)}
+xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
++ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
+{chr(10).join(f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58" for net in unused)}
+
+* RECEIVER INTO THE PFD HELD IN RESET
+* vin reads the current into the receiver's pin alone, without the route.
+vref_src ref_src 0 pwl({receiver_wave(vdd)})
+rref_src ref_src ref {REF_OHMS}
+vin ref pin 0
+xrefbuf vdd_rx 0 pd pin refin ib_refbuf fc_refbuf
+xpfd vdd 0 en lock refin fb up upb dn dnb fc_pfd
+{fcbench.level("en", False, vdd)}
+{fcbench.level("lock", False, vdd)}
+{fcbench.level("fb", False, vdd)}
+{chr(10).join(fcbench.wire_load(net) for net in ("ref", "refin", "ib_refbuf", "pd", "fb", "lock"))}
+{fcbench.wire_load("pfd_en", "en")}
+
+.options {SPICE_OPTIONS}
+.control
+set num_threads=1
+save v(ref) v(refin) i(vrx) i(vin)
+tran {TMAX_WAVEFORM:g} {stop:.6e} 0 {TMAX_WAVEFORM:g}
+{chr(10).join(measures)}
+meas tran supply avg i(vrx) from={first:.6e} to={first + PERIOD:.6e}
+meas tran charge integ i(vin) from={first:.6e} to={first + PERIOD / 2:.6e}
+alter vpd_src dc = {vdd}
+op
+let off = i(vrx)
+print off
+.endc
+.end
+"""
+
+
+def receiver(corner):
+    """Delay (s) from the pin's vdd/2 crossing to refin's for each of RECEIVER_EDGES, the
+    receiver's supply current at 125 MHz with the fastest edge and in power-down (A), and
+    its input capacitance (F) from the charge a rising edge draws."""
+    log = fcmeas.run_ngspice(receiver_deck(corner), corner.folder, "receiver", minutes=5)
+    count = len(RECEIVER_EDGES)
+    names = [f"{pin}{index}" for index in range(1, count + 1) for pin in ("tin", "tout")]
+    figures = fcmeas.read_figures(log, names + ["supply", "charge", "off"])
+    delays = {edge: figures[f"tout{index}"] - figures[f"tin{index}"]
+              for index, edge in enumerate(RECEIVER_EDGES, start=1)}
+    return delays, figures["supply"], figures["off"], figures["charge"] / corner.vdd
+
+
 def sample_offsets(corner):
-    """Zero-charge offsets (ps) of a mismatch sample at SAMPLE_POINTS, each pair deck placed
-    with the sample's own delay deck and run again if it lands too far from zero."""
-    delays = driver_delays(corner)
-
-    def at(point):
-        _, points = placed_pair(corner, delays, vctrl=point)
-        return lock_offset(corner, point, points=points)
-
+    """Zero-charge offsets (ps) of a mismatch sample at SAMPLE_POINTS with each of REF_EDGES,
+    {(edge, point): offset}, each pair deck placed with the sample's own delay deck and run
+    again if it lands too far from zero."""
+    # Both ends run: the receiver's offset weighs most on the slow edge, yet at ff the fast
+    # edge is the worse one in the nominal runs.
     with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
-        return list(pool.map(at, SAMPLE_POINTS))
+        delays = dict(zip(REF_EDGES, pool.map(
+            lambda edge: driver_delays(corner, ref_edge=edge), REF_EDGES)))
+
+        def at(case):
+            edge, point = case
+            _, points = placed_pair(corner, delays[edge], vctrl=point)
+            return lock_offset(corner, point, points=points)
+
+        cases = [(edge, point) for edge in REF_EDGES for point in SAMPLE_POINTS]
+        return dict(zip(cases, pool.map(at, cases)))
 
 
 def main():
@@ -423,26 +524,44 @@ def main():
     # Mismatch samples are judged on spe_ps alone
     if corner.seed:
         offsets = sample_offsets(corner)
-        for point, offset in zip(SAMPLE_POINTS, offsets):
-            print(f"spe_{point:g}v_ps = {offset:.3f}".replace(".", "p", 1))
-        print(f"spe_ps = {fcmeas.worst(offsets):.3f}")
+        for (edge, point), offset in offsets.items():
+            label = f"{point:g}".replace(".", "p")
+            print(f"spe_{edge * 1e12:.0f}ps_{label}v_ps = {offset:.3f}")
+        print(f"spe_ps = {fcmeas.worst(list(offsets.values())):.3f}")
         return
 
-    delays, mid_points = placed_pair(corner, driver_delays(corner))
-    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
-        offsets = list(pool.map(
-            lambda point: lock_offset(corner, point, delays=delays,
-                                      points=mid_points if point == MID_VCTRL else None),
-            VCTRL_POINTS))
-    for point, offset in zip(VCTRL_POINTS, offsets):
-        label = f"{point:g}".replace(".", "p")
-        print(f"spe_{label}v_ps = {offset:.3f}")
-    print(f"spe_ps = {fcmeas.worst(offsets):.3f}")
+    every = []
+    for edge in REF_EDGES:
+        edge_delays, mid_points = placed_pair(corner, driver_delays(corner, ref_edge=edge))
+        with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
+            offsets = list(pool.map(
+                lambda point: lock_offset(corner, point, delays=edge_delays,
+                                          points=mid_points if point == MID_VCTRL else None),
+                VCTRL_POINTS))
+        for point, offset in zip(VCTRL_POINTS, offsets):
+            label = f"{point:g}".replace(".", "p")
+            print(f"spe_{edge * 1e12:.0f}ps_{label}v_ps = {offset:.3f}")
+        print(f"spe_{edge * 1e12:.0f}ps_ps = {fcmeas.worst(offsets):.3f}")
+        every += offsets
+        if edge == REF_EDGE:
+            delays, fast_offsets = edge_delays, offsets
+    print(f"spe_ps = {fcmeas.worst(every):.3f}")
+
+    receiver_delays, supply, off, capacitance = receiver(corner)
+    for edge, delay in receiver_delays.items():
+        print(f"refbuf_delay_{edge * 1e12:.0f}ps_ps = {delay * 1e12:.2f}")
+    ends = receiver_delays[REF_EDGES[-1]] - receiver_delays[REF_EDGES[0]]
+    print(f"refbuf_delay_spread_ps = {ends * 1e12:.2f}")
+    spread = max(receiver_delays.values()) - min(receiver_delays.values())
+    print(f"refbuf_delay_range_ps = {spread * 1e12:.2f}")
+    print(f"refbuf_supply_ua = {supply * 1e6:.1f}")
+    print(f"refbuf_off_na = {off * 1e9:.2f}")
+    print(f"refbuf_input_ff = {capacitance * 1e15:.1f}")
 
     vctrl, i_up, i_down, mismatch = pump_currents(corner)
     at = lambda value, data: float(np.interp(value, vctrl, data))
     window_low, window_high = matched_window(vctrl, mismatch)
-    qerr, edges = charge_error(corner, offsets[VCTRL_POINTS.index(MID_VCTRL)], delays)
+    qerr, edges = charge_error(corner, fast_offsets[VCTRL_POINTS.index(MID_VCTRL)], delays)
 
     print(f"icp_up_ua = {at(MID_VCTRL, i_up) * 1e6:.2f}")
     print(f"icp_dn_ua = {at(MID_VCTRL, i_down) * 1e6:.2f}")

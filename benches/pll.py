@@ -97,11 +97,15 @@ LOCK_ERROR = 20e-12
 
 # DECK PIECES
 
-def bias(corner, code, loads):
+def bias(corner, code, loads, receivers=False):
+    """fc_bias with diode loads on the lines in loads, and on the receivers' lines unless the
+    deck holds them."""
     vdd = corner.vdd
     lines = [fcbench.level("pd", False, vdd), fcbench.levels("code", code, 6, vdd),
              f"xbias vdd 0 pd {fcbench.bus_nodes('code', 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf",
-             "+ ib_cmp ib_cp fc_bias"]
+             "+ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias"]
+    if not receivers:
+        lines.append(fcbench.idle_receiver_bias())
     for name in loads:
         lines.append(f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
                      f"ad=1.16 as=1.16 pd=8.58 ps=8.58")
@@ -470,7 +474,7 @@ wrdata spur_pins.txt v(ref) v(fb)
 
 
 def ripple_and_reset(corner, code, vlock, offset, delays):
-    """Ripple amplitude, reset width and the offset the run had at the PFD's pins."""
+    """Ripple amplitude, reset width and the offset the run had between ref and fb."""
     fcmeas.run_ngspice(spur_deck(corner, code, vlock, offset, delays), corner.folder, "spur",
                        minutes=10)
     amplitude, width = read_spur(os.path.join(corner.folder, "spur.txt"), corner.vdd)
@@ -478,7 +482,7 @@ def ripple_and_reset(corner, code, vlock, offset, delays):
 
 
 def spur_pin_offset(corner):
-    """Mean ref less fb at the PFD's pins over the cycles the ripple is read from."""
+    """Mean ref less fb at the receivers' inputs over the cycles the ripple is read from."""
     # The run stops on a ref edge whose fb edge may fall after the end, so the window stops
     # half a cycle short as the ripple's does.
     start = SPUR_FIRST + SPUR_SKIP * REF_PERIOD - REF_PERIOD / 2

@@ -122,7 +122,8 @@ vdd vdd 0 {high}
 {fcbench.level("pd", False, vdd, SOURCE_OHMS)}
 
 * BIAS
-xbias vdd 0 pd {codes} ib_vco ib_div1 ib_div2 ib_c2c ib_buf ib_cmp ib_cp fc_bias
+xbias vdd 0 pd {codes} ib_vco ib_div1 ib_div2 ib_c2c ib_buf ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
+{fcbench.idle_receiver_bias()}
 xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_div1 ib_div1 ib_div1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_div2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,5 @@
 .subckt fc_bias vdd vss pd code5 code4 code3 code2 code1 code0 ib_vco ib_div1 ib_div2 ib_c2c ib_buf ib_cmp ib_cp
++ ib_refbuf ib_fbbuf
 
 * POWER-DOWN INVERTER
 xpdi_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,6 +31,8 @@ xo_div2 ib_div2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10
 xo_c2c ib_c2c pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5 mult=5 ; 50 uA
 xo_buf ib_buf pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10 mult=10 ; 100 uA
 xo_cmp ib_cmp pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2 ; 20 uA
+xo_refbuf ib_refbuf pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5 mult=5 ; 50 uA
+xo_fbbuf ib_fbbuf pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=5 mult=5 ; 50 uA
 
 * PUMP REFERENCE LADDER
 * Five equal units give vdd/5, and the 13/12 output mirror below makes ib_cp times

@@ -5,10 +5,16 @@
 
 * BIAS
 xbias vdd vss pd code5 code4 code3 code2 code1 code0 ib_vco ib_div1 ib_div2 ib_c2c ib_buf
-+ ib_cmp ib_cp fc_bias
++ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
+
+* REFERENCE RECEIVER AND ITS FEEDBACK TWIN
+* fb passes through a second receiver, so the two delays cancel at every corner and the PFD
+* sees one edge on both inputs.
+xrefbuf vdd vss pd ref refin ib_refbuf fc_refbuf
+xfbbuf vdd vss pd fb fbin ib_fbbuf fc_refbuf
 
 * PHASE DETECTOR, PUMP AND FILTER
-xpfd vdd vss pfd_en lock ref fb up upb dn dnb fc_pfd
+xpfd vdd vss pfd_en lock refin fbin up upb dn dnb fc_pfd
 xcp vdd vss up upb dn dnb vctrl ib_cp fc_cp
 xlpf vdd vss vctrl code5 code4 code3 code2 code1 code0 clamp vmid fc_lpf
 
@@ -31,8 +37,10 @@ xcomp vdd vss cal_en vhold latch cmp ib_cmp fc_cal_comp
 * WIRE LOADS
 * 0.13 fF/um of estimated route and 0.3 fF a device terminal on the net (doc/architecture.md).
 * The tank pair and vctrl carry theirs inside fc_vco, and vmid inside fc_lpf.
-cw_ref ref vss 20.1f ; 150 um, pin to the PFD
-cw_fb fb vss 24.6f ; 180 um, divider to the PFD and the logic
+cw_ref ref vss 20.1f ; 150 um, pin to the receiver
+cw_fb fb vss 24.6f ; 180 um, divider to the receiver's twin and the logic
+cw_refin refin vss 3.7f ; 10 um, receiver to the PFD
+cw_fbin fbin vss 3.7f
 cw_tap250 tap250 vss 26.6f ; 200 um, divider to the logic
 cw_up up vss 4.5f ; 25 um, PFD to pump
 cw_upb upb vss 4.5f
@@ -50,6 +58,8 @@ cw_ib_c2c ib_c2c vss 14.2f ; 100 um
 cw_ib_buf ib_buf vss 21.0f ; 150 um
 cw_ib_cmp ib_cmp vss 34.0f ; 250 um
 cw_ib_cp ib_cp vss 9.9f ; 60 um
+cw_ib_refbuf ib_refbuf vss 20.7f ; 150 um
+cw_ib_fbbuf ib_fbbuf vss 20.7f ; 150 um
 cw_vhold vhold vss 4.1f ; 20 um, sampler to comparator
 cw_outp outp vss 5.8f ; 40 um, buffer to the output pins
 cw_outn outn vss 5.8f

@@ -551,7 +551,9 @@ def pin_edge_file(path, ref_centres, fb_centres, stop=pfdcp.DELAY_STOP):
                                                  edge_ramp(time, centre + 4e-9, 40e-12, 1.8,
                                                            rising=False)))
         waves.append(value)
-    columns = [column for wave in (*waves, np.zeros_like(time)) for column in (time, wave)]
+    # ref, fb, the sensed current, and the receivers' outputs as copies of their inputs
+    columns = [column for wave in (*waves, np.zeros_like(time), *waves)
+               for column in (time, wave)]
     np.savetxt(path, np.column_stack(columns))
     return str(path)
 
@@ -598,7 +600,7 @@ def fake_pair_run(true, calls, first_offset=0.0, side_ps=60.0):
     def pair(corner, vctrl, code, delays):
         calls.append(delays)
         ref, fb = placed_edges(delays, true, first_offset)
-        pin_edge_file(pfdcp.pair_waveform(corner, vctrl, code), ref, fb, stop=12.1e-9)
+        pin_edge_file(pfdcp.pair_waveform(corner, vctrl, code, delays), ref, fb, stop=12.1e-9)
         landing = (ref[1] - fb[1]) * 1e12
         return [(landing, 1e-15 * np.sign(side_ps)), (landing + side_ps, -1e-14 * np.sign(side_ps))]
     return pair
@@ -652,7 +654,7 @@ def window_end_pair(zeros, true, calls):
     def pair(corner, vctrl, code, delays):
         calls.append(vctrl)
         ref, fb = placed_edges(delays, true[vctrl])
-        pin_edge_file(pfdcp.pair_waveform(corner, vctrl, code), ref, fb, stop=12.1e-9)
+        pin_edge_file(pfdcp.pair_waveform(corner, vctrl, code, delays), ref, fb, stop=12.1e-9)
         landing = (ref[1] - fb[1]) * 1e12
         charge = kinked_charge(zeros[vctrl] - landing)
         side = 60.0 if charge(0.0) > 0 else -60.0
@@ -660,26 +662,36 @@ def window_end_pair(zeros, true, calls):
     return pair
 
 
+def guess_at(corner, code=pfdcp.RESET_CODE, ref_edge=pfdcp.REF_EDGE):
+    return GUESS._replace(ref_edge=ref_edge)
+
+
 @pytest.mark.parametrize("low, high", [(6.0, -3.0), (-2.0, 7.5)])
-def test_sample_runs_the_window_ends_and_keeps_both(monkeypatch, tmp_path, low, high):
+def test_sample_runs_the_window_ends_at_both_edges_and_keeps_each(monkeypatch, tmp_path, low,
+                                                                   high):
     calls = []
     true = {0.4: GUESS, 1.25: GUESS}
-    monkeypatch.setattr(pfdcp, "driver_delays", lambda corner, code=pfdcp.RESET_CODE: GUESS)
+    monkeypatch.setattr(pfdcp, "driver_delays", guess_at)
     monkeypatch.setattr(pfdcp, "offset_pair", window_end_pair({0.4: low, 1.25: high}, true, calls))
     offsets = pfdcp.sample_offsets(FolderCorner(tmp_path))
-    assert sorted(calls) == [0.4, 1.25]
-    assert offsets == pytest.approx([low, high], abs=1e-6)
+    assert sorted(calls) == [0.4, 0.4, 1.25, 1.25]
+    assert sorted(offsets) == sorted((edge, point) for edge in pfdcp.REF_EDGES
+                                     for point in (0.4, 1.25))
+    for edge in pfdcp.REF_EDGES:
+        assert offsets[(edge, 0.4)] == pytest.approx(low, abs=1e-6)
+        assert offsets[(edge, 1.25)] == pytest.approx(high, abs=1e-6)
 
 
 def test_sample_end_that_lands_far_runs_again(monkeypatch, tmp_path):
     calls = []
     late = pfdcp.Delays(GUESS.ref, GUESS.fb + 5e-12, GUESS.fb_first + 5e-12)
     true = {0.4: GUESS, 1.25: late}
-    monkeypatch.setattr(pfdcp, "driver_delays", lambda corner, code=pfdcp.RESET_CODE: GUESS)
+    monkeypatch.setattr(pfdcp, "driver_delays", guess_at)
     monkeypatch.setattr(pfdcp, "offset_pair", window_end_pair({0.4: 4.0, 1.25: -6.0}, true, calls))
     offsets = pfdcp.sample_offsets(FolderCorner(tmp_path))
-    assert sorted(calls) == [0.4, 1.25, 1.25]
-    assert offsets == pytest.approx([4.0, -6.0], abs=1e-6)
+    assert sorted(calls) == [0.4, 0.4, 1.25, 1.25, 1.25, 1.25]
+    assert [offsets[(edge, 1.25)] for edge in pfdcp.REF_EDGES] == pytest.approx([-6.0, -6.0],
+                                                                               abs=1e-6)
 
 
 def two_cycle_wave(first_rise, second_rise, fall, vdd=1.8):
@@ -693,6 +705,7 @@ def two_cycle_wave(first_rise, second_rise, fall, vdd=1.8):
             window = (time >= start - 2e-9) & (time < start + 6e-9)
             value[window] = np.minimum(high, low)[window]
         wave[pin] = value
+    wave["refin"], wave["fbin"] = wave["ref"], wave["fb"]
     return wave
 
 
@@ -1170,6 +1183,8 @@ DECKS = {
     "budget divider": lambda corner: budget.divider_deck(corner, ["fb"], 1.5),
     "pfdcp charge": lambda corner: pfdcp.charge_deck(corner, 0.8, 0.0, DELAYS, "q.txt",
                                                      side=6e-11),
+    "pfdcp receiver": lambda corner: pfdcp.receiver_deck(corner),
+    "budget pfd stage": lambda corner: budget.pfd_stage_base(corner, 28, 0.78),
     "pll string": lambda corner: pll.string_deck(corner),
     "pll filter": lambda corner: pll.filter_deck(corner, 28),
     "pll replica": lambda corner: pll.replica_deck(corner, [20, 40]),
@@ -1200,5 +1215,5 @@ def test_no_element_is_named_twice_in_a_deck(name):
 
 
 def test_pair_waveform_keeps_a_dotted_folder():
-    path = pfdcp.pair_waveform(DeckCorner(), 0.875, 32)
-    assert path == f"{DeckCorner.folder}/q_c32_0p875.txt"
+    path = pfdcp.pair_waveform(DeckCorner(), 0.875, 32, DELAYS._replace(ref_edge=1e-9))
+    assert path == f"{DeckCorner.folder}/q_c32_e1000_0p875.txt"

@@ -143,6 +143,26 @@ def wire_load(net, node=None):
     return f"cw_{node} {node} 0 {loads[net]}"
 
 
+RECEIVER_BIAS = ("ib_refbuf", "ib_fbbuf")
+
+
+def receivers():
+    """fc_pll's reference receiver and its feedback twin, from the pins ref and fb to the PFD's
+    refin and fbin, with fc_pll's wire loads on the nets they add."""
+    lines = ["xrefbuf vdd 0 pd ref refin ib_refbuf fc_refbuf",
+             "xfbbuf vdd 0 pd fb fbin ib_fbbuf fc_refbuf"]
+    lines += [wire_load(net) for net in ("refin", "fbin", *RECEIVER_BIAS)]
+    return "\n".join(lines)
+
+
+def idle_receiver_bias():
+    """Diode loads in place of the receivers' bias inputs, with fc_pll's wire loads, for a deck
+    without the receivers."""
+    lines = [f"xload_{net[3:]} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
+             "ad=1.16 as=1.16 pd=8.58 ps=8.58" for net in RECEIVER_BIAS]
+    return "\n".join(lines + [wire_load(net) for net in RECEIVER_BIAS])
+
+
 def levels(prefix, value, width, vdd, node_prefix=None, resistance=1e3):
     """Static logic levels for a bus, MSB first, each through a source resistance."""
     node_prefix = node_prefix or prefix

@@ -6,7 +6,7 @@
 .param f0=4.0e9 kvco=110e6 v0=0.9
 
 xbias vdd vss pd code5 code4 code3 code2 code1 code0 ib_vco ib_div1 ib_div2 ib_c2c ib_buf
-+ ib_cmp ib_cp fc_bias
++ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
 xpfd vdd vss pfd_en lock ref fb up upb dn dnb fc_pfd
 xcp vdd vss up upb dn dnb vctrl ib_cp fc_cp
 xlpf vdd vss vctrl code5 code4 code3 code2 code1 code0 clamp vmid fc_lpf

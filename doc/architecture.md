@@ -83,8 +83,9 @@ SAR reads cmp and changes the code on the cycle-2 edge, while discharge is high 
 
 | block | file | ports |
 |---|---|---|
-| bias | fc_bias | vdd vss pd code5..code0 ib_vco ib_div1 ib_div2 ib_c2c ib_buf ib_cmp ib_cp |
-| PFD | fc_pfd | vdd vss en ref fb up upb dn dnb |
+| bias | fc_bias | vdd vss pd code5..code0 ib_vco ib_div1 ib_div2 ib_c2c ib_buf ib_cmp ib_cp ib_refbuf ib_fbbuf |
+| reference receiver (twice) | fc_refbuf | vdd vss pd in out ib |
+| PFD | fc_pfd | vdd vss en limit_en ref fb up upb dn dnb |
 | charge pump | fc_cp | vdd vss up upb dn dnb vctrl ib_cp |
 | trimmed string | fc_rtrim | vdd top bot vss code5..code0 |
 | loop filter | fc_lpf | vdd vss vctrl code5..code0 clamp vmid |
@@ -135,6 +136,46 @@ on one clock edge with skew.
 The pump runs 18 half-units of source and sink against a diode of 2 (Icp = 9 x ib_cp) with
 L 1.5 um source devices, half-size dummy switches against gate kick, and a replica switch that
 sets the source mirror's drain voltage. Up and down match within 4 % over 0.30-1.39 V at tt.
+
+## Reference receiver
+
+The reference reaches the PFD through fc_refbuf, and fb passes through a second copy of the same
+cell, so the two delays cancel at every corner and the PFD's inputs see one edge shape (refin and
+fbin, 28-29 ps 20-80 % rise at tt). The PFD's own input inverters trip near 0.65 V, so fed
+straight from the pin the PFD saw a 150 ps reference edge 15 ps earlier than a 50 ps one (DR-57).
+The receiver takes CMOS levels with 20-80 % edges from 50 ps to 1 ns, which the datasheet states.
+
+The receiver compares its input with a resistive threshold, so its trip does not move with the
+process as an inverter's does. Three resistor-loaded NMOS pairs (300, 200 and 200 uA, gains near
+3 each) drive a mirror-loaded pair that converts to CMOS (200 uA), and two inverters give the
+same output drive as the divider's fb buffer. The bias is 50 uA from fc_bias, and each receiver
+draws about 0.84 mA at tt, 1.7 mA for the two. In power-down the threshold divider is opened,
+the tails lose their bias and the output sits high with no path to ground (1.7 nA at tt).
+
+Every linear stage lags a slow ramp by its whole time constant and a step by less, and the
+converter's node integrates, so the delay from the input's vdd/2 crossing grows with a slower
+edge. The threshold is therefore set 6 % under vdd/2 (54 mV at 1.8 V), which trips a slow edge
+early by about the lag that the stages add. Bench pfdcp's receiver deck reads the delay for
+each edge; at tt it is 213.5 ps at 50 ps and 205.0 ps at 1 ns, with at most 14.1 ps between any
+two of the five edges from 50 ps to 1 ns (working tree before the receiver's commit, the same
+netlist).
+
+The sizes come from scratch decks of the receiver alone into the PFD's input at tt, ss and ff,
+and twelve mismatch seeds at tt:
+
+- The first pair (16 um by 0.3 um) and the divider (1 um by about 200 um of high-resistance
+  poly) set most of the offset, 3.4 mV rms for the whole receiver with an 8 by 0.3 um second
+  pair. On the 1 ns edge a millivolt is about a picosecond.
+- With two stages in front of the converter, the converter's node still integrated a slow
+  ramp and added 8-10 ps between the edges; the third stage steers it fully within a few
+  picoseconds on either edge.
+- The delay's spread over mismatch seeds is 2.3 ps rms on the 50 ps edge and 3.3 ps rms on the
+  1 ns edge. The divider's own 14 uA sets the threshold's noise, filtered by a 20 by 20 um MIM
+  capacitor that also holds th against the first pair's kick on each edge.
+
+Bench budget counts the receiver's six stages as shares of their own: refbuf with the reference
+on its slowest edge (1 ns) and fbbuf on fb's edge. Both are in-band and shaped as the PFD's
+noise.
 
 ## Reference loss and the dn limiter
 
@@ -781,15 +822,16 @@ The loop is the fitted model's at the corner, from the cheapest runs that set it
 | oscillator | benches/vconoise.py: ISF from charge kicks, .noise at the cycle's bias points | free-running phase | abs(1 − H)² |
 | pump | .noise of the output current at the lock voltage with both switches on | folded by the switching window, input-referred by 2π/Icp | abs(N·H)² |
 | filter resistor | 4kTR at the code and the corner's temperature | in series with R | Cz/(Cz + C2), the filter's pole, Kvco/f, 1/(1 + G) |
-| PFD, dividers | .noise of each stage held at its switching point | edge-time noise over the slope, sampled once a reference period | abs(N·H)² |
+| PFD, receivers, dividers | .noise of each stage held at its switching point | edge-time noise over the slope, sampled once a reference period | abs(N·H)² |
 | output buffer | .noise of each stage of the outp chain held at its switching point | edge-time noise over the slope, read once an output cycle | none, it lies outside the loop |
 
 The pump's switches let its noise into vctrl for t_reset of every reference period. The
 window's harmonics fold the noise from around every multiple of 125 MHz, each weighted by
 (d·sinc(k·d))², so white noise passes with the duty d and flicker with d².
 
-Each timing path is cut into its stages: three from ref to upb, the up switch's gate, four from
-fb to dn, and fourteen from the tank to fb (both CML dividers, the CML-to-CMOS stage, the three
+Each timing path is cut into its stages: six in each receiver (three pairs, the converter and
+two inverters), three from refin to upb, the up switch's gate, four from fbin to dn, and
+fourteen from the tank to fb (both CML dividers, the CML-to-CMOS stage, the three
 TSPC stages and the fb buffer). A transient of the path gives each stage's switching instant,
 its slope and the other inputs of its drivers at that instant. The stage's own deck holds those
 inputs, ramps one input slowly until the output sits at mid-swing, and runs .noise there. The

@@ -103,6 +103,29 @@ decks at the corner named.
   capacitor and the strays on vp take a share of the charge step as well as adding to the time
   constant. The replica's MIM is now 2.88 pF, with about 3.4 pF in all on vp.
 
+## Reference receiver
+
+The runs are scratch decks of the receiver alone driving the PFD's ref input from a 100 Ohm
+source, with ideal 50 uA bias, at tt, ss and ff and twelve mismatch seeds at tt.
+
+- A chain of CMOS inverters with its first stage near vdd/2 delayed a 1 ns (20-80 %) edge by
+  57, 112 and 9 ps more than a 50 ps edge at tt, ss and ff. Each inverter integrates a slow
+  ramp, and its trip moved from 35 mV under vdd/2 at tt to 61 mV under at ff, so no fixed trip
+  could cancel the lag at every corner. The receiver now compares with a resistive threshold
+  through resistor-loaded pairs.
+- With two pairs and a copy of fc_cml2cmos as converter, the delay's spread over the seeds was
+  7.3 ps rms on the 50 ps edge and 14.2 ps on the 1 ns edge. The input-referred offset was
+  13 mV rms, most of it from the converter's minimum-length mirrors and the small first pair,
+  and the converter's slow node (80 ps) turned its current mismatch into delay. Larger pairs,
+  wider divider resistors, a third pair and a single-mirror converter brought it to 2.3 and
+  3.3 ps.
+- Devices longer than 0.3 um in the first pair or the converter's mirror lengthened the lag so
+  much that the threshold's offset had to reach 90 mV, and the lag then varied with the seed by
+  as much as the offset had removed (5-12 ps rms).
+- In power-down the converter's pair, with both gates at vdd, joined cx and mid, so a pull-down
+  on mid drew 169 uA through the mirror's diode at tt. mid is now pulled up to vdd, with cx,
+  and the output rests high (1.7 nA).
+
 ## Charge pump
 
 - The first pump missed the static phase error row at tt (spe_ps -41 ps) and put 12 fC a cycle
