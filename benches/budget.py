@@ -389,7 +389,7 @@ rsrcn srcn ckn {div.SOURCE_OHMS}
 {tank_loads()}
 {loads("div2p", "div2n")}""" if cml else ""
     return f"""vdd vdd 0 {vdd}
-{div.bias_block(corner, "vdd")}
+{div.bias_block(corner, "vdd", twin=True)}
 
 * DIVIDER
 {cml_lines}
@@ -400,7 +400,7 @@ rrst_src rst_src rst 1k
 * LOADS
 {loads("div4p", "div4n", "div4", "fb", "tap250", ("div_rst", "rst"), "pd", *vco.BIAS_NETS,
        *CODE_NETS)}
-{div.inverter_load("pfd", "fb", "vdd")}
+{div.twin_load("vdd")}
 {div.inverter_load("logic", "tap250", "vdd")}"""
 
 

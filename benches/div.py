@@ -69,17 +69,25 @@ rsrcn srcn ckn {SOURCE_OHMS}
 {vco_wire_load("tankn", "ckn")}"""
 
 
-def bias_block(corner, supply):
+def bias_block(corner, supply, twin=False):
+    kept = ("ib_fbbuf",) if twin else ()
     return f"""* BIAS
 {fcbench.level("pd", False, corner.vdd)}
 {fcbench.levels("code", 32, 6, corner.vdd)}
 xbias {supply} 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
 + ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
-{fcbench.idle_receiver_bias()}
+{fcbench.idle_receiver_bias(kept)}
 xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58"""
+
+
+def twin_load(supply):
+    """fb's receiver twin as the divider's load, on its own supply and with its bias line, as
+    in fc_pll; the deck's bias_block() must keep ib_fbbuf for it."""
+    return (f"xfbbuf {supply} 0 pd fb fbin ib_fbbuf fc_refbuf\n"
+            f"{fcbench.wire_load('fbin')}")
 
 
 def inverter_load(name, node, supply):
@@ -101,7 +109,7 @@ def chain_deck(corner, freq, data, swing=SWING, common=None):
 * SUPPLIES
 {supplies}
 
-{bias_block(corner, "vdd_bias")}
+{bias_block(corner, "vdd_bias", twin=True)}
 
 * TANK
 {tank_source(freq, swing, common)}
@@ -119,7 +127,7 @@ xtspc vdd_tspc 0 div4 rst fb tap250 fc_tspc_div8
 * LOADS
 {wire_loads(BIAS_NETS + (("div_rst", "rst"), "div2p", "div2n", "div4p", "div4n", "div4", "fb",
                          "tap250"))}
-{inverter_load("pfd", "fb", "vdd_load")}
+{twin_load("vdd_load")}
 {inverter_load("logic", "tap250", "vdd_load")}
 
 .control

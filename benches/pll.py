@@ -711,8 +711,11 @@ def pll_deck(corner, title, band, code, vctrl, stop, zero=0.0, ref_first=None, p
     if ref_first is None:
         ref = "vref_src ref_src 0 0"
     else:
-        ref = (f"vref_src ref_src 0 pulse(0 {vdd} {ref_first - 25e-12:.6e} 50p 50p "
-               f"{half - 50e-12:.6e} {2 * half:.6e})")
+        # bench pfdcp's fast reference edge, so that the charge table's zero and the loop's
+        # rest point see one receiver delay
+        ramp = pfdcp.REF_EDGE / 0.6
+        ref = (f"vref_src ref_src 0 pulse(0 {vdd} {ref_first - ramp / 2:.6e} {ramp:g} {ramp:g} "
+               f"{half - ramp:.6e} {2 * half:.6e})")
     if pfd_on is None:
         pfd_en = "vpfd_en_src pfd_en_src 0 0"
     else:
@@ -727,7 +730,7 @@ vdd vdd 0 {vdd}
 
 * REFERENCE AND CONTROLS
 {ref}
-rref_src ref_src ref 100
+rref_src ref_src ref {pfdcp.REF_OHMS}
 {pfd_en}
 rpfd_en_src pfd_en_src pfd_en 1k
 {fcbench.level("lock", True, vdd)}

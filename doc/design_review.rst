@@ -808,7 +808,10 @@ tt with a slower reference edge. No limit was eased.
        accepts the slowest edge the datasheet allows and gives the PFD an edge like fb's. The
        datasheet states the reference input's edge range.
      - Rows static_phase_error and static_phase_error_mismatch at both ends of the stated
-       edge range. Not built yet.
+       edge range: bench pfdcp runs the lock window's five points and the mismatch samples'
+       two ends with 50 ps and 1 ns edges, read from the ref pin and the divider's fb.
+       `signoff sim` at tt, ss and ff on 3664b61 (doc/architecture.md, Reference receiver) and
+       the clean-clone CI run in the README.
    * - DR-58
      - The project's DR-55 read the oscillator's drain as the solver's error. Runs of bench
        loop at tt outside CI on 79a4fa7 with the charge tolerance tightened (chgtol 1e-16,
@@ -886,3 +889,86 @@ Lesser findings of the same reading:
   fb edge without a reference edge does not read as a lost reference.
 - The datasheet called lock_transistors the largest phase error. It is the largest phase error
   over the last five cycles about the loop's own settled offset.
+
+Review of the reference receiver
+--------------------------------
+
+The receiver (fc_refbuf, with its twin on fb and two new bias lines from fc_bias) changed the
+plan's front end, so one fresh reader reviewed 3664b61 against dba1e9c. The reader read the
+change whole and ran, in a clone, bench pfdcp at ff (nominal and three mismatch samples), at
+ss without samples, at the crossing fast_hot_low, and scratch decks of the receiver alone for
+reference levels, supply and duty cycle. Benches loop, budget and clamp, the tt samples and
+the power-down and start-up sequences were not run by the reader. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-63
+     - The receiver trips at a fixed share of the IP's own vdd, and every bench drives ref from
+       0 to exactly that vdd. On a 1 ns edge a millivolt between the reference's mid-level and
+       vdd/2 moves the trip by about a picosecond. Receiver alone at tt with the IP at 1.80 V
+       and a 1 ns edge: 206.9 ps for a 0-1.80 V reference, 249.2 ps for 0-1.71 V and 168.6 ps
+       for 0-1.89 V. The 50 ps edge moves by under 3 ps. The twin on fb cannot cancel it. A
+       reference on its own 1.8 V ±5 % supply would put the tt offset near -35 or +45 ps.
+     - misses static_phase_error for a real reference
+     - The datasheet states the reference's levels as vss to the IP's own vdd (a driver on the
+       same supply) and the sensitivity to a high level away from vdd. Not built: a bench case
+       with the swing at vdd ±5 %, or a threshold taken from the reference's own levels.
+     - The datasheet's reference input section. The bench case is not built yet.
+   * - DR-64
+     - With the reference on a supply of its own, in-band noise on the IP's vdd moves the trip
+       against fixed reference levels. The threshold's MIM filters only above about 6 MHz. On
+       the 1 ns edge the ref path moves +0.29 ps/mV and the twin on a fast fb edge -0.10 ps/mV,
+       so the loop sees about 0.39 ps of reference phase per mV (0.03 ps/mV on the 50 ps edge,
+       about 0.06 ps/mV with a reference on the same supply). These are static sensitivities
+       from supply steps; no run with a supply tone was made.
+     - erodes the jitter margin; no supply requirement stated
+     - The datasheet states the reference driver's supply. Not built: a supply share in bench
+       budget from the measured sensitivity at the slowest stated edge.
+     - Not built yet.
+   * - DR-65
+     - crossings/frond_clock_crossings.toml lacked fc_refbuf (and bench pfdcp's list lacked
+       fc_tspc_div8 from an earlier change), so bench pfdcp at a crossing stopped on an
+       unknown subcircuit. With the lists mended in the reader's clone, fast_hot_low gave
+       -14.1 ps (50 ps edge) and +12.5 ps (1 ns), a delay range of 14.8 ps, 1320.6 uA a
+       receiver and 727 nA in power-down.
+     - the crossing runs cannot run
+     - The crossing configuration lists fc_refbuf in its library and in benches div, pfdcp and
+       clamp, and fc_tspc_div8 in bench pfdcp.
+     - `signoff validate` of the crossing configuration. The four crossings were not run
+       again after the change, apart from the reader's fast_hot_low run above.
+   * - DR-66
+     - The 6 % threshold was first set at tt, with ss and ff run only at 5 %. The lag it
+       cancels follows the process and the trip does not: the 1 ns less 50 ps delay is -8.5,
+       +3.0 and -18.6 ps at tt, ss and ff, and the range over five edges 14.1, 10.8 and
+       21.3 ps. Static phase error is -8.0 / +7.0, -10.6 / -15.5 and -7.5 / +11.0 ps (50 ps /
+       1 ns). The netlists' comments claimed a delay within a few picoseconds and delays that
+       cancel at every corner.
+     - erodes the static phase error margin; the corner figures were not stated
+     - The threshold is judged at all three corners (at 5 % the 1 ns edge read -8.7, -22.0 and
+       +3.8 ps, so 6 % balances ss against ff), the corner figures are stated in
+       doc/architecture.md and the comments say what the runs show. The delay range is
+       printed at every corner, not held as a row.
+     - Bench pfdcp at tt, ss and ff on 3664b61 (doc/architecture.md, Reference receiver) and
+       the clean-clone CI run in the README.
+
+Lesser findings of the same reading:
+
+- Benches div and budget loaded fb with a small inverter in place of the twin's input pair.
+  Both now load fb with the twin itself, on its own bias line. benches/chain.py, which no bench
+  runs, keeps the small inverter.
+- The threshold node settles with a time constant of about 26 ns after each edge's kick, so
+  three 1 ns edges in a row read 207.95, 206.97 and 206.25 ps at tt, and a 30-70 % reference
+  duty moves the delay by 1.2 ps. Not changed.
+- The input has no hysteresis, so a reference left at a mid-level could make refin chatter
+  while the logic reads the raw pin. Read only, not simulated, not built.
+- The input is a thin-oxide gate. The datasheet states levels of vss to vdd, so a 3.3 V
+  reference is outside the stated range.
+- At the crossing fast_hot_low a receiver draws 727 nA in power-down, against 0.58-16.1 nA at
+  the specification's corners.

@@ -8,8 +8,8 @@ xbias vdd vss pd code5 code4 code3 code2 code1 code0 ib_vco ib_div1 ib_div2 ib_c
 + ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
 
 * REFERENCE RECEIVER AND ITS FEEDBACK TWIN
-* fb passes through a second receiver, so the two delays cancel at every corner and the PFD
-* sees one edge on both inputs.
+* fb passes through a second receiver, so the two delays cancel but for the receiver's spread
+* over edge rates, and the PFD sees one edge on both inputs.
 xrefbuf vdd vss pd ref refin ib_refbuf fc_refbuf
 xfbbuf vdd vss pd fb fbin ib_fbbuf fc_refbuf
 

@@ -2,8 +2,10 @@
 
 * THRESHOLD
 * The divider sits 6 % under vdd/2 (54 mV at 1.8 V). On a slow edge the stages below lag the
-* input by more than on a fast one, and the early trip takes that lag back, so the delay from
-* the input's vdd/2 crossing holds within a few picoseconds from 50 ps to 1 ns edges.
+* input by more than on a fast one, and the early trip takes most of that lag back. The lag
+* grows from ff to ss and the trip does not, so 6 % balances the two: the delay holds within
+* 11-21 ps from 50 ps to 1 ns edges. The trip is a share of this cell's vdd, so the reference
+* must swing to the same supply.
 xthsw thtop pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; open in power-down
 xthhi thtop th vss sky130_fd_pr__res_high_po w=1 l=212
 xthlo th vss vss sky130_fd_pr__res_high_po w=1 l=188 ; about 14 uA through both

@@ -155,11 +155,11 @@ def receivers():
     return "\n".join(lines)
 
 
-def idle_receiver_bias():
+def idle_receiver_bias(kept=()):
     """Diode loads in place of the receivers' bias inputs, with fc_pll's wire loads, for a deck
-    without the receivers."""
+    without the receivers; a line in kept feeds a receiver the deck holds."""
     lines = [f"xload_{net[3:]} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
-             "ad=1.16 as=1.16 pd=8.58 ps=8.58" for net in RECEIVER_BIAS]
+             "ad=1.16 as=1.16 pd=8.58 ps=8.58" for net in RECEIVER_BIAS if net not in kept]
     return "\n".join(lines + [wire_load(net) for net in RECEIVER_BIAS])
 
 

@@ -7,10 +7,11 @@ against the reference by a time-domain RC calibrator, and the same code sets the
 so bandwidth, phase margin and reference spur stop following process.
 
 ```
- ref 125 MHz ──► PFD ──up/dn──► CP ──► LPF (R trimmed) ──vctrl──► VCO ══► outbuf ══► clk_out 4.0 GHz
-                  ▲ en                                              ▲  ║ band[3:0]
-                  │ fb 125 MHz                                      │  ▼
-             TSPC ÷8 ◄── CML→CMOS ◄── CML ÷2 ◄── CML ÷2 ◄══════════╝
+ ref 125 MHz ──► RX ──► PFD ──up/dn──► CP ──► LPF (R trimmed) ──vctrl──► VCO ══► outbuf ══► clk_out 4.0 GHz
+                         ▲ en                                              ▲  ║ band[3:0]
+                   RX ───┘ fb 125 MHz                                      │  ▼
+                    ▲                                                      │
+             TSPC ÷8 ◄── CML→CMOS ◄── CML ÷2 ◄── CML ÷2 ◄══════════════════╝
                                     1 GHz       2 GHz
  code[5:0] ──► LPF, replica, pump reference
  comparator ◄── sampler ◄── replica C·R ◄── ref/16 charge window

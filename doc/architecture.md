@@ -155,10 +155,30 @@ the tails lose their bias and the output sits high with no path to ground (1.7 n
 Every linear stage lags a slow ramp by its whole time constant and a step by less, and the
 converter's node integrates, so the delay from the input's vdd/2 crossing grows with a slower
 edge. The threshold is therefore set 6 % under vdd/2 (54 mV at 1.8 V), which trips a slow edge
-early by about the lag that the stages add. Bench pfdcp's receiver deck reads the delay for
-each edge; at tt it is 213.5 ps at 50 ps and 205.0 ps at 1 ns, with at most 14.1 ps between any
-two of the five edges from 50 ps to 1 ns (working tree before the receiver's commit, the same
-netlist).
+early by about the lag that the stages add. The lag grows from ff to ss while the trip stays a
+fixed share of vdd, so no one threshold cancels it at every corner. At 5 % the static phase
+error on the 1 ns edge read -8.7, -22.0 and +3.8 ps at tt, ss and ff, and 6 % balances ss
+against ff. Bench pfdcp reads the receiver alone for five edges (50, 100, 200, 500 and 1000 ps)
+and the static phase error at both ends of the range. The figures below are from `signoff sim`
+of bench pfdcp at each corner on 3664b61, with the mismatch samples that `--corner` runs at that
+corner (the sign-off runs them at tt alone).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| receiver delay, 50 ps / 1 ns edge (ps) | 213.5 / 205.0 | 258.2 / 261.3 | 174.8 / 156.2 |
+| delay range over the five edges (ps) | 14.1 | 10.8 | 21.3 |
+| static phase error, 50 ps / 1 ns edge (ps) | -8.01 / +7.04 | -10.55 / -15.53 | -7.52 / +10.96 |
+| static phase error, 20 mismatch samples (ps) | -21.6 to +18.8 | -36.6 to +23.4 | -19.6 to +22.9 |
+| supply current, one receiver at 125 MHz (uA) | 836 | 821 | 877 |
+| power-down current, one receiver (nA) | 1.71 | 16.1 | 0.58 |
+| input capacitance (fF) | 18.9 | 19.7 | 18.5 |
+
+The trip is a share of the receiver's own vdd, so the reference must swing from vss to that
+same supply. In scratch decks of the receiver alone at tt (review of 3664b61, DR-63), a
+reference high level 90 mV from vdd moved the delay on the 1 ns edge by about 40 ps and on the
+50 ps edge by under 3 ps. For the same reason in-band noise on vdd moves the trip against a
+reference that does not share the supply, by about 0.39 ps/mV between the two receivers on
+the 1 ns edge (DR-64).
 
 The sizes come from scratch decks of the receiver alone into the PFD's input at tt, ss and ff,
 and twelve mismatch seeds at tt:
@@ -951,6 +971,15 @@ benches). Every other row of the README's table moved by 5 % or less.
   no run has shown how narrow a window still clears it at ss. Armed by lock, the limiter meets
   such a lead only after a phase jump in lock (a supply or reference step), where the self-clear
   bounds the hold and the loop loses the cycles in between.
+
+- The reference must swing from vss to the IP's own vdd, because the receiver's trip is a
+  share of that vdd (DR-63). A reference on another supply, or in-band supply noise against it
+  (DR-64), moves the static phase error by about a picosecond a millivolt on 1 ns edges. No
+  bench runs that case and bench budget has no supply share.
+- Bench pfdcp's mismatch samples at ss, run outside the sign-off on 3664b61, reached -36.6 ps
+  on the 1 ns edge at 1.25 V in 2 of 20 samples. The sign-off holds the mismatch row at tt.
+- The receiver's threshold node settles over about 26 ns after each edge's kick, so a reading
+  depends by about a picosecond on the edges before it and on the reference's duty cycle.
 
 ## Loop bring-up
 

@@ -10,10 +10,11 @@ pump drawn) and the control logic fc_ctrl (synthesisable SystemVerilog), which r
 reference.
 
 ```
- ref 125 MHz ──► PFD ──up/dn──► CP ──► LPF (R trimmed) ──vctrl──► VCO ══► outbuf ══► outp, outn 4.0 GHz
-                  ▲ en                                              ▲  ║ band[3:0]
-                  │ fb 125 MHz                                      │  ▼
-             TSPC ÷8 ◄── CML→CMOS ◄── CML ÷2 ◄── CML ÷2 ◄══════════╝
+ ref 125 MHz ──► RX ──► PFD ──up/dn──► CP ──► LPF (R trimmed) ──vctrl──► VCO ══► outbuf ══► outp, outn 4.0 GHz
+                         ▲ en                                              ▲  ║ band[3:0]
+                   RX ───┘ fb 125 MHz                                      │  ▼
+                    ▲                                                      │
+             TSPC ÷8 ◄── CML→CMOS ◄── CML ÷2 ◄── CML ÷2 ◄══════════════════╝
                                     1 GHz       2 GHz
  code[5:0] ──► LPF, replica, pump reference
  comparator ◄── sampler ◄── replica C·R ◄── ref/16 charge window
@@ -25,10 +26,33 @@ reference.
 |---|---|
 | supply (vdd) | 1.8 V ±5 % |
 | temperature | -40 to 110 °C |
-| reference (ref) | 125 MHz, CMOS levels |
+| reference (ref) | 125 MHz, vss to the IP's own vdd, 20-80 % edges of 50 ps to 1 ns |
 | output (outp, outn) | 4.0 GHz, complementary CMOS |
 | divide ratio | 32, fixed |
 | logic clock | ref/2 (62.5 MHz), made inside fc_ctrl |
+
+## Reference input
+
+The ref pin drives a receiver (fc_refbuf) with a resistive threshold, whose delay is matched
+by a second receiver on the divider's fb, so the PFD sees the same edge from both. The
+threshold is a fixed share of the IP's vdd, so the reference must be driven from the same
+supply. The figures below come from `signoff sim` of bench pfdcp at each corner on 3664b61.
+
+| quantity | tt | ss | ff |
+|---|---|---|---|
+| levels | vss to vdd | | |
+| 20-80 % edge | 50 ps to 1 ns | | |
+| input capacitance (fF) | 18.9 | 19.7 | 18.5 |
+| delay to the PFD, 50 ps / 1 ns edge (ps) | 213.5 / 205.0 | 258.2 / 261.3 | 174.8 / 156.2 |
+| current of the two receivers at 125 MHz (mA) | 1.67 | 1.64 | 1.75 |
+| power-down current of the two receivers (nA) | 3.4 | 32.2 | 1.2 |
+
+A reference whose high level lies away from vdd shifts the static phase error. In scratch
+decks of the receiver alone at tt (review of 3664b61), a high level 90 mV below vdd delayed the
+1 ns edge by about 40 ps and the 50 ps edge by under 3 ps. In-band noise on vdd moves the trip
+in the same way, by about 0.06 ps/mV with the reference on the same supply.
+
+## Corners
 
 The sign-off runs hold every row at the corners below. Mismatch rows run fixed-seed samples at
 the typical corner.
@@ -69,9 +93,9 @@ The analog top level is the subcircuit fc_pll in ip/fc_pll.spice.
 | pin | direction | meaning |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.8 V supply and ground |
-| `ref` | in | 125 MHz reference, also the logic's ref_clk |
+| `ref` | in | 125 MHz reference, CMOS levels with 20-80 % edges of 50 ps to 1 ns, also the logic's ref_clk |
 | `outp`, `outn` | out | 4.0 GHz complementary output |
-| `pd` | in | power-down of the bias and output buffer, high = down |
+| `pd` | in | power-down of the bias, the reference receivers and the output buffer, high = down |
 | `band[3:0]` | in | oscillator bank code, a higher code adds capacitance and lowers the frequency |
 | `code[5:0]` | in | trim code to the filter resistor, the replica and the pump reference, a higher code gives more resistance |
 | `clamp` | in | holds vctrl at vmid (about 0.43·vdd at 25 °C, higher when cold) |
@@ -197,6 +221,12 @@ ss process trimmed at -40 °C and then heated to 110 °C reads about 8 % long, w
 codes that bench taucal finds at the two temperatures (12 and 6). Bandwidth does not move,
 because the pump current follows the trimmed resistor, and the phase margin falls by under 1°.
 A restart trims it again.
+
+The static phase error is held with the reference on the IP's own supply. A reference driven
+from another supply, or in-band noise on vdd against such a reference, moves it by about a
+picosecond a millivolt on 1 ns edges, and no bench runs that case. The mismatch samples run at
+tt. Run at ss outside the sign-off, 2 of 20 samples reached -36.6 ps on the 1 ns edge at the
+top of the lock window (3664b61).
 
 The sign-off runs list these items as open, each with its reason (signoff/pending):
 
