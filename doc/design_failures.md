@@ -122,6 +122,11 @@ source, with ideal 50 uA bias, at tt, ss and ff and twelve mismatch seeds at tt.
 - Devices longer than 0.3 um in the first pair or the converter's mirror lengthened the lag so
   much that the threshold's offset had to reach 90 mV, and the lag then varied with the seed by
   as much as the offset had removed (5-12 ps rms).
+- Bench loop drove ref with a 50 ps ramp (30 ps 20-80 %) while bench pfdcp's charge table,
+  which bench loop compares its rest point with, moved to 50 ps 20-80 % edges. The receiver's
+  delay differs by a few picoseconds between the two, and offset_gap_ps read 2.94 ps at tt
+  against its ±3 ps. Bench loop now drives ref with pfdcp's edge and source resistance, and
+  reads 0.86 ps (signoff sim at tt on c8ae5d9).
 - In power-down the converter's pair, with both gates at vdd, joined cx and mid, so a pull-down
   on mid drew 169 uA through the mirror's diode at tt. mid is now pulled up to vdd, with cx,
   and the output rests high (1.7 nA).
