@@ -961,8 +961,8 @@ the power-down and start-up sequences were not run by the reader. No limit was e
 Lesser findings of the same reading:
 
 - Benches div and budget loaded fb with a small inverter in place of the twin's input pair.
-  Both now load fb with the twin itself, on its own bias line. benches/chain.py, which no bench
-  runs, keeps the small inverter.
+  Both now load fb with the twin itself, on its own bias line. Bench chain (benches/chain.py,
+  in the crossing configuration alone) keeps the small inverter.
 - The threshold node settles with a time constant of about 26 ns after each edge's kick, so
   three 1 ns edges in a row read 207.95, 206.97 and 206.25 ps at tt, and a 30-70 % reference
   duty moves the delay by 1.2 ps. Not changed.

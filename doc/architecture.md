@@ -978,6 +978,10 @@ benches). Every other row of the README's table moved by 5 % or less.
   bench runs that case and bench budget has no supply share.
 - Bench pfdcp's mismatch samples at ss, run outside the sign-off on 3664b61, reached -36.6 ps
   on the 1 ns edge at 1.25 V in 2 of 20 samples. The sign-off holds the mismatch row at tt.
+- At the crossing slow_cold (ss, -40 °C, 1.71 V, high R and C) the static phase error on the
+  1 ns edge is -38.8 ps (doc/crossings.md), because the receiver's bias falls to 518 uA and its
+  stages lag the slow edge 18 ps more than the fast one. The receiver's lag follows the poly
+  resistors and the bias, and the threshold's offset follows neither.
 - The receiver's threshold node settles over about 26 ns after each edge's kick, so a reading
   depends by about a picosecond on the edges before it and on the reference's duty cycle.
 

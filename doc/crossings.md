@@ -55,6 +55,33 @@ Every block row in the table above is met at every crossing. Three of them are c
 - The trim codes reach 8 (ff_passives_high) and 57 (ss_passives_low) of 0 to 63, which leaves
   6 to 8 codes of trim range at the crossings.
 
+## Reference receiver
+
+Benches pfdcp and clamp were run again at the four crossings once the reference receiver and
+its twin on fb were in place (one `signoff sim` of each, without mismatch, on c8ae5d9, each
+from its own clone). The static phase error is now read from the ref pin with 50 ps and 1 ns
+(20-80 %) reference edges.
+
+| figure | limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| static_phase_error, 50 ps edge (ps) | ±30 | -19.64 | -14.11 | +9.16 | -7.50 |
+| static_phase_error, 1 ns edge (ps) | ±30 | **-38.81** | +12.52 | +13.67 | +9.66 |
+| receiver delay, 50 ps / 1 ns edge (ps) | | 297.2 / 314.9 | 182.4 / 173.6 | 211.1 / 204.0 | 213.0 / 202.1 |
+| receiver delay range over five edges (ps) | | 20.7 | 14.8 | 13.1 | 15.7 |
+| receiver current at 125 MHz (uA) | | 518 | 1321 | 1137 | 664 |
+| receiver power-down current (nA) | | 0.14 | 727 | 0.25 | 25.4 |
+| clamp_hold (mV) | at most 10 | 0.0003 | 0.0006 | 0.0004 | 0.0003 |
+| clamp_first_count (mV) | ±20 | -5.09 | -1.40 | -3.23 | -2.38 |
+| holdover step (mV), not a row here | (±10 at the specification's corners) | -6.44 | -6.62 | -10.06 | -3.89 |
+
+The static phase error at slow_cold misses on the 1 ns edge, at vctrl 1.25 V (-22.6 ps at
+1.0625 V). There the receiver's bias, which fc_bias makes from high-resistance poly, falls to
+518 uA and its load resistors rise, so its stages lag a slow edge 18 ps more than a fast one,
+which the threshold's fixed 6 % offset does not take back, on top of the pump's own -19.6 ps at
+that point. The holdover step at ss_passives_low lies 0.06 mV beyond the ±10 mV that the
+project's row holds at the specification's corners. Neither is a row of the crossing
+configuration, and neither has been worked on yet.
+
 ## Oscillator
 
 | row | limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |

@@ -226,7 +226,8 @@ The static phase error is held with the reference on the IP's own supply. A refe
 from another supply, or in-band noise on vdd against such a reference, moves it by about a
 picosecond a millivolt on 1 ns edges, and no bench runs that case. The mismatch samples run at
 tt. Run at ss outside the sign-off, 2 of 20 samples reached -36.6 ps on the 1 ns edge at the
-top of the lock window (3664b61).
+top of the lock window (3664b61), and at the crossing of ss devices with -40 °C and 1.71 V the
+nominal part reads -38.8 ps on the 1 ns edge (doc/crossings.md).
 
 The sign-off runs list these items as open, each with its reason (signoff/pending):
 

@@ -122,6 +122,11 @@ source, with ideal 50 uA bias, at tt, ss and ff and twelve mismatch seeds at tt.
 - Devices longer than 0.3 um in the first pair or the converter's mirror lengthened the lag so
   much that the threshold's offset had to reach 90 mV, and the lag then varied with the seed by
   as much as the offset had removed (5-12 ps rms).
+- At the crossing slow_cold the static phase error on the 1 ns edge read -38.8 ps (50 ps
+  edge -19.6 ps). fc_bias's constant-gm current falls with the high-resistance poly, and the
+  stages' load resistors rise with it, so the lag on a slow edge grows by about 18 ps while the
+  threshold's offset stays 6 % of vdd. Not fixed yet: a faster chain (more current, smaller
+  loads) would shrink the lag that the offset has to track.
 - Bench loop drove ref with a 50 ps ramp (30 ps 20-80 %) while bench pfdcp's charge table,
   which bench loop compares its rest point with, moved to 50 ps 20-80 % edges. The receiver's
   delay differs by a few picoseconds between the two, and offset_gap_ps read 2.94 ps at tt
