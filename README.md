@@ -25,6 +25,10 @@ synthesisable SystemVerilog under `rtl/`. A real-number SystemVerilog model of t
 (`model/`) is fitted at each corner from block simulations and closed around the real logic in
 Icarus for bandwidth, phase margin and lock from cold.
 
+The reference enters through a receiver (fc_refbuf) with a resistive threshold, and fb passes
+through a second one, so the PFD sees one edge from both and the static phase error holds for
+reference edges of 50 ps to 1 ns (20-80 %) from a driver on the IP's own supply.
+
 The charge pump, which sets the reference spur, is the one drawn block. `layout/fc_cp.tcl`
 places the PDK's devices with Magic's own generators and draws its wiring by coordinates. The
 cell is 74.3 x 99.8 µm (7417 µm², from signoff's lvs check on bfbc03a), and every bench that holds
@@ -34,7 +38,7 @@ the pump simulates its capacitance-only extraction.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on baab085 (`signoff run` on each
+Every figure below comes from one clean-clone run of `.ci/run` on ceb72aa (`signoff run` on each
 configuration under `signoff/`), from the bench named. The source is the transistor schematic
 (with junction areas and estimated wire loads), the model fitted from it, or the charge pump's
 extracted layout. A source marked "pump extracted" is a bench that holds the pump, which then
@@ -54,29 +58,34 @@ range over 20 fixed-seed samples at tt.
 | output 20-80 % edge, slowest (ps) | at most 40 | 26.45 | 38.31 | 20.29 | vco | schematic, pump extracted |
 | output skew, outp less outn (ps) | | -3.70 | -5.18 | -5.00 | vco | schematic, pump extracted |
 | filter τ after trim (%) | ±8 | -1.08 | -0.70 | +0.45 | taucal | schematic |
-| filter τ after trim, mismatch (%) | ±8 | -1.15 to +1.72 | | | taucal | schematic |
+| filter τ after trim, mismatch (%) | ±8 | -1.25 to +1.50 | | | taucal | schematic |
 | trim inside its range (railed runs) | 0 | 0 | 0 | 0 | taucal | schematic |
 | sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.78 | 1.53 | taucal | schematic |
-| static phase error before trim, worst over the lock window (ps) | ±30 | -4.75 | +14.70 | -6.86 | pfdcp | schematic, pump extracted |
-| static phase error, mismatch (ps) | ±30 | -18.45 to +23.53 | | | pfdcp | schematic, pump extracted |
+| static phase error, worst over the lock window and both reference edges (ps) | ±30 | -8.01 | -15.53 | +10.96 | pfdcp | schematic, pump extracted |
+| the same with 50 ps / 1 ns reference edges (20-80 %) (ps) | | -8.01 / +7.04 | -10.55 / -15.53 | -7.52 / +10.96 | pfdcp | schematic, pump extracted |
+| static phase error, mismatch, both edges (ps) | ±30 | -21.59 to +18.79 | | | pfdcp | schematic, pump extracted |
+| reference receiver delay, 50 ps / 1 ns edge (ps) | | 213.5 / 205.0 | 258.2 / 261.3 | 174.8 / 156.2 | pfdcp | schematic |
+| receiver delay range over 50-1000 ps edges (ps) | | 14.1 | 10.8 | 21.3 | pfdcp | schematic |
+| receiver current at 125 MHz, in power-down, one of two | | 836 uA, 1.7 nA | 821 uA, 16 nA | 877 uA, 0.6 nA | pfdcp | schematic |
 | pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump (pump configuration) | extracted layout |
-| pump charge error a cycle (fC) | | 3.38 | 3.50 | 4.06 | pfdcp | schematic, pump extracted |
-| divide ratio | 32 ±0.01 % | 32.00003 | 31.99988 | 32.00002 | div | schematic |
+| pump charge error a cycle (fC) | | 3.33 | 3.60 | 4.06 | pfdcp | schematic, pump extracted |
+| divide ratio | 32 ±0.01 % | 32.00004 | 31.99990 | 32.00004 | div | schematic |
 | vctrl against vmid, clamp on (mV) | at most 10 | 0.0003 | 0.0004 | 0.0003 | clamp | schematic, pump extracted |
 | vctrl less vmid over the first band count (mV) | ±20 | -2.8 | -1.5 | -3.6 | clamp | schematic, pump extracted |
-| vctrl step from lock into holdover, reference stopped low or high, the worse (mV) | ±10 | -6.00 | -6.16 | -5.99 | clamp | schematic, pump extracted |
+| vctrl step from lock into holdover, reference stopped low or high, the worse (mV) | ±10 | -5.93 | -6.10 | -5.89 | clamp | schematic, pump extracted |
 | vctrl droop, 1 µs of holdover after the step (mV) | | +0.002 | +0.015 | -0.000 | clamp | schematic, pump extracted |
-| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.10 (1.94-2.10) | 1.63 (1.63-2.28) | 1.93 (1.93-2.02) | model | model, pump extracted |
-| phase margin (°) | at least 55 | 57.9 | 58.0 | 57.7 | model | model, pump extracted |
-| lock from cold, to 20 ps (µs) | at most 15 | 10.77 | 10.87 | 10.71 | model | model and RTL, pump extracted |
-| reference spur (dBc) | at most -40 | -90.4 | -83.5 | -101.1 | model | schematic, pump extracted |
-| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.660 | 0.889 | 0.533 | budget | estimate from device noise, schematic, pump extracted |
-| phase error about the loop's own rest point, last 5 of 40 cycles (ps) | at most 20 | 9.05 | 6.89 | 10.84 | loop | schematic, pump extracted |
-| model against transistors, each about its own rest point (% of the step) | at most 20 | 4.81 | 3.63 | 5.72 | loop | model and schematic, pump extracted |
-| settled offset, from the loop's own charge (ps) | | -2.49 | +4.90 | -7.70 | loop | schematic, pump extracted |
-| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.83 | +0.41 | +1.54 | loop | schematic, pump extracted |
+| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.11 (1.96-2.11) | 1.63 | 1.94 | model | model, pump extracted |
+| phase margin (°) | at least 55 | 57.9 | 58.0 | 57.6 | model | model, pump extracted |
+| lock from cold, to 20 ps (µs) | at most 15 | 10.70 | 10.93 | 10.71 | model | model and RTL, pump extracted |
+| reference spur (dBc) | at most -40 | -90.3 | -83.5 | -102.0 | model | schematic, pump extracted |
+| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.717 | 0.953 | 0.580 | budget | estimate from device noise, schematic, pump extracted |
+| of which the reference receiver / its twin on fb (ps rms) | | 0.258 / 0.146 | 0.330 / 0.201 | 0.206 / 0.111 | budget | estimate from device noise |
+| phase error about the loop's own rest point, last 5 of 40 cycles (ps) | at most 20 | 10.53 | 8.30 | 11.67 | loop | schematic, pump extracted |
+| model against transistors, each about its own rest point (% of the step) | at most 20 | 4.54 | 4.78 | 5.40 | loop | model and schematic, pump extracted |
+| settled offset, from the loop's own charge (ps) | | -5.80 | -0.92 | -9.71 | loop | schematic, pump extracted |
+| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.86 | +0.52 | +0.09 | loop | schematic, pump extracted |
 | dn limiter events in the closed run, transistors and model | | 0, 0 | 0, 0 | 0, 0 | loop | schematic and model |
-| power (mW) | at most 35 (tt) | 18.53 | 16.11 | 21.25 | loop | schematic, pump extracted |
+| power (mW) | at most 35 (tt) | 21.71 | 19.08 | 24.74 | loop | schematic, pump extracted |
 | logic bench failures, cases | 0, at least 6 | 0 of 23 | | | logic | RTL and model |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
 | logic flow: routing violations | 0 | 0 | | | flow | routed logic (OpenROAD) |
@@ -86,37 +95,41 @@ range over 20 fixed-seed samples at tt.
 
 The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.778 V at
 tt, band 2, code 7 and 0.814 V at ss, and band 12, code 58 and 0.930 V at ff. The static phase
-error and the charge error come from bench pfdcp with ref and fb fed through real edges (fb from
-the divide-by-8 with its wire load, ref through 100 Ohm), read at the PFD's pins. Bench loop's
-open and closed runs use gear integration at reltol 1e-4 and a 2.5 ps step, where halving the
-step moved the phase error by 0.06 ps and the agreement by 0.98 % at tt (doc/architecture.md,
-Convergence of the closed runs). They hold lock high, so the dn limiter is armed, and it held
-in none of them. The closed run starts with the filter as the oscillator's start-up leaves it,
-since the varactors give back about 60 fC as the swing builds. Each response is judged about
-its own rest point: the transistors' where their net charge a cycle on the filter is zero over
-the last 10 cycles, the model's where it settles. The running oscillator's drain on vctrl in
-the open runs (79.5, 80.3 and 4.9 nA) is the solver's: a static deck of the oscillator's input
-under its own swing reads 3.3, 91.7 and 4.0 pA. The settled offset carries that drain, which
-the row above takes out by moving the charge table's zero by the same charge.
+error is read from the ref pin to the divider's fb at the zero of the pump's net charge, with
+fb from the divide-by-8 with its wire load and ref through 100 Ohm with 50 ps and 1 ns (20-80 %)
+edges. Each of the two then passes a reference receiver, and the mismatch samples run both
+edges at the two ends of the lock window. The receiver's share of the power is about 3 mW of
+the 21.7 mW at tt (18.5 mW before it, on baab085). Bench loop's open and closed runs use gear
+integration at reltol 1e-4 and a 2.5 ps step, where halving the step moved the phase error by
+0.06 ps and the agreement by 0.98 % at tt (doc/architecture.md, Convergence of the closed
+runs). They hold lock high, so the dn limiter is armed, and it held in none of them. The
+closed run starts with the filter as the oscillator's start-up leaves it, since the varactors
+give back about 60 fC as the swing builds. Each response is judged about its own rest point:
+the transistors' where their net charge a cycle on the filter is zero over the last 10 cycles,
+the model's where it settles. The running oscillator's drain on vctrl in the open runs (87.2,
+80.3 and 4.9 nA) is the solver's: a static deck of the oscillator's input under its own swing
+reads 3.2, 91.7 and 4.0 pA. The settled offset carries that drain, which the row above takes
+out by moving the charge table's zero by the same charge. Bench loop drives ref with bench
+pfdcp's 50 ps edge, so that both see one receiver delay.
 The random jitter is an estimate from simulated sensitivities and
 device noise (doc/architecture.md, Random-jitter estimate), since ngspice has no periodic noise
 analysis and its devices are silent in transient. At tt its largest parts are the oscillator's
-bias chain (0.41 ps), the dividers (0.32 ps), the PFD (0.29 ps) and the output buffer (0.08 ps,
-outside the loop). Bench budget's PFD stage decks hold the dn limiter disarmed. In lock it is armed
+bias chain (0.40 ps), the dividers (0.32 ps), the PFD (0.29 ps), the reference receiver on its
+1 ns edge (0.26 ps), its twin on fb (0.15 ps) and the output buffer (0.08 ps, outside the loop).
+Bench budget's PFD stage decks hold the dn limiter disarmed. In lock it is armed
 and idle, but a stage deck holds an fb edge with no reference edge, which the armed limiter
-would read as a lost reference. The logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation. The four crossings
-of process against temperature, supply and passives are recorded in `doc/crossings.md`, from
-runs outside CI on the design as it stood at 9989c65, before the wire loads and the real edges;
-they have not been run again.
+would read as a lost reference. The logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation.
+The four crossings of process against temperature, supply and passives are recorded in
+`doc/crossings.md`. Benches pfdcp and clamp were run there again with the receiver (c8ae5d9),
+and the static phase error at slow_cold (ss, -40 °C, 1.71 V) misses on the 1 ns edge at
+-38.8 ps; the other benches' crossing figures are from 9989c65 and earlier.
 
-Against the targets of this repair (DR-41), the static phase error is within ±5 ps at tt alone
-(+14.70 ps at ss, -6.86 ps at ff), the charge error stays above 3 fC at every corner and the
-mismatch samples reach +23.55 ps against the ±20 ps aimed for. Bench pfdcp's charge decks read
-the zero of charge within 0.41 ps of decks run at a 1 ps step and reltol 1e-5 (outside CI, on
-the decks of the run on 06f7bf0); at tt that reference put the worst point at -5.11 ps, so tt
-too is a hair outside ±5 ps. Each was missed after three recorded attempts
-(doc/design_failures.md, Charge pump). At ss the error spans 20 ps over vctrl, which the pump's
-sink headroom at 0.4 V and its up/down match at 1.25 V set, not the PFD.
+Against the targets of the pump's repair (DR-41), the static phase error was within ±5 ps at tt
+alone. With the receiver the PFD sees both inputs through one edge shape, and the figures
+moved: -8.0 ps at tt, -15.5 ps at ss and +11.0 ps at ff, worst of both edges. Those ±5 ps
+targets were missed after three recorded attempts (doc/design_failures.md, Charge pump) and
+were not taken up again. At ss the error spans 20 ps over vctrl, which the pump's sink
+headroom at 0.4 V and its up/down match at 1.25 V set, not the PFD.
 
 ![lock transient at tt](doc/img/lock_transient.png)
 ![model against transistors at tt](doc/img/model_vs_transistors.png)
@@ -135,7 +148,7 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (baab085)
+in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (ceb72aa)
 ended SIGNOFF OPEN on `signoff/frond_clock.toml`: 40 of its 49 spec items passed, the nine
 that failed are the fractional rows in the pending list, and the three planted faults were
 caught. `signoff/frond_clock_cp.toml` ended SIGNOFF PASS, with DRC, LVS, extraction,
@@ -190,11 +203,11 @@ table it cannot read, and any exit of `signoff sim` other than 0 or 1. A bench t
 times out leaves every row without a figure, and its table cannot tell that from figures that
 were never printed, so a failed bench is caught through its built rows.
 
-The last run of `make start` on a fresh clone was on 46d67a0 (`git clone`, then `make start`
+The last run of `make start` on a fresh clone was on ceb72aa (`git clone`, then `make start`
 with an empty HOME, held to six cores of a machine on whose other two the clean-clone CI run
-below went on). It exited 0 after 13 min 24.9 s and 14.1 CPU-minutes of user and system time
-(837.8 and 7.6 s), wrote build/datasheet.md with the same loop figures as the run on baab085
-(16 min 19.5 s there), and ended with:
+below went on). It exited 0 after 15 min 28.3 s and 16.4 CPU-minutes of user and system time
+(974.6 and 7.8 s), wrote build/datasheet.md with the same loop figures as the CI run on
+ceb72aa, and ended with:
 
 ```
 datasheet: wrote build/datasheet.md
@@ -204,48 +217,45 @@ pending: frac_lock_transistors (not measured): fractional mode not built yet: be
 ```
 
 Bench loop runs two simulations at a time unless FC_BENCH_JOBS says otherwise. Its two open
-runs and its closed run follow one another and take most of that time (15 of the 17
-CPU-minutes on baab085).
+runs and its closed run follow one another and take most of that time.
 
-The last clean-clone run of `.ci/run`, on baab085 held to two cores of this machine
+The last clean-clone run of `.ci/run`, on ceb72aa held to two cores of this machine
 (`env HOME= CI=true taskset -c 0,1 bash .ci/run`, so that `make signoff` runs as on a 2-core
-machine; `make start` ran on the other six cores for its first 16 minutes), passed. It took
-51 min 52.6 s and 97.9 CPU-minutes of user and system time (5764.2 and 112.3 s), inside the 150
-CPU-minutes and 80 minutes we hold CI to and the 200 CPU-minutes and 120 minutes it may take.
-The spec check of signoff/frond_clock.toml took 2954 s and its planted faults 94 s. Bench vco's
-band-0 staircase at tt, the fixed deck, took 9.9 CPU-s in that run, against 13.9-19.8 s on the
-host of the run on 7404f60 (180.1 CPU-minutes, 1 h 32 min 12 s), so part of the drop is the
-host's.
+machine; `make start` and runs of the crossing configuration went on on the other six cores),
+passed. It took 1 h 7 min 49 s and 131.2 CPU-minutes of user and system time (7719.4 and
+149.7 s), inside the 155 CPU-minutes and 82 minutes we hold CI to and the 200 CPU-minutes and
+120 minutes it may take. The spec check of signoff/frond_clock.toml took 3874 s and its planted
+faults 119 s. Bench vco's band-0 staircase at tt, the fixed deck, took 13.6 CPU-s in that run
+against 9.9 s on baab085 (97.9 CPU-minutes, 51 min 52.6 s), while bench vco as a whole, which
+the change did not touch, took 9.6 against 9.1 CPU-minutes, so how much of the growth is the
+host's is not clear.
 
 CPU-minutes of each bench's child runs in that run, from `python3 tools/cpu_table.py` on its
 build folder (the logs' own CPU lines; signoff's tools and the benches' python left out):
 
 | bench | tt | ss | ff | samples at tt | total |
 |---|---|---|---|---|---|
-| loop | 13.98 | 13.14 | 15.51 | | 42.63 |
-| pfdcp | 1.30 | 1.50 | 2.16 | 8.00 (20, 0.33-0.51 each) | 12.95 |
-| vco | 3.23 | 2.81 | 3.06 | | 9.10 |
-| model | 2.61 | 2.33 | 2.57 | | 7.52 |
-| budget | 1.69 | 1.74 | 2.56 | | 5.98 |
-| clamp | 1.27 | 1.35 | 1.39 | | 4.02 |
-| taucal | 0.16 | 0.15 | 0.17 | 3.58 (20, 0.15-0.24 each) | 4.05 |
-| div | 1.25 | 1.23 | 1.26 | | 3.74 |
-| flow | 2.70 (once) | | | | 2.70 |
-| logic | 0.43 (once) | | | | 0.43 |
-| pump (pump configuration) | 0.14 | 0.12 | 0.31 | | 0.58 |
-| fault_circuit (taucal at each corner) | 0.13 | 0.13 | 0.14 | | 0.40 |
-| fault_circuit_model (model at tt) | 1.85 | | | | 1.85 |
-| fault_logic (logic) | 0.34 | | | | 0.34 |
+| loop | 15.84 | 14.60 | 19.72 | | 50.16 |
+| pfdcp | 2.76 | 2.58 | 3.61 | 20.60 (20, 0.87-1.19 each) | 29.55 |
+| vco | 3.61 | 3.01 | 3.00 | | 9.62 |
+| model | 2.25 | 2.01 | 2.69 | | 6.95 |
+| budget | 2.45 | 2.32 | 4.26 | | 9.04 |
+| clamp | 2.62 | 2.87 | 3.15 | | 8.64 |
+| div | 1.54 | 1.61 | 1.51 | | 4.67 |
+| taucal | 0.15 | 0.16 | 0.20 | 3.01 (20) | 3.52 |
+| flow | 2.73 (once) | | | | 2.73 |
+| logic | 0.44 (once) | | | | 0.44 |
+| pump (pump configuration) | 0.17 | 0.24 | 0.40 | | 0.82 |
+| fault_circuit (taucal at each corner) | 0.15 | 0.13 | 0.16 | | 0.44 |
+| fault_circuit_model (model at tt) | 2.36 | | | | 2.36 |
+| fault_logic (logic) | 0.41 | | | | 0.41 |
 | fault_layout (pump configuration) | | | | | not recorded, 1 s of wall time |
 
-The children come to 96.29 CPU-minutes of the run's 97.9. A second clean-clone run, on 46d67a0
-(bench loop reads the open run's filter charge once for the drain and the start-up charge, with
-the same figures), passed the same way in 50 min 23.8 s and 94.7 CPU-minutes (5572.8 and
-111.6 s), every row of its datasheet equal to the run on baab085, with the staircase deck at
-9.1 CPU-s and the children at 93.25 CPU-minutes. Bench loop's three corners are 44 %
-of it, and each corner's two 64 ns open runs and 370 ns closed run are 11.6-13.9 of its
-13.1-15.5 CPU-minutes. At the default reltol (the run on 7404f60) the loop took about 14
-minutes a corner on a slower host.
+The children come to 129.33 CPU-minutes of the run's 131.2. Against the run on baab085 the
+reference receiver and its twin cost bench pfdcp 16.6 CPU-minutes (a mismatch sample and the
+nominal run now place both reference edges, and the receiver deck runs at every corner),
+bench budget 3.1 (twelve stage decks a corner), bench clamp 4.6 and bench loop 7.5, whose
+whole-PLL deck holds both receivers.
 
 Earlier cuts, each checked against runs at tighter settings outside CI:
 - Bench pfdcp places its pair decks with the driver delays that a short delay deck reads at
@@ -305,12 +315,12 @@ Three cuts since the run on 7404f60, each checked against the figures it must no
   0.01 MHz, the other rows not at all, and the bench took 634 CPU-s over the three corners
   against 796 s. The tuning plot now draws those bands from five points.
 - The planted filter slip is aimed at row phase_margin_typical, which holds the same 55° at
-  tt alone, so its check reruns bench model once (1.85 CPU-minutes in the run on baab085) and
+  tt alone, so its check reruns bench model once (2.36 CPU-minutes in the run on ceb72aa) and
   not at every corner. Row phase_margin still holds every corner.
 
 In the run on baab085 pfdcp's 20 samples took 8.0 CPU-minutes and bench vco 9.1, against
 about 41 and 27 from the shares of the run on 7404f60, on a host about 1.4-2 times faster by
-the staircase deck. Bench taucal's samples keep both skews: over 20 samples at tt the worst code came
+the staircase deck. With both reference edges the samples took 20.6 CPU-minutes on ceb72aa. Bench taucal's samples keep both skews: over 20 samples at tt the worst code came
 from the late run in 8, the early run in 8, and both agreed in 4.
 
 `make signoff` keeps as many simulations going as the machine has cores, at most four

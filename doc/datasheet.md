@@ -11,10 +11,11 @@ pump drawn) and the control logic fc_ctrl (synthesisable SystemVerilog), which r
 reference.
 
 ```
- ref 125 MHz ──► PFD ──up/dn──► CP ──► LPF (R trimmed) ──vctrl──► VCO ══► outbuf ══► outp, outn 4.0 GHz
-                  ▲ en                                              ▲  ║ band[3:0]
-                  │ fb 125 MHz                                      │  ▼
-             TSPC ÷8 ◄── CML→CMOS ◄── CML ÷2 ◄── CML ÷2 ◄══════════╝
+ ref 125 MHz ──► RX ──► PFD ──up/dn──► CP ──► LPF (R trimmed) ──vctrl──► VCO ══► outbuf ══► outp, outn 4.0 GHz
+                         ▲ en                                              ▲  ║ band[3:0]
+                   RX ───┘ fb 125 MHz                                      │  ▼
+                    ▲                                                      │
+             TSPC ÷8 ◄── CML→CMOS ◄── CML ÷2 ◄── CML ÷2 ◄══════════════════╝
                                     1 GHz       2 GHz
  code[5:0] ──► LPF, replica, pump reference
  comparator ◄── sampler ◄── replica C·R ◄── ref/16 charge window
@@ -26,10 +27,33 @@ reference.
 |---|---|
 | supply (vdd) | 1.8 V ±5 % |
 | temperature | -40 to 110 °C |
-| reference (ref) | 125 MHz, CMOS levels |
+| reference (ref) | 125 MHz, vss to the IP's own vdd, 20-80 % edges of 50 ps to 1 ns |
 | output (outp, outn) | 4.0 GHz, complementary CMOS |
 | divide ratio | 32, fixed |
 | logic clock | ref/2 (62.5 MHz), made inside fc_ctrl |
+
+## Reference input
+
+The ref pin drives a receiver (fc_refbuf) with a resistive threshold, whose delay is matched
+by a second receiver on the divider's fb, so the PFD sees the same edge from both. The
+threshold is a fixed share of the IP's vdd, so the reference must be driven from the same
+supply. The figures below come from `signoff sim` of bench pfdcp at each corner on 3664b61.
+
+| quantity | tt | ss | ff |
+|---|---|---|---|
+| levels | vss to vdd | | |
+| 20-80 % edge | 50 ps to 1 ns | | |
+| input capacitance (fF) | 18.9 | 19.7 | 18.5 |
+| delay to the PFD, 50 ps / 1 ns edge (ps) | 213.5 / 205.0 | 258.2 / 261.3 | 174.8 / 156.2 |
+| current of the two receivers at 125 MHz (mA) | 1.67 | 1.64 | 1.75 |
+| power-down current of the two receivers (nA) | 3.4 | 32.2 | 1.2 |
+
+A reference whose high level lies away from vdd shifts the static phase error. In scratch
+decks of the receiver alone at tt (review of 3664b61), a high level 90 mV below vdd delayed the
+1 ns edge by about 40 ps and the 50 ps edge by under 3 ps. In-band noise on vdd moves the trip
+in the same way, by about 0.06 ps/mV with the reference on the same supply.
+
+## Corners
 
 The sign-off runs hold every row at the corners below. Mismatch rows run fixed-seed samples at
 the typical corner.
@@ -59,7 +83,7 @@ The source column says where a figure comes from:
 
 ### frond_clock
 
-Generated on commit baab085 from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF OPEN.
+Generated on commit ceb72aa with local changes from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF OPEN.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -67,20 +91,20 @@ Generated on commit baab085 from `signoff run signoff/frond_clock.toml` in build
 | `vco_reach_high` | at least 4.1 | GHz | 4.3406 | 4.1511 | 4.5425 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `vco_band_overlap` | at least 30 | % | 128.4 | 97.0 | 148.9 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `tau_trim` | at least -8, at most 8 | % | -1.077 | -0.699 | 0.445 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
-| `tau_trim_mismatch` | at least -8, at most 8 | % | -1.145 to 1.724 (20 samples, worst at sample 7) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
-| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.095 | 1.627 | 1.93 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `phase_margin` | at least 55 | deg | 57.94 | 57.96 | 57.67 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `lock_time` | at most 15 | us | 10.768 | 10.872 | 10.712 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur` | at most -40 | dBc | -90.36 | -83.51 | -101.13 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur_stretch` | at most -45 | dBc | -90.36 | -83.51 | -101.13 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `static_phase_error` | at least -30, at most 30 | ps | -4.75 | 14.697 | -6.856 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
-| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -18.447 to 23.532 (20 samples, worst at sample 14) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
-| `jitter` | at most 1.5 | ps rms | 0.66 | 0.8892 | 0.5333 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `jitter_stretch` | at most 1.2 | ps rms | 0.66 | 0.8892 | 0.5333 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `lock_transistors_typical` | at most 20 | ps | 9.05 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `lock_transistors` | at most 20 | ps | 9.05 | 6.89 | 10.84 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
-| `power` | at most 35 | mW | 18.53 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `model_agreement` | at most 20 | % | 4.81 | 3.63 | 5.72 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `tau_trim_mismatch` | at least -8, at most 8 | % | -1.247 to 1.495 (20 samples, worst at sample 6) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
+| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.111 | 1.627 | 1.944 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `phase_margin` | at least 55 | deg | 57.9 | 57.96 | 57.64 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `lock_time` | at most 15 | us | 10.704 | 10.928 | 10.712 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur` | at most -40 | dBc | -90.27 | -83.5 | -102.02 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur_stretch` | at most -45 | dBc | -90.27 | -83.5 | -102.02 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `static_phase_error` | at least -30, at most 30 | ps | -8.013 | -15.533 | 10.96 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
+| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -21.588 to 18.791 (20 samples, worst at sample 12) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
+| `jitter` | at most 1.5 | ps rms | 0.7173 | 0.9527 | 0.58 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `jitter_stretch` | at most 1.2 | ps rms | 0.7173 | 0.9527 | 0.58 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `lock_transistors_typical` | at most 20 | ps | 10.53 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `lock_transistors` | at most 20 | ps | 10.53 | 8.3 | 11.67 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `power` | at most 35 | mW | 21.71 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `model_agreement` | at most 20 | % | 4.54 | 4.78 | 5.4 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `logic_bench` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_cases` | at least 6 |  | 23.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_reset` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
@@ -100,11 +124,11 @@ Generated on commit baab085 from `signoff run signoff/frond_clock.toml` in build
 | `frac_jitter` | at most 1.5 | ps rms |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench budget: no figure |
 | `frac_jitter_stretch` | at most 1.2 | ps rms |  |  |  | not measured (stretch) |  | signoff run signoff/frond_clock.toml, bench budget: no figure |
 | `frac_lock_transistors` | at most 20 | ps |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench loop: no figure |
-| `phase_margin_typical` | at least 55 | deg | 57.94 |  |  | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt |
-| `divide_ratio` | at least 31.997, at most 32.003 |  | 32.000028 | 31.999881 | 32.000024 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench div at tt, ss, ff |
-| `clamp_hold` | at most 10 | mV | 0.0003 | 0.00044 | 0.00034 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
+| `phase_margin_typical` | at least 55 | deg | 57.9 |  |  | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt |
+| `divide_ratio` | at least 31.997, at most 32.003 |  | 32.000041 | 31.999896 | 32.000042 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench div at tt, ss, ff |
+| `clamp_hold` | at most 10 | mV | 0.00029 | 0.00038 | 0.00031 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
 | `clamp_first_count` | at least -20, at most 20 | mV | -2.79 | -1.472 | -3.611 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
-| `holdover_step_mv` | at least -10, at most 10 | mV | -5.9993 | -6.1553 | -5.9908 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
+| `holdover_step_mv` | at least -10, at most 10 | mV | -5.9347 | -6.1048 | -5.8853 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
 | `cal_range` | at most 0 |  | 0.0 | 0.0 | 0.0 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `cal_range_mismatch` | at most 0 |  | 0 to 0 (20 samples, worst at sample 1) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
 | `cal_holdoff` | at least 0.5 | ns | 2.081 | 2.775 | 1.531 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
@@ -112,8 +136,8 @@ Generated on commit baab085 from `signoff run signoff/frond_clock.toml` in build
 | `vco_start_hot` | at least 1 |  | 1.0 | 1.0 | 1.0 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `vco_drift_cold` | at least 0.5, at most 1.25 | V | 0.8363 | 0.9523 | 0.9334 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `vco_drift_hot` | at least 0.5, at most 1.25 | V | 0.7038 | 0.8134 | 0.8163 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `vco_steep_margin` | at least 0 | MHz | 24.62 | 6.2 | 25.96 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `offset_agreement` | at least -3, at most 3 | ps | 0.83 | 0.41 | 1.54 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `vco_steep_margin` | at least 0 | MHz | 24.62 | 6.19 | 25.96 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `offset_agreement` | at least -3, at most 3 | ps | 0.86 | 0.52 | 0.09 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `outbuf_duty` | at least 45, at most 55 | % | 51.47 | 47.96 | 52.0 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `outbuf_edge` | at most 40 | ps | 26.45 | 38.31 | 20.29 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 
@@ -162,7 +186,7 @@ What each row measures:
 
 ### frond_clock_cp
 
-Generated on commit baab085 from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
+Generated on commit ceb72aa with local changes from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -186,9 +210,9 @@ The analog top level is the subcircuit fc_pll in ip/fc_pll.spice.
 | pin | direction | meaning |
 |---|---|---|
 | `vdd`, `vss` | supply | 1.8 V supply and ground |
-| `ref` | in | 125 MHz reference, also the logic's ref_clk |
+| `ref` | in | 125 MHz reference, CMOS levels with 20-80 % edges of 50 ps to 1 ns, also the logic's ref_clk |
 | `outp`, `outn` | out | 4.0 GHz complementary output |
-| `pd` | in | power-down of the bias and output buffer, high = down |
+| `pd` | in | power-down of the bias, the reference receivers and the output buffer, high = down |
 | `band[3:0]` | in | oscillator bank code, a higher code adds capacitance and lowers the frequency |
 | `code[5:0]` | in | trim code to the filter resistor, the replica and the pump reference, a higher code gives more resistance |
 | `clamp` | in | holds vctrl at vmid (about 0.43·vdd at 25 °C, higher when cold) |
@@ -312,6 +336,13 @@ ss process trimmed at -40 °C and then heated to 110 °C reads about 8 % long, w
 codes that bench taucal finds at the two temperatures (12 and 6). Bandwidth does not move,
 because the pump current follows the trimmed resistor, and the phase margin falls by under 1°.
 A restart trims it again.
+
+The static phase error is held with the reference on the IP's own supply. A reference driven
+from another supply, or in-band noise on vdd against such a reference, moves it by about a
+picosecond a millivolt on 1 ns edges, and no bench runs that case. The mismatch samples run at
+tt. Run at ss outside the sign-off, 2 of 20 samples reached -36.6 ps on the 1 ns edge at the
+top of the lock window (3664b61), and at the crossing of ss devices with -40 °C and 1.71 V the
+nominal part reads -38.8 ps on the 1 ns edge (doc/crossings.md).
 
 The sign-off runs list these items as open, each with its reason (signoff/pending):
 

@@ -125,8 +125,16 @@ source, with ideal 50 uA bias, at tt, ss and ff and twelve mismatch seeds at tt.
 - At the crossing slow_cold the static phase error on the 1 ns edge read -38.8 ps (50 ps
   edge -19.6 ps). fc_bias's constant-gm current falls with the high-resistance poly, and the
   stages' load resistors rise with it, so the lag on a slow edge grows by about 18 ps while the
-  threshold's offset stays 6 % of vdd. Not fixed yet: a faster chain (more current, smaller
-  loads) would shrink the lag that the offset has to track.
+  threshold's offset stays 6 % of vdd. Two changes were tried in scratch copies of bench
+  pfdcp's receiver deck (fc_bias included) at tt, ss, ff and slow_cold, on c8ae5d9's netlists:
+  - Twice the tail currents with half the load resistance: the 1 ns less 50 ps delay moved from
+    -8.5, +3.0, -18.6 and +17.6 ps to -6.6, +2.4, -16.2 and +33.1 ps. At -40 °C and 1.71 V the
+    first pair's tail has no headroom at a 0.8 V threshold, and more current takes away more.
+  - A low-threshold first pair (nfet_01v8_lvt) with the offset at 5.5 %: -13.2, -3.9, -19.7 and
+    +4.5 ps, which would put the 1 ns edge's static phase error near +5, -7, +12 and -24 ps.
+    Over twelve mismatch seeds at tt (receiver alone, ideal bias) the delay's spread on the
+    1 ns edge grew from 5.1 to 6.6 ps rms, and the tt mismatch row is the one the sign-off
+    holds, so it was not taken. A wider low-threshold pair is the next thing to try.
 - Bench loop drove ref with a 50 ps ramp (30 ps 20-80 %) while bench pfdcp's charge table,
   which bench loop compares its rest point with, moved to 50 ps 20-80 % edges. The receiver's
   delay differs by a few picoseconds between the two, and offset_gap_ps read 2.94 ps at tt
