@@ -392,8 +392,11 @@ drawings. The charge error still misses the 3 fC of DR-12 (doc/design_failures.m
 
 ## Static phase error
 
-Bench pfdcp's static phase error is the ref less fb offset at the PFD's pins where the pump's
-net charge a cycle is zero. We split it into its parts with scratch decks built from the
+Bench pfdcp's static phase error is the ref less fb offset where the pump's net charge a cycle
+is zero. Since the reference receiver went in it is read at the receivers' inputs, the ref pin
+and the divider's fb, with 50 ps and 1 ns reference edges (Reference receiver). The split below
+and the figures after it are from before the receiver, when ref and fb went straight into the
+PFD's pins. We split it into its parts with scratch decks built from the
 bench's own charge deck (ref through its source resistance, fb from fc_tspc_div8) at zero offset
 at the pins, on a 2 ps step, with 0 V sources in series with the two steering switches on
 vctrl. The runs were made on the redrawn pump (1da8168) with the PFD as it stood before its
@@ -937,9 +940,10 @@ benches). Every other row of the README's table moved by 5 % or less.
 - The PFD's complementary outputs are skewed 12-14 ps, against 5 ps planned. Aligning them at
   mid-supply raised the pump's charge error, because the steering pairs respond to the start of
   each edge.
-- The static phase error before mismatch is -4.92, +14.83 and -6.87 ps at tt, ss and ff against
-  the ±5 ps aimed for (Static phase error). At ss it spans 20 ps over vctrl, from the pump's sink
-  headroom at 0.4 V and its mismatch at 1.25 V, which a change in the PFD cannot take out.
+- The static phase error before mismatch is -8.01, -15.53 and +10.96 ps at tt, ss and ff, worst
+  of both reference edges (CI run on ceb72aa), against the ±5 ps once aimed for (Static phase
+  error). At ss it spans 20 ps over vctrl, from the pump's sink headroom at 0.4 V and its
+  mismatch at 1.25 V, which a change in the PFD cannot take out.
 - The reset pulse is 221, 285 and 171 ps at tt, ss and ff (scratch deck at 0.875 V on 7916a95),
   so it leaves its 150-250 ps window at ss. It was 271 ps at ss in the clean-clone CI run on
   a3b6bee (bench budget), after the wire loads. The ss to ff spread is 1.67:1, the window's own
