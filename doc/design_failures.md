@@ -134,7 +134,13 @@ source, with ideal 50 uA bias, at tt, ss and ff and twelve mismatch seeds at tt.
     +4.5 ps, which would put the 1 ns edge's static phase error near +5, -7, +12 and -24 ps.
     Over twelve mismatch seeds at tt (receiver alone, ideal bias) the delay's spread on the
     1 ns edge grew from 5.1 to 6.6 ps rms, and the tt mismatch row is the one the sign-off
-    holds, so it was not taken. A wider low-threshold pair is the next thing to try.
+    holds, so it was not taken.
+  - The same with the low-threshold pair twice as wide (32 um by 0.3 um): -13.8, -4.1, -20.8
+    and +2.3 ps, and 5.6 ps rms over the twelve seeds. Bench pfdcp at tt with its 20 samples
+    (`signoff sim` on the working tree after 84ebab6) then read -8.0 / +9.8 ps nominal (50 ps /
+    1 ns) but -25.8 to +35.1 ps over the samples, one outside ±30 ps, with 11-13 ps rms at
+    every point against 6-9 ps with the standard pair. The low-threshold devices' mismatch
+    outweighs what they win at slow_cold, so the standard pair stays and slow_cold stays open.
 - Bench loop drove ref with a 50 ps ramp (30 ps 20-80 %) while bench pfdcp's charge table,
   which bench loop compares its rest point with, moved to 50 ps 20-80 % edges. The receiver's
   delay differs by a few picoseconds between the two, and offset_gap_ps read 2.94 ps at tt
