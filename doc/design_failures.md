@@ -137,7 +137,7 @@ source, with ideal 50 uA bias, at tt, ss and ff and twelve mismatch seeds at tt.
     holds, so it was not taken.
   - The same with the low-threshold pair twice as wide (32 um by 0.3 um): -13.8, -4.1, -20.8
     and +2.3 ps, and 5.6 ps rms over the twelve seeds. Bench pfdcp at tt with its 20 samples
-    (`signoff sim` on the working tree after 84ebab6) then read -8.0 / +9.8 ps nominal (50 ps /
+    (`signoff sim` on the working tree after 84ebab6) then read -7.2 / +9.8 ps nominal (50 ps /
     1 ns) but -25.8 to +35.1 ps over the samples, one outside ±30 ps, with 11-13 ps rms at
     every point against 6-9 ps with the standard pair. The low-threshold devices' mismatch
     outweighs what they win at slow_cold, so the standard pair stays and slow_cold stays open.
