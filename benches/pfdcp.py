@@ -146,7 +146,8 @@ def reference_wave(first_edge, period, first_shift, vdd, edge=REF_EDGE):
 
 
 def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
-    """Deck lines of ref and of fb from fc_tspc_div8, for offset (s) at ref and fb, the receivers' inputs."""
+    """Deck lines of ref and of fb from fc_tspc_div8, for offset (s) at ref and fb, the
+    receivers' inputs."""
     # delays come from driver_delays(). With fb_edges, div4 stops once it has launched that
     # many rising fb edges, which saves the divider's time steps after the last one.
     vdd = corner.vdd
@@ -181,8 +182,8 @@ cload_tap250 tap250 0 {LOGIC_INPUT}"""
 
 
 def pin_offsets(path, columns, vdd, start=0.0, stop=np.inf):
-    """Ref less fb at the receivers' inputs (s), one value a ref rising edge in [start, stop], from a
-    wrdata file whose columns include ref and fb."""
+    """Ref less fb at the receivers' inputs (s), one value a ref rising edge in [start, stop],
+    from a wrdata file whose columns include ref and fb."""
     for name in ("ref", "fb"):
         if name not in columns:
             raise fcmeas.MeasureError(f"pin_offsets: no {name} column in {path}")

@@ -228,8 +228,8 @@ passed. It took 1 h 7 min 49 s and 131.2 CPU-minutes of user and system time (77
 faults 119 s. Bench vco's band-0 staircase at tt, the fixed deck, took 13.6 CPU-s in that run
 against 9.9 s on baab085 (97.9 CPU-minutes, 51 min 52.6 s), while bench vco as a whole, which
 the change did not touch, took 9.6 against 9.1 CPU-minutes, so how much of the growth is the
-host's is not clear. The commits after ceb72aa change documents and plots alone, and were not
-run through `.ci/run` again.
+host's is not clear. The commits after ceb72aa change documents, plots and two docstrings of
+benches/pfdcp.py alone, and were not run through `.ci/run` again (pytest was).
 
 CPU-minutes of each bench's child runs in that run, from `python3 tools/cpu_table.py` on its
 build folder (the logs' own CPU lines; signoff's tools and the benches' python left out):
