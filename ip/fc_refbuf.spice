@@ -12,7 +12,10 @@ xthlo th vss vss sky130_fd_pr__res_high_po w=1 l=188 ; about 14 uA through both
 xthc th vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; holds th against the pair's kick on each edge
 
 * BIAS
-* ib is 50 uA from fc_bias; the tails take 300, 200, 200 and 200 uA.
+* ib is 50 uA from fc_bias, and the tails mirror 300, 200, 200 and 200 uA. With the first
+* pair's gates near 0.84 V its tail node sits at about 0.09 V, under the tail's saturation
+* voltage, so at the switching point the first stage runs on about 180 uA at tt and 145 uA at
+* ss.
 xdio ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt1 t1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xt2 t2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -24,13 +27,13 @@ xt4 t4 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 p
 * stages behind it.
 xp1 s1n in t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xq1 s1p th t1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrp1 vdd s1n vss sky130_fd_pr__res_high_po w=2 l=10.1 ; about 2.2 kOhm, 0.33 V swing
+xrp1 vdd s1n vss sky130_fd_pr__res_high_po w=2 l=10.1 ; about 1.8 kOhm
 xrq1 vdd s1p vss sky130_fd_pr__res_high_po w=2 l=10.1
 
 * SECOND STAGE
 xp2 s2n s1p t2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xq2 s2p s1n t2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrp2 vdd s2n vss sky130_fd_pr__res_high_po w=2 l=13 ; about 2.8 kOhm
+xrp2 vdd s2n vss sky130_fd_pr__res_high_po w=2 l=13 ; about 2.2 kOhm, 0.45 V swing
 xrq2 vdd s2p vss sky130_fd_pr__res_high_po w=2 l=13
 
 * THIRD STAGE

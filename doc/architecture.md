@@ -184,8 +184,13 @@ The sizes come from scratch decks of the receiver alone into the PFD's input at 
 and twelve mismatch seeds at tt:
 
 - The first pair (16 um by 0.3 um) and the divider (1 um by about 200 um of high-resistance
-  poly) set most of the offset, 3.4 mV rms for the whole receiver with an 8 by 0.3 um second
-  pair. On the 1 ns edge a millivolt is about a picosecond.
+  poly) set most of the offset, 3.5 mV rms for the whole receiver with an 8 by 0.3 um second
+  pair (16 seeds at tt, DC sweep of the receiver as built). On the 1 ns edge a millivolt is
+  about a picosecond.
+- The first pair's gates sit near 0.84 V, which leaves its tail node at about 0.09 V, under
+  the tail's saturation voltage. At the switching point the first stage runs on about 180 uA
+  at tt and 145 uA at ss of the 300 uA mirrored, and less at ss and -40 °C, which is where the
+  crossing slow_cold loses its lag balance.
 - With two stages in front of the converter, the converter's node still integrated a slow
   ramp and added 8-10 ps between the edges; the third stage steers it fully within a few
   picoseconds on either edge.
