@@ -306,7 +306,8 @@ def pfd_stage_base(corner, code, vlock):
     # lock the limiter's hold is low, as it is here.
     vdd = corner.vdd
     return f"""vdd vdd 0 {vdd}
-{pll.bias(corner, code, ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp"], receivers=True)}
+{pll.bias(corner, code, ["ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp"],
+          fcbench.RECEIVER_BIAS)}
 {fcbench.receivers()}
 xpfd vdd 0 en lock refin fbin up upb dn dnb fc_pfd
 xcp vdd 0 up upb dn dnb vctrl ib_cp fc_cp

@@ -445,17 +445,13 @@ def receiver_deck(corner):
     for index, edge in enumerate(RECEIVER_EDGES, start=1):
         measures += [f"meas tran tin{index} when v(ref)={vdd / 2:g} rise={index}",
                      f"meas tran tout{index} when v(refin)={vdd / 2:g} rise={index}"]
-    unused = ("ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp", "ib_cp", "ib_fbbuf")
+    unused = ("ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp", "ib_cp")
     return f"""reference receiver with edges of {RECEIVER_EDGES[0] * 1e12:g} ps to {RECEIVER_EDGES[-1] * 1e9:g} ns, corner {corner.name}
 {corner.includes()}
 
 vdd vdd 0 {vdd}
 vrx vdd vdd_rx 0
-{fcbench.level("pd", False, vdd)}
-{fcbench.levels("code", RESET_CODE, 6, vdd)}
-xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
-+ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
-{chr(10).join(f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58" for net in unused)}
+{fcbench.bias(corner, RESET_CODE, unused, kept=("ib_refbuf",))}
 
 * RECEIVER INTO THE PFD HELD IN RESET
 * vin reads the current into the receiver's pin alone, without the route.
@@ -467,7 +463,7 @@ xpfd vdd 0 en lock refin fb up upb dn dnb fc_pfd
 {fcbench.level("en", False, vdd)}
 {fcbench.level("lock", False, vdd)}
 {fcbench.level("fb", False, vdd)}
-{chr(10).join(fcbench.wire_load(net) for net in ("ref", "refin", "ib_refbuf", "pd", "fb", "lock"))}
+{chr(10).join(fcbench.wire_load(net) for net in ("ref", "refin", "pd", "fb", "lock"))}
 {fcbench.wire_load("pfd_en", "en")}
 
 .options {SPICE_OPTIONS}

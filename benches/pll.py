@@ -97,19 +97,7 @@ LOCK_ERROR = 20e-12
 
 # DECK PIECES
 
-def bias(corner, code, loads, receivers=False):
-    """fc_bias with diode loads on the lines in loads, and on the receivers' lines unless the
-    deck holds them."""
-    vdd = corner.vdd
-    lines = [fcbench.level("pd", False, vdd), fcbench.levels("code", code, 6, vdd),
-             f"xbias vdd 0 pd {fcbench.bus_nodes('code', 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf",
-             "+ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias"]
-    if not receivers:
-        lines.append(fcbench.idle_receiver_bias())
-    for name in loads:
-        lines.append(f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
-                     f"ad=1.16 as=1.16 pd=8.58 ps=8.58")
-    return "\n".join(lines)
+bias = fcbench.bias
 
 
 BIAS_LINES = ("ib_vco", "ib_div1", "ib_div2", "ib_c2c", "ib_buf", "ib_cmp", "ib_cp")

@@ -163,6 +163,21 @@ def idle_receiver_bias(kept=()):
     return "\n".join(lines + [wire_load(net) for net in RECEIVER_BIAS])
 
 
+def bias(corner, code, loads, kept=()):
+    """fc_bias at the trim code, with diode loads on the lines in loads and on the receivers'
+    lines but those in kept, which feed receivers that the deck holds."""
+    vdd = corner.vdd
+    lines = [level("pd", False, vdd), levels("code", code, 6, vdd),
+             f"xbias vdd 0 pd {bus_nodes('code', 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf",
+             "+ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias"]
+    if set(kept) != set(RECEIVER_BIAS):
+        lines.append(idle_receiver_bias(kept))
+    for name in loads:
+        lines.append(f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
+                     f"ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    return "\n".join(lines)
+
+
 def levels(prefix, value, width, vdd, node_prefix=None, resistance=1e3):
     """Static logic levels for a bus, MSB first, each through a source resistance."""
     node_prefix = node_prefix or prefix
