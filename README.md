@@ -228,8 +228,17 @@ passed. It took 1 h 7 min 49 s and 131.2 CPU-minutes of user and system time (77
 faults 119 s. Bench vco's band-0 staircase at tt, the fixed deck, took 13.6 CPU-s in that run
 against 9.9 s on baab085 (97.9 CPU-minutes, 51 min 52.6 s), while bench vco as a whole, which
 the change did not touch, took 9.6 against 9.1 CPU-minutes, so how much of the growth is the
-host's is not clear. The commits after ceb72aa change documents, plots and two docstrings of
-benches/pfdcp.py alone, and were not run through `.ci/run` again (pytest was).
+host's is not clear.
+
+A second clean-clone run, on 2000816 (fc_bias and its loads from one helper in fcbench; the
+receiver's comments; the same decks), passed the same way with every datasheet row equal to
+the run on ceb72aa, but took 1 h 25 min 31 s and 164.5 CPU-minutes (9694.9 and 177.9 s), over
+the 155 CPU-minutes and 82 minutes we hold CI to, though inside the 200 and 120 it may take.
+Its children came to 162.3 CPU-minutes (loop 63.6, pfdcp 41.1 with samples 29.6, budget 12.8,
+clamp 9.4), while the staircase reference deck took 11.6 CPU-s against 13.6. `make start` ran
+on the other six cores during its first 21 minutes (exit 0, 20 min 30.9 s, 21.3 CPU-minutes).
+The growth is spread over every bench and is not explained; the budget of 155 CPU-minutes is
+met by one of the two runs only.
 
 CPU-minutes of each bench's child runs in that run, from `python3 tools/cpu_table.py` on its
 build folder (the logs' own CPU lines; signoff's tools and the benches' python left out):
