@@ -30,11 +30,21 @@ PERIOD = 8e-9
 FIRST_EDGE = 2e-9
 
 # CLOCK DRIVERS
-# The reference input takes 20-80 % edges from 50 ps to 1 ns, and the static phase error is
-# held at both ends. The model and the spur decks take the fast edge.
+# The reference input takes 20-80 % edges from 50 ps to 1 ns. The receiver's delay is not
+# monotonic in the edge (it peaked near 200 ps at tt and 500 ps at ss on df65339), so the static
+# phase error is held at the edges of its shortest and longest delay, read from the
+# receiver deck of the same run. The model and the spur decks take the fast edge.
 REF_OHMS = 100
 REF_EDGES = (50e-12, 1e-9)
 REF_EDGE = REF_EDGES[0]
+
+# REFERENCE ON ITS OWN RAIL
+# The receiver's threshold is a share of the IP's vdd. A reference whose high level sits at the
+# other end of 1.8 V +-5 % is run on the slowest edge, where the threshold weighs most, at mid
+# vctrl, and printed beside the row.
+RAIL = 1.8
+RAIL_SPAN = 0.05
+LEVEL_EDGE = REF_EDGES[-1]
 DIVIDE = 8                                   # fc_tspc_div8, div4 in, fb out
 # fc_cml2cmos gives div4 edges of about 42 ps rising and 32 ps falling (20-80 %) into the
 # divider at tt (bench div's chain deck at 4 GHz), which these ramps through the source
@@ -85,10 +95,15 @@ class Delays(typing.NamedTuple):
     fb: float                                # launching div4 source mid-edge to the fb pin
     fb_first: float                          # the same for the first fb edge after reset
     ref_edge: float = REF_EDGE               # 20-80 % time of the ref source's edges
+    ref_high: float = 0.0                    # ref's high level, 0 for the IP's own vdd
 
     @property
     def tag(self):
-        return f"e{self.ref_edge * 1e12:.0f}"
+        level = f"_r{self.ref_high:g}".replace(".", "p") if self.ref_high else ""
+        return f"e{self.ref_edge * 1e12:.0f}{level}"
+
+    def ref_level(self, vdd):
+        return self.ref_high or vdd
 
 
 def oscillator_input(vdd):
@@ -162,8 +177,8 @@ def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
     high = clock_period / 2 - (DIV_CLOCK_RISE + DIV_CLOCK_FALL) / 2
     div4 = (f"0 {vdd} {clock_start:.6e} {DIV_CLOCK_RISE:g} {DIV_CLOCK_FALL:g} {high:.6e} "
             f"{clock_period:.6e}{pulses}")
-    ref = reference_wave(first_ref_edge - delays.ref, period, delays.fb_first - delays.fb, vdd,
-                         delays.ref_edge)
+    ref = reference_wave(first_ref_edge - delays.ref, period, delays.fb_first - delays.fb,
+                         delays.ref_level(vdd), delays.ref_edge)
     return f"""* REFERENCE
 vref_src ref_src 0 {ref}
 rref_src ref_src ref {REF_OHMS}
@@ -181,14 +196,15 @@ cload_fb fb 0 {LOGIC_INPUT}
 cload_tap250 tap250 0 {LOGIC_INPUT}"""
 
 
-def pin_offsets(path, columns, vdd, start=0.0, stop=np.inf):
+def pin_offsets(path, columns, vdd, start=0.0, stop=np.inf, ref_high=None):
     """Ref less fb at the receivers' inputs (s), one value a ref rising edge in [start, stop],
-    from a wrdata file whose columns include ref and fb."""
+    from a wrdata file whose columns include ref and fb. Each pin is read at half its own high
+    level (ref_high, or vdd)."""
     for name in ("ref", "fb"):
         if name not in columns:
             raise fcmeas.MeasureError(f"pin_offsets: no {name} column in {path}")
     wave = fcmeas.read_wrdata(path, columns)
-    ref = fcmeas.crossings(wave["time"], wave["ref"], vdd / 2, "rise")
+    ref = fcmeas.crossings(wave["time"], wave["ref"], (ref_high or vdd) / 2, "rise")
     fb = fcmeas.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
     ref = ref[(ref >= start) & (ref <= stop)]
     if ref.size == 0 or fb.size == 0:
@@ -262,20 +278,22 @@ def measured_delays(waveform, vdd, placed):
     the delays placed."""
     wave = fcmeas.read_wrdata(waveform, WAVE_COLUMNS)
     launches = {"ref": FIRST_EDGE - placed.ref, "fb": FIRST_EDGE - placed.fb}
+    levels = {"ref": placed.ref_level(vdd), "fb": vdd}
     edges = {}
     for pin in ("ref", "fb"):
-        rising = fcmeas.crossings(wave["time"], wave[pin], vdd / 2, "rise")
+        rising = fcmeas.crossings(wave["time"], wave[pin], levels[pin] / 2, "rise")
         if rising.size != 2:
             raise fcmeas.MeasureError(f"{waveform}: {rising.size} rising {pin} edges, "
                                       "two expected")
         edges[pin] = rising - launches[pin] - np.array([0.0, PERIOD])
     return Delays(float(edges["ref"][1]), float(edges["fb"][1]), float(edges["fb"][0]),
-                  placed.ref_edge)
+                  placed.ref_edge, placed.ref_high)
 
 
-def window_offset(waveform, vdd):
+def window_offset(waveform, vdd, ref_high=None):
     """Pin offset (s) of the edge pair inside the counted cycle."""
-    offsets = pin_offsets(waveform, WAVE_COLUMNS, vdd, COUNT_START, COUNT_START + PERIOD)
+    offsets = pin_offsets(waveform, WAVE_COLUMNS, vdd, COUNT_START, COUNT_START + PERIOD,
+                          ref_high)
     if offsets.size != 1:
         raise fcmeas.MeasureError(f"{waveform}: {offsets.size} ref edges in the counted cycle")
     return float(offsets[0])
@@ -288,7 +306,7 @@ def charge_point(corner, vctrl, offset, code, delays):
     deck = charge_deck(corner, vctrl, offset, delays, waveform, code=code)
     log = fcmeas.run_ngspice(deck, corner.folder, name)
     charge = fcmeas.read_figures(log, ["qnet"])["qnet"] / OFFSET_CYCLES
-    return window_offset(waveform, corner.vdd), charge
+    return window_offset(waveform, corner.vdd, delays.ref_level(corner.vdd)), charge
 
 
 def charge_table(corner, code, vctrl, offsets, pool=None, delays=None):
@@ -318,8 +336,9 @@ def offset_pair(corner, vctrl, code, delays):
                        side=OFFSET_SPAN_PS * 1e-12)
     log = fcmeas.run_ngspice(deck, corner.folder, name)
     figures = fcmeas.read_figures(log, ["qnet", "qside"])
-    return [(window_offset(waveform, corner.vdd) * 1e12, figures["qnet"] / OFFSET_CYCLES),
-            (window_offset(side_file(waveform), corner.vdd) * 1e12,
+    level = delays.ref_level(corner.vdd)
+    return [(window_offset(waveform, corner.vdd, level) * 1e12, figures["qnet"] / OFFSET_CYCLES),
+            (window_offset(side_file(waveform), corner.vdd, level) * 1e12,
              figures["qside"] / OFFSET_CYCLES)]
 
 
@@ -340,7 +359,8 @@ def placed_pair(corner, delays, code=RESET_CODE, vctrl=MID_VCTRL):
     for _ in range(2):
         points = offset_pair(corner, vctrl, code, delays)
         waveform = pair_waveform(corner, vctrl, code, delays)
-        first = pin_offsets(waveform, WAVE_COLUMNS, corner.vdd, 0.0, COUNT_START)
+        first = pin_offsets(waveform, WAVE_COLUMNS, corner.vdd, 0.0, COUNT_START,
+                            delays.ref_level(corner.vdd))
         if first.size != 1:
             raise fcmeas.MeasureError(f"{waveform}: {first.size} ref edges before the "
                                       "counted cycle")
@@ -451,19 +471,22 @@ def receiver_deck(corner):
 
 vdd vdd 0 {vdd}
 vrx vdd vdd_rx 0
-{fcbench.bias(corner, RESET_CODE, unused, kept=("ib_refbuf",))}
+{fcbench.bias(corner, RESET_CODE, (), kept=fcbench.RECEIVER_BIAS)}
 
-* RECEIVER INTO THE PFD HELD IN RESET
-* vin reads the current into the receiver's pin alone, without the route.
+* RECEIVERS INTO THE PFD HELD IN RESET
+* The receivers follow fc_bias as in the charge decks, so that a mismatch seed draws the same
+* devices for them here and there. vin reads the current into the receiver's pin alone.
+xrefbuf vdd_rx 0 pd pin refin ib_refbuf fc_refbuf
+xfbbuf vdd 0 pd fb fbin ib_fbbuf fc_refbuf
+{fcbench.bias_loads(unused)}
 vref_src ref_src 0 pwl({receiver_wave(vdd)})
 rref_src ref_src ref {REF_OHMS}
 vin ref pin 0
-xrefbuf vdd_rx 0 pd pin refin ib_refbuf fc_refbuf
-xpfd vdd 0 en lock refin fb up upb dn dnb fc_pfd
+xpfd vdd 0 en lock refin fbin up upb dn dnb fc_pfd
 {fcbench.level("en", False, vdd)}
 {fcbench.level("lock", False, vdd)}
 {fcbench.level("fb", False, vdd)}
-{chr(10).join(fcbench.wire_load(net) for net in ("ref", "refin", "pd", "fb", "lock"))}
+{chr(10).join(fcbench.wire_load(net) for net in ("ref", "refin", "fbin", "pd", "fb", "lock", *fcbench.RECEIVER_BIAS))}
 {fcbench.wire_load("pfd_en", "en")}
 
 .options {SPICE_OPTIONS}
@@ -496,58 +519,78 @@ def receiver(corner):
     return delays, figures["supply"], figures["off"], figures["charge"] / corner.vdd
 
 
-def sample_offsets(corner):
-    """Zero-charge offsets (ps) of a mismatch sample at SAMPLE_POINTS with each of REF_EDGES,
-    {(edge, point): offset}, each pair deck placed with the sample's own delay deck and run
-    again if it lands too far from zero."""
-    # Both ends run: the receiver's offset weighs most on the slow edge, yet at ff the fast
-    # edge is the worse one in the nominal runs.
-    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
-        delays = dict(zip(REF_EDGES, pool.map(
-            lambda edge: driver_delays(corner, ref_edge=edge), REF_EDGES)))
+def extreme_edges(receiver_delays):
+    """The edges of the receiver's shortest and longest delay, in that order."""
+    if len(receiver_delays) < 2:
+        raise fcmeas.MeasureError("extreme_edges: fewer than two receiver edges")
+    shortest = min(receiver_delays, key=receiver_delays.get)
+    longest = max(receiver_delays, key=receiver_delays.get)
+    if shortest == longest:
+        raise fcmeas.MeasureError("extreme_edges: every edge gives the same delay")
+    return shortest, longest
 
+
+def edge_label(edge, point):
+    return f"{edge * 1e12:.0f}ps_{point:g}v".replace(".", "p")
+
+
+def rail_levels(vdd):
+    """High levels of a reference on its own supply at the other end of RAIL +-RAIL_SPAN from
+    the IP's vdd (both ends when the IP runs at RAIL)."""
+    low, high = RAIL * (1 - RAIL_SPAN), RAIL * (1 + RAIL_SPAN)
+    if vdd < RAIL - 1e-6:
+        return [high]
+    if vdd > RAIL + 1e-6:
+        return [low]
+    return [low, high]
+
+
+def edge_offsets(corner, delays, edges, points):
+    """Zero-charge offsets (ps) {(edge, point): offset} at each edge and vctrl point, each edge's
+    pair decks placed from delays, with the mid pair placed first where MID_VCTRL is a point."""
+    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
         def at(case):
             edge, point = case
-            _, points = placed_pair(corner, delays[edge], vctrl=point)
-            return lock_offset(corner, point, points=points)
+            _, pair = placed_pair(corner, delays._replace(ref_edge=edge), vctrl=point)
+            return lock_offset(corner, point, points=pair)
 
-        cases = [(edge, point) for edge in REF_EDGES for point in SAMPLE_POINTS]
+        cases = [(edge, point) for edge in edges for point in points]
         return dict(zip(cases, pool.map(at, cases)))
 
 
 def main():
     corner = fcbench.Corner()
 
+    # Receiver first: its shortest and longest delays pick the reference edges. One delay deck
+    # places every edge, since fb's delay does not depend on the reference and ref's own moved
+    # by 0.3 ps from 50 ps to 1 ns edges at tt, inside PLACE_TOLERANCE.
+    receiver_delays, supply, off, capacitance = receiver(corner)
+    edges = extreme_edges(receiver_delays)
+    delays = driver_delays(corner)
+
     # Mismatch samples are judged on spe_ps alone
     if corner.seed:
-        offsets = sample_offsets(corner)
+        offsets = edge_offsets(corner, delays, edges, SAMPLE_POINTS)
+        print(f"edge_shortest_delay_ps = {edges[0] * 1e12:.0f}")
+        print(f"edge_longest_delay_ps = {edges[1] * 1e12:.0f}")
         for (edge, point), offset in offsets.items():
-            label = f"{point:g}".replace(".", "p")
-            print(f"spe_{edge * 1e12:.0f}ps_{label}v_ps = {offset:.3f}")
+            print(f"spe_{edge_label(edge, point)}_ps = {offset:.3f}")
         print(f"spe_ps = {fcmeas.worst(list(offsets.values())):.3f}")
         return
 
-    every = []
-    for edge in REF_EDGES:
-        edge_delays, mid_points = placed_pair(corner, driver_delays(corner, ref_edge=edge))
-        with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
-            offsets = list(pool.map(
-                lambda point: lock_offset(corner, point, delays=edge_delays,
-                                          points=mid_points if point == MID_VCTRL else None),
-                VCTRL_POINTS))
-        for point, offset in zip(VCTRL_POINTS, offsets):
-            label = f"{point:g}".replace(".", "p")
-            print(f"spe_{edge * 1e12:.0f}ps_{label}v_ps = {offset:.3f}")
-        print(f"spe_{edge * 1e12:.0f}ps_ps = {fcmeas.worst(offsets):.3f}")
-        every += offsets
-        if edge == REF_EDGE:
-            delays, fast_offsets = edge_delays, offsets
-    print(f"spe_ps = {fcmeas.worst(every):.3f}")
+    offsets = edge_offsets(corner, delays, edges, VCTRL_POINTS)
+    print(f"edge_shortest_delay_ps = {edges[0] * 1e12:.0f}")
+    print(f"edge_longest_delay_ps = {edges[1] * 1e12:.0f}")
+    for edge in edges:
+        for point in VCTRL_POINTS:
+            print(f"spe_{edge_label(edge, point)}_ps = {offsets[edge, point]:.3f}")
+        print(f"spe_{edge * 1e12:.0f}ps_ps = "
+              f"{fcmeas.worst([offsets[edge, point] for point in VCTRL_POINTS]):.3f}")
+    print(f"spe_ps = {fcmeas.worst(list(offsets.values())):.3f}")
 
-    receiver_delays, supply, off, capacitance = receiver(corner)
     for edge, delay in receiver_delays.items():
         print(f"refbuf_delay_{edge * 1e12:.0f}ps_ps = {delay * 1e12:.2f}")
-    ends = receiver_delays[REF_EDGES[-1]] - receiver_delays[REF_EDGES[0]]
+    ends = receiver_delays[RECEIVER_EDGES[-1]] - receiver_delays[RECEIVER_EDGES[0]]
     print(f"refbuf_delay_spread_ps = {ends * 1e12:.2f}")
     spread = max(receiver_delays.values()) - min(receiver_delays.values())
     print(f"refbuf_delay_range_ps = {spread * 1e12:.2f}")
@@ -555,10 +598,25 @@ def main():
     print(f"refbuf_off_na = {off * 1e9:.2f}")
     print(f"refbuf_input_ff = {capacitance * 1e15:.1f}")
 
+    # Reference on its own rail, against the same edge and point on the IP's rail
+    same = offsets.get((LEVEL_EDGE, MID_VCTRL))
+    if same is None:
+        same = edge_offsets(corner, delays, [LEVEL_EDGE], [MID_VCTRL])[LEVEL_EDGE, MID_VCTRL]
+    shifts = []
+    for level in rail_levels(corner.vdd):
+        _, pair = placed_pair(corner, delays._replace(ref_edge=LEVEL_EDGE, ref_high=level))
+        offset = lock_offset(corner, MID_VCTRL, points=pair)
+        label = f"{level:g}".replace(".", "p")
+        print(f"spe_ref_{label}v_ps = {offset:.3f}")
+        shifts.append(offset - same)
+    print(f"spe_{edge_label(LEVEL_EDGE, MID_VCTRL)}_own_rail_ps = {same:.3f}")
+    print(f"spe_ref_rail_shift_ps = {fcmeas.worst(shifts):.3f}")
+
     vctrl, i_up, i_down, mismatch = pump_currents(corner)
     at = lambda value, data: float(np.interp(value, vctrl, data))
     window_low, window_high = matched_window(vctrl, mismatch)
-    qerr, edges = charge_error(corner, fast_offsets[VCTRL_POINTS.index(MID_VCTRL)], delays)
+    qerr, pins = charge_error(corner, offsets[edges[0], MID_VCTRL],
+                              delays._replace(ref_edge=edges[0]))
 
     print(f"icp_up_ua = {at(MID_VCTRL, i_up) * 1e6:.2f}")
     print(f"icp_dn_ua = {at(MID_VCTRL, i_down) * 1e6:.2f}")
@@ -569,7 +627,7 @@ def main():
     print(f"match_window_low_v = {window_low:.4f}")
     print(f"match_window_high_v = {window_high:.4f}")
     print(f"qerr_fc = {qerr * 1e15:.3f}")
-    for name, value in edges.items():
+    for name, value in pins.items():
         print(f"{name}_ps = {value * 1e12:.2f}")
 
 

@@ -662,18 +662,14 @@ def window_end_pair(zeros, true, calls):
     return pair
 
 
-def guess_at(corner, code=pfdcp.RESET_CODE, ref_edge=pfdcp.REF_EDGE):
-    return GUESS._replace(ref_edge=ref_edge)
-
-
 @pytest.mark.parametrize("low, high", [(6.0, -3.0), (-2.0, 7.5)])
 def test_sample_runs_the_window_ends_at_both_edges_and_keeps_each(monkeypatch, tmp_path, low,
                                                                    high):
     calls = []
     true = {0.4: GUESS, 1.25: GUESS}
-    monkeypatch.setattr(pfdcp, "driver_delays", guess_at)
     monkeypatch.setattr(pfdcp, "offset_pair", window_end_pair({0.4: low, 1.25: high}, true, calls))
-    offsets = pfdcp.sample_offsets(FolderCorner(tmp_path))
+    offsets = pfdcp.edge_offsets(FolderCorner(tmp_path), GUESS, pfdcp.REF_EDGES,
+                                 pfdcp.SAMPLE_POINTS)
     assert sorted(calls) == [0.4, 0.4, 1.25, 1.25]
     assert sorted(offsets) == sorted((edge, point) for edge in pfdcp.REF_EDGES
                                      for point in (0.4, 1.25))
@@ -686,12 +682,45 @@ def test_sample_end_that_lands_far_runs_again(monkeypatch, tmp_path):
     calls = []
     late = pfdcp.Delays(GUESS.ref, GUESS.fb + 5e-12, GUESS.fb_first + 5e-12)
     true = {0.4: GUESS, 1.25: late}
-    monkeypatch.setattr(pfdcp, "driver_delays", guess_at)
     monkeypatch.setattr(pfdcp, "offset_pair", window_end_pair({0.4: 4.0, 1.25: -6.0}, true, calls))
-    offsets = pfdcp.sample_offsets(FolderCorner(tmp_path))
+    offsets = pfdcp.edge_offsets(FolderCorner(tmp_path), GUESS, pfdcp.REF_EDGES,
+                                 pfdcp.SAMPLE_POINTS)
     assert sorted(calls) == [0.4, 0.4, 1.25, 1.25, 1.25, 1.25]
     assert [offsets[(edge, 1.25)] for edge in pfdcp.REF_EDGES] == pytest.approx([-6.0, -6.0],
                                                                                abs=1e-6)
+
+
+@pytest.mark.parametrize("delays, picked", [
+    ({50e-12: 213.5e-12, 200e-12: 219.1e-12, 1e-9: 205.0e-12}, (1e-9, 200e-12)),
+    ({50e-12: 205.0e-12, 200e-12: 199.1e-12, 1e-9: 213.5e-12}, (200e-12, 1e-9)),
+])
+def test_extreme_edges_give_the_shortest_then_the_longest_delay(delays, picked):
+    assert pfdcp.extreme_edges(delays) == picked
+
+
+@pytest.mark.parametrize("delays", [{50e-12: 2e-10}, {50e-12: 2e-10, 1e-9: 2e-10}])
+def test_extreme_edges_need_two_different_delays(delays):
+    with pytest.raises(fcmeas.MeasureError):
+        pfdcp.extreme_edges(delays)
+
+
+@pytest.mark.parametrize("vdd, levels", [(1.71, [1.89]), (1.8, [1.71, 1.89]), (1.89, [1.71])])
+def test_rail_levels_take_the_other_end_of_the_supply_range(vdd, levels):
+    assert pfdcp.rail_levels(vdd) == pytest.approx(levels)
+
+
+def test_pin_offsets_read_ref_at_half_its_own_level(tmp_path):
+    # ref swings to 1.5 V in 150 ps from 9.9 ns, so it crosses 0.75 V at 9.975 ns and 0.9 V at
+    # 9.99 ns; fb crosses 0.9 V at 10.0 ns.
+    path = tmp_path / "levels.txt"
+    time = np.arange(0.0, 12e-9, 1e-12)
+    ref = np.clip((time - 9.9e-9) / 150e-12, 0.0, 1.0) * 1.5
+    fb = np.clip((time - 9.95e-9) / 100e-12, 0.0, 1.0) * 1.8
+    np.savetxt(path, np.column_stack([time, ref, time, fb]))
+    assert pfdcp.pin_offsets(str(path), ["ref", "fb"], 1.8, ref_high=1.5) == \
+        pytest.approx([-25e-12], abs=0.1e-12)
+    assert pfdcp.pin_offsets(str(path), ["ref", "fb"], 1.8) == pytest.approx([-10e-12],
+                                                                             abs=0.1e-12)
 
 
 def two_cycle_wave(first_rise, second_rise, fall, vdd=1.8):

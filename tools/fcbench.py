@@ -172,10 +172,15 @@ def bias(corner, code, loads, kept=()):
              "+ ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias"]
     if set(kept) != set(RECEIVER_BIAS):
         lines.append(idle_receiver_bias(kept))
-    for name in loads:
-        lines.append(f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
-                     f"ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    if loads:
+        lines.append(bias_loads(loads))
     return "\n".join(lines)
+
+
+def bias_loads(names):
+    """Diode loads on fc_bias's output lines in names."""
+    return "\n".join(f"xload_{name} {name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 "
+                     f"ad=1.16 as=1.16 pd=8.58 ps=8.58" for name in names)
 
 
 def levels(prefix, value, width, vdd, node_prefix=None, resistance=1e3):
