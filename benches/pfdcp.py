@@ -323,16 +323,18 @@ def net_charge(corner, vctrl, offset_ps, code=RESET_CODE, delays=None):
     return charge_point(corner, vctrl, offset_ps * 1e-12, code, delays)[1]
 
 
-def pair_waveform(corner, vctrl, code, delays):
+def pair_waveform(corner, vctrl, code, delays, offset=0.0):
     name = f"q_c{code}_{delays.tag}_{vctrl:g}".replace(".", "p")
+    if offset:
+        name += f"_at{offset * 1e12:+.0f}"
     return f"{corner.folder}/{name}.txt"
 
 
-def offset_pair(corner, vctrl, code, delays):
-    """Pin offsets (ps) and net charges (C) of the run at zero and of the run beside it."""
-    waveform = pair_waveform(corner, vctrl, code, delays)
+def offset_pair(corner, vctrl, code, delays, offset=0.0):
+    """Pin offsets (ps) and net charges (C) of the run at offset (s) and of the run beside it."""
+    waveform = pair_waveform(corner, vctrl, code, delays, offset)
     name = os.path.basename(waveform)[:-len(".txt")]
-    deck = charge_deck(corner, vctrl, 0.0, delays, waveform, code=code,
+    deck = charge_deck(corner, vctrl, offset, delays, waveform, code=code,
                        side=OFFSET_SPAN_PS * 1e-12)
     log = fcmeas.run_ngspice(deck, corner.folder, name)
     figures = fcmeas.read_figures(log, ["qnet", "qside"])
@@ -370,6 +372,19 @@ def placed_pair(corner, delays, code=RESET_CODE, vctrl=MID_VCTRL):
             return delays, points
     raise fcmeas.MeasureError(f"{waveform}: lands {landing * 1e12:.2f} ps from zero offset "
                               "with its own measured delays")
+
+
+def rail_offset(corner, delays):
+    """Zero-charge offset (ps) at mid vctrl of a reference on its own rail."""
+    # The threshold stays a share of the IP's vdd while ref's mid-level moves with its own
+    # rail, which moved the zero by about 75 ps at ss and ff, past the side run. A pair whose
+    # charges share a sign runs again from the zero the two point to, on the straight side.
+    delays, pair = placed_pair(corner, delays)
+    (near, q_near), (far, q_far) = sorted(pair)
+    if q_near * q_far > 0:
+        guess = near - q_near * (far - near) / (q_far - q_near)
+        pair = offset_pair(corner, MID_VCTRL, RESET_CODE, delays, guess * 1e-12)
+    return lock_offset(corner, MID_VCTRL, points=pair)
 
 
 def static_offset(corner, code, vctrl, delays=None):
@@ -604,8 +619,7 @@ def main():
         same = edge_offsets(corner, delays, [LEVEL_EDGE], [MID_VCTRL])[LEVEL_EDGE, MID_VCTRL]
     shifts = []
     for level in rail_levels(corner.vdd):
-        _, pair = placed_pair(corner, delays._replace(ref_edge=LEVEL_EDGE, ref_high=level))
-        offset = lock_offset(corner, MID_VCTRL, points=pair)
+        offset = rail_offset(corner, delays._replace(ref_edge=LEVEL_EDGE, ref_high=level))
         label = f"{level:g}".replace(".", "p")
         print(f"spe_ref_{label}v_ps = {offset:.3f}")
         shifts.append(offset - same)
