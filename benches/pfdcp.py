@@ -16,15 +16,14 @@ RESET_CODE = 0b100000
 # its band and then heats up, so the lowest point lies under the pump's 0.5 V.
 VCTRL_POINTS = (0.4, 0.6375, 0.875, 1.0625, 1.25)
 MID_VCTRL = 0.875
-# A mismatch sample runs the two ends of the lock window alone, each pair deck placed from the
-# sample's own delay deck. The zero of charge falls by 4 to 13 ps from 0.4 to 1.25 V and
-# mismatch shifts the whole curve, so the worst point is an end. The 20 samples at tt run at all
-# five points (4cadb76, signoff sim --samples 20) had it there, 10 at each end and at least
-# 0.71 ps beyond the worst inner point (samples 11 and 13), from -18.39 to +23.55 ps. Run at the
-# ends alone (d8ef36e), the pairs landed 0.23 to 0.57 ps from zero against under 0.21 ps when
-# placed from the mid pair, an end moved by up to 0.43 ps, a sample's worst by up to 0.21 ps,
-# and the row's worst went from 23.55 to 23.53 ps (sample 14), in 618 CPU-s against 1940.
-SAMPLE_POINTS = (VCTRL_POINTS[0], VCTRL_POINTS[-1])
+# A mismatch sample runs two pair decks: the shortest-delay edge at the window's bottom and the
+# longest-delay edge at its top. The zero of charge falls by 4 to 13 ps from 0.4 to 1.25 V and
+# mismatch shifts the whole curve, so the worst point is an end (the 20 samples at tt run at all
+# five points on 4cadb76 had it there, at least 0.71 ps beyond the worst inner point), and a
+# shorter receiver delay moves the zero up one-for-one. The 20 samples at ss run with both edges
+# at both ends on ff17387 had their highest figure at the first pair and their lowest at the
+# second, every one.
+SAMPLE_CASES = ((0, VCTRL_POINTS[0]), (1, VCTRL_POINTS[-1]))   # (index into extreme_edges, vctrl)
 OFFSET_SPAN_PS = 60.0                        # ref minus fb, second point beside 0
 PERIOD = 8e-9
 FIRST_EDGE = 2e-9
@@ -459,6 +458,9 @@ def matched_window(vctrl, mismatch):
 # turn, a reference period apart, into the PFD's ref input held in reset.
 RECEIVER_EDGES = (50e-12, 100e-12, 200e-12, 500e-12, 1e-9)
 RECEIVER_FIRST = 2e-9
+# Against a 5 ps step, a 10 ps step moved the five delays by 0.23 to 0.42 ps and their range
+# from 10.75 to 10.92 ps, in half the time (scratch runs of this deck at ss on ff17387).
+RECEIVER_TMAX = 10e-12
 
 
 def receiver_wave(vdd):
@@ -508,7 +510,7 @@ xpfd vdd 0 en lock refin fbin up upb dn dnb fc_pfd
 .control
 set num_threads=1
 save v(ref) v(refin) i(vrx) i(vin)
-tran {TMAX_WAVEFORM:g} {stop:.6e} 0 {TMAX_WAVEFORM:g}
+tran {RECEIVER_TMAX:g} {stop:.6e} 0 {RECEIVER_TMAX:g}
 {chr(10).join(measures)}
 meas tran supply avg i(vrx) from={first:.6e} to={first + PERIOD:.6e}
 meas tran charge integ i(vin) from={first:.6e} to={first + PERIOD / 2:.6e}
@@ -560,16 +562,15 @@ def rail_levels(vdd):
     return [low, high]
 
 
-def edge_offsets(corner, delays, edges, points):
-    """Zero-charge offsets (ps) {(edge, point): offset} at each edge and vctrl point, each edge's
-    pair decks placed from delays, with the mid pair placed first where MID_VCTRL is a point."""
+def edge_offsets(corner, delays, cases):
+    """Zero-charge offsets (ps) {(edge, point): offset} at each (edge, vctrl point) of cases,
+    each pair deck placed from delays."""
     with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(2)) as pool:
         def at(case):
             edge, point = case
             _, pair = placed_pair(corner, delays._replace(ref_edge=edge), vctrl=point)
             return lock_offset(corner, point, points=pair)
 
-        cases = [(edge, point) for edge in edges for point in points]
         return dict(zip(cases, pool.map(at, cases)))
 
 
@@ -585,7 +586,8 @@ def main():
 
     # Mismatch samples are judged on spe_ps alone
     if corner.seed:
-        offsets = edge_offsets(corner, delays, edges, SAMPLE_POINTS)
+        offsets = edge_offsets(corner, delays, [(edges[index], point)
+                                                for index, point in SAMPLE_CASES])
         print(f"edge_shortest_delay_ps = {edges[0] * 1e12:.0f}")
         print(f"edge_longest_delay_ps = {edges[1] * 1e12:.0f}")
         for (edge, point), offset in offsets.items():
@@ -593,7 +595,8 @@ def main():
         print(f"spe_ps = {fcmeas.worst(list(offsets.values())):.3f}")
         return
 
-    offsets = edge_offsets(corner, delays, edges, VCTRL_POINTS)
+    offsets = edge_offsets(corner, delays, [(edge, point) for edge in edges
+                                            for point in VCTRL_POINTS])
     print(f"edge_shortest_delay_ps = {edges[0] * 1e12:.0f}")
     print(f"edge_longest_delay_ps = {edges[1] * 1e12:.0f}")
     for edge in edges:
@@ -616,7 +619,7 @@ def main():
     # Reference on its own rail, against the same edge and point on the IP's rail
     same = offsets.get((LEVEL_EDGE, MID_VCTRL))
     if same is None:
-        same = edge_offsets(corner, delays, [LEVEL_EDGE], [MID_VCTRL])[LEVEL_EDGE, MID_VCTRL]
+        same = edge_offsets(corner, delays, [(LEVEL_EDGE, MID_VCTRL)])[LEVEL_EDGE, MID_VCTRL]
     shifts = []
     for level in rail_levels(corner.vdd):
         offset = rail_offset(corner, delays._replace(ref_edge=LEVEL_EDGE, ref_high=level))
