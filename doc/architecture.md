@@ -486,6 +486,37 @@ of it. No uniform delay in the PFD can bring that spread within ±5 ps, so the p
 the window's bottom and its mismatch at the top are what remains (doc/design_failures.md,
 Charge pump).
 
+### Mismatch spread at the slow corner
+
+Row static_phase_error_mismatch_slow holds 20 mismatch samples at ss within ±30 ps (DR-67). To
+find which devices set the spread, we ran bench pfdcp's own functions (receiver deck, delay
+deck, and the pair decks of the shortest edge at 0.4 V and the longest at 1.25 V) on ff17387
+with the mismatch of one device group at a time. The devices of every other group were moved to
+twin subcircuits of the kit's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 whose mismatch
+term carries a factor of zero, so AGAUSS is still drawn in the same order and every device
+keeps its own draw. The twins at a factor of one gave sample 1 to the last digit, and at zero
+gave the ss nominal. The reference receiver's mismatch alone moves the pick of edges in six
+of the 20 samples, so the groups were compared at the nominal's edges (50 and 500 ps).
+
+| group | rms shift, shortest edge at 0.4 V (ps) | rms shift, longest edge at 1.25 V (ps) |
+|---|---|---|
+| pump (fc_cp, extracted) | 6.11 | 5.26 |
+| of which sources and mirrors | 6.38 | 5.11 |
+| of which steering switches and dummies | 2.20 | 1.64 |
+| of which dump buffer | 1.68 | 0.67 |
+| PFD | 5.37 | 5.12 |
+| reference receiver | 3.20 | 4.47 |
+| fb receiver | 2.88 | 3.00 |
+| bias | 0.60 | 0.57 |
+| filter, oscillator input, divider | 0.10 | 0.12 |
+| every device (the sign-off's samples) | 8.27 | 8.17 |
+
+The shifts are about the ss nominal (+9.23 and -21.92 ps) over samples 1-20. In each sample the
+groups' shifts add up to the whole within 1.25 ps. The groups' mean squares add up to 1.25 times
+the whole, a cross term mostly between pump and PFD whose correlation (-0.15 and -0.26) lies
+within chance for 20 samples. The pump's mirrors and the PFD set most of the spread, and the
+reference receiver's share grows on the slow edge, where its threshold offset weighs more.
+
 ## Logic
 
 The control logic (rtl/, SystemVerilog, one module a file) runs on ref/2 (62.5 MHz), made by one
