@@ -150,6 +150,36 @@ source, with ideal 50 uA bias, at tt, ss and ff and twelve mismatch seeds at tt.
   on mid drew 169 uA through the mirror's diode at tt. mid is now pulled up to vdd, with cx,
   and the output rests high (1.7 nA).
 
+The receiver's delay range over the five edges (50 ps to 1 ns) was 14.1, 10.8 and 21.6 ps at tt,
+ss and ff on ff17387, and it adds straight into the static phase error between the edges of
+shortest and longest delay (DR-68). The tries below ran bench pfdcp's receiver deck with fc_bias
+on ff17387's netlists with the candidate cell swapped in, in scratch, and the spread over fixed
+mismatch seeds in the same deck (12 seeds at tt, 8 at ss).
+
+- A faster first stage alone (twelve or nine tail fingers with its loads shortened to match, or
+  a 4 um second pair, or L 0.15 um in the second pair) cut the first stage's share of the lag
+  from 32 to 11 ps, but the range grew to 16-18 ps at tt. The later stages run linearly on a
+  slow edge and took the lag back, so the 1 ns less 50 ps lag stayed at 35-38 ps.
+- A split tail with an RC between the halves in the first or second stage put a zero against
+  the lag. In the second stage (about 2 kOhm and 44 fF, threshold unchanged) it overcompensated
+  to 30.3, 26.1 and 35.3 ps at tt, ss and ff. At 6 kOhm and 20 fF with the threshold at vdd/2
+  the range fell to 6.5, 8.5 and 6.8 ps, but the tails' mismatch became offset, 8.5 ps rms on
+  the 1 ns edge at tt against 6.0, and slow_cold read 29.9 ps.
+- Feedforward capacitors from the first stage's outputs to the second's sped the fast edge and
+  slowed the slow one, and the range at tt grew to 41-58 ps.
+- A resistor in each source of the second pair with a MIM capacitor between the sources
+  (about 3 kOhm each and 20-32 fF) puts the zero in a ratio of poly and MIM, which follows the
+  chain's lag over the corners where the 6 % threshold offset did not. With the threshold at
+  vdd/2, longer second and third stage loads and an 8 um third pair to win back the gain, the
+  range fell to 3.6, 4.4 and 2.6 ps at tt, ss and ff (27 fF). The degeneration cuts the second
+  stage's gain (the first two stages' gain at ss from about 5 to 1.8), so the later stages'
+  offsets weigh more on a slow edge, and the delay's spread on the 1 ns edge at ss rose from
+  3.28 to 5.49 ps rms over the 8 seeds. The cap is sensitive: 12.5 fF left 14.7 ps at tt.
+- At slow_cold the converter's input pair runs nearly in triode (cx at 0.65 V against t4 at
+  0.49 V), which adds to the first tail's lost headroom (t1 at 54 mV with the input low). The
+  longer third-stage loads lower the converter's input level and cut that crossing's range from
+  about 30 to 10-15 ps on these candidates. The first tail's headroom was not changed.
+
 ## Charge pump
 
 - The first pump missed the static phase error row at tt (spe_ps -41 ps) and put 12 fC a cycle
@@ -244,6 +274,24 @@ source, with ideal 50 uA bias, at tt, ss and ff and twelve mismatch seeds at tt.
   The limiter adds a 3 um drain on d1, the RC stage's node. The spread from ss to ff is 1.67:1,
   the window's own ratio, so the RC share of the reset path has to grow. No attempt was made
   yet.
+- The reset pulse was brought into its window on 5e7505a: 198.5, 244.9 and 155.6 ps at tt, ss
+  and ff (284.1 at ss and 170.6 at ff before, scratch copy of bench pfdcp's pair deck at
+  0.875 V). Added resistance lengthens the pulse by only about 1.3 times as much at ss as at ff,
+  against 2:1 for the NMOS stages and 1.9:1 for the series pull-ups, so the stages around the
+  resistor were widened and the resistor lengthened, and the NAND was made to trip high. On the
+  way:
+  - The xhigh_po resistor spreads 1.34:1 from ss to ff in ngspice as well, so it gained nothing.
+  - A reset taken from a NAND of the flip-flops' outputs in place of the PMOS series pairs was
+    slower, 305-316 ps at ss.
+  - Series pull-ups of 12 and 16 um (with a shorter resistor) read -20.4 and -18.0 ps at ss in
+    bench pfdcp, but raised qerr_fc by 0.24 and 0.38 fC at tt, because their gates slow the set
+    edge of yu and yd and delay upb against up. They stop at 10 um.
+  - At ss and 0.4 V a shorter pulse moves the zero of charge down by about 0.2 ps for each
+    picosecond lost, because up exceeds down from about 100 to 250 ps into the overlap while
+    the sink settles, and a shorter overlap cuts that charge off. The 500 ps edge at 0.4 V went
+    from -1.66 to -11.52 ps, and spe_ps at ss from -21.92 to -21.47 ps. tt read -14.29 ps
+    (-14.18) and ff -13.32 ps (-11.13). qerr_fc went from 3.73 to 3.14 fC at ss and rose by
+    0.14 and 0.13 fC at tt and ff.
 
 ## Dn limiter
 
@@ -274,6 +322,14 @@ each output) and bench clamp's step run.
   13.50 us and ref_stop_wait and ref_stop_settle miss instead. They lock at 14.51 us without
   the limiter and with dn_limit 0.8 ns. The limiter is now armed by the logic's lock (pin
   limit_en), so acquisition runs with the whole dn and only a locked loop has its dn cut.
+- At the crossing ss_passives_low (ss, 1.8 V, 25 °C, R and C low) bench clamp read a holdover
+  step of -10.06 mV against the ±10 mV of the project's row, because dn at the loss of the
+  reference ran for 784 ps before the limiter cut it, into the low-R filter. Each stage after
+  the timer was doubled (the hold stack, dn_long's inverter, limit's pull-up and the reset
+  pull-down on xd), which cut dn to 662 ps there (scratch copy of the droop deck). Bench clamp
+  on 5e7505a read -8.42, -5.45, -5.66 and -3.27 mV at ss_passives_low, slow_cold, fast_hot_low
+  and ff_passives_high (-10.06, -6.44, -6.62 and -3.89 before), and -5.02, -5.17 and -5.00 mV
+  at tt, ss and ff. The timer itself (xl3s) was left as it was.
 
 ## Closed loop
 
