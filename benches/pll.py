@@ -72,6 +72,13 @@ WARM_UP = 48e-9
 SPAN = 16e-9
 CYCLES = 40
 LAST_CYCLES = 5
+# The second open run and the closed run start alike with the filter preset, so the closed run
+# turns its PFD on at the first fb edge after 24 ns, where the open runs read the tank after
+# 48 ns. Against 48 ns the closed run took 7 % fewer time points, and agree_pct moved by up to
+# 0.48 %, initial_err_ps by 0.74 ps and lock_err_ps by 0.10 ps (bench loop at tt, ss and ff on
+# c8b4ba3 and with this warm-up, outside CI).
+CLOSED_WARM_UP = 24e-9
+CLOSED_TAIL = 2e-9                         # after the 41st ref edge's PFD pulses, 4 ns before
 # The filter's charge is read mid-cycle, far from the pump's pulses, over four oscillator periods
 # so that its ripple averages out. The last ten cycles give the loop's own charge line.
 CHARGE_CYCLES = 10
@@ -780,9 +787,9 @@ def open_loop(corner, band, code, vctrl, name, filter_parts, released=0.0):
     centres, held_charge = filter_after_warm_up(waves, filter_parts)
     drain = fcloop.drain_current(centres, held_charge)
     fb = fcmeas.crossings(waves["time"], waves["fb"], corner.vdd / 2, "rise")
-    fb = fb[fb > WARM_UP]
+    fb = fb[fb > CLOSED_WARM_UP]
     if fb.size == 0:
-        raise fcmeas.MeasureError(f"{name}: no feedback edge after the warm-up")
+        raise fcmeas.MeasureError(f"{name}: no feedback edge after the closed run's warm-up")
     held = fcmeas.average(waves["time"], waves["vctrl"], WARM_UP, waves["time"][-1])
     given = release(waves, filter_parts, held_charge)
     print(f"# {name}: vctrl {vctrl - jump:.5f} V at the start, {held:.5f} V held, "
@@ -889,7 +896,8 @@ def lock_voltage(corner, blocks, band, code):
 
 
 def predicted_fb(run, vlock, slope):
-    """First feedback edge after the warm-up at vlock, from an open-loop run started alike.
+    """First feedback edge after the closed run's warm-up at vlock, from an open-loop run
+    started alike.
 
     Each edge comes later in proportion to the time elapsed when the oscillator runs slower."""
     shift = slope * (vlock - run["vctrl"])
@@ -1045,7 +1053,7 @@ def loop_bench(corner):
     vlock, slope, runs = lock_voltage(corner, blocks, band, code)
     pump = pump_fit(corner, code, vlock)
     ref_first = predicted_fb(runs[-1], vlock, slope) + INITIAL_ERROR
-    stop = ref_first + (CYCLES + 0.5) / fcbench.REF_HZ
+    stop = ref_first + CYCLES / fcbench.REF_HZ + CLOSED_TAIL
 
     # CLOSED LOOP
     second = runs[-1]
