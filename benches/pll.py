@@ -69,7 +69,12 @@ TOP = "ip/fc_pll.spice"
 TMAX = 2.5e-12
 LOOP_OPTIONS = "method=gear reltol=1e-4"
 WARM_UP = 48e-9
-SPAN = 16e-9
+# The open runs read the tank and the filter's drain over 8 ns after the warm-up. Against 16 ns
+# they took 12 % fewer time points, and agree_pct moved by up to 0.72 %, kvco_open_mhz_v by
+# 1.5 % at ff, where the two runs' own slope is taken, oscillator_drain_na by 2.8 nA and
+# offset_gap_ps by 0.10 ps (bench loop at tt, ss and ff on 6b7d5bd and with this span,
+# outside CI).
+SPAN = 8e-9
 CYCLES = 40
 LAST_CYCLES = 5
 # The second open run and the closed run start alike with the filter preset, so the closed run
