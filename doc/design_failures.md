@@ -331,6 +331,35 @@ each output) and bench clamp's step run.
   and ff_passives_high (-10.06, -6.44, -6.62 and -3.89 before), and -5.02, -5.17 and -5.00 mV
   at tt, ss and ff. The timer itself (xl3s) was left as it was.
 
+## Static phase error with mismatch at ss
+
+Row static_phase_error_mismatch_slow holds bench pfdcp's 20 mismatch samples at ss within
+±30 ps, at the edges of the receiver's shortest and longest delay. Each attempt below was judged
+by `signoff sim signoff/frond_clock.toml pfdcp --corner ss --samples 20` (and `--corner tt`
+for the typical row) on the commit named, outside CI. On ff17387 the samples read -39.67 to
++23.42 ps, two of them beyond -30 ps, about a nominal of +9.23 / -21.92 ps (50 ps edge at 0.4 V,
+500 ps edge at 1.25 V). The spread's split by device group is in doc/architecture.md (Mismatch
+spread at the slow corner): pump mirrors 6.4 / 5.1 ps rms, PFD 5.4 / 5.1, reference receiver
+3.2 / 4.5, fb receiver 2.9 / 3.0 ps.
+
+- Attempt 1, the reset pulse in its window (5e7505a, Charge pump above): the samples read
+  -37.01 to +13.85 ps on 60830c4, two beyond -30 ps. The pulse cut the pump mirrors' share in
+  proportion, but also the up-heavy charge at 0.4 V, so the whole distribution moved down.
+- Attempt 2, the flatter receiver (the source-resistor zero of the Reference receiver notes
+  above) on top of attempt 1: the nominal moved to -11.61 / -16.40 ps at ss (edges 50 and
+  200 ps) and -9.11 / -12.86 ps at tt, but the samples read -43.85 to +32.10 ps at ss and
+  -35.94 to +21.11 ps at tt, so the typical row would fail as well. The receiver's lower
+  gain before the third stage lets the later stages' offsets weigh more on every edge. Not
+  kept.
+- Attempt 3, the PFD's mismatch share cut by larger devices in its output pairs and
+  flip-flops, on ff17387: the up output pair sets most of it (4.2 / 3.7 ps rms, most of that
+  from xu11, the 1 um device sized for zero net charge at 0.19 ps/mV), then the two flip-flops
+  and the dn pair (2.2-2.5 ps each). The input buffers, the reset path and the limiter add
+  under 0.5 ps each. Scaling the up and dn pairs and flip-flops by 1.5 cut the PFD's share by
+  36 % over 8 samples and kept qerr_fc, but moved the nominal by +2.65 ps at tt and +3.65 ps
+  at ff at 0.4 V. Doubling them cut it by 44-49 % and moved it by up to +4.2 ps, and trimming
+  xu11 and xu12 back to the old nominal raised qerr_fc by 0.67-0.89 fC. None was kept.
+
 ## Closed loop
 
 - The first whole transistor loop at tt settled toward the first pump's -38 ps static offset
