@@ -662,20 +662,22 @@ def window_end_pair(zeros, true, calls):
     return pair
 
 
+def sample_cases(edges):
+    return [(edges[index], point) for index, point in pfdcp.SAMPLE_CASES]
+
+
 @pytest.mark.parametrize("low, high", [(6.0, -3.0), (-2.0, 7.5)])
-def test_sample_runs_the_window_ends_at_both_edges_and_keeps_each(monkeypatch, tmp_path, low,
-                                                                   high):
+def test_sample_runs_the_bottom_at_the_shortest_edge_and_the_top_at_the_longest(
+        monkeypatch, tmp_path, low, high):
     calls = []
     true = {0.4: GUESS, 1.25: GUESS}
     monkeypatch.setattr(pfdcp, "offset_pair", window_end_pair({0.4: low, 1.25: high}, true, calls))
-    offsets = pfdcp.edge_offsets(FolderCorner(tmp_path), GUESS, pfdcp.REF_EDGES,
-                                 pfdcp.SAMPLE_POINTS)
-    assert sorted(calls) == [0.4, 0.4, 1.25, 1.25]
-    assert sorted(offsets) == sorted((edge, point) for edge in pfdcp.REF_EDGES
-                                     for point in (0.4, 1.25))
-    for edge in pfdcp.REF_EDGES:
-        assert offsets[(edge, 0.4)] == pytest.approx(low, abs=1e-6)
-        assert offsets[(edge, 1.25)] == pytest.approx(high, abs=1e-6)
+    shortest, longest = pfdcp.REF_EDGES
+    offsets = pfdcp.edge_offsets(FolderCorner(tmp_path), GUESS, sample_cases(pfdcp.REF_EDGES))
+    assert sorted(calls) == [0.4, 1.25]
+    assert sorted(offsets) == sorted([(shortest, 0.4), (longest, 1.25)])
+    assert offsets[(shortest, 0.4)] == pytest.approx(low, abs=1e-6)
+    assert offsets[(longest, 1.25)] == pytest.approx(high, abs=1e-6)
 
 
 def test_sample_end_that_lands_far_runs_again(monkeypatch, tmp_path):
@@ -683,11 +685,29 @@ def test_sample_end_that_lands_far_runs_again(monkeypatch, tmp_path):
     late = pfdcp.Delays(GUESS.ref, GUESS.fb + 5e-12, GUESS.fb_first + 5e-12)
     true = {0.4: GUESS, 1.25: late}
     monkeypatch.setattr(pfdcp, "offset_pair", window_end_pair({0.4: 4.0, 1.25: -6.0}, true, calls))
-    offsets = pfdcp.edge_offsets(FolderCorner(tmp_path), GUESS, pfdcp.REF_EDGES,
-                                 pfdcp.SAMPLE_POINTS)
-    assert sorted(calls) == [0.4, 0.4, 1.25, 1.25, 1.25, 1.25]
-    assert [offsets[(edge, 1.25)] for edge in pfdcp.REF_EDGES] == pytest.approx([-6.0, -6.0],
-                                                                               abs=1e-6)
+    offsets = pfdcp.edge_offsets(FolderCorner(tmp_path), GUESS, sample_cases(pfdcp.REF_EDGES))
+    assert sorted(calls) == [0.4, 1.25, 1.25]
+    assert offsets[(pfdcp.REF_EDGES[-1], 1.25)] == pytest.approx(-6.0, abs=1e-6)
+
+
+def test_rail_offset_runs_a_second_pair_where_the_zero_lies_beyond_the_side_run(monkeypatch):
+    # Straight charge of 0.2 fC/ps with its zero 72 ps late: the first pair at 0 and +60 ps
+    # keeps one sign, and the second starts from the zero the first two point to.
+    runs = []
+
+    def placed(corner, delays, code=pfdcp.RESET_CODE, vctrl=pfdcp.MID_VCTRL):
+        runs.append(0.0)
+        return delays, [(0.0, 14.4e-15), (60.0, 2.4e-15)]
+
+    def pair(corner, vctrl, code, delays, offset=0.0):
+        runs.append(offset * 1e12)
+        start = offset * 1e12
+        return [(start, (72.0 - start) * 0.2e-15), (start - 60.0, (72.0 - start + 60.0) * 0.2e-15)]
+
+    monkeypatch.setattr(pfdcp, "placed_pair", placed)
+    monkeypatch.setattr(pfdcp, "offset_pair", pair)
+    assert pfdcp.rail_offset(None, GUESS) == pytest.approx(72.0, abs=1e-6)
+    assert runs == pytest.approx([0.0, 72.0])
 
 
 @pytest.mark.parametrize("delays, picked", [

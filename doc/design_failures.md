@@ -359,6 +359,16 @@ spread at the slow corner): pump mirrors 6.4 / 5.1 ps rms, PFD 5.4 / 5.1, refere
   36 % over 8 samples and kept qerr_fc, but moved the nominal by +2.65 ps at tt and +3.65 ps
   at ff at 0.4 V. Doubling them cut it by 44-49 % and moved it by up to +4.2 ps, and trimming
   xu11 and xu12 back to the old nominal raised qerr_fc by 0.67-0.89 fC. None was kept.
+- Attempt 4, centring: after attempt 1 the ss samples lay mostly below the nominal, whose own
+  window ran from +0.78 to -21.47 ps. A dummy inverter on the PFD's fbi holds fb back and
+  moves the whole curve up. Both inputs come through one receiver, so the load alone sets the
+  skew, and it follows the gate delays (most at ss). With a 2 um / 1 um dummy on 49514e1 the ss
+  samples read -22.13 to +26.71 ps, but the tt samples -13.75 to +32.24 ps, one above +30.
+  With 1 um / 0.5 um (54c8bb1) the nominal reads +8.91 / -8.22 ps at tt, +7.41 / -14.71 ps at
+  ss and +13.99 / -7.91 ps at ff, the ss samples -27.29 to +21.69 ps and the tt samples
+  -18.24 to +27.99 ps. This is kept, and every static phase error row is met, with 2.7 and
+  2.0 ps of margin in the two mismatch rows. The spread itself (about 8 ps rms at ss) is not
+  smaller, so the pump's mirrors and the PFD's up output pair remain the places to cut it.
 
 ## Closed loop
 
