@@ -972,3 +972,101 @@ Lesser findings of the same reading:
   reference is outside the stated range.
 - At the crossing fast_hot_low a receiver draws 727 nA in power-down, against 0.58-16.1 nA at
   the specification's corners.
+
+Fifth review: the reference receiver in the loop
+------------------------------------------------
+
+After the reference receiver and its twin on fb landed, the design was read again as a designer
+would read it: the receiver and its bias lines, bench pfdcp's edges and samples, bench loop's
+runs and rest points, the plots, the crossing record, the open points, both configurations and
+the pending list. One fresh reader hunted faults at the ends of the specification's ranges and
+recomputed the reference spur, with runs outside CI on df65339 (a clean-clone CI held to two
+cores, `make start` on a fresh clone, and bench pfdcp at tt and ss with 200 and 500 ps
+reference edges). The spur checks out: the pump's charge doublet through the filter predicts
+-82 to -87 dBc at 125 MHz, and bench model gives -83.5 to -102 dBc. One limit was added and none
+eased: static_phase_error_mismatch_slow, 20 mismatch samples at ss. The repairs' runs below were
+made outside CI with `signoff sim` of the bench named, and the clean-clone CI run in the README
+covers every row again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-67
+     - The mismatch row ran at tt alone. Bench pfdcp's samples at ss, run outside the sign-off
+       on 3664b61, reached -36.6 ps on the 1 ns edge at vctrl 1.25 V in 2 of 20. The ss nominal
+       was -15.5 ps there (CI on df65339), and the tt samples spanned -21.6 to +18.8 ps about a
+       nominal -8.0 ps, so the spread alone took 20 of the 30 ps.
+     - misses static_phase_error_mismatch at the slow corner
+     - The spread was split by device group with twin models that keep every draw
+       (doc/architecture.md, Mismatch spread at the slow corner): the pump's mirrors and the
+       PFD's up output pair set most of it. The reset pulse was brought into its window
+       (198.5, 244.9 and 155.6 ps at tt, ss and ff), and a dummy inverter on the PFD's fbi
+       centres the error over the lock window. Larger PFD output pairs and a flatter receiver
+       were tried and not kept (doc/design_failures.md, Static phase error with mismatch at
+       ss). The spread, about 8 ps rms at ss, is not smaller.
+     - Row static_phase_error_mismatch_slow in CI. Bench pfdcp with 20 samples on the
+       circuits of 54c8bb1: -27.29 to +21.69 ps at ss and -18.24 to +27.99 ps at tt.
+   * - DR-68
+     - Bench pfdcp ran its pair decks at 50 ps and 1 ns edges only, but the receiver's delay
+       peaks inside the range (200 ps at tt, 500 ps at ss). With the edges set to 200 and
+       500 ps on df65339 it read -14.13 ps at tt and -21.85 ps at ss, against -8.01 and
+       -15.53 ps at the ends.
+     - the row is judged where the receiver does not peak
+     - spe_ps, nominal and in every sample, is read at the edges of the receiver's shortest and
+       longest delay, picked from the five-edge receiver deck of the same run. The nominal runs
+       both edges at the five vctrl points; a sample runs the shortest edge at 0.4 V and the
+       longest at 1.25 V, where each of the 20 ss samples run at both edges and both ends on
+       ff17387 had its highest and its lowest figure. The receiver's range was cut to 3.6,
+       4.4 and 2.6 ps by a zero in its second stage, but that raised its mismatch on slow
+       edges and the samples grew to -43.9 ps at ss, so the range stays 14.2, 11.0 and
+       21.6 ps at tt, ss and ff, printed at every corner.
+     - Rows static_phase_error and both mismatch rows, with the edges named in the README and
+       datasheet. Tests of the sample cases in tests/test_benches.py.
+   * - DR-69
+     - At slow_cold the crossing run on c8ae5d9 read -38.8 ps on the 1 ns edge at 1.25 V. The
+       receiver's first tail sits under its saturation voltage, the bias falls to 518 uA and
+       the stages lag a slow edge 18 ps more than a fast one.
+     - misses static_phase_error at a crossing
+     - CROSSING_FIX
+     - Row static_phase_error of crossings/frond_clock_crossings.toml, run at the four
+       crossings (doc/crossings.md).
+   * - DR-70
+     - The trip is a share of the IP's own vdd (the project's DR-63, fix not built then). At tt
+       on a 1 ns edge, a reference swinging to 1.71 or 1.89 V while the IP runs at 1.80 V moved
+       the receiver's delay by +42 and -38 ps.
+     - static phase error depends on the reference's rail
+     - Bench pfdcp runs a reference on its own rail at the other end of 1.8 V ±5 % on the 1 ns
+       edge at mid vctrl and prints spe_ref_1p71v_ps, spe_ref_1p89v_ps and the shift from the
+       IP's own rail. On the circuits of 54c8bb1 the shift is -37.2 / +42.6 ps at tt (1.71 /
+       1.89 V), +77.1 ps at ss (1.89 V) and -83.4 ps at ff (1.71 V). The zero lies beyond the
+       pair's 60 ps side run at ss and ff, so a second pair runs from the zero the first points
+       to. The threshold stays a share of the IP's vdd, and the datasheet states that the
+       reference must be driven from the IP's own supply, with these figures.
+     - Bench pfdcp's rail case at every corner, and the datasheet's reference input section.
+   * - DR-71
+     - The crossing run read a holdover step of -10.06 mV at ss_passives_low (ss, 1.8 V, 25 °C,
+       R and C low) against ±10 mV.
+     - misses holdover_step_mv at a crossing
+     - The dn limiter's stages after its timer were doubled, which cuts dn at the loss of the
+       reference from 784 to 662 ps at ss_passives_low (5e7505a).
+     - Row holdover_step_mv of the crossing configuration, run at the four crossings
+       (doc/crossings.md), and at tt, ss and ff in CI.
+   * - DR-72
+     - The clean-clone CI on df65339 held to two cores took 61 min 12 s and 118.9 CPU-minutes
+       on the reader's host, and the same benches 131.2 and 164.5 CPU-minutes on ours. Bench
+       loop took 37 % of it. The samples at ss add about 20-25 CPU-minutes, and the drawn
+       oscillator and the fractional parts about 40-60 more.
+     - CI cannot land the remaining parts
+     - A mismatch sample runs two pair decks in place of four, and the receiver deck a 10 ps
+       step (half its time, delays within 0.42 ps). Bench loop's closed run warms up for 24 ns
+       in place of 48 ns and its open runs read 8 ns in place of 16 ns, 8 % fewer time points.
+       Gear at 3.3-5 ps, bypass and a looser reltol were tried and moved the figures or saved
+       little (doc/design_failures.md, Benches). Each cut is recorded beside its constant with the
+       runs that checked it.
+     - The README's per-bench CPU table from the clean-clone CI run.

@@ -158,20 +158,28 @@ edge. The threshold is therefore set 6 % under vdd/2 (54 mV at 1.8 V), which tri
 early by about the lag that the stages add. The lag grows from ff to ss while the trip stays a
 fixed share of vdd, so no one threshold cancels it at every corner. At 5 % the static phase
 error on the 1 ns edge read -8.7, -22.0 and +3.8 ps at tt, ss and ff, and 6 % balances ss
-against ff. Bench pfdcp reads the receiver alone for five edges (50, 100, 200, 500 and 1000 ps)
-and the static phase error at both ends of the range. The figures below are from `signoff sim`
-of bench pfdcp at each corner on 3664b61, with the mismatch samples that `--corner` runs at that
-corner (the sign-off runs them at tt alone).
+against ff. Bench pfdcp reads the receiver alone for five edges (50, 100, 200, 500 and
+1000 ps), picks the edges of its shortest and longest delay, and holds the static phase error
+at both, since the delay peaks inside the range (near 200 ps at tt and ff, 500 ps at ss). The
+figures below are from `signoff sim` of bench pfdcp at each corner on the circuits of 54c8bb1
+(the PFD with its reset pulse in its window and the dummy on fbi), with 20 mismatch samples at
+tt and at ss as the sign-off runs them.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| receiver delay, 50 ps / 1 ns edge (ps) | 213.5 / 205.0 | 258.2 / 261.3 | 174.8 / 156.2 |
-| delay range over the five edges (ps) | 14.1 | 10.8 | 21.3 |
-| static phase error, 50 ps / 1 ns edge (ps) | -8.01 / +7.04 | -10.55 / -15.53 | -7.52 / +10.96 |
-| static phase error, 20 mismatch samples (ps) | -21.6 to +18.8 | -36.6 to +23.4 | -19.6 to +22.9 |
+| receiver delay, 50 ps / 1 ns edge (ps) | 213.7 / 205.3 | 258.5 / 261.6 | 174.7 / 156.3 |
+| delay range over the five edges (ps) | 14.2 | 11.0 | 21.6 |
+| edges of shortest / longest delay (ps) | 1000 / 200 | 50 / 500 | 1000 / 200 |
+| static phase error at those edges, worst over the lock window (ps) | +8.91 / -8.22 | +7.41 / -14.71 | +13.99 / -7.91 |
+| static phase error, 20 mismatch samples (ps) | -18.24 to +27.99 | -27.29 to +21.69 | not run |
 | supply current, one receiver at 125 MHz (uA) | 836 | 821 | 877 |
 | power-down current, one receiver (nA) | 1.71 | 16.1 | 0.58 |
 | input capacitance (fF) | 18.9 | 19.7 | 18.5 |
+
+A zero in the second stage (a resistor in each source of its pair with a MIM capacitor between
+the sources) cut the range to 3.6, 4.4 and 2.6 ps at tt, ss and ff, but it took gain from the
+stages in front of the third, whose offsets then weighed more, and the samples spread wider
+(doc/design_failures.md, Reference receiver), so the 6 % threshold stays.
 
 The trip is a share of the receiver's own vdd, so the reference must swing from vss to that
 same supply. In scratch decks of the receiver alone at tt (review of 3664b61, DR-63), a
@@ -399,9 +407,9 @@ drawings. The charge error still misses the 3 fC of DR-12 (doc/design_failures.m
 
 Bench pfdcp's static phase error is the ref less fb offset where the pump's net charge a cycle
 is zero. Since the reference receiver went in it is read at the receivers' inputs, the ref pin
-and the divider's fb, with 50 ps and 1 ns reference edges (Reference receiver). The split below
-and the figures after it are from before the receiver, when ref and fb went straight into the
-PFD's pins. We split it into its parts with scratch decks built from the
+and the divider's fb, at the edges of the receiver's shortest and longest delay (Reference
+receiver). The split below and the figures after it are from before the receiver, when ref and
+fb went straight into the PFD's pins. We split it into its parts with scratch decks built from the
 bench's own charge deck (ref through its source resistance, fb from fc_tspc_div8) at zero offset
 at the pins, on a 2 ps step, with 0 V sources in series with the two steering switches on
 vctrl. The runs were made on the redrawn pump (1da8168) with the PFD as it stood before its
@@ -976,14 +984,14 @@ benches). Every other row of the README's table moved by 5 % or less.
 - The PFD's complementary outputs are skewed 12-14 ps, against 5 ps planned. Aligning them at
   mid-supply raised the pump's charge error, because the steering pairs respond to the start of
   each edge.
-- The static phase error before mismatch is -8.01, -15.53 and +10.96 ps at tt, ss and ff, worst
-  of both reference edges (CI run on ceb72aa), against the ±5 ps once aimed for (Static phase
-  error). At ss it spans 20 ps over vctrl, from the pump's sink headroom at 0.4 V and its
-  mismatch at 1.25 V, which a change in the PFD cannot take out.
-- The reset pulse is 221, 285 and 171 ps at tt, ss and ff (scratch deck at 0.875 V on 7916a95),
-  so it leaves its 150-250 ps window at ss. It was 271 ps at ss in the clean-clone CI run on
-  a3b6bee (bench budget), after the wire loads. The ss to ff spread is 1.67:1, the window's own
-  ratio, so the RC share of the reset path has to grow before the pulse can be shortened.
+- The static phase error before mismatch is +8.91 / -8.22, +7.41 / -14.71 and +13.99 /
+  -7.91 ps at tt, ss and ff at the edges of the receiver's shortest and longest delay (circuits
+  of 54c8bb1), against the ±5 ps once aimed for (Static phase error). At ss it spans 22 ps over
+  the lock window and both edges, 11 ps of it the receiver's range and most of the rest the
+  pump's sink headroom at 0.4 V and its mismatch at 1.25 V.
+- The reset pulse is 198.5, 244.9 and 155.6 ps at tt, ss and ff (scratch copy of bench pfdcp's
+  pair deck at 0.875 V on 5e7505a), inside its 150-250 ps window with 5 ps to spare at each
+  end.
 - The tail-less oscillator draws 8.8 mW at tt against the 5.4 mW planned for it.
 - The registers stop with the reference (DR-27). The lock, lol and ref_lost pins stay correct,
   and the datasheet states that SPI access needs the reference.
@@ -1013,11 +1021,13 @@ benches). Every other row of the README's table moved by 5 % or less.
   bounds the hold and the loop loses the cycles in between.
 
 - The reference must swing from vss to the IP's own vdd, because the receiver's trip is a
-  share of that vdd (DR-63). A reference on another supply, or in-band supply noise against it
-  (DR-64), moves the static phase error by about a picosecond a millivolt on 1 ns edges. No
-  bench runs that case and bench budget has no supply share.
-- Bench pfdcp's mismatch samples at ss, run outside the sign-off on 3664b61, reached -36.6 ps
-  on the 1 ns edge at 1.25 V in 2 of 20 samples. The sign-off holds the mismatch row at tt.
+  share of that vdd (DR-63). Bench pfdcp's rail case, a reference on its own supply at the
+  other end of 1.8 V ±5 % on the 1 ns edge, moves the static phase error by -37.2 and +42.6 ps
+  at tt, +77.1 ps at ss and -83.4 ps at ff (circuits of 54c8bb1). In-band supply noise against
+  such a reference (DR-64) is not in bench budget.
+- The static phase error's spread over mismatch is about 8 ps rms at ss, set by the pump's
+  mirrors and the PFD's up output pair (Mismatch spread at the slow corner). The two mismatch
+  rows hold with 2.0 ps (tt) and 2.7 ps (ss) of margin on the circuits of 54c8bb1.
 - At the crossing slow_cold (ss, -40 °C, 1.71 V, high R and C) the static phase error on the
   1 ns edge is -38.8 ps (doc/crossings.md), because the receiver's bias falls to 518 uA and its
   stages lag the slow edge 18 ps more than the fast one. The receiver's lag follows the poly

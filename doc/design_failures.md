@@ -530,6 +530,16 @@ spread at the slow corner): pump mirrors 6.4 / 5.1 ps rms, PFD 5.4 / 5.1, refere
   targets now read the bench's table with tools/sim_pending.py against signoff/pending and
   fail only on a missed row, a row without a figure that is not pending, a bench with no
   figure at all or an unreadable table. `make start` on a fresh clone of 375d917 exited 0.
+- Bench loop's whole-PLL runs are about 90 % of the bench, and at a 2.5 ps step every point is
+  capped by the step (25,847 points in 64 ns, about 3.1 iterations a point), so their time
+  follows the simulated time over the step. Single runs of the second open-run deck at tt on
+  c8b4ba3 (121 CPU-s as it stood): gear at 3.33, 4 and 5 ps was only 23, 25 and 19 % cheaper,
+  because the truncation check then rejected 2,947 to 7,058 steps, and the tank ran 3.0, 5.3
+  and 7.3 MHz slow, 21-51 mV of lock voltage. maxord 3 at 5 ps gave the same as gear at 5 ps.
+  bypass=1 was 15 % cheaper but read a drain of 4 uA and moved vctrl by 50 mV, and reltol 3e-4
+  was 7 % cheaper with a drain of about 142 nA. A shorter warm-up of the open runs would move
+  the gap between their two lock voltages across SLOPE_SPAN at tt and ss and was not run. The
+  cuts kept (24 ns closed warm-up, 8 ns open span) save 8 % of the time points.
 
 ## Logic and model
 
