@@ -1033,7 +1033,10 @@ covers every row again.
        receiver's first tail sits under its saturation voltage, the bias falls to 518 uA and
        the stages lag a slow edge 18 ps more than a fast one.
      - misses static_phase_error at a crossing
-     - CROSSING_FIX
+     - Not mended. The PFD's centring moved the crossing from -41.1 to -32.65 ps (500 ps edge,
+       1.25 V, bench pfdcp on e7ca3a4), and the receiver candidates that cut its range there
+       from 20.7 to 15.2 ps widened the mismatch spread and were not kept. The row stands in
+       signoff/pending with its figure.
      - Row static_phase_error of crossings/frond_clock_crossings.toml, run at the four
        crossings (doc/crossings.md).
    * - DR-70

@@ -36,21 +36,38 @@ reference.
 The ref pin drives a receiver (fc_refbuf) with a resistive threshold, whose delay is matched
 by a second receiver on the divider's fb, so the PFD sees the same edge from both. The
 threshold is a fixed share of the IP's vdd, so the reference must be driven from the same
-supply. The figures below come from `signoff sim` of bench pfdcp at each corner on 3664b61.
+supply. The figures below come from bench pfdcp at each corner in the clean-clone CI run named
+in the README.
 
 | quantity | tt | ss | ff |
 |---|---|---|---|
 | levels | vss to vdd | | |
 | 20-80 % edge | 50 ps to 1 ns | | |
 | input capacitance (fF) | 18.9 | 19.7 | 18.5 |
-| delay to the PFD, 50 ps / 1 ns edge (ps) | 213.5 / 205.0 | 258.2 / 261.3 | 174.8 / 156.2 |
+| delay to the PFD, 50 ps / 1 ns edge (ps) | 213.7 / 205.3 | 258.5 / 261.6 | 174.7 / 156.3 |
+| delay range over 50, 100, 200, 500 and 1000 ps edges (ps) | 14.2 | 11.0 | 21.6 |
 | current of the two receivers at 125 MHz (mA) | 1.67 | 1.64 | 1.75 |
 | power-down current of the two receivers (nA) | 3.4 | 32.2 | 1.2 |
 
-A reference whose high level lies away from vdd shifts the static phase error. In scratch
-decks of the receiver alone at tt (review of 3664b61), a high level 90 mV below vdd delayed the
-1 ns edge by about 40 ps and the 50 ps edge by under 3 ps. In-band noise on vdd moves the trip
-in the same way, by about 0.06 ps/mV with the reference on the same supply.
+The static phase error rows hold at the edges of the receiver's shortest and longest delay
+(1000 and 200 ps at tt and ff, 50 and 500 ps at ss).
+
+A reference driven from a supply of its own shifts the static phase error, because its
+mid-level moves while the trip stays a share of the IP's vdd. With the reference's high level
+at the other end of 1.8 V ±5 % from the IP's vdd, on a 1 ns edge at mid vctrl, bench pfdcp
+reads:
+
+| IP's vdd (corner) | reference high level | static phase error | shift from a reference on the IP's vdd |
+|---|---|---|---|
+| 1.80 V (tt) | 1.71 V | -37.2 ps | -43.4 ps |
+| 1.80 V (tt) | 1.89 V | +42.6 ps | +36.4 ps |
+| 1.71 V (ss) | 1.89 V | +74.5 ps | +77.1 ps |
+| 1.89 V (ff) | 1.71 V | -71.6 ps | -83.4 ps |
+
+The static phase error rows therefore hold only for a reference that swings from vss to the
+IP's own vdd. On a 50 ps edge the same level error moves the trip by under 3 ps (scratch decks
+of the receiver alone at tt, review of 3664b61). In-band noise on vdd moves the trip in the
+same way, by about 0.06 ps/mV with the reference on the same supply.
 
 ## Corners
 
