@@ -82,6 +82,30 @@ that point. The holdover step at ss_passives_low lies 0.06 mV beyond the ±10 mV
 project's row holds at the specification's corners. Neither is a row of the crossing
 configuration, and neither has been worked on yet.
 
+Benches pfdcp and clamp were run at the four crossings again on e7ca3a4 (one `signoff sim` of
+each, without mismatch, outside CI), with the PFD's reset pulse in its window, the dn limiter's
+faster hold and the dummy on fbi, and with the static phase error read at the edges of the
+receiver's shortest and longest delay.
+
+| figure | limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|---|
+| edges of shortest / longest delay (ps) | | 50 / 500 | 1000 / 200 | 1000 / 200 | 1000 / 200 |
+| static_phase_error at those edges, worst over the lock window (ps) | ±30 | +12.53 / **-32.65** | +14.24 / -14.56 | +18.15 / -7.69 | +13.90 / -6.91 |
+| receiver delay range over five edges (ps) | | 20.9 | 15.2 | 13.4 | 15.9 |
+| shift with the reference's high level at 1.71 / 1.89 V, 1 ns edge (ps) | | not run / +78.8 | not run / +75.7 | -43.6 / +38.0 | -43.5 / +37.5 |
+| qerr_fc (fC) | | 2.62 | 3.79 | 3.76 | 3.54 |
+| clamp_hold (mV) | at most 10 | 0.0002 | 0.0004 | 0.0003 | 0.0002 |
+| clamp_first_count (mV) | ±20 | -5.09 | -1.40 | -3.23 | -2.38 |
+| holdover_step_mv (mV) | ±10 | -5.38 | -5.64 | -8.47 | -3.35 |
+
+The holdover step now holds at every crossing (-10.06 mV at ss_passives_low before), because
+the limiter cuts dn sooner after a lost reference. The static phase error at slow_cold still
+misses, by 2.65 ps on the 500 ps edge at 1.25 V (-41.1 ps on ff17387 before the centring). The
+receiver's first tail has no headroom there and its lag on a slow edge grows by about 21 ps
+over the range. The receiver candidates that cut that range to about 15 ps widened the mismatch
+spread at the specification's corners and were not kept (doc/design_failures.md, Reference
+receiver). The row stands in signoff/pending.
+
 ## Oscillator
 
 | row | limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
