@@ -92,7 +92,7 @@ receiver's shortest and longest delay.
 | edges of shortest / longest delay (ps) | | 50 / 500 | 1000 / 200 | 1000 / 200 | 1000 / 200 |
 | static_phase_error at those edges, worst over the lock window (ps) | ±30 | +12.53 / **-32.65** | +14.24 / -14.56 | +18.15 / -7.69 | +13.90 / -6.91 |
 | receiver delay range over five edges (ps) | | 20.9 | 15.2 | 13.4 | 15.9 |
-| shift with the reference's high level at 1.71 / 1.89 V, 1 ns edge (ps) | | not run / +78.8 | not run / +75.7 | -43.6 / +38.0 | -43.5 / +37.5 |
+| shift with the reference's high level at 1.71 / 1.89 V, 1 ns edge (ps) | | vdd itself / +78.8 | vdd itself / +75.7 | -43.6 / +38.0 | -43.5 / +37.5 |
 | qerr_fc (fC) | | 2.62 | 3.79 | 3.76 | 3.54 |
 | clamp_hold (mV) | at most 10 | 0.0002 | 0.0004 | 0.0003 | 0.0002 |
 | clamp_first_count (mV) | ±20 | -5.09 | -1.40 | -3.23 | -2.38 |
