@@ -96,9 +96,13 @@ range over 20 fixed-seed samples at tt.
 The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.778 V at
 tt, band 2, code 7 and 0.814 V at ss, and band 12, code 58 and 0.930 V at ff. The static phase
 error is read from the ref pin to the divider's fb at the zero of the pump's net charge, with
-fb from the divide-by-8 with its wire load and ref through 100 Ohm with 50 ps and 1 ns (20-80 %)
-edges. Each of the two then passes a reference receiver, and the mismatch samples run both
-edges at the two ends of the lock window. The receiver's share of the power is about 3 mW of
+fb from the divide-by-8 with its wire load and ref through 100 Ohm. Each of the two then passes
+a reference receiver. The reference edges (20-80 %) are those of the receiver's shortest and
+longest delay among 50, 100, 200, 500 and 1000 ps, read from the bench's own receiver deck: 1000
+and 200 ps at tt and ff, 50 and 500 ps at ss. The nominal runs both at five points of the lock
+window, and a mismatch sample runs the shortest-delay edge at 0.4 V and the longest at 1.25 V,
+where each of 20 ss samples run at both edges and both ends had its highest and lowest figure
+(ff17387). The mismatch rows run 20 samples at tt and 20 at ss. The receiver's share of the power is about 3 mW of
 the 21.7 mW at tt (18.5 mW before it, on baab085). Bench loop's open and closed runs use gear
 integration at reltol 1e-4 and a 2.5 ps step, where halving the step moved the phase error by
 0.06 ps and the agreement by 0.98 % at tt (doc/architecture.md, Convergence of the closed
@@ -120,16 +124,19 @@ Bench budget's PFD stage decks hold the dn limiter disarmed. In lock it is armed
 and idle, but a stage deck holds an fb edge with no reference edge, which the armed limiter
 would read as a lost reference. The logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation.
 The four crossings of process against temperature, supply and passives are recorded in
-`doc/crossings.md`. Benches pfdcp and clamp were run there again with the receiver (c8ae5d9),
-and the static phase error at slow_cold (ss, -40 °C, 1.71 V) misses on the 1 ns edge at
--38.8 ps; the other benches' crossing figures are from 9989c65 and earlier.
+`doc/crossings.md`. Benches pfdcp and clamp were run there again on e7ca3a4. The holdover step
+holds at every crossing, and the static phase error at slow_cold (ss, -40 °C, 1.71 V) misses at
+-32.65 ps on the 500 ps edge at 1.25 V, a row in signoff/pending. The other benches' crossing
+figures are from 9989c65 and earlier.
 
-Against the targets of the pump's repair (DR-41), the static phase error was within ±5 ps at tt
-alone. With the receiver the PFD sees both inputs through one edge shape, and the figures
-moved: -8.0 ps at tt, -15.5 ps at ss and +11.0 ps at ff, worst of both edges. Those ±5 ps
-targets were missed after three recorded attempts (doc/design_failures.md, Charge pump) and
-were not taken up again. At ss the error spans 20 ps over vctrl, which the pump's sink
-headroom at 0.4 V and its up/down match at 1.25 V set, not the PFD.
+The static phase error's spread over mismatch, about 8 ps rms at ss, comes mostly from the
+pump's current mirrors and the PFD's up output pair (doc/architecture.md, Mismatch spread at
+the slow corner). The reset pulse was brought into its 150-250 ps window, and a dummy inverter
+on the PFD's fb input centres the error over the lock window, which brought the ss samples
+from -39.7 to +23.4 ps to -27.3 to +21.7 ps (doc/design_failures.md, Static phase error with
+mismatch at ss). Against the ±5 ps once aimed for in the pump's repair (DR-41), the nominal
+reads +8.9 / -8.2, +7.4 / -14.7 and +14.0 / -7.9 ps at tt, ss and ff at the two edges, which
+includes the receiver's delay range of 14.2, 11.0 and 21.6 ps over the edge range.
 
 ![lock transient at tt](doc/img/lock_transient.png)
 ![model against transistors at tt](doc/img/model_vs_transistors.png)
@@ -327,6 +334,22 @@ Three cuts since the run on 7404f60, each checked against the figures it must no
 - The planted filter slip is aimed at row phase_margin_typical, which holds the same 55° at
   tt alone, so its check reruns bench model once (2.36 CPU-minutes in the run on ceb72aa) and
   not at every corner. Row phase_margin still holds every corner.
+
+Cuts made to pay for the 20 samples at ss (DR-72), each checked against the figures it must
+not move:
+- A mismatch sample of bench pfdcp runs two pair decks, the shortest-delay edge at 0.4 V and the
+  longest-delay edge at 1.25 V, in place of both edges at both ends. In the 20 ss samples run
+  with all four on ff17387, every sample's highest figure came at the first and its lowest at
+  the second. Samples 1 and 2 at ss then gave the same figures to the last digit, in about
+  33 CPU-s of ngspice a sample against 66-75 s.
+- Bench pfdcp's receiver deck runs a 10 ps step in place of 5 ps, in half the time. The five
+  delays moved by 0.23 to 0.42 ps and their range from 10.75 to 10.92 ps at ss (ff17387).
+- Bench loop's closed run turns its PFD on after a 24 ns warm-up in place of 48 ns and stops
+  2 ns after its 41st reference edge, and its open runs read the tank over 8 ns in place of
+  16 ns. The whole-PLL runs take 8.3 % fewer time points at each corner, and agree_pct moved by
+  at most 0.77 %, lock_err_ps by 0.11 ps and offset_gap_ps by 0.15 ps at tt, ss and ff (bench
+  loop on c8b4ba3 and after, outside CI). A larger step and looser tolerances were tried and
+  did not hold (doc/design_failures.md, Benches).
 
 In the run on baab085 pfdcp's 20 samples took 8.0 CPU-minutes and bench vco 9.1, against
 about 41 and 27 from the shares of the run on 7404f60, on a host about 1.4-2 times faster by
