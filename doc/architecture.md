@@ -525,6 +525,13 @@ the whole, a cross term mostly between pump and PFD whose correlation (-0.15 and
 within chance for 20 samples. The pump's mirrors and the PFD set most of the spread, and the
 reference receiver's share grows on the slow edge, where its threshold offset weighs more.
 
+The spread itself was not cut: larger devices in the PFD's output pairs moved the nominal or
+raised the charge error, and the pump is drawn. With the reset pulse in its window the ss
+samples lay mostly under a nominal that ran from +0.78 to -21.47 ps, so a dummy inverter on the
+PFD's fbi now holds fb back by about 6, 7 and 5 ps at tt, ss and ff. Both inputs come through
+one receiver, so the load alone sets that skew, and it follows the gate delays. On the circuits
+of 54c8bb1 the samples read -27.29 to +21.69 ps at ss and -18.24 to +27.99 ps at tt.
+
 ## Logic
 
 The control logic (rtl/, SystemVerilog, one module a file) runs on ref/2 (62.5 MHz), made by one
