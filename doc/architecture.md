@@ -229,6 +229,9 @@ stopped high (DR-48). A wide fb lead thus gives dn alone, cut short, in every cy
 never an up pulse of the wrong sign, which a plain timeout that reset both flip-flops would
 give from the next reference edge. With the reference gone hold stays until en falls, so the
 second and third fb edges set nothing.
+The stages after the timer were made twice as wide on 5e7505a, which cut dn at the loss of
+the reference from 784 to 662 ps at ss_passives_low and brought the holdover step there from
+-10.06 to -8.42 mV. The timer's own 0.3-0.5 ns was not measured again.
 
 hold is set only while dn is still high and no reference edge has come. Once both edges have
 come, the normal reset runs and nothing would clear a latch set late. In lock the reference edge
