@@ -210,11 +210,10 @@ table it cannot read, and any exit of `signoff sim` other than 0 or 1. A bench t
 times out leaves every row without a figure, and its table cannot tell that from figures that
 were never printed, so a failed bench is caught through its built rows.
 
-The last run of `make start` on a fresh clone was on ceb72aa (`git clone`, then `make start`
-with an empty HOME, held to six cores of a machine on whose other two the clean-clone CI run
-below went on). It exited 0 after 15 min 28.3 s and 16.4 CPU-minutes of user and system time
-(974.6 and 7.8 s), wrote build/datasheet.md with the same loop figures as the CI run on
-ceb72aa, and ended with:
+The last run of `make start` on a fresh clone was on 8730ed9 (`git clone`, then `make start`
+with an empty HOME, held to two cores of a machine on whose first two the clean-clone CI run
+below went on). It exited 0 after 15 min 30.2 s and 16.3 CPU-minutes of user and system time
+(967.8 and 7.1 s), wrote build/datasheet.md, and ended with:
 
 ```
 datasheet: wrote build/datasheet.md
