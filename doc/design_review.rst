@@ -1073,3 +1073,29 @@ covers every row again.
        little (doc/design_failures.md, Benches). Each cut is recorded beside its constant with the
        runs that checked it.
      - The README's per-bench CPU table from the clean-clone CI run.
+
+The repairs were read against the clean-clone CI run on 8730ed9, and one finding of our own
+follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-73
+     - The shorter reset pulse (5e7505a) raised the small-signal gain that bench model fits to
+       the pump's charge table near its zero: the up and down scales over the DC currents went
+       from 0.98 and 1.00 to 1.11 and 1.15 at ss (bench loop on c8b4ba3 and in the CI run on
+       8730ed9), and from 0.90 and 0.96 to 0.96 and 1.03 at tt. The bandwidth's
+       top over the lock window rose to 2.57 MHz at ss against 2.6, and 2.24 MHz at tt (2.11
+       before). Phase margin stays 56.9-57.5°. The gain change is read from the charge
+       table's slope and was not split into its causes.
+     - erodes the bandwidth margin at ss to 0.03 MHz
+     - Not mended. The reset pulse cannot go back above 250 ps at ss without leaving its
+       window, so the loop's gain at ss has to come down elsewhere (the trim's code-to-Icp
+       scale, or the pump's overlap charge at 0.4-0.6 V).
+     - Row bandwidth at tt, ss and ff in CI (met, 2.57 MHz at ss).

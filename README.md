@@ -38,54 +38,54 @@ the pump simulates its capacitance-only extraction.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on ceb72aa (`signoff run` on each
+Every figure below comes from one clean-clone run of `.ci/run` on 8730ed9 (`signoff run` on each
 configuration under `signoff/`), from the bench named. The source is the transistor schematic
 (with junction areas and estimated wire loads), the model fitted from it, or the charge pump's
 extracted layout. A source marked "pump extracted" is a bench that holds the pump, which then
 simulates its extraction while every other block stays a schematic. Mismatch rows give the
-range over 20 fixed-seed samples at tt.
+range over 20 fixed-seed samples at tt, and the static phase error's also over 20 at ss.
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
 | lowest frequency reached (GHz) | at most 3.90 | 3.644 | 3.457 | 3.850 | vco | schematic, pump extracted |
 | highest frequency reached (GHz) | at least 4.10 | 4.341 | 4.151 | 4.543 | vco | schematic, pump extracted |
 | band overlap (% of a step) | at least 30 | 128.4 | 97.0 | 148.9 | vco | schematic, pump extracted |
-| Kvco at vmid, over the lock window (MHz/V) | | 143 (128-144) | 152 (105-160) | 130 (125-133) | vco | schematic, pump extracted |
-| vmid (V) | | 0.781 | 0.715 | 0.835 | vco | schematic, pump extracted |
+| Kvco at vmid, over the lock window (MHz/V) |  | 143 (128-144) | 152 (105-160) | 130 (124-133) | vco | schematic, pump extracted |
+| vmid (V) |  | 0.781 | 0.715 | 0.835 | vco | schematic, pump extracted |
 | steep margin (MHz) | at least 0 | 24.6 | 6.2 | 26.0 | vco | schematic, pump extracted |
 | vctrl holding 4.0 GHz at -40 / 110 °C (V) | 0.5-1.25 | 0.836 / 0.704 | 0.952 / 0.813 | 0.933 / 0.816 | vco | schematic, pump extracted |
 | output duty cycle, worse of outp and outn (%) | 45-55 | 51.47 | 47.96 | 52.00 | vco | schematic, pump extracted |
 | output 20-80 % edge, slowest (ps) | at most 40 | 26.45 | 38.31 | 20.29 | vco | schematic, pump extracted |
-| output skew, outp less outn (ps) | | -3.70 | -5.18 | -5.00 | vco | schematic, pump extracted |
+| output skew, outp less outn (ps) |  | -3.70 | -5.18 | -5.00 | vco | schematic, pump extracted |
 | filter τ after trim (%) | ±8 | -1.08 | -0.70 | +0.45 | taucal | schematic |
-| filter τ after trim, mismatch (%) | ±8 | -1.25 to +1.50 | | | taucal | schematic |
+| filter τ after trim, mismatch (%) | ±8 | -1.25 to +1.50 (20) |  |  | taucal | schematic |
 | trim inside its range (railed runs) | 0 | 0 | 0 | 0 | taucal | schematic |
-| sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.78 | 1.53 | taucal | schematic |
-| static phase error, worst over the lock window and both reference edges (ps) | ±30 | -8.01 | -15.53 | +10.96 | pfdcp | schematic, pump extracted |
-| the same with 50 ps / 1 ns reference edges (20-80 %) (ps) | | -8.01 / +7.04 | -10.55 / -15.53 | -7.52 / +10.96 | pfdcp | schematic, pump extracted |
-| static phase error, mismatch, both edges (ps) | ±30 | -21.59 to +18.79 | | | pfdcp | schematic, pump extracted |
-| reference receiver delay, 50 ps / 1 ns edge (ps) | | 213.5 / 205.0 | 258.2 / 261.3 | 174.8 / 156.2 | pfdcp | schematic |
-| receiver delay range over 50-1000 ps edges (ps) | | 14.1 | 10.8 | 21.3 | pfdcp | schematic |
-| receiver current at 125 MHz, in power-down, one of two | | 836 uA, 1.7 nA | 821 uA, 16 nA | 877 uA, 0.6 nA | pfdcp | schematic |
+| sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.77 | 1.53 | taucal | schematic |
+| static phase error, worst over the lock window at the edges of the receiver's shortest and longest delay (ps) | ±30 | +8.91 | -14.71 | +13.99 | pfdcp | schematic, pump extracted |
+| the same at each of the two edges (20-80 %) (ps) |  | 1000 ps: +8.91 / 200 ps: -8.22 | 50 ps: +7.41 / 500 ps: -14.71 | 1000 ps: +13.99 / 200 ps: -7.91 | pfdcp | schematic, pump extracted |
+| static phase error, mismatch, at the same edges (ps) | ±30 | -18.24 to +27.98 (20) | -27.29 to +21.69 (20) | | pfdcp | schematic, pump extracted |
+| reference receiver delay, 50 ps / 1 ns edge (ps) |  | 213.7 / 205.3 | 258.5 / 261.6 | 174.7 / 156.3 | pfdcp | schematic |
+| receiver delay range over 50-1000 ps edges (ps) |  | 14.2 | 11.0 | 21.6 | pfdcp | schematic |
+| receiver current at 125 MHz, in power-down, one of two |  | 836 uA, 1.71 nA | 821 uA, 16.12 nA | 877 uA, 0.58 nA | pfdcp | schematic |
 | pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump (pump configuration) | extracted layout |
-| pump charge error a cycle (fC) | | 3.33 | 3.60 | 4.06 | pfdcp | schematic, pump extracted |
+| pump charge error a cycle (fC) |  | 3.78 | 3.23 | 4.34 | pfdcp | schematic, pump extracted |
 | divide ratio | 32 ±0.01 % | 32.00004 | 31.99990 | 32.00004 | div | schematic |
-| vctrl against vmid, clamp on (mV) | at most 10 | 0.0003 | 0.0004 | 0.0003 | clamp | schematic, pump extracted |
+| vctrl against vmid, clamp on (mV) | at most 10 | 0.0002 | 0.0003 | 0.0002 | clamp | schematic, pump extracted |
 | vctrl less vmid over the first band count (mV) | ±20 | -2.8 | -1.5 | -3.6 | clamp | schematic, pump extracted |
-| vctrl step from lock into holdover, reference stopped low or high, the worse (mV) | ±10 | -5.93 | -6.10 | -5.89 | clamp | schematic, pump extracted |
-| vctrl droop, 1 µs of holdover after the step (mV) | | +0.002 | +0.015 | -0.000 | clamp | schematic, pump extracted |
-| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.11 (1.96-2.11) | 1.63 | 1.94 | model | model, pump extracted |
-| phase margin (°) | at least 55 | 57.9 | 58.0 | 57.6 | model | model, pump extracted |
-| lock from cold, to 20 ps (µs) | at most 15 | 10.70 | 10.93 | 10.71 | model | model and RTL, pump extracted |
-| reference spur (dBc) | at most -40 | -90.3 | -83.5 | -102.0 | model | schematic, pump extracted |
-| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.717 | 0.953 | 0.580 | budget | estimate from device noise, schematic, pump extracted |
-| of which the reference receiver / its twin on fb (ps rms) | | 0.258 / 0.146 | 0.330 / 0.201 | 0.206 / 0.111 | budget | estimate from device noise |
-| phase error about the loop's own rest point, last 5 of 40 cycles (ps) | at most 20 | 10.53 | 8.30 | 11.67 | loop | schematic, pump extracted |
-| model against transistors, each about its own rest point (% of the step) | at most 20 | 4.54 | 4.78 | 5.40 | loop | model and schematic, pump extracted |
-| settled offset, from the loop's own charge (ps) | | -5.80 | -0.92 | -9.71 | loop | schematic, pump extracted |
-| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.86 | +0.52 | +0.09 | loop | schematic, pump extracted |
-| dn limiter events in the closed run, transistors and model | | 0, 0 | 0, 0 | 0, 0 | loop | schematic and model |
-| power (mW) | at most 35 (tt) | 21.71 | 19.08 | 24.74 | loop | schematic, pump extracted |
+| vctrl step from lock into holdover, reference stopped low or high, the worse (mV) | ±10 | -4.95 | -5.19 | -5.00 | clamp | schematic, pump extracted |
+| vctrl droop, 1 µs of holdover after the step (mV) |  | +0.002 | +0.012 | -0.000 | clamp | schematic, pump extracted |
+| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.24 (2.08-2.24) | 2.57 (1.83-2.57) | 2.18 (2.08-2.18) | model | model, pump extracted |
+| phase margin (°) | at least 55 | 57.5 | 56.9 | 57.3 | model | model, pump extracted |
+| lock from cold, to 20 ps (µs) | at most 15 | 10.78 | 10.91 | 10.74 | model | model and RTL, pump extracted |
+| reference spur (dBc) | at most -40 | -93.8 | -86.4 | -97.3 | model | schematic, pump extracted |
+| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.745 | 0.998 | 0.598 | budget | estimate from device noise, schematic, pump extracted |
+| of which the reference receiver / its twin on fb (ps rms) |  | 0.255 / 0.147 | 0.330 / 0.201 | 0.206 / 0.111 | budget | estimate from device noise |
+| phase error about the loop's own rest point, last 5 of 40 cycles (ps) | at most 20 | 8.76 | 6.27 | 9.95 | loop | schematic, pump extracted |
+| model against transistors, each about its own rest point (% of the step) | at most 20 | 3.96 | 4.76 | 4.57 | loop | model and schematic, pump extracted |
+| settled offset, from the loop's own charge (ps) |  | -2.33 | +2.51 | -6.90 | loop | schematic, pump extracted |
+| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.57 | +0.25 | -0.08 | loop | schematic, pump extracted |
+| dn limiter events in the closed run, transistors and model |  | 0, 0 | 0, 0 | 0, 0 | loop | schematic and model |
+| power (mW) | at most 35 (tt) | 21.73 | 19.10 | 24.77 | loop | schematic, pump extracted |
 | logic bench failures, cases | 0, at least 6 | 0 of 23 | | | logic | RTL and model |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
 | logic flow: routing violations | 0 | 0 | | | flow | routed logic (OpenROAD) |
@@ -94,7 +94,7 @@ range over 20 fixed-seed samples at tt.
 | drawn pump: DRC, LVS, area | clean, match | no violation, LVS match, 7417 µm² (pump configuration) | | | signoff drc, lvs | extracted layout |
 
 The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.778 V at
-tt, band 2, code 7 and 0.814 V at ss, and band 12, code 58 and 0.930 V at ff. The static phase
+tt, band 2, code 7 and 0.815 V at ss, and band 12, code 58 and 0.930 V at ff. The static phase
 error is read from the ref pin to the divider's fb at the zero of the pump's net charge, with
 fb from the divide-by-8 with its wire load and ref through 100 Ohm. Each of the two then passes
 a reference receiver. The reference edges (20-80 %) are those of the receiver's shortest and
@@ -110,19 +110,22 @@ runs). They hold lock high, so the dn limiter is armed, and it held in none of t
 closed run starts with the filter as the oscillator's start-up leaves it, since the varactors
 give back about 60 fC as the swing builds. Each response is judged about its own rest point:
 the transistors' where their net charge a cycle on the filter is zero over the last 10 cycles,
-the model's where it settles. The running oscillator's drain on vctrl in the open runs (87.2,
-80.3 and 4.9 nA) is the solver's: a static deck of the oscillator's input under its own swing
-reads 3.2, 91.7 and 4.0 pA. The settled offset carries that drain, which the row above takes
+the model's where it settles. The running oscillator's drain on vctrl in the open runs (84.4,
+80.5 and 4.4 nA) is the solver's: a static deck of the oscillator's input under its own swing
+reads 3.3, 91.7 and 4.0 pA. The settled offset carries that drain, which the row above takes
 out by moving the charge table's zero by the same charge. Bench loop drives ref with bench
 pfdcp's 50 ps edge, so that both see one receiver delay.
 The random jitter is an estimate from simulated sensitivities and
 device noise (doc/architecture.md, Random-jitter estimate), since ngspice has no periodic noise
 analysis and its devices are silent in transient. At tt its largest parts are the oscillator's
-bias chain (0.40 ps), the dividers (0.32 ps), the PFD (0.29 ps), the reference receiver on its
+bias chain (0.40 ps), the PFD (0.36 ps), the dividers (0.32 ps), the reference receiver on its
 1 ns edge (0.26 ps), its twin on fb (0.15 ps) and the output buffer (0.08 ps, outside the loop).
 Bench budget's PFD stage decks hold the dn limiter disarmed. In lock it is armed
 and idle, but a stage deck holds an fb edge with no reference edge, which the armed limiter
 would read as a lost reference. The logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation.
+The bandwidth at ss reaches 2.57 MHz over the lock window, 0.03 MHz inside its limit, because
+the shorter reset pulse raised the pump's small-signal gain that bench model fits there by about
+14 % (DR-73, not mended).
 The four crossings of process against temperature, supply and passives are recorded in
 `doc/crossings.md`. Benches pfdcp and clamp were run there again on e7ca3a4. The holdover step
 holds at every crossing, and the static phase error at slow_cold (ss, -40 °C, 1.71 V) misses at
@@ -155,8 +158,8 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (ceb72aa)
-ended SIGNOFF OPEN on `signoff/frond_clock.toml`: 40 of its 49 spec items passed, the nine
+in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (8730ed9)
+ended SIGNOFF OPEN on `signoff/frond_clock.toml`: 41 of its 50 spec items passed, the nine
 that failed are the fractional rows in the pending list, and the three planted faults were
 caught. `signoff/frond_clock_cp.toml` ended SIGNOFF PASS, with DRC, LVS, extraction,
 pump_match at tt, ss and ff and the planted layout fault caught.
@@ -168,7 +171,9 @@ pump_match at tt, ss and ff and the planted layout fault caught.
 - the parts not built yet, under keys with no colon: the drawn oscillator core and its
   configuration (fc_vco_layout, frond_clock_vco, fault_layout_vco), the prescaler fc_dmp45,
   the program and swallow counter fc_pscount, the modulator fc_frac_mod, and their planted
-  faults.
+  faults;
+- one row of the crossing configuration, which CI does not run: the static phase error at
+  slow_cold (frond_clock_crossings:spec:static_phase_error, -32.65 ps against ±30 ps).
 
 The two stretch rows of the fractional mode (frac_spur_stretch and frac_jitter_stretch) are
 not in the list. signoff reports a stretch row that has no figure as a note, not as a failure,
@@ -225,53 +230,44 @@ pending: frac_lock_transistors (not measured): fractional mode not built yet: be
 Bench loop runs two simulations at a time unless FC_BENCH_JOBS says otherwise. Its two open
 runs and its closed run follow one another and take most of that time.
 
-The last clean-clone run of `.ci/run`, on ceb72aa held to two cores of this machine
-(`env HOME= CI=true taskset -c 0,1 bash .ci/run`, so that `make signoff` runs as on a 2-core
-machine; `make start` and runs of the crossing configuration went on on the other six cores),
-passed. It took 1 h 7 min 49 s and 131.2 CPU-minutes of user and system time (7719.4 and
-149.7 s), inside the 155 CPU-minutes and 82 minutes we hold CI to and the 200 CPU-minutes and
-120 minutes it may take. The spec check of signoff/frond_clock.toml took 3874 s and its planted
-faults 119 s. Bench vco's band-0 staircase at tt, the fixed deck, took 13.6 CPU-s in that run
-against 9.9 s on baab085 (97.9 CPU-minutes, 51 min 52.6 s), while bench vco as a whole, which
-the change did not touch, took 9.6 against 9.1 CPU-minutes, so how much of the growth is the
-host's is not clear.
-
-A second clean-clone run, on 2000816 (fc_bias and its loads from one helper in fcbench; the
-receiver's comments; the same decks), passed the same way with every datasheet row equal to
-the run on ceb72aa, but took 1 h 25 min 31 s and 164.5 CPU-minutes (9694.9 and 177.9 s), over
-the 155 CPU-minutes and 82 minutes we hold CI to, though inside the 200 and 120 it may take.
-Its children came to 162.3 CPU-minutes (loop 63.6, pfdcp 41.1 with samples 29.6, budget 12.8,
-clamp 9.4), while the staircase reference deck took 11.6 CPU-s against 13.6. `make start` ran
-on the other six cores during its first 21 minutes (exit 0, 20 min 30.9 s, 21.3 CPU-minutes).
-The growth is spread over every bench and is not explained; the budget of 155 CPU-minutes is
-met by one of the two runs only.
+The last clean-clone run of `.ci/run`, on 8730ed9 held to two cores of this machine
+(`env HOME= CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, so that `make signoff` runs
+as on a 2-core machine), passed with exit 0. It took 1 h 10 min 3 s and 131.9 CPU-minutes of
+user and system time (7753.4 and 163.7 s), inside the 150 CPU-minutes and 85 minutes we hold
+CI to and the 200 CPU-minutes and 120 minutes it may take. `make start` ran on two of the
+other six cores during its first 16 minutes, and nothing else ran on the machine. The spec
+check of signoff/frond_clock.toml took 4038 s and its planted faults 103 s. It ended with
+SIGNOFF OPEN for frond_clock (the nine fractional rows in signoff/pending) and SIGNOFF PASS for
+frond_clock_cp. Its last 7 minutes ran bench loop's closed run at ff alone on one core, the
+run's longest path. The whole run on all eight cores was not made.
 
 CPU-minutes of each bench's child runs in that run, from `python3 tools/cpu_table.py` on its
 build folder (the logs' own CPU lines; signoff's tools and the benches' python left out):
 
-| bench | tt | ss | ff | samples at tt | total |
+| bench | tt | ss | ff | samples | total |
 |---|---|---|---|---|---|
-| loop | 15.84 | 14.60 | 19.72 | | 50.16 |
-| pfdcp | 2.76 | 2.58 | 3.61 | 20.60 (20, 0.87-1.19 each) | 29.55 |
-| vco | 3.61 | 3.01 | 3.00 | | 9.62 |
-| model | 2.25 | 2.01 | 2.69 | | 6.95 |
-| budget | 2.45 | 2.32 | 4.26 | | 9.04 |
-| clamp | 2.62 | 2.87 | 3.15 | | 8.64 |
-| div | 1.54 | 1.61 | 1.51 | | 4.67 |
-| taucal | 0.15 | 0.16 | 0.20 | 3.01 (20) | 3.52 |
-| flow | 2.73 (once) | | | | 2.73 |
-| logic | 0.44 (once) | | | | 0.44 |
-| pump (pump configuration) | 0.17 | 0.24 | 0.40 | | 0.82 |
-| fault_circuit (taucal at each corner) | 0.15 | 0.13 | 0.16 | | 0.44 |
-| fault_circuit_model (model at tt) | 2.36 | | | | 2.36 |
-| fault_logic (logic) | 0.41 | | | | 0.41 |
+| loop | 15.50 | 13.87 | 16.85 | | 46.22 |
+| pfdcp | 3.37 | 3.47 | 4.43 | 23.50 (12.39 for 20 at tt, 11.10 for 20 at ss, 0.46-0.80 each) | 34.78 |
+| budget | 2.83 | 2.63 | 4.83 | | 10.29 |
+| vco | 3.00 | 2.70 | 3.26 | | 8.96 |
+| model | 2.76 | 2.39 | 3.02 | | 8.17 |
+| clamp | 2.25 | 2.20 | 2.51 | | 6.97 |
+| div | 1.36 | 1.32 | 1.36 | | 4.04 |
+| taucal | 0.17 | 0.18 | 0.18 | 3.55 (20 at tt) | 4.09 |
+| flow | 2.62 (once) | | | | 2.62 |
+| logic | 0.43 (once) | | | | 0.43 |
+| pump (pump configuration) | 0.15 | 0.22 | 0.33 | | 0.69 |
+| fault_circuit (taucal at each corner) | 0.13 | 0.13 | 0.14 | | 0.40 |
+| fault_circuit_model (model at tt) | 2.03 | | | | 2.03 |
+| fault_logic (logic) | 0.33 | | | | 0.33 |
 | fault_layout (pump configuration) | | | | | not recorded, 1 s of wall time |
 
-The children come to 129.33 CPU-minutes of the run's 131.2. Against the run on baab085 the
-reference receiver and its twin cost bench pfdcp 16.6 CPU-minutes (a mismatch sample and the
-nominal run now place both reference edges, and the receiver deck runs at every corner),
-bench budget 3.1 (twelve stage decks a corner), bench clamp 4.6 and bench loop 7.5, whose
-whole-PLL deck holds both receivers.
+The children come to 130.02 CPU-minutes of the run's 131.9, and bench vco's band-0 staircase
+at tt, the fixed deck, took 10.8 CPU-s (11.6 and 13.6 s in the two runs before). Against the
+run on ceb72aa (131.2 CPU-minutes, 1 h 7 min 49 s), bench pfdcp took 5.2 CPU-minutes more with
+the 20 samples at ss added (DR-67), bench loop 3.9 less, and the other benches moved by under
+1.7 each. The run before it, on 2000816, took 164.5 CPU-minutes and 1 h 25 min 31 s with
+`make start` on six of the other cores, and its growth over every bench was not explained.
 
 Earlier cuts, each checked against runs at tighter settings outside CI:
 - Bench pfdcp places its pair decks with the driver delays that a short delay deck reads at

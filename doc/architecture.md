@@ -1002,6 +1002,9 @@ benches). Every other row of the README's table moved by 5 % or less.
 - The reset pulse is 198.5, 244.9 and 155.6 ps at tt, ss and ff (scratch copy of bench pfdcp's
   pair deck at 0.875 V on 5e7505a), inside its 150-250 ps window with 5 ps to spare at each
   end.
+- The bandwidth's top over the lock window is 2.57 MHz at ss against the 2.6 MHz limit, since
+  the shorter reset pulse raised the small-signal pump gain that bench model fits near the
+  charge table's zero by about 14 % at ss (DR-73, CI run on 8730ed9).
 - The tail-less oscillator draws 8.8 mW at tt against the 5.4 mW planned for it.
 - The registers stop with the reference (DR-27). The lock, lol and ref_lost pins stay correct,
   and the datasheet states that SPI access needs the reference.

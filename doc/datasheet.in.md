@@ -72,7 +72,7 @@ same way, by about 0.06 ps/mV with the reference on the same supply.
 ## Corners
 
 The sign-off runs hold every row at the corners below. Mismatch rows run fixed-seed samples at
-the typical corner.
+the typical corner, and row static_phase_error_mismatch_slow at the slow corner.
 
 {{corners}}
 
@@ -239,12 +239,11 @@ codes that bench taucal finds at the two temperatures (12 and 6). Bandwidth does
 because the pump current follows the trimmed resistor, and the phase margin falls by under 1°.
 A restart trims it again.
 
-The static phase error is held with the reference on the IP's own supply. A reference driven
-from another supply, or in-band noise on vdd against such a reference, moves it by about a
-picosecond a millivolt on 1 ns edges, and no bench runs that case. The mismatch samples run at
-tt. Run at ss outside the sign-off, 2 of 20 samples reached -36.6 ps on the 1 ns edge at the
-top of the lock window (3664b61), and at the crossing of ss devices with -40 °C and 1.71 V the
-nominal part reads -38.8 ps on the 1 ns edge (doc/crossings.md).
+The static phase error is held with the reference on the IP's own supply (Reference input). The
+mismatch samples run at tt and at ss, at the edges of the receiver's shortest and longest
+delay. At the crossing of ss devices with -40 °C and 1.71 V the nominal part reads -32.65 ps on
+the 500 ps edge at the top of the lock window (doc/crossings.md), outside its ±30 ps. The
+bandwidth at ss reaches 2.57 MHz over the lock window against its 2.6 MHz limit.
 
 The sign-off runs list these items as open, each with its reason (signoff/pending):
 

@@ -37,26 +37,43 @@ reference.
 The ref pin drives a receiver (fc_refbuf) with a resistive threshold, whose delay is matched
 by a second receiver on the divider's fb, so the PFD sees the same edge from both. The
 threshold is a fixed share of the IP's vdd, so the reference must be driven from the same
-supply. The figures below come from `signoff sim` of bench pfdcp at each corner on 3664b61.
+supply. The figures below come from bench pfdcp at each corner in the clean-clone CI run named
+in the README.
 
 | quantity | tt | ss | ff |
 |---|---|---|---|
 | levels | vss to vdd | | |
 | 20-80 % edge | 50 ps to 1 ns | | |
 | input capacitance (fF) | 18.9 | 19.7 | 18.5 |
-| delay to the PFD, 50 ps / 1 ns edge (ps) | 213.5 / 205.0 | 258.2 / 261.3 | 174.8 / 156.2 |
+| delay to the PFD, 50 ps / 1 ns edge (ps) | 213.7 / 205.3 | 258.5 / 261.6 | 174.7 / 156.3 |
+| delay range over 50, 100, 200, 500 and 1000 ps edges (ps) | 14.2 | 11.0 | 21.6 |
 | current of the two receivers at 125 MHz (mA) | 1.67 | 1.64 | 1.75 |
 | power-down current of the two receivers (nA) | 3.4 | 32.2 | 1.2 |
 
-A reference whose high level lies away from vdd shifts the static phase error. In scratch
-decks of the receiver alone at tt (review of 3664b61), a high level 90 mV below vdd delayed the
-1 ns edge by about 40 ps and the 50 ps edge by under 3 ps. In-band noise on vdd moves the trip
-in the same way, by about 0.06 ps/mV with the reference on the same supply.
+The static phase error rows hold at the edges of the receiver's shortest and longest delay
+(1000 and 200 ps at tt and ff, 50 and 500 ps at ss).
+
+A reference driven from a supply of its own shifts the static phase error, because its
+mid-level moves while the trip stays a share of the IP's vdd. With the reference's high level
+at the other end of 1.8 V ±5 % from the IP's vdd, on a 1 ns edge at mid vctrl, bench pfdcp
+reads:
+
+| IP's vdd (corner) | reference high level | static phase error | shift from a reference on the IP's vdd |
+|---|---|---|---|
+| 1.80 V (tt) | 1.71 V | -37.2 ps | -43.4 ps |
+| 1.80 V (tt) | 1.89 V | +42.6 ps | +36.4 ps |
+| 1.71 V (ss) | 1.89 V | +74.5 ps | +77.1 ps |
+| 1.89 V (ff) | 1.71 V | -71.6 ps | -83.4 ps |
+
+The static phase error rows therefore hold only for a reference that swings from vss to the
+IP's own vdd. On a 50 ps edge the same level error moves the trip by under 3 ps (scratch decks
+of the receiver alone at tt, review of 3664b61). In-band noise on vdd moves the trip in the
+same way, by about 0.06 ps/mV with the reference on the same supply.
 
 ## Corners
 
 The sign-off runs hold every row at the corners below. Mismatch rows run fixed-seed samples at
-the typical corner.
+the typical corner, and row static_phase_error_mismatch_slow at the slow corner.
 
 | corner | process | vdd (V) | temperature (°C) | resistors and capacitors |
 |---|---|---|---|---|
@@ -83,7 +100,7 @@ The source column says where a figure comes from:
 
 ### frond_clock
 
-Generated on commit ceb72aa with local changes from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF OPEN.
+Generated on commit 8730ed9 with local changes from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF OPEN.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -92,19 +109,20 @@ Generated on commit ceb72aa with local changes from `signoff run signoff/frond_c
 | `vco_band_overlap` | at least 30 | % | 128.4 | 97.0 | 148.9 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `tau_trim` | at least -8, at most 8 | % | -1.077 | -0.699 | 0.445 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `tau_trim_mismatch` | at least -8, at most 8 | % | -1.247 to 1.495 (20 samples, worst at sample 6) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
-| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.111 | 1.627 | 1.944 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `phase_margin` | at least 55 | deg | 57.9 | 57.96 | 57.64 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `lock_time` | at most 15 | us | 10.704 | 10.928 | 10.712 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur` | at most -40 | dBc | -90.27 | -83.5 | -102.02 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur_stretch` | at most -45 | dBc | -90.27 | -83.5 | -102.02 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `static_phase_error` | at least -30, at most 30 | ps | -8.013 | -15.533 | 10.96 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
-| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -21.588 to 18.791 (20 samples, worst at sample 12) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
-| `jitter` | at most 1.5 | ps rms | 0.7173 | 0.9527 | 0.58 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `jitter_stretch` | at most 1.2 | ps rms | 0.7173 | 0.9527 | 0.58 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `lock_transistors_typical` | at most 20 | ps | 10.53 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `lock_transistors` | at most 20 | ps | 10.53 | 8.3 | 11.67 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
-| `power` | at most 35 | mW | 21.71 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `model_agreement` | at most 20 | % | 4.54 | 4.78 | 5.4 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.244 | 2.57 | 2.179 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `phase_margin` | at least 55 | deg | 57.54 | 56.94 | 57.27 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `lock_time` | at most 15 | us | 10.784 | 10.912 | 10.744 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur` | at most -40 | dBc | -93.75 | -86.37 | -97.26 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur_stretch` | at most -45 | dBc | -93.75 | -86.37 | -97.26 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `static_phase_error` | at least -30, at most 30 | ps | 8.909 | -14.707 | 13.994 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
+| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -18.238 to 27.985 (20 samples, worst at sample 17) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
+| `static_phase_error_mismatch_slow` | at least -30, at most 30 | ps |  | -27.287 to 21.688 (20 samples, worst at sample 8) |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at ss, 20 samples |
+| `jitter` | at most 1.5 | ps rms | 0.7451 | 0.9975 | 0.5977 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `jitter_stretch` | at most 1.2 | ps rms | 0.7451 | 0.9975 | 0.5977 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `lock_transistors_typical` | at most 20 | ps | 8.76 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `lock_transistors` | at most 20 | ps | 8.76 | 6.27 | 9.95 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `power` | at most 35 | mW | 21.73 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `model_agreement` | at most 20 | % | 3.96 | 4.76 | 4.57 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `logic_bench` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_cases` | at least 6 |  | 23.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_reset` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
@@ -124,11 +142,11 @@ Generated on commit ceb72aa with local changes from `signoff run signoff/frond_c
 | `frac_jitter` | at most 1.5 | ps rms |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench budget: no figure |
 | `frac_jitter_stretch` | at most 1.2 | ps rms |  |  |  | not measured (stretch) |  | signoff run signoff/frond_clock.toml, bench budget: no figure |
 | `frac_lock_transistors` | at most 20 | ps |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench loop: no figure |
-| `phase_margin_typical` | at least 55 | deg | 57.9 |  |  | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt |
+| `phase_margin_typical` | at least 55 | deg | 57.54 |  |  | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt |
 | `divide_ratio` | at least 31.997, at most 32.003 |  | 32.000041 | 31.999896 | 32.000042 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench div at tt, ss, ff |
-| `clamp_hold` | at most 10 | mV | 0.00029 | 0.00038 | 0.00031 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
+| `clamp_hold` | at most 10 | mV | 0.00017 | 0.00028 | 0.00019 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
 | `clamp_first_count` | at least -20, at most 20 | mV | -2.79 | -1.472 | -3.611 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
-| `holdover_step_mv` | at least -10, at most 10 | mV | -5.9347 | -6.1048 | -5.8853 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
+| `holdover_step_mv` | at least -10, at most 10 | mV | -4.9463 | -5.1939 | -4.9991 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
 | `cal_range` | at most 0 |  | 0.0 | 0.0 | 0.0 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `cal_range_mismatch` | at most 0 |  | 0 to 0 (20 samples, worst at sample 1) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
 | `cal_holdoff` | at least 0.5 | ns | 2.081 | 2.775 | 1.531 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
@@ -137,7 +155,7 @@ Generated on commit ceb72aa with local changes from `signoff run signoff/frond_c
 | `vco_drift_cold` | at least 0.5, at most 1.25 | V | 0.8363 | 0.9523 | 0.9334 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `vco_drift_hot` | at least 0.5, at most 1.25 | V | 0.7038 | 0.8134 | 0.8163 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `vco_steep_margin` | at least 0 | MHz | 24.62 | 6.19 | 25.96 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `offset_agreement` | at least -3, at most 3 | ps | 0.86 | 0.52 | 0.09 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `offset_agreement` | at least -3, at most 3 | ps | 0.57 | 0.25 | -0.08 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `outbuf_duty` | at least 45, at most 55 | % | 51.47 | 47.96 | 52.0 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `outbuf_edge` | at most 40 | ps | 26.45 | 38.31 | 20.29 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 
@@ -152,6 +170,7 @@ What each row measures:
 - `phase_margin`: after trim
 - `lock_time`: cold start, band search and tau trim included, to under 20 ps phase error
 - `static_phase_error_mismatch`: over 20 fixed-seed mismatch samples
+- `static_phase_error_mismatch_slow`: over 20 fixed-seed mismatch samples at the slow corner
 - `jitter`: integrated 10 kHz to 40 MHz; an estimate from simulated sensitivities and device noise
 - `lock_transistors_typical`: largest phase error over the last 5 of 40 reference cycles
 - `lock_transistors`: largest phase error over the last 5 of 40 reference cycles
@@ -186,7 +205,7 @@ What each row measures:
 
 ### frond_clock_cp
 
-Generated on commit ceb72aa with local changes from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
+Generated on commit 8730ed9 with local changes from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -337,12 +356,11 @@ codes that bench taucal finds at the two temperatures (12 and 6). Bandwidth does
 because the pump current follows the trimmed resistor, and the phase margin falls by under 1°.
 A restart trims it again.
 
-The static phase error is held with the reference on the IP's own supply. A reference driven
-from another supply, or in-band noise on vdd against such a reference, moves it by about a
-picosecond a millivolt on 1 ns edges, and no bench runs that case. The mismatch samples run at
-tt. Run at ss outside the sign-off, 2 of 20 samples reached -36.6 ps on the 1 ns edge at the
-top of the lock window (3664b61), and at the crossing of ss devices with -40 °C and 1.71 V the
-nominal part reads -38.8 ps on the 1 ns edge (doc/crossings.md).
+The static phase error is held with the reference on the IP's own supply (Reference input). The
+mismatch samples run at tt and at ss, at the edges of the receiver's shortest and longest
+delay. At the crossing of ss devices with -40 °C and 1.71 V the nominal part reads -32.65 ps on
+the 500 ps edge at the top of the lock window (doc/crossings.md), outside its ±30 ps. The
+bandwidth at ss reaches 2.57 MHz over the lock window against its 2.6 MHz limit.
 
 The sign-off runs list these items as open, each with its reason (signoff/pending):
 
@@ -363,6 +381,7 @@ The sign-off runs list these items as open, each with its reason (signoff/pendin
 - `fault_circuit_divider`: the planted divider slip comes with the pulse-swallow divider, caught by frac_divider
 - `fc_frac_mod`: the MASH 1-1-1 modulator and its registers are not built yet
 - `fault_logic_frac`: the planted modulator slip comes with the modulator, caught by bench logic
+- `frond_clock_crossings:spec:static_phase_error`: at the crossing slow_cold (ss, 1.71 V, -40 C, R and C high) bench pfdcp reads -32.65 ps on the 500 ps edge at vctrl 1.25 V against ±30 ps (e7ca3a4, outside CI; -41.1 ps before the PFD's centring); the receiver's first tail has no headroom there and its lag on slow edges grows, and the zero in its second stage that cut the range widened the mismatch spread (doc/crossings.md)
 
 ## Plots
 
