@@ -63,7 +63,7 @@ range over 20 fixed-seed samples at tt, and the static phase error's also over 2
 | sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.77 | 1.53 | taucal | schematic |
 | static phase error, worst over the lock window at the edges of the receiver's shortest and longest delay (ps) | ±30 | +8.91 | -14.71 | +13.99 | pfdcp | schematic, pump extracted |
 | the same at each of the two edges (20-80 %) (ps) |  | 1000 ps: +8.91 / 200 ps: -8.22 | 50 ps: +7.41 / 500 ps: -14.71 | 1000 ps: +13.99 / 200 ps: -7.91 | pfdcp | schematic, pump extracted |
-| static phase error, mismatch, at the same edges (ps) | ±30 | -18.24 to +27.98 (20) | -27.29 to +21.69 (20) | | pfdcp | schematic, pump extracted |
+| static phase error, mismatch, at the same edges (ps) | ±30 | -18.24 to +27.99 (20) | -27.29 to +21.69 (20) | | pfdcp | schematic, pump extracted |
 | reference receiver delay, 50 ps / 1 ns edge (ps) |  | 213.7 / 205.3 | 258.5 / 261.6 | 174.7 / 156.3 | pfdcp | schematic |
 | receiver delay range over 50-1000 ps edges (ps) |  | 14.2 | 11.0 | 21.6 | pfdcp | schematic |
 | receiver current at 125 MHz, in power-down, one of two |  | 836 uA, 1.71 nA | 821 uA, 16.12 nA | 877 uA, 0.58 nA | pfdcp | schematic |
