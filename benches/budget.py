@@ -83,30 +83,27 @@ PFD_PINS = ("ref_src", "fb_src")
 REF_EDGE = pfdcp.REF_EDGES[-1]
 PFD_QUIET = {"ref": {"fb_src": 0.0}, "fb": {"ref_src": 0.0}}
 DIV_STAGES = [
-    ("xpre.ap,xpre.an", "either", "xpre.amp", ("xpre.amn", "xpre.gp", "xpre.gn")),
-    ("prep,pren", "either", "xpre.cmp", ("xpre.cmn", "xpre.ap", "xpre.an")),
-    ("xc2c.drainp", "fall", "prep", ("pren",)),
+    ("div2p,div2n", "either", "xdiv1.mp", ("xdiv1.mn", "xdiv1.gp", "xdiv1.gn")),
+    ("div4p,div4n", "either", "xdiv2.mp", ("xdiv2.mn", "xdiv2.gp", "xdiv2.gn")),
+    ("xc2c.drainp", "fall", "div4p", ("div4n",)),
     ("xc2c.mid", "rise", "xc2c.drainp", ("xc2c.mirr",)),
     ("xc2c.midb", "fall", "xc2c.mid", ()),
-    ("pck", "rise", "xc2c.midb", ()),
-    ("xcount.yfb", "fall", "pck", ("xcount.xfb",)),
-    ("xcount.fq", "rise", "xcount.yfb", ("pck",)),
-    ("xcount.fbb", "fall", "xcount.fq", ()),
-    ("fb", "rise", "xcount.fbb", ()),
+    ("div4", "rise", "xc2c.midb", ()),
+    ("xtspc.ya", "fall", "div4", ("xtspc.xa",)),
+    ("xtspc.qa", "rise", "xtspc.ya", ("div4",)),
+    ("xtspc.yb", "fall", "xtspc.qa", ("xtspc.xb",)),
+    ("xtspc.qb", "rise", "xtspc.yb", ("xtspc.qa",)),
+    ("xtspc.yc", "fall", "xtspc.qb", ("xtspc.xc",)),
+    ("xtspc.qc", "rise", "xtspc.yc", ("xtspc.qb",)),
+    ("xtspc.fbb", "fall", "xtspc.qc", ()),
+    ("fb", "rise", "xtspc.fbb", ()),
 ]
-# The CML latches run free when their clock stops, and at ff the TSPC flops run free on leakage
-# with their clock held high. Every stage deck therefore also holds the prescaler's master and
-# gate outputs and each counter flop's first node, which opens their loops.
-COUNTER_FLOPS = ("c0", "c1", "c2", "c3", "t", "w0", "w1", "mc", "fb")
-DIV_PINS = ("srcp", "srcn", "rst_src", "xpre.amp", "xpre.amn", "xpre.bmp", "xpre.bmn",
-            "xpre.cmp", "xpre.cmn", "xpre.rp", "xpre.rn", "xpre.mp", "xpre.mn",
-            *(f"xcount.x{flop}" for flop in COUNTER_FLOPS))
+# The CML stages divide by running free when their clock stops, and at ff the TSPC stages run
+# free on leakage with their clock held high. Every stage deck therefore also holds both CML
+# masters' outputs and each TSPC stage's first node, which opens their loops.
+DIV_PINS = ("srcp", "srcn", "rst_src", "xdiv1.mp", "xdiv1.mn", "xdiv2.mp", "xdiv2.mn",
+            "xtspc.xa", "xtspc.xb", "xtspc.xc")
 CML_STAGES = 2
-# Held at their instant, A and C's clocks leave the hold pairs partly on, and the latches flip
-# over with no switching point to hold (C at ss, also with the clocks at the ends of their
-# swing). Each CML latch is read in track, with the clock's high side at its top and the low
-# side at vss, where the track pair carries the whole tail and shows its whole gain.
-CML_TRACK = ("xpre.gn", "xpre.gp"), ("xpre.ap", "xpre.an")
 
 # OUTPUT BUFFER
 # The outp path from the tank's rising edge: the CML stage's output that chain p takes, the
@@ -383,27 +380,27 @@ def pfd_edges(corner, code, vlock):
 # DIVIDER EDGES
 
 def divider_base(corner, cml=True):
-    """The chain and its loads, P and S at 8 and 0. Without the prescaler, its outputs are left
-    to the decks' own sources, as in the stage decks past the prescaler, where they are held."""
+    """The chain and its loads. Without the CML stages, their outputs are left to the decks'
+    own sources, as in the stage decks past the second stage, where they are held."""
     vdd = corner.vdd
-    cml_lines = f"""xpre vdd 0 ckp ckn mc prep pren ib_div1 ib_div2 fc_dmp45
+    cml_lines = f"""xdiv1 vdd 0 ckp ckn div2p div2n ib_div1 fc_cml_div2
+xdiv2 vdd 0 div2p div2n div4p div4n ib_div2 fc_cml_div2
 rsrcp srcp ckp {div.SOURCE_OHMS}
 rsrcn srcn ckn {div.SOURCE_OHMS}
-{tank_loads()}""" if cml else ""
+{tank_loads()}
+{loads("div2p", "div2n")}""" if cml else ""
     return f"""vdd vdd 0 {vdd}
 {div.bias_block(corner, "vdd", twin=True)}
 
 * DIVIDER
 {cml_lines}
-xc2c vdd 0 prep pren pck ib_c2c fc_cml2cmos
-xcount vdd 0 pck rst {fcbench.bus_nodes("p", 4)} {fcbench.bus_nodes("s", 2)} fb mc tap250 fc_pscount
-{fcbench.levels("p", 8, 4, vdd)}
-{fcbench.levels("s", 0, 2, vdd)}
+xc2c vdd 0 div4p div4n div4 ib_c2c fc_cml2cmos
+xtspc vdd 0 div4 rst fb tap250 fc_tspc_div8
 rrst_src rst_src rst 1k
 
 * LOADS
-{loads("prep", "pren", "pck", "mc", *div.PS_NETS, "fb", "tap250", ("div_rst", "rst"), "pd",
-       *vco.BIAS_NETS, *CODE_NETS)}
+{loads("div4p", "div4n", "div4", "fb", "tap250", ("div_rst", "rst"), "pd", *vco.BIAS_NETS,
+       *CODE_NETS)}
 {div.twin_load("vdd")}
 {div.inverter_load("logic", "tap250", "vdd")}"""
 
@@ -552,20 +549,12 @@ def path_jitter(pool, corner, title, decks, label, rate=F_REF):
     return {name: job.result() for name, job in jobs.items()}
 
 
-def in_track(stage, wave, high, low):
-    """A CML latch's stage held in track: high at the top of its late swing, low at vss."""
-    stage = dict(stage)
-    late = wave["time"] >= 0.5 * wave["time"][-1]
-    stage["held"] = dict(stage["held"], **{high: float(wave[high][late].max()), low: 0.0})
-    return stage
-
-
 def without_cml(stage, wave):
-    """A stage past the prescaler, with its outputs held in their place."""
+    """A stage past the CML dividers, with their outputs held in their place."""
     stage = dict(stage)
     held = {node: value for node, value in stage["held"].items()
-            if node not in ("srcp", "srcn") and not node.startswith("xpre")}
-    for node in ("prep", "pren"):
+            if node not in ("srcp", "srcn") and not node.startswith("xdiv")}
+    for node in ("div4p", "div4n"):
         if node != stage["swept"]:
             held.setdefault(node, float(np.interp(stage["time"], wave["time"], wave[node])))
     stage["held"] = held
@@ -695,8 +684,7 @@ def main():
             raise fcmeas.MeasureError("divider: no feedback edge")
         instants = stage_instants(div_wave, DIV_STAGES, fb_edges[-1] + 1e-12, vdd, DIV_PINS)
         div_title = f"divider stage at its switching point, corner {corner.name}"
-        decks = [(divider_base(corner), in_track(stage, div_wave, *clock))
-                 for stage, clock in zip(instants[:CML_STAGES], CML_TRACK)]
+        decks = [(divider_base(corner), stage) for stage in instants[:CML_STAGES]]
         decks += [(divider_base(corner, cml=False), without_cml(stage, div_wave))
                   for stage in instants[CML_STAGES:]]
         div_edges_noise = path_jitter(pool, corner, div_title, decks, "div")

@@ -15,9 +15,9 @@ RESET_RELEASE = 10e-9         # tank settled, as in bench vco's SETTLE
 MIN_FB_CYCLES = 20
 STOP = 196e-9                 # 22 fb cycles counted after the release
 MIN_SWING = 0.05              # V, a node that moves less than this has no cycles to measure
-PROBES = ("tankp", "tankn", "gatep", "gaten", "prep", "pren", "pck", "fb")
+PROBES = ("tankp", "tankn", "gatep", "gaten", "div2p", "div2n", "div4", "fb")
 WIRED_NETS = div.BIAS_NETS + tuple(f"band{bit}" for bit in range(4)) \
-    + (("div_rst", "rst"), "fb", "tap250", "outp", "outn")
+    + (("div_rst", "rst"), "div2p", "div2n", "div4p", "div4n", "div4", "fb", "tap250", "outp", "outn")
 
 
 # DECK
@@ -60,7 +60,10 @@ vrst_src rst_src 0 pwl(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 50e-12
 rrst_src rst_src rst 1k
 
 * DIVIDER
-{div.divider(("vdd", "vdd", "vdd"), modulus=div.INTEGER).replace("ckp ckn", "tankp tankn", 1)}
+xdiv1 vdd 0 tankp tankn div2p div2n ib_div1 fc_cml_div2
+xdiv2 vdd 0 div2p div2n div4p div4n ib_div2 fc_cml_div2
+xc2c vdd 0 div4p div4n div4 ib_c2c fc_cml2cmos
+xtspc vdd 0 div4 rst fb tap250 fc_tspc_div8
 
 * LOADS AS IN THE LOOP
 {div.wire_loads(WIRED_NETS)}
@@ -72,7 +75,7 @@ xlogic_n logic_out tap250 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 .control
 set num_threads=1
 tran 1p {STOP:.4e} 0 {TMAX:.4e}
-wrdata {name}.txt v(tankp) v(tankn) v(xpre.gp) v(xpre.gn) v(prep) v(pren) v(pck) v(fb)
+wrdata {name}.txt v(tankp) v(tankn) v(xdiv1.gp) v(xdiv1.gn) v(div2p) v(div2n) v(div4) v(fb)
 .endc
 .end
 """
@@ -113,7 +116,7 @@ def nearest_band(measure, bands=vco.BANDS, target=fcbench.F_TARGET):
 def fb_window(time, fb, threshold, start):
     """fb rising edges counted over, from the second after start to the last.
 
-    The first fb period after the reset can run a few ps long while the TSPC's dynamic nodes
+    The first fb period after the reset runs about 9 ps long while the TSPC's dynamic nodes
     leave their reset levels, so the count starts on the second rising edge."""
     late = time >= start
     edges = fcmeas.crossings(time[late], fb[late], threshold, "rise")[1:]
@@ -181,8 +184,8 @@ def main():
     print(f"tank_swing_vpp = {least_swing(time, tank, start, stop):.3f}")
     print(f"div_gate_swing_vpp = "
           f"{least_swing(time, wave['gatep'] - wave['gaten'], start, stop):.3f}")
-    print(f"prescaler_swing_vpp = "
-          f"{least_swing(time, wave['prep'] - wave['pren'], start, stop):.3f}")
+    print(f"stage2_swing_vpp = "
+          f"{least_swing(time, wave['div2p'] - wave['div2n'], start, stop):.3f}")
 
 
 if __name__ == "__main__":

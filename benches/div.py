@@ -14,41 +14,17 @@ import vco  # noqa: E402
 
 FREQUENCIES = (3.6e9, 4.0e9, 4.4e9)
 SWING = 0.8                   # V peak differential, for decks that do not measure the tank
-# The prescaler stops dividing between 0.35 and 0.5 V, so smaller swings are not run.
-SWEEP = (0.8, 0.6, 0.5, 0.4, 0.3)
+SWEEP = (0.8, 0.6, 0.5, 0.4, 0.3, 0.2, 0.15, 0.1)
 SWEEP_FREQUENCIES = (3.6e9, 4.4e9)
 SOURCE_OHMS = 150
 TMAX = 5e-12
-# The modulus steps and the sweep only count cycles. At tt a 20 ps step gave the same counts as
-# 5 ps with every fb period within 0.1 ps, at a third of the CPU time (outside CI).
-COUNT_TMAX = 20e-12
 RESET_RELEASE = 3e-9
 SETTLE = 12e-9
-STOP = 40e-9                  # three fb periods after the settle
+STOP = 66e-9
 SWEEP_SETTLE = 8e-9
 SWEEP_STOP = 16e-9
-SUPPLIES = ("pre", "c2c", "count")
-MAIN_PROBES = ("srcp", "ckp", "srcn", "ckn", "pck", "fb")
-INTEGER = 32
-
-# MODULUS STEPS
-# Every modulus and the steps between the ends both ways at 4.1 GHz, at every corner, and a de
-# Bruijn sequence of order two (every ordered pair of moduli) at tt. The logic on fb changes P and S this long
-# after fb rises, and the counter loads them at its next terminal count.
-FRAC_FREQ = 4.1e9
-MODULI = tuple(range(28, 37))
-STEPS = (28, 36, 28, 29, 30, 31, 32, 33, 34, 35, 36)
-# mc rises and falls every period at the prescaler's top frequency, for the mc loop's slack
-FAST_FREQ = 4.4e9
-FAST_STEPS = (33, 35, 29, 31, 34)
-LOGIC_DELAY = 0.3e-9
-LOGIC_EDGE = 100e-12
-LEAD_PERIODS = 2              # integer periods after the reset before the sequence
-TAIL = 2e-9
-PROBE_STOP = 6e-9             # after the release, for the first fb edge
-# The prescaler's mc latch is open while A is low and closes on A's rising edge, the one that
-# starts the output cycle after the next pck edge.
-MC_PROBES = ("prep", "pren", "pck", "mc", "fb", "xpre.ap", "xpre.an")
+SUPPLIES = ("div1", "div2", "c2c", "tspc")
+MAIN_PROBES = ("srcp", "ckp", "srcn", "ckn", "div4", "fb")
 
 # TANK
 TANK_BANDS = (0, 15)          # highest and lowest band, at vmid
@@ -121,85 +97,12 @@ def inverter_load(name, node, supply):
             f"ad=0.145 as=0.145 pd=1.58 ps=1.58")
 
 
-def divider(supplies, rst="rst", modulus=None):
-    """Prescaler, CML-to-CMOS and counter on their own supplies, with fc_pll's wire loads on the
-    nets between them; P and S tied to modulus, or left to the deck's own sources."""
-    pre, c2c, count = supplies
-    lines = [f"xpre {pre} 0 ckp ckn mc prep pren ib_div1 ib_div2 fc_dmp45",
-             f"xc2c {c2c} 0 prep pren pck ib_c2c fc_cml2cmos",
-             f"xcount {count} 0 pck {rst} {fcbench.bus_nodes('p', 4)} {fcbench.bus_nodes('s', 2)} "
-             f"fb mc tap250 fc_pscount",
-             wire_loads(("prep", "pren", "pck", "mc", *PS_NETS))]
-    if modulus is not None:
-        program, swallow = split(modulus)
-        lines += [fcbench.levels("p", program, 4, "{vdd}"), fcbench.levels("s", swallow, 2, "{vdd}")]
-    return "\n".join(lines)
-
-
-PS_NETS = tuple(f"p{bit}" for bit in range(4)) + tuple(f"s{bit}" for bit in range(2))
-
-
-def split(modulus):
-    """P and S of a modulus, N = 4P + S, with S from 0 to 3."""
-    if modulus not in MODULI:
-        raise fcmeas.MeasureError(f"modulus {modulus} is outside 28-36")
-    return modulus // 4, modulus % 4
-
-
-def de_bruijn(symbols, order=2):
-    """A de Bruijn sequence over symbols, opened out so that every ordered run of order symbols
-    appears once."""
-    count = len(symbols)
-    word = [0] * count * order
-    sequence = []
-
-    def extend(t, p):
-        if t > order:
-            if order % p == 0:
-                sequence.extend(word[1:p + 1])
-        else:
-            word[t] = word[t - p]
-            extend(t + 1, p)
-            for value in range(word[t - p] + 1, count):
-                word[t] = value
-                extend(t + 1, t)
-
-    extend(1, 1)
-    sequence += sequence[:order - 1]
-    return tuple(symbols[index] for index in sequence)
-
-
-def modulus_sources(moduli, times, vdd):
-    """PWL sources on P and S: moduli[0] from the start, then moduli[k] from times[k - 1]."""
-    lines = []
-    for name, width, part in (("p", 4, 0), ("s", 2, 1)):
-        for bit in range(width):
-            values = [(split(modulus)[part] >> bit) & 1 for modulus in moduli]
-            points = [f"0 {vdd * values[0]:g}"]
-            for time, before, after in zip(times, values, values[1:]):
-                if before != after:
-                    points.append(f"{time:.6e} {vdd * before:g} {time + LOGIC_EDGE:.6e} "
-                                  f"{vdd * after:g}")
-            wave = f"pwl({' '.join(points)})" if len(points) > 1 else f"{vdd * values[0]:g}"
-            lines.append(f"v{name}{bit}_src {name}{bit}_src 0 {wave}")
-            lines.append(f"r{name}{bit}_src {name}{bit}_src {name}{bit} 1k")
-    return "\n".join(lines)
-
-
-def chain_deck(corner, freq, data, swing=SWING, common=None, moduli=None, times=(), stop=STOP,
-               probes=MAIN_PROBES, tmax=TMAX):
+def chain_deck(corner, freq, data, swing=SWING, common=None):
     vdd = corner.vdd
     supplies = "\n".join(f"vdd_{name} vdd_{name} 0 {vdd}" for name in SUPPLIES + ("bias", "load"))
     currents = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
-    saved = " ".join(f"v({node})" for node in probes)
-    if moduli is None:
-        title = f"div chain at {freq / 1e9:g} GHz, corner {corner.name}"
-        sources = divider([f"vdd_{name}" for name in SUPPLIES], modulus=INTEGER)
-    else:
-        title = f"div modulus steps at {freq / 1e9:g} GHz, corner {corner.name}"
-        sources = (divider([f"vdd_{name}" for name in SUPPLIES]) + "\n"
-                   + modulus_sources(moduli, times, vdd))
-    return f"""{title}
+    probes = " ".join(f"v({node})" for node in MAIN_PROBES)
+    return f"""div chain at {freq / 1e9:g} GHz, corner {corner.name}
 {corner.includes()}
 .options method=trap
 
@@ -216,18 +119,22 @@ vrst_src rst_src 0 pwl(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 50e-12
 rrst_src rst_src rst 1k
 
 * DIVIDER
-{sources}
+xdiv1 vdd_div1 0 ckp ckn div2p div2n ib_div1 fc_cml_div2
+xdiv2 vdd_div2 0 div2p div2n div4p div4n ib_div2 fc_cml_div2
+xc2c vdd_c2c 0 div4p div4n div4 ib_c2c fc_cml2cmos
+xtspc vdd_tspc 0 div4 rst fb tap250 fc_tspc_div8
 
 * LOADS
-{wire_loads(BIAS_NETS + (("div_rst", "rst"), "fb", "tap250"))}
+{wire_loads(BIAS_NETS + (("div_rst", "rst"), "div2p", "div2n", "div4p", "div4n", "div4", "fb",
+                         "tap250"))}
 {twin_load("vdd_load")}
 {inverter_load("logic", "tap250", "vdd_load")}
 
 .control
 set num_threads=1
-save {saved} {currents}
-tran 1p {stop:.4e} 0 {tmax:.1e}
-wrdata {data} {saved} {currents}
+save {probes} {currents}
+tran 1p {STOP:.4e} 0 {TMAX:.1e}
+wrdata {data} {probes} {currents}
 .endc
 .end
 """
@@ -240,10 +147,10 @@ def sweep_deck(corner, data_files, common=None):
         level = corner.vdd / 2 if common is None else common
         runs.append(f"alter @vsrcp[sin] = [ {level:.4f} {half:g} {freq:.6e} 0 0 0 ]\n"
                     f"alter @vsrcn[sin] = [ {level:.4f} {-half:g} {freq:.6e} 0 0 0 ]\n"
-                    f"tran 1p {SWEEP_STOP:.4e} 0 {COUNT_TMAX:.1e}\n"
-                    f"wrdata {data} v(ckp) v(ckn) v(prep) v(pren)")
+                    f"tran 1p {SWEEP_STOP:.4e} 0 {TMAX:.1e}\n"
+                    f"wrdata {data} v(ckp) v(ckn) v(div2p) v(div2n) v(div4p) v(div4n)")
     first_freq, first_swing = next(iter(data_files))
-    return f"""div prescaler swing sweep, corner {corner.name}
+    return f"""div first stage swing sweep, corner {corner.name}
 {corner.includes()}
 .options method=trap
 
@@ -253,16 +160,15 @@ vdd vdd 0 {corner.vdd}
 * TANK
 {tank_source(first_freq, first_swing, common)}
 
-* PRESCALER DIVIDING BY FOUR AND ITS LOAD
-vmc_src mc_src 0 0
-rmc_src mc_src mc 1k
-xpre vdd 0 ckp ckn mc prep pren ib_div1 ib_div2 fc_dmp45
-xc2c vdd 0 prep pren pck ib_c2c fc_cml2cmos
-{wire_loads(BIAS_NETS + ("prep", "pren", "pck", "mc"))}
+* FIRST STAGE AND ITS LOADS
+xdiv1 vdd 0 ckp ckn div2p div2n ib_div1 fc_cml_div2
+xdiv2 vdd 0 div2p div2n div4p div4n ib_div2 fc_cml_div2
+xc2c vdd 0 div4p div4n div4 ib_c2c fc_cml2cmos
+{wire_loads(BIAS_NETS + ("div2p", "div2n", "div4p", "div4n", "div4"))}
 
 .control
 set num_threads=1
-save v(ckp) v(ckn) v(prep) v(pren)
+save v(ckp) v(ckn) v(div2p) v(div2n) v(div4p) v(div4n)
 {chr(10).join(runs)}
 .endc
 .end
@@ -356,9 +262,9 @@ def measure_chain(corner, freq, data):
     ratio = fin / fcmeas.frequency(fb_rise)
     duty = fcmeas.duty_cycle(fb_rise, fb_fall)
     rise = fcmeas.transition_times(time[late], wave["fb"][late], 0.1 * vdd, 0.9 * vdd, "rise")
-    pck_rise = fcmeas.crossings(time[late], wave["pck"][late], vdd / 2, "rise")
-    pck_fall = fcmeas.crossings(time[late], wave["pck"][late], vdd / 2, "fall")
-    pck_duty = fcmeas.duty_cycle(pck_rise, pck_fall)
+    c2c_rise = fcmeas.crossings(time[late], wave["div4"][late], vdd / 2, "rise")
+    c2c_fall = fcmeas.crossings(time[late], wave["div4"][late], vdd / 2, "fall")
+    c2c_duty = fcmeas.duty_cycle(c2c_rise, c2c_fall)
 
     # input admittance of each tank node, from the drop across the source resistor
     start, stop = whole_cycles(SETTLE, time[-1], freq)
@@ -377,111 +283,27 @@ def measure_chain(corner, freq, data):
         "ratio": ratio,
         "duty": 100 * duty,
         "rise": 1e12 * float(np.max(rise)),
-        "pck_duty": 100 * pck_duty,
+        "c2c_duty": 100 * c2c_duty,
         "cap": 1e15 * max(caps),
         "swing": 1e3 * swing,
-        "cml": 1e3 * power["pre"],
-        "cmos": 1e3 * (power["c2c"] + power["count"]),
+        "cml": 1e3 * (power["div1"] + power["div2"]),
+        "cmos": 1e3 * (power["c2c"] + power["tspc"]),
     }
 
 
 def divides(data, freq):
-    wave = fcmeas.read_wrdata(data, ["ckp", "ckn", "prep", "pren"])
+    wave = fcmeas.read_wrdata(data, ["ckp", "ckn", "div2p", "div2n", "div4p", "div4n"])
     time = wave["time"]
     late = time >= SWEEP_SETTLE
     swing = float(np.max(np.abs(wave["ckp"][late] - wave["ckn"][late])))
-    output = wave["prep"][late] - wave["pren"][late]
-    edges = fcmeas.crossings(time[late], output, 0.0, "rise")
-    if edges.size < 3 or np.ptp(output) < 0.2:
-        return False, swing
-    if abs(fcmeas.frequency(edges) * 4 / freq - 1) > 1e-3:
-        return False, swing
+    for stage, ratio in (("div2", 2), ("div4", 4)):
+        output = wave[f"{stage}p"][late] - wave[f"{stage}n"][late]
+        edges = fcmeas.crossings(time[late], output, 0.0, "rise")
+        if edges.size < 3 or np.ptp(output) < 0.2:
+            return False, swing
+        if abs(fcmeas.frequency(edges) * ratio / freq - 1) > 1e-3:
+            return False, swing
     return True, swing
-
-
-# MODULUS STEPS
-
-def first_fb(corner, freq, swing, common, name):
-    """The first fb rise after the reset, from the step deck cut short."""
-    data = os.path.join(corner.folder, f"{name}_probe.txt")
-    deck = chain_deck(corner, freq, data, swing, common, moduli=(INTEGER,), times=(),
-                      stop=RESET_RELEASE + PROBE_STOP, probes=("fb",), tmax=COUNT_TMAX)
-    fcmeas.run_ngspice(deck, corner.folder, f"{name}_probe", 10)
-    wave = fcmeas.read_wrdata(data, ["fb"] + [f"i_{supply}" for supply in SUPPLIES])
-    rises = fcmeas.crossings(wave["time"], wave["fb"], corner.vdd / 2, "rise")
-    rises = rises[rises > RESET_RELEASE]
-    if rises.size == 0:
-        raise fcmeas.MeasureError(f"{name}: no fb edge within {PROBE_STOP * 1e9:g} ns of the reset")
-    return float(rises[0])
-
-
-def step_plan(sequence, first, freq):
-    """Moduli in the order the counter loads them and the instants the logic changes them:
-    LEAD_PERIODS integer periods, then the sequence, one change LOGIC_DELAY after each fb rise
-    predicted from the first one."""
-    moduli = (INTEGER,) * LEAD_PERIODS + tuple(sequence)
-    rises = first + np.concatenate(([0.0], np.cumsum(moduli))) / freq
-    times = tuple(float(rise) + LOGIC_DELAY for rise in rises[:len(moduli) - 1])
-    return moduli, times, float(rises[-1])
-
-
-def period_cycles(wave, vdd):
-    """Oscillator cycles in each fb period."""
-    time = wave["time"]
-    tank = fcmeas.crossings(time, wave["ckp"] - wave["ckn"], 0.0, "rise")
-    rises = fcmeas.crossings(time, wave["fb"], vdd / 2, "rise")
-    rises = rises[rises > RESET_RELEASE]
-    counts = np.searchsorted(tank, rises[1:]) - np.searchsorted(tank, rises[:-1])
-    return rises, counts.astype(int)
-
-
-def wrong_cycles(moduli, counts):
-    """fb periods that do not hold the modulus loaded at their start, with every period the
-    sequence asked for and did not get counted as wrong."""
-    wrong = [index for index, modulus in enumerate(moduli)
-             if index >= len(counts) or counts[index] != modulus]
-    return len(wrong), wrong
-
-
-def step_run(corner, sequence, freq, swing, common, name):
-    first = first_fb(corner, freq, swing, common, name)
-    moduli, times, last = step_plan(sequence, first, freq)
-    data = os.path.join(corner.folder, f"{name}.txt")
-    deck = chain_deck(corner, freq, data, swing, common, moduli=moduli, times=times,
-                      stop=last + TAIL, probes=("ckp", "ckn", *MC_PROBES), tmax=COUNT_TMAX)
-    fcmeas.run_ngspice(deck, corner.folder, name, 30)
-    wave = fcmeas.read_wrdata(data, ["ckp", "ckn", *MC_PROBES]
-                              + [f"i_{supply}" for supply in SUPPLIES])
-    rises, counts = period_cycles(wave, corner.vdd)
-    wrong, where = wrong_cycles(moduli, counts)
-    return {"moduli": moduli, "counts": counts, "wrong": wrong, "where": where,
-            "slack": mc_slack(wave, corner.vdd, last)}
-
-
-def mc_slack(wave, vdd, last):
-    """Least time from mc crossing vdd/2 at the prescaler to the closing edge of its retiming
-    latch that must take it: the last rise of A before the output edge that follows the pck
-    edge which launched mc, for each mc edge in the sequence's own periods (before last)."""
-    time = wave["time"]
-    moves = np.sort(np.concatenate([fcmeas.crossings(time, wave["mc"], vdd / 2, sense)
-                                    for sense in ("rise", "fall")]))
-    moves = moves[(moves > RESET_RELEASE) & (moves < last)]
-    if moves.size == 0:
-        raise fcmeas.MeasureError("mc slack: mc never moves")
-    launches = fcmeas.crossings(time, wave["pck"], vdd / 2, "rise")
-    outputs = fcmeas.crossings(time, wave["prep"] - wave["pren"], 0.0, "rise")
-    closes = fcmeas.crossings(time, wave["xpre.ap"] - wave["xpre.an"], 0.0, "rise")
-    slacks = []
-    for move in moves:
-        launch = launches[launches < move]
-        if launch.size == 0:
-            raise fcmeas.MeasureError(f"mc slack: no pck edge before mc at {move:.4e} s")
-        output = outputs[outputs > launch[-1]]
-        if output.size == 0:
-            raise fcmeas.MeasureError(f"mc slack: no output edge after {launch[-1]:.4e} s")
-        close = closes[closes < output[0]]
-        slacks.append(close[-1] - move)
-    return float(min(slacks))
 
 
 def main():
@@ -500,30 +322,24 @@ def main():
             lambda band: tank_swing(corner, band, vmid, support), TANK_BANDS)))
     drive, common, high = drive_point(tanks)
 
-    # RATIO AT THE LEAST SWING, SENSITIVITY FROM THE LARGEST DOWN, MODULUS STEPS
+    # RATIO AT THE LEAST SWING, SENSITIVITY FROM THE LARGEST DOWN
     chain_data = {freq: f"{folder}/chain_{freq / 1e9:g}.txt" for freq in FREQUENCIES}
     swings = sweep_swings(drive, high)
     sweep_data = {(freq, swing): f"{folder}/sweep_{freq / 1e9:g}_{swing:g}.txt"
                   for freq in SWEEP_FREQUENCIES for swing in swings}
-    sequences = {"steps": (STEPS, FRAC_FREQ), "fast": (FAST_STEPS, FAST_FREQ)}
-    if corner.name == "tt":
-        sequences["de_bruijn"] = (de_bruijn(MODULI), FRAC_FREQ)
 
     jobs = [(chain_deck(corner, freq, data, drive, common), f"chain_{freq / 1e9:g}")
             for freq, data in chain_data.items()]
     jobs.append((sweep_deck(corner, sweep_data, common), "sweep"))
-    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(4)) as pool:
-        steps = {name: pool.submit(step_run, corner, sequence, freq, drive, common, name)
-                 for name, (sequence, freq) in sequences.items()}
+    with concurrent.futures.ThreadPoolExecutor(fcbench.jobs(3)) as pool:
         runs = [pool.submit(fcmeas.run_ngspice, deck, folder, name, 10) for deck, name in jobs]
         for run in runs:
             run.result()
-        steps = {name: job.result() for name, job in steps.items()}
 
     results = {freq: measure_chain(corner, freq, data) for freq, data in chain_data.items()}
     ratios = np.array([result["ratio"] for result in results.values()])
     duties = np.array([result["duty"] for result in results.values()])
-    pck_duties = np.array([result["pck_duty"] for result in results.values()])
+    c2c_duties = np.array([result["c2c_duty"] for result in results.values()])
     typical = results[4.0e9]
 
     # least swing that divides at both ends of the band, every larger swing dividing too
@@ -534,14 +350,8 @@ def main():
             break
         least = min(node for _, node in outcomes)
     if least is None:
-        raise fcmeas.MeasureError(f"the prescaler does not divide at {swings[0]:.3f} V, "
+        raise fcmeas.MeasureError(f"the first stage does not divide at {swings[0]:.3f} V, "
                                   "the tank's own swing")
-
-    for name, step in steps.items():
-        print(f"# {name}: moduli {' '.join(str(each) for each in step['moduli'])}")
-        print(f"# {name}: counted {' '.join(str(each) for each in step['counts'])}")
-        if step["wrong"]:
-            print(f"# {name}: wrong periods {step['where']}")
 
     print(f"vmid_v = {vmid:.4f}")
     for band, (freq, swing, level) in tanks.items():
@@ -549,22 +359,16 @@ def main():
         print(f"tank_b{band:02d}_peak_mv = {1e3 * swing:.1f}")
         print(f"tank_b{band:02d}_common_v = {level:.4f}")
     print(f"drive_peak_mv = {1e3 * drive:.1f}")
-    print(f"ratio = {INTEGER + fcmeas.worst(ratios - INTEGER):.6f}")
+    print(f"ratio = {32 + fcmeas.worst(ratios - 32):.6f}")
     print(f"fb_duty_pct = {50 + fcmeas.worst(duties - 50):.3f}")
     print(f"fb_rise_ps = {max(result['rise'] for result in results.values()):.2f}")
-    print(f"pck_duty_pct = {50 + fcmeas.worst(pck_duties - 50):.2f}")
+    print(f"c2c_duty_pct = {50 + fcmeas.worst(c2c_duties - 50):.2f}")
     print(f"input_cap_ff = {max(result['cap'] for result in results.values()):.2f}")
     print(f"tank_swing_mv = {min(result['swing'] for result in results.values()):.1f}")
     print(f"min_swing_mv = {1e3 * least:.1f}")
     print(f"power_mw = {typical['cml'] + typical['cmos']:.3f}")
     print(f"cml_power_mw = {typical['cml']:.3f}")
     print(f"cmos_power_mw = {typical['cmos']:.3f}")
-    for name, step in steps.items():
-        print(f"{name}_periods = {len(step['moduli'])}")
-        print(f"{name}_wrong = {step['wrong']}")
-        print(f"{name}_mc_slack_ps = {step['slack'] * 1e12:.1f}")
-    print(f"frac_wrong_cycles = {sum(step['wrong'] for step in steps.values())}")
-    print(f"mc_slack_ps = {min(step['slack'] for step in steps.values()) * 1e12:.1f}")
 
 
 if __name__ == "__main__":

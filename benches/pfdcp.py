@@ -44,15 +44,15 @@ REF_EDGE = REF_EDGES[0]
 RAIL = 1.8
 RAIL_SPAN = 0.05
 LEVEL_EDGE = REF_EDGES[-1]
-DIVIDE = 8                                   # fc_pscount at P 8 and S 0, pck in, fb out
-# fc_cml2cmos gives pck edges of about 123 ps rising and 79 ps falling (20-80 %) into the
-# counter at tt (bench div's chain deck at 4 GHz), which these ramps through the source
-# resistance and pck's wire load give within 1 ps.
+DIVIDE = 8                                   # fc_tspc_div8, div4 in, fb out
+# fc_cml2cmos gives div4 edges of about 42 ps rising and 32 ps falling (20-80 %) into the
+# divider at tt (bench div's chain deck at 4 GHz), which these ramps through the source
+# resistance give within 1 ps.
 DIV_CLOCK_OHMS = 300
-DIV_CLOCK_RISE = 187e-12
-DIV_CLOCK_FALL = 120e-12
+DIV_CLOCK_RISE = 70e-12
+DIV_CLOCK_FALL = 53e-12
 REF_ROOM = OFFSET_SPAN_PS * 1e-12            # ref's td, so that a run can move it either way
-RESET_LEAD = 0.5e-9                          # div_rst falls this long before the first pck edge
+RESET_LEAD = 0.5e-9                          # div_rst falls this long before the first div4 edge
 LOGIC_INPUT = "5f"                           # fc_ctrl's input on fb and on tap250
 # The first fb edge after reset comes about 19 ps early, because the first two stages start
 # from their reset state, and every later edge repeats within 0.02 ps. The charge in the
@@ -91,7 +91,7 @@ SWEEP_HIGH = 1.45
 
 class Delays(typing.NamedTuple):
     ref: float                               # ref source's mid-edge to the ref pin at vdd/2
-    fb: float                                # launching pck source mid-edge to the fb pin
+    fb: float                                # launching div4 source mid-edge to the fb pin
     fb_first: float                          # the same for the first fb edge after reset
     ref_edge: float = REF_EDGE               # 20-80 % time of the ref source's edges
     ref_high: float = 0.0                    # ref's high level, 0 for the IP's own vdd
@@ -160,9 +160,9 @@ def reference_wave(first_edge, period, first_shift, vdd, edge=REF_EDGE):
 
 
 def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
-    """Deck lines of ref and of fb from fc_pscount, for offset (s) at ref and fb, the
+    """Deck lines of ref and of fb from fc_tspc_div8, for offset (s) at ref and fb, the
     receivers' inputs."""
-    # delays come from driver_delays(). With fb_edges, pck stops once it has launched that
+    # delays come from driver_delays(). With fb_edges, div4 stops once it has launched that
     # many rising fb edges, which saves the divider's time steps after the last one.
     vdd = corner.vdd
     clock_period = period / DIVIDE
@@ -174,7 +174,7 @@ def clock_lines(corner, first_ref_edge, offset, period, delays, fb_edges=None):
         raise fcmeas.MeasureError(f"clock_lines: first ref edge {first_ref_edge:.3e} s leaves "
                                   "no time to release the divider's reset")
     high = clock_period / 2 - (DIV_CLOCK_RISE + DIV_CLOCK_FALL) / 2
-    pck = (f"0 {vdd} {clock_start:.6e} {DIV_CLOCK_RISE:g} {DIV_CLOCK_FALL:g} {high:.6e} "
+    div4 = (f"0 {vdd} {clock_start:.6e} {DIV_CLOCK_RISE:g} {DIV_CLOCK_FALL:g} {high:.6e} "
             f"{clock_period:.6e}{pulses}")
     ref = reference_wave(first_ref_edge - delays.ref, period, delays.fb_first - delays.fb,
                          delays.ref_level(vdd), delays.ref_edge)
@@ -183,17 +183,12 @@ vref_src ref_src 0 {ref}
 rref_src ref_src ref {REF_OHMS}
 
 * FEEDBACK DIVIDER
-vpck_src pck_src 0 pulse({pck})
-rpck_src pck_src pck {DIV_CLOCK_OHMS}
+vdiv4_src div4_src 0 pulse({div4})
+rdiv4_src div4_src div4 {DIV_CLOCK_OHMS}
 vdiv_rst_src div_rst_src 0 pwl(0 {vdd} {release:.6e} {vdd} {release + 100e-12:.6e} 0)
 rdiv_rst_src div_rst_src div_rst 1k
-{fcbench.levels("p", 8, 4, vdd)}
-{fcbench.levels("s", 0, 2, vdd)}
-xcount vdd 0 pck div_rst {fcbench.bus_nodes("p", 4)} {fcbench.bus_nodes("s", 2)} fb mc tap250 fc_pscount
-{fcbench.wire_load("pck")}
-{fcbench.wire_load("mc")}
-{chr(10).join(fcbench.wire_load(f"{bus}{bit}") for bus, width in (("p", 4), ("s", 2))
-              for bit in range(width))}
+xtspc vdd 0 div4 div_rst fb tap250 fc_tspc_div8
+{fcbench.wire_load("div4")}
 {fcbench.wire_load("div_rst")}
 {fcbench.wire_load("tap250")}
 cload_fb fb 0 {LOGIC_INPUT}

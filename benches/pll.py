@@ -36,6 +36,7 @@ BIT_BANDS = (1, 2, 4, 8)
 TEST_VOLTS = 0.05                          # across the trimmed string
 FILTER_FREQS = (2e4, 5e6, 4)               # start, stop, points a decade
 REPLICA_CODES = (16, 40)
+DIVIDER_STOP = 42e-9
 # 1 mV a latch period. The trip sits within 1 mV of 0.2 vdd at every corner, so a span of
 # 8 mV keeps wide room and puts vhold at the same latch levels as a 15 mV span would.
 RAMP_SPAN = 0.008                          # V either side of 0.2 vdd
@@ -641,9 +642,14 @@ class Blocks:
 
 
 def divide_ratio(corner):
-    # Bench div's chain deck at 4.0 GHz, three fb periods after the settle
+    # Bench div's chain deck, cut short: the ratio needs three fb periods after the settle,
+    # not the full run that bench div takes for power and duty. It moves in the seventh digit.
     data = os.path.join(corner.folder, "divider.txt")
     deck = div.chain_deck(corner, fcbench.F_TARGET, data)
+    full = f"tran 1p {div.STOP:.4e} "
+    if full not in deck:
+        raise fcmeas.MeasureError("divider: the chain deck's transient line has changed")
+    deck = deck.replace(full, f"tran 1p {DIVIDER_STOP:.4e} ")
     fcmeas.run_ngspice(deck, corner.folder, "divider", minutes=10)
     return div.measure_chain(corner, fcbench.F_TARGET, data)["ratio"]
 
@@ -716,8 +722,7 @@ def pll_deck(corner, title, band, code, vctrl, stop, zero=0.0, ref_first=None, p
         pfd_en = f"vpfd_en_src pfd_en_src 0 pwl(0 0 {pfd_on:.6e} 0 {pfd_on + 100e-12:.6e} {vdd})"
     ports = ("vdd 0 ref pd clamp pfd_en lock div_rst " + fcbench.bus_nodes("band", 4) + " "
              + fcbench.bus_nodes("code", 6)
-             + " cal_en charge discharge sample latch cmp outp outn fb tap250 "
-             + fcbench.bus_nodes("p", 4) + " " + fcbench.bus_nodes("s", 2))
+             + " cal_en charge discharge sample latch cmp outp outn fb tap250")
     return f"""{title}
 {corner.includes(TOP)}
 
@@ -739,8 +744,6 @@ rpfd_en_src pfd_en_src pfd_en 1k
 {fcbench.level("discharge", True, vdd)}
 {fcbench.level("sample", False, vdd)}
 {fcbench.level("latch", False, vdd)}
-{fcbench.levels("p", 8, 4, vdd)}
-{fcbench.levels("s", 0, 2, vdd)}
 
 xpll {ports} fc_pll
 

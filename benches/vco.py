@@ -94,6 +94,7 @@ vcore vdd vdd_core 0
 xbias vdd 0 pd {fcbench.bus_nodes("code", 6)} ib_vco ib_div1 ib_div2 ib_c2c ib_buf
 + ib_cmp ib_cp ib_refbuf ib_fbbuf fc_bias
 {fcbench.idle_receiver_bias()}
+xload_c2c ib_c2c ib_c2c 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -107,15 +108,14 @@ xcoil tankp tankn coil_ct fc_coil
 ikick tankn tankp pulse(0 1m 20p 20p 20p 100p 1)
 
 * LOADS AS IN THE LOOP
-{fcbench.level("mc", False, vdd)}
-xpre vdd 0 tankp tankn mc prep pren ib_div1 ib_div2 fc_dmp45
-xc2c vdd 0 prep pren pck ib_c2c fc_cml2cmos
+xdiv1 vdd 0 tankp tankn div2p div2n ib_div1 fc_cml_div2
+xdiv2 vdd 0 div2p div2n div4p div4n ib_div2 fc_cml_div2
 xbuf vdd 0 tankp tankn pd outp outn ib_buf fc_outbuf
 cload_p outp 0 {OUTBUF_LOAD:g}
 cload_n outn 0 {OUTBUF_LOAD:g}
 
 * TOP-LEVEL WIRE LOADS
-{top_loads(BIAS_NETS + ("pd", "prep", "pren", "pck", "mc", "outp", "outn")
+{top_loads(BIAS_NETS + ("pd", "div2p", "div2n", "div4p", "div4n", "outp", "outn")
            + tuple(f"band{bit}" for bit in range(4)) + tuple(f"code{bit}" for bit in range(6)))}"""
 
 

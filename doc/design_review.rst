@@ -1099,95 +1099,3 @@ follows.
        window, so the loop's gain at ss has to come down elsewhere (the trim's code-to-Icp
        scale, or the pump's overlap charge at 0.4-0.6 V).
      - Row bandwidth at tt, ss and ff in CI (met, 2.57 MHz at ss).
-
-Review of the pulse-swallow divider
------------------------------------
-
-The divider changed the architecture as built: fc_dmp45 and fc_pscount replaced the two CML
-÷2 stages and the TSPC ÷8, fc_cml2cmos gained a larger output stage, and fc_pll gained the p
-and s pins. One fresh reader read the plan's fractional-N section and its review findings, the
-four netlists and the counter's generator, the design notes' divider section, bench div,
-tests/test_pscount.py and the planted slip, on b28cf75, by reading only (no simulation). The
-findings follow; none of them was mended in the change that built the divider.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 10 24 30
-
-   * - id
-     - failing case
-     - severity
-     - fix
-     - covered by
-   * - DR-74
-     - The divider has no free-running ÷4 of the prescaler's output. tap250 is bit 1 of the
-       program count, which reloads every period, so with P of 7 or 9 it no longer counts
-       eight oscillator cycles an edge, and neither fc_pscount nor fc_pll has the port that the
-       fractional lock detection of DR-61 counts.
-     - blocks the fractional lock detection
-     - A two-flop ÷4 on pck in fc_pscount, cleared by div_rst only, out through fc_pll with its
-       wire load.
-     - Not built. Bench div to check that every period of the new tap is 4 pck cycles over the
-       steps and the de Bruijn run; the logic issue's lock cases.
-   * - DR-75
-     - mc_slack_ps runs from mc crossing vdd/2 at the prescaler's pin to A's rising crossing.
-       The retiming latch sees mc against mcb, which lags through an inverter, and its own setup
-       and the settling of M before B samples are not subtracted, so the figure is larger than
-       the real margin. The launching pck edge is taken as the last one before mc moves, so a
-       loop longer than one output period would be judged against the next cycle.
-     - overstates a project row
-     - Take the launch from the load edge, read the arrival as mc less mcb at the latch, and
-       report the delay that can be added to mc before the count breaks at ss and 4.4 GHz.
-     - Not mended. The prescaler alone found the latest working mc arrival 554-573 ps after
-       pck at ss and 4.4 GHz with a lighter pck load; bench div's mc_slack_ps is printed
-       beside it in the README.
-   * - DR-76
-     - Nothing in rtl/ drives p3..p0, s1 and s0; the benches tie them to 8 and 0. The counter
-       counts right for P of 7 to 9 only, and P = 10 is taken as C = 10 and gives a wrong
-       period.
-     - blocks the modulator's hookup
-     - fb-domain outputs for P and S that reset to 8 and 0, with the modulus clamped to 28-36.
-     - The modulator issue's logic cases.
-   * - DR-77
-     - P and S change 0.3 ns after fb in every step run. The RTL modulator on the transistor fb
-       may change them at fb's edge, and the flow's slow path may land them late in a 6.8 ns
-       period at N = 28.
-     - erodes margin
-     - Step runs with P and S changed at fb's edge and at the flow's slow-path delay, at ss
-       and ff.
-     - Not run.
-   * - DR-78
-     - div_rst is released without regard to pck. A release inside a flop's evaluate window can
-       let T leave while C stays, so the first period runs several pck cycles off. The
-       aligned first count of the band search (DR-3) is already given up, and the first
-       period is not counted by bench div.
-     - erodes margin
-     - A reset synchroniser on pck in fc_pscount, or a first period the band search drops.
-     - Not run. The counter alone was released at three phases per corner, the closest 141 ps
-       before a pck rise, with the first fb at the first pck edge every time.
-   * - DR-79
-     - With pd high fc_cml2cmos loses its bias and nothing sets its node mid, so mid and pck can
-       sit near mid-rail and draw crowbar current in its output inverters and the counter's
-       clock devices.
-     - erodes power-down current
-     - A pd-driven pull-down on mid.
-     - Not run. No bench measures the whole IP's power-down current; only the receivers' is printed.
-   * - DR-80
-     - No divider run has mismatch: the swing sweep, the 4.4 GHz run and pck's duty are nominal
-       figures.
-     - erodes margin
-     - Mismatch samples at ss on the swing sweep and the 4.4 GHz run.
-     - Not run.
-   * - DR-81
-     - At ss and ff the steps hold one large step each way and the +1 steps. The modulator steps
-       down by 1 to 7 every cycle, which only the de Bruijn run at tt covers.
-     - erodes margin
-     - A down-step sequence at ss and ff, or the de Bruijn run at ss.
-     - Not run.
-   * - DR-82
-     - The planted slip (mc high for S + 1 cycles) is a logic error that tests/test_pscount.py
-       also sees. No planted case shows that bench div sees a slow mc loop. The patch edits the
-       generated netlist, not its generator.
-     - weak planted case
-     - A second planted case with a slow mc loop, shown to fail mc_slack or frac_divider.
-     - Not built.

@@ -1,7 +1,7 @@
 * frond-clock top level
 .subckt fc_pll vdd vss ref pd clamp pfd_en lock div_rst band3 band2 band1 band0
 + code5 code4 code3 code2 code1 code0 cal_en charge discharge sample latch cmp
-+ outp outn fb tap250 p3 p2 p1 p0 s1 s0
++ outp outn fb tap250
 
 * BIAS
 xbias vdd vss pd code5 code4 code3 code2 code1 code0 ib_vco ib_div1 ib_div2 ib_c2c ib_buf
@@ -24,10 +24,10 @@ xcoil tankp tankn coil_ct fc_coil
 xbuf vdd vss tankp tankn pd outp outn ib_buf fc_outbuf
 
 * FEEDBACK DIVIDER
-* P and S come from the logic's fb domain and load at the counter's terminal count.
-xpre vdd vss tankp tankn mc prep pren ib_div1 ib_div2 fc_dmp45
-xc2c vdd vss prep pren pck ib_c2c fc_cml2cmos
-xcount vdd vss pck div_rst p3 p2 p1 p0 s1 s0 fb mc tap250 fc_pscount
+xdiv1 vdd vss tankp tankn div2p div2n ib_div1 fc_cml_div2
+xdiv2 vdd vss div2p div2n div4p div4n ib_div2 fc_cml_div2
+xc2c vdd vss div4p div4n div4 ib_c2c fc_cml2cmos
+xtspc vdd vss div4 div_rst fb tap250 fc_tspc_div8
 
 * CALIBRATOR
 xrep vdd vss code5 code4 code3 code2 code1 code0 charge discharge vp fc_cal_replica
@@ -46,10 +46,11 @@ cw_up up vss 4.5f ; 25 um, PFD to pump
 cw_upb upb vss 4.5f
 cw_dn dn vss 4.5f
 cw_dnb dnb vss 4.5f
-cw_prep prep vss 5.7f ; 30 um, prescaler to CML-to-CMOS
-cw_pren pren vss 5.7f
-cw_pck pck vss 20.5f ; 30 um to the counter and 40 um along its flops, 38 terminals
-cw_mc mc vss 5.7f ; 30 um, counter back to the prescaler
+cw_div2p div2p vss 5.7f ; 30 um, first divider to second
+cw_div2n div2n vss 5.7f
+cw_div4p div4p vss 5.7f ; 30 um, second divider to CML-to-CMOS
+cw_div4n div4n vss 5.7f
+cw_div4 div4 vss 5.7f ; 30 um, CML-to-CMOS to TSPC
 cw_ib_vco ib_vco vss 20.7f ; 150 um, bias to the oscillator
 cw_ib_div1 ib_div1 vss 16.8f ; 120 um
 cw_ib_div2 ib_div2 vss 16.8f ; 120 um
@@ -71,12 +72,6 @@ cw_band3 band3 vss 33.4f
 cw_band2 band2 vss 33.4f
 cw_band1 band1 vss 33.4f
 cw_band0 band0 vss 33.4f
-cw_p3 p3 vss 33.7f ; 250 um, logic to the counter
-cw_p2 p2 vss 33.7f
-cw_p1 p1 vss 33.7f
-cw_p0 p0 vss 33.7f
-cw_s1 s1 vss 34.3f
-cw_s0 s0 vss 34.3f
 cw_code5 code5 vss 40.8f ; 300 um, logic to filter, replica and bias
 cw_code4 code4 vss 40.8f
 cw_code3 code3 vss 40.8f

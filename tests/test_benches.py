@@ -1169,63 +1169,9 @@ def test_chain_deck_drives_at_the_given_swing_with_the_wire_loads():
     assert div.vco_wire_load("tankp", "ckp") in deck.splitlines()
     assert div.vco_wire_load("tankn", "ckn") in deck.splitlines()
     for net, node in (("div_rst", "rst"), ("ib_div1", "ib_div1"), ("ib_c2c", "ib_c2c"),
-                      ("fb", "fb"), ("tap250", "tap250"), ("pren", "pren"), ("mc", "mc"),
-                      ("p3", "p3"), ("s0", "s0")):
+                      ("fb", "fb"), ("tap250", "tap250"), ("div2n", "div2n")):
         assert fcbench.wire_load(net, node) in deck.splitlines()
     assert "sin({vdd/2} 0.4 " in div.chain_deck(FakeCorner(), 4.0e9, "chain.txt")
-
-
-def test_integer_chain_ties_p_to_8_and_s_to_0():
-    lines = div.chain_deck(FakeCorner(), 4.0e9, "chain.txt").splitlines()
-    assert "vp3_src p3_src 0 {vdd}" in lines
-    assert "vp2_src p2_src 0 0.0" in lines
-    assert "vs0_src s0_src 0 0.0" in lines
-
-
-def test_every_modulus_splits_into_p_and_s():
-    assert [div.split(modulus) for modulus in div.MODULI] == [
-        (7, 0), (7, 1), (7, 2), (7, 3), (8, 0), (8, 1), (8, 2), (8, 3), (9, 0)]
-    for modulus in (27, 37):
-        with pytest.raises(fcmeas.MeasureError):
-            div.split(modulus)
-
-
-def test_de_bruijn_holds_every_ordered_pair_once():
-    sequence = div.de_bruijn(div.MODULI)
-    pairs = list(zip(sequence, sequence[1:]))
-    assert len(pairs) == 81
-    assert len(set(pairs)) == 81
-
-
-def test_steps_hold_every_modulus_and_both_end_steps():
-    assert set(div.STEPS) == set(div.MODULI)
-    pairs = set(zip(div.STEPS, div.STEPS[1:]))
-    assert (28, 36) in pairs and (36, 28) in pairs
-
-
-def test_modulus_changes_follow_each_fb_rise():
-    moduli, times, last = div.step_plan((28, 36), 5e-9, 4e9)
-    assert moduli == (32, 32, 28, 36)
-    rises = 5e-9 + np.array([0, 32, 64, 92]) / 4e9
-    assert times == pytest.approx(tuple(rises[:3] + div.LOGIC_DELAY))
-    assert last == pytest.approx(5e-9 + 128 / 4e9)
-
-
-def test_modulus_sources_switch_only_the_bits_that_change():
-    lines = div.modulus_sources((32, 29, 36), (1e-9, 2e-9), 1.8).splitlines()
-    p3 = next(line for line in lines if line.startswith("vp3_src"))
-    assert p3 == ("vp3_src p3_src 0 pwl(0 1.8 1.000000e-09 1.8 1.100000e-09 0 "
-                  "2.000000e-09 0 2.100000e-09 1.8)")
-    s1 = next(line for line in lines if line.startswith("vs1_src"))
-    assert s1 == "vs1_src s1_src 0 0"
-    s0 = next(line for line in lines if line.startswith("vs0_src"))
-    assert s0 == "vs0_src s0_src 0 pwl(0 0 1.000000e-09 0 1.100000e-09 1.8 2.000000e-09 1.8 2.100000e-09 0)"
-
-
-def test_wrong_cycles_counts_wrong_and_missing_periods():
-    assert div.wrong_cycles((32, 28, 36), np.array([32, 28, 36])) == (0, [])
-    assert div.wrong_cycles((32, 28, 36), np.array([32, 29, 36])) == (1, [1])
-    assert div.wrong_cycles((32, 28, 36), np.array([32, 28])) == (1, [2])
 
 
 # WIRE LOADS OF THE BLOCK BENCHES
@@ -1280,8 +1226,6 @@ DECKS = {
     "div tank": lambda corner: div.tank_deck(corner, 0, 0.78, "tank", ""),
     "div chain": lambda corner: div.chain_deck(corner, 4e9, "chain.txt", 1.5, 0.9),
     "div sweep": lambda corner: div.sweep_deck(corner, {(3.6e9, 0.8): "sweep.txt"}),
-    "div steps": lambda corner: div.chain_deck(corner, 4.1e9, "steps.txt", 1.5, 0.9,
-                                               moduli=(32, 28, 36), times=(5e-9, 12e-9)),
     "budget pfd": lambda corner: budget.pfd_deck(corner, 28, 0.78, ["ref"]),
     "budget pump noise": lambda corner: budget.pump_noise_deck(corner, 28, 0.78),
     "budget pump current": lambda corner: budget.pump_current_deck(corner, 28, 0.78),

@@ -2,9 +2,7 @@
 
 frond-clock is the 4.0 GHz sampling clock of a high-speed data converter on SKY130. It is an
 integer-N charge-pump PLL with an LC oscillator, at 1.8 V ±5 % and -40 to 110 °C. A 125 MHz
-reference and a divide ratio of 32 give 4.0 GHz. The divider is a pulse-swallow chain that
-can count any modulus from 28 to 36, the first part of a fractional-N mode; until its modulator
-is built the ratio is tied to 32. The loop filter's resistor is trimmed
+reference and a fixed divide ratio of 32 give 4.0 GHz. The loop filter's resistor is trimmed
 against the reference by a time-domain RC calibrator, and the same code sets the pump current,
 so bandwidth, phase margin and reference spur stop following process.
 
@@ -13,9 +11,8 @@ so bandwidth, phase margin and reference spur stop following process.
                          ▲ en                                              ▲  ║ band[3:0]
                    RX ───┘ fb 125 MHz                                      │  ▼
                     ▲                                                      │
-      P,S ──► counter ◄── CML→CMOS ◄── CML ÷4/5 ◄══════════════════════════╝
-              (4P + S)   1 GHz          ▲ mc
-                  └─────────────────────┘
+             TSPC ÷8 ◄── CML→CMOS ◄── CML ÷2 ◄── CML ÷2 ◄══════════════════╝
+                                    1 GHz       2 GHz
  code[5:0] ──► LPF, replica, pump reference
  comparator ◄── sampler ◄── replica C·R ◄── ref/16 charge window
 ```

@@ -9,8 +9,7 @@ number away from the first plan, the number here is the built one and the reason
 
 ## Frequency plan and conventions
 
-- Reference and PFD 125 MHz, N = 32 = 4P + S with P = 8 and S = 0 in integer mode, logic
-  clock ref/2.
+- Reference and PFD 125 MHz, N = 32 = 2 · 2 · 8, logic clock ref/2.
 - Calibration period T = 16 reference cycles = 128 ns. The replica charges for 64 ns.
 - The oscillator's frequency rises with vctrl. A higher band code adds bank capacitance and
   lowers the frequency.
@@ -92,9 +91,9 @@ SAR reads cmp and changes the code on the cycle-2 edge, while discharge is high 
 | loop filter | fc_lpf | vdd vss vctrl code5..code0 clamp vmid |
 | oscillator | fc_vco | vdd vss tankp tankn vctrl band3..band0 ib_vco |
 | coil | fc_coil | tankp tankn ct |
-| divide-by-4/5 prescaler | fc_dmp45 | vdd vss ckp ckn mc outp outn ib_fast ib_slow |
+| divide-by-2 (twice) | fc_cml_div2 | vdd vss ckp ckn qp qn ib |
 | CML to CMOS | fc_cml2cmos | vdd vss inp inn out ib |
-| program and swallow counter | fc_pscount | vdd vss ck rst p3..p0 s1 s0 fb mc tap250 |
+| divide-by-8 | fc_tspc_div8 | vdd vss ck rst fb tap250 |
 | output buffer | fc_outbuf | vdd vss tankp tankn pd outp outn ib |
 | replica | fc_cal_replica | vdd vss code5..code0 charge discharge vp |
 | sampler | fc_cal_sampler | vdd vss vp sample vhold |
@@ -126,46 +125,9 @@ every vctrl step. The curve also follows the tank's own common mode, so Kvco at 
 The varactors' control node is fed from vctrl through 450 Ohm with 0.7 pF to vss, a pole near
 300 MHz. This keeps most of the tank's ripple at twice the oscillator frequency off vctrl.
 
-## Feedback divider
-
-The divider is a pulse-swallow chain that counts any modulus N = 4P + S from 28 to 36, with
-P = 7, 8 or 9 and S = 0-3, so the fractional mode can change N every reference cycle. In
-integer mode P = 8 and S = 0 come from fc_pll's p and s pins, and fb is the oscillator divided
-by exactly 32, with tap250 at exactly VCO/16.
-
-- fc_dmp45 divides the tank by 4, or by 5 with mc high, up to 4.4 GHz. A synchronous ÷2/3 core
-  of two CML flops (A and B, D_A = NOR(A, B), D_B = A·M, each gate stacked in its master latch)
-  is followed by a CML ÷2 (C) that toggles on A's rising edge and is the output. M is the
-  retimed mc AND C's master, which holds while A is high, when B samples A·M, so exactly one
-  core cycle in a ÷5 output cycle divides by 3. The gates are AC-coupled to the tank as the
-  old ÷2 was, since the tank's 0.9 V common mode starves the tails when DC-coupled. Seven CML
-  latches and the gate draw 2.1 mA, against 1.7 mA for the two ÷2 stages it replaced.
-- The mc retiming latch is open while A is low and closes on the A edge that starts C's high
-  phase. Clocked from C's master it closed one input period earlier, which left about 130 ps
-  less for mc at ss and 4.4 GHz.
-- fc_cml2cmos turns the prescaler's output into pck. Its last inverter is 8/4 um, since the
-  counter's nine flops load pck with about 100 fF.
-- fc_pscount is a TSPC counter on pck. The program count C runs P, P-1, ..., 1 and reloads P at
-  the terminal flag T (high while C = 1); the swallow count loads S at T and counts down to 0.
-  mc is a flop output, high for the S pck cycles after each load, so the mc loop is the
-  prescaler's output edge, fc_cml2cmos, one flop and the route back. fb is a flop output that
-  rises at the load edge and stays high for C = P down to 5, and tap250 is C's bit 1. Reset
-  holds C = 1 with T high, so the first pck edge after reset loads P and raises fb, as the old
-  divider raised fb on its first clock edge.
-- P and S are sampled at the load edge, which comes one fb period after the fb edge on which
-  the logic changes them. With S at most 3 and P at least 7 the swallowed cycles stay inside
-  their own fb period whatever the mc loop's latency.
-- ip/fc_pscount.spice is written by tools/pscount_netlist.py, and tests/test_pscount.py reads
-  its gates back at switch level: every state and input gives the stated next state, P and S
-  load only at T, every state outside the count rejoins it within three edges, and a de Bruijn
-  sequence of every ordered pair of moduli holds P cycles a period with mc high in the first S.
-
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| mc settled after pck's rising edge (ps) | 94 | 120-127 | 68-73 | counter alone on an ideal clock, outside CI |
-| highest pck that counts right (GHz) | 2.1 | 1.7 | 2.7 | the same |
-| least tank swing that divides at 4.4 GHz (V peak differential) | 0.40 | 0.50 | 0.40 | prescaler alone, outside CI |
-| prescaler current (mA) | 2.14 | 2.08 | 2.18 | the same |
+Both CML dividers use one cell at about 0.85 mA each, in place of 1.2 and 0.6 mA. The total is
+the same and one cell serves both. The first stage is AC-coupled to the tank through MIM
+capacitors, because the tank's 0.9 V common mode starved the tail when DC-coupled.
 
 The replica's charge switch opens only after a delayed copy of charge has fallen (about 2 ns
 at tt). The sampler therefore always opens first, even when the logic drops charge and sample
@@ -365,9 +327,7 @@ floorplan in which the PFD abuts the pump, the dividers sit beside the tank, and
 | net | route (um) | load (fF) |
 |---|---|---|
 | up, upb, dn, dnb | 25 | 4.5 |
-| prep/n, mc | 30 | 5.7 |
-| pck (to the counter and along its nine flops) | 70 | 20.5 |
-| p3..p0, s1, s0 | 250 | 33.7-34.3 |
+| div2p/n, div4p/n, div4 | 30 | 5.7 |
 | ref | 150 | 20.1 |
 | fb | 180 | 24.6 |
 | tap250 | 200 | 26.6 |
@@ -378,7 +338,7 @@ floorplan in which the PFD abuts the pump, the dividers sit beside the tank, and
 
 The tank pair (110 um to the coil, the dividers and the buffer, 19.4 and 19.7 fF) and vctrl
 (120 um from the pump through the filter, 20.4 fF) carry theirs inside fc_vco, and vmid (8.3 fF)
-inside fc_lpf. Every internal node of fc_pfd, fc_dmp45, fc_cml2cmos, fc_pscount and
+inside fc_lpf. Every internal node of fc_pfd, fc_cml_div2, fc_cml2cmos, fc_tspc_div8 and
 fc_outbuf carries its own. The drawn pump carries none, because its extraction stands in. A
 bench that drives a block alone adds the load of the net that drives it, which
 tools/fcbench.py reads from fc_pll's cw_* lines.
@@ -453,7 +413,7 @@ is zero. Since the reference receiver went in it is read at the receivers' input
 and the divider's fb, at the edges of the receiver's shortest and longest delay (Reference
 receiver). The split below and the figures after it are from before the receiver, when ref and
 fb went straight into the PFD's pins. We split it into its parts with scratch decks built from the
-bench's own charge deck (ref through its source resistance, fb from the divide-by-8 of the time) at zero offset
+bench's own charge deck (ref through its source resistance, fb from fc_tspc_div8) at zero offset
 at the pins, on a 2 ps step, with 0 V sources in series with the two steering switches on
 vctrl. The runs were made on the redrawn pump (1da8168) with the PFD as it stood before its
 inputs were buffered. Each part is given in picoseconds of up conducting longer than down, which
@@ -588,7 +548,7 @@ crossing is a two-flop synchroniser, or a frame held steady by a request and ack
 | rst_n | in | asynchronous reset, active low |
 | spi_csb, spi_sclk, spi_mosi, spi_miso | in, out | SPI mode 0, MISO launched on the falling edge |
 | band[3:0], code[5:0] | out | oscillator bank; trim code to filter, replica and pump reference |
-| clamp, pfd_en, div_rst | out | filter clamp; PFD enable; divider counter reset |
+| clamp, pfd_en, div_rst | out | filter clamp; PFD enable; TSPC divider reset |
 | cal_en, charge, discharge, sample, latch | out | calibrator, by benches/cal_edges.csv |
 | cmp | in | comparator, high when τ is long |
 | pd, lock, lol, ref_lost | out | power-down of the analog blocks; status |
@@ -948,8 +908,8 @@ window's harmonics fold the noise from around every multiple of 125 MHz, each we
 
 Each timing path is cut into its stages: six in each receiver (three pairs, the converter and
 two inverters), three from refin to upb, the up switch's gate, four from fbin to dn, and
-ten from the tank to fb (the prescaler's A and C output latches, the CML-to-CMOS stage's four,
-the counter's fb flop and the fb buffer). A transient of the path gives each stage's switching instant,
+fourteen from the tank to fb (both CML dividers, the CML-to-CMOS stage, the three
+TSPC stages and the fb buffer). A transient of the path gives each stage's switching instant,
 its slope and the other inputs of its drivers at that instant. The stage's own deck holds those
 inputs, ramps one input slowly until the output sits at mid-swing, and runs .noise there. The
 output noise over the slope is the edge's timing noise. Read once a reference period, the noise

@@ -14,9 +14,8 @@ reference.
                          ▲ en                                              ▲  ║ band[3:0]
                    RX ───┘ fb 125 MHz                                      │  ▼
                     ▲                                                      │
-      P,S ──► counter ◄── CML→CMOS ◄── CML ÷4/5 ◄══════════════════════════╝
-              (4P + S)   1 GHz          ▲ mc
-                  └─────────────────────┘
+             TSPC ÷8 ◄── CML→CMOS ◄── CML ÷2 ◄── CML ÷2 ◄══════════════════╝
+                                    1 GHz       2 GHz
  code[5:0] ──► LPF, replica, pump reference
  comparator ◄── sampler ◄── replica C·R ◄── ref/16 charge window
 ```
@@ -29,7 +28,7 @@ reference.
 | temperature | -40 to 110 °C |
 | reference (ref) | 125 MHz, vss to the IP's own vdd, 20-80 % edges of 50 ps to 1 ns |
 | output (outp, outn) | 4.0 GHz, complementary CMOS |
-| divide ratio | 32 (P = 8, S = 0 on the p and s pins) |
+| divide ratio | 32, fixed |
 | logic clock | ref/2 (62.5 MHz), made inside fc_ctrl |
 
 ## Reference input
@@ -119,12 +118,11 @@ The analog top level is the subcircuit fc_pll in ip/fc_pll.spice.
 | `clamp` | in | holds vctrl at vmid (about 0.43·vdd at 25 °C, higher when cold) |
 | `pfd_en` | in | PFD enable, low holds the PFD in reset |
 | `lock` | in | arms the PFD's limit on dn without a reference edge, from the logic's lock |
-| `div_rst` | in | holds the divider's counter in reset while the oscillator is powered down |
+| `div_rst` | in | holds the divide-by-8 in reset while the oscillator is powered down |
 | `cal_en`, `charge`, `discharge`, `sample`, `latch` | in | calibrator controls |
 | `cmp` | out | calibrator comparator, high when the replica's τ is long |
 | `fb` | out | 125 MHz divider output |
-| `tap250` | out | 250 MHz divider tap (oscillator/16 with the modulus at 32) |
-| `p[3:0]`, `s[1:0]` | in | divider modulus 4P + S, loaded at the counter's terminal count; tied to P = 8, S = 0 until the fractional logic drives them |
+| `tap250` | out | 250 MHz divider tap (oscillator/16) |
 
 The control logic is the module fc_ctrl in rtl/fc_ctrl.sv. Its pins of the same name as
 fc_pll's connect to them, and ref_clk connects to ref.

@@ -16,26 +16,6 @@ decks at the corner named.
   constant was 8 ns with 60 kOhm. The bias resistors are now 20 kOhm and no initial condition is
   needed.
 
-The notes above are from the two ÷2 stages that the pulse-swallow divider replaced. The notes
-below are from fc_dmp45 and fc_pscount, each from decks of the block alone at tt, ss and ff.
-
-- With mc retimed by a latch clocked from C's master, mc had to arrive 424-434 ps after pck's
-  rising edge at ss and 4.4 GHz. The latch is now clocked by A and closes on the A edge that
-  starts C's high phase, one input period later (554-573 ps).
-- C's clock pairs and the retiming latch were first driven through source followers from A.
-  At ss the shift left the clock pairs below threshold and the C latches nearly without
-  current. They are now driven from A directly and run close to triode at the top of the swing.
-- Coupling MIMs of 5 by 5 um saved 1 fF of input capacitance, but at tt and 4.4 GHz the
-  prescaler then failed at 0.4 V of drive. They stay 6 by 6 um.
-- With the house TSPC sizes the mc flop's output drooped by 0.41-0.44 V at every pck edge that
-  kept it high, because its third stage discharges before its second stage's node has fallen.
-  The second stage is widened to 3 um and the third narrowed to 1 um, which leaves 124-144 mV.
-- The counter's nine flops load pck with about 100 fF. Behind fc_cml2cmos's 4/2 um output
-  inverter pck rose in 320-400 ps (10-90 %). The inverter is now 8/4 um (123 ps 20-80 % at tt
-  in bench div's chain deck).
-- A clock buffer inside the counter gave a 54 ps edge at its pin, but at ss mc then came 366 ps
-  after the clock source's edge against 283 ps without it, so the flops stay on the pin.
-
 ## Oscillator
 
 - The PDK's varactor (cap_var_lvt) stopped ngspice at band 8, tt, with a cosh argument out of
