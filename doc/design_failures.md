@@ -15,6 +15,13 @@ decks at the corner named.
 - An initial condition on a stage output upset the coupling capacitors' bias, whose time
   constant was 8 ns with 60 kOhm. The bias resistors are now 20 kOhm and no initial condition is
   needed.
+- A pulse-swallow divider (a CML ÷4/5 prescaler and a TSPC program and swallow counter, on
+  branch divider) counted every modulus from 28 to 36 in bench div at tt and ss, but it made
+  every bench that holds it two to three times dearer. In a clean-clone CI run on eight cores,
+  stopped part-way, bench pfdcp took 97.1 CPU-minutes against 34.8, vco 23.6 against 9.0 and
+  model 23.2 against 8.2, so the whole run would have passed its 200 CPU-minutes. The counter's
+  226 devices tick at 1 GHz in every deck that needs only fb's edge. It was backed out, and the
+  benches that need only fb's edge or the tank's load are to be made cheaper before it returns.
 
 ## Oscillator
 
