@@ -15,15 +15,16 @@ decks at the corner named.
 - An initial condition on a stage output upset the coupling capacitors' bias, whose time
   constant was 8 ns with 60 kOhm. The bias resistors are now 20 kOhm and no initial condition is
   needed.
-- A pulse-swallow divider (a CML ÷4/5 prescaler and a TSPC program and swallow counter, on
-  branch divider) counted every modulus from 28 to 36 in bench div at tt and ss, but it made
-  the benches that hold it far dearer. In a clean-clone CI run on eight cores, stopped
-  part-way, bench pfdcp took 97.1 CPU-minutes against 34.8 in the last CI run held to two
-  cores, vco 23.6 against 9.0 and model 23.2 against 8.2, while taucal, which holds no divider,
-  took 6.6 against 4.1 on the busier machine. With bench div's own runs the whole CI would have
-  passed its 200 CPU-minutes. The counter's
-  226 devices tick at 1 GHz in every deck that needs only fb's edge. It was backed out, and the
-  benches that need only fb's edge or the tank's load are to be made cheaper before it returns.
+- A pulse-swallow divider (a CML ÷4/5 prescaler and a TSPC program and swallow counter,
+  commit b28cf75, backed out in 0949584) counted every modulus from 28 to 36 in bench div at
+  tt and ss, but it made the benches that hold it far dearer. In a clean-clone CI run on eight
+  cores, shared with other runs and stopped part-way, bench pfdcp took 97.1 CPU-minutes against
+  34.8 in the last CI run held to two cores, vco 23.6 against 9.0 and model 23.2 against 8.2,
+  while taucal, which holds no divider, took 6.6 against 4.1. From those figures and bench
+  div's own runs we estimate the whole CI at well over its 200 CPU-minutes; it was not run to
+  the end. The counter's 226 devices tick at 1 GHz in every pfdcp deck, which needs only fb's
+  edge. The divider was backed out, and the benches that need only fb's edge or the tank's
+  load are to be made cheaper before it returns.
 
 ## Oscillator
 
