@@ -7,9 +7,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 SIM := build/signoff/frond_clock.sim
+COMMA := ,
 
-.PHONY: check test signoff loop corners tau-cal vco pfdcp div clamp model logic pump crossings \
-	model-params plots budget layout datasheet flow start
+.PHONY: check test signoff loop corners tau-cal vco pfdcp div clamp model outclk logic pump crossings \
+	outclk-starts model-params plots budget layout datasheet flow start
 
 check: test signoff
 
@@ -51,6 +52,10 @@ tau-cal: layout
 vco pfdcp div clamp model: layout
 	$(call bench,$(CONFIG),$@,--corner $(CORNER) --samples 0)
 
+# Every row of bench outclk holds its own crossings of supply and temperature.
+outclk:
+	$(call bench,$(CONFIG),outclk,--corner $(CORNER))
+
 logic:
 	$(call bench,$(CONFIG),logic)
 
@@ -60,6 +65,11 @@ pump: layout
 # OUTSIDE CI
 crossings:
 	signoff run $(CROSSINGS)
+
+# The output clock from a supply ramp and from pd at all 27 crossings of process, supply and
+# temperature; CI starts it at 1.71 V and -40 C alone.
+outclk-starts:
+	$(call bench,$(CONFIG),outclk,--corner tt$(COMMA)ss$(COMMA)ff --at vdd=1.71$(COMMA)1.8$(COMMA)1.89 --at temp=-40$(COMMA)25$(COMMA)110 --at ramp_ns=20$(COMMA)0)
 
 model-params: layout
 	$(call bench,$(CONFIG),model,--corner tt --samples 0)

@@ -102,6 +102,35 @@ def test_table_worst_at_another_corner_fails(root):
         rows(root)
 
 
+def test_crossing_row_gives_range_and_worst_point_at_each_corner(root):
+    row = rows(root)["clock_duty"]
+    assert row["figures"] == {"tt": "49.54 to 51.52 (4 points)",
+                              "ss": "50.06 to 53.55 (4 points, worst at temp=-40 vdd=1.71)",
+                              "ff": "48.07 to 51.58 (4 points)"}
+    assert row["run"] == "signoff run signoff/demo.toml, bench outclk at tt, ss, ff, 4 points of each"
+
+
+def test_crossing_row_missing_a_point_fails(root):
+    path = root / "runs" / "demo" / "spec" / "values.csv"
+    edit(path, "clock_duty,tt temp=110 vdd=1.89,50.03,%,schematic\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="clock_duty needs values at tt, ss, ff, 4 points each"):
+        rows(root)
+
+
+def test_crossing_row_with_a_point_twice_fails(root):
+    path = root / "runs" / "demo" / "spec" / "values.csv"
+    edit(path, "clock_duty,tt temp=110 vdd=1.89,50.03", "clock_duty,tt temp=110 vdd=1.71,50.03")
+    with pytest.raises(datasheet.DatasheetError, match="clock_duty needs values"):
+        rows(root)
+
+
+def test_unknown_corner_of_a_crossing_fails(root):
+    path = root / "runs" / "demo" / "spec" / "values.csv"
+    edit(path, "clock_duty,tt temp=110 vdd=1.89", "clock_duty,typ temp=110 vdd=1.89")
+    with pytest.raises(datasheet.DatasheetError, match="unknown corner 'typ temp=110 vdd=1.89'"):
+        rows(root)
+
+
 # SOURCES
 
 def test_source_of_each_kind_of_row(root):

@@ -130,12 +130,21 @@ def read_values(path):
 
 
 def _where(text, corners, path):
-    if text in corners:
-        return text, None
-    found = re.fullmatch(r"(\S+) sample (\d+)", text)
-    if found and found.group(1) in corners:
-        return found.group(1), int(found.group(2))
-    raise DatasheetError(f"{path}: unknown corner {text!r}")
+    """The corner, the mismatch sample and the point of a row's at (as 'temp=-40 vdd=1.71') that
+    a value's where names."""
+    found = re.fullmatch(r"(\S+)(?: sample (\d+))?((?: [\w.]+=\S+)*)", text)
+    if not found or found.group(1) not in corners:
+        raise DatasheetError(f"{path}: unknown corner {text!r}")
+    sample = int(found.group(2)) if found.group(2) else None
+    return found.group(1), sample, found.group(3).strip()
+
+
+def _points(spec):
+    """How many points of its at a row holds at each corner, one for a row without at."""
+    count = 1
+    for value in spec.get("at", {}).values():
+        count *= len(value) if isinstance(value, list) else 1
+    return count
 
 
 def _short(number):
@@ -173,7 +182,7 @@ def read_rows(folder, root):
     for value in values:
         if value["row"] not in names:
             raise DatasheetError(f"{values_path}: row {value['row']!r} is not in table.md")
-        value["corner"], value["sample"] = _where(value["where"], corners, values_path)
+        value["corner"], value["sample"], value["point"] = _where(value["where"], corners, values_path)
         by_row.setdefault(value["row"], []).append(value)
 
     rows = []
@@ -242,8 +251,11 @@ def _check_complete(spec, found, corners, spec_folder):
         wanted = f"{spec['samples']} samples"
     else:
         expected = spec.get("corners", corners)
-        complete = not samples and sorted(value["corner"] for value in found) == sorted(expected)
-        wanted = ", ".join(expected)
+        points = _points(spec)
+        held = sorted((value["corner"], value["point"]) for value in found)
+        complete = (not samples and len(set(held)) == len(held)
+                    and sorted(value["corner"] for value in found) == sorted(expected * points))
+        wanted = ", ".join(expected) + f", {points} points each" * (points > 1)
     if not complete:
         raise DatasheetError(f"{spec_folder}: row {spec['name']} needs values at {wanted} in values.csv")
 
@@ -258,6 +270,16 @@ def _figures(row, found, corners, spec_folder):
         corner = sampled.pop()
         worst = row["where"].split(" sample ")[-1]
         figures[corner] = f"{row['least']} to {row['greatest']} ({len(samples)} samples, worst at sample {worst})"
+        return figures
+    if any(value["point"] for value in found):
+        for corner in corners:
+            here = [value for value in found if value["corner"] == corner]
+            if not here:
+                continue
+            numbers = [value["number"] for value in here]
+            figures[corner] = f"{_short(min(numbers))} to {_short(max(numbers))} ({len(here)} points"
+            worst = [value for value in here if value["where"] == row["where"]]
+            figures[corner] += f", worst at {worst[0]['point']})" if worst else ")"
         return figures
     for value in found:
         if figures[value["corner"]]:
@@ -291,7 +313,7 @@ def _extracted(spec_folder, bench, found, cell):
     """Whether every run of the bench simulated the cell's extraction, read from its logs."""
     answers = set()
     for value in found:
-        run = os.path.join(spec_folder, bench, value["where"].replace(" ", "_"))
+        run = os.path.join(spec_folder, bench, re.sub(r"[ =]", "_", value["where"]))
         text = ""
         if os.path.isdir(run):
             for entry in sorted(os.listdir(run)):
@@ -316,7 +338,8 @@ def _run(command, bench, found, corners):
     if samples:
         return f"{command}, bench {bench} at {samples[0]['corner']}, {len(samples)} samples"
     ran = [corner for corner in corners if any(value["corner"] == corner for value in found)]
-    return f"{command}, bench {bench} at {', '.join(ran)}"
+    points = {value["point"] for value in found if value["point"]}
+    return f"{command}, bench {bench} at {', '.join(ran)}" + f", {len(points)} points of each" * bool(points)
 
 
 def _verdict(folder, command):

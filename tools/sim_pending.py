@@ -25,7 +25,13 @@ def report(folder, root=ROOT, status=None):
         return [f"failed: {exc}"], True
 
     bench = os.path.basename(os.path.normpath(folder)).split(".sim.")[-1]
-    where = sorted({value["where"] for _, _, found in read["rows"] for value in found})
+    where = sorted({value["where"] for _, _, found in read["rows"] for value in found if not value["point"]})
+    points = {}
+    for _, _, found in read["rows"]:
+        for value in found:
+            if value["point"]:
+                points.setdefault(value["corner"], set()).add(value["point"])
+    where += [f"{corner} ({len(held)} points)" for corner, held in sorted(points.items())]
     counts = ", ".join(f"{len(result[kind])} {kind}" for kind in ("met", "pending", "failed"))
     lines.append(f"bench {bench}" + f" at {', '.join(where)}" * bool(where) + f", rows: {counts}")
     for row in result["pending"]:

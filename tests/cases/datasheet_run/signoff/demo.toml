@@ -35,6 +35,11 @@ command = "python3 benches/budget.py"
 cell = ["fc_cp", "fc_vco", "fc_tspc_div8"]
 
 [[bench]]
+name = "outclk"
+command = "python3 benches/outclk.py"
+cell = ["fc_vco"]
+
+[[bench]]
 name = "logic"
 command = "python3 benches/logic.py"
 no_corners = "RTL simulation has no process corner"
@@ -46,3 +51,13 @@ cell = "fc_tspc_div8"
 min = 31.997
 max = 32.003
 about = "input over fb frequency of the divider chain"
+
+[[spec]]
+name = "clock_duty"
+figure = "outclk.duty_pct"
+cell = "fc_vco"
+min = 45
+max = 55
+unit = "%"
+at = {vdd = [1.71, 1.89], temp = [-40, 110]}
+about = "duty cycle at each crossing"

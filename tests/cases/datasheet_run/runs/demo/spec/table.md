@@ -10,3 +10,4 @@
 | largest phase error over the last 5 cycles | at most 20 | 16.84 | ps | ff | 0.85 | 16.84 | met on the schematic |
 | logic_bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | input over fb frequency of the divider chain | at least 31.997, at most 32.003 | 32 |  | ss | 32 | 32 | met on the schematic |
+| duty cycle at each crossing | at least 45, at most 55 | 53.55 | % | ss temp=-40 vdd=1.71 | 48.07 | 53.55 | met on the schematic |
