@@ -24,8 +24,9 @@ SOURCE_OHMS = 100
 LOAD = 20e-15                 # the converter's clock input
 
 # RUNS
-# Against runs at a 1 ps step at all 27 crossings, a 5 ps step moved the duty cycle by at most
-# 0.1 points and the slowest edge by at most 0.6 ps, at a quarter of the time.
+# Against runs at a 1 ps step at all 27 crossings from the operating point, a 5 ps step moved
+# the duty cycle by at most 0.07 points and read the slowest edge 0.24-0.67 ps slower, in about
+# a quarter of the time.
 TMAX = 5e-12
 COUNT_CYCLES = 16
 SETTLE = 18e-9                # the tank takes about 14 ns to settle at ss, 1.71 V and -40 C
@@ -171,7 +172,7 @@ def pin_figures(wave, edges, vdd):
 
 
 def clock_figures(wave, edges, vdd):
-    """Duty, slowest edge and skew over the count, whose two halves must agree on the duty."""
+    """Duty and slowest edge over the count, whose two halves must agree on the duty."""
     middle = edges[COUNT_CYCLES // 2]
     first = fcclock.measure(wave, vdd, edges[0], middle)
     second = fcclock.measure(wave, vdd, middle, edges[-1])
@@ -182,9 +183,9 @@ def clock_figures(wave, edges, vdd):
     return fcclock.measure(wave, vdd, edges[0], edges[-1])
 
 
-def clock_start(wave, event, vdd):
-    """Time from event to the first rising edge of the weaker pin after which every cycle
-    to the end of the run swings fully, or None."""
+def clock_start(wave, event, period, vdd):
+    """Time from event to the first rising edge of the weaker pin after which every cycle to
+    the end of the run swings fully and lasts within a tenth of the tank's period, or None."""
     time_axis = wave["time"]
     starts = []
     for pin in ("outp", "outn"):
@@ -192,12 +193,13 @@ def clock_start(wave, event, vdd):
         rises = fcmeas.crossings(time_axis[late], wave[pin][late], vdd / 2, "rise")
         if rises.size < 2:
             return None
-        full = [np.ptp(wave[pin][(time_axis >= first) & (time_axis < last)]) >= MIN_SWING_SHARE * vdd
+        good = [abs(last - first - period) < 0.1 * period
+                and np.ptp(wave[pin][(time_axis >= first) & (time_axis < last)]) >= MIN_SWING_SHARE * vdd
                 for first, last in zip(rises[:-1], rises[1:])]
-        if not full[-1]:
+        if not good[-1]:
             return None
-        short = [index for index, ok in enumerate(full) if not ok]
-        starts.append(rises[short[-1] + 1] if short else rises[0])
+        bad = [index for index, ok in enumerate(good) if not ok]
+        starts.append(rises[bad[-1] + 1] if bad else rises[0])
     return max(starts) - event
 
 
@@ -257,10 +259,9 @@ def main():
         print(f"duty_outn_pct = {clock['duty_outn']:.2f}")
         print(f"duty_pct = {clock['duty']:.2f}")
         print(f"edge_ps = {clock['edge'] * 1e12:.2f}")
-        print(f"skew_ps = {clock['skew'] * 1e12:+.2f}")
     if start:
         event = RAMP if start == "supply" else PD_FALL
-        delay = clock_start(wave, event, vdd)
+        delay = clock_start(wave, event, 1 / tank_hz, vdd)
         if delay is not None:
             print(f"start_ns = {delay * 1e9:.1f}")
     print(f"wall_s = {time.time() - started:.0f}")

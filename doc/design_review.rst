@@ -1074,8 +1074,7 @@ covers every row again.
        runs that checked it.
      - The README's per-bench CPU table from the clean-clone CI run.
 
-The repairs were read against the clean-clone CI run on 8730ed9, and one finding of our own
-follows.
+The repairs were read against the clean-clone CI run on 8730ed9, and our own findings follow.
 
 .. list-table::
    :header-rows: 1
@@ -1099,3 +1098,8 @@ follows.
        window, so the loop's gain at ss has to come down elsewhere (the trim's code-to-Icp
        scale, or the pump's overlap charge at 0.4-0.6 V).
      - Row bandwidth at tt, ss and ff in CI (met, 2.57 MHz at ss).
+   * - DR-83
+     - fc_outbuf gave no output clock at ss, 1.71 V, below 110 °C, or at tt, 1.71 V, -40 °C.
+     - no output clock
+     - Larger first inverter, keepers at a fifth, 2.0 mA CML tail.
+     - Bench outclk: 27 crossings, two starts.

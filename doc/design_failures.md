@@ -94,6 +94,37 @@ decks at the corner named.
   5 ps runs (4.0053 against 4.000 GHz at tt), as trap's phase error at 5 ps predicts. Every
   frequency bench vco prints carries that bias. It is recorded and not yet corrected.
 
+## Output buffer
+
+- fc_outbuf gave no output clock at ss with 1.71 V at -40 and 25 °C, with 1.8 V at -40 and
+  25 °C and with 1.89 V at -40 °C, and at tt with 1.71 V and -40 °C, nor after a supply ramp or
+  pd at ss and tt, 1.71 V, -40 °C. At tt, 1.8 V, -40 °C the weaker pin swung 77 % of vdd (bench
+  outclk on 20a0a0b). Bench vco had run the buffer only at each corner's own supply and
+  temperature, and the crossing runs printed no output-clock figure, so nothing had put slow
+  devices at low supply below 110 °C.
+- Cause: with ss devices at -40 °C the nfet and pfet thresholds come to 0.71 and 0.94 V (at
+  1 uA/um, a scratch deck), nearly 1.71 V together, so the self-biased first inverter sat with
+  both devices near threshold. Driven by the CML stage's 0.85 V swing, it swung only 0.39-0.98 V at
+  4 GHz into a second stage 1.6 times its own size, and the keepers, at half the second stage's
+  drive, latched the middle nodes apart. At 110 °C both thresholds are about 0.6 V and the same
+  buffer ran.
+- Attempts, on scratch decks of the oscillator, its loads and the buffer at a 1 ps step:
+  - First inverter doubled to 10/5 um with a 16 um header: a clock at every crossing tried but
+    ss, 1.71 V, -40 °C, where the keepers still latched (swing 15 and 24 % of vdd).
+  - With the keepers also at half their width: a clock there, with a 44.4 ps rise. With no
+    keepers, 40.0 ps.
+  - With a 12/6 um second stage and a 20 um output PMOS as well: 46 ps, since the larger second
+    stage loaded the first.
+  - With 800 Ohm CML loads (no keepers): 32.6 ps, while the CML node's own rise stayed at 50 ps.
+  - With a 2.0 mA tail in place of 1.4 mA (no keepers): the first inverter's input swung 0.93 V
+    against 0.73 V and the output rise fell to 30.0 ps.
+  - A coupling capacitor of 11 um square (about 260 fF) in place of 8 um square moved the duty by under 0.1 point. A 6.5 um
+    first-stage NMOS moved the duty down by 1.4-2.3 points at every crossing tried, which left
+    ff at 46.8 %.
+- Fix: the first inverter at 10/5 um with a 16 um header, the keepers at 1.5/0.75 um (a fifth of
+  the second stage), and the CML tail at 2.0 mA (20 units of 100 uA), which gives 1.2 V of CML
+  swing at tt. The buffer's current at tt, 1.8 V, 25 °C rose from 2.80 to 3.25 mA (bench outclk).
+
 ## Bias
 
 - The first start-up circuit sensed nb with a weak inverter and stuck at about 1.4 uA at ss and
