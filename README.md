@@ -365,6 +365,8 @@ a machine of two cores. The largest single run is bench loop's 40-cycle closed r
 | `make logic` | the self-checking logic bench and the reset test |
 | `make vco`, `pfdcp`, `div`, `clamp`, `pump` | one block bench at CORNER |
 | `make crossings` | the block benches at the four crossings (outside CI) |
+| `make outclk CORNER=tt` | the output clock at the nine crossings of supply and temperature, and from a supply ramp and from pd at 1.71 V and -40 °C |
+| `make outclk-starts` | both starts of the output clock at all 27 crossings of process, supply and temperature (outside CI) |
 | `make model-params` | the fitted parameter files under tests/cases, which bench logic reads |
 | `make plots` | the PNGs under doc/img from the tt runs and the layout |
 | `make layout` | draws the charge pump into build/layout/fc_cp.gds and renders its picture |

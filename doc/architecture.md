@@ -281,14 +281,21 @@ settled level the drift over 1 us is under 0.02 mV at every corner.
 
 ## Output clock
 
-fc_outbuf turns the tank into the converter's clock. A CML pair with a 1.4 mA tail and 600 Ohm
-loads takes the tank at full steering (about 15 fF on each tank node) and gives about 0.8 V of
-swing. Each output then has its own CMOS chain of three inverters. The first is AC-coupled
-through 140 fF and biased at its own threshold by a 20 kOhm feedback resistor, so the duty
-cycle does not follow the CML stage's common mode, and the last (16 um PMOS, 6 um NMOS) drives
-the pin. Cross-coupled keepers between the two chains' middle stages hold outp and outn in
-antiphase, which holds the duty cycle at the slow corner. pd turns off the chains' headers and
-the keepers' supply, and pulls the CML bias to vss.
+fc_outbuf turns the tank into the converter's clock. A CML pair with a 2.0 mA tail and 600 Ohm
+loads takes the tank at full steering (about 15 fF on each tank node) and gives about 1.2 V of
+swing at tt. Each output then has its own CMOS chain of three inverters. The first (10 um PMOS
+under a 16 um header, 5 um NMOS) is AC-coupled through 140 fF and biased at its own threshold
+by a 20 kOhm feedback resistor, so the duty cycle does not follow the CML stage's common mode.
+The second (8/4 um) drives the last (16 um PMOS, 6 um NMOS), which drives the pin.
+Cross-coupled keepers between the two chains' middle stages, at a fifth of the second stage's
+drive, hold outp and outn in antiphase. pd turns off the chains' headers and the keepers'
+supply, and pulls the CML bias to vss.
+
+The first inverter sets the buffer's weakest case. With ss devices at 1.71 V and -40 °C the
+nfet and pfet thresholds add up to nearly vdd, so at the inverter's self-biased point both
+devices sit near threshold and only the input swing turns them on. The CML swing (about 1.0 V
+there) and a fan-out of about one from the first stage into the second are chosen for that
+case, and the keepers are kept weak enough that such a stage still flips them.
 
 Bench vco runs the oscillator at the corner's lock point (the band it picks and the vctrl that
 holds 4.0 GHz) with the buffer loaded by 20 fF on each output (the converter's clock input) and
@@ -306,6 +313,34 @@ still moves by 0.1 % a cycle at 10 ns. The two halves of the count must agree wi
 
 The rise is the slower edge at every corner, so the output stage's PMOS limits it. The
 buffer's own edge noise is in the jitter estimate (Random-jitter estimate), outside the loop.
+
+Bench outclk runs the same oscillator, dividers and buffer with fc_pll's instance lines and
+wire loads at every crossing of tt, ss and ff with 1.71, 1.8 and 1.89 V and -40, 25 and 110 °C
+(the rows' at), R and C following the process corner. It holds vctrl at 0.85 V in the band that
+bench vco picks at each process (6, 2 and 12), where the tank runs at 3.97-4.03 GHz over the
+crossings. From the operating point it counts 16 tank cycles after 18 ns. At 1.71 V and -40 °C
+it also starts the part from a 20 ns supply ramp with pd low (ramp_ns 20) and from pd falling
+at 10 ns with the supply up (ramp_ns 0), and counts the last 16 tank cycles of 250 ns. The
+bias comes up about 100 ns after either. The tank then starts from the solver's own asymmetry
+with no kick, so a part, whose noise starts it sooner, gives its clock sooner than the start
+times below. The runs use a 5 ps step limit, which against 1 ps at all 27 crossings moved the
+duty cycle by at most 0.07 points and read the slowest edge 0.24-0.67 ps slower. The figures
+come from bench outclk on e30f34e (`make outclk CORNER=tt,ss,ff`), which the CI run repeats.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| duty cycle over the 9 crossings, worse of outp and outn (%) | 45-55 | 49.69-52.27 | 50.29-53.78 | 48.05-51.41 |
+| slowest 20-80 % edge over the 9 crossings (ps) | at most 40 | 26.13 | 32.33 | 25.02 |
+| at | | 1.71 V, 110 °C | 1.71 V, -40 °C | 1.71 V, 110 °C |
+| weaker pin's swing (% of vdd) | at least 90 | 106.5-109.9 | 107.0-110.3 | 105.7-108.2 |
+| buffer current from vdd (mA) | | 2.74-3.68 | 2.40-3.35 | 3.14-4.05 |
+| duty cycle from a supply ramp / from pd, 1.71 V, -40 °C (%) | 45-55 | 52.31 / 52.29 | 53.80 / 53.80 | 49.55 / 49.54 |
+| slowest edge from a supply ramp / from pd (ps) | at most 40 | 25.87 / 25.87 | 32.50 / 32.45 | 21.87 / 21.87 |
+| first full clock cycle after the ramp's end / after pd falls (ns) | | 94.6 / 97.2 | 112.7 / 110.9 | 76.5 / 78.6 |
+| buffer current with pd high (nA) | | 0.04 | 0.03 | 0.71 |
+
+Every crossing was also started from a supply ramp and from pd once outside CI
+(`make outclk-starts`), and doc/crossings.md records it.
 
 ## Estimated wire loads
 

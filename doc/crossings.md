@@ -163,6 +163,27 @@ The tank gives 2.93 V peak to peak differential (1.47 V peak) at fast_hot_low, a
 peak drive at which bench div's second stage miscounts, and the chain counts 32 in every cycle.
 Both runs used the flat vmid ladder.
 
+## Output clock
+
+Bench outclk's rows cross tt, ss and ff with 1.71, 1.8 and 1.89 V and -40, 25 and 110 °C in CI,
+from the operating point, and start the part from a supply ramp and from pd at 1.71 V and
+-40 °C alone (doc/architecture.md, Output clock). `make outclk-starts` runs both starts at all
+27 crossings. It was run once on e30f34e, outside CI, in 52 CPU-minutes:
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| duty cycle, worse of outp and outn, from a supply ramp / from pd (%) | 45-55 | 49.70-52.31 / 49.70-52.29 | 50.31-53.80 / 50.30-53.80 | 48.05-51.42 / 48.05-51.41 |
+| slowest 20-80 % edge, either start (ps) | at most 40 | 26.13 | 32.50 | 25.02 |
+| at | | 1.71 V, 110 °C | 1.71 V, -40 °C | 1.71 V, 110 °C |
+| weaker pin's swing (% of vdd) | at least 90 | 106.5 or more | 107.0 or more | 105.7 or more |
+| tank cycles missed over the count | 0 | 0 | 0 | 0 |
+| first full output cycle after the ramp / after pd (ns) | | 64.6-94.6 / 58.9-97.2 | 74.6-112.7 / 69.3-110.9 | 53.7-76.5 / 49.6-78.6 |
+| buffer current with pd high at -40 / 25 / 110 °C (nA) | | 0.04-0.05 / 3.7-5.8 / 387-508 | 0.03-0.04 / 0.18-0.26 / 50-64 | 0.71-1.26 / 65-102 / 2812-4040 |
+
+Each start gives the same duty and edge as the run from the operating point at that crossing
+within 0.07 points and 0.17 ps. The crossings of passives against process (ss_passives_low and
+ff_passives_high) were not run for the output clock.
+
 ## Other figures
 
 | figure | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |

@@ -69,6 +69,30 @@ IP's own vdd. On a 50 ps edge the same level error moves the trip by under 3 ps 
 of the receiver alone at tt, review of 3664b61). In-band noise on vdd moves the trip in the
 same way, by about 0.06 ps/mV with the reference on the same supply.
 
+## Output clock
+
+outp and outn are complementary CMOS clocks at the oscillator's frequency, each specified into
+the converter's clock input (20 fF) and its own wire. Rows outbuf_duty and outbuf_edge give
+the duty cycle and the 20-80 % edges at each corner's own supply and temperature, and the
+outclk rows give them, with the swing and any missed edge, at every crossing of 1.71, 1.8 and
+1.89 V with -40, 25 and 110 °C, and after a supply ramp and after pd at 1.71 V and -40 °C. The
+figures below come from bench outclk at each corner in the clean-clone CI run named in the
+README.
+
+| quantity | tt | ss | ff |
+|---|---|---|---|
+| output buffer current at 4.0 GHz over supply and temperature (mA) | 2.74-3.68 | 2.40-3.35 | 3.14-4.05 |
+| output buffer current with pd high, 1.71 V, -40 °C (nA) | 0.04 | 0.03 | 0.71 |
+| first full output cycle after a 20 ns supply ramp with pd low, 1.71 V, -40 °C (ns) | 94.6 | 112.7 | 76.5 |
+| first full output cycle after pd falls, 1.71 V, -40 °C (ns) | 97.2 | 110.9 | 78.6 |
+
+With pd high at 110 °C the buffer draws 0.39-0.51 µA at tt and 2.8-4.0 µA at ff over
+1.71-1.89 V, mostly leakage (`make outclk-starts` on e30f34e, outside CI). The start times are
+those of the simulation, where the bias comes up about 100 ns after the supply or pd and the
+oscillator then starts from the solver's own asymmetry. A part's noise starts the oscillator
+sooner. The logic waits 2 µs after pd falls before it counts the band, so either start is
+well inside the sequence.
+
 ## Corners
 
 The sign-off runs hold every row at the corners below. Mismatch rows run fixed-seed samples at

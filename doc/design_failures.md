@@ -123,7 +123,8 @@ decks at the corner named.
     ff at 46.8 %.
 - Fix: the first inverter at 10/5 um with a 16 um header, the keepers at 1.5/0.75 um (a fifth of
   the second stage), and the CML tail at 2.0 mA (20 units of 100 uA), which gives 1.2 V of CML
-  swing at tt. The buffer's current at tt, 1.8 V, 25 °C rose from 2.80 to 3.25 mA (bench outclk).
+  swing at tt. The buffer's current at tt, 1.8 V, 25 °C rose from 2.80 to 3.25 mA, and with pd
+  high at ff, 1.89 V, 110 °C from 3.53 to 4.04 uA (bench outclk on 20a0a0b and e30f34e).
 
 ## Bias
 
