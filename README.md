@@ -38,7 +38,7 @@ the pump simulates its capacitance-only extraction.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on 8730ed9 (`signoff run` on each
+Every figure below comes from one clean-clone run of `.ci/run` on 9aca237 (`signoff run` on each
 configuration under `signoff/`), from the bench named. The source is the transistor schematic
 (with junction areas and estimated wire loads), the model fitted from it, or the charge pump's
 extracted layout. A source marked "pump extracted" is a bench that holds the pump, which then
@@ -47,16 +47,20 @@ range over 20 fixed-seed samples at tt, and the static phase error's also over 2
 
 | row | limit | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lowest frequency reached (GHz) | at most 3.90 | 3.644 | 3.457 | 3.850 | vco | schematic, pump extracted |
-| highest frequency reached (GHz) | at least 4.10 | 4.341 | 4.151 | 4.543 | vco | schematic, pump extracted |
-| band overlap (% of a step) | at least 30 | 128.4 | 97.0 | 148.9 | vco | schematic, pump extracted |
-| Kvco at vmid, over the lock window (MHz/V) |  | 143 (128-144) | 152 (105-160) | 130 (124-133) | vco | schematic, pump extracted |
+| lowest frequency reached (GHz) | at most 3.90 | 3.643 | 3.457 | 3.849 | vco | schematic, pump extracted |
+| highest frequency reached (GHz) | at least 4.10 | 4.340 | 4.151 | 4.541 | vco | schematic, pump extracted |
+| band overlap (% of a step) | at least 30 | 128.3 | 97.0 | 149.1 | vco | schematic, pump extracted |
+| Kvco at vmid, over the lock window (MHz/V) |  | 143 (131-147) | 152 (105-160) | 130 (124-133) | vco | schematic, pump extracted |
 | vmid (V) |  | 0.781 | 0.715 | 0.835 | vco | schematic, pump extracted |
-| steep margin (MHz) | at least 0 | 24.6 | 6.2 | 26.0 | vco | schematic, pump extracted |
-| vctrl holding 4.0 GHz at -40 / 110 °C (V) | 0.5-1.25 | 0.836 / 0.704 | 0.952 / 0.813 | 0.933 / 0.816 | vco | schematic, pump extracted |
-| output duty cycle, worse of outp and outn (%) | 45-55 | 51.47 | 47.96 | 52.00 | vco | schematic, pump extracted |
-| output 20-80 % edge, slowest (ps) | at most 40 | 26.45 | 38.31 | 20.29 | vco | schematic, pump extracted |
-| output skew, outp less outn (ps) |  | -3.70 | -5.18 | -5.00 | vco | schematic, pump extracted |
+| steep margin (MHz) | at least 0 | 24.7 | 5.8 | 25.6 | vco | schematic, pump extracted |
+| vctrl holding 4.0 GHz at -40 / 110 °C (V) | 0.5-1.25 | 0.841 / 0.707 | 0.957 / 0.816 | 0.940 / 0.820 | vco | schematic, pump extracted |
+| output duty cycle, worse of outp and outn (%) | 45-55 | 50.22 | 51.53 | 48.58 | vco | schematic, pump extracted |
+| output 20-80 % edge, slowest (ps) | at most 40 | 23.02 | 28.27 | 18.25 | vco | schematic, pump extracted |
+| output skew, outp less outn (ps) |  | -0.61 | -3.99 | -3.58 | vco | schematic, pump extracted |
+| output duty cycle over 1.71-1.89 V and -40 to 110 °C, 9 crossings (%) | 45-55 | 49.69-52.27 | 50.29-53.78 | 48.05-51.41 | outclk | schematic |
+| output 20-80 % edge over the same crossings, slowest (ps) | at most 40 | 26.13 | 32.33 | 25.02 | outclk | schematic |
+| weaker pin's swing over the same crossings (% of vdd), tank cycles missed | at least 90, 0 | 106.5, 0 | 107.0, 0 | 105.7, 0 | outclk | schematic |
+| output duty / slowest edge from a supply ramp and from pd, 1.71 V, -40 °C (%, ps) | 45-55, at most 40 | 52.31 / 25.87 | 53.80 / 32.50 | 49.55 / 21.87 | outclk | schematic |
 | filter τ after trim (%) | ±8 | -1.08 | -0.70 | +0.45 | taucal | schematic |
 | filter τ after trim, mismatch (%) | ±8 | -1.25 to +1.50 (20) |  |  | taucal | schematic |
 | trim inside its range (railed runs) | 0 | 0 | 0 | 0 | taucal | schematic |
@@ -74,18 +78,18 @@ range over 20 fixed-seed samples at tt, and the static phase error's also over 2
 | vctrl less vmid over the first band count (mV) | ±20 | -2.8 | -1.5 | -3.6 | clamp | schematic, pump extracted |
 | vctrl step from lock into holdover, reference stopped low or high, the worse (mV) | ±10 | -4.95 | -5.19 | -5.00 | clamp | schematic, pump extracted |
 | vctrl droop, 1 µs of holdover after the step (mV) |  | +0.002 | +0.012 | -0.000 | clamp | schematic, pump extracted |
-| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.24 (2.08-2.24) | 2.57 (1.83-2.57) | 2.18 (2.08-2.18) | model | model, pump extracted |
+| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.25 (2.08-2.25) | 2.57 (1.83-2.57) | 2.18 (2.08-2.18) | model | model, pump extracted |
 | phase margin (°) | at least 55 | 57.5 | 56.9 | 57.3 | model | model, pump extracted |
-| lock from cold, to 20 ps (µs) | at most 15 | 10.78 | 10.91 | 10.74 | model | model and RTL, pump extracted |
-| reference spur (dBc) | at most -40 | -93.8 | -86.4 | -97.3 | model | schematic, pump extracted |
-| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.745 | 0.998 | 0.598 | budget | estimate from device noise, schematic, pump extracted |
+| lock from cold, to 20 ps (µs) | at most 15 | 10.89 | 11.16 | 10.75 | model | model and RTL, pump extracted |
+| reference spur (dBc) | at most -40 | -93.9 | -86.4 | -96.4 | model | schematic, pump extracted |
+| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.742 | 0.992 | 0.596 | budget | estimate from device noise, schematic, pump extracted |
 | of which the reference receiver / its twin on fb (ps rms) |  | 0.255 / 0.147 | 0.330 / 0.201 | 0.206 / 0.111 | budget | estimate from device noise |
-| phase error about the loop's own rest point, last 5 of 40 cycles (ps) | at most 20 | 8.76 | 6.27 | 9.95 | loop | schematic, pump extracted |
-| model against transistors, each about its own rest point (% of the step) | at most 20 | 3.96 | 4.76 | 4.57 | loop | model and schematic, pump extracted |
-| settled offset, from the loop's own charge (ps) |  | -2.33 | +2.51 | -6.90 | loop | schematic, pump extracted |
-| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.57 | +0.25 | -0.08 | loop | schematic, pump extracted |
+| phase error about the loop's own rest point, last 5 of 40 cycles (ps) | at most 20 | 8.51 | 6.27 | 9.91 | loop | schematic, pump extracted |
+| model against transistors, each about its own rest point (% of the step) | at most 20 | 2.98 | 4.51 | 5.40 | loop | model and schematic, pump extracted |
+| settled offset, from the loop's own charge (ps) |  | -1.51 | +2.49 | -7.12 | loop | schematic, pump extracted |
+| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.62 | +0.14 | +0.09 | loop | schematic, pump extracted |
 | dn limiter events in the closed run, transistors and model |  | 0, 0 | 0, 0 | 0, 0 | loop | schematic and model |
-| power (mW) | at most 35 (tt) | 21.73 | 19.10 | 24.77 | loop | schematic, pump extracted |
+| power (mW) | at most 35 (tt) | 22.54 | 19.82 | 25.73 | loop | schematic, pump extracted |
 | logic bench failures, cases | 0, at least 6 | 0 of 23 | | | logic | RTL and model |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
 | logic flow: routing violations | 0 | 0 | | | flow | routed logic (OpenROAD) |
@@ -93,8 +97,8 @@ range over 20 fixed-seed samples at tt, and the static phase error's also over 2
 | logic flow: setup / hold slack, fast corner (ns) | at least 0 | 2.776 / 0.092 | | | flow | routed logic, 5 % derate |
 | drawn pump: DRC, LVS, area | clean, match | no violation, LVS match, 7417 µm² (pump configuration) | | | signoff drc, lvs | extracted layout |
 
-The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.778 V at
-tt, band 2, code 7 and 0.815 V at ss, and band 12, code 58 and 0.930 V at ff. The static phase
+The band, trim code and lock voltage that bench loop used were band 6, code 28 and 0.784 V at
+tt, band 2, code 7 and 0.818 V at ss, and band 12, code 58 and 0.936 V at ff. The static phase
 error is read from the ref pin to the divider's fb at the zero of the pump's net charge, with
 fb from the divide-by-8 with its wire load and ref through 100 Ohm. Each of the two then passes
 a reference receiver. The reference edges (20-80 %) are those of the receiver's shortest and
@@ -103,29 +107,34 @@ and 200 ps at tt and ff, 50 and 500 ps at ss. The nominal runs both at five poin
 window, and a mismatch sample runs the shortest-delay edge at 0.4 V and the longest at 1.25 V,
 where each of 20 ss samples run at both edges and both ends had its highest and lowest figure
 (ff17387). The mismatch rows run 20 samples at tt and 20 at ss. The receiver's share of the power is about 3 mW of
-the 21.7 mW at tt (18.5 mW before it, on baab085). Bench loop's open and closed runs use gear
+the 22.5 mW at tt (18.5 mW before it, on baab085). Bench loop's open and closed runs use gear
 integration at reltol 1e-4 and a 2.5 ps step, where halving the step moved the phase error by
 0.06 ps and the agreement by 0.98 % at tt (doc/architecture.md, Convergence of the closed
 runs). They hold lock high, so the dn limiter is armed, and it held in none of them. The
 closed run starts with the filter as the oscillator's start-up leaves it, since the varactors
 give back about 60 fC as the swing builds. Each response is judged about its own rest point:
 the transistors' where their net charge a cycle on the filter is zero over the last 10 cycles,
-the model's where it settles. The running oscillator's drain on vctrl in the open runs (84.4,
-80.5 and 4.4 nA) is the solver's: a static deck of the oscillator's input under its own swing
-reads 3.3, 91.7 and 4.0 pA. The settled offset carries that drain, which the row above takes
+the model's where it settles. The running oscillator's drain on vctrl in the open runs (57.6,
+80.3 and 20.0 nA) is the solver's: a static deck of the oscillator's input under its own swing
+reads 3.3, 91.8 and 4.1 pA. The settled offset carries that drain, which the row above takes
 out by moving the charge table's zero by the same charge. Bench loop drives ref with bench
 pfdcp's 50 ps edge, so that both see one receiver delay.
 The random jitter is an estimate from simulated sensitivities and
 device noise (doc/architecture.md, Random-jitter estimate), since ngspice has no periodic noise
 analysis and its devices are silent in transient. At tt its largest parts are the oscillator's
 bias chain (0.40 ps), the PFD (0.36 ps), the dividers (0.32 ps), the reference receiver on its
-1 ns edge (0.26 ps), its twin on fb (0.15 ps) and the output buffer (0.08 ps, outside the loop).
+1 ns edge (0.26 ps), its twin on fb (0.15 ps) and the output buffer (0.05 ps, outside the loop).
 Bench budget's PFD stage decks hold the dn limiter disarmed. In lock it is armed
 and idle, but a stage deck holds an fb edge with no reference edge, which the armed limiter
 would read as a lost reference. The logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation.
 The bandwidth at ss reaches 2.57 MHz over the lock window, 0.03 MHz inside its limit, because
 the shorter reset pulse raised the pump's small-signal gain that bench model fits there by about
 14 % (DR-73, not mended).
+Bench outclk drives the output buffer from the running oscillator at every crossing of tt, ss
+and ff with 1.71, 1.8 and 1.89 V and -40, 25 and 110 °C, and starts the part from a 20 ns
+supply ramp and from pd at 1.71 V and -40 °C (doc/architecture.md, Output clock). Both starts
+at all 27 crossings were run once outside CI on e30f34e (`make outclk-starts`,
+doc/crossings.md), and every row held.
 The four crossings of process against temperature, supply and passives are recorded in
 `doc/crossings.md`. Benches pfdcp and clamp were run there again on e7ca3a4. The holdover step
 holds at every crossing, and the static phase error at slow_cold (ss, -40 °C, 1.71 V) misses at
@@ -158,8 +167,8 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (8730ed9)
-ended SIGNOFF OPEN on `signoff/frond_clock.toml`: 41 of its 50 spec items passed, the nine
+in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (9aca237)
+ended SIGNOFF OPEN on `signoff/frond_clock.toml`: 49 of its 58 spec items passed, the nine
 that failed are the fractional rows in the pending list, and the three planted faults were
 caught. `signoff/frond_clock_cp.toml` ended SIGNOFF PASS, with DRC, LVS, extraction,
 pump_match at tt, ss and ff and the planted layout fault caught.
@@ -215,10 +224,10 @@ table it cannot read, and any exit of `signoff sim` other than 0 or 1. A bench t
 times out leaves every row without a figure, and its table cannot tell that from figures that
 were never printed, so a failed bench is caught through its built rows.
 
-The last run of `make start` on a fresh clone was on 8730ed9 (`git clone`, then `make start`
+The last run of `make start` on a fresh clone was on 9aca237 (`git clone`, then `make start`
 with an empty HOME, held to two cores of a machine on whose first two the clean-clone CI run
-below went on). It exited 0 after 15 min 30.2 s and 16.3 CPU-minutes of user and system time
-(967.8 and 7.1 s), wrote build/datasheet.md, and ended with:
+below went on). It exited 0 after 14 min 4.3 s and 14.8 CPU-minutes of user and system time
+(882.4 and 6.9 s), wrote build/datasheet.md, and ended with:
 
 ```
 datasheet: wrote build/datasheet.md
@@ -230,44 +239,44 @@ pending: frac_lock_transistors (not measured): fractional mode not built yet: be
 Bench loop runs two simulations at a time unless FC_BENCH_JOBS says otherwise. Its two open
 runs and its closed run follow one another and take most of that time.
 
-The last clean-clone run of `.ci/run`, on 8730ed9 held to two cores of this machine
+The last clean-clone run of `.ci/run`, on 9aca237 held to two cores of this machine
 (`env HOME= CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, so that `make signoff` runs
-as on a 2-core machine), passed with exit 0. It took 1 h 10 min 3 s and 131.9 CPU-minutes of
-user and system time (7753.4 and 163.7 s), inside the 150 CPU-minutes and 85 minutes we hold
+as on a 2-core machine), passed with exit 0. It took 1 h 9 min 7 s and 136.5 CPU-minutes of
+user and system time (8031.1 and 161.3 s), inside the 150 CPU-minutes and 85 minutes we hold
 CI to and the 200 CPU-minutes and 120 minutes it may take. `make start` ran on two of the
-other six cores during its first 16 minutes, and nothing else ran on the machine. The spec
-check of signoff/frond_clock.toml took 4038 s and its planted faults 103 s. It ended with
+other six cores during its first 14 minutes, and nothing else ran on cores 0 and 1. The spec
+check of signoff/frond_clock.toml took 3966 s and its planted faults 116 s. It ended with
 SIGNOFF OPEN for frond_clock (the nine fractional rows in signoff/pending) and SIGNOFF PASS for
-frond_clock_cp. Its last 7 minutes ran bench loop's closed run at ff alone on one core, the
-run's longest path. The whole run on all eight cores was not made.
+frond_clock_cp. The whole run on all eight cores was not made.
 
 CPU-minutes of each bench's child runs in that run, from `python3 tools/cpu_table.py` on its
 build folder (the logs' own CPU lines; signoff's tools and the benches' python left out):
 
 | bench | tt | ss | ff | samples | total |
 |---|---|---|---|---|---|
-| loop | 15.50 | 13.87 | 16.85 | | 46.22 |
-| pfdcp | 3.37 | 3.47 | 4.43 | 23.50 (12.39 for 20 at tt, 11.10 for 20 at ss, 0.46-0.80 each) | 34.78 |
-| budget | 2.83 | 2.63 | 4.83 | | 10.29 |
-| vco | 3.00 | 2.70 | 3.26 | | 8.96 |
-| model | 2.76 | 2.39 | 3.02 | | 8.17 |
-| clamp | 2.25 | 2.20 | 2.51 | | 6.97 |
-| div | 1.36 | 1.32 | 1.36 | | 4.04 |
-| taucal | 0.17 | 0.18 | 0.18 | 3.55 (20 at tt) | 4.09 |
-| flow | 2.62 (once) | | | | 2.62 |
-| logic | 0.43 (once) | | | | 0.43 |
-| pump (pump configuration) | 0.15 | 0.22 | 0.33 | | 0.69 |
-| fault_circuit (taucal at each corner) | 0.13 | 0.13 | 0.14 | | 0.40 |
-| fault_circuit_model (model at tt) | 2.03 | | | | 2.03 |
-| fault_logic (logic) | 0.33 | | | | 0.33 |
+| loop | 13.90 | 12.95 | 18.72 | | 45.57 |
+| pfdcp | 3.28 | 3.22 | 4.13 | 21.61 (11.03 for 20 at tt, 10.61 for 20 at ss, 0.46-0.74 each) | 32.23 |
+| budget | 2.48 | 2.40 | 4.06 | | 8.94 |
+| clamp | 2.83 | 2.65 | 3.24 | | 8.72 |
+| vco | 2.90 | 2.66 | 3.07 | | 8.63 |
+| outclk (9 crossings 0.09-0.14 each, 2 starts 0.84-0.98 each, at each corner) | 2.91 | 2.69 | 2.90 | | 8.53 |
+| model | 2.31 | 2.07 | 2.86 | | 7.24 |
+| div | 1.36 | 1.42 | 1.45 | | 4.22 |
+| taucal | 0.16 | 0.18 | 0.18 | 2.97 (20 at tt) | 3.48 |
+| flow | 2.68 (once) | | | | 2.68 |
+| logic | 0.42 (once) | | | | 0.42 |
+| pump (pump configuration) | 0.15 | 0.23 | 0.35 | | 0.74 |
+| fault_circuit (taucal at each corner) | 0.13 | 0.15 | 0.18 | | 0.46 |
+| fault_circuit_model (model at tt) | 2.34 | | | | 2.34 |
+| fault_logic (logic) | 0.40 | | | | 0.40 |
 | fault_layout (pump configuration) | | | | | not recorded, 1 s of wall time |
 
-The children come to 130.02 CPU-minutes of the run's 131.9, and bench vco's band-0 staircase
-at tt, the fixed deck, took 10.8 CPU-s (11.6 and 13.6 s in the two runs before). Against the
-run on ceb72aa (131.2 CPU-minutes, 1 h 7 min 49 s), bench pfdcp took 5.2 CPU-minutes more with
-the 20 samples at ss added (DR-67), bench loop 3.9 less, and the other benches moved by under
-1.7 each. The run before it, on 2000816, took 164.5 CPU-minutes and 1 h 25 min 31 s with
-`make start` on six of the other cores, and its growth over every bench was not explained.
+The children come to 134.61 CPU-minutes of the run's 136.5, and bench vco's band-0 staircase
+at tt, the fixed deck, took 9.6 CPU-s (10.8 s in the run before, on 8730ed9). Against that run
+(131.9 CPU-minutes, 1 h 10 min 3 s), bench outclk added 8.5 CPU-minutes, and the other
+benches moved by -2.6 to +1.8 each. The run on 2000816 took 164.5 CPU-minutes and 1 h 25 min
+31 s with `make start` on six of the other cores, and its growth over every bench was not
+explained.
 
 Earlier cuts, each checked against runs at tighter settings outside CI:
 - Bench pfdcp places its pair decks with the driver delays that a short delay deck reads at

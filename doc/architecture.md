@@ -300,16 +300,16 @@ case, and the keepers are kept weak enough that such a stage still flips them.
 Bench vco runs the oscillator at the corner's lock point (the band it picks and the vctrl that
 holds 4.0 GHz) with the buffer loaded by 20 fF on each output (the converter's clock input) and
 the 5.8 fF of the outp and outn wires, at a 1 ps step limit. It counts eight cycles from
-16 ns, because the keepers start latched from the operating point and at ss the duty cycle
-still moves by 0.1 % a cycle at 10 ns. The two halves of the count must agree within
-0.2 points. The figures below come from the clean-clone CI run on a3b6bee (bench vco).
+16 ns, so that the keepers, which start latched from the operating point, have settled, and
+the two halves of the count must agree within 0.2 points. The figures below come from the
+clean-clone CI run on 9aca237 (bench vco).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| duty cycle, worse of outp and outn (%) | 45-55 | 51.47 | 47.96 | 52.00 |
-| slowest 20-80 % rise (ps) | at most 40 | 26.45 | 38.31 | 20.29 |
-| slowest 20-80 % fall (ps) | at most 40 | 22.49 | 29.97 | 17.62 |
-| skew, outp less outn at mid-supply (ps) | | -3.70 | -5.18 | -5.00 |
+| duty cycle, worse of outp and outn (%) | 45-55 | 50.22 | 51.53 | 48.58 |
+| slowest 20-80 % rise (ps) | at most 40 | 23.02 | 28.27 | 18.25 |
+| slowest 20-80 % fall (ps) | at most 40 | 22.27 | 28.08 | 17.44 |
+| skew, outp less outn at mid-supply (ps) | | -0.61 | -3.99 | -3.58 |
 
 The rise is the slower edge at every corner, so the output stage's PMOS limits it. The
 buffer's own edge noise is in the jitter estimate (Random-jitter estimate), outside the loop.
@@ -325,7 +325,8 @@ bias comes up about 100 ns after either. The tank then starts from the solver's 
 with no kick, so a part, whose noise starts it sooner, gives its clock sooner than the start
 times below. The runs use a 5 ps step limit, which against 1 ps at all 27 crossings moved the
 duty cycle by at most 0.07 points and read the slowest edge 0.24-0.67 ps slower. The figures
-come from bench outclk on e30f34e (`make outclk CORNER=tt,ss,ff`), which the CI run repeats.
+come from bench outclk on e30f34e (`make outclk CORNER=tt,ss,ff`), and the clean-clone CI run
+on 9aca237 gave the same figures to the last digit.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|

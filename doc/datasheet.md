@@ -70,6 +70,30 @@ IP's own vdd. On a 50 ps edge the same level error moves the trip by under 3 ps 
 of the receiver alone at tt, review of 3664b61). In-band noise on vdd moves the trip in the
 same way, by about 0.06 ps/mV with the reference on the same supply.
 
+## Output clock
+
+outp and outn are complementary CMOS clocks at the oscillator's frequency, each specified into
+the converter's clock input (20 fF) and its own wire. Rows outbuf_duty and outbuf_edge give
+the duty cycle and the 20-80 % edges at each corner's own supply and temperature, and the
+outclk rows give them, with the swing and any missed edge, at every crossing of 1.71, 1.8 and
+1.89 V with -40, 25 and 110 °C, and after a supply ramp and after pd at 1.71 V and -40 °C. The
+figures below come from bench outclk at each corner in the clean-clone CI run named in the
+README.
+
+| quantity | tt | ss | ff |
+|---|---|---|---|
+| output buffer current at 4.0 GHz over supply and temperature (mA) | 2.74-3.68 | 2.40-3.35 | 3.14-4.05 |
+| output buffer current with pd high, 1.71 V, -40 °C (nA) | 0.04 | 0.03 | 0.71 |
+| first full output cycle after a 20 ns supply ramp with pd low, 1.71 V, -40 °C (ns) | 94.6 | 112.7 | 76.5 |
+| first full output cycle after pd falls, 1.71 V, -40 °C (ns) | 97.2 | 110.9 | 78.6 |
+
+With pd high at 110 °C the buffer draws 0.39-0.51 µA at tt and 2.8-4.0 µA at ff over
+1.71-1.89 V, mostly leakage (`make outclk-starts` on e30f34e, outside CI). The start times are
+those of the simulation, where the bias comes up about 100 ns after the supply or pd and the
+oscillator then starts from the solver's own asymmetry. A part's noise starts the oscillator
+sooner. The logic waits 2 µs after pd falls before it counts the band, so either start is
+well inside the sequence.
+
 ## Corners
 
 The sign-off runs hold every row at the corners below. Mismatch rows run fixed-seed samples at
@@ -100,29 +124,29 @@ The source column says where a figure comes from:
 
 ### frond_clock
 
-Generated on commit 8730ed9 with local changes from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF OPEN.
+Generated on commit 9aca237 from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF OPEN.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
-| `vco_reach_low` | at most 3.9 | GHz | 3.6437 | 3.4572 | 3.8501 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `vco_reach_high` | at least 4.1 | GHz | 4.3406 | 4.1511 | 4.5425 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `vco_band_overlap` | at least 30 | % | 128.4 | 97.0 | 148.9 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_reach_low` | at most 3.9 | GHz | 3.6431 | 3.4569 | 3.8494 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_reach_high` | at least 4.1 | GHz | 4.3397 | 4.1506 | 4.5414 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_band_overlap` | at least 30 | % | 128.3 | 97.0 | 149.1 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `tau_trim` | at least -8, at most 8 | % | -1.077 | -0.699 | 0.445 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `tau_trim_mismatch` | at least -8, at most 8 | % | -1.247 to 1.495 (20 samples, worst at sample 6) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
-| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.244 | 2.57 | 2.179 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `phase_margin` | at least 55 | deg | 57.54 | 56.94 | 57.27 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `lock_time` | at most 15 | us | 10.784 | 10.912 | 10.744 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur` | at most -40 | dBc | -93.75 | -86.37 | -97.26 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur_stretch` | at most -45 | dBc | -93.75 | -86.37 | -97.26 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.247 | 2.571 | 2.183 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `phase_margin` | at least 55 | deg | 57.53 | 56.94 | 57.25 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `lock_time` | at most 15 | us | 10.888 | 11.16 | 10.752 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur` | at most -40 | dBc | -93.91 | -86.38 | -96.44 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur_stretch` | at most -45 | dBc | -93.91 | -86.38 | -96.44 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
 | `static_phase_error` | at least -30, at most 30 | ps | 8.909 | -14.707 | 13.994 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
 | `static_phase_error_mismatch` | at least -30, at most 30 | ps | -18.238 to 27.985 (20 samples, worst at sample 17) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
 | `static_phase_error_mismatch_slow` | at least -30, at most 30 | ps |  | -27.287 to 21.688 (20 samples, worst at sample 8) |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at ss, 20 samples |
-| `jitter` | at most 1.5 | ps rms | 0.7451 | 0.9975 | 0.5977 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `jitter_stretch` | at most 1.2 | ps rms | 0.7451 | 0.9975 | 0.5977 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `lock_transistors_typical` | at most 20 | ps | 8.76 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `lock_transistors` | at most 20 | ps | 8.76 | 6.27 | 9.95 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
-| `power` | at most 35 | mW | 21.73 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `model_agreement` | at most 20 | % | 3.96 | 4.76 | 4.57 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `jitter` | at most 1.5 | ps rms | 0.7422 | 0.9918 | 0.596 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `jitter_stretch` | at most 1.2 | ps rms | 0.7422 | 0.9918 | 0.596 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `lock_transistors_typical` | at most 20 | ps | 8.51 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `lock_transistors` | at most 20 | ps | 8.51 | 6.27 | 9.91 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `power` | at most 35 | mW | 22.54 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `model_agreement` | at most 20 | % | 2.98 | 4.51 | 5.4 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `logic_bench` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_cases` | at least 6 |  | 23.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_reset` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
@@ -142,7 +166,7 @@ Generated on commit 8730ed9 with local changes from `signoff run signoff/frond_c
 | `frac_jitter` | at most 1.5 | ps rms |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench budget: no figure |
 | `frac_jitter_stretch` | at most 1.2 | ps rms |  |  |  | not measured (stretch) |  | signoff run signoff/frond_clock.toml, bench budget: no figure |
 | `frac_lock_transistors` | at most 20 | ps |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench loop: no figure |
-| `phase_margin_typical` | at least 55 | deg | 57.54 |  |  | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt |
+| `phase_margin_typical` | at least 55 | deg | 57.53 |  |  | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt |
 | `divide_ratio` | at least 31.997, at most 32.003 |  | 32.000041 | 31.999896 | 32.000042 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench div at tt, ss, ff |
 | `clamp_hold` | at most 10 | mV | 0.00017 | 0.00028 | 0.00019 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
 | `clamp_first_count` | at least -20, at most 20 | mV | -2.79 | -1.472 | -3.611 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
@@ -152,12 +176,20 @@ Generated on commit 8730ed9 with local changes from `signoff run signoff/frond_c
 | `cal_holdoff` | at least 0.5 | ns | 2.081 | 2.775 | 1.531 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `vco_start_cold` | at least 1 |  | 1.0 | 1.0 | 1.0 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `vco_start_hot` | at least 1 |  | 1.0 | 1.0 | 1.0 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `vco_drift_cold` | at least 0.5, at most 1.25 | V | 0.8363 | 0.9523 | 0.9334 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `vco_drift_hot` | at least 0.5, at most 1.25 | V | 0.7038 | 0.8134 | 0.8163 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `vco_steep_margin` | at least 0 | MHz | 24.62 | 6.19 | 25.96 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `offset_agreement` | at least -3, at most 3 | ps | 0.57 | 0.25 | -0.08 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
-| `outbuf_duty` | at least 45, at most 55 | % | 51.47 | 47.96 | 52.0 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `outbuf_edge` | at most 40 | ps | 26.45 | 38.31 | 20.29 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_drift_cold` | at least 0.5, at most 1.25 | V | 0.8412 | 0.9566 | 0.9395 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_drift_hot` | at least 0.5, at most 1.25 | V | 0.7074 | 0.8163 | 0.8198 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `vco_steep_margin` | at least 0 | MHz | 24.66 | 5.79 | 25.62 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `offset_agreement` | at least -3, at most 3 | ps | 0.62 | 0.14 | 0.09 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `outbuf_duty` | at least 45, at most 55 | % | 50.22 | 51.53 | 48.58 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `outbuf_edge` | at most 40 | ps | 23.02 | 28.27 | 18.25 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `outclk_swing` | at least 90 | % | 106.5 to 109.9 (9 points) | 107 to 110.3 (9 points) | 105.7 to 108.2 (9 points, worst at temp=110 vdd=1.89) | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench outclk at tt, ss, ff, 9 points of each |
+| `outclk_edges` | at least 0, at most 0 |  | 0 to 0 (9 points, worst at temp=-40 vdd=1.71) | 0 to 0 (9 points) | 0 to 0 (9 points) | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench outclk at tt, ss, ff, 9 points of each |
+| `outclk_duty` | at least 45, at most 55 | % | 49.69 to 52.27 (9 points) | 50.29 to 53.78 (9 points, worst at temp=-40 vdd=1.71) | 48.05 to 51.41 (9 points) | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench outclk at tt, ss, ff, 9 points of each |
+| `outclk_edge` | at most 40 | ps | 21.44 to 26.13 (9 points) | 24.32 to 32.33 (9 points, worst at temp=-40 vdd=1.71) | 18.92 to 25.02 (9 points) | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench outclk at tt, ss, ff, 9 points of each |
+| `outclk_start_swing` | at least 90 | % | 109.9 to 109.9 (2 points) | 110.3 to 110.3 (2 points) | 108.2 to 108.2 (2 points, worst at ramp_ns=20 temp=-40 vdd=1.71) | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench outclk at tt, ss, ff, 2 points of each |
+| `outclk_start_edges` | at least 0, at most 0 |  | 0 to 0 (2 points, worst at ramp_ns=20 temp=-40 vdd=1.71) | 0 to 0 (2 points) | 0 to 0 (2 points) | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench outclk at tt, ss, ff, 2 points of each |
+| `outclk_start_duty` | at least 45, at most 55 | % | 52.29 to 52.31 (2 points) | 53.8 to 53.8 (2 points, worst at ramp_ns=20 temp=-40 vdd=1.71) | 49.54 to 49.55 (2 points) | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench outclk at tt, ss, ff, 2 points of each |
+| `outclk_start_edge` | at most 40 | ps | 25.87 to 25.87 (2 points) | 32.45 to 32.5 (2 points, worst at ramp_ns=20 temp=-40 vdd=1.71) | 21.87 to 21.87 (2 points) | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench outclk at tt, ss, ff, 2 points of each |
 
 What each row measures:
 
@@ -169,8 +201,9 @@ What each row measures:
 - `bandwidth`: open-loop unity-gain frequency after trim, 2 MHz +-30 %
 - `phase_margin`: after trim
 - `lock_time`: cold start, band search and tau trim included, to under 20 ps phase error
-- `static_phase_error_mismatch`: over 20 fixed-seed mismatch samples
-- `static_phase_error_mismatch_slow`: over 20 fixed-seed mismatch samples at the slow corner
+- `static_phase_error`: before any trim, at the reset code 32
+- `static_phase_error_mismatch`: over 20 fixed-seed mismatch samples, before any trim, at the reset code 32
+- `static_phase_error_mismatch_slow`: over 20 fixed-seed mismatch samples at the slow corner, before any trim, at the reset code 32
 - `jitter`: integrated 10 kHz to 40 MHz; an estimate from simulated sensitivities and device noise
 - `lock_transistors_typical`: largest phase error over the last 5 of 40 reference cycles
 - `lock_transistors`: largest phase error over the last 5 of 40 reference cycles
@@ -202,10 +235,18 @@ What each row measures:
 - `offset_agreement`: the closed loop's own settled offset (bench loop, the zero of its net charge a cycle on the filter over its last cycles) less the zero-charge offset of bench pfdcp's transistor PFD and pump, fed through real edges and moved by the charge the running oscillator draws from vctrl
 - `outbuf_duty`: duty cycle of outp and outn, the worse of the two, with the buffer driven by the tank at its lock point and each output loaded by the converter's clock input (20 fF) and its wire
 - `outbuf_edge`: 20-80 % rise and fall time of outp and outn, the slowest, under the same load
+- `outclk_swing`: peak-to-peak of the weaker of outp and outn over 16 tank cycles, as a share of vdd, at each crossing of supply and temperature
+- `outclk_edges`: tank cycles less rising edges of the weaker output pin over 16 tank cycles, at each crossing
+- `outclk_duty`: duty cycle of outp and outn, the worse, at each crossing, each output loaded by 20 fF and its wire
+- `outclk_edge`: 20-80 % rise and fall time of outp and outn, the slowest, at each crossing
+- `outclk_start_swing`: the weaker pin's swing over the last 16 tank cycles of 250 ns, from a 20 ns supply ramp with pd low (ramp_ns 20) and from pd falling at 10 ns with the supply up (ramp_ns 0)
+- `outclk_start_edges`: tank cycles less the weaker pin's rising edges over 16 tank cycles after the same starts
+- `outclk_start_duty`: duty cycle of outp and outn, the worse, after the same starts
+- `outclk_start_edge`: 20-80 % rise and fall time of outp and outn, the slowest, after the same starts
 
 ### frond_clock_cp
 
-Generated on commit 8730ed9 with local changes from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
+Generated on commit 9aca237 from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
