@@ -73,28 +73,30 @@ xd15p dc de vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xd15n dc de vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESET PATH
-* Each input sits at the top of one series pair and the bottom of the other, so yu and yd see
-* the same load. The pairs stop at 10 um because their gates slow the set edge of yu and yd,
-* which delays upb against up and raises the pump's charge error (0.24 fC more at tt with 12 um
-* pairs).
-xr1 rs yu vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr2 both yd rs vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr1s rss yd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr2s both yu rss vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xr3 both yu vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr4 both yd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each flip-flop drives the NAND of the reset delay (xr3 to xr5d) through an inverter of its
+* own. A gate on yu and yd themselves loads the later of the two falling edges with its Miller
+* charge, because the partner device is already on, and so pushes the set edges apart near zero
+* offset. The PFD's gain then exceeds the pump's DC current, most with fast devices at 110 C.
+xr1p ru yu vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr1n ru yu vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr2p rd yd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xr2n rd yd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RESET DELAY
-* The assert edge of d1 falls through the poly resistor into the NAND gate. Added resistance
-* lengthens the reset pulse by about 1.3 times as much at ss as at ff, against 2:1 for the NMOS
-* stages and 1.9:1 for the series pull-ups, because the resistor does not depend on the supply
-* and little on temperature. The stages around the resistor are therefore wide and the resistor
-* long, which brings the spread to about 1.55:1. The NAND trips while d1 is still high,
+* The assert edge of d1 falls through the poly resistor into the rst gate. Added resistance
+* lengthens the reset pulse by about 1.35 times as much at ss as at ff, against about 2:1 for
+* the gates, because the resistor does not depend on the supply and little on temperature. The
+* stages around the resistor are therefore wide and the resistor long, which brings the spread
+* to about 1.6:1. The rst gate trips while d1 is still high,
 * from a strong pull-up against a weak pull-down, and that trip point spreads less than a
 * balanced one.
-xr5p d1 both vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr5n d1x both vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; drives the resistor
-xrd d1 d1x vss sky130_fd_pr__res_high_po w=0.69 l=6.2 ; about 3.4 kOhm
+xr3 d1 ru vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr4 d1 rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr5a d1x ru ra vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; drives the resistor
+xr5b ra rd vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xr5c d1x rd rb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; inputs swapped, same load on ru and rd
+xr5d rb ru vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xrd d1 d1x vss sky130_fd_pr__res_high_po w=0.69 l=5.0 ; about 2.9 kOhm
 xr8 rst d1 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; gate load is the delay capacitor
 xr9 rst en vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xr10 rst d1 rn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak pull-down
@@ -181,8 +183,8 @@ xl15r hold_lag vdd hr vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.121
 xl15s hr vdd hold_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl15p hold_lag hold_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; recharges within a cycle
 xl15c vss hold_lag vss vss sky130_fd_pr__nfet_01v8 w=4 l=6.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 220 fF
-* limit resets the feedback flip-flop at once, and pulls d1 under the NAND's threshold against
-* xr5p so that the reset holds the reference flip-flop as well
+* limit resets the feedback flip-flop at once, and pulls d1 under the rst gate's threshold
+* against xr3 and xr4 so that the reset holds the reference flip-flop as well
 xl8p limit holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xl8q limit holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xl9n xd limit vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -219,7 +221,8 @@ cw_d1_limiter d1 vss 0.30f
 * 0.13 fF/um of route and 0.3 fF a device terminal, with 5 um of route a node and 10 um
 * where more than six terminals meet. Nodes inside a series stack share a diffusion and
 * carry none.
-cw_both both vss 2.45f
+cw_ru ru vss 2.15f
+cw_rd rd vss 2.15f
 cw_d1 d1 vss 1.85f
 cw_d1x d1x vss 1.25f
 cw_dc dc vss 3.70f
@@ -236,6 +239,6 @@ cw_uc uc vss 3.70f
 cw_ue ue vss 3.70f
 cw_xd xd vss 1.85f
 cw_xu xu vss 1.85f
-cw_yd yd vss 4.30f
-cw_yu yu vss 4.30f
+cw_yd yd vss 4.00f
+cw_yu yu vss 4.00f
 .ends fc_pfd
