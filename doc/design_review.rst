@@ -1094,12 +1094,17 @@ The repairs were read against the clean-clone CI run on 8730ed9, and our own fin
        before). Phase margin stays 56.9-57.5°. The gain change is read from the charge
        table's slope and was not split into its causes.
      - erodes the bandwidth margin at ss to 0.03 MHz
-     - Not mended. The reset pulse cannot go back above 250 ps at ss without leaving its
-       window, so the loop's gain at ss has to come down elsewhere (the trim's code-to-Icp
-       scale, or the pump's overlap charge at 0.4-0.6 V).
-     - Row bandwidth at tt, ss and ff in CI (met, 2.57 MHz at ss).
+     - Mended with DR-84, whose cause (the PFD's set edges pushing apart) carried most of the
+       excess.
+     - Row bandwidth at tt, ss and ff in CI.
    * - DR-83
      - fc_outbuf gave no output clock at ss, 1.71 V, below 110 °C, or at tt, 1.71 V, -40 °C.
      - no output clock
      - Larger first inverter, keepers at a fifth, 2.0 mA CML tail.
      - Bench outclk: 27 crossings, two starts.
+   * - DR-84
+     - fc_pfd's reset gate on yu and yd pushed the set edges apart, so loop gain outgrew the
+       pump's DC current (2.82 MHz, 54.8° at ff, 1.71 V, 110 °C).
+     - bandwidth, margin
+     - Reset NAND behind inverters.
+     - Rows bandwidth_fast_hot, phase_margin_fast_hot.

@@ -127,18 +127,20 @@ bias chain (0.40 ps), the PFD (0.36 ps), the dividers (0.32 ps), the reference r
 Bench budget's PFD stage decks hold the dn limiter disarmed. In lock it is armed
 and idle, but a stage deck holds an fb edge with no reference edge, which the armed limiter
 would read as a lost reference. The logic's flow routes 1,714 cells in 18,992 µm² at 46 % utilisation.
-The bandwidth at ss reaches 2.57 MHz over the lock window, 0.03 MHz inside its limit, because
-the shorter reset pulse raised the pump's small-signal gain that bench model fits there by about
-14 % (DR-73, not mended).
+Bench model also runs at 110 °C with fast devices at 1.71 and 1.89 V and with tt at 1.8 V,
+crossings that the specification's corners do not hold and where the PFD's gain once outgrew the
+pump's DC current (DR-84). At all 27 crossings of tt, ss and ff with 1.71-1.89 V and -40 to
+110 °C it read 1.63-2.40 MHz and at least 56.6° on 3f8a94a, outside CI (doc/crossings.md, Loop
+gain).
 Bench outclk drives the output buffer from the running oscillator at every crossing of tt, ss
 and ff with 1.71, 1.8 and 1.89 V and -40, 25 and 110 °C, and starts the part from a 20 ns
 supply ramp and from pd at 1.71 V and -40 °C (doc/architecture.md, Output clock). Both starts
 at all 27 crossings were run once outside CI on e30f34e (`make outclk-starts`,
 doc/crossings.md), and every row held.
 The four crossings of process against temperature, supply and passives are recorded in
-`doc/crossings.md`. Benches pfdcp and clamp were run there again on e7ca3a4. The holdover step
+`doc/crossings.md`. Benches pfdcp and clamp were run there again on 3f8a94a. The holdover step
 holds at every crossing, and the static phase error at slow_cold (ss, -40 °C, 1.71 V) misses at
--32.65 ps on the 500 ps edge at 1.25 V, a row in signoff/pending. The other benches' crossing
+-35.59 ps on the 500 ps edge at 1.25 V, a row in signoff/pending. The other benches' crossing
 figures are from 9989c65 and earlier.
 
 The static phase error's spread over mismatch, about 8 ps rms at ss, comes mostly from the
@@ -182,7 +184,7 @@ pump_match at tt, ss and ff and the planted layout fault caught.
   the program and swallow counter fc_pscount, the modulator fc_frac_mod, and their planted
   faults;
 - one row of the crossing configuration, which CI does not run: the static phase error at
-  slow_cold (frond_clock_crossings:spec:static_phase_error, -32.65 ps against ±30 ps).
+  slow_cold (frond_clock_crossings:spec:static_phase_error, -35.59 ps against ±30 ps).
 
 The two stretch rows of the fractional mode (frac_spur_stretch and frac_jitter_stretch) are
 not in the list. signoff reports a stretch row that has no figure as a note, not as a failure,

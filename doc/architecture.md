@@ -25,7 +25,7 @@ number away from the first plan, the number here is the built one and the reason
 | quantity | first plan | as built (tt) | reason |
 |---|---|---|---|
 | Kvco at vmid | 110 MHz/V | 143 MHz/V (152 at ss, 130 at ff), 128-144 over the lock window at tt | accumulation-mode PMOS varactors, measured by bench vco |
-| Icp | 300 uA | 252 uA (9 x ib_cp) | Icp·R is 3.4 V in place of 3.9 V, which puts the crossover at vmid at 2.20-2.25 MHz at all three corners |
+| Icp | 300 uA | 252 uA (9 x ib_cp) | Icp·R is 3.4 V in place of 3.9 V, which puts the crossover over the lock window within 1.63-2.29 MHz at the three corners (bench model on 3f8a94a) |
 | R after trim | 13.0 kOhm | 8.8 kOhm + code · 150 Ohm, code 27 at tt | bench taucal |
 | Cz, C2 | 24.5 pF, 1.63 pF | the same, C2 split 0.42 pF in fc_lpf and 1.21 pF at the oscillator's input | |
 | replica capacitance | Cz/8 = 3.06 pF on vp | 2.88 pF MIM, about 3.4 pF on vp with the 0.4 pF hold capacitor and strays | strays to vss take a share of the charge step as well as adding to the time constant, so a node total of Cz/8 trims the filter 14 % long |
@@ -137,6 +137,16 @@ The pump runs 18 half-units of source and sink against a diode of 2 (Icp = 9 x i
 L 1.5 um source devices, half-size dummy switches against gate kick, and a replica switch that
 sets the source mirror's drain voltage. Up and down match within 4 % over 0.30-1.39 V at tt.
 
+The loop runs on the PFD and pump's small-signal gain, the net charge a cycle for each second of
+offset about the lock point, while the trim holds Icp·R on the pump's DC current. The two agree
+only if the PFD's output widths follow its input offset one for one. fc_pfd therefore feeds its
+reset NAND through an inverter from each flip-flop, so that neither state node (yu, yd) carries
+a gate whose load depends on the other flip-flop. With PMOS series pairs on yu and yd the later
+set edge came late by up to 3 ps, the widths moved 1.3 times the offset at ff and 110 °C, and
+the bandwidth reached 2.8 MHz there (doc/design_failures.md, Loop gain at 110 °C). What remains
+of the excess follows the reset pulse, because the pump's current is read when the pulse ends,
+and bench model fits it from the charge table on each side of the zero.
+
 ## Reference receiver
 
 The reference reaches the PFD through fc_refbuf, and fb passes through a second copy of the same
@@ -220,7 +230,7 @@ and pfd_en falls, on the second fb rise after that edge, 16 ns later (logic case
 
 fc_pfd therefore limits dn. A starved inverter times how long yd has been low, and once dn has
 been high for 0.3-0.5 ns with no reference edge since, a latch (hold) resets the feedback
-flip-flop and pulls d1 low against xr5p, so that the reset holds both flip-flops. The next
+flip-flop and pulls d1 low against xr3 and xr4, so that the reset holds both flip-flops. The next
 reference edge is swallowed, and hold clears once ref has risen and is high while fb is low,
 which first happens after that edge. A flag (armed) records that ref has been low since hold was
 set, so a reference that stops high never clears hold at fb's fall. Without it every fb edge
@@ -1035,12 +1045,13 @@ benches). Every other row of the README's table moved by 5 % or less.
   of 54c8bb1), against the ±5 ps once aimed for (Static phase error). At ss it spans 22 ps over
   the lock window and both edges, 11 ps of it the receiver's range and most of the rest the
   pump's sink headroom at 0.4 V and its mismatch at 1.25 V.
-- The reset pulse is 198.5, 244.9 and 155.6 ps at tt, ss and ff (scratch copy of bench pfdcp's
-  pair deck at 0.875 V on 5e7505a), inside its 150-250 ps window with 5 ps to spare at each
-  end.
-- The bandwidth's top over the lock window is 2.57 MHz at ss against the 2.6 MHz limit, since
-  the shorter reset pulse raised the small-signal pump gain that bench model fits near the
-  charge table's zero by about 14 % at ss (DR-73, CI run on 8730ed9).
+- The reset pulse is 198.2, 248.4 and 153.1 ps at tt, ss and ff (bench model at the lock point
+  on 3f8a94a), inside its 150-250 ps window with under 4 ps to spare at each end, and
+  253.7 ps at ss, 1.71 V, -40 °C (doc/crossings.md, Loop gain).
+- With the PFD's gain brought down to the pump's DC current (DR-84), each femtocoulomb of
+  charge error gives more picoseconds of static phase error. The mismatch samples at ss reach
+  +29.90 ps against ±30 ps, and the crossing slow_cold reads -35.59 ps (doc/design_failures.md,
+  Loop gain at 110 °C).
 - The tail-less oscillator draws 8.8 mW at tt against the 5.4 mW planned for it.
 - The registers stop with the reference (DR-27). The lock, lol and ref_lost pins stay correct,
   and the datasheet states that SPI access needs the reference.

@@ -82,25 +82,26 @@ that point. The holdover step at ss_passives_low lies 0.06 mV beyond the ±10 mV
 project's row holds at the specification's corners. Neither is a row of the crossing
 configuration, and neither has been worked on yet.
 
-Benches pfdcp and clamp were run at the four crossings again on e7ca3a4 (one `signoff sim` of
-each, without mismatch, outside CI), with the PFD's reset pulse in its window, the dn limiter's
-faster hold and the dummy on fbi, and with the static phase error read at the edges of the
-receiver's shortest and longest delay.
+Benches pfdcp and clamp were run at the four crossings again on 3f8a94a (one `signoff sim` of
+the two, without mismatch, outside CI), with the PFD's reset pulse in its window, the dn
+limiter's faster hold, the dummy on fbi and the reset NAND behind its inverters, and with the
+static phase error read at the edges of the receiver's shortest and longest delay.
 
 | figure | limit | slow_cold | fast_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
 | edges of shortest / longest delay (ps) | | 50 / 500 | 1000 / 200 | 1000 / 200 | 1000 / 200 |
-| static_phase_error at those edges, worst over the lock window (ps) | ±30 | +12.53 / **-32.65** | +14.24 / -14.56 | +18.15 / -7.69 | +13.90 / -6.91 |
+| static_phase_error at those edges, worst over the lock window (ps) | ±30 | -13.90 / **-35.59** | +13.57 / -18.10 | +17.39 / -9.88 | +12.33 / -9.07 |
 | receiver delay range over five edges (ps) | | 20.9 | 15.2 | 13.4 | 15.9 |
-| shift with the reference's high level at 1.71 / 1.89 V, 1 ns edge (ps) | | vdd itself / +78.8 | vdd itself / +75.7 | -43.6 / +38.0 | -43.5 / +37.5 |
-| qerr_fc (fC) | | 2.62 | 3.79 | 3.76 | 3.54 |
+| shift with the reference's high level at 1.71 / 1.89 V, 1 ns edge (ps) | | vdd itself / +78.9 | vdd itself / +76.2 | -43.3 / +37.7 | -43.5 / +37.5 |
+| qerr_fc (fC) | | 3.13 | 3.12 | 3.15 | 2.99 |
 | clamp_hold (mV) | at most 10 | 0.0002 | 0.0004 | 0.0003 | 0.0002 |
 | clamp_first_count (mV) | ±20 | -5.09 | -1.40 | -3.23 | -2.38 |
-| holdover_step_mv (mV) | ±10 | -5.38 | -5.64 | -8.47 | -3.35 |
+| holdover_step_mv (mV) | ±10 | -5.39 | -5.60 | -8.38 | -3.25 |
 
-The holdover step now holds at every crossing (-10.06 mV at ss_passives_low before), because
-the limiter cuts dn sooner after a lost reference. The static phase error at slow_cold still
-misses, by 2.65 ps on the 500 ps edge at 1.25 V (-41.1 ps on ff17387 before the centring). The
+The holdover step holds at every crossing (-10.06 mV at ss_passives_low before the limiter
+cut dn sooner after a lost reference). The static phase error at slow_cold misses by 5.59 ps
+on the 500 ps edge at 1.25 V. It read -32.65 ps on e7ca3a4, before the PFD's gain came down to
+the pump's DC current, and -41.1 ps on ff17387, before the centring. The
 receiver's first tail has no headroom there and its lag on a slow edge grows by about 21 ps
 over the range. The receiver candidates that cut that range to about 15 ps widened the mismatch
 spread at the specification's corners and were not kept (doc/design_failures.md, Reference
@@ -183,6 +184,34 @@ from the operating point, and start the part from a supply ramp and from pd at 1
 Each start gives the same duty and edge as the run from the operating point at that crossing
 within 0.07 points and 0.17 ps. The crossings of passives against process (ss_passives_low and
 ff_passives_high) were not run for the output clock.
+
+## Loop gain
+
+The specification's corners pair ff with -40 °C and ss with 110 °C. Bench model was run once
+at all 27 crossings of tt, ss and ff with 1.71, 1.8 and 1.89 V and -40, 25 and 110 °C on
+3f8a94a (three `signoff sim signoff/frond_clock.toml model --corner X --at
+vdd=1.71,1.8,1.89 --at temp=-40,25,110`, outside CI), with each process's own resistor and
+capacitor skew. CI runs the rows at 110 °C with ff at 1.71 and 1.89 V and with tt at 1.8 V.
+
+| process, temperature | bandwidth at 1.71 V (MHz) | at 1.8 V | at 1.89 V | margin, lowest (°) | fitted gain over the DC current | reset pulse (ps) |
+|---|---|---|---|---|---|---|
+| tt, -40 °C | 1.918-2.043 | 1.887-2.030 | 1.856-2.010 | 57.92 | 0.85-0.96 | 183.3-212.5 |
+| tt, 25 °C | 1.893-2.078 | 1.928-2.079 | 1.956-2.075 | 57.92 | 0.88-0.96 | 186.5-212.5 |
+| tt, 110 °C | 1.695-2.220 | 1.787-2.209 | 1.858-2.213 | 57.77 | 0.93-0.98 | 192.1-214.6 |
+| ss, -40 °C | 1.734-1.907 | 1.742-1.941 | 1.711-1.926 | 58.35 | 0.77-0.91 | 214.7-253.7 |
+| ss, 25 °C | 2.016-2.237 | 1.866-2.021 | 1.904-2.043 | 57.80 | 0.82-1.00 | 217.1-247.4 |
+| ss, 110 °C | 1.626-2.287 | 1.735-2.260 | 1.743-2.141 | 57.94 | 0.86-1.00 | 222.3-248.4 |
+| ff, -40 °C | 2.017-2.087 | 2.000-2.084 | 1.981-2.079 | 57.54 | 0.94-1.00 | 153.1-175.1 |
+| ff, 25 °C | 2.019-2.181 | 2.040-2.174 | 2.054-2.161 | 57.25 | 0.95-1.02 | 158.0-178.0 |
+| ff, 110 °C | 2.019-2.398 | 2.057-2.373 | 2.064-2.322 | 56.62 | 0.98-1.08 | 166.2-184.0 |
+
+The bandwidth ranges are over the lock window. Every crossing holds 1.4-2.6 MHz and 55°, and
+lock from cold reads 10.56-11.54 µs and the reference spur -85.55 dBc at most. On 25a03a4,
+before the PFD's reset NAND moved behind its inverters, the same bench read 2.818 MHz and
+54.78° at ff, 1.71 V, 110 °C, 2.750 MHz at ff, 1.89 V, 110 °C and 2.526 MHz at tt, 1.8 V,
+110 °C, with the fitted gain up to 1.39 times the DC current (doc/design_failures.md, Loop
+gain at 110 °C). The reset pulse reads 153.1-253.7 ps, above its 150-250 ps window only at
+ss, 1.71 V, -40 °C.
 
 ## Other figures
 

@@ -265,9 +265,8 @@ A restart trims it again.
 
 The static phase error is held with the reference on the IP's own supply (Reference input). The
 mismatch samples run at tt and at ss, at the edges of the receiver's shortest and longest
-delay. At the crossing of ss devices with -40 °C and 1.71 V the nominal part reads -32.65 ps on
-the 500 ps edge at the top of the lock window (doc/crossings.md), outside its ±30 ps. The
-bandwidth at ss reaches 2.57 MHz over the lock window against its 2.6 MHz limit.
+delay. At the crossing of ss devices with -40 °C and 1.71 V the nominal part reads -35.59 ps on
+the 500 ps edge at the top of the lock window (doc/crossings.md), outside its ±30 ps.
 
 The sign-off runs list these items as open, each with its reason (signoff/pending):
 

@@ -412,6 +412,49 @@ spread at the slow corner): pump mirrors 6.4 / 5.1 ps rms, PFD 5.4 / 5.1, refere
   2.0 ps of margin in the two mismatch rows. The spread itself (about 8 ps rms at ss) is not
   smaller, so the pump's mirrors and the PFD's up output pair remain the places to cut it.
 
+## Loop gain at 110 °C
+
+- Bench model read 2.818 MHz and 54.78° at ff, 1.71 V, 110 °C and 2.750 MHz at ff, 1.89 V,
+  110 °C, against 1.4-2.6 MHz and 55°, and 2.526 MHz at tt, 1.8 V, 110 °C (`signoff sim ...
+  model --at`, on 25a03a4). The gain it fits to the charge table near its zero stood at 1.14
+  and 1.39 times the DC current (up and down) at ff, 1.71 V, 110 °C, against 1.11 and 1.15 at
+  ss (DR-73). The trim holds Icp·R on the DC current, so the crossover followed the
+  gain. The specification's corners pair ff with -40 °C, and no bench had put fast devices at
+  110 °C.
+- Cause: the PFD's set edges pushed each other apart near zero offset. A scratch copy of bench
+  pfdcp's charge deck at ff, 1.89 V, 110 °C (code 51, 0.819 V) saved the PFD's inner nodes.
+  The receivers' outputs moved exactly with the pins, but over ±15 ps yd's fall moved 1.08 ps
+  for each picosecond of fb and yu's fall 0.08 ps the other way, so the up and dn widths
+  differed by 1.30 ps for each picosecond of offset. The reset gate took yu and yd straight
+  onto two PMOS series pairs. Once the first node has fallen, the later one also drives the
+  Miller charge of a device whose partner is already on, and yu and yd are pulled down by
+  2 um stacks against keepers alone. With the gate fed from ideal copies of yu and yd the
+  width gain fell to 1.00 and the charge slope from 303-340 to 258-282 uA, against 246 uA DC.
+- What remains of the excess follows the reset pulse, since a shorter pulse reads the pump
+  current sooner after it turns on. With the inverters and NAND below, a 2.9 kOhm resistor in
+  place of 3.4 kOhm cut the pulse by 14-19 ps and raised the slope at code 32 and 0.875 V by
+  7-9 %.
+- Attempts, each judged by the reset pulse at tt, ss and ff (the same scratch deck, code 32,
+  0.875 V, mean of up and dn about zero offset):
+  - Inverters of 6/3 um from yu and yd into a NAND of two 8 um NMOS stacks, with the 3.4 kOhm
+    resistor: the set edges no longer pushed apart, but the pulse grew to 211, 265 and 162 ps,
+    beyond 250 ps at ss, because yu and yd fell sooner under the lighter load.
+  - Wider stages (8/4 um with 12 um stacks, 10/5 um with 16 um) lengthened it further, to 213,
+    267 and 165 ps and 216, 269 and 168 ps.
+  - 6/3 um with 8 um stacks and a 2.9 kOhm resistor: 196, 247 and 149 ps, below 150 ps at ff.
+- Fix (3f8a94a): inverters of 8/4 um from yu and yd into a NAND of two swapped 12 um NMOS
+  stacks with 2 um pull-ups, and the resistor at 2.9 kOhm (L 5.0 um): 197.2, 248.5 and
+  151.6 ps in the scratch deck, and 198.2, 248.4 and 153.1 ps in bench model at the lock
+  point. Bench model at all 27 crossings of tt, ss and ff with 1.71-1.89 V and -40 to 110 °C
+  reads 1.626-2.398 MHz and at least 56.62°, with the fitted gain at 0.77-1.08 of the DC
+  current (doc/crossings.md, Loop gain).
+- Cost: the lower gain turns each femtocoulomb of charge error into more picoseconds. Bench
+  pfdcp's 20 mismatch samples at ss read -26.94 to +29.90 ps (sample 2, on the 50 ps edge at
+  0.4 V), against -27.29 to +21.69 ps before. The PFD's device count changed, so each seed
+  draws other values and the samples cannot be compared one by one. At the crossing slow_cold
+  the nominal part reads -35.59 ps on the 500 ps edge at 1.25 V, against -32.65 ps, which
+  stays in signoff/pending.
+
 ## Closed loop
 
 - The first whole transistor loop at tt settled toward the first pump's -38 ps static offset
