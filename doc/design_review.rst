@@ -1108,3 +1108,9 @@ The repairs were read against the clean-clone CI run on 8730ed9, and our own fin
      - bandwidth, margin
      - Reset NAND behind inverters.
      - Rows bandwidth_fast_hot, phase_margin_fast_hot.
+   * - DR-85
+     - The documents gave the static phase error rows as the locked part's, though read at reset
+       code 32 before the τ trim; at ss's trimmed code samples exceed ±30 ps.
+     - misleading datasheet
+     - Both state the code and its limit.
+     - README, datasheet.

@@ -27,7 +27,8 @@ Icarus for bandwidth, phase margin and lock from cold.
 
 The reference enters through a receiver (fc_refbuf) with a resistive threshold, and fb passes
 through a second one, so the PFD sees one edge from both and the static phase error holds for
-reference edges of 50 ps to 1 ns (20-80 %) from a driver on the IP's own supply.
+reference edges of 50 ps to 1 ns (20-80 %) at the reset code 32, before the τ trim, from a
+driver on the IP's own supply.
 
 The charge pump, which sets the reference spur, is the one drawn block. `layout/fc_cp.tcl`
 places the PDK's devices with Magic's own generators and draws its wiring by coordinates. The

@@ -50,7 +50,13 @@ in the README.
 | power-down current of the two receivers (nA) | 3.4 | 32.2 | 1.2 |
 
 The static phase error rows hold at the edges of the receiver's shortest and longest delay
-(1000 and 200 ps at tt and ff, 50 and 500 ps at ss).
+(1000 and 200 ps at tt and ff, 50 and 500 ps at ss). They are read at the reset code 32, before
+the τ trim. At the code the trim leaves, the pump current follows the trimmed resistor, and the
+error in lock moves with it. At ss it then falls outside ±30 ps for some mismatch samples. A
+copy of bench pfdcp run at the code the trim leaves at ss (6) on 3f8a94a, outside CI, put 13 of
+20 samples outside, from -42.6 ps on the 500 ps edge at the top of the lock window to +38.9 ps
+on the 50 ps edge at its bottom, and the nominal part at -33.0 ps on the 500 ps edge. The 1 ns
+edge was not run at that code.
 
 A reference driven from a supply of its own shifts the static phase error, because its
 mid-level moves while the trip stays a share of the IP's vdd. With the reference's high level
@@ -263,9 +269,11 @@ codes that bench taucal finds at the two temperatures (12 and 6). Bandwidth does
 because the pump current follows the trimmed resistor, and the phase margin falls by under 1°.
 A restart trims it again.
 
-The static phase error is held with the reference on the IP's own supply (Reference input). The
-mismatch samples run at tt and at ss, at the edges of the receiver's shortest and longest
-delay. At the crossing of ss devices with -40 °C and 1.71 V the nominal part reads -35.59 ps on
+The static phase error is held with the reference on the IP's own supply (Reference input). Its
+rows are read at the reset code 32, before the τ trim. At the code the trim leaves at ss, the
+nominal part at the top of the lock window and some mismatch samples fall outside ±30 ps
+(Reference input). The mismatch samples run at tt and at ss, at the edges of the receiver's
+shortest and longest delay. At the crossing of ss devices with -40 °C and 1.71 V the nominal part reads -35.59 ps on
 the 500 ps edge at the top of the lock window (doc/crossings.md), outside its ±30 ps.
 
 The sign-off runs list these items as open, each with its reason (signoff/pending):
