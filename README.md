@@ -39,7 +39,7 @@ the pump simulates its capacitance-only extraction.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on 9aca237 (`signoff run` on each
+Every figure below comes from one clean-clone run of `.ci/run` on 5e854de (`signoff run` on each
 configuration under `signoff/`), from the bench named. The source is the transistor schematic
 (with junction areas and estimated wire loads), the model fitted from it, or the charge pump's
 extracted layout. A source marked "pump extracted" is a bench that holds the pump, which then
@@ -66,31 +66,32 @@ range over 20 fixed-seed samples at tt, and the static phase error's also over 2
 | filter τ after trim, mismatch (%) | ±8 | -1.25 to +1.50 (20) |  |  | taucal | schematic |
 | trim inside its range (railed runs) | 0 | 0 | 0 | 0 | taucal | schematic |
 | sampler ahead of charge switch (ns) | at least 0.5 | 2.08 | 2.77 | 1.53 | taucal | schematic |
-| static phase error, worst over the lock window at the edges of the receiver's shortest and longest delay (ps) | ±30 | +8.91 | -14.71 | +13.99 | pfdcp | schematic, pump extracted |
-| the same at each of the two edges (20-80 %) (ps) |  | 1000 ps: +8.91 / 200 ps: -8.22 | 50 ps: +7.41 / 500 ps: -14.71 | 1000 ps: +13.99 / 200 ps: -7.91 | pfdcp | schematic, pump extracted |
-| static phase error, mismatch, at the same edges (ps) | ±30 | -18.24 to +27.99 (20) | -27.29 to +21.69 (20) | | pfdcp | schematic, pump extracted |
+| static phase error, worst over the lock window at the edges of the receiver's shortest and longest delay (ps) | ±30 | -10.21 | -18.61 | +12.43 | pfdcp | schematic, pump extracted |
+| the same at each of the two edges (20-80 %) (ps) |  | 1000 ps: +7.20 / 200 ps: -10.21 | 50 ps: +6.89 / 500 ps: -18.61 | 1000 ps: +12.43 / 200 ps: -10.23 | pfdcp | schematic, pump extracted |
+| static phase error, mismatch, at the same edges (ps) | ±30 | -16.81 to +25.26 (20) | -26.94 to +29.90 (20) | | pfdcp | schematic, pump extracted |
 | reference receiver delay, 50 ps / 1 ns edge (ps) |  | 213.7 / 205.3 | 258.5 / 261.6 | 174.7 / 156.3 | pfdcp | schematic |
 | receiver delay range over 50-1000 ps edges (ps) |  | 14.2 | 11.0 | 21.6 | pfdcp | schematic |
 | receiver current at 125 MHz, in power-down, one of two |  | 836 uA, 1.71 nA | 821 uA, 16.12 nA | 877 uA, 0.58 nA | pfdcp | schematic |
 | pump up less down (%) | ±4 | -2.74 | -2.90 | -2.96 | pump (pump configuration) | extracted layout |
-| pump charge error a cycle (fC) |  | 3.78 | 3.23 | 4.34 | pfdcp | schematic, pump extracted |
+| pump charge error a cycle (fC) |  | 3.53 | 2.70 | 4.24 | pfdcp | schematic, pump extracted |
 | divide ratio | 32 ±0.01 % | 32.00004 | 31.99990 | 32.00004 | div | schematic |
 | vctrl against vmid, clamp on (mV) | at most 10 | 0.0002 | 0.0003 | 0.0002 | clamp | schematic, pump extracted |
 | vctrl less vmid over the first band count (mV) | ±20 | -2.8 | -1.5 | -3.6 | clamp | schematic, pump extracted |
-| vctrl step from lock into holdover, reference stopped low or high, the worse (mV) | ±10 | -4.95 | -5.19 | -5.00 | clamp | schematic, pump extracted |
+| vctrl step from lock into holdover, reference stopped low or high, the worse (mV) | ±10 | -5.02 | -5.16 | -4.94 | clamp | schematic, pump extracted |
 | vctrl droop, 1 µs of holdover after the step (mV) |  | +0.002 | +0.012 | -0.000 | clamp | schematic, pump extracted |
-| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.25 (2.08-2.25) | 2.57 (1.83-2.57) | 2.18 (2.08-2.18) | model | model, pump extracted |
-| phase margin (°) | at least 55 | 57.5 | 56.9 | 57.3 | model | model, pump extracted |
-| lock from cold, to 20 ps (µs) | at most 15 | 10.89 | 11.16 | 10.75 | model | model and RTL, pump extracted |
-| reference spur (dBc) | at most -40 | -93.9 | -86.4 | -96.4 | model | schematic, pump extracted |
-| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.742 | 0.992 | 0.596 | budget | estimate from device noise, schematic, pump extracted |
-| of which the reference receiver / its twin on fb (ps rms) |  | 0.255 / 0.147 | 0.330 / 0.201 | 0.206 / 0.111 | budget | estimate from device noise |
-| phase error about the loop's own rest point, last 5 of 40 cycles (ps) | at most 20 | 8.51 | 6.27 | 9.91 | loop | schematic, pump extracted |
-| model against transistors, each about its own rest point (% of the step) | at most 20 | 2.98 | 4.51 | 5.40 | loop | model and schematic, pump extracted |
-| settled offset, from the loop's own charge (ps) |  | -1.51 | +2.49 | -7.12 | loop | schematic, pump extracted |
-| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.62 | +0.14 | +0.09 | loop | schematic, pump extracted |
+| bandwidth, worst over the lock window (MHz) | 1.4-2.6 | 2.08 (1.93-2.08) | 1.63 (1.63-2.29) | 2.08 (1.98-2.08) | model | model, pump extracted |
+| phase margin (°) | at least 55 | 58.0 | 57.9 | 57.5 | model | model, pump extracted |
+| bandwidth, worst over the lock window, and phase margin at 110 °C (MHz, °) | 1.4-2.6, at least 55 | 1.8 V: 1.79 (1.79-2.21), 57.9 | | 1.71 V: 2.40 (2.02-2.40), 56.6; 1.89 V: 2.32 (2.06-2.32), 56.9 | model | model, pump extracted |
+| lock from cold, to 20 ps (µs) | at most 15 | 10.86 | 11.19 | 10.73 | model | model and RTL, pump extracted |
+| reference spur (dBc) | at most -40 | -95.7 | -88.1 | -95.9 | model | schematic, pump extracted |
+| random jitter, 10 kHz to 40 MHz (ps rms) | at most 1.5 (1.2 stretch) | 0.729 | 0.966 | 0.587 | budget | estimate from device noise, schematic, pump extracted |
+| of which the reference receiver / its twin on fb (ps rms) |  | 0.258 / 0.146 | 0.330 / 0.201 | 0.206 / 0.111 | budget | estimate from device noise |
+| phase error about the loop's own rest point, last 5 of 40 cycles (ps) | at most 20 | 10.25 | 8.08 | 11.09 | loop | schematic, pump extracted |
+| model against transistors, each about its own rest point (% of the step) | at most 20 | 3.15 | 5.27 | 6.16 | loop | model and schematic, pump extracted |
+| settled offset, from the loop's own charge (ps) |  | -3.71 | +0.38 | -8.65 | loop | schematic, pump extracted |
+| settled offset less the charge table's zero with the oscillator's drain (ps) | ±3 | +0.62 | +0.53 | +0.60 | loop | schematic, pump extracted |
 | dn limiter events in the closed run, transistors and model |  | 0, 0 | 0, 0 | 0, 0 | loop | schematic and model |
-| power (mW) | at most 35 (tt) | 22.54 | 19.82 | 25.73 | loop | schematic, pump extracted |
+| power (mW) | at most 35 (tt) | 22.56 | 19.84 | 25.75 | loop | schematic, pump extracted |
 | logic bench failures, cases | 0, at least 6 | 0 of 23 | | | logic | RTL and model |
 | outputs unknown after reset | 0 | 0 | | | logic | RTL |
 | logic flow: routing violations | 0 | 0 | | | flow | routed logic (OpenROAD) |
@@ -115,8 +116,8 @@ runs). They hold lock high, so the dn limiter is armed, and it held in none of t
 closed run starts with the filter as the oscillator's start-up leaves it, since the varactors
 give back about 60 fC as the swing builds. Each response is judged about its own rest point:
 the transistors' where their net charge a cycle on the filter is zero over the last 10 cycles,
-the model's where it settles. The running oscillator's drain on vctrl in the open runs (57.6,
-80.3 and 20.0 nA) is the solver's: a static deck of the oscillator's input under its own swing
+the model's where it settles. The running oscillator's drain on vctrl in the open runs (56.5,
+80.3 and 19.4 nA) is the solver's: a static deck of the oscillator's input under its own swing
 reads 3.3, 91.8 and 4.1 pA. The settled offset carries that drain, which the row above takes
 out by moving the charge table's zero by the same charge. Bench loop drives ref with bench
 pfdcp's 50 ps edge, so that both see one receiver delay.
@@ -149,9 +150,11 @@ pump's current mirrors and the PFD's up output pair (doc/architecture.md, Mismat
 the slow corner). The reset pulse was brought into its 150-250 ps window, and a dummy inverter
 on the PFD's fb input centres the error over the lock window, which brought the ss samples
 from -39.7 to +23.4 ps to -27.3 to +21.7 ps (doc/design_failures.md, Static phase error with
-mismatch at ss). Against the ±5 ps once aimed for in the pump's repair (DR-41), the nominal
-reads +8.9 / -8.2, +7.4 / -14.7 and +14.0 / -7.9 ps at tt, ss and ff at the two edges, which
-includes the receiver's delay range of 14.2, 11.0 and 21.6 ps over the edge range.
+mismatch at ss). Since the PFD's gain came down to the pump's DC current (DR-84) each fC of
+charge error weighs more, and the ss samples read -26.9 to +29.9 ps. Against the ±5 ps once
+aimed for in the pump's repair (DR-41), the nominal reads +7.2 / -10.2, +6.9 / -18.6 and
++12.4 / -10.2 ps at tt, ss and ff at the two edges, which includes the receiver's delay range
+of 14.2, 11.0 and 21.6 ps over the edge range.
 
 ![lock transient at tt](doc/img/lock_transient.png)
 ![model against transistors at tt](doc/img/model_vs_transistors.png)
@@ -170,8 +173,8 @@ with the fixed-seed mismatch runs and the planted faults, and holds each figure 
 `signoff/frond_clock.limits.toml`. `signoff/frond_clock_cp.toml` does the same for the drawn
 charge pump alone, with Magic's and KLayout's DRC, LVS in netgen and its extraction. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (9aca237)
-ended SIGNOFF OPEN on `signoff/frond_clock.toml`: 49 of its 58 spec items passed, the nine
+in `signoff/pending`, with its reason, and that nothing else failed. The CI run above (5e854de)
+ended SIGNOFF OPEN on `signoff/frond_clock.toml`: 53 of its 62 spec items passed, the nine
 that failed are the fractional rows in the pending list, and the three planted faults were
 caught. `signoff/frond_clock_cp.toml` ended SIGNOFF PASS, with DRC, LVS, extraction,
 pump_match at tt, ss and ff and the planted layout fault caught.
@@ -227,10 +230,10 @@ table it cannot read, and any exit of `signoff sim` other than 0 or 1. A bench t
 times out leaves every row without a figure, and its table cannot tell that from figures that
 were never printed, so a failed bench is caught through its built rows.
 
-The last run of `make start` on a fresh clone was on 9aca237 (`git clone`, then `make start`
-with an empty HOME, held to two cores of a machine on whose first two the clean-clone CI run
-below went on). It exited 0 after 14 min 4.3 s and 14.8 CPU-minutes of user and system time
-(882.4 and 6.9 s), wrote build/datasheet.md, and ended with:
+The last run of `make start` on a fresh clone was on 5e854de (`git clone`, then `make start`
+with an empty HOME, on an eight-core machine on which the clean-clone CI run below went on at
+the same time, unpinned). It exited 0 after 42 min 31.4 s and 44.6 CPU-minutes of user and
+system time (2667.5 and 11.8 s), wrote build/datasheet.md, and ended with:
 
 ```
 datasheet: wrote build/datasheet.md
@@ -242,44 +245,48 @@ pending: frac_lock_transistors (not measured): fractional mode not built yet: be
 Bench loop runs two simulations at a time unless FC_BENCH_JOBS says otherwise. Its two open
 runs and its closed run follow one another and take most of that time.
 
-The last clean-clone run of `.ci/run`, on 9aca237 held to two cores of this machine
-(`env HOME= CI=true taskset -c 0,1 /usr/bin/time -v bash .ci/run`, so that `make signoff` runs
-as on a 2-core machine), passed with exit 0. It took 1 h 9 min 7 s and 136.5 CPU-minutes of
-user and system time (8031.1 and 161.3 s), inside the 150 CPU-minutes and 85 minutes we hold
-CI to and the 200 CPU-minutes and 120 minutes it may take. `make start` ran on two of the
-other six cores during its first 14 minutes, and nothing else ran on cores 0 and 1. The spec
-check of signoff/frond_clock.toml took 3966 s and its planted faults 116 s. It ended with
-SIGNOFF OPEN for frond_clock (the nine fractional rows in signoff/pending) and SIGNOFF PASS for
-frond_clock_cp. The whole run on all eight cores was not made.
+The last clean-clone run of `.ci/run`, on 5e854de, ran on all eight cores of this machine
+(`env HOME= CI=true /usr/bin/time -v bash .ci/run`, so `make signoff` kept four simulations
+going, one a bench), with `make start` on a second fresh clone and, for its first 30 minutes,
+three closed runs of bench loop outside it. It passed with exit 0 and took 1 h 42 min 5 s and
+394.9 CPU-minutes of user and system time (23454.1 and 242.5 s). The spec check of
+signoff/frond_clock.toml took 5808 s and its planted faults 218 s. It ended with SIGNOFF OPEN
+for frond_clock (the nine fractional rows in signoff/pending) and SIGNOFF PASS for
+frond_clock_cp.
+
+That is over the 200 CPU-minutes CI may take, and its wall time would not fit 120 minutes on
+two cores. Bench vco's band-0 staircase at tt, the fixed deck, took 27.9 CPU-s in this run
+against 9.6 s in the run on 9aca237 (1 h 9 min 7 s and 136.5 CPU-minutes on two cores), and
+on a free core of this machine, with three other simulations running, it took 18.5 s the same
+day. Against that run every bench grew 2.1-3.2 times, bench vco, which holds no PFD, 2.25
+times, so most of the growth is the machine and its load. Scaled by the fixed deck (2.9 times),
+the run comes to about 136 CPU-minutes. The three bench model
+runs at 110 °C that the new rows ask for took 17.6 CPU-minutes here, about 6.1 scaled. No run
+on a quieter or two-core machine was made in this session.
 
 CPU-minutes of each bench's child runs in that run, from `python3 tools/cpu_table.py` on its
 build folder (the logs' own CPU lines; signoff's tools and the benches' python left out):
 
-| bench | tt | ss | ff | samples | total |
+| bench | tt | ss | ff | samples or points | total |
 |---|---|---|---|---|---|
-| loop | 13.90 | 12.95 | 18.72 | | 45.57 |
-| pfdcp | 3.28 | 3.22 | 4.13 | 21.61 (11.03 for 20 at tt, 10.61 for 20 at ss, 0.46-0.74 each) | 32.23 |
-| budget | 2.48 | 2.40 | 4.06 | | 8.94 |
-| clamp | 2.83 | 2.65 | 3.24 | | 8.72 |
-| vco | 2.90 | 2.66 | 3.07 | | 8.63 |
-| outclk (9 crossings 0.09-0.14 each, 2 starts 0.84-0.98 each, at each corner) | 2.91 | 2.69 | 2.90 | | 8.53 |
-| model | 2.31 | 2.07 | 2.86 | | 7.24 |
-| div | 1.36 | 1.42 | 1.45 | | 4.22 |
-| taucal | 0.16 | 0.18 | 0.18 | 2.97 (20 at tt) | 3.48 |
-| flow | 2.68 (once) | | | | 2.68 |
-| logic | 0.42 (once) | | | | 0.42 |
-| pump (pump configuration) | 0.15 | 0.23 | 0.35 | | 0.74 |
-| fault_circuit (taucal at each corner) | 0.13 | 0.15 | 0.18 | | 0.46 |
-| fault_circuit_model (model at tt) | 2.34 | | | | 2.34 |
-| fault_logic (logic) | 0.40 | | | | 0.40 |
+| loop | 44.80 | 43.77 | 55.90 | | 144.48 |
+| pfdcp | 9.20 | 9.02 | 12.60 | 63.00 (20 at tt, 20 at ss) | 93.82 |
+| model | 6.52 | 5.86 | 7.75 | 17.63 (ff at 110 °C and 1.71 / 1.89 V: 6.14 / 6.09, tt at 110 °C: 5.40) | 37.76 |
+| clamp | 8.21 | 8.42 | 7.48 | | 24.10 |
+| outclk (9 crossings 0.21-0.45 each, 2 starts 1.83-2.22 each, at each corner) | 6.65 | 6.18 | 6.66 | | 19.47 |
+| vco | 6.55 | 6.03 | 6.88 | | 19.46 |
+| budget | 4.58 | 4.79 | 9.86 | | 19.23 |
+| div | 3.52 | 3.22 | 3.65 | | 10.39 |
+| taucal | 0.39 | 0.33 | 0.39 | 6.95 (20 at tt) | 8.07 |
+| flow | 5.73 (once) | | | | 5.73 |
+| logic | 1.12 (once) | | | | 1.12 |
+| pump (pump configuration) | 0.25 | 0.37 | 0.54 | | 1.16 |
+| fault_circuit (taucal at each corner) | 0.22 | 0.22 | 0.24 | | 0.68 |
+| fault_circuit_model (model at tt) | 3.54 | | | | 3.54 |
+| fault_logic (logic) | 0.64 | | | | 0.64 |
 | fault_layout (pump configuration) | | | | | not recorded, 1 s of wall time |
 
-The children come to 134.61 CPU-minutes of the run's 136.5, and bench vco's band-0 staircase
-at tt, the fixed deck, took 9.6 CPU-s (10.8 s in the run before, on 8730ed9). Against that run
-(131.9 CPU-minutes, 1 h 10 min 3 s), bench outclk added 8.5 CPU-minutes, and the other
-benches moved by -2.6 to +1.8 each. The run on 2000816 took 164.5 CPU-minutes and 1 h 25 min
-31 s with `make start` on six of the other cores, and its growth over every bench was not
-explained.
+The children come to 389.64 CPU-minutes of the run's 394.9.
 
 Earlier cuts, each checked against runs at tighter settings outside CI:
 - Bench pfdcp places its pair decks with the driver delays that a short delay deck reads at

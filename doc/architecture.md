@@ -171,17 +171,17 @@ error on the 1 ns edge read -8.7, -22.0 and +3.8 ps at tt, ss and ff, and 6 % ba
 against ff. Bench pfdcp reads the receiver alone for five edges (50, 100, 200, 500 and
 1000 ps), picks the edges of its shortest and longest delay, and holds the static phase error
 at both, since the delay peaks inside the range (near 200 ps at tt and ff, 500 ps at ss). The
-figures below are from `signoff sim` of bench pfdcp at each corner on the circuits of 54c8bb1
-(the PFD with its reset pulse in its window and the dummy on fbi), with 20 mismatch samples at
-tt and at ss as the sign-off runs them.
+figures below are from `signoff sim` of bench pfdcp at each corner on the circuits of 3f8a94a
+(the PFD with its reset pulse in its window, the dummy on fbi and the reset NAND behind its
+inverters), with 20 mismatch samples at tt and at ss as the sign-off runs them.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | receiver delay, 50 ps / 1 ns edge (ps) | 213.7 / 205.3 | 258.5 / 261.6 | 174.7 / 156.3 |
 | delay range over the five edges (ps) | 14.2 | 11.0 | 21.6 |
 | edges of shortest / longest delay (ps) | 1000 / 200 | 50 / 500 | 1000 / 200 |
-| static phase error at those edges, worst over the lock window (ps) | +8.91 / -8.22 | +7.41 / -14.71 | +13.99 / -7.91 |
-| static phase error, 20 mismatch samples (ps) | -18.24 to +27.99 | -27.29 to +21.69 | not run |
+| static phase error at those edges, worst over the lock window (ps) | +7.20 / -10.21 | +6.89 / -18.61 | +12.43 / -10.23 |
+| static phase error, 20 mismatch samples (ps) | -16.81 to +25.26 | -26.94 to +29.90 | not run |
 | supply current, one receiver at 125 MHz (uA) | 836 | 821 | 877 |
 | power-down current, one receiver (nA) | 1.71 | 16.1 | 0.58 |
 | input capacitance (fF) | 18.9 | 19.7 | 18.5 |

@@ -65,10 +65,10 @@ reads:
 
 | IP's vdd (corner) | reference high level | static phase error | shift from a reference on the IP's vdd |
 |---|---|---|---|
-| 1.80 V (tt) | 1.71 V | -37.2 ps | -43.4 ps |
-| 1.80 V (tt) | 1.89 V | +42.6 ps | +36.4 ps |
-| 1.71 V (ss) | 1.89 V | +74.5 ps | +77.1 ps |
-| 1.89 V (ff) | 1.71 V | -71.6 ps | -83.4 ps |
+| 1.80 V (tt) | 1.71 V | -39.5 ps | -43.6 ps |
+| 1.80 V (tt) | 1.89 V | +40.6 ps | +36.5 ps |
+| 1.71 V (ss) | 1.89 V | +72.4 ps | +78.0 ps |
+| 1.89 V (ff) | 1.71 V | -73.6 ps | -83.5 ps |
 
 The static phase error rows therefore hold only for a reference that swings from vss to the
 IP's own vdd. On a 50 ps edge the same level error moves the trip by under 3 ps (scratch decks

@@ -51,7 +51,13 @@ in the README.
 | power-down current of the two receivers (nA) | 3.4 | 32.2 | 1.2 |
 
 The static phase error rows hold at the edges of the receiver's shortest and longest delay
-(1000 and 200 ps at tt and ff, 50 and 500 ps at ss).
+(1000 and 200 ps at tt and ff, 50 and 500 ps at ss). They are read at the reset code 32, before
+the τ trim. At the code the trim leaves, the pump current follows the trimmed resistor, and the
+error in lock moves with it. At ss it then falls outside ±30 ps for some mismatch samples. A
+copy of bench pfdcp run at the code the trim leaves at ss (6) on 3f8a94a, outside CI, put 13 of
+20 samples outside, from -42.6 ps on the 500 ps edge at the top of the lock window to +38.9 ps
+on the 50 ps edge at its bottom, and the nominal part at -33.0 ps on the 500 ps edge. The 1 ns
+edge was not run at that code.
 
 A reference driven from a supply of its own shifts the static phase error, because its
 mid-level moves while the trip stays a share of the IP's vdd. With the reference's high level
@@ -60,10 +66,10 @@ reads:
 
 | IP's vdd (corner) | reference high level | static phase error | shift from a reference on the IP's vdd |
 |---|---|---|---|
-| 1.80 V (tt) | 1.71 V | -37.2 ps | -43.4 ps |
-| 1.80 V (tt) | 1.89 V | +42.6 ps | +36.4 ps |
-| 1.71 V (ss) | 1.89 V | +74.5 ps | +77.1 ps |
-| 1.89 V (ff) | 1.71 V | -71.6 ps | -83.4 ps |
+| 1.80 V (tt) | 1.71 V | -39.5 ps | -43.6 ps |
+| 1.80 V (tt) | 1.89 V | +40.6 ps | +36.5 ps |
+| 1.71 V (ss) | 1.89 V | +72.4 ps | +78.0 ps |
+| 1.89 V (ff) | 1.71 V | -73.6 ps | -83.5 ps |
 
 The static phase error rows therefore hold only for a reference that swings from vss to the
 IP's own vdd. On a 50 ps edge the same level error moves the trip by under 3 ps (scratch decks
@@ -124,7 +130,7 @@ The source column says where a figure comes from:
 
 ### frond_clock
 
-Generated on commit 9aca237 from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF OPEN.
+Generated on commit 5e854de with local changes from `signoff run signoff/frond_clock.toml` in build/signoff/frond_clock, whose verdict line was SIGNOFF OPEN.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -133,20 +139,20 @@ Generated on commit 9aca237 from `signoff run signoff/frond_clock.toml` in build
 | `vco_band_overlap` | at least 30 | % | 128.3 | 97.0 | 149.1 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `tau_trim` | at least -8, at most 8 | % | -1.077 | -0.699 | 0.445 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `tau_trim_mismatch` | at least -8, at most 8 | % | -1.247 to 1.495 (20 samples, worst at sample 6) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
-| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.247 | 2.571 | 2.183 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `phase_margin` | at least 55 | deg | 57.53 | 56.94 | 57.25 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `lock_time` | at most 15 | us | 10.888 | 11.16 | 10.752 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur` | at most -40 | dBc | -93.91 | -86.38 | -96.44 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `ref_spur_stretch` | at most -45 | dBc | -93.91 | -86.38 | -96.44 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
-| `static_phase_error` | at least -30, at most 30 | ps | 8.909 | -14.707 | 13.994 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
-| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -18.238 to 27.985 (20 samples, worst at sample 17) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
-| `static_phase_error_mismatch_slow` | at least -30, at most 30 | ps |  | -27.287 to 21.688 (20 samples, worst at sample 8) |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at ss, 20 samples |
-| `jitter` | at most 1.5 | ps rms | 0.7422 | 0.9918 | 0.596 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `jitter_stretch` | at most 1.2 | ps rms | 0.7422 | 0.9918 | 0.596 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
-| `lock_transistors_typical` | at most 20 | ps | 8.51 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `lock_transistors` | at most 20 | ps | 8.51 | 6.27 | 9.91 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
-| `power` | at most 35 | mW | 22.54 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
-| `model_agreement` | at most 20 | % | 2.98 | 4.51 | 5.4 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `bandwidth` | at least 1.4, at most 2.6 | MHz | 2.079 | 1.626 | 2.079 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `phase_margin` | at least 55 | deg | 57.98 | 57.94 | 57.54 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `lock_time` | at most 15 | us | 10.856 | 11.192 | 10.728 | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur` | at most -40 | dBc | -95.67 | -88.09 | -95.87 | met on the schematic | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `ref_spur_stretch` | at most -45 | dBc | -95.67 | -88.09 | -95.87 | met on the schematic (stretch) | model, pump ripple simulated on the extracted layout | signoff run signoff/frond_clock.toml, bench model at tt, ss, ff |
+| `static_phase_error` | at least -30, at most 30 | ps | -10.212 | -18.613 | 12.431 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, ss, ff |
+| `static_phase_error_mismatch` | at least -30, at most 30 | ps | -16.814 to 25.26 (20 samples, worst at sample 2) |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at tt, 20 samples |
+| `static_phase_error_mismatch_slow` | at least -30, at most 30 | ps |  | -26.938 to 29.896 (20 samples, worst at sample 2) |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench pfdcp at ss, 20 samples |
+| `jitter` | at most 1.5 | ps rms | 0.7291 | 0.966 | 0.5866 | met on the schematic | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `jitter_stretch` | at most 1.2 | ps rms | 0.7291 | 0.966 | 0.5866 | met on the schematic (stretch) | estimate from device noise | signoff run signoff/frond_clock.toml, bench budget at tt, ss, ff |
+| `lock_transistors_typical` | at most 20 | ps | 10.25 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `lock_transistors` | at most 20 | ps | 10.25 | 8.08 | 11.09 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `power` | at most 35 | mW | 22.56 |  |  | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt |
+| `model_agreement` | at most 20 | % | 3.15 | 5.27 | 6.16 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `logic_bench` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_cases` | at least 6 |  | 23.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
 | `logic_reset` | at most 0 |  | 0.0 |  |  | met | RTL simulation (Icarus) | signoff run signoff/frond_clock.toml, bench logic at tt |
@@ -166,11 +172,11 @@ Generated on commit 9aca237 from `signoff run signoff/frond_clock.toml` in build
 | `frac_jitter` | at most 1.5 | ps rms |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench budget: no figure |
 | `frac_jitter_stretch` | at most 1.2 | ps rms |  |  |  | not measured (stretch) |  | signoff run signoff/frond_clock.toml, bench budget: no figure |
 | `frac_lock_transistors` | at most 20 | ps |  |  |  | not measured |  | signoff run signoff/frond_clock.toml, bench loop: no figure |
-| `phase_margin_typical` | at least 55 | deg | 57.53 |  |  | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt |
+| `phase_margin_typical` | at least 55 | deg | 57.98 |  |  | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt |
 | `divide_ratio` | at least 31.997, at most 32.003 |  | 32.000041 | 31.999896 | 32.000042 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench div at tt, ss, ff |
-| `clamp_hold` | at most 10 | mV | 0.00017 | 0.00028 | 0.00019 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
+| `clamp_hold` | at most 10 | mV | 0.00018 | 0.00029 | 0.0002 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
 | `clamp_first_count` | at least -20, at most 20 | mV | -2.79 | -1.472 | -3.611 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
-| `holdover_step_mv` | at least -10, at most 10 | mV | -4.9463 | -5.1939 | -4.9991 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
+| `holdover_step_mv` | at least -10, at most 10 | mV | -5.021 | -5.1566 | -4.9445 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench clamp at tt, ss, ff |
 | `cal_range` | at most 0 |  | 0.0 | 0.0 | 0.0 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
 | `cal_range_mismatch` | at most 0 |  | 0 to 0 (20 samples, worst at sample 1) |  |  | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, 20 samples |
 | `cal_holdoff` | at least 0.5 | ns | 2.081 | 2.775 | 1.531 | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench taucal at tt, ss, ff |
@@ -179,9 +185,13 @@ Generated on commit 9aca237 from `signoff run signoff/frond_clock.toml` in build
 | `vco_drift_cold` | at least 0.5, at most 1.25 | V | 0.8412 | 0.9566 | 0.9395 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `vco_drift_hot` | at least 0.5, at most 1.25 | V | 0.7074 | 0.8163 | 0.8198 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `vco_steep_margin` | at least 0 | MHz | 24.66 | 5.79 | 25.62 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
-| `offset_agreement` | at least -3, at most 3 | ps | 0.62 | 0.14 | 0.09 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
+| `offset_agreement` | at least -3, at most 3 | ps | 0.62 | 0.53 | 0.6 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench loop at tt, ss, ff |
 | `outbuf_duty` | at least 45, at most 55 | % | 50.22 | 51.53 | 48.58 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
 | `outbuf_edge` | at most 40 | ps | 23.02 | 28.27 | 18.25 | met on the schematic | schematic, pump extracted | signoff run signoff/frond_clock.toml, bench vco at tt, ss, ff |
+| `bandwidth_fast_hot` | at least 1.4, at most 2.6 | MHz |  |  | 2.322 to 2.398 (2 points, worst at temp=110 vdd=1.71) | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at ff, 2 points of each |
+| `phase_margin_fast_hot` | at least 55 | deg |  |  | 56.62 to 56.93 (2 points, worst at temp=110 vdd=1.71) | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at ff, 2 points of each |
+| `bandwidth_typical_hot` | at least 1.4, at most 2.6 | MHz | 1.787 to 1.787 (1 points, worst at temp=110 vdd=1.8) |  |  | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, 1 points of each |
+| `phase_margin_typical_hot` | at least 55 | deg | 57.87 to 57.87 (1 points, worst at temp=110 vdd=1.8) |  |  | met on the schematic | model (fitted from block simulations at the corner) | signoff run signoff/frond_clock.toml, bench model at tt, 1 points of each |
 | `outclk_swing` | at least 90 | % | 106.5 to 109.9 (9 points) | 107 to 110.3 (9 points) | 105.7 to 108.2 (9 points, worst at temp=110 vdd=1.89) | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench outclk at tt, ss, ff, 9 points of each |
 | `outclk_edges` | at least 0, at most 0 |  | 0 to 0 (9 points, worst at temp=-40 vdd=1.71) | 0 to 0 (9 points) | 0 to 0 (9 points) | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench outclk at tt, ss, ff, 9 points of each |
 | `outclk_duty` | at least 45, at most 55 | % | 49.69 to 52.27 (9 points) | 50.29 to 53.78 (9 points, worst at temp=-40 vdd=1.71) | 48.05 to 51.41 (9 points) | met on the schematic | schematic | signoff run signoff/frond_clock.toml, bench outclk at tt, ss, ff, 9 points of each |
@@ -235,6 +245,10 @@ What each row measures:
 - `offset_agreement`: the closed loop's own settled offset (bench loop, the zero of its net charge a cycle on the filter over its last cycles) less the zero-charge offset of bench pfdcp's transistor PFD and pump, fed through real edges and moved by the charge the running oscillator draws from vctrl
 - `outbuf_duty`: duty cycle of outp and outn, the worse of the two, with the buffer driven by the tank at its lock point and each output loaded by the converter's clock input (20 fF) and its wire
 - `outbuf_edge`: 20-80 % rise and fall time of outp and outn, the slowest, under the same load
+- `bandwidth_fast_hot`: open-loop unity-gain frequency after trim over the lock window, fast devices at 110 C with 1.71 and 1.89 V
+- `phase_margin_fast_hot`: phase margin after trim over the lock window at the same crossings
+- `bandwidth_typical_hot`: open-loop unity-gain frequency after trim over the lock window, tt at 1.8 V and 110 C
+- `phase_margin_typical_hot`: phase margin after trim over the lock window, tt at 1.8 V and 110 C
 - `outclk_swing`: peak-to-peak of the weaker of outp and outn over 16 tank cycles, as a share of vdd, at each crossing of supply and temperature
 - `outclk_edges`: tank cycles less rising edges of the weaker output pin over 16 tank cycles, at each crossing
 - `outclk_duty`: duty cycle of outp and outn, the worse, at each crossing, each output loaded by 20 fF and its wire
@@ -246,7 +260,7 @@ What each row measures:
 
 ### frond_clock_cp
 
-Generated on commit 9aca237 from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
+Generated on commit 5e854de with local changes from `signoff run signoff/frond_clock_cp.toml` in build/signoff/frond_clock_cp, whose verdict line was SIGNOFF PASS.
 
 | row | limit | unit | tt | ss | ff | status | source | run |
 |---|---|---|---|---|---|---|---|---|
@@ -397,11 +411,12 @@ codes that bench taucal finds at the two temperatures (12 and 6). Bandwidth does
 because the pump current follows the trimmed resistor, and the phase margin falls by under 1°.
 A restart trims it again.
 
-The static phase error is held with the reference on the IP's own supply (Reference input). The
-mismatch samples run at tt and at ss, at the edges of the receiver's shortest and longest
-delay. At the crossing of ss devices with -40 °C and 1.71 V the nominal part reads -32.65 ps on
-the 500 ps edge at the top of the lock window (doc/crossings.md), outside its ±30 ps. The
-bandwidth at ss reaches 2.57 MHz over the lock window against its 2.6 MHz limit.
+The static phase error is held with the reference on the IP's own supply (Reference input). Its
+rows are read at the reset code 32, before the τ trim. At the code the trim leaves at ss, the
+nominal part at the top of the lock window and some mismatch samples fall outside ±30 ps
+(Reference input). The mismatch samples run at tt and at ss, at the edges of the receiver's
+shortest and longest delay. At the crossing of ss devices with -40 °C and 1.71 V the nominal part reads -35.59 ps on
+the 500 ps edge at the top of the lock window (doc/crossings.md), outside its ±30 ps.
 
 The sign-off runs list these items as open, each with its reason (signoff/pending):
 
@@ -422,7 +437,7 @@ The sign-off runs list these items as open, each with its reason (signoff/pendin
 - `fault_circuit_divider`: the planted divider slip comes with the pulse-swallow divider, caught by frac_divider
 - `fc_frac_mod`: the MASH 1-1-1 modulator and its registers are not built yet
 - `fault_logic_frac`: the planted modulator slip comes with the modulator, caught by bench logic
-- `frond_clock_crossings:spec:static_phase_error`: at the crossing slow_cold (ss, 1.71 V, -40 C, R and C high) bench pfdcp reads -32.65 ps on the 500 ps edge at vctrl 1.25 V against ±30 ps (e7ca3a4, outside CI; -41.1 ps before the PFD's centring); the receiver's first tail has no headroom there and its lag on slow edges grows, and the zero in its second stage that cut the range widened the mismatch spread (doc/crossings.md)
+- `frond_clock_crossings:spec:static_phase_error`: at the crossing slow_cold (ss, 1.71 V, -40 C, R and C high) bench pfdcp reads -35.59 ps on the 500 ps edge at vctrl 1.25 V against ±30 ps (outside CI, doc/crossings.md; -32.65 ps before the PFD's gain came down to the pump's DC current); the receiver's first tail has no headroom there and its lag on slow edges grows, and the zero in its second stage that cut the range widened the mismatch spread (doc/crossings.md)
 
 ## Plots
 
